@@ -1,0 +1,771 @@
+# bench.tcl: a cell's arcs as ngspice sessions (architecture section 4).
+#
+# Constraint arcs (setup/hold, recovery/removal), delay and transition tables, min_pulse_width and
+# pin capacitance. Every session is one deck made from decks/*.sp; bisections run inside its
+# .control block and print one `BC arc=ID status=...` line each. Times inside .control are kept
+# in ps, since ngspice prints set variables to 6 significant digits.
+
+namespace eval ::bicorner::bench {
+    namespace path ::bicorner
+}
+
+# ---------------------------------------------------------------------------------------------
+# Cell classes and levels
+
+# Returns the cell's class: ff, latch or clock_gate, read off the kit's ff, latch or statetable group.
+proc ::bicorner::bench::cell_class {cell} {
+    if {[dict exists $cell ff]} { return ff }
+    if {[dict exists $cell latch]} { return latch }
+    if {[dict exists $cell statetable]} { return clock_gate }
+    error "cell [dict get $cell name]: no ff, latch or statetable group"
+}
+
+# Returns {PIN EDGE} for the closing (capturing) edge of a sequential cell: the clocked_on pin of
+# an ff group, or the enable pin of a latch at the edge where the enable goes false.
+proc ::bicorner::bench::closing_edge {cell} {
+    switch -- [cell_class $cell] {
+        ff {
+            set expr [string trim [dict get $cell ff clocked_on]]
+            if {[regexp {^!\s*\(?\s*(\w+)\s*\)?$} $expr -> pin]} { return [list $pin fall] }
+            if {[regexp {^\(?\s*(\w+)\s*\)?$} $expr -> pin]} { return [list $pin rise] }
+        }
+        latch {
+            set expr [string trim [dict get $cell latch enable]]
+            if {[regexp {^!\s*\(?\s*(\w+)\s*\)?$} $expr -> pin]} { return [list $pin rise] }
+            if {[regexp {^\(?\s*(\w+)\s*\)?$} $expr -> pin]} { return [list $pin fall] }
+        }
+    }
+    error "cell [dict get $cell name]: cannot read a single closing edge from its function"
+}
+
+# Returns the Liberty timing_type suffix of an edge: rising or falling.
+proc ::bicorner::bench::edge_word {edge} {
+    return [expr {$edge eq "rise" ? "rising" : "falling"}]
+}
+
+# Returns a dict {PIN LEVEL} of the inactive level (0 or 1) of each asynchronous pin of the cell.
+proc ::bicorner::bench::async_pins {cell} {
+    set out {}
+    set grp [expr {[dict exists $cell ff] ? [dict get $cell ff] : ([dict exists $cell latch] ? [dict get $cell latch] : {})}]
+    foreach key {clear preset} {
+        if {![dict exists $grp $key]} continue
+        set expr [string trim [dict get $grp $key]]
+        if {[regexp {^!\s*(\w+)$} $expr -> pin]} {
+            dict set out $pin 1
+        } elseif {[regexp {^(\w+)$} $expr -> pin]} {
+            dict set out $pin 0
+        } else {
+            error "cell [dict get $cell name]: $key \"$expr\" is not a single pin"
+        }
+    }
+    return $out
+}
+
+# Returns {PIN INVERTED} for the output that carries the stored state: a pin whose function is the
+# ff or latch group's first variable (INVERTED 0), else its second (INVERTED 1).
+proc ::bicorner::bench::state_output {cell} {
+    set grp [expr {[dict exists $cell ff] ? [dict get $cell ff] : [dict get $cell latch]}]
+    lassign [dict get $grp args] iq iqn
+    foreach inv {0 1} var [list $iq $iqn] {
+        dict for {pin p} [dict get $cell pins] {
+            if {[dict exists $p function] && [string trim [dict get $p function] {"() }] eq $var} {
+                return [list $pin $inv]
+            }
+        }
+    }
+    error "cell [dict get $cell name]: no output carries $iq or $iqn"
+}
+
+# Returns the value of the asynchronous pin's clear (0) or preset (1) action on the state.
+proc ::bicorner::bench::async_state {cell pin} {
+    set grp [expr {[dict exists $cell ff] ? [dict get $cell ff] : [dict get $cell latch]}]
+    foreach key {clear preset} val {0 1} {
+        if {[dict exists $grp $key] && [regexp "\\m$pin\\M" [dict get $grp $key]]} { return $val }
+    }
+    error "cell [dict get $cell name]: $pin is neither clear nor preset"
+}
+
+# ---------------------------------------------------------------------------------------------
+# Numbers and waveforms
+
+# Returns seconds converted to ps, rounded to 0.01 ps, as a plain decimal string.
+proc ::bicorner::bench::ps {s} {
+    return [format %.2f [expr {$s * 1e12}]]
+}
+
+# Returns the full-swing ramp time in seconds of a table transition for an edge.
+proc ::bicorner::bench::full_ramp {ctx transition edge} {
+    return [deck::ramp_time $transition [dict get $ctx header] $edge]
+}
+
+# Returns a flat PWL list {t v ...} (seconds) of a waveform that starts at level LEVEL0 (0/1) and
+# has edges {T50 TRANSITION} (50% time and table transition, seconds), each edge toggling the
+# level; each ramp's full-swing time follows from the header's thresholds for its direction.
+proc ::bicorner::bench::edges_pwl {ctx level0 edges} {
+    set vdd [dict get $ctx vdd]
+    set v [expr {$level0 * $vdd}]
+    set lv $level0
+    set pts [list 0 $v]
+    foreach e $edges {
+        lassign $e t50 trans
+        set full [full_ramp $ctx $trans [expr {$lv ? "fall" : "rise"}]]
+        set lv [expr {1 - $lv}]
+        set nv [expr {$vdd - $v}]
+        lappend pts [expr {$t50 - $full / 2.0}] $v [expr {$t50 + $full / 2.0}] $nv
+        set v $nv
+    }
+    return $pts
+}
+
+# Returns the PWL text of a flat list after deck::pwl checks that its times increase.
+proc ::bicorner::bench::pwl_text {pts} {
+    return [deck::pwl $pts]
+}
+
+# Returns control-language lines that build vector VEC as a PWL, from a start level and edges
+# whose 50% times are control-language expressions in ps (strings); FULL in ps.
+proc ::bicorner::bench::control_pwl {ctx vec level0 edges} {
+    set vdd [dict get $ctx vdd]
+    set v [expr {$level0 * $vdd}]
+    set n [expr {2 + 4 * [llength $edges]}]
+    set lines [list "  let $vec = vector($n)" "  let $vec\[0\] = 0" "  let $vec\[1\] = $v"]
+    set i 2
+    foreach e $edges {
+        lassign $e texpr full
+        set nv [expr {$vdd - $v}]
+        set h [format %.2f [expr {$full / 2.0}]]
+        lappend lines "  let $vec\[$i\] = (($texpr) - $h) * 1e-12" "  let $vec\[[expr {$i+1}]\] = $v"
+        lappend lines "  let $vec\[[expr {$i+2}]\] = (($texpr) + $h) * 1e-12" "  let $vec\[[expr {$i+3}]\] = $nv"
+        incr i 4
+        set v $nv
+    }
+    return [join $lines \n]
+}
+
+# Returns the SPICE source name of an input pin.
+proc ::bicorner::bench::src {pin} {
+    return "vin_[string tolower $pin]"
+}
+
+# ---------------------------------------------------------------------------------------------
+# Deck assembly
+
+# Returns the text of a whole session deck: header.sp filled with the cell, its sources and loads
+# and the control lines.
+proc ::bicorner::bench::deck {ctx title sources loads control} {
+    set cell [dict get $ctx cell]
+    set map [dict create \
+        TITLE $title \
+        MODELS [dict get $ctx models] \
+        NETLIST [dict get $ctx netlist] \
+        TEMP [dict get $ctx temp] \
+        OPTIONS [dict get $ctx options] \
+        VDD [dict get $ctx vdd] \
+        PORTS [dict get $cell ports] \
+        CELL [dict get $cell name] \
+        SOURCES [join $sources \n] \
+        LOADS [join $loads \n] \
+        CONTROL [join $control \n]]
+    return [deck::fill [deck::template header] $map header.sp]
+}
+
+# Returns source lines for every input pin of the cell: PWL from LEVELS {PIN level} (constant),
+# overridden by WAVES {PIN pwltext}.
+proc ::bicorner::bench::sources {ctx levels waves} {
+    set vdd [dict get $ctx vdd]
+    set out {}
+    foreach pin [input_pins [dict get $ctx cell]] {
+        if {[dict exists $waves $pin]} {
+            lappend out "[src $pin] $pin 0 pwl([dict get $waves $pin])"
+        } else {
+            set lv [expr {[dict exists $levels $pin] ? [dict get $levels $pin] : 0}]
+            set v [expr {$lv * $vdd}]
+            lappend out "[src $pin] $pin 0 pwl(0 $v 1 $v)"
+        }
+    }
+    return $out
+}
+
+# Returns the cell's input signal pins, in port order.
+proc ::bicorner::bench::input_pins {cell} {
+    set out {}
+    foreach p [dict get $cell ports] {
+        if {[dict exists $cell pins $p direction] && [dict get $cell pins $p direction] eq "input"} {
+            lappend out $p
+        }
+    }
+    return $out
+}
+
+# Returns the cell's output signal pins, in port order.
+proc ::bicorner::bench::output_pins {cell} {
+    set out {}
+    foreach p [dict get $cell ports] {
+        if {[dict exists $cell pins $p direction] && [dict get $cell pins $p direction] eq "output"} {
+            lappend out $p
+        }
+    }
+    return $out
+}
+
+# Returns load lines: a capacitor on each output, named cload_PIN, of CAP farads.
+proc ::bicorner::bench::loads {ctx cap} {
+    set out {}
+    foreach p [output_pins [dict get $ctx cell]] {
+        lappend out "cload_[string tolower $p] $p 0 $cap"
+    }
+    return $out
+}
+
+# Returns the threshold voltage of a percentage attribute of the header, e.g. input_threshold_pct,
+# for an edge.
+proc ::bicorner::bench::vth {ctx attr edge} {
+    return [expr {[dict get $ctx header ${attr}_$edge] / 100.0 * [dict get $ctx vdd]}]
+}
+
+# Returns rise or fall for a level change from LEVEL0.
+proc ::bicorner::bench::dir {level0} {
+    return [expr {$level0 ? "fall" : "rise"}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Constraint arcs: setup/hold and recovery/removal
+
+# Returns the stimulus plan of a constraint arc at one slew pair: a dict with the related pin's
+# static PWL, the timeline (ps) and the criterion settings. R is the relaxed skew (seconds).
+proc ::bicorner::bench::constraint_timeline {ctx arc trel tcon R} {
+    set cell [dict get $ctx cell]
+    set class [cell_class $cell]
+    lassign [closing_edge $cell] rpin redge
+    set rl0 [expr {$redge eq "rise" ? 0 : 1}]
+    set Tr [full_ramp $ctx $trel $redge]
+    set Tc [full_ramp $ctx $tcon rise]
+    set Tcf [full_ramp $ctx $tcon fall]
+    set Rp [expr {$R * 1e12}]
+    set Trp [expr {$Tr * 1e12}]
+    set Tcp [expr {$Tc * 1e12}]
+    if {$class eq "ff"} {
+        # a preamble pulse of the related pin loads the state before the measured edge
+        set tpre [expr {100.0 + $Trp / 2.0}]
+        set tfall [expr {$tpre + 1000.0 + $Trp}]
+        set tclk [expr {ceil($tfall + $Trp / 2.0 + 200.0 + 1.5 * $Rp + $Tcp / 2.0)}]
+        set redges [list [list [expr {$tpre * 1e-12}] $trel] [list [expr {$tfall * 1e-12}] $trel] [list [expr {$tclk * 1e-12}] $trel]]
+    } else {
+        set tclk [expr {ceil(200.0 + 1.5 * $Rp + $Tcp / 2.0 + $Trp / 2.0)}]
+        set redges [list [list [expr {$tclk * 1e-12}] $trel]]
+    }
+    set tstop [expr {ceil($tclk + 1.5 * $Rp + $Tcp + 1000.0)}]
+    return [dict create rpin $rpin redge $redge rl0 $rl0 Tr $Trp Tc [expr {max($Tcp, $Tcf * 1e12)}] \
+        Tc_rise $Tcp Tc_fall [expr {$Tcf * 1e12}] R [format %.2f $Rp] \
+        tclk $tclk tstop $tstop rpwl [pwl_text [edges_pwl $ctx $rl0 $redges]] class $class]
+}
+
+# Returns control lines of one trial: the constrained pin's PWL from edge times (ps expressions),
+# the transient and the criterion, leaving set variable `ok` at 1 (pass) or 0 (fail) and `dmeas`.
+proc ::bicorner::bench::trial {ctx tl pin level0 edges crit} {
+    set vec pwc
+    set lv $level0
+    set fe {}
+    foreach e $edges {
+        lappend fe [list $e [dict get $tl Tc_[dir $lv]]]
+        set lv [expr {1 - $lv}]
+    }
+    set lines [list [control_pwl $ctx $vec $level0 $fe]]
+    lappend lines "  alter @[src $pin]\[pwl\] = $vec"
+    lappend lines "  tran [dict get $ctx tstep] [dict get $tl tstop]p"
+    lappend lines {*}[criterion $ctx $tl $pin $level0 $edges $crit]
+    lappend lines {  set ok = "$&bc_ok"} {  set dmeas = "$&bc_d"}
+    return [join $lines \n]
+}
+
+# Returns the criterion lines (setting vectors okv and d) of a trial kind:
+# capture (related edge to output within $dlim and output at the new level at the end),
+# follow (data edge to output within $dlim, output at the new level at the end),
+# stay (output within the glitch limit of its level from a time on, which is an expression in ps).
+proc ::bicorner::bench::criterion {ctx tl pin level0 edges crit} {
+    set cell [dict get $ctx cell]
+    set vdd [dict get $ctx vdd]
+    set g [expr {[dict get $ctx spec glitch_limit] * $vdd}]
+    lassign [dict get $crit output] out olevel0
+    set olevel1 [expr {1 - $olevel0}]
+    set oedge [dir $olevel0]
+    set vout [vth $ctx output_threshold_pct $oedge]
+    set tstop "[dict get $tl tstop]p"
+    set lines {}
+    switch -- [dict get $crit kind] {
+        capture {
+            set redge [dict get $tl redge]
+            set vrel [vth $ctx input_threshold_pct $redge]
+            set td [format %.2f [expr {[dict exists $crit td] ? [dict get $crit td] :
+                [dict get $tl tclk] - [dict get $tl Tr] / 2.0 - 1.0}]]
+            lappend lines "  let bc_d = -1" \
+                "  meas tran bc_d trig v([dict get $tl rpin]) val=$vrel [dict get $tl redge]=1 td=${td}p targ v($out) val=$vout $oedge=1 td=${td}p"
+            set ql [expr {$olevel1 * $vdd}]
+            lappend lines "  let bc_qe = -1" "  meas tran bc_qe find v($out) at=$tstop" \
+                "  let bc_ok = (bc_d gt 0) and (bc_d le \$dlim) and (abs(bc_qe - $ql) le $g)"
+        }
+        follow {
+            set cedge [dir $level0]
+            set vin [vth $ctx input_threshold_pct $cedge]
+            lappend lines "  let bc_d = -1" \
+                "  meas tran bc_d trig v($pin) val=$vin $cedge=1 targ v($out) val=$vout $oedge=1"
+            set ql [expr {$olevel1 * $vdd}]
+            lappend lines "  let bc_qe = -1" "  meas tran bc_qe find v($out) at=$tstop" \
+                "  let bc_ok = (bc_d gt 0) and (bc_d le \$dlim) and (abs(bc_qe - $ql) le $g)"
+        }
+        stay {
+            # the output must hold level `hold` (0/1) from time `from` (ps expression) to the end
+            set hl [expr {[dict get $crit hold] * $vdd}]
+            lappend lines "  let bc_tf = ([dict get $crit from]) * 1e-12" {  set tfs = "$&bc_tf"} \
+                "  let bc_d = -1" "  let bc_qmin = -1" "  let bc_qmax = -1" \
+                "  meas tran bc_qmin min v($out) from=\$tfs to=$tstop" \
+                "  meas tran bc_qmax max v($out) from=\$tfs to=$tstop" \
+                "  let bc_ok = (bc_qmin gt -1) and (abs(bc_qmin - $hl) le $g) and (abs(bc_qmax - $hl) le $g)"
+        }
+        final {
+            # the output ends within the glitch limit of its new level
+            set ql [expr {(1 - $olevel0) * $vdd}]
+            lappend lines "  let bc_d = 0" "  let bc_qe = -1" "  meas tran bc_qe find v($out) at=$tstop" \
+                "  let bc_ok = (abs(bc_qe - $ql) le $g)"
+        }
+        default { error "unknown criterion [dict get $crit kind]" }
+    }
+    return $lines
+}
+
+# Returns the bisection block (decks/constraint.sp filled) for variable x over [lo, hi] ps.
+proc ::bicorner::bench::bisection {ctx id var lo hi trial save {lopass unbracketed}} {
+    set tol [format %.4f [expr {[dict get $ctx spec tolerance] * 1e12}]]
+    set kmax [expr {[dict get $ctx spec iterations] + 1}]
+    return [deck::fill [deck::template constraint] [dict create ARC $id VAR $var \
+        LO [num_or_var $lo] HI [num_or_var $hi] TOL $tol KMAX $kmax TRIAL $trial SAVE $save LOPASS $lopass] constraint.sp]
+}
+
+# Returns a number formatted to 0.01 (ps), or a control-language variable reference as it is.
+proc ::bicorner::bench::num_or_var {v} {
+    if {[string index $v 0] eq "\$"} { return $v }
+    return [format %.2f $v]
+}
+
+# Returns the edges (ps expressions) of the constrained pin for a trial of a setup_hold arc with
+# setup skew TS and hold skew TH (each a number or "$x").
+proc ::bicorner::bench::pulse_edges {tl ts th} {
+    set tclk [dict get $tl tclk]
+    return [list "$tclk - ($ts)" "$tclk + ($th)"]
+}
+
+# Returns the relaxed skew R (seconds) of a slew pair: both full ramps plus twice the reference
+# delay REF (seconds), never less than the spec's floor.
+proc ::bicorner::bench::relaxed {ctx trel tcon ref} {
+    set cell [dict get $ctx cell]
+    lassign [closing_edge $cell] rpin redge
+    set r [expr {[full_ramp $ctx $tcon rise] + [full_ramp $ctx $trel $redge] + 2.0 * $ref}]
+    return [expr {max($r, [dict get $ctx spec relaxed_floor])}]
+}
+
+# Returns the control lines for one constraint arc at one slew pair (index i of the related
+# transition, j of the constrained one): reference delays at R and 1.5 R, their flatness check,
+# both ends for each polarity and, when CONTOUR > 0, that many contour points between them.
+# Arc ids: ARC/POL/I.J/END with END setup|hold|recovery|removal|ref|contour.K.
+proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode all}} {
+    set cell [dict get $ctx cell]
+    set kind [dict get $arc kind]
+    set pin [dict get $arc pin]
+    set tl [constraint_timeline $ctx $arc $trel $tcon $R]
+    set Rp [dict get $tl R]
+    set Tc [dict get $tl Tc]
+    set tclk [dict get $tl tclk]
+    set p [dict get $ctx spec pushout]
+    lassign [state_output $cell] out inv
+    set lines [list "* ==== [dict get $arc id] slew pair $i.$j: related [dict get $tl rpin] [ps $trel] ps, constrained $pin [ps $tcon] ps, relaxed $Rp ps" \
+        "alter @[src [dict get $tl rpin]]\[pwl\] = \[ [dict get $tl rpwl] \]"]
+    set lo_edge [format %.2f [expr {$Tc - $Rp + 1.0}]]
+    if {$kind eq "setup_hold"} {
+        set pols {rise fall}
+    } else {
+        # the asynchronous pin's release edge is its only constrained edge
+        set act [async_state $cell $pin]
+        set pols [list [expr {[dict get [async_pins $cell] $pin] ? "rise" : "fall"}]]
+    }
+    foreach pol $pols {
+        set base "[dict get $arc id]/$pol/$i.$j"
+        set l0 [expr {$pol eq "rise" ? 0 : 1}]
+        if {$kind eq "setup_hold"} {
+            set ol0 [expr {$l0 ^ $inv}]
+            set crit_s [dict create kind [expr {[dict get $tl class] eq "ff" ? "capture" : "follow"}] output [list $out $ol0]]
+            set ref_edges [pulse_edges $tl $Rp $Rp]
+            set ref2_edges [pulse_edges $tl [expr {1.5 * $Rp}] [expr {1.5 * $Rp}]]
+        } else {
+            set ol0 [expr {$act ^ $inv}]
+            set crit_s [dict create kind capture output [list $out $ol0]]
+            set ref_edges [list "$tclk - $Rp"]
+            set ref2_edges [list "$tclk - [expr {1.5 * $Rp}]"]
+        }
+        if {$mode eq "refs"} {
+            lappend lines "set dlim = 1" [trial $ctx $tl $pin $l0 $ref_edges $crit_s] {set ref1 = "$dmeas"} \
+                "echo \"BC arc=$base/ref0 status=measured value=\$ref1 relaxed=$Rp unit=s\""
+            continue
+        }
+        lappend lines "set dlim = 1" \
+            [trial $ctx $tl $pin $l0 $ref_edges $crit_s] {set ref1 = "$dmeas"} \
+            [trial $ctx $tl $pin $l0 $ref2_edges $crit_s] {set ref2 = "$dmeas"} \
+            {let rel = abs($ref2 - $ref1) / abs($ref1)} {set relv = "$&rel"} \
+            "echo \"BC arc=$base/ref status=measured value=\$ref1 value15=\$ref2 flat=\$relv relaxed=$Rp unit=s\"" \
+            "let dl = \$ref1 * [expr {1.0 + $p}]" {set dlim = "$&dl"} \
+            {set flat = 0} \
+            {if $ref1 gt 0} \
+            {  if $relv le 0.005} {    set flat = 1} {  end} {end} \
+            {if $flat eq 1}
+        if {$kind eq "setup_hold"} {
+            set crit_h [expr {[dict get $tl class] eq "ff" ? $crit_s :
+                [dict create kind stay output [list $out $ol0] hold [expr {1 - $ol0}] from "$tclk + \$x - [expr {$Tc / 2.0}]"]}]
+            lappend lines [bisection $ctx $base/setup ts $lo_edge $Rp \
+                    [trial $ctx $tl $pin $l0 [pulse_edges $tl {$x} $Rp] $crit_s] s_$pol] \
+                [bisection $ctx $base/hold th $lo_edge $Rp \
+                    [trial $ctx $tl $pin $l0 [pulse_edges $tl $Rp {$x}] $crit_h] h_$pol]
+            if {$contour > 0} {
+                lappend lines "if \$s_${pol}_ok eq 1" "if \$h_${pol}_ok eq 1"
+                for {set k 1} {$k <= $contour} {incr k} {
+                    lappend lines "let thv = \$h_$pol + ($Rp - \$h_$pol) * [format %.6f [expr {($k / ($contour + 1.0)) ** 2}]]" {set thk = "$&thv"} \
+                        "let lov = \$s_$pol - 1" "let lo2 = $Tc - \$thk + 1" \
+                        {if lo2 gt lov} {  let lov = lo2} {end} {set clo = "$&lov"} \
+                        [bisection $ctx $base/contour.$k ts {$clo} $Rp \
+                            [trial $ctx $tl $pin $l0 [pulse_edges $tl {$x} {$thk}] $crit_s] c_$k ramp_bound] \
+                        "echo \"BC arc=$base/contour.$k/th status=measured value=\$thk unit=ps\""
+                }
+                lappend lines "end" "end"
+            }
+        } else {
+            set crit_r [dict create kind stay output [list $out $ol0] hold $ol0 \
+                from "$tclk - [expr {[dict get $tl Tr] / 2.0}]"]
+            lappend lines [bisection $ctx $base/recovery ts [expr {-$Rp}] $Rp \
+                    [trial $ctx $tl $pin $l0 [list "$tclk - (\$x)"] $crit_s] r_$pol] \
+                [bisection $ctx $base/removal th [expr {-$Rp}] $Rp \
+                    [trial $ctx $tl $pin $l0 [list "$tclk + (\$x)"] $crit_r] m_$pol]
+        }
+        lappend lines "else"
+        foreach e [expr {$kind eq "setup_hold" ? {setup hold} : {recovery removal}}] {
+            lappend lines "  echo \"BC arc=$base/$e status=unflat value=0 ref=\$ref1 ref15=\$ref2\""
+        }
+        lappend lines "end"
+    }
+    return [join $lines \n]
+}
+
+# Returns the side levels {PIN level} of a constraint arc: asynchronous pins inactive, and for a
+# recovery_removal arc the next_state pin at the level opposite to the asynchronous action.
+proc ::bicorner::bench::constraint_levels {ctx arc} {
+    set cell [dict get $ctx cell]
+    set levels [async_pins $cell]
+    if {[dict get $arc kind] eq "recovery_removal"} {
+        set pin [dict get $arc pin]
+        set act [async_state $cell $pin]
+        dict set levels $pin [expr {1 - [dict get $levels $pin]}]
+        set ns [string trim [dict get $cell ff next_state] {"() }]
+        if {![regexp {^\w+$} $ns]} { error "cell [dict get $cell name]: next_state \"$ns\" is not a single pin" }
+        dict set levels $ns [expr {1 - $act}]
+    }
+    return $levels
+}
+
+# ---------------------------------------------------------------------------------------------
+# Delay and transition tables
+
+# Returns the stimulus of a delay arc at one input transition: a dict with the waveforms {PIN pwl}
+# of the inputs that move, the static levels, the stop time (s) and the measured edges, each
+# {related_pin related_edge occurrence output output_edge after_s}.
+# Kinds: clock (ff closing edge to the state outputs), async (clear/preset pin to an output),
+# data (latch data to output while transparent), enable (latch opening edge to output).
+proc ::bicorner::bench::delay_stimulus {ctx arc trans side} {
+    set cell [dict get $ctx cell]
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    set class [cell_class $cell]
+    lassign [state_output $cell] sout sinv
+    set inv [expr {$to eq $sout ? $sinv : 1 - $sinv}]
+    set kind [delay_kind $cell $arc]
+    set W [expr {[full_ramp $ctx $trans rise] + 4e-9}]
+    set fast 10e-12
+    set levels [async_pins $cell]
+    set waves {}
+    set edges {}
+    switch -- $kind {
+        clock {
+            # three closing edges: load 0, capture 1, capture 0
+            lassign [closing_edge $cell] cpin cedge
+            set c0 [expr {$cedge eq "rise" ? 0 : 1}]
+            set ns [string trim [dict get $cell ff next_state] {"() }]
+            dict set waves $cpin [edges_pwl $ctx $c0 [list [list $W $trans] [list [expr {2*$W}] $trans] \
+                [list [expr {3*$W}] $trans] [list [expr {4*$W}] $trans] [list [expr {5*$W}] $trans]]]
+            dict set waves $ns [edges_pwl $ctx 0 [list [list [expr {2.5*$W}] $fast] [list [expr {4.5*$W}] $fast]]]
+            set e1 [expr {$inv ? "fall" : "rise"}]
+            set e2 [expr {$inv ? "rise" : "fall"}]
+            lappend edges [list $cpin $cedge 2 $to $e1 [expr {3*$W - $W/2}]] [list $cpin $cedge 3 $to $e2 [expr {5*$W - $W/2}]]
+            set tstop [expr {6*$W}]
+        }
+        async {
+            # load the state opposite to the action, move the side pins to SIDE, then assert
+            set act [async_state $cell $from]
+            set off [dict get $levels $from]
+            lassign [closing_edge $cell] cpin cedge
+            set c0 [expr {$cedge eq "rise" ? 0 : 1}]
+            set ns [string trim [dict get $cell ff next_state] {"() }]
+            set cl [dict get $side $cpin]
+            set cwave [list [list [expr {0.5*$W}] $fast]]
+            if {$cl == $c0} { lappend cwave [list [expr {1.2*$W}] $fast] }
+            dict set waves $cpin [edges_pwl $ctx $c0 $cwave]
+            set dl [dict get $side $ns]
+            set dwave {}
+            if {$dl != 1 - $act} { lappend dwave [list [expr {1.5*$W}] $fast] }
+            dict set waves $ns [edges_pwl $ctx [expr {1 - $act}] $dwave]
+            dict set waves $from [edges_pwl $ctx $off [list [list [expr {2*$W}] $trans] [list [expr {3.5*$W}] $fast]]]
+            set oe [expr {($act ^ $inv) ? "rise" : "fall"}]
+            lappend edges [list $from [expr {$off ? "fall" : "rise"}] 1 $to $oe [expr {2*$W - $W/2}]]
+            set tstop [expr {3*$W}]
+        }
+        data {
+            lassign [closing_edge $cell] gpin gedge
+            dict set levels $gpin [expr {$gedge eq "rise" ? 0 : 1}]
+            dict set waves $from [edges_pwl $ctx 0 [list [list $W $trans] [list [expr {2*$W}] $trans]]]
+            set e1 [expr {$inv ? "fall" : "rise"}]
+            set e2 [expr {$inv ? "rise" : "fall"}]
+            lappend edges [list $from rise 1 $to $e1 [expr {$W/2}]] [list $from fall 1 $to $e2 [expr {1.5*$W}]]
+            set tstop [expr {3*$W}]
+        }
+        enable {
+            # closed, data to 1, open (output rises); closed, data to 0, open (output falls)
+            lassign [closing_edge $cell] gpin gedge
+            set g0 [expr {$gedge eq "rise" ? 0 : 1}]
+            set oedge [expr {$gedge eq "rise" ? "fall" : "rise"}]
+            dict set waves $gpin [edges_pwl $ctx $g0 [list [list [expr {0.5*$W}] $fast] [list [expr {2*$W}] $trans] \
+                [list [expr {3*$W}] $fast] [list [expr {4*$W}] $trans]]]
+            set dpin [string trim [dict get $cell latch data_in] {"() }]
+            dict set waves $dpin [edges_pwl $ctx 0 [list [list [expr {1.5*$W}] $fast] [list [expr {3.5*$W}] $fast]]]
+            set e1 [expr {$inv ? "fall" : "rise"}]
+            set e2 [expr {$inv ? "rise" : "fall"}]
+            lappend edges [list $gpin $oedge 1 $to $e1 [expr {1.5*$W}]] [list $gpin $oedge 2 $to $e2 [expr {3.5*$W}]]
+            set tstop [expr {5*$W}]
+        }
+    }
+    return [dict create waves $waves levels $levels edges $edges tstop $tstop kind $kind]
+}
+
+# Returns the kind of a delay arc: clock, async, data or enable (see delay_stimulus).
+proc ::bicorner::bench::delay_kind {cell arc} {
+    set from [dict get $arc from]
+    if {[dict exists [async_pins $cell] $from]} { return async }
+    lassign [closing_edge $cell] cpin cedge
+    set class [cell_class $cell]
+    if {$class eq "ff" && $from eq $cpin} { return clock }
+    if {$class eq "latch" && $from eq $cpin} { return enable }
+    if {$class eq "latch" && $from eq [string trim [dict get $cell latch data_in] {"() }]} { return data }
+    error "cell [dict get $cell name]: no delay bench for [dict get $arc from] -> [dict get $arc to]"
+}
+
+# Returns the side states {{PIN level ...} ...} that a delay arc may be taken in: for an
+# asynchronous arc the closing pin and the next_state pin at either level; else one empty state.
+proc ::bicorner::bench::side_states {ctx arc} {
+    set cell [dict get $ctx cell]
+    if {[delay_kind $cell $arc] ne "async"} { return [list {}] }
+    lassign [closing_edge $cell] cpin
+    set ns [string trim [dict get $cell ff next_state] {"() }]
+    set out {}
+    foreach c {0 1} { foreach d {0 1} { lappend out [dict create $cpin $c $ns $d] } }
+    return $out
+}
+
+# Returns control lines measuring one grid point: loads, transient, and for each measured edge the
+# delay and transition, printed as `BC arc=ID status=measured cell_EDGE= EDGE_transition=`.
+proc ::bicorner::bench::delay_point {ctx id stim cap} {
+    set vdd [dict get $ctx vdd]
+    set derate [dict get $ctx header slew_derate_from_library]
+    set lines {}
+    dict for {pin pts} [dict get $stim waves] {
+        lappend lines "alter @[src $pin]\[pwl\] = \[ [pwl_text $pts] \]"
+    }
+    set cmin [dict get $ctx cmin]
+    foreach p [output_pins [dict get $ctx cell]] { lappend lines "alter cload_[string tolower $p] = $cmin" }
+    set outs [lsort -unique [lmap e [dict get $stim edges] {lindex $e 3}]]
+    foreach o $outs { lappend lines "alter cload_[string tolower $o] = $cap" }
+    lappend lines "tran [dict get $ctx tstep_delay] [format %.4e [dict get $stim tstop]]"
+    set fields {}
+    set n 0
+    foreach e [dict get $stim edges] {
+        lassign $e rp re occ out oe after
+        set vr [vth $ctx input_threshold_pct $re]
+        set vo [vth $ctx output_threshold_pct $oe]
+        set lo [expr {[dict get $ctx header slew_lower_threshold_pct_$oe] / 100.0 * $vdd}]
+        set hi [expr {[dict get $ctx header slew_upper_threshold_pct_$oe] / 100.0 * $vdd}]
+        set td [format %.4e $after]
+        incr n
+        lappend lines "let bc_d$n = -1" "let bc_a$n = -1" "let bc_b$n = -1" \
+            "meas tran bc_d$n trig v($rp) val=$vr $re=$occ targ v($out) val=$vo $oe=1 td=$td" \
+            "meas tran bc_a$n when v($out)=[expr {$oe eq "rise" ? $lo : $hi}] $oe=1 td=$td" \
+            "meas tran bc_b$n when v($out)=[expr {$oe eq "rise" ? $hi : $lo}] $oe=1 td=$td" \
+            "let bc_s$n = (bc_b$n - bc_a$n) / $derate" \
+            "if bc_a$n lt 0" "  let bc_s$n = -1" "end" "if bc_b$n lt 0" "  let bc_s$n = -1" "end"
+        lappend fields "cell_$oe=\$&bc_d$n ${oe}_transition=\$&bc_s$n"
+    }
+    lappend lines "echo \"BC arc=$id status=measured [join $fields { }]\""
+    return $lines
+}
+
+# Returns the integers 0 .. N-1.
+proc ::bicorner::bench::range {n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out $i }
+    return $out
+}
+
+# Returns the pulse polarities a constraint arc is run in: both for setup_hold; for
+# recovery_removal the asynchronous pin's release edge only.
+proc ::bicorner::bench::polarities {ctx arc} {
+    if {[dict get $arc kind] eq "setup_hold"} { return {rise fall} }
+    set off [dict get [async_pins [dict get $ctx cell]] [dict get $arc pin]]
+    return [list [expr {$off ? "rise" : "fall"}]]
+}
+
+# Returns the ends a constraint arc reports per polarity.
+proc ::bicorner::bench::ends {arc} {
+    return [expr {[dict get $arc kind] eq "setup_hold" ? {setup hold} : {recovery removal}}]
+}
+
+# Returns {TIMING_TYPE TABLE POLARITY END ...}: which bisection fills which Liberty table. A
+# constraint is named by the constrained pin's own edge: a pulse 0-1-0 (polarity rise) gives the
+# setup rise_constraint by its first edge and the hold fall_constraint by its second; a pulse
+# 1-0-1 the setup fall_constraint and the hold rise_constraint. A release edge gives recovery and
+# removal tables of that edge.
+proc ::bicorner::bench::table_map {ctx arc} {
+    if {[dict get $arc kind] eq "setup_hold"} {
+        return {setup rise_constraint rise setup setup fall_constraint fall setup
+                hold rise_constraint fall hold hold fall_constraint rise hold}
+    }
+    set e [polarities $ctx $arc]
+    return [list recovery ${e}_constraint $e recovery removal ${e}_constraint $e removal]
+}
+
+# ---------------------------------------------------------------------------------------------
+# min_pulse_width
+
+# Returns the role of a pin for min_pulse_width: clock (ff closing pin), enable (latch enable pin)
+# or async (clear/preset pin).
+proc ::bicorner::bench::pulse_role {cell pin} {
+    if {[dict exists [async_pins $cell] $pin]} { return async }
+    lassign [closing_edge $cell] cpin
+    if {$pin eq $cpin} { return [expr {[cell_class $cell] eq "ff" ? "clock" : "enable"}] }
+    error "cell [dict get $cell name]: no min_pulse_width bench for pin $pin"
+}
+
+# Returns {waves levels block ids} for the min_pulse_width bisection of PIN at LEVEL (high|low),
+# input transition TRANS: the static waves of the other pins, the bisection block on the pulse
+# width (ps, 50% to 50%) and the status ids. A pulse no wider than its full-swing ramps that
+# passes gives status ramp_bound: the width is bounded by the ramp, not by the cell.
+proc ::bicorner::bench::pulse_block {ctx arc level i trans} {
+    set cell [dict get $ctx cell]
+    set pin [dict get $arc pin]
+    set role [pulse_role $cell $pin]
+    lassign [state_output $cell] out inv
+    set T [expr {[full_ramp $ctx $trans rise] * 1e12}]
+    set Tf [expr {[full_ramp $ctx $trans fall] * 1e12}]
+    set Tm [expr {max($T, $Tf)}]
+    set lo [expr {$Tm}]
+    set hi [expr {max(2000.0, 3.0 * $Tm + 1000.0)}]
+    set fast 10e-12
+    set levels [async_pins $cell]
+    set waves {}
+    set id "[dict get $arc id]/$level/$i"
+    switch -- $role {
+        clock {
+            lassign [closing_edge $cell] cpin cedge
+            set c0 [expr {$cedge eq "rise" ? 0 : 1}]
+            set ns [string trim [dict get $cell ff next_state] {"() }]
+            set e1 [expr {200.0 + $Tm / 2.0}]
+            # the closing-direction pulse captures; the other one opens the master first
+            set closing [expr {($level eq "high") == ($c0 == 0)}]
+            if {$closing} {
+                set e2 [expr {$e1 + 1000.0 + $Tm}]
+                set tp [expr {$e2 + 1000.0 + $Tm}]
+                set pre [list $e1 $e2]
+                dict set waves $ns [edges_pwl $ctx 0 [list [list [expr {($e2 + 500.0) * 1e-12}] $fast]]]
+                set edges [list {*}$pre $tp "$tp + (\$x)"]
+                set td [expr {$tp - $Tm / 2.0 - 1.0}]
+            } else {
+                set tp [expr {$e1 + 1500.0 + $Tm}]
+                dict set waves $ns [edges_pwl $ctx 0 [list [list [expr {($e1 + 500.0 + $Tm) * 1e-12}] $fast]]]
+                set edges [list $e1 $tp "$tp + (\$x)"]
+                set td $tp
+            }
+            set ol0 [expr {0 ^ $inv}]
+            set crit [dict create kind capture output [list $out $ol0] td $td]
+            set l0 $c0
+        }
+        enable {
+            lassign [closing_edge $cell] gpin gedge
+            set g0 [expr {$gedge eq "rise" ? 0 : 1}]
+            set dpin [string trim [dict get $cell latch data_in] {"() }]
+            set e1 [expr {200.0 + $Tm / 2.0}]
+            set tp [expr {$e1 + 1500.0 + $Tm}]
+            dict set waves $dpin [edges_pwl $ctx 0 [list [list [expr {($e1 + 500.0 + $Tm) * 1e-12}] $fast]]]
+            set edges [list $e1 $tp "$tp + (\$x)"]
+            set crit [dict create kind final output [list $out [expr {0 ^ $inv}]]]
+            set l0 $g0
+        }
+        async {
+            set act [async_state $cell $pin]
+            set off [dict get $levels $pin]
+            lassign [closing_edge $cell] cpin cedge
+            set c0 [expr {$cedge eq "rise" ? 0 : 1}]
+            set ns [string trim [dict get $cell ff next_state] {"() }]
+            dict set levels $ns [expr {1 - $act}]
+            dict set waves $cpin [edges_pwl $ctx $c0 [list [list 200e-12 $fast]]]
+            set tp [expr {1500.0 + $Tm}]
+            set edges [list $tp "$tp + (\$x)"]
+            set crit [dict create kind final output [list $out [expr {(1 - $act) ^ $inv}]]]
+            set l0 $off
+        }
+    }
+    set tstop [expr {ceil($tp + $hi + $Tm + 1500.0)}]
+    set tl [dict create rpin $pin redge [expr {$l0 ? "fall" : "rise"}] tclk $tp Tr $Tm tstop $tstop \
+        Tc_rise $T Tc_fall $Tf class [cell_class $cell]]
+    if {$role eq "clock"} {
+        # the capturing edge of a pulse in the other direction is its second edge
+        dict set tl redge [lindex {rise fall} $c0]
+    }
+    set lines [list "* ==== $id: [dict get $arc pin] $level pulse, transition [ps $trans] ps" "set dlim = 1" \
+        [trial $ctx $tl $pin $l0 [lreplace $edges end end "$tp + $hi"] $crit] {set ref1 = "$dmeas"} \
+        "let dl = \$ref1 * [expr {1.0 + [dict get $ctx spec pushout]}]" {set dlim = "$&dl"} \
+        [bisection $ctx $id width $lo $hi [trial $ctx $tl $pin $l0 $edges $crit] p_$i ramp_bound]]
+    return [dict create waves $waves levels $levels block [join $lines \n] ids [list $id]]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Pin capacitance
+
+# Returns {levels waves lines ids} measuring the input capacitance of PIN as charge over swing:
+# the pin rises and falls once with transition TRANS; each edge's charge from its source,
+# integrated from the ramp's start to 1 ns after its end, over the supply.
+proc ::bicorner::bench::cap_block {ctx pin trans} {
+    set cell [dict get $ctx cell]
+    set vdd [dict get $ctx vdd]
+    set levels [async_pins $cell]
+    dict unset levels $pin
+    set full [full_ramp $ctx $trans rise]
+    set t1 2e-9
+    set t2 [expr {$t1 + $full + 3e-9}]
+    set tstop [expr {$t2 + $full + 2e-9}]
+    set waves [dict create $pin [edges_pwl $ctx 0 [list [list $t1 $trans] [list $t2 $trans]]]]
+    set id "capacitance.$pin"
+    set s [src $pin]
+    set lines [list "* ==== $id" "tran 5p [format %.4e $tstop]" \
+        "let bc_qr = 0" "let bc_qf = 0" \
+        "meas tran bc_qr integ i($s) from=[format %.4e [expr {$t1 - $full}]] to=[format %.4e [expr {$t1 + $full + 1e-9}]]" \
+        "meas tran bc_qf integ i($s) from=[format %.4e [expr {$t2 - $full}]] to=[format %.4e [expr {$t2 + $full + 1e-9}]]" \
+        "let bc_cr = abs(bc_qr) / $vdd" "let bc_cf = abs(bc_qf) / $vdd" \
+        "echo \"BC arc=$id status=measured rise_capacitance=\$&bc_cr fall_capacitance=\$&bc_cf unit=F\""]
+    return [dict create levels $levels waves $waves lines $lines ids [list $id]]
+}
+
+# Returns the integers 1 .. N.
+proc ::bicorner::bench::range1 {n} {
+    return [lmap i [range $n] {expr {$i + 1}}]
+}

@@ -1,0 +1,251 @@
+# libwrite.tcl: the `write` and `merge` steps. A cell's Liberty group from its measured parts
+# (no simulation here), and the library of an environment from the kit's header values and the
+# cells' groups. Table values are the project's own ngspice figures; from the kit come only the
+# header's units, thresholds, derate and operating conditions, the cells' area (LEF), pins,
+# directions, functions and ff/latch groups, and the delay index values.
+
+namespace eval ::bicorner::libwrite {
+    namespace path ::bicorner
+    # Pin attributes taken from the kit; every other pin figure is measured here.
+    variable pin_attrs {direction clock function related_power_pin related_ground_pin}
+    # Simple attributes of pg_pin groups taken from the kit.
+    variable pg_attrs {pg_type voltage_name related_bias_pin physical_connection}
+}
+
+# Returns {text misses}: the Liberty text of cell CELLNAME's group (a library group holding only
+# it, so that it reads alone) and its misses, one line per table left out:
+# `CELL/PIN/TIMING_TYPE/TABLE status detail`. PARTS is a dict {constraint pulse delay cap} of
+# part dicts, KIT the kit dict of the environment.
+proc ::bicorner::libwrite::cell_fragment {kit cellname parts} {
+    variable pin_attrs
+    variable pg_attrs
+    set header [dict get $kit header]
+    set cell [dict get $kit cells $cellname]
+    set ts [dict get $header time_scale]
+    set cs [dict get $header cap_scale]
+    set misses {}
+    # timing groups per pin, in the order the parts give them
+    set timing {}
+    set caps {}
+    set maxcap {}
+    set maxtrans {}
+    if {[dict exists $parts cap]} { set caps [dict get $parts cap pins] }
+    if {[dict exists $parts constraint]} {
+        foreach arc [dict get $parts constraint arcs] {
+            dict for {ttype tabs} [dict get $arc tables] {
+                set body [list [liberty::simple related_pin [dict get $arc related_pin] 1]]
+                lappend body [liberty::simple timing_type $ttype 0]
+                set n 0
+                foreach table {rise_constraint fall_constraint} {
+                    if {![dict exists $tabs $table]} continue
+                    set t [dict get $tabs $table]
+                    set bad [bad_entries $t]
+                    if {[llength $bad]} {
+                        lappend misses "$cellname/[dict get $arc pin]/$ttype/$table [join $bad { }]"
+                        continue
+                    }
+                    lappend body [table_group $table constraint [dict get $t index_1] [dict get $t index_2] \
+                        [dict get $t values] $ts $ts $ts]
+                    incr n
+                }
+                if {$n} { dict lappend timing [dict get $arc pin] [liberty::group timing {} $body] }
+            }
+        }
+    }
+    if {[dict exists $parts pulse]} {
+        foreach arc [dict get $parts pulse arcs] {
+            set body [list [liberty::simple related_pin [dict get $arc pin] 1] [liberty::simple timing_type min_pulse_width 0]]
+            set n 0
+            dict for {table t} [dict get $arc tables] {
+                set bad [bad_entries $t]
+                if {[llength $bad]} {
+                    lappend misses "$cellname/[dict get $arc pin]/min_pulse_width/$table [join $bad { }]"
+                    continue
+                }
+                lappend body [table_group $table mpw [dict get $t index_1] {} [list [dict get $t values]] $ts {} $ts]
+                incr n
+            }
+            if {$n} { dict lappend timing [dict get $arc pin] [liberty::group timing {} $body] }
+        }
+    }
+    if {[dict exists $parts delay]} {
+        foreach arc [dict get $parts delay arcs] {
+            set from [dict get $arc from]
+            set to [dict get $arc to]
+            if {[dict exists $arc miss] && [dict get $arc miss] ne ""} {
+                lappend misses "$cellname/$to/[dict get $arc id]/all [dict get $arc miss]"
+                continue
+            }
+            lassign [timing_words $cell $arc] ttype sense
+            set body [list [liberty::simple related_pin $from 1] [liberty::simple timing_sense $sense 0] \
+                [liberty::simple timing_type $ttype 0]]
+            foreach q {cell_rise rise_transition cell_fall fall_transition} {
+                if {![dict exists $arc tables $q]} continue
+                set t [dict get $arc tables $q]
+                lappend body [table_group $q delay [dict get $t index_1] [dict get $t index_2] \
+                    [dict get $t values] $ts $cs $ts]
+                set mc [lindex [dict get $t index_2] end]
+                if {$maxcap eq "" || $mc > [dict get $maxcap $to]} { dict set maxcap $to $mc }
+            }
+            dict lappend timing $to [liberty::group timing {} $body]
+        }
+    }
+    # the cell group
+    set body [list [liberty::simple area [dict get $cell area] 0]]
+    dict for {pg attrs} [dict get $cell pg_pins] {
+        set pb {}
+        foreach a $pg_attrs {
+            if {[dict exists $attrs $a]} { lappend pb [liberty::simple $a [dict get $attrs $a] [expr {$a ne "pg_type"}]] }
+        }
+        lappend body [liberty::group pg_pin [list $pg] $pb]
+    }
+    foreach kind {ff latch statetable} {
+        if {![dict exists $cell $kind]} continue
+        set g [dict get $cell $kind]
+        set gb {}
+        dict for {k v} $g {
+            if {$k eq "args"} continue
+            lappend gb [liberty::simple $k $v 1]
+        }
+        lappend body [liberty::group $kind [dict get $g args] $gb]
+    }
+    foreach pin [dict get $cell ports] {
+        if {![dict exists $cell pins $pin]} continue
+        set attrs [dict get $cell pins $pin]
+        set pb {}
+        foreach a $pin_attrs {
+            if {[dict exists $attrs $a]} {
+                lappend pb [liberty::simple $a [dict get $attrs $a] [expr {$a in {function related_power_pin related_ground_pin}}]]
+            }
+        }
+        if {[dict exists $caps $pin]} {
+            set r [expr {[dict get $caps $pin rise_capacitance] / $cs}]
+            set f [expr {[dict get $caps $pin fall_capacitance] / $cs}]
+            lappend pb [liberty::simple capacitance [liberty::num [expr {($r + $f) / 2.0}]] 0] \
+                [liberty::simple rise_capacitance [liberty::num $r] 0] \
+                [liberty::simple fall_capacitance [liberty::num $f] 0]
+        }
+        if {[dict exists $maxcap $pin]} {
+            lappend pb [liberty::simple max_capacitance [liberty::num [expr {[dict get $maxcap $pin] / $cs}]] 0]
+        }
+        if {[dict exists $timing $pin]} { lappend pb {*}[dict get $timing $pin] }
+        lappend body [liberty::group pin [list $pin] $pb]
+    }
+    set cg [liberty::group cell [list $cellname] $body]
+    return [list [liberty::write $cg] $misses]
+}
+
+# Returns the entries of a table that have no value, as `I.J:status` (or `I:status`).
+proc ::bicorner::libwrite::bad_entries {t} {
+    set out {}
+    set st [dict get $t status]
+    if {[llength [lindex $st 0]] <= 1 && ![dict exists $t index_2]} {
+        foreach s $st i [bench::range [llength $st]] {
+            if {$s ne "converged"} { lappend out "$i:$s" }
+        }
+        return $out
+    }
+    foreach row $st i [bench::range [llength $st]] {
+        foreach s $row j [bench::range [llength $row]] {
+            if {$s ne "converged"} { lappend out "$i.$j:$s" }
+        }
+    }
+    return $out
+}
+
+# Returns a table group: TYPE (TEMPLATE_KIND_NxM) with index_1 scaled by S1, index_2 by S2 and
+# values by SV (seconds and farads to the library's units).
+proc ::bicorner::libwrite::table_group {type kind idx1 idx2 values s1 s2 sv} {
+    set i1 [lmap x $idx1 {expr {$x / $s1}}]
+    set i2 [lmap x $idx2 {expr {$x / $s2}}]
+    set v [lmap row $values {lmap x $row {expr {$x / $sv}}}]
+    set name [template_name $kind [llength $i1] [llength $i2]]
+    return [liberty::make_table $type $name $i1 $i2 $v]
+}
+
+# Returns the lu_table_template name of a table kind and size.
+proc ::bicorner::libwrite::template_name {kind n m} {
+    return [expr {$m ? "${kind}_template_${n}x${m}" : "${kind}_template_${n}"}]
+}
+
+# Returns {timing_type timing_sense} of a delay arc from the cell's function.
+proc ::bicorner::libwrite::timing_words {cell arc} {
+    switch -- [dict get $arc kind] {
+        clock {
+            lassign [bench::closing_edge $cell] pin edge
+            return [list [expr {$edge eq "rise" ? "rising_edge" : "falling_edge"}] non_unate]
+        }
+        async {
+            set tt [dict get $arc timing_type]
+            if {$tt eq ""} { set tt [expr {[bench::async_state $cell [dict get $arc from]] ? "preset" : "clear"}] }
+            lassign [bench::state_output $cell] sout sinv
+            set inv [expr {[dict get $arc to] eq $sout ? $sinv : 1 - $sinv}]
+            set off [dict get [bench::async_pins $cell] [dict get $arc from]]
+            # active-low pin driving the output low: positive_unate
+            set act [bench::async_state $cell [dict get $arc from]]
+            set out_level [expr {$act ^ $inv}]
+            set sense [expr {($off == 1) == ($out_level == 0) ? "positive_unate" : "negative_unate"}]
+            return [list $tt $sense]
+        }
+        data { return [list combinational positive_unate] }
+        enable {
+            lassign [bench::closing_edge $cell] pin edge
+            return [list [expr {$edge eq "rise" ? "falling_edge" : "rising_edge"}] non_unate]
+        }
+    }
+    error "no timing words for [dict get $arc kind]"
+}
+
+# Returns the library group text of an environment: the kit header's units, thresholds, derate
+# and operating conditions, the lu_table_templates the cells use, and the cells' groups (texts
+# of cell fragments), under the library name NAME.
+proc ::bicorner::libwrite::library {kit name fragments} {
+    set h [dict get $kit header]
+    set body [list [liberty::cplx technology [list cmos] {1}]]
+    lappend body [liberty::simple delay_model [dict get $h delay_model] 0]
+    foreach a {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
+        lappend body [liberty::simple $a [dict get $h $a] 1]
+    }
+    lassign [dict get $h capacitive_load_unit] cv cu
+    lappend body [liberty::cplx capacitive_load_unit [list $cv $cu] {0 1}]
+    foreach a {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+               output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+               slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library
+               nom_voltage nom_temperature nom_process} {
+        lappend body [liberty::simple $a [dict get $h $a] 0]
+    }
+    dict for {pg v} [dict get $h voltage_map] {
+        lappend body [liberty::cplx voltage_map [list $pg $v] {0 0}]
+    }
+    dict for {oc c} [dict get $h operating_conditions] {
+        set ob {}
+        foreach a {voltage process temperature tree_type} {
+            if {[dict exists $c $a]} { lappend ob [liberty::simple $a [dict get $c $a]] }
+        }
+        lappend body [liberty::group operating_conditions [list $oc] $ob]
+    }
+    lappend body [liberty::simple default_operating_conditions [dict get $h default_operating_conditions] 1]
+    # templates named in the fragments
+    set cells {}
+    set used {}
+    foreach text $fragments {
+        set g [liberty::read_string $text fragment]
+        lappend cells $g
+        foreach {all kind n m} [regexp -all -inline {(delay|constraint|mpw)_template_([0-9]+)(?:x([0-9]+))?} $text] {
+            dict set used $all [list $kind $n $m]
+        }
+    }
+    foreach t [lsort [dict keys $used]] {
+        lassign [dict get $used $t] kind n m
+        set vars [dict get {delay {input_net_transition total_output_net_capacitance}
+                            constraint {related_pin_transition constrained_pin_transition}
+                            mpw {related_pin_transition}} $kind]
+        set tb [list [liberty::simple variable_1 [lindex $vars 0] 0]]
+        if {$m ne ""} { lappend tb [liberty::simple variable_2 [lindex $vars 1] 0] }
+        lappend tb [liberty::cplx index_1 [list [join [bench::range1 $n] {, }]] {1}]
+        if {$m ne ""} { lappend tb [liberty::cplx index_2 [list [join [bench::range1 $m] {, }]] {1}] }
+        lappend body [liberty::group lu_table_template [list $t] $tb]
+    }
+    lappend body {*}$cells
+    return [liberty::write [liberty::group library [list $name] $body]]
+}

@@ -1,0 +1,633 @@
+# spec.tcl: reads a spec file (spec/*.spec) into a dict.
+#
+# A spec file is a list of Tcl commands evaluated in a safe interpreter in which every
+# built-in command is hidden; the only commands are aliases into this reader. Each alias
+# checks its arguments and appends a record to the interpreter's ::records; the reader
+# applies the records in file order. Times are written in ns or ps and capacitances in pF,
+# as the command names say; the returned dict holds seconds and farads.
+#
+# Every error reads "FILE:LINE: message", LINE being the line of the failing command in the
+# file (inside a cell body, the line of the inner command); a setting missing from the whole
+# file reads "FILE: message".
+
+namespace eval ::bicorner::spec {
+    namespace export read
+}
+
+# Returns the top-level commands of a spec file.
+proc ::bicorner::spec::top_commands {} {
+    return {kit library netlist environment build pushout glitch_limit bisection
+        relaxed_floor_ns reference_slews_ns constraint_index_ns delay_index between_points
+        contour_points cell}
+}
+
+# Returns the commands of a cell body.
+proc ::bicorner::spec::cell_commands {} {
+    return {setup_hold recovery_removal delay min_pulse_width capacitance}
+}
+
+# Returns the spec dict of the file PATH (see architecture.md, section 1 and the reader's
+# keys: file name sha256 kit kit_root library netlist environments build pushout
+# glitch_limit tolerance iterations relaxed_floor reference_slews constraint_index
+# delay_index between_points contour_points cells).
+proc ::bicorner::spec::read {path} {
+    if {![file isfile $path]} {
+        return -code error "$path: spec file does not exist"
+    }
+    set f [open $path rb]
+    set bytes [::read $f]
+    close $f
+    set text [encoding convertfrom utf-8 $bytes]
+    package require sha256
+
+    set st [dict create file $path name [file rootname [file tail $path]] \
+        sha256 [::sha2::sha256 -hex -- $bytes] \
+        netlist plain pushout 0.1 glitch_limit 0.1 relaxed_floor 2e-9 delay_index kit \
+        between_points [dict create error_pct 5.0 error_ps 2e-12 max_added 4] \
+        contour_points 5 environments {} cells {} seen {}]
+
+    set i [interp create -safe]
+    try {
+        foreach c [$i eval {info commands}] {
+            $i hide $c
+        }
+        set_commands $i [top_commands]
+        foreach {line cmd} [split_commands $path $text 1] {
+            foreach rec [eval_command $i $path $line $cmd] {
+                if {[lindex $rec 0] eq "cell"} {
+                    set st [read_cell $i $path $st $line $cmd $rec]
+                } else {
+                    set st [apply_record $path $st $line $rec]
+                }
+            }
+        }
+    } finally {
+        interp delete $i
+    }
+    return [finish $path $st]
+}
+
+# Returns nothing; makes NAMES the only alias commands of interpreter I.
+proc ::bicorner::spec::set_commands {i names} {
+    foreach c [concat [top_commands] [cell_commands]] {
+        if {$c in [$i aliases]} {
+            interp alias $i $c {}
+        }
+    }
+    foreach c $names {
+        interp alias $i $c {} ::bicorner::spec::command $i $c
+    }
+}
+
+# Returns the list {LINE TEXT ...} of the commands of TEXT, LINE counting from FIRST.
+# A command stands on one line, except that a line ending in an open brace continues to
+# the line that closes it. Any other line that leaves a brace, quote or bracket open is an
+# error naming that line.
+proc ::bicorner::spec::split_commands {path text first} {
+    set out {}
+    set lines [split $text \n]
+    set n [llength $lines]
+    for {set k 0} {$k < $n} {incr k} {
+        set l [lindex $lines $k]
+        set trimmed [string trim $l]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
+        if {[info complete $l]} {
+            lappend out [expr {$first + $k}] $l
+            continue
+        }
+        if {[string index $trimmed end] ne "\{"} {
+            return -code error "$path:[expr {$first + $k}]: unbalanced brace or quote"
+        }
+        set buf $l
+        set start $k
+        while {![info complete $buf]} {
+            incr k
+            if {$k >= $n} {
+                # The body never closes: report a garbled inner line if there is one.
+                split_commands $path [join [lrange $lines [expr {$start + 1}] end] \n] \
+                    [expr {$first + $start + 1}]
+                return -code error "$path:[expr {$first + $start}]: brace opened here is not closed"
+            }
+            append buf \n [lindex $lines $k]
+        }
+        lappend out [expr {$first + $start}] $buf
+    }
+    return $out
+}
+
+# Returns the records made by evaluating command text CMD (at line LINE) in interpreter I.
+proc ::bicorner::spec::eval_command {i path line cmd} {
+    interp invokehidden $i set ::records {}
+    if {[catch {$i eval $cmd} msg]} {
+        if {[regexp {^invalid command name "(.*)"$} $msg -> name]} {
+            set msg "unknown command '$name'"
+        }
+        return -code error "$path:$line: $msg"
+    }
+    return [interp invokehidden $i set ::records]
+}
+
+# Returns nothing; the alias behind every spec command: checks the arguments of command
+# NAME and appends its record to ::records of interpreter I.
+proc ::bicorner::spec::command {i name args} {
+    set rec [cmd_$name {*}$args]
+    interp invokehidden $i lappend ::records $rec
+    return
+}
+
+# Returns the double of TEXT, a plain decimal number; errors naming WHAT otherwise.
+proc ::bicorner::spec::number {what text} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
+        return -code error "$what: '$text' is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+# Returns the double of decimal TEXT times 10**EXP, rounded once from the decimal.
+proc ::bicorner::spec::si {what text exp} {
+    number $what $text
+    regexp {^([^eE]+)(?:[eE]([+-]?[0-9]+))?$} $text -> mant e
+    if {$e eq ""} {set e 0}
+    return [expr {double("${mant}e[expr {[scan $e %d] + $exp}]")}]
+}
+
+# Returns integer TEXT checked to lie in LO..HI.
+proc ::bicorner::spec::integer {what text lo hi} {
+    if {![regexp {^[0-9]+$} $text]} {
+        return -code error "$what: '$text' is not an integer"
+    }
+    set v [scan $text %d]
+    if {$v < $lo || $v > $hi} {
+        return -code error "$what: $v is outside $lo..$hi"
+    }
+    return $v
+}
+
+# Returns the double of TEXT checked to lie strictly between LO and HI.
+proc ::bicorner::spec::open_range {what text lo hi} {
+    set v [number $what $text]
+    if {!($v > $lo && $v < $hi)} {
+        return -code error "$what: $text is outside the open range $lo..$hi"
+    }
+    return $v
+}
+
+# Returns the double of TEXT times 10**EXP, checked to be greater than 0.
+proc ::bicorner::spec::positive {what text exp} {
+    set v [si $what $text $exp]
+    if {!($v > 0)} {
+        return -code error "$what: $text is not greater than 0"
+    }
+    return $v
+}
+
+# Returns NAME checked to be a plain name (letters, digits, underscore).
+proc ::bicorner::spec::name {what text} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $text]} {
+        return -code error "$what: '$text' is not a name"
+    }
+    return $text
+}
+
+# Returns a dict OPTION -> value of ARGS for command CMD; ALLOWED lists the options,
+# REQUIRED those that must be given.
+proc ::bicorner::spec::options {cmd arglist allowed required} {
+    set out {}
+    foreach {opt value} $arglist {
+        if {$opt ni $allowed} {
+            return -code error "$cmd: unknown option '$opt' (expected [join $allowed {, }])"
+        }
+    }
+    if {[llength $arglist] % 2} {
+        return -code error "$cmd: option '[lindex $arglist end]' has no value"
+    }
+    foreach {opt value} $arglist {
+        if {[dict exists $out $opt]} {
+            return -code error "$cmd: option '$opt' is given twice"
+        }
+        dict set out $opt $value
+    }
+    foreach opt $required {
+        if {![dict exists $out $opt]} {
+            return -code error "$cmd: option '$opt' is missing"
+        }
+    }
+    return $out
+}
+
+# Returns nothing; errors unless ARGS has exactly N words for command CMD with usage USAGE.
+proc ::bicorner::spec::arity {cmd arglist n usage} {
+    if {[llength $arglist] != $n} {
+        return -code error "$cmd: expected '$cmd $usage'"
+    }
+}
+
+# Record makers, one for each command: each returns {COMMAND VALUE ...}, values in SI units.
+
+# Returns {kit NAME}.
+proc ::bicorner::spec::cmd_kit {args} {
+    arity kit $args 1 NAME
+    set n [lindex $args 0]
+    if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $n] || $n in {. ..}} {
+        return -code error "kit: '$n' is not a kit name"
+    }
+    return [list kit $n]
+}
+
+# Returns {library NAME}.
+proc ::bicorner::spec::cmd_library {args} {
+    arity library $args 1 NAME
+    return [list library [name library [lindex $args 0]]]
+}
+
+# Returns {netlist plain|extracted}.
+proc ::bicorner::spec::cmd_netlist {args} {
+    arity netlist $args 1 plain|extracted
+    set v [lindex $args 0]
+    if {$v ni {plain extracted}} {
+        return -code error "netlist: '$v' is neither plain nor extracted"
+    }
+    return [list netlist $v]
+}
+
+# Returns {environment NAME CORNER}.
+proc ::bicorner::spec::cmd_environment {args} {
+    if {[llength $args] < 1} {
+        return -code error "environment: expected 'environment NAME -liberty CORNER'"
+    }
+    set env [name environment [lindex $args 0]]
+    set o [options environment [lrange $args 1 end] -liberty -liberty]
+    return [list environment $env [name "environment $env: -liberty" [dict get $o -liberty]]]
+}
+
+# Returns {build {ENV ...}}.
+proc ::bicorner::spec::cmd_build {args} {
+    if {[llength $args] < 1} {
+        return -code error "build: expected 'build ENV ?ENV ...?'"
+    }
+    foreach e $args {
+        name build $e
+        if {[llength [lsearch -all -exact $args $e]] > 1} {
+            return -code error "build: environment '$e' is named twice"
+        }
+    }
+    return [list build $args]
+}
+
+# Returns {pushout FRACTION}.
+proc ::bicorner::spec::cmd_pushout {args} {
+    arity pushout $args 1 FRACTION
+    return [list pushout [open_range pushout [lindex $args 0] 0 1]]
+}
+
+# Returns {glitch_limit FRACTION}.
+proc ::bicorner::spec::cmd_glitch_limit {args} {
+    arity glitch_limit $args 1 FRACTION
+    return [list glitch_limit [open_range glitch_limit [lindex $args 0] 0 1]]
+}
+
+# Returns {bisection TOLERANCE_S ITERATIONS}.
+proc ::bicorner::spec::cmd_bisection {args} {
+    set o [options bisection $args {-tolerance_ps -iterations} {-tolerance_ps -iterations}]
+    return [list bisection \
+        [positive "bisection -tolerance_ps" [dict get $o -tolerance_ps] -12] \
+        [integer "bisection -iterations" [dict get $o -iterations] 1 64]]
+}
+
+# Returns {relaxed_floor_ns SECONDS}.
+proc ::bicorner::spec::cmd_relaxed_floor_ns {args} {
+    arity relaxed_floor_ns $args 1 NS
+    return [list relaxed_floor_ns [positive relaxed_floor_ns [lindex $args 0] -9]]
+}
+
+# Returns {reference_slews_ns {related S constrained S}}.
+proc ::bicorner::spec::cmd_reference_slews_ns {args} {
+    set o [options reference_slews_ns $args {-related -constrained} {-related -constrained}]
+    return [list reference_slews_ns [dict create \
+        related [positive "reference_slews_ns -related" [dict get $o -related] -9] \
+        constrained [positive "reference_slews_ns -constrained" [dict get $o -constrained] -9]]]
+}
+
+# Returns {constraint_index_ns {S ...}}.
+proc ::bicorner::spec::cmd_constraint_index_ns {args} {
+    arity constraint_index_ns $args 1 {{NS NS ...}}
+    set l [lindex $args 0]
+    if {[catch {llength $l}] || [llength $l] < 2} {
+        return -code error "constraint_index_ns: expected a list of at least 2 values"
+    }
+    set out {}
+    foreach t $l {
+        set v [positive constraint_index_ns $t -9]
+        if {[llength $out] && !($v > [lindex $out end])} {
+            return -code error "constraint_index_ns: $t does not increase on the value before it"
+        }
+        lappend out $v
+    }
+    return [list constraint_index_ns $out]
+}
+
+# Returns {delay_index kit}.
+proc ::bicorner::spec::cmd_delay_index {args} {
+    arity delay_index $args 1 kit
+    if {[lindex $args 0] ne "kit"} {
+        return -code error "delay_index: '[lindex $args 0]' is not kit (the only index this release takes)"
+    }
+    return [list delay_index kit]
+}
+
+# Returns {between_points {error_pct P error_ps S max_added N}}.
+proc ::bicorner::spec::cmd_between_points {args} {
+    set all {-error_pct -error_ps -max_added}
+    set o [options between_points $args $all $all]
+    return [list between_points [dict create \
+        error_pct [positive "between_points -error_pct" [dict get $o -error_pct] 0] \
+        error_ps [positive "between_points -error_ps" [dict get $o -error_ps] -12] \
+        max_added [integer "between_points -max_added" [dict get $o -max_added] 0 64]]]
+}
+
+# Returns {contour_points N}.
+proc ::bicorner::spec::cmd_contour_points {args} {
+    arity contour_points $args 1 N
+    return [list contour_points [integer contour_points [lindex $args 0] 1 64]]
+}
+
+# Returns {cell NAME BODY}.
+proc ::bicorner::spec::cmd_cell {args} {
+    arity cell $args 2 {NAME BODY}
+    return [list cell [name cell [lindex $args 0]] [lindex $args 1]]
+}
+
+# Cell-level record makers: each returns {arc ARCDICT} or {capacitance PINS}.
+
+# Returns {arc ARCDICT} of kind setup_hold.
+proc ::bicorner::spec::cmd_setup_hold {args} {
+    return [list arc [constraint_arc setup_hold $args {-related -when -side_states}]]
+}
+
+# Returns {arc ARCDICT} of kind recovery_removal.
+proc ::bicorner::spec::cmd_recovery_removal {args} {
+    return [list arc [constraint_arc recovery_removal $args {-related}]]
+}
+
+# Returns the ARCDICT of constraint command KIND with ARGS, taking options ALLOWED.
+proc ::bicorner::spec::constraint_arc {kind arglist allowed} {
+    if {[llength $arglist] < 1} {
+        return -code error "$kind: expected '$kind PIN -related PIN ...'"
+    }
+    set pin [name "$kind pin" [lindex $arglist 0]]
+    set o [options $kind [lrange $arglist 1 end] $allowed -related]
+    set related [name "$kind -related" [dict get $o -related]]
+    set when [expect_when $kind $o]
+    set side {}
+    if {[dict exists $o -side_states]} {
+        set side [side_states $kind [dict get $o -side_states]]
+    }
+    return [dict create kind $kind id $kind.$pin.$related pin $pin related $related \
+        when $when side_states $side]
+}
+
+# Returns the -when expression of option dict O, or "" when absent.
+proc ::bicorner::spec::expect_when {cmd o} {
+    if {![dict exists $o -when]} {
+        return ""
+    }
+    set w [string trim [dict get $o -when]]
+    if {$w eq "" || ![regexp {^[A-Za-z0-9_!&|^()' *+]+$} $w]} {
+        return -code error "$cmd -when: '$w' is not a Liberty boolean expression"
+    }
+    return $w
+}
+
+# Returns the side-state list L checked: each element a PIN LEVEL list, LEVEL 0 or 1.
+proc ::bicorner::spec::side_states {cmd l} {
+    if {[catch {llength $l}] || [llength $l] < 1} {
+        return -code error "$cmd -side_states: expected a list of {PIN 0|1 ...} states"
+    }
+    set out {}
+    foreach s $l {
+        if {[catch {llength $s}] || [llength $s] < 2 || [llength $s] % 2} {
+            return -code error "$cmd -side_states: '$s' is not a list of PIN 0|1 pairs"
+        }
+        set seen {}
+        foreach {p v} $s {
+            name "$cmd -side_states pin" $p
+            if {$v ni {0 1}} {
+                return -code error "$cmd -side_states: level '$v' of $p is neither 0 nor 1"
+            }
+            if {$p in $seen} {
+                return -code error "$cmd -side_states: pin $p is set twice in '$s'"
+            }
+            lappend seen $p
+        }
+        lappend out [list {*}$s]
+    }
+    return $out
+}
+
+# Returns {arc ARCDICT} of kind delay.
+proc ::bicorner::spec::cmd_delay {args} {
+    if {[llength $args] < 1} {
+        return -code error "delay: expected 'delay FROM -to TO ?-timing_type T? ?-when EXPR?'"
+    }
+    set from [name "delay pin" [lindex $args 0]]
+    set o [options delay [lrange $args 1 end] {-to -timing_type -when} -to]
+    set to [name "delay -to" [dict get $o -to]]
+    set tt ""
+    if {[dict exists $o -timing_type]} {
+        set tt [dict get $o -timing_type]
+        set types {combinational rising_edge falling_edge preset clear}
+        if {$tt ni $types} {
+            return -code error "delay -timing_type: '$tt' is not one of [join $types {, }]"
+        }
+    }
+    return [list arc [dict create kind delay id delay.$from.$to from $from to $to \
+        timing_type $tt when [expect_when delay $o]]]
+}
+
+# Returns {arc ARCDICT} of kind min_pulse_width.
+proc ::bicorner::spec::cmd_min_pulse_width {args} {
+    if {[llength $args] < 1} {
+        return -code error "min_pulse_width: expected 'min_pulse_width PIN -levels {high|low ...}'"
+    }
+    set pin [name "min_pulse_width pin" [lindex $args 0]]
+    set o [options min_pulse_width [lrange $args 1 end] -levels -levels]
+    set levels [dict get $o -levels]
+    if {[catch {llength $levels}] || [llength $levels] < 1} {
+        return -code error "min_pulse_width -levels: expected a list of high and low"
+    }
+    foreach l $levels {
+        if {$l ni {high low}} {
+            return -code error "min_pulse_width -levels: '$l' is neither high nor low"
+        }
+        if {[llength [lsearch -all -exact $levels $l]] > 1} {
+            return -code error "min_pulse_width -levels: '$l' is given twice"
+        }
+    }
+    return [list arc [dict create kind min_pulse_width id min_pulse_width.$pin pin $pin \
+        levels $levels]]
+}
+
+# Returns {capacitance {PIN ...}}.
+proc ::bicorner::spec::cmd_capacitance {args} {
+    if {[llength $args] < 1} {
+        return -code error "capacitance: expected 'capacitance PIN ?PIN ...?'"
+    }
+    foreach p $args {
+        name "capacitance pin" $p
+        if {[llength [lsearch -all -exact $args $p]] > 1} {
+            return -code error "capacitance: pin $p is named twice"
+        }
+    }
+    return [list capacitance $args]
+}
+
+# Returns ST after recording that setting KEY was set at LINE; errors if set before.
+proc ::bicorner::spec::once {path st line key} {
+    if {[dict exists $st seen $key]} {
+        return -code error "$path:$line: $key is set twice (first at line [dict get $st seen $key])"
+    }
+    dict set st seen $key $line
+    return $st
+}
+
+# Returns ST with top-level record REC (from line LINE) applied.
+proc ::bicorner::spec::apply_record {path st line rec} {
+    set key [lindex $rec 0]
+    if {$key ne "environment"} {
+        set st [once $path $st $line $key]
+    }
+    switch -- $key {
+        kit {
+            set kit [lindex $rec 1]
+            if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+                return -code error "$path:$line: PDK_ROOT is not set, so kit '$kit' cannot be found"
+            }
+            set root [file join $::env(PDK_ROOT) $kit]
+            if {![file isdirectory $root]} {
+                return -code error "$path:$line: kit '$kit' is not installed under $::env(PDK_ROOT)"
+            }
+            dict set st kit $kit
+            dict set st kit_root $root
+        }
+        library {
+            set lib [lindex $rec 1]
+            if {![dict exists $st kit]} {
+                return -code error "$path:$line: library comes before kit"
+            }
+            set dir [file join [dict get $st kit_root] libs.ref $lib]
+            if {![file isdirectory $dir]} {
+                return -code error "$path:$line: library '$lib' is not in kit [dict get $st kit] ($dir does not exist)"
+            }
+            dict set st library $lib
+        }
+        environment {
+            lassign $rec - env corner
+            if {![dict exists $st library]} {
+                return -code error "$path:$line: environment $env comes before kit and library"
+            }
+            if {[dict exists $st environments $env]} {
+                return -code error "$path:$line: environment '$env' is defined twice (first at line [dict get $st environments $env line])"
+            }
+            set lib [dict get $st library]
+            set lp [file join [dict get $st kit_root] libs.ref $lib lib ${lib}__$corner.lib]
+            if {![file isfile $lp]} {
+                return -code error "$path:$line: environment '$env': kit Liberty $lp does not exist"
+            }
+            dict set st environments $env [dict create liberty $corner liberty_path $lp line $line]
+        }
+        build {
+            dict set st build [lindex $rec 1]
+            dict set st build_line $line
+        }
+        bisection {
+            dict set st tolerance [lindex $rec 1]
+            dict set st iterations [lindex $rec 2]
+        }
+        default {
+            # relaxed_floor_ns, reference_slews_ns, constraint_index_ns hold seconds.
+            dict set st [regsub {_ns$} $key ""] [lindex $rec 1]
+        }
+    }
+    return $st
+}
+
+# Returns ST with cell record REC (command text CMD at LINE) and its body applied.
+proc ::bicorner::spec::read_cell {i path st line cmd rec} {
+    lassign $rec - cell body
+    if {![dict exists $st library]} {
+        return -code error "$path:$line: cell $cell comes before library"
+    }
+    set lib [dict get $st library]
+    if {![string match ${lib}__* $cell]} {
+        return -code error "$path:$line: cell '$cell' is not a cell of library $lib"
+    }
+    if {[dict exists $st cells $cell]} {
+        return -code error "$path:$line: cell $cell is defined twice (first at line [dict get $st cells $cell line])"
+    }
+    # The body's first line is the line on which its brace opens.
+    set at [string first "\{$body\}" $cmd]
+    set first $line
+    if {$at >= 0} {
+        incr first [regexp -all \n [string range $cmd 0 $at]]
+    }
+    set arcs {}
+    set ids {}
+    set caps {}
+    set_commands $i [cell_commands]
+    try {
+        foreach {l c} [split_commands $path $body $first] {
+            foreach r [eval_command $i $path $l $c] {
+                if {[lindex $r 0] eq "capacitance"} {
+                    if {[dict exists $ids capacitance]} {
+                        return -code error "$path:$l: capacitance is given twice in cell $cell (first at line [dict get $ids capacitance])"
+                    }
+                    dict set ids capacitance $l
+                    set caps [lindex $r 1]
+                    continue
+                }
+                set arc [lindex $r 1]
+                set id [dict get $arc id]
+                if {[dict exists $ids $id]} {
+                    return -code error "$path:$l: arc $id is given twice in cell $cell (first at line [dict get $ids $id])"
+                }
+                dict set ids $id $l
+                dict set arc line $l
+                lappend arcs $arc
+            }
+        }
+    } finally {
+        set_commands $i [top_commands]
+    }
+    if {![llength $arcs]} {
+        return -code error "$path:$line: cell $cell has no arc"
+    }
+    dict set st cells $cell [dict create line $line arcs $arcs capacitance $caps]
+    return $st
+}
+
+# Returns the spec dict from reader state ST, after the checks that need the whole file.
+proc ::bicorner::spec::finish {path st} {
+    foreach key {kit library build bisection reference_slews_ns constraint_index_ns} {
+        if {![dict exists $st seen $key]} {
+            return -code error "$path: mandatory setting '$key' is missing"
+        }
+    }
+    if {![dict size [dict get $st environments]]} {
+        return -code error "$path: mandatory setting 'environment' is missing (no environment is defined)"
+    }
+    if {![dict size [dict get $st cells]]} {
+        return -code error "$path: mandatory setting 'cell' is missing (no cell is defined)"
+    }
+    foreach env [dict get $st build] {
+        if {![dict exists $st environments $env]} {
+            return -code error "$path:[dict get $st build_line]: environment '$env' named by build is not defined"
+        }
+    }
+    set out {}
+    foreach key {file name sha256 kit kit_root library netlist environments build pushout
+            glitch_limit tolerance iterations relaxed_floor reference_slews constraint_index
+            delay_index between_points contour_points cells} {
+        dict set out $key [dict get $st $key]
+    }
+    return $out
+}

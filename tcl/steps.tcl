@@ -1,0 +1,173 @@
+# steps.tcl: the steps of bin/bicorner, one a process (architecture section 3). Each reads its
+# inputs under build/SPEC/ and writes its outputs there; paths come from the spec's name.
+
+namespace eval ::bicorner::steps {
+    namespace path ::bicorner
+    variable kit_schema {object
+        header {object capacitive_load_unit {list string} operating_conditions {dict {dict auto}}
+                voltage_map {dict auto} * auto}
+        cells {dict {object name string area auto liberty_area auto pg_pins {dict {dict string}}
+               pins {dict {dict string}} delay_index {dict {object variable_1 string index_1 {list number}
+               variable_2 string index_2 {list number}}} ff {object args {list string} * string}
+               latch {object args {list string} * string} statetable {object args {list string} * string}
+               ports {list string}}}}
+    variable table2 {object index_1 {list number} index_2 {list number} values {list {list number}}
+        status {list {list string}}}
+    variable table1 {object index_1 {list number} values {list number} status {list string}}
+}
+
+# Returns the build folder of a spec: build/NAME under the project root.
+proc ::bicorner::steps::build_dir {spec} {
+    return [file join $::bicorner::root build [dict get $spec name]]
+}
+
+# Returns the JSON schema of a part dict.
+proc ::bicorner::steps::part_schema {part} {
+    variable table2
+    variable table1
+    set ends {object status string value number count number}
+    switch -- $part {
+        constraint {
+            return [list object cell string part string transients number \
+                arcs [list list [list object id string kind string pin string related_pin string \
+                    relaxed {list {list number}} tables [list dict [list dict $table2]]]] \
+                contours [list list [list object id string polarity string pair {list number} relaxed number \
+                    setup $ends hold $ends points {list {object th number ts number status string count number}}]]]
+        }
+        pulse {
+            return [list object cell string part string transients number \
+                arcs [list list [list object id string pin string tables [list dict $table1]]]]
+        }
+        delay {
+            return [list object cell string part string transients number \
+                arcs [list list [list object id string from string to string kind string timing_type string \
+                    side {dict number} side_delays {list number} added number miss string \
+                    tables [list dict [list object index_1 {list number} index_2 {list number} values {list {list number}}]] \
+                    between {object ratio number quantity string interpolated number simulated number}]]]
+        }
+        cap {
+            return {object cell string part string transients number
+                pins {dict {object rise_capacitance number fall_capacitance number transition number}}}
+        }
+    }
+    error "unknown part $part"
+}
+
+# Returns the kit dict of an environment, read from build/SPEC/ENV/kit.json.
+proc ::bicorner::steps::kit {spec env} {
+    set path [file join [build_dir $spec] $env kit.json]
+    if {![file isfile $path]} { error "$path is missing: run `bicorner kit [dict get $spec file] $env` first" }
+    return [jsonio::read_file $path]
+}
+
+# Step kit: writes build/SPEC/ENV/kit.json from the kit's Liberty, LEF and SPICE; returns its path.
+proc ::bicorner::steps::step_kit {spec env} {
+    variable kit_schema
+    set k [kit::load $spec $env]
+    set cells {}
+    dict for {c d} [dict get $k cells] { dict set cells $c [dict remove $d timing] }
+    set out [dict create header [dict get $k header] cells $cells]
+    return [jsonio::write_file [file join [build_dir $spec] $env kit.json] $out $kit_schema]
+}
+
+# Step netlist: writes the cell's subcircuit from the kit's SPICE to build/SPEC/netlists/CELL.spice.
+proc ::bicorner::steps::step_netlist {spec cell} {
+    set lib [dict get $spec library]
+    set path [file join [dict get $spec kit_root] libs.ref $lib spice $lib.spice]
+    set s [kit::subckt $path $cell]
+    set out [file join [build_dir $spec] netlists $cell.spice]
+    file mkdir [file dirname $out]
+    set f [open $out.tmp w]
+    puts $f "* $cell: subcircuit copied from $path by `bicorner netlist`"
+    puts $f [dict get $s text]
+    close $f
+    file rename -force $out.tmp $out
+    return $out
+}
+
+# Step sim: runs one part of a cell at an environment; writes build/SPEC/sim/ENV/CELL.PART.json.
+proc ::bicorner::steps::step_sim {spec env cell part} {
+    set b [build_dir $spec]
+    set netlist [file join $b netlists $cell.spice]
+    if {![file isfile $netlist]} { error "$netlist is missing: run `bicorner netlist` first" }
+    set ctx [cellsim::context $spec [kit $spec $env] $cell $netlist]
+    set rundir [file join $b run $env $cell $part]
+    set cache [file join $::bicorner::root build cache]
+    set t0 [clock milliseconds]
+    set r [cellsim::${part}_part $ctx $rundir $cache]
+    dict set r seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set schema [part_schema $part]
+    lappend schema seconds number
+    return [jsonio::write_file [file join $b sim $env $cell.$part.json] $r $schema]
+}
+
+# Step write: joins a cell's parts into build/SPEC/sim/ENV/CELL.json and writes its Liberty
+# fragment build/SPEC/lib/ENV/CELL.lib and misses build/SPEC/lib/ENV/CELL.misses.
+proc ::bicorner::steps::step_write {spec env cell} {
+    set b [build_dir $spec]
+    set parts {}
+    foreach part {constraint pulse delay cap} {
+        set path [file join $b sim $env $cell.$part.json]
+        if {![file isfile $path]} { error "$path is missing: run `bicorner sim [dict get $spec file] $env $cell $part`" }
+        dict set parts $part [jsonio::read_file $path]
+    }
+    set joined [file join $b sim $env $cell.json]
+    set f [open $joined.tmp w]
+    puts $f "{"
+    set sep ""
+    foreach part {constraint pulse delay cap} {
+        puts -nonewline $f "$sep\"$part\": "
+        puts -nonewline $f [string trim [fileutil_cat [file join $b sim $env $cell.$part.json]]]
+        set sep ",\n"
+    }
+    puts $f "\n}"
+    close $f
+    file rename -force $joined.tmp $joined
+    lassign [libwrite::cell_fragment [kit $spec $env] $cell $parts] text misses
+    set dir [file join $b lib $env]
+    file mkdir $dir
+    foreach {name content} [list $cell.lib $text $cell.misses [join $misses \n]] {
+        set f [open [file join $dir $name.tmp] w]
+        puts -nonewline $f $content
+        if {$content ne ""} { puts $f "" }
+        close $f
+        file rename -force [file join $dir $name.tmp] [file join $dir $name]
+    }
+    return [file join $dir $cell.lib]
+}
+
+# Returns the text of a file.
+proc ::bicorner::steps::fileutil_cat {path} {
+    set f [open $path r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# Step merge: writes build/SPEC/lib/ENV.lib from the kit header and the cells' fragments, and
+# build/SPEC/lib/ENV.misses from theirs.
+proc ::bicorner::steps::step_merge {spec env} {
+    set b [build_dir $spec]
+    set frags {}
+    set misses {}
+    foreach cell [dict keys [dict get $spec cells]] {
+        set path [file join $b lib $env $cell.lib]
+        if {![file isfile $path]} { error "$path is missing: run `bicorner write [dict get $spec file] $env $cell`" }
+        lappend frags [fileutil_cat $path]
+        set m [string trim [fileutil_cat [file join $b lib $env $cell.misses]]]
+        if {$m ne ""} { lappend misses {*}[lmap l [split $m \n] {set l "$env $l"}] }
+    }
+    set name "bicorner_[dict get $spec library]__${env}_[dict get $spec name]"
+    set text [libwrite::library [kit $spec $env] $name $frags]
+    # the written library must read back as written (byte-stable round trip)
+    set again [liberty::write [liberty::read_string $text $env.lib]]
+    if {$again ne $text} { error "$env.lib: the written library does not read back byte-stable" }
+    set out [file join $b lib $env.lib]
+    set f [open $out.tmp w]; puts -nonewline $f $text; close $f
+    file rename -force $out.tmp $out
+    set f [open [file join $b lib $env.misses.tmp] w]
+    if {[llength $misses]} { puts $f [join $misses \n] }
+    close $f
+    file rename -force [file join $b lib $env.misses.tmp] [file join $b lib $env.misses]
+    return $out
+}

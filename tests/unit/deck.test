@@ -1,0 +1,218 @@
+# Tests of tcl/deck.tcl: templates, @KEY@ fields, PWL lists, ramp times and the model header.
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
+package require bicorner
+
+set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(PDK_ROOT unset)"}] sky130A]
+set cases [file join $::bicorner::root tests cases]
+set tmp [file join [::tcltest::configure -tmpdir] deck.[pid]]
+file delete -force $tmp
+file mkdir $tmp
+
+# Returns the text of file PATH.
+proc slurp {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
+proc fails {script} {
+    if {[catch {uplevel 1 $script} msg]} {
+        return $msg
+    }
+    return ""
+}
+
+# Returns the value of KEY on the status line of ARC in the session result R of sim::run.
+proc bc_value {r arc key} {
+    foreach d [dict get $r lines] {
+        if {[dict exists $d arc] && [dict get $d arc] eq $arc} {
+            return [dict get $d $key]
+        }
+    }
+    error "no BC line for arc $arc"
+}
+
+# Returns the BC value v of the probe deck deck_probe.sp with model header HEADER, run in DIR.
+proc probe {header dir} {
+    set text [bicorner::deck::fill [slurp $::cases/deck_probe.sp] [dict create MODELS $header] deck_probe]
+    return [bc_value [bicorner::sim::run $text $dir -arcs probe] probe v]
+}
+
+test deck-kit-1 {the kit is at $PDK_ROOT/sky130A (the model header tests need it)} -body {
+    file isfile $kit/libs.tech/combined/sky130.lib.spice
+} -result 1
+
+# --- template and fill ----------------------------------------------------------------------
+
+test deck-template-1 {template: a missing template fails naming its path} -body {
+    fails {bicorner::deck::template nosuchdeck}
+} -result "deck::template: no template nosuchdeck: [file join $::bicorner::root decks nosuchdeck.sp] does not exist"
+
+test deck-template-2 {template: reads decks/NAME.sp under the project root} -setup {
+    set saved $::bicorner::root
+    file mkdir $tmp/root/decks
+    set f [open $tmp/root/decks/t.sp w]
+    puts -nonewline $f "* t\nR1 a 0 @R@\n"
+    close $f
+    set ::bicorner::root $tmp/root
+} -body {
+    bicorner::deck::template t
+} -cleanup {
+    set ::bicorner::root $saved
+} -result "* t\nR1 a 0 @R@\n"
+
+test deck-fill-1 {fill: every @KEY@ replaced, @ in device names untouched} -body {
+    bicorner::deck::fill "R1 a 0 @R1@\nalter @vd\[pwl\] = @T@ @T@\n" {R1 1k T 2n} bench
+} -result "R1 a 0 1k\nalter @vd\[pwl\] = 2n 2n\n"
+
+test deck-fill-2 {fill: an @KEY@ missing from the map fails naming it, its line and the deck} -body {
+    fails {bicorner::deck::fill "* x\nR1 a 0 @R1@\nR2 a 0 @R2@\n" {R1 1k} constraint}
+} -result {deck::fill: constraint: @R2@ (line 3) left unfilled (not in the map)}
+
+test deck-fill-3 {fill: a map key that the text does not hold fails naming it} -body {
+    fails {bicorner::deck::fill "R1 a 0 @R1@\n" {R1 1k R9 2k} delay}
+} -result {deck::fill: delay holds no @R9@ for the map's key(s)}
+
+test deck-fill-4 {fill: the deck cases fill completely} -body {
+    set probe [bicorner::deck::fill [slurp $cases/deck_probe.sp] {MODELS {* m}} deck_probe]
+    set dff [bicorner::deck::fill [slurp $cases/deck_dfrtp2.sp] {MODELS {* m} CELLS c.spice RBPWL {0 0} CLKPWL {0 0}} deck_dfrtp2]
+    list [regexp {@[A-Za-z_]+@} $probe] [regexp {@[A-Za-z_]+@} $dff]
+} -result {0 0}
+
+# --- pwl ------------------------------------------------------------------------------------
+
+test deck-pwl-1 {pwl: increasing times are written with %.12e} -body {
+    bicorner::deck::pwl {0 0 1e-9 0 1.05e-9 1.8}
+} -result {0.000000000000e+00 0 1.000000000000e-09 0 1.050000000000e-09 1.8}
+
+test deck-pwl-2 {pwl: equal times fail at that point} -body {
+    fails {bicorner::deck::pwl {0 0 1e-9 0 1e-9 1.8}}
+} -result {PWL times do not increase at point 2 (t=1.000000000000e-09)}
+
+test deck-pwl-3 {pwl: decreasing times fail at that point} -body {
+    fails {bicorner::deck::pwl {0 0 2e-9 0 1e-9 1.8 3e-9 0}}
+} -result {PWL times do not increase at point 2 (t=1.000000000000e-09)}
+
+test deck-pwl-4 {pwl: times 1e-22 s apart, equal as written, fail} -body {
+    fails {bicorner::deck::pwl {1e-9 0 1.0000000000001e-9 1.8}}
+} -result {PWL times do not increase at point 1 (t=1.000000000000e-09)}
+
+test deck-pwl-5 {pwl: an odd count and a non-number fail} -body {
+    list [fails {bicorner::deck::pwl {0 0 1e-9}}] [fails {bicorner::deck::pwl {0 0 1n 1.8}}]
+} -result {{deck::pwl: PWL needs pairs of time and value, got 3 numbers} {deck::pwl: PWL time at point 1 is not a number: "1n"}}
+
+# --- ramp_time ------------------------------------------------------------------------------
+
+set hdr {slew_derate_from_library 1 slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+    slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90}
+
+test deck-ramp-1 {ramp_time: 0.5 ns, 20/80, derate 1 gives 0.8333 ns} -body {
+    format %.4e [bicorner::deck::ramp_time 0.5e-9 $hdr rise]
+} -result 8.3333e-10
+
+test deck-ramp-2 {ramp_time: 0.5 ns, 10/90, derate 0.5 gives 0.3125 ns} -body {
+    format %.4e [bicorner::deck::ramp_time 0.5e-9 [dict replace $hdr slew_derate_from_library 0.5] fall]
+} -result 3.1250e-10
+
+test deck-ramp-3 {ramp_time: the edge picks its own thresholds; rise is the default} -body {
+    list [format %.4e [bicorner::deck::ramp_time 0.5e-9 $hdr]] [format %.4e [bicorner::deck::ramp_time 0.5e-9 $hdr fall]]
+} -result {8.3333e-10 6.2500e-10}
+
+test deck-ramp-4 {ramp_time: a missing header key fails naming it} -body {
+    fails {bicorner::deck::ramp_time 1e-9 [dict remove $hdr slew_upper_threshold_pct_fall] fall}
+} -result {deck::ramp_time: Liberty header has no slew_upper_threshold_pct_fall}
+
+test deck-ramp-5 {ramp_time: thresholds in the wrong order, a bad derate, a bad edge fail} -body {
+    list [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_lower_threshold_pct_rise 80 slew_upper_threshold_pct_rise 20]}] \
+        [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_derate_from_library 0]}] \
+        [fails {bicorner::deck::ramp_time 1e-9 $hdr up}] \
+        [fails {bicorner::deck::ramp_time -1e-9 $hdr}]
+} -result {{deck::ramp_time: slew thresholds 80% to 20% (rise) are not 0 <= lower < upper <= 100} {deck::ramp_time: slew_derate_from_library 0 lies outside (0, 1]} {deck::ramp_time: edge must be rise or fall, not "up"} {deck::ramp_time: transition must be a number >= 0, not "-1e-9"}}
+
+test deck-ramp-6 {ramp_time: limits: derate 1 and thresholds 0/100 pass, derate 1.0001 and lower = upper fail} -body {
+    list [format %.4e [bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_lower_threshold_pct_rise 0 slew_upper_threshold_pct_rise 100]]] \
+        [bicorner::deck::ramp_time 0 $hdr] \
+        [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_derate_from_library 1.0001]}] \
+        [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_lower_threshold_pct_fall 50 slew_upper_threshold_pct_fall 50] fall}] \
+        [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_upper_threshold_pct_rise 100.5]}] \
+        [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_derate_from_library 0.5x]}]
+} -result {1.0000e-09 0.0 {deck::ramp_time: slew_derate_from_library 1.0001 lies outside (0, 1]} {deck::ramp_time: slew thresholds 50% to 50% (fall) are not 0 <= lower < upper <= 100} {deck::ramp_time: slew thresholds 20% to 100.5% (rise) are not 0 <= lower < upper <= 100} {deck::ramp_time: slew_derate_from_library is not a number: "0.5x"}}
+
+# --- model header ---------------------------------------------------------------------------
+
+test deck-include-1 {include_ref: .include, .inc, quoted, .lib FILE SECTION, .lib NAME} -body {
+    lmap line {{.include a.sp} {.INC "b c.sp"} {  .lib 'd.lib' tt} {.lib tt} {.libx e} {* .include f}} {
+        bicorner::deck::include_ref $line
+    }
+} -result {{a.sp {}} {{b c.sp} {}} {d.lib tt} {} {} {}}
+
+test deck-header-1 {model_header: X = {} is the kit's tt: switches, inline text unchanged, includes in order} -body {
+    set h [bicorner::deck::model_header $kit {}]
+    set params [slurp $kit/libs.tech/combined/continuous/parameters_fet_tt.spice]
+    set lines [split $h \n]
+    list [lrange $lines 1 5] [expr {[string first [string trimright $params \n] $h] > 0}] [regexp -line {^\.param x_} $h] \
+        [lmap l [lsearch -all -inline $lines .include*] {file tail [lindex $l 1]}]
+} -result {{{.param MC_MM_SWITCH=0} {.param MC_PR_SWITCH=0} {.param corner_factor=1} {.param process_mc_factor=1} {.param mismatch_factor=1}} 1 0 {parameters_res_nom.spice models_global.spice models_fet.spice sky130_fd_pr__special_nfet_01v8__tt.pm3.spice sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice}}
+
+test deck-header-2 {model_header: the AGAUSS product of sw_polycd becomes (mu+x*a/s), x first} -body {
+    set h [bicorner::deck::model_header $kit {sw_polycd 1}]
+    list [lindex [split $h \n] 1] [lsearch -inline [split $h \n] {.param sw_polycd *}] \
+        [lsearch -inline [split $h \n] {.param sw_activecd *}]
+} -result {{.param x_sw_polycd = 1.0} {.param sw_polycd = {(0.0+corner_factor*0.0) + (0+x_sw_polycd*1.5e-09/1)}} {.param sw_activecd = {0.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,5e-09,1)}}
+
+test deck-header-3 {model_header: sw_polycd at x = 1 moves it by 1.5 nm, read back through a probe (R3)} -body {
+    set v0 [probe [bicorner::deck::model_header $kit {}] $tmp/probe0]
+    set v1 [probe [bicorner::deck::model_header $kit {sw_polycd 1}] $tmp/probe1]
+    set vm [probe [bicorner::deck::model_header $kit {sw_polycd -2 sw_activecd 1}] $tmp/probe2]
+    list [expr {abs($v0 - 1.0) < 1e-9}] [expr {abs(($v1 - $v0) - 1.5) < 1e-9}] [expr {abs(($vm - $v0) + 3.0) < 1e-9}]
+} -result {1 1 1}
+
+test deck-header-4 {model_header: a variable the file does not hold fails naming it} -body {
+    fails {bicorner::deck::model_header $kit {nosuchvar 1}}
+} -result "deck::model_header: $kit/libs.tech/combined/continuous/parameters_fet_tt.spice has no .param line for variable nosuchvar"
+
+test deck-header-5 {model_header: variables without a plain AGAUSS product fail naming them} -body {
+    list [fails {bicorner::deck::model_header $kit {sw_nldd 1}}] [fails {bicorner::deck::model_header $kit {sw_nw_rs_mult 1}}] \
+        [fails {bicorner::deck::model_header $kit {sw_tox_lv_corner 1}}]
+} -match glob -result {{*variable sw_nldd has no process_mc_factor*MC_PR_SWITCH*AGAUSS(mu,a,s) product in * (line 28: *)} {*variable sw_nw_rs_mult has no * (line 21: *EXP(AGAUSS(0,0.12,1)))} {*variable sw_tox_lv_corner has no * (line 17: *)}}
+
+test deck-header-6 {model_header: a non-number x and a wrong kit root fail} -body {
+    list [fails {bicorner::deck::model_header $kit {sw_polycd 1.5x}}] [fails {bicorner::deck::model_header $tmp/nokit {}}]
+} -result [list {deck::model_header: x of sw_polycd is not a number: "1.5x"} "deck: cannot read $tmp/nokit/libs.tech/combined/sky130.lib.spice: couldn't open \"$tmp/nokit/libs.tech/combined/sky130.lib.spice\": no such file or directory"]
+
+test deck-header-7 {model_header -mc: the kit's text with MC_PR_SWITCH=1 and the seed option} -body {
+    set h [bicorner::deck::model_header $kit {} -mc 7]
+    set params [slurp $kit/libs.tech/combined/continuous/parameters_fet_tt.spice]
+    list [lindex [split $h \n] 1] [lindex [split $h \n] 3] [expr {[string first [string trimright $params \n] $h] > 0}]
+} -result {{.options seed=7} {.param MC_PR_SWITCH=1} 1}
+
+test deck-header-8 {model_header -mc: one seed gives one draw, another seed another} -body {
+    set a [probe [bicorner::deck::model_header $kit {} -mc 7] $tmp/mc7a]
+    set b [probe [bicorner::deck::model_header $kit {} -mc 7] $tmp/mc7b]
+    set c [probe [bicorner::deck::model_header $kit {} -mc 8] $tmp/mc8]
+    list [expr {$a == $b}] [expr {$a != $c}] [expr {$a != 1.0}]
+} -result {1 1 1}
+
+test deck-header-9 {model_header -mc: a process point or a bad seed fails} -body {
+    list [fails {bicorner::deck::model_header $kit {sw_polycd 1} -mc 7}] [fails {bicorner::deck::model_header $kit {} -mc 0}] \
+        [fails {bicorner::deck::model_header $kit {} -seed 7}]
+} -result {{deck::model_header: -mc draws every variable; the process point must be {}} {deck::model_header: -mc takes a positive integer seed, not "0"} {deck::model_header: unknown option -seed (expected -mc SEED)}}
+
+test deck-header-10 {model_header: X = {} gives the CLK->Q delay of dfrtp_2 that `.lib sky130.lib.spice tt` gives, to 1e-15 s} -body {
+    set map [dict create CELLS $kit/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+                 RBPWL [bicorner::deck::pwl {0 0 2e-10 0 2.5e-10 1.8}] \
+                 CLKPWL [bicorner::deck::pwl {0 0 1e-9 0 1.05e-9 1.8}]]
+    set template [slurp $cases/deck_dfrtp2.sp]
+    set ours [bicorner::deck::fill $template [dict replace $map MODELS [bicorner::deck::model_header $kit {}]] deck_dfrtp2]
+    set lib [bicorner::deck::fill $template [dict replace $map MODELS ".lib $kit/libs.tech/combined/sky130.lib.spice tt"] deck_dfrtp2]
+    set a [bc_value [bicorner::sim::run $ours $tmp/dff_header -arcs clkq] clkq value]
+    set b [bc_value [bicorner::sim::run $lib $tmp/dff_lib -arcs clkq] clkq value]
+    list [expr {$a > 5e-11 && $a < 1e-9}] [expr {abs($a - $b) <= 1e-15}]
+} -result {1 1}
+
+file delete -force $tmp
+cleanupTests
