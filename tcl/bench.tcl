@@ -244,8 +244,11 @@ proc ::bicorner::bench::constraint_timeline {ctx arc trel tcon R} {
     set Rp [expr {$R * 1e12}]
     set Trp [expr {$Tr * 1e12}]
     set Tcp [expr {$Tc * 1e12}]
-    if {$class eq "ff"} {
-        # a preamble pulse of the related pin loads the state before the measured edge
+    if {$class eq "ff" && [dict get $arc kind] eq "setup_hold"} {
+        # a preamble pulse of the related pin loads the state before the measured edge; a
+        # recovery_removal arc needs none: the asserted pin holds the state from the operating
+        # point on, as a long reset does (a preamble leaves dfrtp_2's master feedback stack
+        # floating near 1 V, which moved its removal end by more than 30 ps)
         set tpre [expr {100.0 + $Trp / 2.0}]
         set tfall [expr {$tpre + 1000.0 + $Trp}]
         set tclk [expr {ceil($tfall + $Trp / 2.0 + 200.0 + 1.5 * $Rp + $Tcp / 2.0)}]
@@ -425,8 +428,12 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
                     [trial $ctx $tl $pin $l0 [pulse_edges $tl $Rp {$x}] $crit_h] h_$pol]
             if {$contour > 0} {
                 lappend lines "if \$s_${pol}_ok eq 1" "if \$h_${pol}_ok eq 1"
+                # contour hold skews from the hold end, or from where a pulse of full-swing ramps
+                # at the setup end first fits (ts + th > Tc), up to relaxed
+                lappend lines "let th0v = $Tc - \$s_$pol + 2" "if th0v lt \$h_$pol" "  let th0v = \$h_$pol" {end} \
+                    {set th0 = "$&th0v"} "echo \"BC arc=$base/contour/start status=measured value=\$th0 unit=ps\""
                 for {set k 1} {$k <= $contour} {incr k} {
-                    lappend lines "let thv = \$h_$pol + ($Rp - \$h_$pol) * [format %.6f [expr {($k / ($contour + 1.0)) ** 2}]]" {set thk = "$&thv"} \
+                    lappend lines "let thv = \$th0 + ($Rp - \$th0) * [format %.6f [expr {($k / ($contour + 1.0)) ** 2}]]" {set thk = "$&thv"} \
                         "let lov = \$s_$pol - 1" "let lo2 = $Tc - \$thk + 1" \
                         {if lo2 gt lov} {  let lov = lo2} {end} {set clo = "$&lov"} \
                         [bisection $ctx $base/contour.$k ts {$clo} $Rp \

@@ -410,9 +410,11 @@ proc ::bicorner::liberty::check_name {name} {
 }
 
 # Returns TEXT in double quotes; raises an error, naming WHERE, if TEXT holds
-# a newline or an unescaped quote.
+# a newline, a quote not escaped by a backslash, or ends in a lone backslash.
 proc ::bicorner::liberty::quote {text where} {
-    if {[string first \n $text] >= 0 || [regexp {(?:^|[^\\])"} $text]} {
+    regsub -all {\\.} $text {} bare
+    if {[string first \n $text] >= 0 || [string first "\"" $bare] >= 0
+            || [string index $bare end] eq "\\"} {
         error "liberty::write: in $where, '$text' holds a newline or a quote"
     }
     return "\"$text\""
@@ -440,7 +442,7 @@ proc ::bicorner::liberty::format_list {text} {
         set out [lmap e [split $text ,] {format %.10g $e}]
         if {[lsearch -exact $out -0] >= 0 || [string match -nocase {*[in]*} $out]} {
             # -0, or a number past the range of a double (Inf)
-            set out [lmap e $out {num $e}]
+            set out [lmap e [split_list $text] {num $e}]
         }
         return [join $out {, }]
     }

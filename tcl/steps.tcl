@@ -171,3 +171,10 @@ proc ::bicorner::steps::step_merge {spec env} {
     file rename -force [file join $b lib $env.misses.tmp] [file join $b lib $env.misses]
     return $out
 }
+
+# Step gate-constraints: the constraints gate on build/SPEC/lib/ENV.lib; returns its report lines
+# (also in build/SPEC/gates/constraints/ENV/report.txt) and fails when the gate is missed.
+proc ::bicorner::steps::step_gate_constraints {spec env} {
+    set b [build_dir $spec]
+    return [cgate::run $spec [kit $spec $env] [file join $b lib $env.lib] [file join $b gates constraints $env]]
+}

@@ -246,6 +246,14 @@ test liberty-write-6 {a value holding a newline cannot be written} -body {
     ::liberty_test::message {bicorner::liberty::write [bicorner::liberty::group library x [list [list simple when "A\nB" 1]]]}
 } -result "liberty::write: in when, 'A\nB' holds a newline or a quote"
 
+test liberty-write-11 {an escaped quote is written; a bare quote or a final backslash is not} -body {
+    set ok [bicorner::liberty::group library x [list [list simple sdf_cond {A == \"1\"} 1]]]
+    set w [bicorner::liberty::write $ok]
+    list [expr {$w eq [bicorner::liberty::write [bicorner::liberty::read_string $w]]}] \
+        [::liberty_test::message {bicorner::liberty::write [bicorner::liberty::group library x {{simple a {b"c} 1}}]}] \
+        [::liberty_test::message {bicorner::liberty::write [bicorner::liberty::group library x [list [list simple a "b\\" 1]]]}]
+} -result {1 {liberty::write: in a, 'b"c' holds a newline or a quote} {liberty::write: in a, 'b\' holds a newline or a quote}}
+
 test liberty-write-7 {a statement of no known kind cannot be written} -body {
     ::liberty_test::message {bicorner::liberty::write [bicorner::liberty::group library x {{attribute a b}}]}
 } -result {liberty::write: in library, not a statement: attribute a b}

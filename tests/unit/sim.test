@@ -68,7 +68,7 @@ test sim-parse-4 {parse_bc: text without any BC line fails naming deck and log} 
 
 test sim-parse-5 {parse_bc: a status outside the four fails} -body {
     fails {bicorner::sim::parse_bc "BC arc=a status=ok\n" d.sp d.log}
-} -match glob -result {*status "ok" is not one of converged, unbracketed, unconverged, measured at log line 1*}
+} -match glob -result {*status "ok" is not one of converged, unbracketed, unconverged, measured, unflat, ramp_bound at log line 1*}
 
 test sim-parse-6 {parse_bc: a second status line for one arc fails naming both lines} -body {
     fails {bicorner::sim::parse_bc "BC arc=a status=measured\nBC arc=b status=measured\nBC arc=a status=converged\n" d.sp d.log}

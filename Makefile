@@ -1,0 +1,64 @@
+# bicorner: steps as targets (architecture section 3). `make` builds the typical library of
+# spec/ci.spec; `make SPEC=release` the release spec's; `make check` runs the tests and own checks.
+SPEC     ?= ci
+SPECFILE := spec/$(SPEC).spec
+B        := build/$(SPEC)
+BICORNER := tclsh bin/bicorner
+ENVS     := typical
+CELLS    := $(shell tclsh bin/bicorner cells $(SPECFILE))
+PARTS    := constraint pulse delay cap
+SOURCES  := $(wildcard tcl/*.tcl) $(wildcard decks/*.sp) bin/bicorner
+export BICORNER_INPUTS_SHA := $(CURDIR)/$(B)/inputs.sha
+
+.PHONY: all libs check unit independent gates clean
+.DELETE_ON_ERROR:
+
+all: libs $(B)/misses.txt
+
+libs: $(foreach e,$(ENVS),$(B)/lib/$(e).lib)
+
+# spec.sha changes only when the spec's text does, so a changed spec remakes what depends on it
+$(B)/spec.sha: FORCE
+	@mkdir -p $(B)
+	@sha256sum $(SPECFILE) > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+FORCE:
+
+$(B)/%/kit.json: $(B)/spec.sha tcl/kit.tcl tcl/liberty.tcl tcl/spec.tcl
+	$(BICORNER) kit $(SPECFILE) $*
+
+$(B)/netlists/%.spice: $(B)/spec.sha tcl/kit.tcl
+	$(BICORNER) netlist $(SPECFILE) $*
+
+define ENV_RULES
+$(B)/sim/$(1)/%.$(2).json: $(B)/$(1)/kit.json $(B)/netlists/%.spice $(SOURCES)
+	$(BICORNER) sim $(SPECFILE) $(1) $$* $(2)
+endef
+$(foreach e,$(ENVS),$(foreach p,$(PARTS),$(eval $(call ENV_RULES,$(e),$(p)))))
+
+define WRITE_RULES
+$(B)/lib/$(1)/%.lib: $(foreach p,$(PARTS),$(B)/sim/$(1)/%.$(p).json) tcl/libwrite.tcl tcl/steps.tcl
+	$(BICORNER) write $(SPECFILE) $(1) $$*
+$(B)/lib/$(1).lib: $(foreach c,$(CELLS),$(B)/lib/$(1)/$(c).lib)
+	$(BICORNER) merge $(SPECFILE) $(1)
+endef
+$(foreach e,$(ENVS),$(eval $(call WRITE_RULES,$(e))))
+
+$(B)/misses.txt: libs
+	@cat $(foreach e,$(ENVS),$(B)/lib/$(e).misses) > $@
+	@echo "misses: $$(grep -c . $@ || true) table(s) left out, listed in $@"
+
+check: unit independent gates
+
+# own accuracy gates on the written libraries; each fails the build when missed
+gates: libs
+	$(foreach e,$(ENVS),$(BICORNER) gate-constraints $(SPECFILE) $(e) &&) true
+
+unit:
+	tclsh tests/unit/all.tcl
+
+independent:
+	python3 -m pytest -q tests/independent
+
+clean:
+	rm -rf $(B)

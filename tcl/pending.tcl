@@ -1,0 +1,86 @@
+# pending.tcl: reads signoff/pending, the one list of what is unmet, and checks it against the
+# build's misses. A row is `KEY REASON`; the project's own keys start with `bicorner:`:
+#   bicorner:todo:PART       a part of the statement not built yet
+#   bicorner:miss:ENV/CELL/PIN/TIMING_TYPE/TABLE   a table left out of a written library
+# An accuracy gate never stands on the list.
+
+namespace eval ::bicorner::pending {
+    # Keys (glob patterns) that name an accuracy gate: kit median, held-out points, the
+    # constraints gate, timed paths. Such a row fails CI.
+    variable gate_patterns {*:reference* *:gate:* *held_out* *held-out* *kit_median* *:paths* *constraints_gate*}
+}
+
+# Returns the rows of a pending file as a list of {KEY REASON LINE}; a row without a reason, or
+# a key with no colon, is an error naming the file and line.
+proc ::bicorner::pending::read_rows {path} {
+    if {[catch {open $path r} f]} { error "$path: cannot read: $f" }
+    set text [read $f]
+    close $f
+    set rows {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "$path:$n: a row is `KEY REASON`: \"$line\""
+        }
+        if {[string first : $key] < 0} { error "$path:$n: key \"$key\" has no colon" }
+        lappend rows [list $key $reason $n]
+    }
+    return $rows
+}
+
+# Returns the rows that name an accuracy gate.
+proc ::bicorner::pending::gate_rows {rows} {
+    variable gate_patterns
+    set out {}
+    foreach r $rows {
+        foreach p $gate_patterns {
+            if {[string match -nocase $p [lindex $r 0]]} { lappend out $r; break }
+        }
+    }
+    return $out
+}
+
+# Returns the miss keys of a misses file: one `bicorner:miss:ENV/TABLEPATH` per line
+# `ENV TABLEPATH DETAIL...`; a line of another shape is an error naming the file and line.
+proc ::bicorner::pending::miss_keys {path} {
+    if {[catch {open $path r} f]} { error "$path: cannot read: $f" }
+    set text [read $f]
+    close $f
+    set keys {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^(\w+)\s+(\S+/\S+)(\s|$)} $line -> env what]} {
+            error "$path:$n: a miss is `ENV CELL/PIN/TIMING_TYPE/TABLE DETAIL`: \"$line\""
+        }
+        lappend keys "bicorner:miss:$env/$what"
+    }
+    return $keys
+}
+
+# Returns {MISSING EXTRA}: misses with no pending row, and bicorner:miss rows with no miss.
+proc ::bicorner::pending::compare {rows keys} {
+    set listed [lsearch -all -inline -glob [lmap r $rows {lindex $r 0}] bicorner:miss:*]
+    set missing [lmap k $keys {expr {$k in $listed ? [continue] : $k}}]
+    set extra [lmap k $listed {expr {$k in $keys ? [continue] : $k}}]
+    return [list $missing $extra]
+}
+
+# Returns the report lines of the check and raises an error when it fails: a gate on the list,
+# or misses and the list disagreeing.
+proc ::bicorner::pending::check {pendingpath missespath} {
+    set rows [read_rows $pendingpath]
+    set keys [miss_keys $missespath]
+    set errs {}
+    foreach r [gate_rows $rows] {
+        lappend errs "$pendingpath:[lindex $r 2]: an accuracy gate never stands on the list: [lindex $r 0]"
+    }
+    lassign [compare $rows $keys] missing extra
+    foreach k $missing { lappend errs "$missespath: $k is left out of the library but not on $pendingpath" }
+    foreach k $extra { lappend errs "$pendingpath: $k is listed but the build has no such miss" }
+    if {[llength $errs]} { error [join $errs \n] }
+    return "pending: [llength $rows] row(s), [llength $keys] miss(es) listed; no gate on the list"
+}

@@ -1,0 +1,300 @@
+# Tests of tcl/mapping.tcl: stat parsing, the gate's judgement, and Yosys runs of the gate on
+# the libraries of tests/cases and on the written build/ci/lib/typical.lib.
+#
+# Saved stat texts (tests/cases/mapping_stat_*.txt) are Yosys 0.69 `tee -o FILE stat` output of
+# the gate's flow on tests/cases designs and libraries:
+#   good          mapping_small.v, dfflibmap with mapping_seq.lib, abc with the kit's tt Liberty
+#   area          the same run, `stat -liberty mapping_seq.lib` (its made-up areas)
+#   dff_left      mapping_small.v, `dfflibmap -map-only` with mapping_dlxtn.lib: $_DFF_PN0_ stays
+#   dlatch_p_left mapping_latch_p.v, `dfflibmap -map-only` with mapping_dfrtp.lib: $_DLATCH_P_ stays
+#   truncated     good cut after its 11th cell; garbled: good with one cell row mangled (line 17)
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
+package require bicorner
+
+set cases [file join $::bicorner::root tests cases]
+set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set kitlib [file join $pdk sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+set typical [file join $::bicorner::root build ci lib typical.lib]
+set tmp [file join [::tcltest::configure -tmpdir] mapping.[pid]]
+file delete -force $tmp
+file mkdir $tmp
+
+# The written library's test runs when it exists, and always under CI=true, where a missing
+# library fails the test.
+testConstraint lib [expr {[file exists $typical]
+    || ([info exists ::env(CI)] && $::env(CI) eq "true")}]
+
+# Returns the text of file PATH.
+proc slurp {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Returns nothing; writes TEXT to PATH.
+proc spit {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
+proc fails {script} {
+    if {[catch {uplevel 1 $script} msg]} {
+        return $msg
+    }
+    return ""
+}
+
+# Returns the stat dict of the saved text tests/cases/mapping_stat_NAME.txt.
+proc stat_case {name} {
+    set path [file join $::cases mapping_stat_$name.txt]
+    return [bicorner::mapping::parse_stat [slurp $path] $path]
+}
+
+# A stat text of one module: cells row TOTAL and the cell rows ROWS ({COUNT NAME} ...).
+proc stat_text {total rows} {
+    set t "\n3. Printing statistics.\n\n=== top ===\n\n        +----------Local Count, excluding submodules.\n        | \n        4 wires\n"
+    append t [format "%9d cells\n" $total]
+    foreach r $rows {
+        append t [format "%9d   %s\n" {*}$r]
+    }
+    return "$t\n"
+}
+
+# The synth stat of mapping_small.v (generic cells before dfflibmap), and the cells of
+# mapping_seq.lib and of a kit-like library, for judge.
+set synth_small {{$_ANDNOT_} 1 {$_AND_} 1 {$_DFF_PN0_} 4 {$_DLATCH_N_} 1 {$_NAND_} 10 {$_OR_} 1 {$_XNOR_} 10 {$_XOR_} 9}
+set seqcells {sky130_fd_sc_hd__dfrtp_2 1 sky130_fd_sc_hd__dlxtn_1 1}
+set kitcells {sky130_fd_sc_hd__a21oi_1 0 sky130_fd_sc_hd__and2_0 0 sky130_fd_sc_hd__dfrtp_1 1
+    sky130_fd_sc_hd__dfrtp_2 1 sky130_fd_sc_hd__dlxtn_1 1 sky130_fd_sc_hd__lpflow_inputiso1p_1 0
+    sky130_fd_sc_hd__maj3_1 0 sky130_fd_sc_hd__nand2b_1 0 sky130_fd_sc_hd__xnor2_1 0
+    sky130_fd_sc_hd__xnor3_1 0 sky130_fd_sc_hd__xor2_1 0 sky130_fd_sc_hd__clkinv_1 0}
+
+# --- parse_stat -----------------------------------------------------------------------------
+
+test mapping-stat-1 {parse_stat: the good text gives every cell row, in stat's order} -body {
+    set d [stat_case good]
+    list [dict size $d] [dict get $d sky130_fd_sc_hd__dfrtp_2] [dict get $d sky130_fd_sc_hd__dlxtn_1] \
+        [dict get $d sky130_fd_sc_hd__xnor2_1] [lindex [dict keys $d] 0] \
+        [tcl::mathop::+ {*}[dict values $d]]
+} -result {10 4 1 11 sky130_fd_sc_hd__a21oi_1 29}
+
+test mapping-stat-2 {parse_stat: the area columns of stat -liberty give the same dict} -body {
+    expr {[stat_case area] eq [stat_case good]}
+} -result 1
+
+test mapping-stat-3 {parse_stat: a $_DFF_PN0_ left is a cell like any other} -body {
+    set d [stat_case dff_left]
+    list [dict get $d {$_DFF_PN0_}] [dict exists $d sky130_fd_sc_hd__dfrtp_2] \
+        [dict get $d sky130_fd_sc_hd__dlxtn_1]
+} -result {4 0 1}
+
+test mapping-stat-4 {parse_stat: a truncated text fails, its rows against its cells row} -body {
+    fails {stat_case truncated}
+} -match glob -result {*mapping_stat_truncated.txt: stat section "mapping_small" lists 11 cells in its rows but 29 in its cells row (truncated?)}
+
+test mapping-stat-5 {parse_stat: a garbled cell row fails naming the file and line} -body {
+    fails {stat_case garbled}
+} -match glob -result {*mapping_stat_garbled.txt:17: unparsed line in the cell list of "mapping_small": "4 sky130_fd_sc_hd__dfrtp_2 x"}
+
+test mapping-stat-6 {parse_stat: an empty text has no stat section} -body {
+    fails {bicorner::mapping::parse_stat "\n\n" s.txt}
+} -result {s.txt: no stat section (no "=== MODULE ===" line)}
+
+test mapping-stat-7 {parse_stat: a section cut before its cells row fails} -body {
+    fails {bicorner::mapping::parse_stat "=== top ===\n\n        4 wires\n        7 ports\n" s.txt}
+} -result {s.txt: stat section "top" has no cells row (truncated?)}
+
+test mapping-stat-8 {parse_stat: rows one short of the cells row fail} -body {
+    fails {bicorner::mapping::parse_stat [stat_text 6 {{4 a} {1 b}}] s.txt}
+} -match glob -result {*lists 5 cells in its rows but 6 in its cells row*}
+
+test mapping-stat-9 {parse_stat: rows one past the cells row fail} -body {
+    fails {bicorner::mapping::parse_stat [stat_text 4 {{4 a} {1 b}}] s.txt}
+} -match glob -result {*lists 5 cells in its rows but 4 in its cells row*}
+
+test mapping-stat-10 {parse_stat: rows that add up to the cells row pass} -body {
+    bicorner::mapping::parse_stat [stat_text 5 {{4 a} {1 b}}] s.txt
+} -result {a 4 b 1}
+
+test mapping-stat-11 {parse_stat: a second module fails naming both} -body {
+    fails {bicorner::mapping::parse_stat "[stat_text 1 {{1 a}}]=== sub ===\n" s.txt}
+} -match glob -result {s.txt:12: a second stat section "sub" after "top"*}
+
+test mapping-stat-12 {parse_stat: a line before the section fails with its line} -body {
+    fails {bicorner::mapping::parse_stat "ERROR: no design\n[stat_text 1 {{1 a}}]" s.txt}
+} -result {s.txt:1: unparsed line before the stat section: "ERROR: no design"}
+
+test mapping-stat-13 {parse_stat: an unknown row in the head fails} -body {
+    fails {bicorner::mapping::parse_stat "=== top ===\n        4 wires\n        2 gizmos\n" s.txt}
+} -result {s.txt:3: unparsed line in the head of stat section "top": "2 gizmos"}
+
+test mapping-stat-14 {parse_stat: a cell listed twice fails} -body {
+    fails {bicorner::mapping::parse_stat [stat_text 2 {{1 a} {1 a}}] s.txt}
+} -match glob -result {s.txt:*: cell a listed twice}
+
+test mapping-stat-15 {parse_stat: an unknown line after the cell list fails} -body {
+    fails {bicorner::mapping::parse_stat "[stat_text 1 {{1 a}}]   Estimated flux: 3\n" s.txt}
+} -match glob -result {s.txt:12: unparsed line after the cell list of "top": "Estimated flux: 3"}
+
+# --- generic_seq ----------------------------------------------------------------------------
+
+test mapping-generic-1 {generic_seq: Yosys's flip-flops and latches, not logic or library cells} -body {
+    lmap n {$_DFF_PN0_ $_DFF_P_ $_DFFE_PP_ $_SDFF_PP0_ $_SDFFCE_PN1P_ $_DFFSR_PNN_ $_ALDFF_PP_
+        $_DLATCH_P_ $_DLATCH_N_ $_DLATCHSR_PPP_ $_SR_PN_ $_FF_ $adff $dlatch $dffe $mem_v2
+        $_XOR_ $_NOT_ $_MUX_ $_AND_ $add $xor sky130_fd_sc_hd__dfrtp_2 DFF} {
+        bicorner::mapping::generic_seq $n
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0}
+
+# --- judge ----------------------------------------------------------------------------------
+
+test mapping-judge-1 {judge: the good stat passes with both written cells} -body {
+    set r [bicorner::mapping::judge $synth_small [stat_case good] $seqcells $kitcells w.lib k.lib]
+    list [dict get $r written] [dict get $r generic] [dict get $r cells sky130_fd_sc_hd__dfrtp_2]
+} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} {{$_DFF_PN0_} 4 {$_DLATCH_N_} 1} 4}
+
+test mapping-judge-2 {judge: a $_DFF_PN0_ left fails naming it and the written library} -body {
+    fails {bicorner::mapping::judge $synth_small [stat_case dff_left] $seqcells $kitcells w.lib k.lib}
+} -result {mapping: generic sequential cell $_DFF_PN0_ (4) remains after dfflibmap: no cell of w.lib implements it}
+
+test mapping-judge-3 {judge: a $_DLATCH_P_ left fails naming it} -body {
+    fails {bicorner::mapping::judge {$_DFF_PN0_ 1 $_DLATCH_P_ 1 $_XOR_ 1} [stat_case dlatch_p_left] \
+        {sky130_fd_sc_hd__dfrtp_2 1} $kitcells w.lib k.lib}
+} -result {mapping: generic sequential cell $_DLATCH_P_ (1) remains after dfflibmap: no cell of w.lib implements it}
+
+test mapping-judge-4 {judge: a kit flip-flop that the written library lacks fails naming it} -body {
+    set counts {sky130_fd_sc_hd__dfrtp_1 4 sky130_fd_sc_hd__dlxtn_1 1 sky130_fd_sc_hd__xor2_1 3}
+    fails {bicorner::mapping::judge $synth_small $counts $seqcells $kitcells w.lib k.lib}
+} -result {mapping: sequential cell sky130_fd_sc_hd__dfrtp_1 (4) is not a cell of the written library w.lib (it is the kit's, k.lib)}
+
+test mapping-judge-5 {judge: a generic logic cell that abc left fails naming it} -body {
+    set counts {sky130_fd_sc_hd__dfrtp_2 4 sky130_fd_sc_hd__dlxtn_1 1 $_XOR_ 2}
+    fails {bicorner::mapping::judge $synth_small $counts $seqcells $kitcells w.lib k.lib}
+} -result {mapping: generic cell $_XOR_ (2) remains: abc -liberty k.lib left it unmapped}
+
+test mapping-judge-6 {judge: a cell of neither library fails} -body {
+    set counts {sky130_fd_sc_hd__dfrtp_2 4 sky130_fd_sc_hd__dlxtn_1 1 nokit_inv 1}
+    fails {bicorner::mapping::judge $synth_small $counts $seqcells $kitcells w.lib k.lib}
+} -result {mapping: cell nokit_inv (1) is in neither w.lib nor k.lib}
+
+test mapping-judge-7 {judge: one mapped flip-flop fewer than the design needs fails} -body {
+    set counts {sky130_fd_sc_hd__dfrtp_2 3 sky130_fd_sc_hd__dlxtn_1 1}
+    fails {bicorner::mapping::judge $synth_small $counts $seqcells $kitcells w.lib k.lib}
+} -result {mapping: the design needs 5 flip-flops and latches ($_DFF_PN0_ 4 $_DLATCH_N_ 1) but maps to 4 cells of w.lib (sky130_fd_sc_hd__dfrtp_2=3 sky130_fd_sc_hd__dlxtn_1=1)}
+
+test mapping-judge-8 {judge: one mapped cell more than the design needs fails} -body {
+    set counts {sky130_fd_sc_hd__dfrtp_2 4 sky130_fd_sc_hd__dlxtn_1 2}
+    fails {bicorner::mapping::judge $synth_small $counts $seqcells $kitcells w.lib k.lib}
+} -match glob -result {mapping: the design needs 5 flip-flops and latches * but maps to 6 cells of w.lib *}
+
+test mapping-judge-9 {judge: a design with no flip-flop or latch tests nothing and fails} -body {
+    fails {bicorner::mapping::judge {$_XOR_ 3} {sky130_fd_sc_hd__xor2_1 3} $seqcells $kitcells w.lib k.lib}
+} -match glob -result {mapping: the design has no flip-flop or latch after synth*it tests nothing of w.lib}
+
+# --- lib_cells and script -------------------------------------------------------------------
+
+test mapping-lib-1 {lib_cells: the cells of a Liberty file, sequential marked 1} -body {
+    bicorner::mapping::lib_cells [file join $cases mapping_seq.lib]
+} -result {sky130_fd_sc_hd__dfrtp_2 1 sky130_fd_sc_hd__dlxtn_1 1}
+
+test mapping-lib-2 {lib_cells: a missing file fails naming it} -body {
+    fails {bicorner::mapping::lib_cells [file join $tmp none.lib]}
+} -match glob -result {mapping: Liberty file */none.lib does not exist}
+
+test mapping-lib-3 {lib_cells: a garbled file fails naming the file and line} -body {
+    spit [file join $tmp garbled.lib] "library (g) \{\n  cell (a) \{\n    area : 1 \n    pin (A) \{ direction : input ; \}\n  \}\n"
+    fails {bicorner::mapping::lib_cells [file join $tmp garbled.lib]}
+} -match glob -result {*garbled.lib:*}
+
+test mapping-lib-4 {lib_cells: a combinational cell is marked 0} -body {
+    spit [file join $tmp comb.lib] "library (c) {\n  cell (inv) {\n    pin (A) { direction : input ; }\n    pin (Y) { direction : output ; function : \"!A\" ; }\n  }\n}\n"
+    bicorner::mapping::lib_cells [file join $tmp comb.lib]
+} -result {inv 0}
+
+test mapping-script-1 {script: dfflibmap reads the written library alone, before abc reads the kit's} -body {
+    set s [bicorner::mapping::script /w/t.lib /k/kit.lib /d/mapping_small.v /o]
+    list [regexp {synth -flatten -top mapping_small\n} $s] \
+        [regexp {\ndfflibmap -liberty "/w/t.lib"\nabc -liberty "/k/kit.lib"\n} $s] \
+        [regexp {stat -liberty "/k/kit.lib" -liberty "/w/t.lib"\n} $s]
+} -result {1 1 1}
+
+test mapping-script-2 {script: a path with a quote fails} -body {
+    fails {bicorner::mapping::script {/w/"t.lib} /k/kit.lib /d/x.v /o}
+} -match glob -result {mapping: path "/w/"t.lib" holds a quote*}
+
+# --- run: Yosys -----------------------------------------------------------------------------
+
+test mapping-run-1 {run: mapping_small.v maps with mapping_seq.lib, both cells listed} -body {
+    set r [bicorner::mapping::run [file join $cases mapping_seq.lib] $kitlib \
+        [file join $cases mapping_small.v] [file join $tmp seq_small]]
+    list [dict get $r written] [dict get $r generic] [dict get $r cells sky130_fd_sc_hd__dfrtp_2] \
+        [dict get $r cells sky130_fd_sc_hd__dlxtn_1] [lsearch -all -inline [dict keys [dict get $r cells]] {$*}] \
+        [file exists [file join $tmp seq_small mapped.v]]
+} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} {{$_DFF_PN0_} 4 {$_DLATCH_N_} 1} 4 1 {} 1}
+
+# Yosys 0.69 maps a positive-enable latch to dlxtn_1 with an inverter on its enable
+# (dfflegalize), which abc then maps to a kit inverter: no $_DLATCH_P_ remains.
+test mapping-run-2 {run: a positive-enable latch maps to dlxtn_1 behind an inverter} -body {
+    set r [bicorner::mapping::run [file join $cases mapping_seq.lib] $kitlib \
+        [file join $cases mapping_latch_p.v] [file join $tmp seq_latch_p]]
+    set cells [dict get $r cells]
+    list [dict get $r generic] [dict get $r written] [dict exists $cells {$_DLATCH_P_}] \
+        [expr {[llength [lsearch -all [dict keys $cells] *inv*]] >= 1}]
+} -result {{{$_DFF_PN0_} 1 {$_DLATCH_P_} 1} {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} 0 1}
+
+test mapping-run-3 {run: a positive-enable latch with no latch in the library fails naming $_DLATCH_P_} -body {
+    fails {bicorner::mapping::run [file join $cases mapping_dfrtp.lib] $kitlib \
+        [file join $cases mapping_latch_p.v] [file join $tmp dfrtp_latch_p]}
+} -match glob -result {mapping: no cell of */mapping_dfrtp.lib implements $_DLATCH_P_: yosys: ERROR: *(type $_DLATCH_P_) cannot be legalized*}
+
+test mapping-run-4 {run: reset flip-flops with no flip-flop in the library fail naming $_DFF_PN0_} -body {
+    fails {bicorner::mapping::run [file join $cases mapping_dlxtn.lib] $kitlib \
+        [file join $cases mapping_small.v] [file join $tmp dlxtn_small]}
+} -match glob -result {mapping: no cell of */mapping_dlxtn.lib implements $_DFF_PN0_: yosys: ERROR: *}
+
+test mapping-run-5 {run: a missing written library fails naming it} -body {
+    fails {bicorner::mapping::run [file join $tmp none.lib] $kitlib \
+        [file join $cases mapping_small.v] [file join $tmp none]}
+} -match glob -result {mapping: written library */none.lib does not exist}
+
+test mapping-run-6 {run: a missing design fails naming it} -body {
+    fails {bicorner::mapping::run [file join $cases mapping_seq.lib] $kitlib \
+        [file join $tmp none.v] [file join $tmp none]}
+} -match glob -result {mapping: design */none.v does not exist}
+
+test mapping-run-7 {run: a missing kit library fails naming it} -body {
+    fails {bicorner::mapping::run [file join $cases mapping_seq.lib] [file join $tmp nokit.lib] \
+        [file join $cases mapping_small.v] [file join $tmp none]}
+} -match glob -result {mapping: kit library */nokit.lib does not exist}
+
+test mapping-run-8 {run: a design Yosys cannot read fails quoting its ERROR line} -body {
+    spit [file join $tmp mapping_bad.v] "module mapping_bad (input a, output y);\n  assign y = a +;\nendmodule\n"
+    fails {bicorner::mapping::run [file join $cases mapping_seq.lib] $kitlib \
+        [file join $tmp mapping_bad.v] [file join $tmp bad]}
+} -match glob -result {mapping: yosys failed: */mapping_bad.v:2: ERROR: syntax error*(script */mapping.ys, log */yosys.log)}
+
+test mapping-run-9 {run: yosys not on PATH fails} -setup {
+    set savedpath $::env(PATH)
+    set ::env(PATH) [file join $tmp emptybin]
+    array unset ::auto_execs yosys
+} -body {
+    fails {bicorner::mapping::run [file join $cases mapping_seq.lib] $kitlib \
+        [file join $cases mapping_small.v] [file join $tmp nopath]}
+} -cleanup {
+    set ::env(PATH) $savedpath
+    array unset ::auto_execs yosys
+} -result {mapping: yosys is not on PATH}
+
+test mapping-run-10 {run: the written build/ci/lib/typical.lib maps mapping_small.v} -constraints lib -body {
+    set r [bicorner::mapping::run $typical $kitlib [file join $cases mapping_small.v] [file join $tmp typical]]
+    list [dict get $r written] [dict get $r generic] [dict get $r cells sky130_fd_sc_hd__dfrtp_2] \
+        [dict get $r cells sky130_fd_sc_hd__dlxtn_1] [lsearch -all -inline [dict keys [dict get $r cells]] {$*}]
+} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} {{$_DFF_PN0_} 4 {$_DLATCH_N_} 1} 4 1 {}}
+
+file delete -force $tmp
+cleanupTests
