@@ -53,6 +53,7 @@ check: unit independent gates
 # own accuracy gates on the written libraries; each fails the build when missed
 gates: libs
 	$(foreach e,$(ENVS),$(BICORNER) gate-constraints $(SPECFILE) $(e) &&) true
+	$(foreach e,$(ENVS),$(BICORNER) gate-mapping $(SPECFILE) $(e) &&) true
 
 unit:
 	tclsh tests/unit/all.tcl

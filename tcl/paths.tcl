@@ -265,113 +265,22 @@ proc ::bicorner::paths::known_desc {desc} {
     return 0
 }
 
-# Returns a dict {EDGE {start INST end INST rows {ROW ...}}} of the reports in the OpenSTA log
-# TEXT (read from LOG): one per `BC report=EDGE` line, ROW a dict {pin edge cap slew delay
-# time line} of each pin of the data arrival part. Every line must parse: a report without its
-# path, a line no pattern takes, an Error line or a missing `BC end` fails naming LOG and line.
+# Returns a dict {rise REPORT fall REPORT warnings {LINE ...}} of the reports in the OpenSTA log
+# TEXT (read from LOG), one per `BC report=EDGE` line: REPORT {start INST end INST line N rows
+# {ROW ...}}, ROW a dict {pin edge cap slew delay time line} of each pin of the data arrival
+# part. Every line must parse: a report without its path or slack, a line no pattern takes,
+# an Error line or a missing `BC end` fails naming LOG and the line.
 proc ::bicorner::paths::parse_sta {text log} {
-    set reports {}
-    set warnings {}
-    set edge ""
-    set state outside
+    set p [dict create state outside edge "" cols {} reports {} warnings {} ended 0]
     set n 0
-    set ended 0
     foreach line [split $text \n] {
         incr n
-        set where "$log line $n"
-        set t [string trim $line]
-        if {$ended && $t ne ""} {
-            error "paths: OpenSTA log $where follows `BC end`: \"$t\""
-        }
-        if {[regexp {^BC report=(rise|fall)$} $t -> e]} {
-            if {$edge ne "" && $state ne "done"} {
-                error "paths: OpenSTA report $edge ends at $where before its slack line"
-            }
-            if {[dict exists $reports $e]} {
-                error "paths: OpenSTA log $where: report $e given twice"
-            }
-            set edge $e
-            set state head
-            dict set reports $edge [dict create start "" end "" rows {} line $n]
-            continue
-        }
-        if {$t eq "BC end"} {
-            if {$edge ne "" && $state ne "done"} {
-                error "paths: OpenSTA report $edge ends at $where before its slack line"
-            }
-            set ended 1
-            continue
-        }
-        if {$t eq ""} continue
-        if {[regexp {^Warning:} $t]} {
-            lappend warnings "$where: $t"
-            continue
-        }
-        if {[regexp {^Error} $t]} {
-            error "paths: OpenSTA error at $where: $t"
-        }
-        switch -- $state {
-            outside - done {
-                error "paths: OpenSTA log $where is not part of a report: \"$t\""
-            }
-            head {
-                if {$t eq "No paths found."} {
-                    error "paths: OpenSTA report $edge finds no path ($where)"
-                }
-                if {[regexp {^(Startpoint|Endpoint): (\S+) \(.*\)$} $t -> what inst]} {
-                    dict set reports $edge [expr {$what eq "Startpoint" ? "start" : "end"}] $inst
-                    continue
-                }
-                if {[regexp {^Path (Group|Type): \S+$} $t]} continue
-                set cols [columns $line]
-                if {[llength $cols]} {
-                    set state rule
-                    continue
-                }
-                error "paths: OpenSTA log $where is not a report header line: \"$t\""
-            }
-            rule {
-                if {![regexp {^-+$} $t]} {
-                    error "paths: OpenSTA log $where: no rule under the column header: \"$t\""
-                }
-                set state arrival
-            }
-            arrival - required {
-                if {[regexp {^-+$} $t]} continue
-                set r [row $line $cols]
-                if {![dict size $r]} {
-                    error "paths: OpenSTA log $where is not a path row: \"$t\""
-                }
-                set desc [dict get $r desc]
-                set pd [pin_desc $desc]
-                if {[llength $pd]} {
-                    if {$state eq "arrival"} {
-                        lassign $pd pedge pin
-                        set rows [dict get $reports $edge rows]
-                        lappend rows [dict create pin $pin edge $pedge cap [dict get $r cap] \
-                            slew [dict get $r slew] delay [dict get $r delay] \
-                            time [dict get $r time] line $n]
-                        dict set reports $edge rows $rows
-                    }
-                    continue
-                }
-                if {![known_desc $desc]} {
-                    error "paths: OpenSTA log $where: unknown path row \"$desc\""
-                }
-                if {$desc eq "data arrival time" && $state eq "arrival"} {
-                    set state required
-                } elseif {[string match "slack *" $desc]} {
-                    if {$state ne "required"} {
-                        error "paths: OpenSTA log $where: slack before the data arrival time"
-                    }
-                    set state done
-                }
-            }
-        }
+        set p [sta_line $p $line "$log line $n" $n]
     }
-    if {!$ended} {
+    if {![dict get $p ended]} {
         error "paths: OpenSTA log $log has no `BC end` line: the script did not finish"
     }
+    set reports [dict get $p reports]
     foreach e {rise fall} {
         if {![dict exists $reports $e]} {
             error "paths: OpenSTA log $log has no report $e (no `BC report=$e` line)"
@@ -383,8 +292,111 @@ proc ::bicorner::paths::parse_sta {text log} {
             }
         }
     }
-    dict set reports warnings $warnings
+    dict set reports warnings [dict get $p warnings]
     return $reports
+}
+
+# Returns the parser state P after line LINE (number N, named WHERE in errors) of the log.
+proc ::bicorner::paths::sta_line {p line where n} {
+    set t [string trim $line]
+    if {[dict get $p ended] && $t ne ""} {
+        error "paths: OpenSTA log $where follows `BC end`: \"$t\""
+    }
+    if {[regexp {^BC report=(rise|fall)$} $t -> e] || $t eq "BC end"} {
+        set edge [dict get $p edge]
+        if {$edge ne "" && [dict get $p state] ne "done"} {
+            error "paths: OpenSTA report $edge ends at $where before its slack line"
+        }
+        if {$t eq "BC end"} {
+            dict set p ended 1
+        } elseif {[dict exists $p reports $e]} {
+            error "paths: OpenSTA log $where: report $e given twice"
+        } else {
+            dict set p edge $e
+            dict set p state head
+            dict set p reports $e [dict create start "" end "" line $n rows {}]
+        }
+        return $p
+    }
+    if {$t eq ""} { return $p }
+    if {[regexp {^Warning:} $t]} {
+        dict lappend p warnings "$where: $t"
+        return $p
+    }
+    if {[regexp {^Error} $t]} {
+        error "paths: OpenSTA error at $where: $t"
+    }
+    switch -- [dict get $p state] {
+        outside - done {
+            error "paths: OpenSTA log $where is not part of a report: \"$t\""
+        }
+        head { return [head_line $p $line $where] }
+        rule {
+            if {![regexp {^-+$} $t]} {
+                error "paths: OpenSTA log $where: no rule under the column header: \"$t\""
+            }
+            dict set p state arrival
+            return $p
+        }
+        default { return [table_line $p $line $where $n] }
+    }
+}
+
+# Returns the parser state P after the report header line LINE (WHERE in errors).
+proc ::bicorner::paths::head_line {p line where} {
+    set t [string trim $line]
+    set edge [dict get $p edge]
+    if {$t eq "No paths found."} {
+        error "paths: OpenSTA report $edge finds no path ($where)"
+    }
+    if {[regexp {^(Startpoint|Endpoint): (\S+) \(.*\)$} $t -> what inst]} {
+        dict set p reports $edge [expr {$what eq "Startpoint" ? "start" : "end"}] $inst
+        return $p
+    }
+    if {[regexp {^Path (Group|Type): \S+$} $t]} { return $p }
+    set cols [columns $line]
+    if {![llength $cols]} {
+        error "paths: OpenSTA log $where is not a report header line: \"$t\""
+    }
+    dict set p cols $cols
+    dict set p state rule
+    return $p
+}
+
+# Returns the parser state P after the path table line LINE (number N, WHERE in errors): a pin
+# row of the data arrival part is kept; the data arrival time and the slack move the state on.
+proc ::bicorner::paths::table_line {p line where n} {
+    set t [string trim $line]
+    if {[regexp {^-+$} $t]} { return $p }
+    set r [row $line [dict get $p cols]]
+    if {![dict size $r]} {
+        error "paths: OpenSTA log $where is not a path row: \"$t\""
+    }
+    set desc [dict get $r desc]
+    set state [dict get $p state]
+    set pd [pin_desc $desc]
+    if {[llength $pd]} {
+        if {$state eq "arrival"} {
+            set edge [dict get $p edge]
+            set rows [dict get $p reports $edge rows]
+            lappend rows [dict create pin [lindex $pd 1] edge [lindex $pd 0] cap [dict get $r cap] \
+                slew [dict get $r slew] delay [dict get $r delay] time [dict get $r time] line $n]
+            dict set p reports $edge rows $rows
+        }
+        return $p
+    }
+    if {![known_desc $desc]} {
+        error "paths: OpenSTA log $where: unknown path row \"$desc\""
+    }
+    if {$desc eq "data arrival time" && $state eq "arrival"} {
+        dict set p state required
+    } elseif {[string match "slack *" $desc]} {
+        if {$state ne "required"} {
+            error "paths: OpenSTA log $where: slack before the data arrival time"
+        }
+        dict set p state done
+    }
+    return $p
 }
 
 # Returns a dict {"STAGE EDGE" ROW} of every stage and edge from the parsed reports REPORTS
@@ -550,27 +562,9 @@ proc ::bicorner::paths::deck_text {kitroot netlist header} {
     variable clock
     variable timeline
     variable options
-    variable stages
-    variable edges
     set oc [dict get $header default_operating_conditions]
     set vdd [expr {double([dict get $header operating_conditions $oc voltage])}]
     set temp [expr {double([dict get $header operating_conditions $oc temperature])}]
-    set text [sim::slurp $netlist]
-    set lines {}
-    foreach {inst cell conn} $instances {
-        set ports [dict get [kit::subckt_text $netlist $text $cell] ports]
-        set nets {}
-        foreach p $ports {
-            if {[dict exists $conn $p]} {
-                lappend nets [dict get $conn $p]
-            } elseif {$p in {VPWR VGND VPB VNB}} {
-                lappend nets $p
-            } else {
-                error "paths: port $p of $cell ($netlist) is not connected in the chain"
-            }
-        }
-        lappend lines "X$inst [join $nets { }] $cell"
-    }
     set sources {}
     foreach {port level} $ties {
         lappend sources "V$port $port 0 dc [format %g [expr {$level * $vdd}]]"
@@ -585,6 +579,50 @@ proc ::bicorner::paths::deck_text {kitroot netlist header} {
     dict for {net c} $loads {
         lappend caps "cload_$net $net 0 [format %.6g $c]"
     }
+    set map [dict create \
+        TITLE "chain [join [lmap {i c x} $instances {set i}] { -> }], CLK transition [format %g [expr {$tr * 1e9}]] ns" \
+        MODELS [string trimright [deck::model_header $kitroot {}] \n] \
+        NETLIST $netlist TEMP [format %g $temp] OPTIONS $options VDD [format %g $vdd] \
+        INSTANCES [join [instance_lines $netlist] \n] SOURCES [join $sources \n] \
+        LOADS [join $caps \n] \
+        TSTEP [format %g [dict get $timeline tstep]] TSTOP [format %g [dict get $timeline tstop]] \
+        MEASURES [join [measures $ctx] \n]]
+    return [deck::fill [deck::template path] $map path.sp]
+}
+
+# Returns the instance lines of the chain, each cell's ports in the order of its subcircuit in
+# the SPICE file NETLIST, supplies on the nets of their own names.
+proc ::bicorner::paths::instance_lines {netlist} {
+    variable instances
+    set text [sim::slurp $netlist]
+    set lines {}
+    foreach {inst cell conn} $instances {
+        set nets {}
+        foreach p [dict get [kit::subckt_text $netlist $text $cell] ports] {
+            if {[dict exists $conn $p]} {
+                lappend nets [dict get $conn $p]
+            } elseif {$p in {VPWR VGND VPB VNB}} {
+                lappend nets $p
+            } else {
+                error "paths: port $p of $cell ($netlist) is not connected in the chain"
+            }
+        }
+        lappend lines "X$inst [join $nets { }] $cell"
+    }
+    return $lines
+}
+
+# Returns the control lines that measure, for each stage and edge, the delay from the CLK rise
+# after the edge's td to the stage's net crossing its output threshold, and its transition,
+# and print `BC arc=path.STAGE.EDGE status=measured value=S slew=S` (-1: no crossing). CTX is
+# {vdd V header HEADER}.
+proc ::bicorner::paths::measures {ctx} {
+    variable clock
+    variable timeline
+    variable stages
+    variable edges
+    set header [dict get $ctx header]
+    set vdd [dict get $ctx vdd]
     set cport [dict get $clock port]
     set vin [format %.6g [bench::vth $ctx input_threshold_pct rise]]
     set derate [dict get $header slew_derate_from_library]
@@ -607,14 +645,7 @@ proc ::bicorner::paths::deck_text {kitroot netlist header} {
                 "echo \"BC arc=[arc_id $stage $e] status=measured value=\$&bc_d$n slew=\$&bc_s$n\""
         }
     }
-    set map [dict create \
-        TITLE "chain [join [lmap {i c x} $instances {set i}] { -> }], CLK transition [format %g [expr {$tr * 1e9}]] ns" \
-        MODELS [string trimright [deck::model_header $kitroot {}] \n] \
-        NETLIST $netlist TEMP [format %g $temp] OPTIONS $options VDD [format %g $vdd] \
-        INSTANCES [join $lines \n] SOURCES [join $sources \n] LOADS [join $caps \n] \
-        TSTEP [format %g [dict get $timeline tstep]] TSTOP [format %g [dict get $timeline tstop]] \
-        MEASURES [join $meas \n]]
-    return [deck::fill [deck::template path] $map path.sp]
+    return $meas
 }
 
 # Returns a dict {"STAGE EDGE" {value S slew S}} from the session result R of sim::run; an arc

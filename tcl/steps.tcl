@@ -178,3 +178,16 @@ proc ::bicorner::steps::step_gate_constraints {spec env} {
     set b [build_dir $spec]
     return [cgate::run $spec [kit $spec $env] [file join $b lib $env.lib] [file join $b gates constraints $env]]
 }
+
+# Step gate-mapping: Yosys maps tests/cases/mapping_small.v with build/SPEC/lib/ENV.lib
+# (dfflibmap) and the kit's Liberty of the environment (abc); returns the report lines and fails
+# when a generic flip-flop or latch is left or a written cell is missing.
+proc ::bicorner::steps::step_gate_mapping {spec env} {
+    set b [build_dir $spec]
+    set r [mapping::run [file join $b lib $env.lib] [dict get $spec environments $env liberty_path] \
+        [file join $::bicorner::root tests cases mapping_small.v] [file join $b gates mapping $env]]
+    set lines [list "mapping gate: build/[dict get $spec name]/lib/$env.lib maps tests/cases/mapping_small.v"]
+    dict for {c n} [dict get $r cells] { lappend lines "  $c $n" }
+    lappend lines "written cells used: [join [dict get $r written] {, }]"
+    return $lines
+}
