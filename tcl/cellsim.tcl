@@ -62,8 +62,8 @@ proc ::bicorner::cellsim::by_arc {lines} {
 # reference slews are not index values.
 proc ::bicorner::cellsim::reference_pair {spec} {
     set idx [dict get $spec constraint_index]
-    set i [lsearch -real $idx [dict get $spec reference_slews related]]
-    set j [lsearch -real $idx [dict get $spec reference_slews constrained]]
+    set i [lsearch -exact -real $idx [dict get $spec reference_slews related]]
+    set j [lsearch -exact -real $idx [dict get $spec reference_slews constrained]]
     if {$i < 0 || $j < 0} { return {} }
     return [list $i $j]
 }
@@ -71,91 +71,183 @@ proc ::bicorner::cellsim::reference_pair {spec} {
 # ---------------------------------------------------------------------------------------------
 # Constraint part
 
+# Returns a dict {"TREL TCON" {relaxed R ref REF ends {POL/END BCDICT} contour BCDICT-or-{}}}: both
+# ends of a constraint arc at each slew pair of PAIRS, in two sessions under RUNDIR/TAG: the
+# reference delays at a generous skew, then the bisections at each pair's relaxed skew. CONTOUR
+# names the pair {TREL TCON} whose contour is taken, or {}.
+proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour} {
+    set spec [dict get $ctx spec]
+    set name [dict get $ctx cell name]
+    set id [dict get $arc id]
+    set levels [bench::constraint_levels $ctx $arc]
+    set pols [bench::polarities $ctx $arc]
+    set ctl {}
+    set ids {}
+    set k 0
+    foreach p $pairs {
+        lassign $p trel tcon
+        set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
+        lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R0 0 refs]
+        foreach pol $pols { lappend ids $id/$pol/p$k./ref0 }
+        incr k
+    }
+    set ref0 [by_arc [session $ctx $rundir/$id.$tag.ref $cache "$name $id reference delays" $levels $ctl $ids]]
+    set ctl {}
+    set ids {}
+    set k 0
+    set out {}
+    foreach p $pairs {
+        lassign $p trel tcon
+        set ref 0
+        foreach pol $pols { set ref [expr {max($ref, [dict get $ref0 $id/$pol/p$k./ref0 value])}] }
+        if {$ref <= 0} { set ref 2e-9 }
+        set R [bench::relaxed $ctx $trel $tcon $ref]
+        set nc [expr {[dict get $arc kind] eq "setup_hold" && $p eq $contour ? [dict get $spec contour_points] : 0}]
+        lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R $nc]
+        foreach pol $pols { foreach e [bench::ends $arc] { lappend ids $id/$pol/p$k./$e } }
+        dict set out $p [dict create relaxed $R ref $ref label p$k.]
+        incr k
+    }
+    set res [by_arc [session $ctx $rundir/$id.$tag $cache "$name $id" $levels $ctl $ids]]
+    set n 0
+    dict for {k l} $res {
+        if {[dict exists $l count]} { incr n [dict get $l count] }
+        if {[string match */ref $k]} { incr n 2 }
+    }
+    incr n [llength $pairs]
+    dict for {p d} $out {
+        set lab [dict get $d label]
+        set ends {}
+        dict for {k l} $res {
+            if {[regexp "^[regsub -all {\.} $id {\.}]/(\w+)/[regsub -all {\.} $lab {\.}]/(.+)$" $k -> pol rest]} {
+                dict set ends $pol/$rest $l
+            }
+        }
+        dict set out $p ends $ends
+    }
+    return [list $out $n]
+}
+
+# Returns the value (seconds) of an arc's table entry at a slew pair from run_pairs results, or
+# {} when its bisection gave none.
+proc ::bicorner::cellsim::end_value {results p pol end} {
+    set l [dict get $results $p ends $pol/$end]
+    if {[dict get $l status] ne "converged"} { return {} }
+    return [expr {[dict get $l value] * 1e-12}]
+}
+
+# Returns the worst between-point miss of a constraint arc: {ratio I J TABLE interp direct} with
+# ratio = error / max(5%, 2 ps) (the constraints gate's limit), over the cell centres whose
+# results are in RESULTS; entries without a value are passed over here (they are misses of
+# their own).
+proc ::bicorner::cellsim::worst_constraint_centre {ctx arc idx1 idx2 results} {
+    set worst [list 0 -1 -1 {} 0 0]
+    foreach {ttype table pol end} [bench::table_map $ctx $arc] {
+        set vals {}
+        set ok 1
+        foreach t $idx1 {
+            set row {}
+            foreach c $idx2 {
+                set v [end_value $results [list $t $c] $pol $end]
+                if {$v eq ""} { set ok 0; break }
+                lappend row $v
+            }
+            if {!$ok} break
+            lappend vals $row
+        }
+        if {!$ok} continue
+        set tab [dict create index_1 $idx1 index_2 $idx2 values $vals]
+        foreach p [centres $idx1 $idx2] {
+            if {![dict exists $results $p]} continue
+            set dv [end_value $results $p $pol $end]
+            if {$dv eq ""} continue
+            lassign $p t c
+            set est [table::lookup $tab $t $c]
+            set r [expr {abs($est - $dv) / [cgate::limit $dv]}]
+            if {$r > [lindex $worst 0]} {
+                set worst [list $r [lindex [table::bracket $idx1 $t] 0] [lindex [table::bracket $idx2 $c] 0] \
+                    ${ttype}/$table $est $dv]
+            }
+        }
+    }
+    return $worst
+}
+
 # Returns the part dict of a cell's constraint arcs: per arc the Liberty tables with each entry's
-# status, the relaxed skew and reference delay of each slew pair, and the contours.
+# status on the spec's constraint index, refined where bilinear interpolation misses a direct
+# bisection at a cell's centre by more than 5% or 2 ps (both midpoints of the worst cell are
+# added, up to the spec's between_points count), the relaxed skew of each slew pair, the
+# between-point check, and the contours at the reference slews.
 proc ::bicorner::cellsim::constraint_part {ctx rundir cache} {
     set ctx [with_options $ctx constraint]
     set spec [dict get $ctx spec]
     set cell [dict get $ctx cell]
     set name [dict get $cell name]
-    set idx [dict get $spec constraint_index]
-    set refpair [reference_pair $spec]
+    set refs [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]]
     set arcs {}
     set contours {}
     set transients 0
     foreach arc [dict get $spec cells $name arcs] {
         set kind [dict get $arc kind]
         if {$kind ni {setup_hold recovery_removal}} continue
-        set id [dict get $arc id]
-        set levels [bench::constraint_levels $ctx $arc]
-        # session 1: the reference delay of each slew pair at a generous skew
-        set ctl {}
-        set ids {}
-        foreach trel $idx i [bench::range [llength $idx]] {
-            foreach tcon $idx j [bench::range [llength $idx]] {
-                set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
-                lappend ctl [bench::constraint_pair $ctx $arc $i $j $trel $tcon $R0 0 refs]
-                foreach pol [bench::polarities $ctx $arc] { lappend ids $id/$pol/$i.$j/ref0 }
+        set idx1 [dict get $spec constraint_index]
+        set idx2 $idx1
+        set results {}
+        set added 0
+        set round 0
+        while 1 {
+            set todo {}
+            foreach p [concat [grid_points $idx1 $idx2] [centres $idx1 $idx2]] {
+                if {![dict exists $results $p]} { lappend todo $p }
             }
-        }
-        set ref0 [by_arc [session $ctx $rundir/$id.ref $cache "$name $id reference delays" $levels $ctl $ids]]
-        incr transients [llength $ids]
-        # session 2: both ends at every slew pair, the contour at the reference pair
-        set ctl {}
-        set ids {}
-        set relaxed {}
-        foreach trel $idx i [bench::range [llength $idx]] {
-            set row {}
-            foreach tcon $idx j [bench::range [llength $idx]] {
-                set ref 0
-                foreach pol [bench::polarities $ctx $arc] {
-                    set v [dict get $ref0 $id/$pol/$i.$j/ref0 value]
-                    if {$v > $ref} { set ref $v }
-                }
-                if {$ref <= 0} { set ref 2e-9 }
-                set R [bench::relaxed $ctx $trel $tcon $ref]
-                lappend row $R
-                set nc [expr {$kind eq "setup_hold" && [list $i $j] eq $refpair ? [dict get $spec contour_points] : 0}]
-                lappend ctl [bench::constraint_pair $ctx $arc $i $j $trel $tcon $R $nc]
-                foreach pol [bench::polarities $ctx $arc] {
-                    foreach e [bench::ends $arc] { lappend ids $id/$pol/$i.$j/$e }
-                }
+            # the contour is taken at the reference slews, in the first round, on or off the grid
+            set cp {}
+            if {$round == 0} {
+                set cp $refs
+                if {$refs ni $todo} { lappend todo $refs }
             }
-            lappend relaxed $row
+            if {[llength $todo]} {
+                lassign [run_pairs $ctx $arc $todo $rundir r$round $cache $cp] more n
+                set results [dict merge $results $more]
+                incr transients $n
+            }
+            set worst [worst_constraint_centre $ctx $arc $idx1 $idx2 $results]
+            if {[lindex $worst 0] <= 1.0 || $added >= [dict get $spec between_points max_added]} break
+            lassign $worst r i j
+            lappend idx1 [expr {([lindex $idx1 $i] + [lindex $idx1 $i+1]) / 2.0}]
+            lappend idx2 [expr {([lindex $idx2 $j] + [lindex $idx2 $j+1]) / 2.0}]
+            set idx1 [lsort -real $idx1]
+            set idx2 [lsort -real $idx2]
+            incr added
+            incr round
         }
-        set res [by_arc [session $ctx $rundir/$id $cache "$name $id" $levels $ctl $ids]]
-        dict for {k l} $res {
-            if {[dict exists $l count]} { incr transients [dict get $l count] }
-            if {[string match */ref $k]} { incr transients 2 }
-        }
-        lappend arcs [constraint_tables $ctx $arc $res $relaxed]
-        if {$kind eq "setup_hold" && $refpair ne ""} {
+        lappend arcs [constraint_tables $ctx $arc $results $idx1 $idx2 $added $worst]
+        if {$kind eq "setup_hold" && [dict exists $results $refs]} {
             foreach pol [bench::polarities $ctx $arc] {
-                lappend contours [contour $arc $pol $refpair $res $relaxed [dict get $spec contour_points]]
+                lappend contours [contour $arc $pol $refs [dict get $results $refs] [dict get $spec contour_points]]
             }
         }
     }
     return [dict create cell $name part constraint arcs $arcs contours $contours transients $transients]
 }
 
-# Returns the Liberty tables of a constraint arc from its status lines: a dict with pin,
-# related_pin, and tables {TIMING_TYPE {rise_constraint|fall_constraint {index_1 index_2 values
-# status}}}; values in seconds, status per entry.
-proc ::bicorner::cellsim::constraint_tables {ctx arc res relaxed} {
+# Returns the Liberty tables of a constraint arc from run_pairs RESULTS on the index IDX1
+# (related) x IDX2 (constrained): a dict with pin, related_pin, relaxed skews, the refinement
+# (added, between) and tables {TIMING_TYPE {rise_constraint|fall_constraint {index_1 index_2
+# values status}}}; values in seconds, status per entry.
+proc ::bicorner::cellsim::constraint_tables {ctx arc results idx1 idx2 added worst} {
     set cell [dict get $ctx cell]
-    set idx [dict get $ctx spec constraint_index]
-    set id [dict get $arc id]
     lassign [bench::closing_edge $cell] rpin redge
     set w [bench::edge_word $redge]
     set tables {}
     foreach {ttype table pol end} [bench::table_map $ctx $arc] {
         set values {}
         set status {}
-        foreach i [bench::range [llength $idx]] {
+        foreach t $idx1 {
             set vrow {}
             set srow {}
-            foreach j [bench::range [llength $idx]] {
-                set l [dict get $res $id/$pol/$i.$j/$end]
+            foreach c $idx2 {
+                set l [dict get $results [list $t $c] ends $pol/$end]
                 set st [dict get $l status]
                 lappend srow $st
                 lappend vrow [expr {$st eq "converged" ? [dict get $l value] * 1e-12 : 0.0}]
@@ -163,33 +255,38 @@ proc ::bicorner::cellsim::constraint_tables {ctx arc res relaxed} {
             lappend values $vrow
             lappend status $srow
         }
-        dict set tables ${ttype}_$w $table [dict create index_1 $idx index_2 $idx values $values status $status]
+        dict set tables ${ttype}_$w $table [dict create index_1 $idx1 index_2 $idx2 values $values status $status]
     }
-    return [dict create id $id kind [dict get $arc kind] pin [dict get $arc pin] related_pin $rpin \
-        relaxed $relaxed tables $tables]
+    set relaxed [lmap t $idx1 {lmap c $idx2 {dict get $results [list $t $c] relaxed}}]
+    lassign $worst r i j wt west wdir
+    return [dict create id [dict get $arc id] kind [dict get $arc kind] pin [dict get $arc pin] related_pin $rpin \
+        relaxed $relaxed added $added between [dict create ratio $r table $wt interpolated $west direct $wdir] \
+        tables $tables]
 }
 
-# Returns the contour of one polarity at the reference pair: setup end, hold end and the points
-# between, each {th ts status} in seconds.
-proc ::bicorner::cellsim::contour {arc pol pair res relaxed n} {
-    lassign $pair i j
-    set base [dict get $arc id]/$pol/$i.$j
-    set points {}
+# Returns the contour of one polarity at the reference pair from its run_pairs result R: setup
+# end, hold end and the points between, each {th ts status count} in seconds.
+proc ::bicorner::cellsim::contour {arc pol pair r n} {
+    set ends {}
     foreach end {setup hold} {
-        set l [dict get $res $base/$end]
+        set l [dict get $r ends $pol/$end]
         dict set ends $end [dict create status [dict get $l status] value [expr {[dict get $l value] * 1e-12}] \
             count [dict get $l count]]
     }
-    set counts {}
+    set points {}
+    set start {}
+    if {[dict exists $r ends $pol/contour/start]} {
+        set start [expr {[dict get $r ends $pol/contour/start value] * 1e-12}]
+    }
     for {set k 1} {$k <= $n} {incr k} {
-        if {![dict exists $res $base/contour.$k]} continue
-        set l [dict get $res $base/contour.$k]
-        set th [dict get $res $base/contour.$k/th value]
+        if {![dict exists $r ends $pol/contour.$k]} continue
+        set l [dict get $r ends $pol/contour.$k]
+        set th [dict get $r ends $pol/contour.$k/th value]
         lappend points [dict create th [expr {$th * 1e-12}] ts [expr {[dict get $l value] * 1e-12}] \
             status [dict get $l status] count [dict get $l count]]
     }
-    return [dict create id [dict get $arc id] polarity $pol pair $pair relaxed [lindex $relaxed $i $j] \
-        setup [dict get $ends setup] hold [dict get $ends hold] points $points]
+    return [dict create id [dict get $arc id] polarity $pol pair $pair relaxed [dict get $r relaxed] \
+        start $start setup [dict get $ends setup] hold [dict get $ends hold] points $points]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -333,6 +430,9 @@ proc ::bicorner::cellsim::grid_values {grid idx1 idx2 q} {
     foreach t $idx1 {
         set row {}
         foreach c $idx2 {
+            if {![dict exists $grid [list $t $c] $q]} {
+                error "delay point transition $t load $c: $q not measured (no value)"
+            }
             set v [dict get $grid [list $t $c] $q]
             if {![string is double -strict $v] || $v <= 0} {
                 error "delay point transition $t load $c: $q not measured (\"$v\")"

@@ -25,7 +25,9 @@ proc ::bicorner::cgate::worst {items} {
     foreach it $items {
         lassign $it name tv dv
         foreach v [list $tv $dv] {
-            if {![string is double -strict $v]} { error "constraints gate: $name: \"$v\" is not a number" }
+            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
+                error "constraints gate: $name: \"$v\" is not a number"
+            }
         }
         set e [expr {abs($tv - $dv)}]
         set l [limit $dv]
@@ -34,7 +36,8 @@ proc ::bicorner::cgate::worst {items} {
             set best [dict create item $name table $tv direct $dv error $e limit $l ratio $r]
         }
     }
-    dict set best pass [expr {[dict get $best ratio] <= 1.0}]
+    # an error exactly at the limit passes; 1e-9 absorbs the rounding of the division
+    dict set best pass [expr {[dict get $best ratio] <= 1.0 + 1e-9}]
     return $best
 }
 

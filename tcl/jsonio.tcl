@@ -14,17 +14,17 @@ proc ::bicorner::jsonio::encode {value schema {indent ""}} {
     switch -- $kind {
         string { return [quote $value] }
         number {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            # decimal only: Tcl reads 010 as octal and 1e400 as Inf, neither of which is JSON
+            if {![regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
+                    || [scan $value %g d] != 1 || abs($d) > 1.7976931348623157e308} {
                 error "jsonio: \"$value\" is not a finite number"
             }
-            return [expr {[string is integer -strict $value] ? $value : [format %.10g $value]}]
+            return [regsub {e([-+])0+([0-9])} [format %.10g $d] {e\1\2}]
         }
         bool { return [expr {$value ? "true" : "false"}] }
         auto {
-            if {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]} {
-                return [encode $value number]
-            }
-            return [quote $value]
+            if {[catch {encode $value number} n]} { return [quote $value] }
+            return $n
         }
         list {
             set sub [lindex $schema 1]
@@ -82,6 +82,49 @@ proc ::bicorner::jsonio::read_file {path} {
     if {[catch {open $path r} f]} { error "jsonio: cannot read $path: $f" }
     set text [read $f]
     close $f
-    if {[catch {::json::json2dict $text} v]} { error "jsonio: $path is not valid JSON: $v" }
+    set end [value_end $text $path]
+    if {[string trim [string range $text $end end]] ne ""} {
+        error "jsonio: $path is not valid JSON: at $path:[line_of $text $end]: text after the value"
+    }
+    if {[catch {::json::json2dict $text} v]} {
+        # tcllib's json counts tokens, from 1: find that token's character
+        set at 0
+        if {[regexp {position ([0-9]+)} $v -> pos]} {
+            set toks [regexp -all -indices -inline {"(?:[^"\\]|\\.)*"|[-+0-9.eE]+|[A-Za-z]+|[\{\}\[\]:,]|\S} $text]
+            if {$pos >= 1 && $pos <= [llength $toks]} { set at [lindex $toks [expr {$pos - 1}] 0] }
+        }
+        error "jsonio: $path is not valid JSON: at $path:[line_of $text $at]: $v"
+    }
     return $v
+}
+
+# Returns the line number (from 1) of character index AT of TEXT.
+proc ::bicorner::jsonio::line_of {text at} {
+    return [expr {[regexp -all {\n} [string range $text 0 [expr {$at - 1}]]] + 1}]
+}
+
+# Returns the index just past the first top-level JSON object or array of TEXT (strings skipped,
+# brackets counted); an unbalanced text is an error naming PATH and the line.
+proc ::bicorner::jsonio::value_end {text path} {
+    set depth 0
+    set n [string length $text]
+    for {set i 0} {$i < $n} {incr i} {
+        set c [string index $text $i]
+        switch -- $c {
+            "\"" {
+                for {incr i} {$i < $n} {incr i} {
+                    set d [string index $text $i]
+                    if {$d eq "\\"} { incr i; continue }
+                    if {$d eq "\""} break
+                }
+            }
+            "\{" - "\[" { incr depth }
+            "\}" - "\]" {
+                incr depth -1
+                if {$depth < 0} { error "jsonio: $path is not valid JSON: at $path:[line_of $text $i]: unbalanced '$c'" }
+                if {$depth == 0} { return [expr {$i + 1}] }
+            }
+        }
+    }
+    error "jsonio: $path is not valid JSON: at $path:[line_of $text $n]: the value is not closed"
 }

@@ -20,6 +20,7 @@ proc ::bicorner::libwrite::cell_fragment {kit cellname parts} {
     variable pin_attrs
     variable pg_attrs
     set header [dict get $kit header]
+    if {![dict exists $kit cells $cellname]} { error "write: the kit dict holds no cell $cellname" }
     set cell [dict get $kit cells $cellname]
     set ts [dict get $header time_scale]
     set cs [dict get $header cap_scale]

@@ -30,9 +30,11 @@ proc ::bicorner::steps::part_schema {part} {
         constraint {
             return [list object cell string part string transients number \
                 arcs [list list [list object id string kind string pin string related_pin string \
-                    relaxed {list {list number}} tables [list dict [list dict $table2]]]] \
+                    relaxed {list {list number}} added number \
+                    between {object ratio number table string interpolated number direct number} \
+                    tables [list dict [list dict $table2]]]] \
                 contours [list list [list object id string polarity string pair {list number} relaxed number \
-                    setup $ends hold $ends points {list {object th number ts number status string count number}}]]]
+                    start auto setup $ends hold $ends points {list {object th number ts number status string count number}}]]]
         }
         pulse {
             return [list object cell string part string transients number \
