@@ -54,6 +54,7 @@ check: unit independent gates
 gates: libs
 	$(foreach e,$(ENVS),$(BICORNER) gate-constraints $(SPECFILE) $(e) &&) true
 	$(foreach e,$(ENVS),$(BICORNER) gate-mapping $(SPECFILE) $(e) &&) true
+	$(foreach e,$(ENVS),$(BICORNER) gate-paths $(SPECFILE) $(e) &&) true
 
 unit:
 	tclsh tests/unit/all.tcl

@@ -193,3 +193,13 @@ proc ::bicorner::steps::step_gate_mapping {spec env} {
     lappend lines "written cells used: [join [dict get $r written] {, }]"
     return $lines
 }
+
+# Step gate-paths: OpenSTA times a chain of the library's cells against the same chain in
+# ngspice; returns the report lines (build/SPEC/gates/paths/ENV/report.txt) and fails when an
+# arrival misses by more than 10%.
+proc ::bicorner::steps::step_gate_paths {spec env} {
+    set b [build_dir $spec]
+    set out [file join $b gates paths $env]
+    set r [paths::run $spec [file join $b lib $env.lib] $out]
+    return [split [string trimright [steps::fileutil_cat [file join $out report.txt]] \n] \n]
+}
