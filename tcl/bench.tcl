@@ -186,26 +186,25 @@ proc ::bicorner::bench::sources {ctx levels waves} {
     return $out
 }
 
-# Returns the cell's input signal pins, in port order.
-proc ::bicorner::bench::input_pins {cell} {
+# Returns the cell's signal pins of direction DIR (input, output), in port order.
+proc ::bicorner::bench::pins_of {cell dir} {
     set out {}
     foreach p [dict get $cell ports] {
-        if {[dict exists $cell pins $p direction] && [dict get $cell pins $p direction] eq "input"} {
+        if {[dict exists $cell pins $p direction] && [dict get $cell pins $p direction] eq $dir} {
             lappend out $p
         }
     }
     return $out
 }
 
+# Returns the cell's input signal pins, in port order.
+proc ::bicorner::bench::input_pins {cell} {
+    return [pins_of $cell input]
+}
+
 # Returns the cell's output signal pins, in port order.
 proc ::bicorner::bench::output_pins {cell} {
-    set out {}
-    foreach p [dict get $cell ports] {
-        if {[dict exists $cell pins $p direction] && [dict get $cell pins $p direction] eq "output"} {
-            lappend out $p
-        }
-    }
-    return $out
+    return [pins_of $cell output]
 }
 
 # Returns load lines: a capacitor on each output, named cload_PIN, of CAP farads.
@@ -370,7 +369,7 @@ proc ::bicorner::bench::relaxed {ctx trel tcon ref} {
 # transition, j of the constrained one): reference delays at R and 1.5 R, their flatness check,
 # both ends for each polarity and, when CONTOUR > 0, that many contour points between them.
 # Arc ids: ARC/POL/I.J/END with END setup|hold|recovery|removal|ref|contour.K.
-proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode all}} {
+proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode all} {warm {}}} {
     set cell [dict get $ctx cell]
     set kind [dict get $arc kind]
     set pin [dict get $arc pin]
@@ -422,9 +421,11 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
         if {$kind eq "setup_hold"} {
             set crit_h [expr {[dict get $tl class] eq "ff" ? $crit_s :
                 [dict create kind stay output [list $out $ol0] hold [expr {1 - $ol0}] from "$tclk + \$x - [expr {$Tc / 2.0}]"]}]
-            lappend lines [bisection $ctx $base/setup ts $lo_edge $Rp \
+            lassign [bracket $warm $pol/setup $lo_edge $Rp] slo shi
+            lassign [bracket $warm $pol/hold $lo_edge $Rp] hlo hhi
+            lappend lines [bisection $ctx $base/setup ts $slo $shi \
                     [trial $ctx $tl $pin $l0 [pulse_edges $tl {$x} $Rp] $crit_s] s_$pol] \
-                [bisection $ctx $base/hold th $lo_edge $Rp \
+                [bisection $ctx $base/hold th $hlo $hhi \
                     [trial $ctx $tl $pin $l0 [pulse_edges $tl $Rp {$x}] $crit_h] h_$pol]
             if {$contour > 0} {
                 lappend lines "if \$s_${pol}_ok eq 1" "if \$h_${pol}_ok eq 1"
@@ -445,9 +446,11 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
         } else {
             set crit_r [dict create kind stay output [list $out $ol0] hold $ol0 \
                 from "$tclk - [expr {[dict get $tl Tr] / 2.0}]"]
-            lappend lines [bisection $ctx $base/recovery ts [expr {-$Rp}] $Rp \
+            lassign [bracket $warm $pol/recovery [expr {-$Rp}] $Rp] rlo rhi
+            lassign [bracket $warm $pol/removal [expr {-$Rp}] $Rp] mlo mhi
+            lappend lines [bisection $ctx $base/recovery ts $rlo $rhi \
                     [trial $ctx $tl $pin $l0 [list "$tclk - (\$x)"] $crit_s] r_$pol] \
-                [bisection $ctx $base/removal th [expr {-$Rp}] $Rp \
+                [bisection $ctx $base/removal th $mlo $mhi \
                     [trial $ctx $tl $pin $l0 [list "$tclk + (\$x)"] $crit_r] m_$pol]
         }
         lappend lines "else"
@@ -457,6 +460,18 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
         lappend lines "end"
     }
     return [join $lines \n]
+}
+
+# Returns the bisection bracket {LO HI} (ps) of an end: the warm bracket WARM gives for KEY
+# (POL/END), clipped to the cold one [LO, HI], else the cold one. A warm bracket that does not
+# bracket gives status unbracketed, and the caller runs that end again cold.
+proc ::bicorner::bench::bracket {warm key lo hi} {
+    if {![dict exists $warm $key]} { return [list $lo $hi] }
+    lassign [dict get $warm $key] wlo whi
+    set wlo [expr {max($wlo, $lo)}]
+    set whi [expr {min($whi, $hi)}]
+    if {!($wlo < $whi)} { return [list $lo $hi] }
+    return [list [format %.2f $wlo] [format %.2f $whi]]
 }
 
 # Returns the side levels {PIN level} of a constraint arc: asynchronous pins inactive, and for a

@@ -49,6 +49,46 @@ proc ::bicorner::cellsim::session {ctx rundir cache title levels control ids} {
     return [dict get $r lines]
 }
 
+# Returns the number of ngspice sessions a step runs at once: $BICORNER_JOBS, else 1.
+proc ::bicorner::cellsim::jobs {} {
+    if {[info exists ::env(BICORNER_JOBS)] && $::env(BICORNER_JOBS) ne ""} {
+        if {![string is integer -strict $::env(BICORNER_JOBS)] || $::env(BICORNER_JOBS) < 1} {
+            error "BICORNER_JOBS must be a positive integer, not \"$::env(BICORNER_JOBS)\""
+        }
+        return $::env(BICORNER_JOBS)
+    }
+    return 1
+}
+
+# Returns the BC lines of several sessions together, run with at most [jobs] at once: each of
+# CHUNKS is {CONTROL IDS}; the sessions run in RUNDIR.0, RUNDIR.1, ... with the same levels.
+proc ::bicorner::cellsim::session_chunks {ctx rundir cache title levels chunks} {
+    set cell [dict get $ctx cell]
+    set all {}
+    set k 0
+    foreach c $chunks {
+        lassign $c control ids
+        set text [bench::deck $ctx "$title ([expr {$k + 1}] of [llength $chunks])" \
+            [bench::sources $ctx $levels {}] [bench::loads $ctx [dict get $ctx cmin]] $control]
+        lappend all [list $text $rundir.$k -arcs $ids -cache $cache]
+        incr k
+    }
+    set lines {}
+    foreach r [sim::run_many [jobs] $all] { lappend lines {*}[dict get $r lines] }
+    return $lines
+}
+
+# Returns LIST split, in order, into chunks of at most SIZE elements. The size is fixed (not the
+# job count), so a session's deck, and its cache key, do not depend on how many run at once.
+proc ::bicorner::cellsim::split_list {list size} {
+    if {![string is integer -strict $size] || $size < 1} { error "split_list: size must be a positive integer" }
+    set out {}
+    for {set i 0} {$i < [llength $list]} {incr i $size} {
+        lappend out [lrange $list $i [expr {$i + $size - 1}]]
+    }
+    return $out
+}
+
 # Returns a dict {ARC_ID BCDICT} of the status lines of a session.
 proc ::bicorner::cellsim::by_arc {lines} {
     set out {}
@@ -75,40 +115,49 @@ proc ::bicorner::cellsim::reference_pair {spec} {
 # ends of a constraint arc at each slew pair of PAIRS, in two sessions under RUNDIR/TAG: the
 # reference delays at a generous skew, then the bisections at each pair's relaxed skew. CONTOUR
 # names the pair {TREL TCON} whose contour is taken, or {}.
-proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour} {
+proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour {warm {}}} {
     set spec [dict get $ctx spec]
     set name [dict get $ctx cell name]
     set id [dict get $arc id]
     set levels [bench::constraint_levels $ctx $arc]
     set pols [bench::polarities $ctx $arc]
-    set ctl {}
-    set ids {}
+    set chunks {}
     set k 0
-    foreach p $pairs {
-        lassign $p trel tcon
-        set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
-        lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R0 0 refs]
-        foreach pol $pols { lappend ids $id/$pol/p$k./ref0 }
-        incr k
+    foreach part [split_list $pairs 3] {
+        set ctl {}
+        set ids {}
+        foreach p $part {
+            lassign $p trel tcon
+            set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
+            lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R0 0 refs]
+            foreach pol $pols { lappend ids $id/$pol/p$k./ref0 }
+            incr k
+        }
+        lappend chunks [list $ctl $ids]
     }
-    set ref0 [by_arc [session $ctx $rundir/$id.$tag.ref $cache "$name $id reference delays" $levels $ctl $ids]]
-    set ctl {}
-    set ids {}
+    set ref0 [by_arc [session_chunks $ctx $rundir/$id.$tag.ref $cache "$name $id reference delays" $levels $chunks]]
+    set chunks {}
     set k 0
     set out {}
-    foreach p $pairs {
-        lassign $p trel tcon
-        set ref 0
-        foreach pol $pols { set ref [expr {max($ref, [dict get $ref0 $id/$pol/p$k./ref0 value])}] }
-        if {$ref <= 0} { set ref 2e-9 }
-        set R [bench::relaxed $ctx $trel $tcon $ref]
-        set nc [expr {[dict get $arc kind] eq "setup_hold" && $p eq $contour ? [dict get $spec contour_points] : 0}]
-        lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R $nc]
-        foreach pol $pols { foreach e [bench::ends $arc] { lappend ids $id/$pol/p$k./$e } }
-        dict set out $p [dict create relaxed $R ref $ref label p$k.]
-        incr k
+    foreach part [split_list $pairs 3] {
+        set ctl {}
+        set ids {}
+        foreach p $part {
+            lassign $p trel tcon
+            set ref 0
+            foreach pol $pols { set ref [expr {max($ref, [dict get $ref0 $id/$pol/p$k./ref0 value])}] }
+            if {$ref <= 0} { set ref 2e-9 }
+            set R [bench::relaxed $ctx $trel $tcon $ref]
+            set nc [expr {[dict get $arc kind] eq "setup_hold" && $p eq $contour ? [dict get $spec contour_points] : 0}]
+            set w [expr {[dict exists $warm $p] ? [dict get $warm $p] : {}}]
+            lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R $nc all $w]
+            foreach pol $pols { foreach e [bench::ends $arc] { lappend ids $id/$pol/p$k./$e } }
+            dict set out $p [dict create relaxed $R ref $ref label p$k.]
+            incr k
+        }
+        lappend chunks [list $ctl $ids]
     }
-    set res [by_arc [session $ctx $rundir/$id.$tag $cache "$name $id" $levels $ctl $ids]]
+    set res [by_arc [session_chunks $ctx $rundir/$id.$tag $cache "$name $id" $levels $chunks]]
     set n 0
     dict for {k l} $res {
         if {[dict exists $l count]} { incr n [dict get $l count] }
@@ -119,7 +168,8 @@ proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour} {
         set lab [dict get $d label]
         set ends {}
         dict for {k l} $res {
-            if {[regexp "^[regsub -all {\.} $id {\.}]/(\w+)/[regsub -all {\.} $lab {\.}]/(.+)$" $k -> pol rest]} {
+            set re [format {^%s/(\w+)/%s/(.+)$} [regsub -all {\.} $id {\.}] [regsub -all {\.} $lab {\.}]]
+            if {[regexp $re $k -> pol rest]} {
                 dict set ends $pol/$rest $l
             }
         }
@@ -140,7 +190,8 @@ proc ::bicorner::cellsim::end_value {results p pol end} {
 # ratio = error / max(5%, 2 ps) (the constraints gate's limit), over the cell centres whose
 # results are in RESULTS; entries without a value are passed over here (they are misses of
 # their own).
-proc ::bicorner::cellsim::worst_constraint_centre {ctx arc idx1 idx2 results} {
+proc ::bicorner::cellsim::worst_constraint_centre {ctx arc idx1 idx2 results {points {}}} {
+    if {![llength $points]} { set points [centres $idx1 $idx2] }
     set worst [list 0 -1 -1 {} 0 0]
     foreach {ttype table pol end} [bench::table_map $ctx $arc] {
         set vals {}
@@ -157,7 +208,7 @@ proc ::bicorner::cellsim::worst_constraint_centre {ctx arc idx1 idx2 results} {
         }
         if {!$ok} continue
         set tab [dict create index_1 $idx1 index_2 $idx2 values $vals]
-        foreach p [centres $idx1 $idx2] {
+        foreach p $points {
             if {![dict exists $results $p]} continue
             set dv [end_value $results $p $pol $end]
             if {$dv eq ""} continue
@@ -184,6 +235,7 @@ proc ::bicorner::cellsim::constraint_part {ctx rundir cache} {
     set cell [dict get $ctx cell]
     set name [dict get $cell name]
     set refs [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]]
+    set budget [dict get $spec between_points constraint_max_added]
     set arcs {}
     set contours {}
     set transients 0
@@ -192,36 +244,65 @@ proc ::bicorner::cellsim::constraint_part {ctx rundir cache} {
         if {$kind ni {setup_hold recovery_removal}} continue
         set idx1 [dict get $spec constraint_index]
         set idx2 $idx1
-        set results {}
-        set added 0
+        # the first round: the grid, every cell's centre, and the reference slews (contour)
+        set todo [concat [grid_points $idx1 $idx2] [centres $idx1 $idx2]]
+        if {$refs ni $todo} { lappend todo $refs }
+        lassign [measure_pairs $ctx $arc $todo $rundir r0 $cache $refs {} {} {}] results n
+        incr transients $n
+        set added1 0
+        set added2 0
         set round 0
         while 1 {
+            # every cell whose centre misses, worst first
+            set misses {}
+            dict for {p r} [point_ratios $ctx $arc $idx1 $idx2 $results [centres $idx1 $idx2]] {
+                if {$r > 1.0} { lappend misses [list $r $p] }
+            }
+            set misses [lsort -real -decreasing -index 0 $misses]
+            if {![llength $misses] || ($added1 >= $budget && $added2 >= $budget)} break
+            incr round
+            # each missed cell's edge midpoints tell which axis bends: that one is split (both
+            # when both miss, or when neither does and only the cross term is left)
+            set probes {}
+            set cells {}
+            foreach m $misses {
+                lassign [lindex $m 1] t c
+                lassign [table::bracket $idx1 $t] i
+                lassign [table::bracket $idx2 $c] j
+                set t0 [lindex $idx1 $i]; set t1 [lindex $idx1 $i+1]
+                set c0 [lindex $idx2 $j]; set c1 [lindex $idx2 $j+1]
+                set a1 [list [list $t $c0] [list $t $c1]]
+                set a2 [list [list $t0 $c] [list $t1 $c]]
+                lappend cells [list $t $c $a1 $a2]
+                foreach p [concat $a1 $a2] { if {![dict exists $results $p] && $p ni $probes} { lappend probes $p } }
+            }
+            lassign [measure_pairs $ctx $arc $probes $rundir r${round}e $cache {} $idx1 $idx2 $results] results n
+            incr transients $n
+            set new1 {}
+            set new2 {}
+            foreach cl $cells {
+                lassign $cl t c a1 a2
+                set e1 [max_ratio [point_ratios $ctx $arc $idx1 $idx2 $results $a1]]
+                set e2 [max_ratio [point_ratios $ctx $arc $idx1 $idx2 $results $a2]]
+                if {($e1 > 1.0 || $e2 <= 1.0) && $added1 + [llength $new1] < $budget && $t ni $new1} { lappend new1 $t }
+                if {($e2 > 1.0 || $e1 <= 1.0) && $added2 + [llength $new2] < $budget && $c ni $new2} { lappend new2 $c }
+            }
+            if {![llength $new1] && ![llength $new2]} break
+            set pidx1 $idx1
+            set pidx2 $idx2
+            set idx1 [lsort -real [concat $idx1 $new1]]
+            set idx2 [lsort -real [concat $idx2 $new2]]
+            incr added1 [llength $new1]
+            incr added2 [llength $new2]
             set todo {}
             foreach p [concat [grid_points $idx1 $idx2] [centres $idx1 $idx2]] {
                 if {![dict exists $results $p]} { lappend todo $p }
             }
-            # the contour is taken at the reference slews, in the first round, on or off the grid
-            set cp {}
-            if {$round == 0} {
-                set cp $refs
-                if {$refs ni $todo} { lappend todo $refs }
-            }
-            if {[llength $todo]} {
-                lassign [run_pairs $ctx $arc $todo $rundir r$round $cache $cp] more n
-                set results [dict merge $results $more]
-                incr transients $n
-            }
-            set worst [worst_constraint_centre $ctx $arc $idx1 $idx2 $results]
-            if {[lindex $worst 0] <= 1.0 || $added >= [dict get $spec between_points max_added]} break
-            lassign $worst r i j
-            lappend idx1 [expr {([lindex $idx1 $i] + [lindex $idx1 $i+1]) / 2.0}]
-            lappend idx2 [expr {([lindex $idx2 $j] + [lindex $idx2 $j+1]) / 2.0}]
-            set idx1 [lsort -real $idx1]
-            set idx2 [lsort -real $idx2]
-            incr added
-            incr round
+            lassign [measure_pairs $ctx $arc $todo $rundir r$round $cache {} $pidx1 $pidx2 $results] results n
+            incr transients $n
         }
-        lappend arcs [constraint_tables $ctx $arc $results $idx1 $idx2 $added $worst]
+        set worst [worst_constraint_centre $ctx $arc $idx1 $idx2 $results]
+        lappend arcs [constraint_tables $ctx $arc $results $idx1 $idx2 [list $added1 $added2] $worst]
         if {$kind eq "setup_hold" && [dict exists $results $refs]} {
             foreach pol [bench::polarities $ctx $arc] {
                 lappend contours [contour $arc $pol $refs [dict get $results $refs] [dict get $spec contour_points]]
@@ -229,6 +310,99 @@ proc ::bicorner::cellsim::constraint_part {ctx rundir cache} {
         }
     }
     return [dict create cell $name part constraint arcs $arcs contours $contours transients $transients]
+}
+
+# Returns a dict {POINT RATIO}: at each of POINTS whose results are in RESULTS, the greatest over
+# the arc's tables of |bilinear on IDX1 x IDX2 - direct| / max(5%, 2 ps); tables with an entry
+# short of a value are passed over (they are misses of their own).
+proc ::bicorner::cellsim::point_ratios {ctx arc idx1 idx2 results points} {
+    set out {}
+    foreach p $points { if {[dict exists $results $p]} { dict set out $p 0.0 } }
+    foreach {ttype table pol end} [bench::table_map $ctx $arc] {
+        set vals {}
+        set ok 1
+        foreach t $idx1 {
+            set row {}
+            foreach c $idx2 {
+                set v [end_value $results [list $t $c] $pol $end]
+                if {$v eq ""} { set ok 0; break }
+                lappend row $v
+            }
+            if {!$ok} break
+            lappend vals $row
+        }
+        if {!$ok} continue
+        set tab [dict create index_1 $idx1 index_2 $idx2 values $vals]
+        dict for {p r} $out {
+            set dv [end_value $results $p $pol $end]
+            if {$dv eq ""} continue
+            lassign $p t c
+            set e [expr {abs([table::lookup $tab $t $c] - $dv) / [cgate::limit $dv]}]
+            if {$e > $r} { dict set out $p $e }
+        }
+    }
+    return $out
+}
+
+# Returns the greatest value of a dict {KEY NUMBER}, 0 for an empty one.
+proc ::bicorner::cellsim::max_ratio {d} {
+    set m 0.0
+    dict for {k v} $d { if {$v > $m} { set m $v } }
+    return $m
+}
+
+# Returns {RESULTS N}: RESULTS with both ends of the arc at each pair of TODO added (run_pairs),
+# N the transients. When IDX1 and IDX2 are given, each bisection starts from a warm bracket
+# around the bilinear estimate of RESULTS' tables on them; an end whose warm bracket does not
+# bracket runs again from the cold bracket. CONTOUR as run_pairs takes it.
+proc ::bicorner::cellsim::measure_pairs {ctx arc todo rundir tag cache contour idx1 idx2 results} {
+    if {![llength $todo]} { return [list $results 0] }
+    set warm [expr {[llength $idx1] ? [warm_brackets $ctx $arc $idx1 $idx2 $results $todo] : {}}]
+    lassign [run_pairs $ctx $arc $todo $rundir $tag $cache $contour $warm] more n
+    set cold {}
+    dict for {p d} $more {
+        if {![dict exists $warm $p]} continue
+        dict for {k l} [dict get $d ends] {
+            if {[dict get $l status] eq "unbracketed"} { lappend cold $p; break }
+        }
+    }
+    if {[llength $cold]} {
+        lassign [run_pairs $ctx $arc $cold $rundir ${tag}cold $cache {}] again m
+        incr n $m
+        set more [dict merge $more $again]
+    }
+    return [list [dict merge $results $more] $n]
+}
+
+# Returns warm brackets {"TREL TCON" {POL/END {LO HI}}} (ps) for the pairs TODO from the tables
+# of RESULTS on IDX1 x IDX2: the bilinear estimate plus and minus the larger of 20 ps and 10% of
+# it. Ends whose tables lack a value get none (their bisection starts cold).
+proc ::bicorner::cellsim::warm_brackets {ctx arc idx1 idx2 results todo} {
+    set out {}
+    foreach {ttype table pol end} [bench::table_map $ctx $arc] {
+        set vals {}
+        set ok 1
+        foreach t $idx1 {
+            set row {}
+            foreach c $idx2 {
+                if {![dict exists $results [list $t $c]]} { set ok 0; break }
+                set v [end_value $results [list $t $c] $pol $end]
+                if {$v eq ""} { set ok 0; break }
+                lappend row [expr {$v * 1e12}]
+            }
+            if {!$ok} break
+            lappend vals $row
+        }
+        if {!$ok} continue
+        set tab [dict create index_1 $idx1 index_2 $idx2 values $vals]
+        foreach p $todo {
+            lassign $p t c
+            set est [table::lookup $tab $t $c]
+            set w [expr {max(20.0, 0.1 * abs($est))}]
+            dict set out $p $pol/$end [list [expr {$est - $w}] [expr {$est + $w}]]
+        }
+    }
+    return $out
 }
 
 # Returns the Liberty tables of a constraint arc from run_pairs RESULTS on the index IDX1
@@ -307,13 +481,19 @@ proc ::bicorner::cellsim::pulse_part {ctx rundir cache} {
         foreach level [dict get $arc levels] {
             set values {}
             set status {}
+            set runs {}
+            set bids {}
             foreach trans $idx i [bench::range [llength $idx]] {
                 set b [bench::pulse_block $ctx $arc $level $i $trans]
                 set text [bench::deck $ctx "$name [dict get $arc id] $level" \
                     [bench::sources $ctx [dict get $b levels] [dict get $b waves]] \
                     [bench::loads $ctx [dict get $ctx cmin]] [list [dict get $b block]]]
-                set r [sim::run $text $rundir/[dict get $arc id].$level.$i -arcs [dict get $b ids] -cache $cache]
-                set l [dict get [by_arc [dict get $r lines]] [lindex [dict get $b ids] 0]]
+                lappend runs [list $text $rundir/[dict get $arc id].$level.$i -arcs [dict get $b ids] -cache $cache]
+                lappend bids [lindex [dict get $b ids] 0]
+            }
+            set rs [sim::run_many [jobs] $runs]
+            foreach r $rs bid $bids {
+                set l [dict get [by_arc [dict get $r lines]] $bid]
                 set st [dict get $l status]
                 incr transients [expr {[dict get $l count] + 1}]
                 # a width bounded by the full-swing ramp is the ramp's width (the low end passed)
@@ -367,21 +547,25 @@ proc ::bicorner::cellsim::cap_part {ctx rundir cache} {
 # side state SIDE, in one session in RUNDIR.
 proc ::bicorner::cellsim::delay_points {ctx arc side points rundir cache} {
     set name [dict get $ctx cell name]
-    set ctl {}
-    set ids {}
     set n 0
     set keys {}
-    foreach p $points {
-        lassign $p t c
-        set stim [bench::delay_stimulus $ctx $arc $t $side]
-        set id "[dict get $arc id]/p$n"
-        lappend ctl {*}[bench::delay_point $ctx $id $stim $c]
-        lappend ids $id
-        lappend keys $id $p
-        incr n
+    set chunks {}
+    foreach part [split_list $points 16] {
+        set ctl {}
+        set ids {}
+        foreach p $part {
+            lassign $p t c
+            set stim [bench::delay_stimulus $ctx $arc $t $side]
+            set id "[dict get $arc id]/p$n"
+            lappend ctl {*}[bench::delay_point $ctx $id $stim $c]
+            lappend ids $id
+            lappend keys $id $p
+            incr n
+        }
+        lappend chunks [list $ctl $ids]
     }
     set levels [dict get $stim levels]
-    set res [by_arc [session $ctx $rundir $cache "$name [dict get $arc id] $n points" $levels $ctl $ids]]
+    set res [by_arc [session_chunks $ctx $rundir $cache "$name [dict get $arc id] $n points" $levels $chunks]]
     set out {}
     foreach {id p} $keys { dict set out $p [dict get $res $id] }
     return $out

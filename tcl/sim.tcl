@@ -344,6 +344,60 @@ proc ::bicorner::sim::store {cache key deck log bctext} {
 # the session that runs DECKTEXT in RUNDIR; -arcs IDS the arcs that must each print a status
 # line, -cache DIR the cache folder, -root ROOT the project root for the key.
 proc ::bicorner::sim::run {decktext rundir args} {
+    return [finish [start $decktext $rundir {*}$args]]
+}
+
+# Returns the results of several sessions, in order, with at most JOBS ngspice processes at
+# once; each of SESSIONS is a list {DECKTEXT RUNDIR ?options?} as sim::run takes. The first
+# failing session's error is raised after all have ended.
+proc ::bicorner::sim::run_many {jobs sessions} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "sim::run_many: jobs must be a positive integer, not \"$jobs\""
+    }
+    set pending {}
+    foreach s $sessions { lappend pending $s }
+    set running {}
+    set results {}
+    set n 0
+    set first_error ""
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $pending] && [llength $running] < $jobs} {
+            set pending [lassign $pending s]
+            if {[catch {start {*}$s} job]} {
+                if {$first_error eq ""} { set first_error $job }
+                dict set results $n {}
+            } else {
+                dict set running $n $job
+            }
+            incr n
+        }
+        set done 0
+        dict for {k job} $running {
+            if {[ended $job]} {
+                if {[catch {finish $job} r]} {
+                    if {$first_error eq ""} { set first_error $r }
+                    set r {}
+                }
+                dict set results $k $r
+                dict unset running $k
+                set done 1
+            }
+        }
+        if {!$done && [llength $running]} { after 50 }
+    }
+    if {$first_error ne ""} { error $first_error }
+    return [lmap k [lsort -integer [dict keys $results]] {dict get $results $k}]
+}
+
+# Returns 1 when the session of JOB (from sim::start) has ended, else 0.
+proc ::bicorner::sim::ended {job} {
+    if {[dict get $job state] ne "running"} { return 1 }
+    return [file exists [dict get $job codefile]]
+}
+
+# Returns a job dict for one session: from the cache when its key is there (state cached), else
+# with ngspice started in the background in RUNDIR (state running). Options as sim::run.
+proc ::bicorner::sim::start {decktext rundir args} {
     set ids ""
     set cache ""
     set root $::bicorner::root
@@ -366,34 +420,48 @@ proc ::bicorner::sim::run {decktext rundir args} {
     set rundir [file normalize $rundir]
     set deck [file join $rundir deck.sp]
     set log [file join $rundir ngspice.log]
+    set codefile [file join $rundir exit.code]
     spit $deck $decktext
     spit [file join $rundir .spiceinit] [spiceinit]
     set key [key $decktext [spiceinit] -root $root -dir $rundir]
+    set job [dict create ids $ids cache $cache key $key deck $deck log $log codefile $codefile state running]
     if {$cache ne ""} {
         set entry [file join [file normalize $cache] $key]
         if {[file isfile [file join $entry bc.txt]]} {
-            set clog [file join $entry ngspice.log]
-            set lines [parse_bc [slurp [file join $entry bc.txt]] $deck $clog]
-            set miss [missing_arcs $lines $ids]
-            if {$miss ne ""} {
-                error "sim: cache entry $entry: $miss (deck $deck, log $clog)"
-            }
-            return [dict create lines $lines key $key cached 1 deck $deck log $clog]
+            dict set job state cached
+            dict set job entry $entry
+            return $job
         }
     }
     if {[auto_execok ngspice] eq ""} {
         error "sim: ngspice not found on PATH (deck $deck)"
     }
-    file delete $log
-    set script {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b deck.sp >ngspice.log 2>&1}
-    if {[catch {exec /bin/sh -c $script sh $rundir} err opts]} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set why "ngspice exited with status [lindex $code 2]"
-        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
-            set why "ngspice was killed by [lindex $code 2]"
+    file delete $log $codefile
+    set script {cd "$1" && { OMP_NUM_THREADS=1 ngspice -b deck.sp >ngspice.log 2>&1; echo $? > exit.code.tmp; mv exit.code.tmp exit.code; }}
+    exec /bin/sh -c $script sh $rundir &
+    return $job
+}
+
+# Returns the result dict of sim::run for JOB, waiting for its ngspice to end; raises the
+# session's error (a non-zero exit, an unparsed BC line, an arc without a status line).
+proc ::bicorner::sim::finish {job} {
+    dict with job {}
+    if {$state eq "cached"} {
+        set clog [file join $entry ngspice.log]
+        set lines [parse_bc [slurp [file join $entry bc.txt]] $deck $clog]
+        set miss [missing_arcs $lines $ids]
+        if {$miss ne ""} {
+            error "sim: cache entry $entry: $miss (deck $deck, log $clog)"
+        }
+        return [dict create lines $lines key $key cached 1 deck $deck log $clog]
+    }
+    while {![file exists $codefile]} { after 50 }
+    set code [string trim [slurp $codefile]]
+    if {$code ne "0"} {
+        if {[string is integer -strict $code] && $code > 128} {
+            set why "ngspice was killed by signal [expr {$code - 128}]"
         } else {
-            set why "ngspice did not run: $err"
+            set why "ngspice exited with status $code"
         }
         error "sim: $why (deck $deck, log $log)"
     }

@@ -43,7 +43,7 @@ proc ::bicorner::spec::read {path} {
     set st [dict create file $path name [file rootname [file tail $path]] \
         sha256 [::sha2::sha256 -hex -- $bytes] \
         netlist plain pushout 0.1 glitch_limit 0.1 relaxed_floor 2e-9 delay_index kit \
-        between_points [dict create error_pct 5.0 error_ps 2e-12 max_added 4] \
+        between_points [dict create error_pct 5.0 error_ps 2e-12 max_added 4 constraint_max_added 2] \
         contour_points 5 gate_slews [dict create related 0.2e-9 constrained 0.9e-9] \
         environments {} cells {} seen {}]
 
@@ -347,11 +347,13 @@ proc ::bicorner::spec::cmd_delay_index {args} {
 # Returns {between_points {error_pct P error_ps S max_added N}}.
 proc ::bicorner::spec::cmd_between_points {args} {
     set all {-error_pct -error_ps -max_added}
-    set o [options between_points $args $all $all]
+    set o [options between_points $args [concat $all -constraint_max_added] $all]
+    set cm [expr {[dict exists $o -constraint_max_added] ? [dict get $o -constraint_max_added] : 2}]
     return [list between_points [dict create \
         error_pct [positive "between_points -error_pct" [dict get $o -error_pct] 0] \
         error_ps [positive "between_points -error_ps" [dict get $o -error_ps] -12] \
-        max_added [integer "between_points -max_added" [dict get $o -max_added] 0 64]]]
+        max_added [integer "between_points -max_added" [dict get $o -max_added] 0 64] \
+        constraint_max_added [integer "between_points -constraint_max_added" $cm 0 64]]]
 }
 
 # Returns {contour_points N}.

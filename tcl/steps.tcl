@@ -30,7 +30,7 @@ proc ::bicorner::steps::part_schema {part} {
         constraint {
             return [list object cell string part string transients number \
                 arcs [list list [list object id string kind string pin string related_pin string \
-                    relaxed {list {list number}} added number \
+                    relaxed {list {list number}} added {list number} \
                     between {object ratio number table string interpolated number direct number} \
                     tables [list dict [list dict $table2]]]] \
                 contours [list list [list object id string polarity string pair {list number} relaxed number \
@@ -140,10 +140,7 @@ proc ::bicorner::steps::step_write {spec env cell} {
 
 # Returns the text of a file.
 proc ::bicorner::steps::fileutil_cat {path} {
-    set f [open $path r]
-    set t [read $f]
-    close $f
-    return $t
+    return [sim::slurp $path]
 }
 
 # Step merge: writes build/SPEC/lib/ENV.lib from the kit header and the cells' fragments, and
