@@ -9,9 +9,12 @@ CELLS    := $(shell tclsh bin/bicorner cells $(SPECFILE))
 PARTS    := constraint pulse delay cap
 SOURCES  := $(wildcard tcl/*.tcl) $(wildcard decks/*.sp) bin/bicorner
 export BICORNER_INPUTS_SHA := $(CURDIR)/$(B)/inputs.sha
+# ngspice sessions a step runs at once (cellsim::jobs); make -j sets how many steps run at once
+export BICORNER_JOBS ?= 2
 
 .PHONY: all libs check unit independent gates clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: libs $(B)/misses.txt
 
@@ -56,8 +59,11 @@ gates: libs
 	$(foreach e,$(ENVS),$(BICORNER) gate-mapping $(SPECFILE) $(e) &&) true
 	$(foreach e,$(ENVS),$(BICORNER) gate-paths $(SPECFILE) $(e) &&) true
 
+# tcltest does not set an exit status: its summary line is read, and a run without one fails
 unit:
-	tclsh tests/unit/all.tcl
+	@mkdir -p build
+	tclsh tests/unit/all.tcl 2>&1 | tee build/unit.log
+	@awk '/^all.tcl:[ \t]+Total/ {t=$$3; p=$$5; s=$$7; f=$$9; seen=1} END {if (!seen) {print "unit: no summary line"; exit 1} printf "unit: %d passed, %d failed, %d skipped\n", p, f, s; exit (f > 0 || t == 0)}' build/unit.log
 
 independent:
 	python3 -m pytest -q tests/independent
