@@ -21,6 +21,12 @@ proc ::bicorner::steps::build_dir {spec} {
     return [file join $::bicorner::root build [dict get $spec name]]
 }
 
+# Returns the session cache folder: $BICORNER_CACHE, else build/cache under the project root.
+proc ::bicorner::steps::cache_dir {} {
+    if {[info exists ::env(BICORNER_CACHE)] && $::env(BICORNER_CACHE) ne ""} { return $::env(BICORNER_CACHE) }
+    return [file join $::bicorner::root build cache]
+}
+
 # Returns the JSON schema of a part dict.
 proc ::bicorner::steps::part_schema {part} {
     variable table2
@@ -94,7 +100,7 @@ proc ::bicorner::steps::step_sim {spec env cell part} {
     if {![file isfile $netlist]} { error "$netlist is missing: run `bicorner netlist` first" }
     set ctx [cellsim::context $spec [kit $spec $env] $cell $netlist]
     set rundir [file join $b run $env $cell $part]
-    set cache [file join $::bicorner::root build cache]
+    set cache [cache_dir]
     set t0 [clock milliseconds]
     set r [cellsim::${part}_part $ctx $rundir $cache]
     dict set r seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
