@@ -34,6 +34,10 @@ proc ::bicorner::bench::closing_edge {cell} {
             if {[regexp {^!\s*\(?\s*(\w+)\s*\)?$} $expr -> pin]} { return [list $pin rise] }
             if {[regexp {^\(?\s*(\w+)\s*\)?$} $expr -> pin]} { return [list $pin fall] }
         }
+        clock_gate {
+            set g [gate_structure $cell]
+            return [list [dict get $g clock] [dict get $g closing]]
+        }
     }
     error "cell [dict get $cell name]: cannot read a single closing edge from its function"
 }
@@ -64,6 +68,10 @@ proc ::bicorner::bench::async_pins {cell} {
 # Returns {PIN INVERTED} for the output that carries the stored state: a pin whose function is the
 # ff or latch group's first variable (INVERTED 0), else its second (INVERTED 1).
 proc ::bicorner::bench::state_output {cell} {
+    if {[cell_class $cell] eq "clock_gate"} {
+        # the gated clock is high when the clock and the stored enable both are
+        return [list [dict get [gate_structure $cell] output] 0]
+    }
     set grp [expr {[dict exists $cell ff] ? [dict get $cell ff] : [dict get $cell latch]}]
     lassign [dict get $grp args] iq iqn
     foreach inv {0 1} var [list $iq $iqn] {
@@ -74,6 +82,37 @@ proc ::bicorner::bench::state_output {cell} {
         }
     }
     error "cell [dict get $cell name]: no output carries $iq or $iqn"
+}
+
+# Returns the structure of a clock gate read off its statetable and the output's state_function:
+# a dict {clock PIN data PIN state NODE closing rise|fall output PIN}. The statetable's rows that
+# keep the state (N) fix the clock pin at the level that holds; the closing edge moves into it.
+proc ::bicorner::bench::gate_structure {cell} {
+    set st [dict get $cell statetable]
+    lassign [dict get $st args] ins state
+    set ins [string trim $ins {" }]
+    set state [string trim $state {" }]
+    set clock ""
+    set hold ""
+    foreach row [split [string trim [dict get $st table] {" }] ,] {
+        set parts [split $row :]
+        if {[llength $parts] != 3} { error "cell [dict get $cell name]: statetable row \"$row\" is not IN : STATE : NEXT" }
+        lassign $parts in cur next
+        if {[string trim $next] ne "N"} continue
+        foreach p $ins v [regexp -all -inline {\S+} $in] {
+            if {$v in {H L}} { set clock $p; set hold $v }
+        }
+    }
+    if {$clock eq ""} { error "cell [dict get $cell name]: the statetable has no row that holds the state" }
+    set data [lsearch -all -inline -not -exact $ins $clock]
+    if {[llength $data] != 1} { error "cell [dict get $cell name]: statetable inputs [join $ins] are not one clock and one data pin" }
+    set output ""
+    dict for {p a} [dict get $cell pins] {
+        if {[dict exists $a state_function] && [regexp "\\m$state\\M" [dict get $a state_function]]} { set output $p }
+    }
+    if {$output eq ""} { error "cell [dict get $cell name]: no output's state_function reads $state" }
+    return [dict create clock $clock data [lindex $data 0] state $state \
+        closing [expr {$hold eq "H" ? "rise" : "fall"}] output $output]
 }
 
 # Returns the value of the asynchronous pin's clear (0) or preset (1) action on the state.
@@ -252,14 +291,17 @@ proc ::bicorner::bench::constraint_timeline {ctx arc trel tcon R} {
         set tfall [expr {$tpre + 1000.0 + $Trp}]
         set tclk [expr {ceil($tfall + $Trp / 2.0 + 200.0 + 1.5 * $Rp + $Tcp / 2.0)}]
         set redges [list [list [expr {$tpre * 1e-12}] $trel] [list [expr {$tfall * 1e-12}] $trel] [list [expr {$tclk * 1e-12}] $trel]]
+        # side pins move from their preamble levels to the measured ones while the clock is high
+        set tsw [expr {$tpre + $Trp / 2.0 + 300.0}]
     } else {
+        set tsw {}
         set tclk [expr {ceil(200.0 + 1.5 * $Rp + $Tcp / 2.0 + $Trp / 2.0)}]
         set redges [list [list [expr {$tclk * 1e-12}] $trel]]
     }
     set tstop [expr {ceil($tclk + 1.5 * $Rp + $Tcp + 1000.0)}]
     return [dict create rpin $rpin redge $redge rl0 $rl0 Tr $Trp Tc [expr {max($Tcp, $Tcf * 1e12)}] \
         Tc_rise $Tcp Tc_fall [expr {$Tcf * 1e12}] R [format %.2f $Rp] \
-        tclk $tclk tstop $tstop rpwl [pwl_text [edges_pwl $ctx $rl0 $redges]] class $class]
+        tclk $tclk tstop $tstop rpwl [pwl_text [edges_pwl $ctx $rl0 $redges]] class $class tsw $tsw]
 }
 
 # Returns control lines of one trial: the constrained pin's PWL from edge times (ps expressions),
@@ -305,6 +347,16 @@ proc ::bicorner::bench::criterion {ctx tl pin level0 edges crit} {
             set ql [expr {$olevel1 * $vdd}]
             lappend lines "  let bc_qe = -1" "  meas tran bc_qe find v($out) at=$tstop" \
                 "  let bc_ok = (bc_d gt 0) and (bc_d le \$dlim) and (abs(bc_qe - $ql) le $g)"
+            if {[dict exists $crit keep] && [dict get $crit keep]} {
+                # the output keeps its new level, within the glitch limit, from when it first
+                # enters that band to the end
+                set band [expr {$olevel1 ? $ql - $g : $ql + $g}]
+                lappend lines "  let bc_kt = -1" \
+                    "  meas tran bc_kt when v($out)=$band $oedge=1 td=${td}p" \
+                    "  let bc_kf = abs(bc_kt) + 1e-12" {  set kfs = "$&bc_kf"} \
+                    "  let bc_km = -1" "  meas tran bc_km [expr {$olevel1 ? "min" : "max"}] v($out) from=\$kfs to=$tstop" \
+                    "  let bc_ok = bc_ok and (bc_kt gt 0) and (bc_km gt -1) and (abs(bc_km - $ql) le $g + 1e-6)"
+            }
         }
         follow {
             set cedge [dir $level0]
@@ -389,12 +441,51 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
         set act [async_state $cell $pin]
         set pols [list [expr {[dict get [async_pins $cell] $pin] ? "rise" : "fall"}]]
     }
-    foreach pol $pols {
+    set states [expr {$kind eq "setup_hold" && [dict get $tl class] eq "ff" ? [arc_states $ctx $arc] : [list {}]}]
+    set multi [expr {[llength $states] > 1}]
+    set plist {}
+    foreach state $states k [range [llength $states]] { foreach pol $pols { lappend plist [list $pol $state $k] } }
+    foreach item $plist {
+        lassign $item pol state k
+        set sfx [expr {$multi ? ".s$k" : ""}]
         set base "[dict get $arc id]/$pol/$i.$j"
         set l0 [expr {$pol eq "rise" ? 0 : 1}]
-        if {$kind eq "setup_hold"} {
+        set lp $l0
+        set pre_edges {}
+        if {$kind eq "setup_hold" && [dict get $tl class] eq "ff"} {
+            set plan [ff_plan $ctx $arc $state $pol]
+            set ol0 [expr {[dict get $plan q0] ^ $inv}]
+            set crit_s [dict create kind [dict get $plan kind] output [list $out $ol0]]
+            if {[dict get $plan kind] eq "stay"} {
+                dict set crit_s hold $ol0
+                dict set crit_s from "$tclk - [expr {[dict get $tl Tr] / 2.0}]"
+            }
+            # side pins: levels at the preamble's edge, then the main levels while the clock is high
+            set lp [dict get $plan pre $pin]
+            if {$lp != $l0} { set pre_edges [list [dict get $tl tsw]] }
+            # every side pin is set in each block: an earlier block may have moved it
+            dict for {sp sv} [dict get $plan main] {
+                set pv [dict get $plan pre $sp]
+                set e [expr {$pv == $sv ? {} : [list [list [expr {[dict get $tl tsw] * 1e-12}] 10e-12]]}]
+                lappend lines "alter @[src $sp]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $pv $e]] \]"
+            }
+            set ref_edges [concat $pre_edges [pulse_edges $tl $Rp $Rp]]
+            set ref2_edges [concat $pre_edges [pulse_edges $tl [expr {1.5 * $Rp}] [expr {1.5 * $Rp}]]]
+        } elseif {$kind eq "setup_hold" && [dict get $tl class] eq "clock_gate"} {
+            # enabling (the enable pulses high): the clock edge reaches the gated clock within
+            # the push-out, which then keeps its level; disabling: the gated clock stays low
+            set ol0 0
+            if {$l0 == 0} {
+                set crit_s [dict create kind capture output [list $out 0] keep 1]
+            } else {
+                set crit_s [dict create kind stay output [list $out 0] hold 0 \
+                    from "$tclk - [expr {[dict get $tl Tr] / 2.0}]"]
+            }
+            set ref_edges [pulse_edges $tl $Rp $Rp]
+            set ref2_edges [pulse_edges $tl [expr {1.5 * $Rp}] [expr {1.5 * $Rp}]]
+        } elseif {$kind eq "setup_hold"} {
             set ol0 [expr {$l0 ^ $inv}]
-            set crit_s [dict create kind [expr {[dict get $tl class] eq "ff" ? "capture" : "follow"}] output [list $out $ol0]]
+            set crit_s [dict create kind follow output [list $out $ol0]]
             set ref_edges [pulse_edges $tl $Rp $Rp]
             set ref2_edges [pulse_edges $tl [expr {1.5 * $Rp}] [expr {1.5 * $Rp}]]
         } else {
@@ -404,42 +495,53 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
             set ref2_edges [list "$tclk - [expr {1.5 * $Rp}]"]
         }
         if {$mode eq "refs"} {
-            lappend lines "set dlim = 1" [trial $ctx $tl $pin $l0 $ref_edges $crit_s] {set ref1 = "$dmeas"} \
-                "echo \"BC arc=$base/ref0 status=measured value=\$ref1 relaxed=$Rp unit=s\""
+            lappend lines "set dlim = 1" [trial $ctx $tl $pin $lp $ref_edges $crit_s] {set ref1 = "$dmeas"} \
+                "echo \"BC arc=$base/ref0$sfx status=measured value=\$ref1 relaxed=$Rp unit=s\""
             continue
         }
-        lappend lines "set dlim = 1" \
-            [trial $ctx $tl $pin $l0 $ref_edges $crit_s] {set ref1 = "$dmeas"} \
-            [trial $ctx $tl $pin $l0 $ref2_edges $crit_s] {set ref2 = "$dmeas"} \
-            {let rel = abs($ref2 - $ref1) / abs($ref1)} {set relv = "$&rel"} \
-            "echo \"BC arc=$base/ref status=measured value=\$ref1 value15=\$ref2 flat=\$relv relaxed=$Rp unit=s\"" \
-            "let dl = \$ref1 * [expr {1.0 + $p}]" {set dlim = "$&dl"} \
-            {set flat = 0} \
-            {if $ref1 gt 0} \
-            {  if $relv le 0.005} {    set flat = 1} {  end} {end} \
-            {if $flat eq 1}
+        if {[dict get $crit_s kind] eq "stay"} {
+            # no delay to refer to: the output must hold at relaxed and at 1.5 x relaxed
+            lappend lines "set dlim = 1" \
+                [trial $ctx $tl $pin $lp $ref_edges $crit_s] {set ok1 = "$ok"} \
+                [trial $ctx $tl $pin $lp $ref2_edges $crit_s] {set ok2 = "$ok"} \
+                "echo \"BC arc=$base/ref$sfx status=measured value=0 holds=\$ok1 holds15=\$ok2 relaxed=$Rp unit=s\"" \
+                {set flat = 0} {set ref1 = 0} {set ref2 = 0} \
+                {if $ok1 eq 1} {  if $ok2 eq 1} {    set flat = 1} {  end} {end} \
+                {if $flat eq 1}
+        } else {
+            lappend lines "set dlim = 1" \
+                [trial $ctx $tl $pin $lp $ref_edges $crit_s] {set ref1 = "$dmeas"} \
+                [trial $ctx $tl $pin $lp $ref2_edges $crit_s] {set ref2 = "$dmeas"} \
+                {let rel = abs($ref2 - $ref1) / abs($ref1)} {set relv = "$&rel"} \
+                "echo \"BC arc=$base/ref$sfx status=measured value=\$ref1 value15=\$ref2 flat=\$relv relaxed=$Rp unit=s\"" \
+                "let dl = \$ref1 * [expr {1.0 + $p}]" {set dlim = "$&dl"} \
+                {set flat = 0} \
+                {if $ref1 gt 0} \
+                {  if $relv le 0.005} {    set flat = 1} {  end} {end} \
+                {if $flat eq 1}
+        }
         if {$kind eq "setup_hold"} {
-            set crit_h [expr {[dict get $tl class] eq "ff" ? $crit_s :
+            set crit_h [expr {[dict get $tl class] in {ff clock_gate} ? $crit_s :
                 [dict create kind stay output [list $out $ol0] hold [expr {1 - $ol0}] from "$tclk + \$x - [expr {$Tc / 2.0}]"]}]
             lassign [bracket $warm $pol/setup $lo_edge $Rp] slo shi
             lassign [bracket $warm $pol/hold $lo_edge $Rp] hlo hhi
-            lappend lines [bisection $ctx $base/setup ts $slo $shi \
-                    [trial $ctx $tl $pin $l0 [pulse_edges $tl {$x} $Rp] $crit_s] s_$pol] \
-                [bisection $ctx $base/hold th $hlo $hhi \
-                    [trial $ctx $tl $pin $l0 [pulse_edges $tl $Rp {$x}] $crit_h] h_$pol]
+            lappend lines [bisection $ctx $base/setup$sfx ts $slo $shi \
+                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} $Rp]] $crit_s] s_$pol] \
+                [bisection $ctx $base/hold$sfx th $hlo $hhi \
+                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl $Rp {$x}]] $crit_h] h_$pol]
             if {$contour > 0} {
                 lappend lines "if \$s_${pol}_ok eq 1" "if \$h_${pol}_ok eq 1"
                 # contour hold skews from the hold end, or from where a pulse of full-swing ramps
                 # at the setup end first fits (ts + th > Tc), up to relaxed
                 lappend lines "let th0v = $Tc - \$s_$pol + 2" "if th0v lt \$h_$pol" "  let th0v = \$h_$pol" {end} \
-                    {set th0 = "$&th0v"} "echo \"BC arc=$base/contour/start status=measured value=\$th0 unit=ps\""
+                    {set th0 = "$&th0v"} "echo \"BC arc=$base/contour$sfx/start status=measured value=\$th0 unit=ps\""
                 for {set k 1} {$k <= $contour} {incr k} {
                     lappend lines "let thv = \$th0 + ($Rp - \$th0) * [format %.6f [expr {($k / ($contour + 1.0)) ** 2}]]" {set thk = "$&thv"} \
                         "let lov = \$s_$pol - 1" "let lo2 = $Tc - \$thk + 1" \
                         {if lo2 gt lov} {  let lov = lo2} {end} {set clo = "$&lov"} \
-                        [bisection $ctx $base/contour.$k ts {$clo} $Rp \
-                            [trial $ctx $tl $pin $l0 [pulse_edges $tl {$x} {$thk}] $crit_s] c_$k ramp_bound] \
-                        "echo \"BC arc=$base/contour.$k/th status=measured value=\$thk unit=ps\""
+                        [bisection $ctx $base/contour.$k$sfx ts {$clo} $Rp \
+                            [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} {$thk}]] $crit_s] c_$k ramp_bound] \
+                        "echo \"BC arc=$base/contour.$k$sfx/th status=measured value=\$thk unit=ps\""
                 }
                 lappend lines "end" "end"
             }
@@ -455,7 +557,7 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
         }
         lappend lines "else"
         foreach e [expr {$kind eq "setup_hold" ? {setup hold} : {recovery removal}}] {
-            lappend lines "  echo \"BC arc=$base/$e status=unflat value=0 ref=\$ref1 ref15=\$ref2\""
+            lappend lines "  echo \"BC arc=$base/$e$sfx status=unflat value=0 ref=\$ref1 ref15=\$ref2\""
         }
         lappend lines "end"
     }
@@ -483,9 +585,9 @@ proc ::bicorner::bench::constraint_levels {ctx arc} {
         set pin [dict get $arc pin]
         set act [async_state $cell $pin]
         dict set levels $pin [expr {1 - [dict get $levels $pin]}]
-        set ns [string trim [dict get $cell ff next_state] {"() }]
-        if {![regexp {^\w+$} $ns]} { error "cell [dict get $cell name]: next_state \"$ns\" is not a single pin" }
-        dict set levels $ns [expr {1 - $act}]
+        # next_state's inputs at levels that capture the level opposite to the action
+        set a [data_levels $cell [expr {1 - $act}]]
+        set levels [dict merge $levels $a]
     }
     return $levels
 }
@@ -516,12 +618,15 @@ proc ::bicorner::bench::delay_stimulus {ctx arc trans side} {
             # three closing edges: load 0, capture 1, capture 0
             lassign [closing_edge $cell] cpin cedge
             set c0 [expr {$cedge eq "rise" ? 0 : 1}]
-            set ns [string trim [dict get $cell ff next_state] {"() }]
+            # the side state holds every next_state input but one, the data pin, which moves
+            set ns [data_pin $cell $side]
+            set levels [dict merge $levels $side]
+            set sign [ns_value $cell [dict merge $side [dict create $ns 1]]]
             dict set waves $cpin [edges_pwl $ctx $c0 [list [list $W $trans] [list [expr {2*$W}] $trans] \
                 [list [expr {3*$W}] $trans] [list [expr {4*$W}] $trans] [list [expr {5*$W}] $trans]]]
             dict set waves $ns [edges_pwl $ctx 0 [list [list [expr {2.5*$W}] $fast] [list [expr {4.5*$W}] $fast]]]
-            set e1 [expr {$inv ? "fall" : "rise"}]
-            set e2 [expr {$inv ? "rise" : "fall"}]
+            set e1 [expr {$inv ^ $sign ? "rise" : "fall"}]
+            set e2 [expr {$inv ^ $sign ? "fall" : "rise"}]
             lappend edges [list $cpin $cedge 2 $to $e1 [expr {3*$W - $W/2}]] [list $cpin $cedge 3 $to $e2 [expr {5*$W - $W/2}]]
             set tstop [expr {6*$W}]
         }
@@ -531,15 +636,16 @@ proc ::bicorner::bench::delay_stimulus {ctx arc trans side} {
             set off [dict get $levels $from]
             lassign [closing_edge $cell] cpin cedge
             set c0 [expr {$cedge eq "rise" ? 0 : 1}]
-            set ns [string trim [dict get $cell ff next_state] {"() }]
             set cl [dict get $side $cpin]
             set cwave [list [list [expr {0.5*$W}] $fast]]
             if {$cl == $c0} { lappend cwave [list [expr {1.2*$W}] $fast] }
             dict set waves $cpin [edges_pwl $ctx $c0 $cwave]
-            set dl [dict get $side $ns]
-            set dwave {}
-            if {$dl != 1 - $act} { lappend dwave [list [expr {1.5*$W}] $fast] }
-            dict set waves $ns [edges_pwl $ctx [expr {1 - $act}] $dwave]
+            # next_state's inputs load the opposite state, then move to the side state's levels
+            dict for {ns a} [data_levels $cell [expr {1 - $act}]] {
+                set dwave {}
+                if {[dict get $side $ns] != $a} { lappend dwave [list [expr {1.5*$W}] $fast] }
+                dict set waves $ns [edges_pwl $ctx $a $dwave]
+            }
             dict set waves $from [edges_pwl $ctx $off [list [list [expr {2*$W}] $trans] [list [expr {3.5*$W}] $fast]]]
             set oe [expr {($act ^ $inv) ? "rise" : "fall"}]
             lappend edges [list $from [expr {$off ? "fall" : "rise"}] 1 $to $oe [expr {2*$W - $W/2}]]
@@ -552,6 +658,14 @@ proc ::bicorner::bench::delay_stimulus {ctx arc trans side} {
             set e1 [expr {$inv ? "fall" : "rise"}]
             set e2 [expr {$inv ? "rise" : "fall"}]
             lappend edges [list $from rise 1 $to $e1 [expr {$W/2}]] [list $from fall 1 $to $e2 [expr {1.5*$W}]]
+            set tstop [expr {3*$W}]
+        }
+        gate {
+            # enabled (the data pin high, so the stored enable is 1): the clock passes through
+            set g [gate_structure $cell]
+            dict set levels [dict get $g data] 1
+            dict set waves $from [edges_pwl $ctx 0 [list [list $W $trans] [list [expr {2*$W}] $trans]]]
+            lappend edges [list $from rise 1 $to rise [expr {$W/2}]] [list $from fall 1 $to fall [expr {1.5*$W}]]
             set tstop [expr {3*$W}]
         }
         enable {
@@ -581,6 +695,7 @@ proc ::bicorner::bench::delay_kind {cell arc} {
     if {$class eq "ff" && $from eq $cpin} { return clock }
     if {$class eq "latch" && $from eq $cpin} { return enable }
     if {$class eq "latch" && $from eq [string trim [dict get $cell latch data_in] {"() }]} { return data }
+    if {$class eq "clock_gate" && $from eq $cpin} { return gate }
     error "cell [dict get $cell name]: no delay bench for [dict get $arc from] -> [dict get $arc to]"
 }
 
@@ -588,12 +703,52 @@ proc ::bicorner::bench::delay_kind {cell arc} {
 # asynchronous arc the closing pin and the next_state pin at either level; else one empty state.
 proc ::bicorner::bench::side_states {ctx arc} {
     set cell [dict get $ctx cell]
-    if {[delay_kind $cell $arc] ne "async"} { return [list {}] }
+    set kind [delay_kind $cell $arc]
+    if {$kind eq "clock"} { return [clock_states $cell] }
+    if {$kind ne "async"} { return [list {}] }
     lassign [closing_edge $cell] cpin
-    set ns [string trim [dict get $cell ff next_state] {"() }]
+    lassign [dict get $cell ff args] iq
+    set pins [lmap p [func::pins [next_state $cell]] {expr {$p eq $iq ? [continue] : $p}}]
     set out {}
-    foreach c {0 1} { foreach d {0 1} { lappend out [dict create $cpin $c $ns $d] } }
+    set n [llength $pins]
+    foreach c {0 1} {
+        for {set k 0} {$k < (1 << $n)} {incr k} {
+            set st [dict create $cpin $c]
+            foreach p $pins b [range $n] { dict set st $p [expr {($k >> ($n - 1 - $b)) & 1}] }
+            lappend out $st
+        }
+    }
     return $out
+}
+
+# Returns the side states of a flip-flop's clock arc: each holds every next_state input but one
+# (the data pin) at levels that let the data pin alone decide the next state whatever the stored
+# one; a next_state of one pin gives one empty state.
+proc ::bicorner::bench::clock_states {cell} {
+    lassign [dict get $cell ff args] iq
+    set pins [lmap p [func::pins [next_state $cell]] {expr {$p eq $iq ? [continue] : $p}}]
+    set out {}
+    foreach d $pins {
+        set others [lsearch -all -inline -not -exact $pins $d]
+        set n [llength $others]
+        for {set k 0} {$k < (1 << $n)} {incr k} {
+            set st {}
+            foreach p $others b [range $n] { dict set st $p [expr {($k >> ($n - 1 - $b)) & 1}] }
+            set v0 [ns_value $cell [dict merge $st [dict create $d 0]]]
+            set v1 [ns_value $cell [dict merge $st [dict create $d 1]]]
+            if {$v0 ne "" && $v1 ne "" && $v0 != $v1} { lappend out $st }
+        }
+    }
+    if {![llength $out]} { error "cell [dict get $cell name]: no input moves next_state alone" }
+    return $out
+}
+
+# Returns the data pin of a clock side state: the one next_state input the state leaves free.
+proc ::bicorner::bench::data_pin {cell side} {
+    lassign [dict get $cell ff args] iq
+    set free [lmap p [func::pins [next_state $cell]] {expr {$p eq $iq || [dict exists $side $p] ? [continue] : $p}}]
+    if {[llength $free] != 1} { error "cell [dict get $cell name]: side state $side leaves [llength $free] data pins" }
+    return [lindex $free 0]
 }
 
 # Returns control lines measuring one grid point: loads, transient, and for each measured edge the
@@ -674,7 +829,9 @@ proc ::bicorner::bench::table_map {ctx arc} {
 proc ::bicorner::bench::pulse_role {cell pin} {
     if {[dict exists [async_pins $cell] $pin]} { return async }
     lassign [closing_edge $cell] cpin
-    if {$pin eq $cpin} { return [expr {[cell_class $cell] eq "ff" ? "clock" : "enable"}] }
+    if {$pin eq $cpin} {
+        return [dict get {ff clock latch enable clock_gate gate_clock} [cell_class $cell]]
+    }
     error "cell [dict get $cell name]: no min_pulse_width bench for pin $pin"
 }
 
@@ -682,7 +839,7 @@ proc ::bicorner::bench::pulse_role {cell pin} {
 # input transition TRANS: the static waves of the other pins, the bisection block on the pulse
 # width (ps, 50% to 50%) and the status ids. A pulse no wider than its full-swing ramps that
 # passes gives status ramp_bound: the width is bounded by the ramp, not by the cell.
-proc ::bicorner::bench::pulse_block {ctx arc level i trans} {
+proc ::bicorner::bench::pulse_block {ctx arc level i trans {dir up}} {
     set cell [dict get $ctx cell]
     set pin [dict get $arc pin]
     set role [pulse_role $cell $pin]
@@ -695,12 +852,20 @@ proc ::bicorner::bench::pulse_block {ctx arc level i trans} {
     set fast 10e-12
     set levels [async_pins $cell]
     set waves {}
-    set id "[dict get $arc id]/$level/$i"
+    set id "[dict get $arc id]/$level/$i[expr {$dir eq "up" ? "" : ".$dir"}]"
+    # up: the pulse lets the stored state go from 0 to 1; down: from 1 to 0
+    set d0 [expr {$dir eq "up" ? 0 : 1}]
     switch -- $role {
         clock {
             lassign [closing_edge $cell] cpin cedge
             set c0 [expr {$cedge eq "rise" ? 0 : 1}]
-            set ns [string trim [dict get $cell ff next_state] {"() }]
+            # the data pin of the first clock side state in which it moves the state up
+            set cs {}
+            foreach st [clock_states $cell] {
+                if {[ns_value $cell [dict merge $st [dict create [data_pin $cell $st] 1]]] == 1} { set cs $st; break }
+            }
+            set ns [data_pin $cell $cs]
+            set levels [dict merge $levels $cs]
             set e1 [expr {200.0 + $Tm / 2.0}]
             # the closing-direction pulse captures; the other one opens the master first
             set closing [expr {($level eq "high") == ($c0 == 0)}]
@@ -708,16 +873,16 @@ proc ::bicorner::bench::pulse_block {ctx arc level i trans} {
                 set e2 [expr {$e1 + 1000.0 + $Tm}]
                 set tp [expr {$e2 + 1000.0 + $Tm}]
                 set pre [list $e1 $e2]
-                dict set waves $ns [edges_pwl $ctx 0 [list [list [expr {($e2 + 500.0) * 1e-12}] $fast]]]
+                dict set waves $ns [edges_pwl $ctx $d0 [list [list [expr {($e2 + 500.0) * 1e-12}] $fast]]]
                 set edges [list {*}$pre $tp "$tp + (\$x)"]
                 set td [expr {$tp - $Tm / 2.0 - 1.0}]
             } else {
                 set tp [expr {$e1 + 1500.0 + $Tm}]
-                dict set waves $ns [edges_pwl $ctx 0 [list [list [expr {($e1 + 500.0 + $Tm) * 1e-12}] $fast]]]
+                dict set waves $ns [edges_pwl $ctx $d0 [list [list [expr {($e1 + 500.0 + $Tm) * 1e-12}] $fast]]]
                 set edges [list $e1 $tp "$tp + (\$x)"]
                 set td $tp
             }
-            set ol0 [expr {0 ^ $inv}]
+            set ol0 [expr {$d0 ^ $inv}]
             set crit [dict create kind capture output [list $out $ol0] td $td]
             set l0 $c0
         }
@@ -727,18 +892,30 @@ proc ::bicorner::bench::pulse_block {ctx arc level i trans} {
             set dpin [string trim [dict get $cell latch data_in] {"() }]
             set e1 [expr {200.0 + $Tm / 2.0}]
             set tp [expr {$e1 + 1500.0 + $Tm}]
-            dict set waves $dpin [edges_pwl $ctx 0 [list [list [expr {($e1 + 500.0 + $Tm) * 1e-12}] $fast]]]
+            dict set waves $dpin [edges_pwl $ctx $d0 [list [list [expr {($e1 + 500.0 + $Tm) * 1e-12}] $fast]]]
             set edges [list $e1 $tp "$tp + (\$x)"]
-            set crit [dict create kind final output [list $out [expr {0 ^ $inv}]]]
+            set crit [dict create kind final output [list $out [expr {$d0 ^ $inv}]]]
             set l0 $g0
+        }
+        gate_clock {
+            # closed with the enable 0, the enable to 1, then the open (low) pulse: the next
+            # clock edge must reach the gated clock
+            if {$level ne "low"} { error "cell [dict get $cell name]: a clock gate's pulse width is the open (low) pulse only" }
+            set g [gate_structure $cell]
+            set c0 [expr {[dict get $g closing] eq "rise" ? 0 : 1}]
+            set e1 [expr {200.0 + $Tm / 2.0}]
+            set tp [expr {$e1 + 1500.0 + $Tm}]
+            dict set waves [dict get $g data] [edges_pwl $ctx 0 [list [list [expr {($e1 + 500.0 + $Tm) * 1e-12}] $fast]]]
+            set edges [list $e1 $tp "$tp + (\$x)"]
+            set crit [dict create kind capture output [list [dict get $g output] 0] td $tp]
+            set l0 $c0
         }
         async {
             set act [async_state $cell $pin]
             set off [dict get $levels $pin]
             lassign [closing_edge $cell] cpin cedge
             set c0 [expr {$cedge eq "rise" ? 0 : 1}]
-            set ns [string trim [dict get $cell ff next_state] {"() }]
-            dict set levels $ns [expr {1 - $act}]
+            set levels [dict merge $levels [data_levels $cell [expr {1 - $act}]]]
             dict set waves $cpin [edges_pwl $ctx $c0 [list [list 200e-12 $fast]]]
             set tp [expr {1500.0 + $Tm}]
             set edges [list $tp "$tp + (\$x)"]
@@ -749,7 +926,7 @@ proc ::bicorner::bench::pulse_block {ctx arc level i trans} {
     set tstop [expr {ceil($tp + $hi + $Tm + 1500.0)}]
     set tl [dict create rpin $pin redge [expr {$l0 ? "fall" : "rise"}] tclk $tp Tr $Tm tstop $tstop \
         Tc_rise $T Tc_fall $Tf class [cell_class $cell]]
-    if {$role eq "clock"} {
+    if {$role in {clock gate_clock}} {
         # the capturing edge of a pulse in the other direction is its second edge
         dict set tl redge [lindex {rise fall} $c0]
     }
@@ -790,4 +967,139 @@ proc ::bicorner::bench::cap_block {ctx pin trans} {
 # Returns the integers 1 .. N.
 proc ::bicorner::bench::range1 {n} {
     return [lmap i [range $n] {expr {$i + 1}}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Flip-flop constraint plans from the cell's function (when conditions, side states)
+
+# Returns the next_state function of a flip-flop, quotes and outer blanks removed.
+proc ::bicorner::bench::next_state {cell} {
+    return [string trim [dict get $cell ff next_state] {" }]
+}
+
+# Returns the side states of a constraint arc, each a dict {levels {PIN level ...} iq Q0}: from
+# the arc's side_states (a state may name an output pin, which sets the stored state: Q 0, or
+# Q_N 1), else one state from its `when` (the first assignment that makes it true), else one
+# empty state. IQ0 is {} where the state leaves the stored state free.
+proc ::bicorner::bench::arc_states {ctx arc} {
+    set cell [dict get $ctx cell]
+    set out {}
+    if {[dict exists $arc side_states] && [llength [dict get $arc side_states]]} {
+        foreach st [dict get $arc side_states] {
+            set levels {}
+            set iq {}
+            dict for {p v} $st {
+                if {[dict exists $cell pins $p direction] && [dict get $cell pins $p direction] eq "output"} {
+                    lassign [state_output $cell] sout sinv
+                    set iq [expr {$v ^ ($p eq $sout ? $sinv : 1 - $sinv)}]
+                } else {
+                    dict set levels $p $v
+                }
+            }
+            lappend out [dict create levels $levels iq $iq]
+        }
+        return $out
+    }
+    set levels {}
+    if {[dict exists $arc when] && [dict get $arc when] ne ""} {
+        set sol [func::solutions [dict get $arc when] 1]
+        if {![llength $sol]} { error "cell [dict get $cell name]: when \"[dict get $arc when]\" is never true" }
+        set levels [lindex $sol 0]
+    }
+    return [list [dict create levels $levels iq {}]]
+}
+
+# Returns the value of next_state under VALUES when it does not depend on the stored state
+# (IQ), else {}.
+proc ::bicorner::bench::ns_value {cell values} {
+    set f [next_state $cell]
+    lassign [dict get $cell ff args] iq
+    if {$iq ni [func::pins $f]} { return [func::eval $f $values] }
+    set a [func::eval $f [dict merge $values [dict create $iq 0]]]
+    set b [func::eval $f [dict merge $values [dict create $iq 1]]]
+    return [expr {$a == $b ? $a : ""}]
+}
+
+# Returns the plan of a flip-flop setup_hold arc in side state STATE for the pulse polarity POL:
+# a dict with l0 (the constrained pin's level before and after its pulse), main (the other
+# next_state pins' levels around the measured edge), pre (every next_state pin's level at the
+# preamble's capturing edge, which loads q0), q0 and q1 (stored state before and after the
+# measured edge when the pulse is in time) and kind: capture (q1 differs from q0: the output
+# moves) or stay (q1 equals q0, and a late pulse would change it: the output must hold).
+proc ::bicorner::bench::ff_plan {ctx arc state pol} {
+    set cell [dict get $ctx cell]
+    set pin [dict get $arc pin]
+    set f [next_state $cell]
+    lassign [dict get $cell ff args] iqname
+    set l0 [expr {$pol eq "rise" ? 0 : 1}]
+    set l1 [expr {1 - $l0}]
+    set main {}
+    foreach p [func::pins $f] {
+        if {$p eq $pin || $p eq $iqname} continue
+        dict set main $p [expr {[dict exists $state levels $p] ? [dict get $state levels $p] : 0}]
+    }
+    set q0 [dict get $state iq]
+    set with [dict merge $main [dict create $pin $l1]]
+    if {$q0 eq ""} {
+        set q1 [ns_value $cell $with]
+        if {$q1 eq ""} { error "cell [dict get $cell name] arc [dict get $arc id]: the state after the edge depends on the stored state; give it in side_states" }
+        set q0 [expr {1 - $q1}]
+    }
+    set q1 [func::eval $f [dict merge $with [dict create $iqname $q0]]]
+    set qalt [func::eval $f [dict merge $main [dict create $pin $l0 $iqname $q0]]]
+    if {$q1 == $qalt} {
+        # the pin's level at the edge does not change what is stored: nothing to measure
+        error "cell [dict get $cell name] arc [dict get $arc id]: $pin moves nothing in side state [dict get $state levels]"
+    }
+    set kind [expr {$q1 != $q0 ? "capture" : "stay"}]
+    # the preamble loads q0: the main levels with the pin at l0 when they do, else the assignment
+    # closest to them that does
+    set pre [dict merge $main [dict create $pin $l0]]
+    if {[ns_value $cell $pre] ne $q0} {
+        set best {}
+        set bestd 99
+        foreach sol [func::solutions $f $q0 [dict create $iqname 0]] {
+            set sol [dict remove $sol $iqname]
+            if {[ns_value $cell $sol] ne $q0} continue
+            set d 0
+            dict for {p v} $sol { if {[dict get $pre $p] != $v} { incr d } }
+            if {$d < $bestd} { set best $sol; set bestd $d }
+        }
+        if {$best eq ""} { error "cell [dict get $cell name]: no input loads the stored state $q0" }
+        set pre $best
+    }
+    return [dict create l0 $l0 main $main pre $pre q0 $q0 q1 $q1 kind $kind]
+}
+
+# Returns levels {PIN level} of next_state's inputs that make it WANT whatever the stored state,
+# the one with the most zeros (the first of equals).
+proc ::bicorner::bench::data_levels {cell want} {
+    set f [next_state $cell]
+    lassign [dict get $cell ff args] iq
+    set best {}
+    set bestn -1
+    foreach sol [func::solutions $f $want [dict create $iq 0]] {
+        set sol [dict remove $sol $iq]
+        if {[ns_value $cell $sol] ne $want} continue
+        set n 0
+        dict for {p v} $sol { if {!$v} { incr n } }
+        if {$n > $bestn} { set best $sol; set bestn $n }
+    }
+    if {$bestn < 0} { error "cell [dict get $cell name]: no input makes next_state $want" }
+    return $best
+}
+
+# Returns the suffixes of a constraint arc's status ids, one per side state: {""} for one state,
+# {.s0 .s1 ...} for several (their larger setup and larger hold are written).
+proc ::bicorner::bench::state_suffixes {ctx arc} {
+    if {[dict get $arc kind] ne "setup_hold" || [cell_class [dict get $ctx cell]] ne "ff"} { return [list ""] }
+    set n [llength [arc_states $ctx $arc]]
+    if {$n <= 1} { return [list ""] }
+    return [lmap k [range $n] {set _ .s$k}]
+}
+
+# Returns the data directions a pin's min_pulse_width is taken in (the larger width is written):
+# up and down for a flip-flop's clock and a latch's enable, up alone otherwise.
+proc ::bicorner::bench::pulse_dirs {cell pin} {
+    return [expr {[pulse_role $cell $pin] in {clock enable} ? {up down} : {up}}]
 }

@@ -121,6 +121,7 @@ proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour {war
     set id [dict get $arc id]
     set levels [bench::constraint_levels $ctx $arc]
     set pols [bench::polarities $ctx $arc]
+    set sfx [bench::state_suffixes $ctx $arc]
     set chunks {}
     set k 0
     foreach part [split_list $pairs 3] {
@@ -130,7 +131,7 @@ proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour {war
             lassign $p trel tcon
             set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
             lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R0 0 refs]
-            foreach pol $pols { lappend ids $id/$pol/p$k./ref0 }
+            foreach pol $pols { foreach x $sfx { lappend ids $id/$pol/p$k./ref0$x } }
             incr k
         }
         lappend chunks [list $ctl $ids]
@@ -145,13 +146,13 @@ proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour {war
         foreach p $part {
             lassign $p trel tcon
             set ref 0
-            foreach pol $pols { set ref [expr {max($ref, [dict get $ref0 $id/$pol/p$k./ref0 value])}] }
+            foreach pol $pols { foreach x $sfx { set ref [expr {max($ref, [dict get $ref0 $id/$pol/p$k./ref0$x value])}] } }
             if {$ref <= 0} { set ref 2e-9 }
             set R [bench::relaxed $ctx $trel $tcon $ref]
             set nc [expr {[dict get $arc kind] eq "setup_hold" && $p eq $contour ? [dict get $spec contour_points] : 0}]
             set w [expr {[dict exists $warm $p] ? [dict get $warm $p] : {}}]
             lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R $nc all $w]
-            foreach pol $pols { foreach e [bench::ends $arc] { lappend ids $id/$pol/p$k./$e } }
+            foreach pol $pols { foreach e [bench::ends $arc] { foreach x $sfx { lappend ids $id/$pol/p$k./$e$x } } }
             dict set out $p [dict create relaxed $R ref $ref label p$k.]
             incr k
         }
@@ -173,9 +174,28 @@ proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour {war
                 dict set ends $pol/$rest $l
             }
         }
+        # several side states: each end is the larger of theirs, with a value only when all have one
+        if {[llength $sfx] > 1} {
+            foreach pol $pols {
+                foreach e [bench::ends $arc] {
+                    dict set ends $pol/$e [larger_end [lmap x $sfx {dict get $ends $pol/$e$x}]]
+                }
+            }
+        }
         dict set out $p ends $ends
     }
     return [list $out $n]
+}
+
+# Returns the status line with the larger value of an end over side states: the first one that
+# gave no value when any did not converge (the entry then has none), else the greatest.
+proc ::bicorner::cellsim::larger_end {lines} {
+    set m [lindex $lines 0]
+    foreach l [lrange $lines 1 end] {
+        if {[dict get $m status] ne "converged"} break
+        if {[dict get $l status] ne "converged" || [dict get $l value] > [dict get $m value]} { set m $l }
+    }
+    return $m
 }
 
 # Returns the value (seconds) of an arc's table entry at a slew pair from run_pairs results, or
@@ -445,7 +465,7 @@ proc ::bicorner::cellsim::contour {arc pol pair r n} {
     foreach end {setup hold} {
         set l [dict get $r ends $pol/$end]
         dict set ends $end [dict create status [dict get $l status] value [expr {[dict get $l value] * 1e-12}] \
-            count [dict get $l count]]
+            count [expr {[dict exists $l count] ? [dict get $l count] : 0}]]
     }
     set points {}
     set start {}
@@ -483,24 +503,37 @@ proc ::bicorner::cellsim::pulse_part {ctx rundir cache} {
             set status {}
             set runs {}
             set bids {}
+            set dirs [bench::pulse_dirs [dict get $ctx cell] [dict get $arc pin]]
             foreach trans $idx i [bench::range [llength $idx]] {
-                set b [bench::pulse_block $ctx $arc $level $i $trans]
-                set text [bench::deck $ctx "$name [dict get $arc id] $level" \
-                    [bench::sources $ctx [dict get $b levels] [dict get $b waves]] \
-                    [bench::loads $ctx [dict get $ctx cmin]] [list [dict get $b block]]]
-                lappend runs [list $text $rundir/[dict get $arc id].$level.$i -arcs [dict get $b ids] -cache $cache]
-                lappend bids [lindex [dict get $b ids] 0]
+                foreach dir $dirs {
+                    set b [bench::pulse_block $ctx $arc $level $i $trans $dir]
+                    set text [bench::deck $ctx "$name [dict get $arc id] $level" \
+                        [bench::sources $ctx [dict get $b levels] [dict get $b waves]] \
+                        [bench::loads $ctx [dict get $ctx cmin]] [list [dict get $b block]]]
+                    set sub [expr {$dir eq "up" ? "" : ".$dir"}]
+                    lappend runs [list $text $rundir/[dict get $arc id].$level.$i$sub -arcs [dict get $b ids] -cache $cache]
+                    lappend bids [lindex [dict get $b ids] 0]
+                }
             }
             set rs [sim::run_many [jobs] $runs]
-            foreach r $rs bid $bids {
-                set l [dict get [by_arc [dict get $r lines]] $bid]
-                set st [dict get $l status]
-                incr transients [expr {[dict get $l count] + 1}]
-                # a width bounded by the full-swing ramp is the ramp's width (the low end passed)
-                set v [expr {$st eq "converged" ? [dict get $l value] :
-                    ($st eq "ramp_bound" ? [dict get $l lo] : 0.0)}]
-                lappend values [expr {$v * 1e-12}]
-                lappend status [expr {$st eq "ramp_bound" ? "converged" : $st}]
+            set k 0
+            foreach trans $idx {
+                # the larger width over the data directions; no value when one has none
+                set v 0.0
+                set st converged
+                foreach dir $dirs {
+                    set l [dict get [by_arc [dict get [lindex $rs $k] lines]] [lindex $bids $k]]
+                    incr k
+                    set s1 [dict get $l status]
+                    incr transients [expr {[dict get $l count] + 1}]
+                    # a width bounded by the full-swing ramp is the ramp's width (the low end passed)
+                    set w [expr {$s1 eq "converged" ? [dict get $l value] :
+                        ($s1 eq "ramp_bound" ? [dict get $l lo] : 0.0)}]
+                    if {$s1 ni {converged ramp_bound}} { set st $s1 }
+                    set v [expr {max($v, $w)}]
+                }
+                lappend values [expr {$st eq "converged" ? $v * 1e-12 : 0.0}]
+                lappend status $st
             }
             # Liberty: rise_constraint is the high pulse, fall_constraint the low one
             dict set tables [expr {$level eq "high" ? "rise_constraint" : "fall_constraint"}] \

@@ -201,6 +201,9 @@ proc ::bicorner::kit::cell {libtree cellname {header {}}} {
     }
     decimal "library $lib: cell $cellname area" [dict get $s area]
     set out [dict create name $cellname area [dict get $s area]]
+    if {[dict exists $s clock_gating_integrated_cell]} {
+        dict set out clock_gating_integrated_cell [dict get $s clock_gating_integrated_cell]
+    }
 
     set pg {}
     foreach g [::bicorner::liberty::find $c pg_pin] {

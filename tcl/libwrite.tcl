@@ -7,7 +7,8 @@
 namespace eval ::bicorner::libwrite {
     namespace path ::bicorner
     # Pin attributes taken from the kit; every other pin figure is measured here.
-    variable pin_attrs {direction clock function related_power_pin related_ground_pin}
+    variable pin_attrs {direction clock function state_function internal_node clock_gate_clock_pin
+        clock_gate_enable_pin clock_gate_out_pin related_power_pin related_ground_pin}
     # Simple attributes of pg_pin groups taken from the kit.
     variable pg_attrs {pg_type voltage_name related_bias_pin physical_connection}
 }
@@ -16,7 +17,7 @@ namespace eval ::bicorner::libwrite {
 # it, so that it reads alone) and its misses, one line per table left out:
 # `CELL/PIN/TIMING_TYPE/TABLE status detail`. PARTS is a dict {constraint pulse delay cap} of
 # part dicts, KIT the kit dict of the environment.
-proc ::bicorner::libwrite::cell_fragment {kit cellname parts} {
+proc ::bicorner::libwrite::cell_fragment {kit cellname parts {arcs {}}} {
     variable pin_attrs
     variable pg_attrs
     set header [dict get $kit header]
@@ -33,9 +34,13 @@ proc ::bicorner::libwrite::cell_fragment {kit cellname parts} {
     if {[dict exists $parts cap]} { set caps [dict get $parts cap pins] }
     if {[dict exists $parts constraint]} {
         foreach arc [dict get $parts constraint arcs] {
+            set when [arc_when $arcs [dict get $arc id]]
             dict for {ttype tabs} [dict get $arc tables] {
                 set body [list [liberty::simple related_pin [dict get $arc related_pin] 1]]
                 lappend body [liberty::simple timing_type $ttype 0]
+                if {$when ne ""} {
+                    lappend body [liberty::simple when $when 1] [liberty::simple sdf_cond [sdf_cond $when] 1]
+                }
                 set n 0
                 foreach table {rise_constraint fall_constraint} {
                     if {![dict exists $tabs $table]} continue
@@ -86,13 +91,17 @@ proc ::bicorner::libwrite::cell_fragment {kit cellname parts} {
                 lappend body [table_group $q delay [dict get $t index_1] [dict get $t index_2] \
                     [dict get $t values] $ts $cs $ts]
                 set mc [lindex [dict get $t index_2] end]
-                if {$maxcap eq "" || $mc > [dict get $maxcap $to]} { dict set maxcap $to $mc }
+                if {![dict exists $maxcap $to] || $mc > [dict get $maxcap $to]} { dict set maxcap $to $mc }
             }
             dict lappend timing $to [liberty::group timing {} $body]
         }
     }
     # the cell group
-    set body [list [liberty::simple area [dict get $cell area] 0]]
+    set body {}
+    if {[dict exists $cell clock_gating_integrated_cell]} {
+        lappend body [liberty::simple clock_gating_integrated_cell [dict get $cell clock_gating_integrated_cell] 1]
+    }
+    lappend body [liberty::simple area [dict get $cell area] 0]
     dict for {pg attrs} [dict get $cell pg_pins] {
         set pb {}
         foreach a $pg_attrs {
@@ -110,13 +119,16 @@ proc ::bicorner::libwrite::cell_fragment {kit cellname parts} {
         }
         lappend body [liberty::group $kind [dict get $g args] $gb]
     }
-    foreach pin [dict get $cell ports] {
+    # ports first, in the subcircuit's order, then internal pins (a clock gate's state node)
+    set order [dict get $cell ports]
+    dict for {p a} [dict get $cell pins] { if {$p ni $order} { lappend order $p } }
+    foreach pin $order {
         if {![dict exists $cell pins $pin]} continue
         set attrs [dict get $cell pins $pin]
         set pb {}
         foreach a $pin_attrs {
             if {[dict exists $attrs $a]} {
-                lappend pb [liberty::simple $a [dict get $attrs $a] [expr {$a in {function related_power_pin related_ground_pin}}]]
+                lappend pb [liberty::simple $a [dict get $attrs $a] [expr {$a in {function state_function internal_node related_power_pin related_ground_pin}}]]
             }
         }
         if {[dict exists $caps $pin]} {
@@ -134,6 +146,32 @@ proc ::bicorner::libwrite::cell_fragment {kit cellname parts} {
     }
     set cg [liberty::group cell [list $cellname] $body]
     return [list [liberty::write $cg] $misses]
+}
+
+# Returns the `when` of the spec arc ID among ARCS (spec arc dicts), or {}.
+proc ::bicorner::libwrite::arc_when {arcs id} {
+    foreach a $arcs {
+        if {[dict get $a id] eq $id && [dict exists $a when]} { return [dict get $a when] }
+    }
+    return {}
+}
+
+# Returns the sdf_cond of a `when` that is a conjunction of pins and negated pins, in SDF's
+# Verilog form ("!SCE" gives "SCE == 1'b0", "A & !B" gives "A == 1'b1 && B == 1'b0"); any other
+# form is an error naming it.
+proc ::bicorner::libwrite::sdf_cond {when} {
+    set out {}
+    foreach lit [split $when &] {
+        set lit [string trim $lit]
+        if {[regexp {^!\s*([A-Za-z_]\w*)$} $lit -> p]} {
+            lappend out "$p == 1'b0"
+        } elseif {[regexp {^([A-Za-z_]\w*)$} $lit -> p]} {
+            lappend out "$p == 1'b1"
+        } else {
+            error "when \"$when\": sdf_cond is written for a conjunction of pins only"
+        }
+    }
+    return [join $out " && "]
 }
 
 # Returns the entries of a table that have no value, as `I.J:status` (or `I:status`).
@@ -188,7 +226,7 @@ proc ::bicorner::libwrite::timing_words {cell arc} {
             set sense [expr {($off == 1) == ($out_level == 0) ? "positive_unate" : "negative_unate"}]
             return [list $tt $sense]
         }
-        data { return [list combinational positive_unate] }
+        data - gate { return [list combinational positive_unate] }
         enable {
             lassign [bench::closing_edge $cell] pin edge
             return [list [expr {$edge eq "rise" ? "falling_edge" : "rising_edge"}] non_unate]

@@ -10,7 +10,7 @@ namespace eval ::bicorner::steps {
                pins {dict {dict string}} delay_index {dict {object variable_1 string index_1 {list number}
                variable_2 string index_2 {list number}}} ff {object args {list string} * string}
                latch {object args {list string} * string} statetable {object args {list string} * string}
-               ports {list string}}}}
+               ports {list string} clock_gating_integrated_cell string}}}
     variable table2 {object index_1 {list number} index_2 {list number} values {list {list number}}
         status {list {list string}}}
     variable table1 {object index_1 {list number} values {list number} status {list string}}
@@ -131,7 +131,7 @@ proc ::bicorner::steps::step_write {spec env cell} {
     puts $f "\n}"
     close $f
     file rename -force $joined.tmp $joined
-    lassign [libwrite::cell_fragment [kit $spec $env] $cell $parts] text misses
+    lassign [libwrite::cell_fragment [kit $spec $env] $cell $parts [dict get $spec cells $cell arcs]] text misses
     set dir [file join $b lib $env]
     file mkdir $dir
     foreach {name content} [list $cell.lib $text $cell.misses [join $misses \n]] {
