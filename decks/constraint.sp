@@ -1,10 +1,12 @@
 * ---- @ARC@: bisection of @VAR@ in ps over [@LO@ (fail), @HI@ (pass)]; a passing low end gives status @LOPASS@
 * (ngspice prints set variables to 6 digits, so times are kept in ps; the PWL is built as a vector)
+* k starts at 1 when the high end is the relaxed trial that already passed before this block
 set lo = @LO@
 set hi = @HI@
 set st = "none"
 set conv = 0
-set k = 0
+set k = @K0@
+set n = 0
 set run = 1
 while $run > 0
   if $k eq 0
@@ -18,6 +20,8 @@ while $run > 0
     set x = "$&xv"
   end
 @TRIAL@
+  let nv = $n + 1
+  set n = "$&nv"
   if $k eq 0
     if $ok eq 0
       set st = "unbracketed"
@@ -53,6 +57,6 @@ while $run > 0
   set k = "$&kv"
 end
 let wv = $hi - $lo
-echo "BC arc=@ARC@ status=$st value=$hi width=$&wv count=$k lo=$lo hi=$hi unit=ps"
+echo "BC arc=@ARC@ status=$st value=$hi width=$&wv count=$n lo=$lo hi=$hi unit=ps"
 set @SAVE@ = "$hi"
 set @SAVE@_ok = "$conv"

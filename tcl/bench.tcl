@@ -388,11 +388,11 @@ proc ::bicorner::bench::criterion {ctx tl pin level0 edges crit} {
 }
 
 # Returns the bisection block (decks/constraint.sp filled) for variable x over [lo, hi] ps.
-proc ::bicorner::bench::bisection {ctx id var lo hi trial save {lopass unbracketed}} {
+proc ::bicorner::bench::bisection {ctx id var lo hi trial save {lopass unbracketed} {k0 0}} {
     set tol [format %.4f [expr {[dict get $ctx spec tolerance] * 1e12}]]
     set kmax [expr {[dict get $ctx spec iterations] + 1}]
     return [deck::fill [deck::template constraint] [dict create ARC $id VAR $var \
-        LO [num_or_var $lo] HI [num_or_var $hi] TOL $tol KMAX $kmax TRIAL $trial SAVE $save LOPASS $lopass] constraint.sp]
+        LO [num_or_var $lo] HI [num_or_var $hi] TOL $tol KMAX $kmax TRIAL $trial SAVE $save LOPASS $lopass K0 $k0] constraint.sp]
 }
 
 # Returns a number formatted to 0.01 (ps), or a control-language variable reference as it is.
@@ -525,10 +525,13 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
                 [dict create kind stay output [list $out $ol0] hold [expr {1 - $ol0}] from "$tclk + \$x - [expr {$Tc / 2.0}]"]}]
             lassign [bracket $warm $pol/setup $lo_edge $Rp] slo shi
             lassign [bracket $warm $pol/hold $lo_edge $Rp] hlo hhi
+            # a cold bracket's high end is the relaxed trial that passed above: it is not run again
+            set sk [expr {$shi == $Rp ? 1 : 0}]
+            set hk [expr {$hhi == $Rp && $crit_h eq $crit_s ? 1 : 0}]
             lappend lines [bisection $ctx $base/setup$sfx ts $slo $shi \
-                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} $Rp]] $crit_s] s_$pol] \
+                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} $Rp]] $crit_s] s_$pol unbracketed $sk] \
                 [bisection $ctx $base/hold$sfx th $hlo $hhi \
-                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl $Rp {$x}]] $crit_h] h_$pol]
+                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl $Rp {$x}]] $crit_h] h_$pol unbracketed $hk]
             if {$contour > 0} {
                 lappend lines "if \$s_${pol}_ok eq 1" "if \$h_${pol}_ok eq 1"
                 # contour hold skews from the hold end, or from where a pulse of full-swing ramps
@@ -551,7 +554,7 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
             lassign [bracket $warm $pol/recovery [expr {-$Rp}] $Rp] rlo rhi
             lassign [bracket $warm $pol/removal [expr {-$Rp}] $Rp] mlo mhi
             lappend lines [bisection $ctx $base/recovery ts $rlo $rhi \
-                    [trial $ctx $tl $pin $l0 [list "$tclk - (\$x)"] $crit_s] r_$pol] \
+                    [trial $ctx $tl $pin $l0 [list "$tclk - (\$x)"] $crit_s] r_$pol unbracketed [expr {$rhi == $Rp ? 1 : 0}]] \
                 [bisection $ctx $base/removal th $mlo $mhi \
                     [trial $ctx $tl $pin $l0 [list "$tclk + (\$x)"] $crit_r] m_$pol]
         }

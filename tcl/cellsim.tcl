@@ -115,7 +115,7 @@ proc ::bicorner::cellsim::reference_pair {spec} {
 # ends of a constraint arc at each slew pair of PAIRS, in two sessions under RUNDIR/TAG: the
 # reference delays at a generous skew, then the bisections at each pair's relaxed skew. CONTOUR
 # names the pair {TREL TCON} whose contour is taken, or {}.
-proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour {warm {}}} {
+proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour {warm {}} {rscale 1}} {
     set spec [dict get $ctx spec]
     set name [dict get $ctx cell name]
     set id [dict get $arc id]
@@ -148,7 +148,7 @@ proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour {war
             set ref 0
             foreach pol $pols { foreach x $sfx { set ref [expr {max($ref, [dict get $ref0 $id/$pol/p$k./ref0$x value])}] } }
             if {$ref <= 0} { set ref 2e-9 }
-            set R [bench::relaxed $ctx $trel $tcon $ref]
+            set R [expr {$rscale * [bench::relaxed $ctx $trel $tcon $ref]}]
             set nc [expr {[dict get $arc kind] eq "setup_hold" && $p eq $contour ? [dict get $spec contour_points] : 0}]
             set w [expr {[dict exists $warm $p] ? [dict get $warm $p] : {}}]
             lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R $nc all $w]
@@ -256,6 +256,7 @@ proc ::bicorner::cellsim::constraint_part {ctx rundir cache} {
     set name [dict get $cell name]
     set refs [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]]
     set budget [dict get $spec between_points constraint_max_added]
+    if {[dict exists $spec cells $name constraint_max_added]} { set budget [dict get $spec cells $name constraint_max_added] }
     set arcs {}
     set contours {}
     set transients 0
@@ -264,10 +265,13 @@ proc ::bicorner::cellsim::constraint_part {ctx rundir cache} {
         if {$kind ni {setup_hold recovery_removal}} continue
         set idx1 [dict get $spec constraint_index]
         set idx2 $idx1
-        # the first round: the grid, every cell's centre, and the reference slews (contour)
-        set todo [concat [grid_points $idx1 $idx2] [centres $idx1 $idx2]]
+        # the first round: the grid and the reference slews (contour) from cold brackets, then
+        # every cell's centre from brackets around the grid's bilinear estimate
+        set todo [grid_points $idx1 $idx2]
         if {$refs ni $todo} { lappend todo $refs }
         lassign [measure_pairs $ctx $arc $todo $rundir r0 $cache $refs {} {} {}] results n
+        incr transients $n
+        lassign [measure_pairs $ctx $arc [centres $idx1 $idx2] $rundir r0c $cache {} $idx1 $idx2 $results] results n
         incr transients $n
         set added1 0
         set added2 0
@@ -390,6 +394,25 @@ proc ::bicorner::cellsim::measure_pairs {ctx arc todo rundir tag cache contour i
         lassign [run_pairs $ctx $arc $cold $rundir ${tag}cold $cache {}] again m
         incr n $m
         set more [dict merge $more $again]
+    }
+    # an end that still does not bracket may lie where a pulse of full-swing ramps cannot reach
+    # at the relaxed skew (ts + th > the constrained ramp): those pairs run once more at twice it
+    set wide {}
+    dict for {p d} $more {
+        dict for {k l} [dict get $d ends] {
+            if {[dict get $l status] eq "unbracketed"} { lappend wide $p; break }
+        }
+    }
+    if {[llength $wide]} {
+        lassign [run_pairs $ctx $arc $wide $rundir ${tag}wide $cache {} {} 2] again m
+        incr n $m
+        dict for {p d} $again {
+            dict for {k l} [dict get $d ends] {
+                if {[dict get $l status] eq "converged" && [dict get $more $p ends $k status] ne "converged"} {
+                    dict set more $p ends $k $l
+                }
+            }
+        }
     }
     return [list [dict merge $results $more] $n]
 }

@@ -84,8 +84,10 @@ proc ::bicorner::cgate::direct {ctx trel tcon rundir cache} {
         if {$kind ni {setup_hold recovery_removal}} continue
         set id [dict get $arc id]
         set levels [bench::constraint_levels $ctx $arc]
+        set sfx [bench::state_suffixes $ctx $arc]
         set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
-        set ids [lmap pol [bench::polarities $ctx $arc] {set _ $id/$pol/g.g/ref0}]
+        set ids {}
+        foreach pol [bench::polarities $ctx $arc] { foreach x $sfx { lappend ids $id/$pol/g.g/ref0$x } }
         set r0 [cellsim::by_arc [cellsim::session $ctx $rundir/$id.ref $cache "$name $id gate reference" $levels \
             [list [bench::constraint_pair $ctx $arc g g $trel $tcon $R0 0 refs]] $ids]]
         set ref 0
@@ -93,11 +95,14 @@ proc ::bicorner::cgate::direct {ctx trel tcon rundir cache} {
         if {$ref <= 0} { set ref 2e-9 }
         set R [bench::relaxed $ctx $trel $tcon $ref]
         set ids {}
-        foreach pol [bench::polarities $ctx $arc] { foreach e [bench::ends $arc] { lappend ids $id/$pol/g.g/$e } }
+        foreach pol [bench::polarities $ctx $arc] {
+            foreach e [bench::ends $arc] { foreach x $sfx { lappend ids $id/$pol/g.g/$e$x } }
+        }
         set res [cellsim::by_arc [cellsim::session $ctx $rundir/$id $cache "$name $id gate" $levels \
             [list [bench::constraint_pair $ctx $arc g g $trel $tcon $R 0]] $ids]]
         foreach {ttype table pol end} [bench::table_map $ctx $arc] {
-            set l [dict get $res $id/$pol/g.g/$end]
+            # several side states: the larger end, as the written table holds
+            set l [cellsim::larger_end [lmap x $sfx {dict get $res $id/$pol/g.g/$end$x}]]
             dict set out [dict get $arc pin]/${ttype}_$w/$table [dict create status [dict get $l status] \
                 value [expr {[dict get $l value] * 1e-12}]]
         }

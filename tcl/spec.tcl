@@ -23,7 +23,14 @@ proc ::bicorner::spec::top_commands {} {
 
 # Returns the commands of a cell body.
 proc ::bicorner::spec::cell_commands {} {
-    return {setup_hold recovery_removal delay min_pulse_width capacitance}
+    return {setup_hold recovery_removal delay min_pulse_width capacitance constraint_max_added}
+}
+
+# Returns {constraint_max_added N}: the cell's own count of index points its constraint grids may
+# gain a side (the spec's between_points -constraint_max_added otherwise).
+proc ::bicorner::spec::cmd_constraint_max_added {args} {
+    arity constraint_max_added $args 1 N
+    return [list constraint_max_added [integer constraint_max_added [lindex $args 0] 0 64]]
 }
 
 # Returns the spec dict of the file PATH (see architecture.md, section 1 and the reader's
@@ -584,10 +591,19 @@ proc ::bicorner::spec::read_cell {i path st line cmd rec} {
     set arcs {}
     set ids {}
     set caps {}
+    set cmax {}
     set_commands $i [cell_commands]
     try {
         foreach {l c} [split_commands $path $body $first] {
             foreach r [eval_command $i $path $l $c] {
+                if {[lindex $r 0] eq "constraint_max_added"} {
+                    if {[dict exists $ids constraint_max_added]} {
+                        return -code error "$path:$l: constraint_max_added is given twice in cell $cell"
+                    }
+                    dict set ids constraint_max_added $l
+                    set cmax [lindex $r 1]
+                    continue
+                }
                 if {[lindex $r 0] eq "capacitance"} {
                     if {[dict exists $ids capacitance]} {
                         return -code error "$path:$l: capacitance is given twice in cell $cell (first at line [dict get $ids capacitance])"
@@ -613,6 +629,7 @@ proc ::bicorner::spec::read_cell {i path st line cmd rec} {
         return -code error "$path:$line: cell $cell has no arc"
     }
     dict set st cells $cell [dict create line $line arcs $arcs capacitance $caps]
+    if {$cmax ne ""} { dict set st cells $cell constraint_max_added $cmax }
     return $st
 }
 

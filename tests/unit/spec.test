@@ -82,7 +82,7 @@ test spec-ci-2 {ci.spec: numbers in seconds} -constraints kit -body {
         [dict get $d delay_index]
 } -result {1 24 1 1 1 1 1 1 3 1 1 1 1 4 5 kit}
 
-test spec-ci-3 {ci.spec: cells, arcs and their lines} -constraints kit -body {
+test spec-ci-3 {ci.spec: the six cells, arcs and their lines} -constraints kit -body {
     set d [bicorner::spec::read $ci]
     set c sky130_fd_sc_hd__dfrtp_2
     list [dict keys [dict get $d cells]] [arc_ids $d $c] [arc_ids $d sky130_fd_sc_hd__dlxtn_1] \
@@ -93,7 +93,7 @@ test spec-ci-3 {ci.spec: cells, arcs and their lines} -constraints kit -body {
         [dict get [arc $d $c setup_hold.D.CLK] line] \
         [dict get [arc $d $c recovery_removal.RESET_B.CLK] pin] \
         [dict get [arc $d $c recovery_removal.RESET_B.CLK] related]
-} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} {setup_hold.D.CLK recovery_removal.RESET_B.CLK delay.CLK.Q delay.RESET_B.Q min_pulse_width.CLK min_pulse_width.RESET_B} {setup_hold.D.GATE_N delay.D.Q delay.GATE_N.Q min_pulse_width.GATE_N} {CLK D RESET_B} 18 clear {} {high low} 19 RESET_B CLK}
+} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__sdfrtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4} {setup_hold.D.CLK recovery_removal.RESET_B.CLK delay.CLK.Q delay.RESET_B.Q min_pulse_width.CLK min_pulse_width.RESET_B} {setup_hold.D.GATE_N delay.D.Q delay.GATE_N.Q min_pulse_width.GATE_N} {CLK D RESET_B} 18 clear {} {high low} 19 RESET_B CLK}
 
 test spec-ci-4 {ci.spec: sha256 of the file's bytes, file and name} -constraints kit -body {
     package require sha256
@@ -336,4 +336,23 @@ test spec-check-9 {two commands on one line both apply} -constraints kit -body {
     list [dict get $d pushout] [dict get $d glitch_limit]
 } -result {0.2 0.3}
 
+
+
+test spec-cellmax-1 {a cell's own constraint_max_added: read, 64 is the limit, 65 fails, twice fails} -constraints kit -body {
+    set base [bicorner::spec::read $ci]
+    set out {}
+    foreach n {3 64 65} {
+        set p [file join [::tcltest::configure -tmpdir] spec_cellmax.spec]
+        set f [open $ci]; set t [read $f]; close $f
+        set t [string map [list "    setup_hold D -related GATE_N" "    constraint_max_added $n\n    setup_hold D -related GATE_N"] $t]
+        set f [open $p w]; puts -nonewline $f $t; close $f
+        if {[catch {bicorner::spec::read $p} d]} {
+            lappend out [string match {*constraint_max_added: 65 is outside 0..64*} $d]
+        } else {
+            lappend out [dict get $d cells sky130_fd_sc_hd__dlxtn_1 constraint_max_added]
+        }
+        file delete $p
+    }
+    set out
+} -result {3 64 1}
 cleanupTests

@@ -56,4 +56,30 @@ version.
 
 ## Results
 
-Figures from the runs named; see reports/ when they exist.
+Run A: `.ci/run` on a clean clone of commit aba2021 (typical library of spec/ci.spec, dfrtp_2
+and dlxtn_1), `taskset -c 0,1`, CI=true, 2026-12-19. Run B: each `bicorner sim` part of the same
+code alone on one core (`BICORNER_JOBS=1`, empty session cache), 2026-12-19.
+
+| figure | value | run |
+|---|---|---|
+| signoff/typical.toml | SIGNOFF PASS (liberty, reference, logic, arcs 47 of 47, faults 2 of 2) | A |
+| kit_median_error_typical_plain_pct | 18.0% (bound 25%) | A |
+| median constraint gap to the kit's tt tables (signoff note, not judged) | 32.0% | A |
+| worst delay error, dfrtp_2 | 1.75% (13.0 ps; RESET_B->Q cell_fall between grid points) | A |
+| worst delay error, dlxtn_1 | 1.59% (9.3 ps; D->Q cell_fall between grid points) | A |
+| worst slew error, dfrtp_2 | 1.23 ps, 4.9% (limit 2 ps; RESET_B->Q fall_transition) | A |
+| worst slew error, dlxtn_1 | 0.06 ps (GATE_N->Q fall_transition between grid points) | A |
+| constraints gate (related 0.2 ns, constrained 0.9 ns) | worst dfrtp_2 removal_rising, 10.1 ps of 24.1 ps allowed | A |
+| paths gate (dfrtp_2 -> dlxtn_1 -> dlxtn_1 -> dfrtp_2, OpenSTA against ngspice) | worst 0.29% (ff1/Q rise; limit 10%) | A |
+| mapping gate (tests/cases/mapping_small.v) | 4 dfrtp_2, 1 dlxtn_1, no generic flip-flop or latch | A |
+| mean transients per contour point | 15.5 (10 points, both cells) | A |
+| transients, dfrtp_2 / dlxtn_1 | 8,728 / 4,685 | A |
+| seconds of one core, dfrtp_2 | 1,090 s (constraints 1,028, delays 51, pulse widths 9, capacitance 2) | B |
+| seconds of one core, dlxtn_1 | 339 s (constraints 309, delays 26, pulse widths 2, capacitance 1) | B |
+| CI minutes on 2 cores | 37 min, of which signoff's planted faults 17.7 min | A |
+
+The constraint tables start on the spec's 3 x 3 index and gain index points where a cell's centre
+misses bilinear interpolation by more than 5% or 2 ps (up to 4 a side): dfrtp_2's D tables end on
+7 x 7, its RESET_B tables on 7 x 6, dlxtn_1's on 7 x 6 (run A). That refinement is most of the
+constraint time. The contours at the reference slews (0.5 ns, 0.5 ns) start where a pulse of
+full-swing ramps first fits at the setup end; nearer the hold end the pulse's ramps would overlap.

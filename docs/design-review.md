@@ -9,7 +9,7 @@ second review follow.
 | R1 | relaxed skew fixed at 2 ns breaks the 1.5 ns column and the slow ends | `bench::relaxed` (both full ramps plus twice the reference delay, floor 2 ns) and the flatness check at 1.5 x relaxed (`BC .../ref flat=`, status `unflat` past 0.5%) in every constraint session; the 1.5 ns column is part of every constraint table of build/ci/lib/typical.lib; overlapping ramps fail: tests/unit/deck.test (`deck::pwl`) and tests/unit/libwrite.test (`edges_pwl` with overlapping edges) |
 | R2 | one unbracketed arc voided the whole session | one status line per arc, the loop goes on (decks/constraint.sp); a table with an entry short of a value is left out and listed: tests/unit/libwrite.test (`cell_fragment` with an unbracketed entry), tests/unit/bench.test (`bench-bisect-4`, `-5`); CI compares build/ci/misses.txt with signoff/pending (`bicorner pending`) |
 | R3 | the model header left MC_PR_SWITCH at 0 under the statistical product | tests/unit/deck.test: x = e_polycd moves sw_polycd by 1.5 nm, read back through a probe resistor; x = 0 gives the kit's tt delay. Monte Carlo draws: not built yet (the mc step) |
-| R4 | constraint tables named by the captured value; one side state only | `bench::table_map` names a table by the constrained pin's own edge: tests/unit/libwrite.test; both side states of select and enable pins: not built yet (sdfrtp_1, edfxtp_1: issue "The other four cells") |
+| R4 | constraint tables named by the captured value; one side state only | `bench::table_map` names a table by the constrained pin's own edge: tests/unit/libwrite.test; the SCE and DE labels against the pin's edge in the generated deck: tests/unit/cells.test (`cells-r4-1`, `cells-r4-2`); both side states of SCE and DE run, the larger setup and hold written: `bench::arc_states`, `cellsim::larger_end` (tests/unit/cells.test) |
 | R5 | the report's ratio against shipped tables holds wiring capacitance | not built yet (kit_corner_comparison and report steps) |
 | R6 | `abc -liberty` on a sequential-only library stops | the mapping gate (tcl/mapping.tcl, tests/unit/mapping.test): dfflibmap with the written library, abc with the kit's |
 | R7 | K = 1 and clusters holding both extremes make alpha unreachable | not built yet (corners step) |
