@@ -249,7 +249,7 @@ proc ::bicorner::cellsim::worst_constraint_centre {ctx arc idx1 idx2 results {po
 # bisection at a cell's centre by more than 5% or 2 ps (both midpoints of the worst cell are
 # added, up to the spec's between_points count), the relaxed skew of each slew pair, the
 # between-point check, and the contours at the reference slews.
-proc ::bicorner::cellsim::constraint_part {ctx rundir cache} {
+proc ::bicorner::cellsim::constraint_part {ctx rundir cache {only {}}} {
     set ctx [with_options $ctx constraint]
     set spec [dict get $ctx spec]
     set cell [dict get $ctx cell]
@@ -263,6 +263,7 @@ proc ::bicorner::cellsim::constraint_part {ctx rundir cache} {
     foreach arc [dict get $spec cells $name arcs] {
         set kind [dict get $arc kind]
         if {$kind ni {setup_hold recovery_removal}} continue
+        if {[llength $only] && [dict get $arc id] ni $only} continue
         set idx1 [dict get $spec constraint_index]
         set idx2 $idx1
         # the first round: the grid and the reference slews (contour) from cold brackets, then

@@ -94,7 +94,7 @@ proc ::bicorner::steps::step_netlist {spec cell} {
 }
 
 # Step sim: runs one part of a cell at an environment; writes build/SPEC/sim/ENV/CELL.PART.json.
-proc ::bicorner::steps::step_sim {spec env cell part} {
+proc ::bicorner::steps::step_sim {spec env cell part args} {
     set b [build_dir $spec]
     set netlist [file join $b netlists $cell.spice]
     if {![file isfile $netlist]} { error "$netlist is missing: run `bicorner netlist` first" }
@@ -102,7 +102,16 @@ proc ::bicorner::steps::step_sim {spec env cell part} {
     set rundir [file join $b run $env $cell $part]
     set cache [cache_dir]
     set t0 [clock milliseconds]
-    set r [cellsim::${part}_part $ctx $rundir $cache]
+    if {[llength $args]} {
+        # a narrow build: only the named constraint arcs (a planted fault's build uses it)
+        if {$part ne "constraint"} { error "sim: arcs can be named for the constraint part only" }
+        foreach a $args {
+            if {$a ni [lmap x [dict get $spec cells $cell arcs] {dict get $x id}]} { error "sim: cell $cell has no arc $a" }
+        }
+        set r [cellsim::constraint_part $ctx $rundir $cache $args]
+    } else {
+        set r [cellsim::${part}_part $ctx $rundir $cache]
+    }
     dict set r seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     set schema [part_schema $part]
     lappend schema seconds number

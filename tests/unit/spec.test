@@ -82,7 +82,7 @@ test spec-ci-2 {ci.spec: numbers in seconds} -constraints kit -body {
         [dict get $d delay_index]
 } -result {1 24 1 1 1 1 1 1 3 1 1 1 1 4 5 kit}
 
-test spec-ci-3 {ci.spec: the six cells, arcs and their lines} -constraints kit -body {
+test spec-ci-3 {ci.spec: cells, arcs and their lines} -constraints kit -body {
     set d [bicorner::spec::read $ci]
     set c sky130_fd_sc_hd__dfrtp_2
     list [dict keys [dict get $d cells]] [arc_ids $d $c] [arc_ids $d sky130_fd_sc_hd__dlxtn_1] \
@@ -93,7 +93,7 @@ test spec-ci-3 {ci.spec: the six cells, arcs and their lines} -constraints kit -
         [dict get [arc $d $c setup_hold.D.CLK] line] \
         [dict get [arc $d $c recovery_removal.RESET_B.CLK] pin] \
         [dict get [arc $d $c recovery_removal.RESET_B.CLK] related]
-} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__sdfrtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4} {setup_hold.D.CLK recovery_removal.RESET_B.CLK delay.CLK.Q delay.RESET_B.Q min_pulse_width.CLK min_pulse_width.RESET_B} {setup_hold.D.GATE_N delay.D.Q delay.GATE_N.Q min_pulse_width.GATE_N} {CLK D RESET_B} 18 clear {} {high low} 19 RESET_B CLK}
+} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} {setup_hold.D.CLK recovery_removal.RESET_B.CLK delay.CLK.Q delay.RESET_B.Q min_pulse_width.CLK min_pulse_width.RESET_B} {setup_hold.D.GATE_N delay.D.Q delay.GATE_N.Q min_pulse_width.GATE_N} {CLK D RESET_B} 18 clear {} {high low} 19 RESET_B CLK}
 
 test spec-ci-4 {ci.spec: sha256 of the file's bytes, file and name} -constraints kit -body {
     package require sha256

@@ -3,13 +3,15 @@
 bicorner re-characterises sequential cells of sky130_fd_sc_hd in ngspice and writes Liberty that
 OpenSTA and Yosys read. Its goal, by the method of "Application-Specific Worst Case Corners Using
 Response Surfaces and Statistical Models" (section II), is application-specific worst-case process
-corners from the kit's statistical models; this release builds the typical corner of two cells
-(sky130_fd_sc_hd__dfrtp_2, sky130_fd_sc_hd__dlxtn_1). What is not built yet stands in
-signoff/pending.
+corners from the kit's statistical models; this release builds the typical corner (kit tt
+models, tt_025C_1v80 conditions). The benches cover the six cells sky130_fd_sc_hd__dfrtp_2,
+dlxtn_1, sdfrtp_1, edfxtp_1, dfsbp_1 and dlclkp_4 (spec/release.spec); CI builds and signs off
+the first two (spec/ci.spec). What is not built yet stands in signoff/pending.
 
 ## Set-up on a fresh machine
 
-    make          # the main job: build/ci/lib/typical.lib from spec/ci.spec
+    make          # the main job: build/ci/lib/typical.lib from spec/ci.spec (dfrtp_2, dlxtn_1)
+    make SPEC=release   # the six cells: build/release/lib/typical.lib (outside CI)
     make check    # the tests: unit tests, independent numpy/scipy checks, own gates
 
 `.ci/run` installs what these use (Debian: tcl8.6, tcllib, make; PyPI: numpy, scipy, pytest),
@@ -47,6 +49,17 @@ delay, at least 2 ns) with a flatness check at 1.5 times relaxed; delay and tran
 the kit's 7 x 7 index, checked between points against a fresh run (bilinear, 5% or 2 ps) and given
 more index points where they miss; min_pulse_width by bisection (a width no larger than the input's
 full-swing ramp is written as the ramp's width); pin capacitance as charge over swing.
+
+Cells with a select or enable pin take their side pins from the spec: a `when` condition (the
+timing group carries it and its `sdf_cond`), or side states run one by one, the larger setup and
+the larger hold written (sdfrtp_1 SCE, edfxtp_1 DE). What a clock edge stores, and so whether the
+output must move or hold, is read off the cell's next_state function. A delay is taken in the
+slowest side state its pins allow, found at the middle of the grid. The clock gate (dlclkp_4) is
+read off its statetable: setup and hold of GATE against CLK's rising edge (enabling: the clock
+edge reaches GCLK within the push-out and GCLK keeps its level; disabling: GCLK stays low), CLK to
+GCLK delays, and its open (low) pulse width; the Liberty holds the statetable, the internal pin
+and the clock_gate_* attributes. A clock's and a latch enable's min_pulse_width is the larger of
+the widths with the data going up and down.
 
 Liberty carries no power groups (internal_power, leakage_power) in this release.
 
