@@ -71,17 +71,22 @@ version.
 
 Run A: `.ci/run` on a clean clone of commit aba2021 (typical library of spec/ci.spec, dfrtp_2
 and dlxtn_1), `taskset -c 0,1`, CI=true, 2026-12-19. Run B: each `bicorner sim` part of the same
-code alone on one core (`BICORNER_JOBS=1`, empty session cache), 2026-12-19.
+code alone on one core (`BICORNER_JOBS=1`, empty session cache), 2026-12-19. Run C: the six cells
+with the spec of commit 0b9e0d4 (spec/ci.spec then held all six, constraint grids gaining at most
+2 index points a side, dfrtp_2 4), built outside CI on 6 cores, then `signoff run` on a
+configuration listing the six cells and the constraints gate, 2026-12-19. Delay and slew errors
+are signoff's comparisons; where signoff gives a range over side states, the error is to the
+nearest end of the range. Run D: `.ci/run` as run A on a clean clone of commit 9ca2306.
 
 | figure | value | run |
 |---|---|---|
 | signoff/typical.toml | SIGNOFF PASS (liberty, reference, logic, arcs 47 of 47, faults 2 of 2) | A |
 | kit_median_error_typical_plain_pct | 18.0% (bound 25%) | A |
 | median constraint gap to the kit's tt tables (signoff note, not judged) | 32.0% | A |
-| worst delay error, dfrtp_2 | 1.75% (13.0 ps; RESET_B->Q cell_fall between grid points) | A |
+| worst delay error, dfrtp_2 | 0.91% (2.2 ps; CLK->Q cell_rise between grid points) | A |
 | worst delay error, dlxtn_1 | 1.59% (9.3 ps; D->Q cell_fall between grid points) | A |
-| worst slew error, dfrtp_2 | 1.23 ps, 4.9% (limit 2 ps; RESET_B->Q fall_transition) | A |
-| worst slew error, dlxtn_1 | 0.06 ps (GATE_N->Q fall_transition between grid points) | A |
+| worst slew error, dfrtp_2 | 2.33% (3.9 ps; RESET_B->Q fall_transition between grid points) | A |
+| worst slew error, dlxtn_1 | 0.47% (0.06 ps; GATE_N->Q fall_transition between grid points) | A |
 | constraints gate (related 0.2 ns, constrained 0.9 ns) | worst dfrtp_2 removal_rising, 10.1 ps of 24.1 ps allowed | A |
 | paths gate (dfrtp_2 -> dlxtn_1 -> dlxtn_1 -> dfrtp_2, OpenSTA against ngspice) | worst 0.29% (ff1/Q rise; limit 10%) | A |
 | mapping gate (tests/cases/mapping_small.v) | 4 dfrtp_2, 1 dlxtn_1, no generic flip-flop or latch | A |
@@ -90,6 +95,25 @@ code alone on one core (`BICORNER_JOBS=1`, empty session cache), 2026-12-19.
 | seconds of one core, dfrtp_2 | 1,090 s (constraints 1,028, delays 51, pulse widths 9, capacitance 2) | B |
 | seconds of one core, dlxtn_1 | 339 s (constraints 309, delays 26, pulse widths 2, capacitance 1) | B |
 | CI minutes on 2 cores | 37 min, of which signoff's planted faults 17.7 min | A |
+| CI minutes on 2 cores, commit 9ca2306 (the master-latch fault builds only dfrtp_2's D arc) | 30.6 min, of which the planted faults 12.8 min; SIGNOFF PASS | D |
+
+Six cells, run C:
+
+| figure | value |
+|---|---|
+| signoff, six cells | SIGNOFF PASS (liberty 22 of 22, reference, logic 7 of 7, arcs 153 of 153) |
+| kit_median_error_typical_plain_pct, six cells | 20.1% (bound 25%) |
+| worst delay / slew error, sdfrtp_1 | 0.93% (2.0 ps, CLK->Q fall between) / 1.75% (1.6 ps, RESET_B->Q fall between) |
+| worst delay / slew error, edfxtp_1 | 0.36% (2.7 ps, CLK->Q fall between) / 0.32% (1.6 ps, CLK->Q fall between) |
+| worst delay / slew error, dfsbp_1 | 1.30% (3.5 ps, CLK->Q_N rise between) / 0.85% (0.1 ps, CLK->Q fall between) |
+| worst delay / slew error, dlclkp_4 | 3.02% (10.0 ps, CLK->GCLK rise between) / 0.91% (1.0 ps, CLK->GCLK rise between) |
+| constraints gate | missed: sdfrtp_1 recovery_rising rise_constraint, 8.5 ps of 6.8 ps allowed |
+| transients (wall seconds of the sim steps, two sessions at once, three steps sharing 6 cores) | sdfrtp_1 17,206 (3,634 s), edfxtp_1 10,868 (2,558 s), dfsbp_1 4,192 (647 s), dlclkp_4 2,660 (324 s) |
+| mean transients per contour point | 15.0 to 16.0 a cell |
+
+With 2 index points a side the four cells' grids miss the constraints gate (sdfrtp_1 above); with
+4, counted by transients, the six cells take about 50 to 55 minutes of CI on 2 cores. CI therefore
+builds the two cells of spec/ci.spec, and the other four stand on signoff/pending.
 
 The constraint tables start on the spec's 3 x 3 index and gain index points where a cell's centre
 misses bilinear interpolation by more than 5% or 2 ps (up to 4 a side): dfrtp_2's D tables end on
