@@ -206,6 +206,23 @@ proc ::bicorner::cellsim::end_value {results p pol end} {
     return [expr {[dict get $l value] * 1e-12}]
 }
 
+# Returns the table {index_1 index_2 values} (seconds) of one end (POL/END) of a constraint arc on
+# IDX1 x IDX2 from run_pairs RESULTS, or {} when a pair is missing or an entry has no value.
+proc ::bicorner::cellsim::end_table {results idx1 idx2 pol end} {
+    set vals {}
+    foreach t $idx1 {
+        set row {}
+        foreach c $idx2 {
+            if {![dict exists $results [list $t $c]]} { return {} }
+            set v [end_value $results [list $t $c] $pol $end]
+            if {$v eq ""} { return {} }
+            lappend row $v
+        }
+        lappend vals $row
+    }
+    return [dict create index_1 $idx1 index_2 $idx2 values $vals]
+}
+
 # Returns the worst between-point miss of a constraint arc: {ratio I J TABLE interp direct} with
 # ratio = error / max(5%, 2 ps) (the constraints gate's limit), over the cell centres whose
 # results are in RESULTS; entries without a value are passed over here (they are misses of
@@ -214,20 +231,8 @@ proc ::bicorner::cellsim::worst_constraint_centre {ctx arc idx1 idx2 results {po
     if {![llength $points]} { set points [centres $idx1 $idx2] }
     set worst [list 0 -1 -1 {} 0 0]
     foreach {ttype table pol end} [bench::table_map $ctx $arc] {
-        set vals {}
-        set ok 1
-        foreach t $idx1 {
-            set row {}
-            foreach c $idx2 {
-                set v [end_value $results [list $t $c] $pol $end]
-                if {$v eq ""} { set ok 0; break }
-                lappend row $v
-            }
-            if {!$ok} break
-            lappend vals $row
-        }
-        if {!$ok} continue
-        set tab [dict create index_1 $idx1 index_2 $idx2 values $vals]
+        set tab [end_table $results $idx1 $idx2 $pol $end]
+        if {$tab eq ""} continue
         foreach p $points {
             if {![dict exists $results $p]} continue
             set dv [end_value $results $p $pol $end]
@@ -268,9 +273,9 @@ proc ::bicorner::cellsim::constraint_part {ctx rundir cache {only {}}} {
         set idx2 $idx1
         # the first round: the grid and the reference slews (contour) from cold brackets, then
         # every cell's centre from brackets around the grid's bilinear estimate
-        set todo [grid_points $idx1 $idx2]
-        if {$refs ni $todo} { lappend todo $refs }
-        lassign [measure_pairs $ctx $arc $todo $rundir r0 $cache $refs {} {} {}] results n
+        set want [grid_points $idx1 $idx2]
+        if {$refs ni $want} { lappend want $refs }
+        lassign [measure_pairs $ctx $arc $want $rundir r0 $cache $refs {} {} {}] results n
         incr transients $n
         lassign [measure_pairs $ctx $arc [centres $idx1 $idx2] $rundir r0c $cache {} $idx1 $idx2 $results] results n
         incr transients $n
@@ -319,11 +324,11 @@ proc ::bicorner::cellsim::constraint_part {ctx rundir cache {only {}}} {
             set idx2 [lsort -real [concat $idx2 $new2]]
             incr added1 [llength $new1]
             incr added2 [llength $new2]
-            set todo {}
+            set want {}
             foreach p [concat [grid_points $idx1 $idx2] [centres $idx1 $idx2]] {
-                if {![dict exists $results $p]} { lappend todo $p }
+                if {![dict exists $results $p]} { lappend want $p }
             }
-            lassign [measure_pairs $ctx $arc $todo $rundir r$round $cache {} $pidx1 $pidx2 $results] results n
+            lassign [measure_pairs $ctx $arc $want $rundir r$round $cache {} $pidx1 $pidx2 $results] results n
             incr transients $n
         }
         set worst [worst_constraint_centre $ctx $arc $idx1 $idx2 $results]
@@ -344,20 +349,8 @@ proc ::bicorner::cellsim::point_ratios {ctx arc idx1 idx2 results points} {
     set out {}
     foreach p $points { if {[dict exists $results $p]} { dict set out $p 0.0 } }
     foreach {ttype table pol end} [bench::table_map $ctx $arc] {
-        set vals {}
-        set ok 1
-        foreach t $idx1 {
-            set row {}
-            foreach c $idx2 {
-                set v [end_value $results [list $t $c] $pol $end]
-                if {$v eq ""} { set ok 0; break }
-                lappend row $v
-            }
-            if {!$ok} break
-            lappend vals $row
-        }
-        if {!$ok} continue
-        set tab [dict create index_1 $idx1 index_2 $idx2 values $vals]
+        set tab [end_table $results $idx1 $idx2 $pol $end]
+        if {$tab eq ""} continue
         dict for {p r} $out {
             set dv [end_value $results $p $pol $end]
             if {$dv eq ""} continue
@@ -376,14 +369,14 @@ proc ::bicorner::cellsim::max_ratio {d} {
     return $m
 }
 
-# Returns {RESULTS N}: RESULTS with both ends of the arc at each pair of TODO added (run_pairs),
+# Returns {RESULTS N}: RESULTS with both ends of the arc at each pair of WANT added (run_pairs),
 # N the transients. When IDX1 and IDX2 are given, each bisection starts from a warm bracket
 # around the bilinear estimate of RESULTS' tables on them; an end whose warm bracket does not
 # bracket runs again from the cold bracket. CONTOUR as run_pairs takes it.
-proc ::bicorner::cellsim::measure_pairs {ctx arc todo rundir tag cache contour idx1 idx2 results} {
-    if {![llength $todo]} { return [list $results 0] }
-    set warm [expr {[llength $idx1] ? [warm_brackets $ctx $arc $idx1 $idx2 $results $todo] : {}}]
-    lassign [run_pairs $ctx $arc $todo $rundir $tag $cache $contour $warm] more n
+proc ::bicorner::cellsim::measure_pairs {ctx arc want rundir tag cache contour idx1 idx2 results} {
+    if {![llength $want]} { return [list $results 0] }
+    set warm [expr {[llength $idx1] ? [warm_brackets $ctx $arc $idx1 $idx2 $results $want] : {}}]
+    lassign [run_pairs $ctx $arc $want $rundir $tag $cache $contour $warm] more n
     set cold {}
     dict for {p d} $more {
         if {![dict exists $warm $p]} continue
@@ -418,30 +411,17 @@ proc ::bicorner::cellsim::measure_pairs {ctx arc todo rundir tag cache contour i
     return [list [dict merge $results $more] $n]
 }
 
-# Returns warm brackets {"TREL TCON" {POL/END {LO HI}}} (ps) for the pairs TODO from the tables
+# Returns warm brackets {"TREL TCON" {POL/END {LO HI}}} (ps) for the pairs WANT from the tables
 # of RESULTS on IDX1 x IDX2: the bilinear estimate plus and minus the larger of 20 ps and 10% of
 # it. Ends whose tables lack a value get none (their bisection starts cold).
-proc ::bicorner::cellsim::warm_brackets {ctx arc idx1 idx2 results todo} {
+proc ::bicorner::cellsim::warm_brackets {ctx arc idx1 idx2 results want} {
     set out {}
     foreach {ttype table pol end} [bench::table_map $ctx $arc] {
-        set vals {}
-        set ok 1
-        foreach t $idx1 {
-            set row {}
-            foreach c $idx2 {
-                if {![dict exists $results [list $t $c]]} { set ok 0; break }
-                set v [end_value $results [list $t $c] $pol $end]
-                if {$v eq ""} { set ok 0; break }
-                lappend row [expr {$v * 1e12}]
-            }
-            if {!$ok} break
-            lappend vals $row
-        }
-        if {!$ok} continue
-        set tab [dict create index_1 $idx1 index_2 $idx2 values $vals]
-        foreach p $todo {
+        set tab [end_table $results $idx1 $idx2 $pol $end]
+        if {$tab eq ""} continue
+        foreach p $want {
             lassign $p t c
-            set est [table::lookup $tab $t $c]
+            set est [expr {[table::lookup $tab $t $c] * 1e12}]
             set w [expr {max(20.0, 0.1 * abs($est))}]
             dict set out $p $pol/$end [list [expr {$est - $w}] [expr {$est + $w}]]
         }
@@ -736,11 +716,11 @@ proc ::bicorner::cellsim::delay_part {ctx rundir cache} {
         set round 0
         set cdone {}
         while 1 {
-            set todo {}
-            foreach p [centres $idx1 $idx2] { if {![dict exists $cdone $p]} { lappend todo $p } }
-            if {[llength $todo]} {
-                set cdone [dict merge $cdone [delay_points $ctx $arc $side $todo $rundir/$id.centre$round $cache]]
-                incr transients [llength $todo]
+            set want {}
+            foreach p [centres $idx1 $idx2] { if {![dict exists $cdone $p]} { lappend want $p } }
+            if {[llength $want]} {
+                set cdone [dict merge $cdone [delay_points $ctx $arc $side $want $rundir/$id.centre$round $cache]]
+                incr transients [llength $want]
             }
             set centre [dict filter $cdone script {p v} {expr {$p in [centres $idx1 $idx2]}}]
             set worst [worst_centre $ctx $idx1 $idx2 $grid $centre]

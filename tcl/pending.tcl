@@ -1,6 +1,6 @@
 # pending.tcl: reads signoff/pending, the one list of what is unmet, and checks it against the
 # build's misses. A row is `KEY REASON`; the project's own keys start with `bicorner:`:
-#   bicorner:todo:PART       a part of the statement not built yet
+#   bicorner:open:PART       a part of the statement not built yet
 #   bicorner:miss:ENV/CELL/PIN/TIMING_TYPE/TABLE   a table left out of a written library
 # An accuracy gate never stands on the list.
 

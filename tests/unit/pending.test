@@ -32,7 +32,7 @@ test pending-rows-1 {read_rows of a good file: keys and line numbers, the blank 
     lmap r [bicorner::pending::read_rows [::pending_test::case pending_good.txt]] {
         list [lindex $r 0] [lindex $r 2]
     }
-} -result [list {bicorner:todo:step/fit 1} [list $hold_key 2] {bicorner:todo:cell/sky130_fd_sc_hd__dlclkp_4 4}]
+} -result [list {bicorner:open:step/fit 1} [list $hold_key 2] {bicorner:open:cell/sky130_fd_sc_hd__dlclkp_4 4}]
 
 test pending-rows-2 {read_rows keeps the whole reason after the key} -body {
     lindex [bicorner::pending::read_rows [::pending_test::case pending_good.txt]] 1 1
@@ -60,15 +60,15 @@ test pending-gate-1 {gate_rows finds rows whose keys name an accuracy gate, and 
         {typical:reference:typical/plain {kit median} 1}
         {bicorner:gate:constraints {constraints gate} 2}
         {x:held_out:y {surface error} 3}
-        {bicorner:todo:step/fit {not built yet} 4}
+        {bicorner:open:step/fit {not built yet} 4}
         {bicorner:miss:typical/sky130_fd_sc_hd__dfrtp_2/D/hold_rising/fall_constraint 1.2:unbracketed 5}
-        {bicorner:todo:cell/sky130_fd_sc_hd__dlclkp_4 {not characterised yet} 6}
+        {bicorner:open:cell/sky130_fd_sc_hd__dlclkp_4 {not characterised yet} 6}
     }
     lmap r [bicorner::pending::gate_rows $rows] {lindex $r 0}
 } -result {typical:reference:typical/plain bicorner:gate:constraints x:held_out:y}
 
 test pending-gate-2 {gate_rows judges the key only: a reason that names a gate is no gate} -body {
-    bicorner::pending::gate_rows {{bicorner:todo:step/fit {needed by the constraints gate and the kit median} 1}}
+    bicorner::pending::gate_rows {{bicorner:open:step/fit {needed by the constraints gate and the kit median} 1}}
 } -result {}
 
 test pending-gate-3 {gate_rows of the good case file finds none} -body {
@@ -99,7 +99,7 @@ test pending-misses-4 {miss_keys of a missing file fails naming it} -body {
 # --- compare
 
 test pending-compare-1 {a miss that the list does not hold is MISSING} -body {
-    bicorner::pending::compare {{bicorner:todo:step/fit {not built yet} 1}} [list $hold_key]
+    bicorner::pending::compare {{bicorner:open:step/fit {not built yet} 1}} [list $hold_key]
 } -result [list [list $hold_key] {}]
 
 test pending-compare-2 {a listed miss that the build lacks is EXTRA} -body {
@@ -107,7 +107,7 @@ test pending-compare-2 {a listed miss that the build lacks is EXTRA} -body {
 } -result [list {} [list $setup_key]]
 
 test pending-compare-3 {the list and the build agreeing give two empty lists} -body {
-    bicorner::pending::compare [list {bicorner:todo:step/fit x 1} [list $hold_key 1.2:unbracketed 2]] [list $hold_key]
+    bicorner::pending::compare [list {bicorner:open:step/fit x 1} [list $hold_key 1.2:unbracketed 2]] [list $hold_key]
 } -result {{} {}}
 
 test pending-compare-4 {one missing and one extra at once, each named} -body {

@@ -23,7 +23,7 @@ second review follow.
 
 | case | held for the plan? | where it stands |
 |---|---|---|
-| 1. cells and corners of the release spec never signed off | yes: CI signs off the CI spec only | not built yet: a release sign-off configuration, its SIGNOFF PASS, own gates on build/release and its misses on the list before a release; pending row `bicorner:todo:release/signoff` |
-| 2. the held-out gate passes a surface whose slope is reversed | yes: max(5%, 2 ps) of the value does not see the change with process | not built yet (fit step); its rule: a second bound, the worst held-out error at most a fraction of the performance's simulated range over the design points, floored at the bisection tolerance; pending row `bicorner:todo:step/fit` |
-| 3. a relaxed corner falls short of a covered worst case | yes: the least alpha per performance assumes monotonic surfaces | not built yet (corners step); its rule: the least alpha at which all members are at or past their extremes together, and a gate that simulates each member at x_asc against its simulated extreme; pending row `bicorner:todo:step/corners` |
-| 4. the cap on K forces a corner with no relaxation factor | yes | not built yet (corners step); its rule: the cap never selects a K whose alpha is unreachable; the smallest K with a reachable alpha is built and the report says the cap was exceeded; pending row `bicorner:todo:step/corners` |
+| 1. cells and corners of the release spec never signed off | yes: CI signs off the CI spec only | not built yet: a release sign-off configuration, its SIGNOFF PASS, own gates on build/release and its misses on the list before a release; pending row `bicorner:open:release/signoff` |
+| 2. the held-out gate passes a surface whose slope is reversed | yes: max(5%, 2 ps) of the value does not see the change with process | not built yet (fit step); its rule: a second bound, the worst held-out error at most a fraction of the performance's simulated range over the design points, floored at the bisection tolerance; pending row `bicorner:open:step/fit` |
+| 3. a relaxed corner falls short of a covered worst case | yes: the least alpha per performance assumes monotonic surfaces | not built yet (corners step); its rule: the least alpha at which all members are at or past their extremes together, and a gate that simulates each member at x_asc against its simulated extreme; pending row `bicorner:open:step/corners` |
+| 4. the cap on K forces a corner with no relaxation factor | yes | not built yet (corners step); its rule: the cap never selects a K whose alpha is unreachable; the smallest K with a reachable alpha is built and the report says the cap was exceeded; pending row `bicorner:open:step/corners` |
