@@ -10,17 +10,26 @@ namespace eval ::bicorner::pending {
     variable gate_patterns {*:reference* *:gate:* *held_out* *held-out* *kit_median* *:paths* *constraints_gate*}
 }
 
-# Returns the rows of a pending file as a list of {KEY REASON LINE}; a row without a reason, or
-# a key with no colon, is an error naming the file and line.
-proc ::bicorner::pending::read_rows {path} {
+# Returns {LINE TEXT ...}: the non-blank lines of the file PATH with their numbers (from 1); an
+# unreadable file is an error naming it.
+proc ::bicorner::pending::numbered_lines {path} {
     if {[catch {open $path r} f]} { error "$path: cannot read: $f" }
     set text [read $f]
     close $f
-    set rows {}
+    set out {}
     set n 0
     foreach line [split $text \n] {
         incr n
-        if {[string trim $line] eq ""} continue
+        if {[string trim $line] ne ""} { lappend out $n $line }
+    }
+    return $out
+}
+
+# Returns the rows of a pending file as a list of {KEY REASON LINE}; a row without a reason, or
+# a key with no colon, is an error naming the file and line.
+proc ::bicorner::pending::read_rows {path} {
+    set rows {}
+    foreach {n line} [numbered_lines $path] {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             error "$path:$n: a row is `KEY REASON`: \"$line\""
         }
@@ -45,14 +54,8 @@ proc ::bicorner::pending::gate_rows {rows} {
 # Returns the miss keys of a misses file: one `bicorner:miss:ENV/TABLEPATH` per line
 # `ENV TABLEPATH DETAIL...`; a line of another shape is an error naming the file and line.
 proc ::bicorner::pending::miss_keys {path} {
-    if {[catch {open $path r} f]} { error "$path: cannot read: $f" }
-    set text [read $f]
-    close $f
     set keys {}
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        if {[string trim $line] eq ""} continue
+    foreach {n line} [numbered_lines $path] {
         if {![regexp {^(\w+)\s+(\S+/\S+)(\s|$)} $line -> env what]} {
             error "$path:$n: a miss is `ENV CELL/PIN/TIMING_TYPE/TABLE DETAIL`: \"$line\""
         }
