@@ -12,7 +12,7 @@ export BICORNER_INPUTS_SHA := $(CURDIR)/$(B)/inputs.sha
 # ngspice sessions a step runs at once (cellsim::jobs); make -j sets how many steps run at once
 export BICORNER_JOBS ?= 2
 
-.PHONY: all libs check unit independent gates clean
+.PHONY: all libs check unit independent settings gates clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -51,7 +51,11 @@ $(B)/misses.txt: libs
 	@cat $(foreach e,$(ENVS),$(B)/lib/$(e).misses) > $@
 	@echo "misses: $$(grep -c . $@ || true) table(s) left out, listed in $@"
 
-check: unit independent gates
+check: settings unit independent gates
+
+# the production ngspice settings against a fine reference on a fixed short list; fails when missed
+settings: $(foreach e,$(ENVS),$(B)/$(e)/kit.json) $(foreach c,$(CELLS),$(B)/netlists/$(c).spice)
+	$(foreach e,$(ENVS),$(BICORNER) check-settings $(SPECFILE) $(e) &&) true
 
 # own accuracy gates on the written libraries; each fails the build when missed
 gates: libs

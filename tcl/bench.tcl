@@ -6,6 +6,8 @@
 # in ps, since ngspice prints set variables to 6 significant digits.
 
 namespace eval ::bicorner::bench {
+    # outward moves a warm bisection bracket may make before its end is unbracketed
+    variable grow_moves 8
     namespace path ::bicorner
 }
 
@@ -269,9 +271,12 @@ proc ::bicorner::bench::dir {level0} {
 # ---------------------------------------------------------------------------------------------
 # Constraint arcs: setup/hold and recovery/removal
 
-# Returns the stimulus plan of a constraint arc at one slew pair: a dict with the related pin's
-# static PWL, the timeline (ps) and the criterion settings. R is the relaxed skew (seconds).
-proc ::bicorner::bench::constraint_timeline {ctx arc trel tcon R} {
+# Returns the stimulus plan of a constraint arc at one slew pair: a dict with the timeline (ps)
+# and the criterion settings. R is the relaxed skew and REF the reference delay (seconds; {} while
+# it is being measured). The related edge of each trial sits at $tk, set by `trial` from the
+# trial's own skews: a data edge never lies less than `base` from the start, and the transient
+# stops `tail` after the last data edge that the trial moves after the related edge.
+proc ::bicorner::bench::constraint_timeline {ctx arc trel tcon R {ref {}}} {
     set cell [dict get $ctx cell]
     set class [cell_class $cell]
     lassign [closing_edge $cell] rpin redge
@@ -281,32 +286,45 @@ proc ::bicorner::bench::constraint_timeline {ctx arc trel tcon R} {
     set Tcf [full_ramp $ctx $tcon fall]
     set Rp [expr {$R * 1e12}]
     set Trp [expr {$Tr * 1e12}]
-    set Tcp [expr {$Tc * 1e12}]
+    set Tcp [expr {max($Tc, $Tcf) * 1e12}]
     if {$class eq "ff" && [dict get $arc kind] eq "setup_hold"} {
         # a preamble pulse of the related pin loads the state before the measured edge; a
         # recovery_removal arc needs none: the asserted pin holds the state from the operating
         # point on, as a long reset does (a preamble leaves dfrtp_2's master feedback stack
         # floating near 1 V, which moved its removal end by more than 30 ps)
         set tpre [expr {100.0 + $Trp / 2.0}]
-        set tfall [expr {$tpre + 1000.0 + $Trp}]
-        set tclk [expr {ceil($tfall + $Trp / 2.0 + 200.0 + 1.5 * $Rp + $Tcp / 2.0)}]
-        set redges [list [list [expr {$tpre * 1e-12}] $trel] [list [expr {$tfall * 1e-12}] $trel] [list [expr {$tclk * 1e-12}] $trel]]
+        set tfall [expr {$tpre + 400.0 + $Trp}]
+        set pre [list [list $tpre $Trp] [list $tfall $Trp]]
+        set base [expr {ceil($tfall + $Trp + 200.0 + $Tcp / 2.0)}]
         # side pins move from their preamble levels to the measured ones while the clock is high
         set tsw [expr {$tpre + $Trp / 2.0 + 300.0}]
     } else {
+        set pre {}
         set tsw {}
-        set tclk [expr {ceil(200.0 + 1.5 * $Rp + $Tcp / 2.0 + $Trp / 2.0)}]
-        set redges [list [list [expr {$tclk * 1e-12}] $trel]]
+        set base [expr {ceil(200.0 + $Tcp / 2.0 + $Trp / 2.0)}]
     }
-    set tstop [expr {ceil($tclk + 1.5 * $Rp + $Tcp + 1000.0)}]
-    return [dict create rpin $rpin redge $redge rl0 $rl0 Tr $Trp Tc [expr {max($Tcp, $Tcf * 1e12)}] \
-        Tc_rise $Tcp Tc_fall [expr {$Tcf * 1e12}] R [format %.2f $Rp] \
-        tclk $tclk tstop $tstop rpwl [pwl_text [edges_pwl $ctx $rl0 $redges]] class $class tsw $tsw]
+    # the output has settled 3 reference delays after the related edge, 4 ns while none is known
+    set settle [expr {$ref eq "" ? 4000.0 : 3.0 * $ref * 1e12}]
+    set tail [expr {ceil($Tcp / 2.0 + $Trp / 2.0 + $settle + 300.0)}]
+    return [dict create rpin $rpin redge $redge rl0 $rl0 Tr $Trp Tc $Tcp \
+        Tc_rise [expr {$Tc * 1e12}] Tc_fall [expr {$Tcf * 1e12}] R [format %.2f $Rp] \
+        tclk {$tk} base $base tail $tail pre $pre class $class tsw $tsw]
+}
+
+# Returns the control-language lines of a transient: TSTOP a number of ps or a set variable
+# holding seconds; with a ctx key tmax (seconds) its largest internal step.
+proc ::bicorner::bench::tran_line {ctx tstep tstop} {
+    set stop [expr {[string index $tstop 0] eq "\$" ? $tstop : "${tstop}p"}]
+    if {[dict exists $ctx tmax]} { return "tran $tstep $stop 0 [format %g [dict get $ctx tmax]]" }
+    return "tran $tstep $stop"
 }
 
 # Returns control lines of one trial: the constrained pin's PWL from edge times (ps expressions),
 # the transient and the criterion, leaving set variable `ok` at 1 (pass) or 0 (fail) and `dmeas`.
-proc ::bicorner::bench::trial {ctx tl pin level0 edges crit} {
+# On a constraint timeline (key base) LEAD and TAIL (ps expressions) are how far the trial's data
+# edges reach before and after the related edge: the related edge is placed at base + LEAD and the
+# transient ends the timeline's tail after the later of the related edge and its last data edge.
+proc ::bicorner::bench::trial {ctx tl pin level0 edges crit {lead 0} {tail 0}} {
     set vec pwc
     set lv $level0
     set fe {}
@@ -314,10 +332,27 @@ proc ::bicorner::bench::trial {ctx tl pin level0 edges crit} {
         lappend fe [list $e [dict get $tl Tc_[dir $lv]]]
         set lv [expr {1 - $lv}]
     }
-    set lines [list [control_pwl $ctx $vec $level0 $fe]]
+    set lines {}
+    if {[dict exists $tl base]} {
+        set base [dict get $tl base]
+        lappend lines "  let tkv = $base + ($lead)" "  if tkv lt $base" "    let tkv = $base" "  end" \
+            {  set tk = "$&tkv"}
+        set redges [concat [dict get $tl pre] [list [list {$tk} [dict get $tl Tr]]]]
+        lappend lines [control_pwl $ctx pwk [dict get $tl rl0] $redges] "  alter @[src [dict get $tl rpin]]\[pwl\] = pwk"
+        lappend lines "  let tsv = $tail" "  if tsv lt 0" "    let tsv = 0" "  end" \
+            "  let tsv = (\$tk + tsv + [dict get $tl tail]) * 1e-12" {  set tss = "$&tsv"} \
+            {  let tsv = tsv - 1e-12} {  set tse = "$&tsv"}
+        set tstop {$tss}
+        set tmeas {$tse}
+    } else {
+        set tstop [dict get $tl tstop]
+        set tmeas $tstop
+    }
+    lappend lines [control_pwl $ctx $vec $level0 $fe]
     lappend lines "  alter @[src $pin]\[pwl\] = $vec"
-    lappend lines "  tran [dict get $ctx tstep] [dict get $tl tstop]p"
-    lappend lines {*}[criterion $ctx $tl $pin $level0 $edges $crit]
+    lappend lines "  [tran_line $ctx [dict get $ctx tstep] $tstop]"
+    # levels are read 1 ps before the end: the printed stop time may round past the last point
+    lappend lines {*}[criterion $ctx $tl $pin $level0 $edges $crit $tmeas]
     lappend lines {  set ok = "$&bc_ok"} {  set dmeas = "$&bc_d"}
     return [join $lines \n]
 }
@@ -326,7 +361,7 @@ proc ::bicorner::bench::trial {ctx tl pin level0 edges crit} {
 # capture (related edge to output within $dlim and output at the new level at the end),
 # follow (data edge to output within $dlim, output at the new level at the end),
 # stay (output within the glitch limit of its level from a time on, which is an expression in ps).
-proc ::bicorner::bench::criterion {ctx tl pin level0 edges crit} {
+proc ::bicorner::bench::criterion {ctx tl pin level0 edges crit tstop} {
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
     set g [expr {[dict get $ctx spec glitch_limit] * $vdd}]
@@ -334,16 +369,23 @@ proc ::bicorner::bench::criterion {ctx tl pin level0 edges crit} {
     set olevel1 [expr {1 - $olevel0}]
     set oedge [dir $olevel0]
     set vout [vth $ctx output_threshold_pct $oedge]
-    set tstop "[dict get $tl tstop]p"
+    if {[string index $tstop 0] ne "\$"} { set tstop "${tstop}p" }
     set lines {}
     switch -- [dict get $crit kind] {
         capture {
             set redge [dict get $tl redge]
             set vrel [vth $ctx input_threshold_pct $redge]
-            set td [format %.2f [expr {[dict exists $crit td] ? [dict get $crit td] :
-                [dict get $tl tclk] - [dict get $tl Tr] / 2.0 - 1.0}]]
+            if {[dict exists $crit td]} {
+                set td "[format %.2f [dict get $crit td]]p"
+            } elseif {[string is double -strict [dict get $tl tclk]]} {
+                set td "[format %.2f [expr {[dict get $tl tclk] - [dict get $tl Tr] / 2.0 - 1.0}]]p"
+            } else {
+                lappend lines "  let tdv = ([dict get $tl tclk] - [format %.2f [expr {[dict get $tl Tr] / 2.0 + 1.0}]]) * 1e-12" \
+                    {  set tds = "$&tdv"}
+                set td {$tds}
+            }
             lappend lines "  let bc_d = -1" \
-                "  meas tran bc_d trig v([dict get $tl rpin]) val=$vrel [dict get $tl redge]=1 td=${td}p targ v($out) val=$vout $oedge=1 td=${td}p"
+                "  meas tran bc_d trig v([dict get $tl rpin]) val=$vrel [dict get $tl redge]=1 td=$td targ v($out) val=$vout $oedge=1 td=$td"
             set ql [expr {$olevel1 * $vdd}]
             lappend lines "  let bc_qe = -1" "  meas tran bc_qe find v($out) at=$tstop" \
                 "  let bc_ok = (bc_d gt 0) and (bc_d le \$dlim) and (abs(bc_qe - $ql) le $g)"
@@ -387,12 +429,23 @@ proc ::bicorner::bench::criterion {ctx tl pin level0 edges crit} {
     return $lines
 }
 
-# Returns the bisection block (decks/constraint.sp filled) for variable x over [lo, hi] ps.
-proc ::bicorner::bench::bisection {ctx id var lo hi trial save {lopass unbracketed} {k0 0}} {
+# Returns the bisection block (decks/constraint.sp filled) for variable x over [lo, hi] ps. GROW
+# {LOMIN HIMAX STEP} lets a bracket that does not bracket move outward within [LOMIN, HIMAX] by a
+# doubling step, at most grow_moves times; without it the bracket is fixed.
+proc ::bicorner::bench::bisection {ctx id var lo hi trial save {lopass unbracketed} {k0 0} {grow {}}} {
+    variable grow_moves
     set tol [format %.4f [expr {[dict get $ctx spec tolerance] * 1e12}]]
     set kmax [expr {[dict get $ctx spec iterations] + 1}]
+    if {[llength $grow]} {
+        lassign $grow lomin himax step
+        set gmax $grow_moves
+    } else {
+        lassign [list $lo $hi 0] lomin himax step
+        set gmax 0
+    }
     return [deck::fill [deck::template constraint] [dict create ARC $id VAR $var \
-        LO [num_or_var $lo] HI [num_or_var $hi] TOL $tol KMAX $kmax TRIAL $trial SAVE $save LOPASS $lopass K0 $k0] constraint.sp]
+        LO [num_or_var $lo] HI [num_or_var $hi] TOL $tol KMAX $kmax TRIAL $trial SAVE $save LOPASS $lopass K0 $k0 \
+        LOMIN [num_or_var $lomin] HIMAX [num_or_var $himax] STEP [num_or_var $step] GROWMAX $gmax] constraint.sp]
 }
 
 # Returns a number formatted to 0.01 (ps), or a control-language variable reference as it is.
@@ -421,18 +474,28 @@ proc ::bicorner::bench::relaxed {ctx trel tcon ref} {
 # transition, j of the constrained one): reference delays at R and 1.5 R, their flatness check,
 # both ends for each polarity and, when CONTOUR > 0, that many contour points between them.
 # Arc ids: ARC/POL/I.J/END with END setup|hold|recovery|removal|ref|contour.K.
-proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode all} {warm {}}} {
+# Options: -mode all|refs (refs: the reference delays alone), -warm {POL/END {LO HI}} (ps; such an
+# end starts from that bracket and moves it outward when it does not bracket), -want {POL/END ...}
+# (only those ends and their polarities' references; all when empty), -ref S (the reference delay
+# expected, which sets how long a transient runs after the related edge), -known {POL/refSFX
+# BCDICT} (reference lines an earlier session printed at this pair and relaxed skew: their values
+# are used and those trials not run again).
+proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour args} {
+    set o [dict merge {-mode all -warm {} -want {} -ref {} -known {}} $args]
+    foreach k [dict keys $o] { if {$k ni {-mode -warm -want -ref -known}} { error "constraint_pair: unknown option $k" } }
+    set mode [dict get $o -mode]
+    set warm [dict get $o -warm]
+    set want [dict get $o -want]
     set cell [dict get $ctx cell]
     set kind [dict get $arc kind]
     set pin [dict get $arc pin]
-    set tl [constraint_timeline $ctx $arc $trel $tcon $R]
+    set tl [constraint_timeline $ctx $arc $trel $tcon $R [dict get $o -ref]]
     set Rp [dict get $tl R]
     set Tc [dict get $tl Tc]
     set tclk [dict get $tl tclk]
     set p [dict get $ctx spec pushout]
     lassign [state_output $cell] out inv
-    set lines [list "* ==== [dict get $arc id] slew pair $i.$j: related [dict get $tl rpin] [ps $trel] ps, constrained $pin [ps $tcon] ps, relaxed $Rp ps" \
-        "alter @[src [dict get $tl rpin]]\[pwl\] = \[ [dict get $tl rpwl] \]"]
+    set lines [list "* ==== [dict get $arc id] slew pair $i.$j: related [dict get $tl rpin] [ps $trel] ps, constrained $pin [ps $tcon] ps, relaxed $Rp ps"]
     set lo_edge [format %.2f [expr {$Tc - $Rp + 1.0}]]
     if {$kind eq "setup_hold"} {
         set pols {rise fall}
@@ -445,8 +508,12 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
     set multi [expr {[llength $states] > 1}]
     set plist {}
     foreach state $states k [range [llength $states]] { foreach pol $pols { lappend plist [list $pol $state $k] } }
+    set all_ends [expr {$kind eq "setup_hold" ? {setup hold} : {recovery removal}}]
     foreach item $plist {
         lassign $item pol state k
+        set run_ends [expr {[llength $want] ? [lmap e $all_ends {expr {"$pol/$e" in $want ? $e : [continue]}}] : $all_ends}]
+        if {$contour > 0} { set run_ends $all_ends }
+        if {![llength $run_ends]} continue
         set sfx [expr {$multi ? ".s$k" : ""}]
         set base "[dict get $arc id]/$pol/$i.$j"
         set l0 [expr {$pol eq "rise" ? 0 : 1}]
@@ -494,26 +561,42 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
             set ref_edges [list "$tclk - $Rp"]
             set ref2_edges [list "$tclk - [expr {1.5 * $Rp}]"]
         }
+        set R15 [expr {1.5 * $Rp}]
         if {$mode eq "refs"} {
-            lappend lines "set dlim = 1" [trial $ctx $tl $pin $lp $ref_edges $crit_s] {set ref1 = "$dmeas"} \
+            lappend lines "set dlim = 1" [trial $ctx $tl $pin $lp $ref_edges $crit_s $Rp] {set ref1 = "$dmeas"} \
                 "echo \"BC arc=$base/ref0$sfx status=measured value=\$ref1 relaxed=$Rp unit=s\""
             continue
         }
+        # the references a session at this pair and relaxed skew has measured are not run again
+        set known {}
+        if {[dict exists $o -known] && [dict exists [dict get $o -known] $pol/ref$sfx]} {
+            set known [dict get $o -known $pol/ref$sfx]
+        }
         if {[dict get $crit_s kind] eq "stay"} {
             # no delay to refer to: the output must hold at relaxed and at 1.5 x relaxed
-            lappend lines "set dlim = 1" \
-                [trial $ctx $tl $pin $lp $ref_edges $crit_s] {set ok1 = "$ok"} \
-                [trial $ctx $tl $pin $lp $ref2_edges $crit_s] {set ok2 = "$ok"} \
-                "echo \"BC arc=$base/ref$sfx status=measured value=0 holds=\$ok1 holds15=\$ok2 relaxed=$Rp unit=s\"" \
+            if {[llength $known]} {
+                lappend lines "set dlim = 1" "set ok1 = [dict get $known holds]" "set ok2 = [dict get $known holds15]"
+            } else {
+                lappend lines "set dlim = 1" \
+                    [trial $ctx $tl $pin $lp $ref_edges $crit_s $Rp] {set ok1 = "$ok"} \
+                    [trial $ctx $tl $pin $lp $ref2_edges $crit_s $R15] {set ok2 = "$ok"}
+            }
+            lappend lines \
+                "echo \"BC arc=$base/ref$sfx status=measured value=0 holds=\$ok1 holds15=\$ok2 relaxed=$Rp reused=[llength $known] unit=s\"" \
                 {set flat = 0} {set ref1 = 0} {set ref2 = 0} \
                 {if $ok1 eq 1} {  if $ok2 eq 1} {    set flat = 1} {  end} {end} \
                 {if $flat eq 1}
         } else {
-            lappend lines "set dlim = 1" \
-                [trial $ctx $tl $pin $lp $ref_edges $crit_s] {set ref1 = "$dmeas"} \
-                [trial $ctx $tl $pin $lp $ref2_edges $crit_s] {set ref2 = "$dmeas"} \
+            if {[llength $known]} {
+                lappend lines "set dlim = 1" "set ref1 = [dict get $known value]" "set ref2 = [dict get $known value15]"
+            } else {
+                lappend lines "set dlim = 1" \
+                    [trial $ctx $tl $pin $lp $ref_edges $crit_s $Rp] {set ref1 = "$dmeas"} \
+                    [trial $ctx $tl $pin $lp $ref2_edges $crit_s $R15] {set ref2 = "$dmeas"}
+            }
+            lappend lines \
                 {let rel = abs($ref2 - $ref1) / abs($ref1)} {set relv = "$&rel"} \
-                "echo \"BC arc=$base/ref$sfx status=measured value=\$ref1 value15=\$ref2 flat=\$relv relaxed=$Rp unit=s\"" \
+                "echo \"BC arc=$base/ref$sfx status=measured value=\$ref1 value15=\$ref2 flat=\$relv relaxed=$Rp reused=[llength $known] unit=s\"" \
                 "let dl = \$ref1 * [expr {1.0 + $p}]" {set dlim = "$&dl"} \
                 {set flat = 0} \
                 {if $ref1 gt 0} \
@@ -523,15 +606,22 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
         if {$kind eq "setup_hold"} {
             set crit_h [expr {[dict get $tl class] in {ff clock_gate} ? $crit_s :
                 [dict create kind stay output [list $out $ol0] hold [expr {1 - $ol0}] from "$tclk + \$x - [expr {$Tc / 2.0}]"]}]
-            lassign [bracket $warm $pol/setup $lo_edge $Rp] slo shi
-            lassign [bracket $warm $pol/hold $lo_edge $Rp] hlo hhi
-            # a cold bracket's high end is the relaxed trial that passed above: it is not run again
-            set sk [expr {$shi == $Rp ? 1 : 0}]
-            set hk [expr {$hhi == $Rp && $crit_h eq $crit_s ? 1 : 0}]
-            lappend lines [bisection $ctx $base/setup$sfx ts $slo $shi \
-                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} $Rp]] $crit_s] s_$pol unbracketed $sk] \
-                [bisection $ctx $base/hold$sfx th $hlo $hhi \
-                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl $Rp {$x}]] $crit_h] h_$pol unbracketed $hk]
+            set blocks {}
+            if {"setup" in $run_ends} {
+                lassign [bracket $warm $pol/setup $lo_edge $Rp] slo shi sgrow
+                # a cold bracket's high end is the relaxed trial that passed above: it is not run again
+                set sk [expr {$shi == $Rp ? 1 : 0}]
+                lappend lines [bisection $ctx $base/setup$sfx ts $slo $shi \
+                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} $Rp]] $crit_s {$x} 0] \
+                    s_$pol unbracketed $sk $sgrow]
+            }
+            if {"hold" in $run_ends} {
+                lassign [bracket $warm $pol/hold $lo_edge $Rp] hlo hhi hgrow
+                set hk [expr {$hhi == $Rp && $crit_h eq $crit_s ? 1 : 0}]
+                lappend lines [bisection $ctx $base/hold$sfx th $hlo $hhi \
+                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl $Rp {$x}]] $crit_h $Rp {$x}] \
+                    h_$pol unbracketed $hk $hgrow]
+            }
             if {$contour > 0} {
                 lappend lines "if \$s_${pol}_ok eq 1" "if \$h_${pol}_ok eq 1"
                 # contour hold skews from the hold end, or from where a pulse of full-swing ramps
@@ -543,7 +633,7 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
                         "let lov = \$s_$pol - 1" "let lo2 = $Tc - \$thk + 1" \
                         {if lo2 gt lov} {  let lov = lo2} {end} {set clo = "$&lov"} \
                         [bisection $ctx $base/contour.$k$sfx ts {$clo} $Rp \
-                            [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} {$thk}]] $crit_s] c_$k ramp_bound] \
+                            [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} {$thk}]] $crit_s {$x} {$thk}] c_$k ramp_bound] \
                         "echo \"BC arc=$base/contour.$k$sfx/th status=measured value=\$thk unit=ps\""
                 }
                 lappend lines "end" "end"
@@ -551,15 +641,20 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
         } else {
             set crit_r [dict create kind stay output [list $out $ol0] hold $ol0 \
                 from "$tclk - [expr {[dict get $tl Tr] / 2.0}]"]
-            lassign [bracket $warm $pol/recovery [expr {-$Rp}] $Rp] rlo rhi
-            lassign [bracket $warm $pol/removal [expr {-$Rp}] $Rp] mlo mhi
-            lappend lines [bisection $ctx $base/recovery ts $rlo $rhi \
-                    [trial $ctx $tl $pin $l0 [list "$tclk - (\$x)"] $crit_s] r_$pol unbracketed [expr {$rhi == $Rp ? 1 : 0}]] \
-                [bisection $ctx $base/removal th $mlo $mhi \
-                    [trial $ctx $tl $pin $l0 [list "$tclk + (\$x)"] $crit_r] m_$pol]
+            if {"recovery" in $run_ends} {
+                lassign [bracket $warm $pol/recovery [expr {-$Rp}] $Rp] rlo rhi rgrow
+                lappend lines [bisection $ctx $base/recovery ts $rlo $rhi \
+                    [trial $ctx $tl $pin $l0 [list "$tclk - (\$x)"] $crit_s {$x} {-($x)}] r_$pol unbracketed \
+                    [expr {$rhi == $Rp ? 1 : 0}] $rgrow]
+            }
+            if {"removal" in $run_ends} {
+                lassign [bracket $warm $pol/removal [expr {-$Rp}] $Rp] mlo mhi mgrow
+                lappend lines [bisection $ctx $base/removal th $mlo $mhi \
+                    [trial $ctx $tl $pin $l0 [list "$tclk + (\$x)"] $crit_r {-($x)} {$x}] m_$pol unbracketed 0 $mgrow]
+            }
         }
         lappend lines "else"
-        foreach e [expr {$kind eq "setup_hold" ? {setup hold} : {recovery removal}}] {
+        foreach e $run_ends {
             lappend lines "  echo \"BC arc=$base/$e$sfx status=unflat value=0 ref=\$ref1 ref15=\$ref2\""
         }
         lappend lines "end"
@@ -567,16 +662,16 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour {mode a
     return [join $lines \n]
 }
 
-# Returns the bisection bracket {LO HI} (ps) of an end: the warm bracket WARM gives for KEY
-# (POL/END), clipped to the cold one [LO, HI], else the cold one. A warm bracket that does not
-# bracket gives status unbracketed, and the caller runs that end again cold.
+# Returns the bisection bracket {LO HI GROW} (ps) of an end: the warm bracket WARM gives for KEY
+# (POL/END), clipped to the cold one [LO, HI], with GROW {LO HI WIDTH} letting it move outward
+# within the cold one; else the cold one and no GROW.
 proc ::bicorner::bench::bracket {warm key lo hi} {
-    if {![dict exists $warm $key]} { return [list $lo $hi] }
+    if {![dict exists $warm $key]} { return [list $lo $hi {}] }
     lassign [dict get $warm $key] wlo whi
     set wlo [expr {max($wlo, $lo)}]
     set whi [expr {min($whi, $hi)}]
-    if {!($wlo < $whi)} { return [list $lo $hi] }
-    return [list [format %.2f $wlo] [format %.2f $whi]]
+    if {!($wlo < $whi)} { return [list $lo $hi {}] }
+    return [list [format %.2f $wlo] [format %.2f $whi] [list $lo $hi [format %.2f [expr {$whi - $wlo}]]]]
 }
 
 # Returns the side levels {PIN level} of a constraint arc: asynchronous pins inactive, and for a
@@ -767,7 +862,7 @@ proc ::bicorner::bench::delay_point {ctx id stim cap} {
     foreach p [output_pins [dict get $ctx cell]] { lappend lines "alter cload_[string tolower $p] = $cmin" }
     set outs [lsort -unique [lmap e [dict get $stim edges] {lindex $e 3}]]
     foreach o $outs { lappend lines "alter cload_[string tolower $o] = $cap" }
-    lappend lines "tran [dict get $ctx tstep_delay] [format %.4e [dict get $stim tstop]]"
+    lappend lines [tran_line $ctx [dict get $ctx tstep_delay] "[format %.4e [expr {[dict get $stim tstop] * 1e12}]]"]
     set fields {}
     set n 0
     foreach e [dict get $stim edges] {

@@ -5,12 +5,20 @@
 
 namespace eval ::bicorner::cellsim {
     namespace path ::bicorner
-    # ngspice options and output step per kind of session, chosen on dfrtp_2 CLK->Q against
-    # tstep 2 ps (delays and slews within 0.15 ps; constraint ends within 2.5 ps of tstep 5 ps)
+    # ngspice options, output step and largest internal step (tmax, seconds) per kind of session;
+    # `bicorner check-settings` holds them to a fine reference (largest step 1 ps, reltol 1e-5).
+    # At reltol 1e-4 constraint ends wandered by up to 1 ps from one slew to the next and lay up
+    # to 2.4 ps from the reference, which no refinement can interpolate to 2 ps.
     variable options {
-        constraint {options "trtol=1 reltol=1e-4" tstep 50p}
+        constraint {options "trtol=1 reltol=1e-5" tstep 50p tmax 200e-12}
         delay {options "trtol=1 reltol=1e-5" tstep 50p}
     }
+    # least half width (ps) of a bracket around a table's prediction
+    variable warm_floor 2.0
+    # a constraint table's cell is split when its centre error passes this share of the bound:
+    # in a cell bent like a square root (small slews) the worst error lies near the quarter
+    # point, about 1.2 times the centre's
+    variable split_share 0.8
 }
 
 # Returns the context dict of a cell at an environment: kit header and cell, spec, supply,
@@ -32,10 +40,15 @@ proc ::bicorner::cellsim::context {spec kit cellname netlist {x {}}} {
         tstep_delay [dict get $options delay tstep] cmin $cmin]
 }
 
-# Returns the context with the ngspice options of a session kind.
+# Returns the context with the ngspice options and largest step of a session kind.
 proc ::bicorner::cellsim::with_options {ctx kind} {
     variable options
     dict set ctx options [dict get $options $kind options]
+    if {[dict exists $options $kind tmax]} {
+        dict set ctx tmax [dict get $options $kind tmax]
+    } else {
+        dict unset ctx tmax
+    }
     return $ctx
 }
 
@@ -110,79 +123,116 @@ proc ::bicorner::cellsim::reference_pair {spec} {
 
 # ---------------------------------------------------------------------------------------------
 # Constraint part
+#
+# Each Liberty table of a constraint arc (one polarity and end) refines on its own index. The
+# spec's starting grid and its cell centres are measured for every table; then a table whose
+# bilinear interpolation misses a centre by more than max(5%, 2 ps) gains index points where it
+# bends, and only its own end is simulated there. Away from the starting grid a bisection starts
+# from a bracket around the table's prediction and moves it outward when it does not bracket.
 
-# Returns a dict {"TREL TCON" {relaxed R ref REF ends {POL/END BCDICT} contour BCDICT-or-{}}}: both
-# ends of a constraint arc at each slew pair of PAIRS, in two sessions under RUNDIR/TAG: the
-# reference delays at a generous skew, then the bisections at each pair's relaxed skew. CONTOUR
-# names the pair {TREL TCON} whose contour is taken, or {}.
-proc ::bicorner::cellsim::run_pairs {ctx arc pairs rundir tag cache contour {warm {}} {rscale 1}} {
+# Returns {RESULTS N}: RESULTS {"TREL TCON" {relaxed R ref REF ends {POL/END BCDICT}}} of the
+# jobs, N the transients. Each job is {PAIR WANT WARM REF KNOWN}: the ends POL/END to run (all
+# when empty), warm brackets {POL/END {LO HI}} (ps), the reference delay (s) and the reference
+# lines measured there before {POL/refSFX BCDICT}; a job without a reference delay first
+# measures it in a reference session at a generous skew. CONTOUR names the pair whose
+# contour is taken, or {}; RSCALE multiplies the relaxed skew.
+proc ::bicorner::cellsim::run_pairs {ctx arc jobs rundir tag cache contour {rscale 1}} {
     set spec [dict get $ctx spec]
     set name [dict get $ctx cell name]
     set id [dict get $arc id]
     set levels [bench::constraint_levels $ctx $arc]
     set pols [bench::polarities $ctx $arc]
     set sfx [bench::state_suffixes $ctx $arc]
-    set chunks {}
-    set k 0
-    foreach part [split_list $pairs 3] {
-        set ctl {}
-        set ids {}
-        foreach p $part {
-            lassign $p trel tcon
-            set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
-            lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R0 0 refs]
-            foreach pol $pols { foreach x $sfx { lappend ids $id/$pol/p$k./ref0$x } }
-            incr k
-        }
-        lappend chunks [list $ctl $ids]
+    set n 0
+    # reference delays where none is known
+    set need {}
+    foreach job $jobs {
+        lassign $job p want warm ref known
+        if {$ref eq "" && $p ni $need} { lappend need $p }
     }
-    set ref0 [by_arc [session_chunks $ctx $rundir/$id.$tag.ref $cache "$name $id reference delays" $levels $chunks]]
-    set chunks {}
-    set k 0
-    set out {}
-    foreach part [split_list $pairs 3] {
-        set ctl {}
-        set ids {}
-        foreach p $part {
-            lassign $p trel tcon
+    set refs {}
+    if {[llength $need]} {
+        set chunks {}
+        set k 0
+        foreach part [split_list $need 4] {
+            set ctl {}
+            set ids {}
+            foreach p $part {
+                lassign $p trel tcon
+                set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
+                lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R0 0 -mode refs]
+                foreach pol $pols { foreach x $sfx { lappend ids $id/$pol/p$k./ref0$x } }
+                incr k
+            }
+            lappend chunks [list $ctl $ids]
+        }
+        set ref0 [by_arc [session_chunks $ctx $rundir/$id.$tag.ref $cache "$name $id reference delays" $levels $chunks]]
+        set k 0
+        foreach p $need {
             set ref 0
             foreach pol $pols { foreach x $sfx { set ref [expr {max($ref, [dict get $ref0 $id/$pol/p$k./ref0$x value])}] } }
             if {$ref <= 0} { set ref 2e-9 }
-            set R [expr {$rscale * [bench::relaxed $ctx $trel $tcon $ref]}]
-            set nc [expr {[dict get $arc kind] eq "setup_hold" && $p eq $contour ? [dict get $spec contour_points] : 0}]
-            set w [expr {[dict exists $warm $p] ? [dict get $warm $p] : {}}]
-            lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R $nc all $w]
-            foreach pol $pols { foreach e [bench::ends $arc] { foreach x $sfx { lappend ids $id/$pol/p$k./$e$x } } }
-            dict set out $p [dict create relaxed $R ref $ref label p$k.]
+            dict set refs $p $ref
+            incr n [expr {[llength $pols] * [llength $sfx]}]
             incr k
         }
-        lappend chunks [list $ctl $ids]
     }
+    # the bisections, about 8 ends a session
+    set chunks {}
+    set ctl {}
+    set ids {}
+    set k 0
+    set out {}
+    foreach job $jobs {
+        lassign $job p want warm ref known
+        lassign $p trel tcon
+        if {$ref eq ""} { set ref [dict get $refs $p] }
+        set R [expr {$rscale * [bench::relaxed $ctx $trel $tcon $ref]}]
+        # references measured at another relaxed skew do not serve
+        set known [dict filter $known script {key l} {expr {[dict exists $l relaxed] &&
+            [dict get $l relaxed] eq [format %.2f [expr {$R * 1e12}]]}}]
+        set nc [expr {[dict get $arc kind] eq "setup_hold" && $p eq $contour ? [dict get $spec contour_points] : 0}]
+        if {$nc} { set want {} }
+        lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R $nc -warm $warm -want $want -ref $ref -known $known]
+        set run {}
+        foreach pol $pols {
+            foreach e [bench::ends $arc] {
+                if {![llength $want] || "$pol/$e" in $want} { lappend run $pol/$e }
+            }
+        }
+        foreach pe $run {
+            lassign [split $pe /] pol e
+            foreach x $sfx { lappend ids $id/$pol/p$k./$e$x }
+        }
+        dict set out $p [dict create relaxed $R ref $ref label p$k. run $run]
+        incr k
+        if {[llength $ids] >= 8} {
+            lappend chunks [list $ctl $ids]
+            set ctl {}
+            set ids {}
+        }
+    }
+    if {[llength $ctl]} { lappend chunks [list $ctl $ids] }
     set res [by_arc [session_chunks $ctx $rundir/$id.$tag $cache "$name $id" $levels $chunks]]
-    set n 0
-    dict for {k l} $res {
+    dict for {key l} $res {
         if {[dict exists $l count]} { incr n [dict get $l count] }
-        if {[string match */ref $k]} { incr n 2 }
+        if {[string match */ref* $key] && ![string match */ref0* $key] && [dict exists $l reused] && ![dict get $l reused]} { incr n 2 }
     }
-    incr n [llength $pairs]
     dict for {p d} $out {
         set lab [dict get $d label]
         set ends {}
-        dict for {k l} $res {
+        dict for {key l} $res {
             set re [format {^%s/(\w+)/%s/(.+)$} [regsub -all {\.} $id {\.}] [regsub -all {\.} $lab {\.}]]
-            if {[regexp $re $k -> pol rest]} {
-                dict set ends $pol/$rest $l
-            }
+            if {[regexp $re $key -> pol rest]} { dict set ends $pol/$rest $l }
         }
         # several side states: each end is the larger of theirs, with a value only when all have one
         if {[llength $sfx] > 1} {
-            foreach pol $pols {
-                foreach e [bench::ends $arc] {
-                    dict set ends $pol/$e [larger_end [lmap x $sfx {dict get $ends $pol/$e$x}]]
-                }
+            foreach pe [dict get $d run] {
+                dict set ends $pe [larger_end [lmap x $sfx {dict get $ends $pe$x}]]
             }
         }
         dict set out $p ends $ends
+        dict unset out $p run
     }
     return [list $out $n]
 }
@@ -198,22 +248,22 @@ proc ::bicorner::cellsim::larger_end {lines} {
     return $m
 }
 
-# Returns the value (seconds) of an arc's table entry at a slew pair from run_pairs results, or
-# {} when its bisection gave none.
+# Returns the value (seconds) of an end POL/END at a slew pair from run_pairs results, or {} when
+# it was not run there or its bisection gave none.
 proc ::bicorner::cellsim::end_value {results p pol end} {
+    if {![dict exists $results $p ends $pol/$end]} { return {} }
     set l [dict get $results $p ends $pol/$end]
     if {[dict get $l status] ne "converged"} { return {} }
     return [expr {[dict get $l value] * 1e-12}]
 }
 
 # Returns the table {index_1 index_2 values} (seconds) of one end (POL/END) of a constraint arc on
-# IDX1 x IDX2 from run_pairs RESULTS, or {} when a pair is missing or an entry has no value.
+# IDX1 x IDX2 from run_pairs RESULTS, or {} when an entry has no value.
 proc ::bicorner::cellsim::end_table {results idx1 idx2 pol end} {
     set vals {}
     foreach t $idx1 {
         set row {}
         foreach c $idx2 {
-            if {![dict exists $results [list $t $c]]} { return {} }
             set v [end_value $results [list $t $c] $pol $end]
             if {$v eq ""} { return {} }
             lappend row $v
@@ -223,141 +273,17 @@ proc ::bicorner::cellsim::end_table {results idx1 idx2 pol end} {
     return [dict create index_1 $idx1 index_2 $idx2 values $vals]
 }
 
-# Returns the worst between-point miss of a constraint arc: {ratio I J TABLE interp direct} with
-# ratio = error / max(5%, 2 ps) (the constraints gate's limit), over the cell centres whose
-# results are in RESULTS; entries without a value are passed over here (they are misses of
-# their own).
-proc ::bicorner::cellsim::worst_constraint_centre {ctx arc idx1 idx2 results {points {}}} {
-    if {![llength $points]} { set points [centres $idx1 $idx2] }
-    set worst [list 0 -1 -1 {} 0 0]
-    foreach {ttype table pol end} [bench::table_map $ctx $arc] {
-        set tab [end_table $results $idx1 $idx2 $pol $end]
-        if {$tab eq ""} continue
-        foreach p $points {
-            if {![dict exists $results $p]} continue
-            set dv [end_value $results $p $pol $end]
-            if {$dv eq ""} continue
-            lassign $p t c
-            set est [table::lookup $tab $t $c]
-            set r [expr {abs($est - $dv) / [cgate::limit $dv]}]
-            if {$r > [lindex $worst 0]} {
-                set worst [list $r [lindex [table::bracket $idx1 $t] 0] [lindex [table::bracket $idx2 $c] 0] \
-                    ${ttype}/$table $est $dv]
-            }
-        }
-    }
-    return $worst
-}
-
-# Returns the part dict of a cell's constraint arcs: per arc the Liberty tables with each entry's
-# status on the spec's constraint index, refined where bilinear interpolation misses a direct
-# bisection at a cell's centre by more than 5% or 2 ps (both midpoints of the worst cell are
-# added, up to the spec's between_points count), the relaxed skew of each slew pair, the
-# between-point check, and the contours at the reference slews.
-proc ::bicorner::cellsim::constraint_part {ctx rundir cache {only {}}} {
-    set ctx [with_options $ctx constraint]
-    set spec [dict get $ctx spec]
-    set cell [dict get $ctx cell]
-    set name [dict get $cell name]
-    set refs [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]]
-    set budget [dict get $spec between_points constraint_max_added]
-    if {[dict exists $spec cells $name constraint_max_added]} { set budget [dict get $spec cells $name constraint_max_added] }
-    set arcs {}
-    set contours {}
-    set transients 0
-    foreach arc [dict get $spec cells $name arcs] {
-        set kind [dict get $arc kind]
-        if {$kind ni {setup_hold recovery_removal}} continue
-        if {[llength $only] && [dict get $arc id] ni $only} continue
-        set idx1 [dict get $spec constraint_index]
-        set idx2 $idx1
-        # the first round: the grid and the reference slews (contour) from cold brackets, then
-        # every cell's centre from brackets around the grid's bilinear estimate
-        set want [grid_points $idx1 $idx2]
-        if {$refs ni $want} { lappend want $refs }
-        lassign [measure_pairs $ctx $arc $want $rundir r0 $cache $refs {} {} {}] results n
-        incr transients $n
-        lassign [measure_pairs $ctx $arc [centres $idx1 $idx2] $rundir r0c $cache {} $idx1 $idx2 $results] results n
-        incr transients $n
-        set added1 0
-        set added2 0
-        set round 0
-        while 1 {
-            # every cell whose centre misses, worst first
-            set misses {}
-            dict for {p r} [point_ratios $ctx $arc $idx1 $idx2 $results [centres $idx1 $idx2]] {
-                if {$r > 1.0} { lappend misses [list $r $p] }
-            }
-            set misses [lsort -real -decreasing -index 0 $misses]
-            if {![llength $misses] || ($added1 >= $budget && $added2 >= $budget)} break
-            incr round
-            # each missed cell's edge midpoints tell which axis bends: that one is split (both
-            # when both miss, or when neither does and only the cross term is left)
-            set probes {}
-            set cells {}
-            foreach m $misses {
-                lassign [lindex $m 1] t c
-                lassign [table::bracket $idx1 $t] i
-                lassign [table::bracket $idx2 $c] j
-                set t0 [lindex $idx1 $i]; set t1 [lindex $idx1 $i+1]
-                set c0 [lindex $idx2 $j]; set c1 [lindex $idx2 $j+1]
-                set a1 [list [list $t $c0] [list $t $c1]]
-                set a2 [list [list $t0 $c] [list $t1 $c]]
-                lappend cells [list $t $c $a1 $a2]
-                foreach p [concat $a1 $a2] { if {![dict exists $results $p] && $p ni $probes} { lappend probes $p } }
-            }
-            lassign [measure_pairs $ctx $arc $probes $rundir r${round}e $cache {} $idx1 $idx2 $results] results n
-            incr transients $n
-            set new1 {}
-            set new2 {}
-            foreach cl $cells {
-                lassign $cl t c a1 a2
-                set e1 [max_ratio [point_ratios $ctx $arc $idx1 $idx2 $results $a1]]
-                set e2 [max_ratio [point_ratios $ctx $arc $idx1 $idx2 $results $a2]]
-                if {($e1 > 1.0 || $e2 <= 1.0) && $added1 + [llength $new1] < $budget && $t ni $new1} { lappend new1 $t }
-                if {($e2 > 1.0 || $e1 <= 1.0) && $added2 + [llength $new2] < $budget && $c ni $new2} { lappend new2 $c }
-            }
-            if {![llength $new1] && ![llength $new2]} break
-            set pidx1 $idx1
-            set pidx2 $idx2
-            set idx1 [lsort -real [concat $idx1 $new1]]
-            set idx2 [lsort -real [concat $idx2 $new2]]
-            incr added1 [llength $new1]
-            incr added2 [llength $new2]
-            set want {}
-            foreach p [concat [grid_points $idx1 $idx2] [centres $idx1 $idx2]] {
-                if {![dict exists $results $p]} { lappend want $p }
-            }
-            lassign [measure_pairs $ctx $arc $want $rundir r$round $cache {} $pidx1 $pidx2 $results] results n
-            incr transients $n
-        }
-        set worst [worst_constraint_centre $ctx $arc $idx1 $idx2 $results]
-        lappend arcs [constraint_tables $ctx $arc $results $idx1 $idx2 [list $added1 $added2] $worst]
-        if {$kind eq "setup_hold" && [dict exists $results $refs]} {
-            foreach pol [bench::polarities $ctx $arc] {
-                lappend contours [contour $arc $pol $refs [dict get $results $refs] [dict get $spec contour_points]]
-            }
-        }
-    }
-    return [dict create cell $name part constraint arcs $arcs contours $contours transients $transients]
-}
-
-# Returns a dict {POINT RATIO}: at each of POINTS whose results are in RESULTS, the greatest over
-# the arc's tables of |bilinear on IDX1 x IDX2 - direct| / max(5%, 2 ps); tables with an entry
-# short of a value are passed over (they are misses of their own).
-proc ::bicorner::cellsim::point_ratios {ctx arc idx1 idx2 results points} {
+# Returns a dict {POINT RATIO}: at each of POINTS where the end POL/END has a value, |bilinear on
+# IDX1 x IDX2 - direct| / max(5%, 2 ps); empty when the table has an entry short of a value.
+proc ::bicorner::cellsim::end_ratios {results idx1 idx2 pol end points} {
+    set tab [end_table $results $idx1 $idx2 $pol $end]
+    if {$tab eq ""} { return {} }
     set out {}
-    foreach p $points { if {[dict exists $results $p]} { dict set out $p 0.0 } }
-    foreach {ttype table pol end} [bench::table_map $ctx $arc] {
-        set tab [end_table $results $idx1 $idx2 $pol $end]
-        if {$tab eq ""} continue
-        dict for {p r} $out {
-            set dv [end_value $results $p $pol $end]
-            if {$dv eq ""} continue
-            lassign $p t c
-            set e [expr {abs([table::lookup $tab $t $c] - $dv) / [cgate::limit $dv]}]
-            if {$e > $r} { dict set out $p $e }
-        }
+    foreach p $points {
+        set dv [end_value $results $p $pol $end]
+        if {$dv eq ""} continue
+        lassign $p t c
+        dict set out $p [expr {abs([table::lookup $tab $t $c] - $dv) / [cgate::limit $dv]}]
     }
     return $out
 }
@@ -369,97 +295,348 @@ proc ::bicorner::cellsim::max_ratio {d} {
     return $m
 }
 
-# Returns {RESULTS N}: RESULTS with both ends of the arc at each pair of WANT added (run_pairs),
-# N the transients. When IDX1 and IDX2 are given, each bisection starts from a warm bracket
-# around the bilinear estimate of RESULTS' tables on them; an end whose warm bracket does not
-# bracket runs again from the cold bracket. CONTOUR as run_pairs takes it.
-proc ::bicorner::cellsim::measure_pairs {ctx arc want rundir tag cache contour idx1 idx2 results} {
-    if {![llength $want]} { return [list $results 0] }
-    set warm [expr {[llength $idx1] ? [warm_brackets $ctx $arc $idx1 $idx2 $results $want] : {}}]
-    lassign [run_pairs $ctx $arc $want $rundir $tag $cache $contour $warm] more n
-    set cold {}
-    dict for {p d} $more {
-        if {![dict exists $warm $p]} continue
-        dict for {k l} [dict get $d ends] {
-            if {[dict get $l status] eq "unbracketed"} { lappend cold $p; break }
+# Returns {ESTIMATE WIDTH} (ps) of a table TAB (seconds) at (T, C): bilinear interpolation plus the
+# bend that the index points next to the cell show along each axis (second divided differences),
+# and a half width of the larger of FLOOR and 0.6 times that bend (a bracket that falls short
+# moves outward, which costs a trial or two). A table with fewer than 3 points on an
+# axis shows no bend along it.
+proc ::bicorner::cellsim::predict {tab t c floor} {
+    set est [expr {[table::lookup $tab $t $c] * 1e12}]
+    set bend 0.0
+    set bendabs 0.0
+    foreach axis {1 2} x [list $t $c] {
+        set idx [dict get $tab index_$axis]
+        set m [llength $idx]
+        if {$m < 3} continue
+        set i [lindex [table::bracket $idx $x] 0]
+        set a [expr {$i >= 1 ? $i - 1 : 0}]
+        set xs [lrange $idx $a [expr {$a + 2}]]
+        # the table along this axis at the other coordinate
+        set fs {}
+        foreach xk $xs {
+            lappend fs [expr {($axis == 1 ? [table::lookup $tab $xk $c] : [table::lookup $tab $t $xk]) * 1e12}]
         }
+        lassign $xs x0 x1 x2
+        lassign $fs f0 f1 f2
+        set d2 [expr {2.0 * ($f0 / (($x0 - $x1) * ($x0 - $x2)) + $f1 / (($x1 - $x0) * ($x1 - $x2)) +
+            $f2 / (($x2 - $x0) * ($x2 - $x1)))}]
+        set lo [lindex $idx $i]
+        set hi [lindex $idx [expr {$i + 1}]]
+        set b [expr {0.5 * $d2 * ($x - $lo) * ($x - $hi)}]
+        set bend [expr {$bend + $b}]
+        set bendabs [expr {$bendabs + abs($b)}]
     }
-    if {[llength $cold]} {
-        lassign [run_pairs $ctx $arc $cold $rundir ${tag}cold $cache {}] again m
+    return [list [expr {$est + $bend}] [expr {max($floor, 0.6 * $bendabs)}]]
+}
+
+# Returns the reference delay (s) expected at PAIR from the reference delays REFS {PAIR REF} of
+# the starting grid IDX x IDX (bilinear), or {} when one is missing.
+proc ::bicorner::cellsim::expected_ref {refs idx pair} {
+    set vals {}
+    foreach t $idx {
+        set row {}
+        foreach c $idx {
+            if {![dict exists $refs [list $t $c]]} { return {} }
+            lappend row [dict get $refs [list $t $c]]
+        }
+        lappend vals $row
+    }
+    lassign $pair t c
+    return [table::lookup [dict create index_1 $idx index_2 $idx values $vals] $t $c]
+}
+
+# Returns {RESULTS N}: RESULTS with the ends WANTS {PAIR {POL/END ...}} measured and merged in,
+# N the transients. INDICES {POL/END {IDX1 IDX2}} are the tables' current indices: an end whose
+# table has every value starts from a bracket around its prediction there; REFS and REFIDX give the
+# expected reference delay of a new pair. Ends whose warm bracket or expected reference did not
+# serve (unbracketed, unflat) run again cold; ends that still do not bracket run at twice the
+# relaxed skew. CONTOUR as run_pairs takes it.
+proc ::bicorner::cellsim::measure {ctx arc wants rundir tag cache contour results indices refs refidx} {
+    variable warm_floor
+    if {![dict size $wants]} { return [list $results 0] }
+    set jobs {}
+    dict for {p want} $wants {
+        set ref {}
+        if {[dict exists $results $p ref]} {
+            set ref [dict get $results $p ref]
+        } elseif {[llength $refidx]} {
+            set ref [expected_ref $refs $refidx $p]
+        }
+        set warm {}
+        foreach pe $want {
+            if {![dict exists $indices $pe]} continue
+            lassign [split $pe /] pol end
+            lassign [dict get $indices $pe] idx1 idx2
+            set tab [end_table $results $idx1 $idx2 $pol $end]
+            if {$tab eq ""} continue
+            lassign [predict $tab {*}$p $warm_floor] est w
+            dict set warm $pe [list [expr {$est - $w}] [expr {$est + $w}]]
+        }
+        set known {}
+        if {[dict exists $results $p ends]} {
+            dict for {key l} [dict get $results $p ends] {
+                if {[regexp {^\w+/ref(\.s\d+)?$} $key] && [dict get $l status] eq "measured"} { dict set known $key $l }
+            }
+        }
+        lappend jobs [list $p $want $warm $ref $known]
+    }
+    lassign [run_pairs $ctx $arc $jobs $rundir $tag $cache $contour] more n
+    set retry [retry_jobs $more $wants {unbracketed unflat}]
+    if {[llength $retry]} {
+        lassign [run_pairs $ctx $arc $retry $rundir ${tag}cold $cache {}] again m
         incr n $m
-        set more [dict merge $more $again]
+        set more [merge_converged $more $again]
     }
     # an end that still does not bracket may lie where a pulse of full-swing ramps cannot reach
-    # at the relaxed skew (ts + th > the constrained ramp): those pairs run once more at twice it
-    set wide {}
-    dict for {p d} $more {
-        dict for {k l} [dict get $d ends] {
-            if {[dict get $l status] eq "unbracketed"} { lappend wide $p; break }
-        }
-    }
+    # at the relaxed skew (ts + th > the constrained ramp), and a reference that still moves by
+    # more than 0.5% from relaxed to 1.5 x relaxed was taken too close: those ends run once more
+    # at twice the relaxed skew
+    set wide [retry_jobs $more $wants {unbracketed unflat}]
     if {[llength $wide]} {
-        lassign [run_pairs $ctx $arc $wide $rundir ${tag}wide $cache {} {} 2] again m
+        lassign [run_pairs $ctx $arc $wide $rundir ${tag}wide $cache {} 2] again m
         incr n $m
-        dict for {p d} $again {
-            dict for {k l} [dict get $d ends] {
-                if {[dict get $l status] eq "converged" && [dict get $more $p ends $k status] ne "converged"} {
-                    dict set more $p ends $k $l
-                }
+        set more [merge_converged $more $again]
+    }
+    return [list [merge_results $results $more] $n]
+}
+
+# Returns cold jobs {PAIR WANT {} {}} for the ends of WANTS whose status in MORE is one of STATUSES.
+proc ::bicorner::cellsim::retry_jobs {more wants statuses} {
+    set jobs {}
+    dict for {p want} $wants {
+        set again {}
+        foreach pe [expr {[llength $want] ? $want : [dict keys [dict get $more $p ends]]}] {
+            if {[dict exists $more $p ends $pe] && [dict get $more $p ends $pe status] in $statuses} { lappend again $pe }
+        }
+        if {[llength $again]} { lappend jobs [list $p $again {} {}] }
+    }
+    return $jobs
+}
+
+# Returns run_pairs results MORE with each end that AGAIN gives converged where MORE's did not.
+proc ::bicorner::cellsim::merge_converged {more again} {
+    dict for {p d} $again {
+        dict for {pe l} [dict get $d ends] {
+            if {[dict get $l status] eq "converged" && (![dict exists $more $p ends $pe] ||
+                    [dict get $more $p ends $pe status] ne "converged")} {
+                dict set more $p ends $pe $l
             }
         }
     }
-    return [list [dict merge $results $more] $n]
+    return $more
 }
 
-# Returns warm brackets {"TREL TCON" {POL/END {LO HI}}} (ps) for the pairs WANT from the tables
-# of RESULTS on IDX1 x IDX2: the bilinear estimate plus and minus the larger of 20 ps and 10% of
-# it. Ends whose tables lack a value get none (their bisection starts cold).
-proc ::bicorner::cellsim::warm_brackets {ctx arc idx1 idx2 results want} {
-    set out {}
-    foreach {ttype table pol end} [bench::table_map $ctx $arc] {
-        set tab [end_table $results $idx1 $idx2 $pol $end]
-        if {$tab eq ""} continue
-        foreach p $want {
-            lassign $p t c
-            set est [expr {[table::lookup $tab $t $c] * 1e12}]
-            set w [expr {max(20.0, 0.1 * abs($est))}]
-            dict set out $p $pol/$end [list [expr {$est - $w}] [expr {$est + $w}]]
+# Returns RESULTS with the pairs of MORE merged in, end by end; a pair keeps its first relaxed
+# skew and reference.
+proc ::bicorner::cellsim::merge_results {results more} {
+    dict for {p d} $more {
+        if {![dict exists $results $p]} {
+            dict set results $p $d
+            continue
+        }
+        dict for {pe l} [dict get $d ends] { dict set results $p ends $pe $l }
+    }
+    return $results
+}
+
+# Returns the part dict of a cell's constraint arcs: per arc its Liberty tables, each on its own
+# index refined where bilinear interpolation misses a direct bisection at a cell's centre by more
+# than split_share of max(5%, 2 ps) (up to the spec's between_points count a side), with each
+# entry's status and the direct value at every centre of its final index; and the contours at the
+# reference slews.
+proc ::bicorner::cellsim::constraint_part {ctx rundir cache {only {}}} {
+    variable split_share
+    set ctx [with_options $ctx constraint]
+    set spec [dict get $ctx spec]
+    set cell [dict get $ctx cell]
+    set name [dict get $cell name]
+    set refpair [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]]
+    set budget [dict get $spec between_points constraint_max_added]
+    if {[dict exists $spec cells $name constraint_max_added]} { set budget [dict get $spec cells $name constraint_max_added] }
+    set arcs {}
+    set contours {}
+    set transients 0
+    set ends 0
+    foreach arc [dict get $spec cells $name arcs] {
+        set kind [dict get $arc kind]
+        if {$kind ni {setup_hold recovery_removal}} continue
+        if {[llength $only] && [dict get $arc id] ni $only} continue
+        set idx0 [dict get $spec constraint_index]
+        set keys {}
+        foreach {ttype table pol end} [bench::table_map $ctx $arc] { lappend keys $pol/$end }
+        set indices {}
+        set added {}
+        foreach pe $keys {
+            dict set indices $pe [list $idx0 $idx0]
+            dict set added $pe {0 0}
+        }
+        # the starting grid and the reference slews (contour) from cold brackets
+        set wants {}
+        foreach p [grid_points $idx0 $idx0] { dict set wants $p {} }
+        if {![dict exists $wants $refpair]} { dict set wants $refpair {} }
+        lassign [measure $ctx $arc $wants $rundir r0 $cache $refpair {} {} {} {}] results n
+        incr transients $n
+        set refs {}
+        foreach p [grid_points $idx0 $idx0] { dict set refs $p [dict get $results $p ref] }
+        # the starting grid's centres, every end from a bracket around its prediction
+        set wants {}
+        foreach p [centres $idx0 $idx0] { dict set wants $p $keys }
+        lassign [measure $ctx $arc $wants $rundir r0c $cache {} $results $indices $refs $idx0] results n
+        incr transients $n
+        set round 0
+        while 1 {
+            # each table whose centres miss: the edge midpoints of its missed cells tell which
+            # axis bends there
+            set probes {}
+            set missed {}
+            foreach pe $keys {
+                lassign [split $pe /] pol end
+                lassign [dict get $indices $pe] idx1 idx2
+                lassign [dict get $added $pe] a1 a2
+                if {$a1 >= $budget && $a2 >= $budget} continue
+                set cells {}
+                dict for {p r} [end_ratios $results $idx1 $idx2 $pol $end [centres $idx1 $idx2]] {
+                    if {$r <= $split_share} continue
+                    lassign $p t c
+                    lassign [table::bracket $idx1 $t] i
+                    lassign [table::bracket $idx2 $c] j
+                    set e1 [list [list $t [lindex $idx2 $j]] [list $t [lindex $idx2 $j+1]]]
+                    set e2 [list [list [lindex $idx1 $i] $c] [list [lindex $idx1 $i+1] $c]]
+                    lappend cells [list $r $t $c $e1 $e2]
+                    foreach q [concat $e1 $e2] {
+                        if {![dict exists $results $q ends $pe]} { dict lappend probes $q $pe }
+                    }
+                }
+                if {[llength $cells]} { dict set missed $pe [lsort -real -decreasing -index 0 $cells] }
+            }
+            if {![dict size $missed]} break
+            incr round
+            set probes [dict map {q l} $probes {lsort -unique $l}]
+            lassign [measure $ctx $arc $probes $rundir r${round}e $cache {} $results $indices $refs $idx0] results n
+            incr transients $n
+            # the axis whose edge midpoints miss is split (both when both miss, or when neither
+            # does and only the cross term is left)
+            set wants {}
+            set grew 0
+            set before $indices
+            dict for {pe cells} $missed {
+                lassign [split $pe /] pol end
+                lassign [dict get $indices $pe] idx1 idx2
+                lassign [dict get $added $pe] a1 a2
+                set new1 {}
+                set new2 {}
+                foreach cl $cells {
+                    lassign $cl r t c e1 e2
+                    set r1 [max_ratio [end_ratios $results $idx1 $idx2 $pol $end $e1]]
+                    set r2 [max_ratio [end_ratios $results $idx1 $idx2 $pol $end $e2]]
+                    if {($r1 > $split_share || $r2 <= $split_share) && $a1 + [llength $new1] < $budget && $t ni $new1} { lappend new1 $t }
+                    if {($r2 > $split_share || $r1 <= $split_share) && $a2 + [llength $new2] < $budget && $c ni $new2} { lappend new2 $c }
+                }
+                if {![llength $new1] && ![llength $new2]} continue
+                set grew 1
+                set idx1 [lsort -real [concat $idx1 $new1]]
+                set idx2 [lsort -real [concat $idx2 $new2]]
+                dict set indices $pe [list $idx1 $idx2]
+                dict set added $pe [list [expr {$a1 + [llength $new1]}] [expr {$a2 + [llength $new2]}]]
+                foreach q [concat [grid_points $idx1 $idx2] [centres $idx1 $idx2]] {
+                    if {![dict exists $results $q ends $pe]} { dict lappend wants $q $pe }
+                }
+            }
+            if {!$grew} break
+            # the new points' brackets come from the indices before them
+            lassign [measure $ctx $arc $wants $rundir r$round $cache {} $results $before $refs $idx0] results n
+            incr transients $n
+        }
+        incr ends [converged_ends $results [expr {[llength [bench::state_suffixes $ctx $arc]] > 1}]]
+        lappend arcs [constraint_tables $ctx $arc $results $indices $added]
+        if {$kind eq "setup_hold" && [dict exists $results $refpair]} {
+            foreach pol [bench::polarities $ctx $arc] {
+                lappend contours [contour $arc $pol $refpair [dict get $results $refpair] [dict get $spec contour_points]]
+            }
         }
     }
-    return $out
+    return [dict create cell $name part constraint arcs $arcs contours $contours transients $transients \
+        converged_ends $ends]
 }
 
-# Returns the Liberty tables of a constraint arc from run_pairs RESULTS on the index IDX1
-# (related) x IDX2 (constrained): a dict with pin, related_pin, relaxed skews, the refinement
-# (added, between) and tables {TIMING_TYPE {rise_constraint|fall_constraint {index_1 index_2
-# values status}}}; values in seconds, status per entry.
-proc ::bicorner::cellsim::constraint_tables {ctx arc results idx1 idx2 added worst} {
+# Returns the number of converged bisections in run_pairs RESULTS: each side state's own when
+# STATES is true (the merged end repeats one of them), else each end and contour point.
+proc ::bicorner::cellsim::converged_ends {results states} {
+    set re [expr {$states ? {^\w+/(setup|hold|recovery|removal|contour\.\d+)\.s\d+$} :
+        {^\w+/(setup|hold|recovery|removal|contour\.\d+)$}}]
+    set n 0
+    dict for {p d} $results {
+        dict for {key l} [dict get $d ends] {
+            if {[regexp $re $key] && [dict get $l status] eq "converged"} { incr n }
+        }
+    }
+    return $n
+}
+
+# Returns the Liberty tables of a constraint arc from run_pairs RESULTS: a dict with pin,
+# related_pin and tables {TIMING_TYPE {rise_constraint|fall_constraint {index_1 index_2 values
+# status relaxed added centres}}}, each on its own index from INDICES {POL/END {IDX1 IDX2}};
+# values in seconds, status per entry, centres {{T C STATUS VALUE} ...} the direct bisection at
+# each centre of the index.
+proc ::bicorner::cellsim::constraint_tables {ctx arc results indices added} {
     set cell [dict get $ctx cell]
     lassign [bench::closing_edge $cell] rpin redge
     set w [bench::edge_word $redge]
     set tables {}
     foreach {ttype table pol end} [bench::table_map $ctx $arc] {
+        lassign [dict get $indices $pol/$end] idx1 idx2
         set values {}
         set status {}
+        set relaxed {}
         foreach t $idx1 {
             set vrow {}
             set srow {}
+            set rrow {}
             foreach c $idx2 {
-                set l [dict get $results [list $t $c] ends $pol/$end]
+                set p [list $t $c]
+                set l [dict get $results $p ends $pol/$end]
                 set st [dict get $l status]
                 lappend srow $st
                 lappend vrow [expr {$st eq "converged" ? [dict get $l value] * 1e-12 : 0.0}]
+                lappend rrow [dict get $results $p relaxed]
             }
             lappend values $vrow
             lappend status $srow
+            lappend relaxed $rrow
         }
-        dict set tables ${ttype}_$w $table [dict create index_1 $idx1 index_2 $idx2 values $values status $status]
+        set cs {}
+        foreach p [centres $idx1 $idx2] {
+            lassign $p t c
+            if {![dict exists $results $p ends $pol/$end]} {
+                lappend cs [list $t $c none 0.0]
+                continue
+            }
+            set l [dict get $results $p ends $pol/$end]
+            set st [dict get $l status]
+            lappend cs [list $t $c $st [expr {$st eq "converged" ? [dict get $l value] * 1e-12 : 0.0}]]
+        }
+        dict set tables ${ttype}_$w $table [dict create index_1 $idx1 index_2 $idx2 values $values \
+            status $status relaxed $relaxed added [dict get $added $pol/$end] centres $cs]
     }
-    set relaxed [lmap t $idx1 {lmap c $idx2 {dict get $results [list $t $c] relaxed}}]
-    lassign $worst r i j wt west wdir
-    return [dict create id [dict get $arc id] kind [dict get $arc kind] pin [dict get $arc pin] related_pin $rpin \
-        relaxed $relaxed added $added between [dict create ratio $r table $wt interpolated $west direct $wdir] \
-        tables $tables]
+    return [dict create id [dict get $arc id] kind [dict get $arc kind] pin [dict get $arc pin] \
+        related_pin $rpin tables $tables]
+}
+
+# Returns the worst centre of a written constraint table T (a dict with index_1, index_2, values
+# and centres {{T C STATUS VALUE} ...}, seconds): {ratio T C interpolated direct}, ratio the error
+# over max(5%, 2 ps); the first of equal ratios. A table without centres, or one whose centre has
+# no value, is an error naming it.
+proc ::bicorner::cellsim::centre_worst {t} {
+    if {![dict exists $t centres] || ![llength [dict get $t centres]]} { error "no centre was simulated" }
+    set worst {}
+    foreach cv [dict get $t centres] {
+        lassign $cv x1 x2 st dv
+        if {$st ne "converged"} { error "centre at [bench::ps $x1] ps, [bench::ps $x2] ps is $st" }
+        set est [table::lookup $t $x1 $x2]
+        set r [expr {abs($est - $dv) / [cgate::limit $dv]}]
+        if {$worst eq "" || $r > [lindex $worst 0]} { set worst [list $r $x1 $x2 $est $dv] }
+    }
+    return $worst
 }
 
 # Returns the contour of one polarity at the reference pair from its run_pairs result R: setup

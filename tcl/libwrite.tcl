@@ -46,6 +46,7 @@ proc ::bicorner::libwrite::cell_fragment {kit cellname parts {arcs {}}} {
                     if {![dict exists $tabs $table]} continue
                     set t [dict get $tabs $table]
                     set bad [bad_entries $t]
+                    if {![llength $bad]} { set bad [centre_miss $t] }
                     if {[llength $bad]} {
                         lappend misses "$cellname/[dict get $arc pin]/$ttype/$table [join $bad { }]"
                         continue
@@ -190,6 +191,18 @@ proc ::bicorner::libwrite::bad_entries {t} {
         }
     }
     return $out
+}
+
+# Returns {} when every centre of constraint table T lies within max(5%, 2 ps) of its bilinear
+# interpolation, else the miss's detail: the worst centre's error, its slew pair and both values.
+proc ::bicorner::libwrite::centre_miss {t} {
+    if {[catch {cellsim::centre_worst $t} w]} { return [list "centre:[string map {{ } _} $w]"] }
+    lassign $w r x1 x2 est dv
+    # an error exactly at the limit passes; 1e-9 absorbs the rounding of the division
+    if {$r <= 1.0 + 1e-9} { return {} }
+    return [list [format "centre_error=%.2fps(%.1f%%) related=%sps constrained=%sps interpolated=%.2fps direct=%.2fps" \
+        [expr {abs($est - $dv) * 1e12}] [expr {100.0 * abs($est - $dv) / abs($dv)}] [bench::ps $x1] [bench::ps $x2] \
+        [expr {$est * 1e12}] [expr {$dv * 1e12}]]]
 }
 
 # Returns a table group: TYPE (TEMPLATE_KIND_NxM) with index_1 scaled by S1, index_2 by S2 and

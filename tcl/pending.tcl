@@ -7,7 +7,7 @@
 namespace eval ::bicorner::pending {
     # Keys (glob patterns) that name an accuracy gate: kit median, held-out points, the
     # constraints gate, timed paths. Such a row fails CI.
-    variable gate_patterns {*:reference* *:gate:* *held_out* *held-out* *kit_median* *:paths* *constraints_gate*}
+    variable gate_patterns {*:reference* *:gate:* *held_out* *held-out* *kit_median* *:paths* *constraints_gate* *:settings*}
 }
 
 # Returns {LINE TEXT ...}: the non-blank lines of the file PATH with their numbers (from 1); an

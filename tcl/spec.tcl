@@ -17,7 +17,7 @@ namespace eval ::bicorner::spec {
 # Returns the top-level commands of a spec file.
 proc ::bicorner::spec::top_commands {} {
     return {kit library netlist environment build pushout glitch_limit bisection
-        relaxed_floor_ns reference_slews_ns gate_slews_ns constraint_index_ns delay_index
+        relaxed_floor_ns reference_slews_ns constraint_index_ns delay_index
         between_points contour_points cell}
 }
 
@@ -51,8 +51,7 @@ proc ::bicorner::spec::read {path} {
         sha256 [::sha2::sha256 -hex -- $bytes] \
         netlist plain pushout 0.1 glitch_limit 0.1 relaxed_floor 2e-9 delay_index kit \
         between_points [dict create error_pct 5.0 error_ps 2e-12 max_added 4 constraint_max_added 2] \
-        contour_points 5 gate_slews [dict create related 0.2e-9 constrained 0.9e-9] \
-        environments {} cells {} seen {}]
+        contour_points 5 environments {} cells {} seen {}]
 
     set i [interp create -safe]
     try {
@@ -316,14 +315,6 @@ proc ::bicorner::spec::cmd_reference_slews_ns {args} {
         constrained [positive "reference_slews_ns -constrained" [dict get $o -constrained] -9]]]
 }
 
-# Returns {gate_slews_ns {related S constrained S}}: the off-grid slew pair of the constraints gate.
-proc ::bicorner::spec::cmd_gate_slews_ns {args} {
-    set o [options gate_slews_ns $args {-related -constrained} {-related -constrained}]
-    return [list gate_slews_ns [dict create \
-        related [positive "gate_slews_ns -related" [dict get $o -related] -9] \
-        constrained [positive "gate_slews_ns -constrained" [dict get $o -constrained] -9]]]
-}
-
 # Returns {constraint_index_ns {S ...}}.
 proc ::bicorner::spec::cmd_constraint_index_ns {args} {
     arity constraint_index_ns $args 1 {{NS NS ...}}
@@ -562,7 +553,7 @@ proc ::bicorner::spec::apply_record {path st line rec} {
             dict set st iterations [lindex $rec 2]
         }
         default {
-            # relaxed_floor_ns, reference_slews_ns, gate_slews_ns, constraint_index_ns hold seconds.
+            # relaxed_floor_ns, reference_slews_ns, constraint_index_ns hold seconds.
             dict set st [regsub {_ns$} $key ""] [lindex $rec 1]
         }
     }
@@ -653,8 +644,8 @@ proc ::bicorner::spec::finish {path st} {
     }
     set out {}
     foreach key {file name sha256 kit kit_root library netlist environments build pushout
-            glitch_limit tolerance iterations relaxed_floor reference_slews gate_slews
-            constraint_index delay_index between_points contour_points cells} {
+            glitch_limit tolerance iterations relaxed_floor reference_slews constraint_index
+            delay_index between_points contour_points cells} {
         dict set out $key [dict get $st $key]
     }
     return $out

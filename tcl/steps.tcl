@@ -34,11 +34,10 @@ proc ::bicorner::steps::part_schema {part} {
     set ends {object status string value number count number}
     switch -- $part {
         constraint {
-            return [list object cell string part string transients number \
+            return [list object cell string part string transients number converged_ends number \
                 arcs [list list [list object id string kind string pin string related_pin string \
-                    relaxed {list {list number}} added {list number} \
-                    between {object ratio number table string interpolated number direct number} \
-                    tables [list dict [list dict $table2]]]] \
+                    tables [list dict [list dict [concat $table2 {relaxed {list {list number}} added {list number}
+                        centres {list {list auto}}}]]]]] \
                 contours [list list [list object id string polarity string pair {list number} relaxed number \
                     start auto setup $ends hold $ends points {list {object th number ts number status string count number}}]]]
         }
@@ -113,9 +112,22 @@ proc ::bicorner::steps::step_sim {spec env cell part args} {
         set r [cellsim::${part}_part $ctx $rundir $cache]
     }
     dict set r seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    dict set r cpu_seconds [cpu_seconds]
     set schema [part_schema $part]
-    lappend schema seconds number
+    lappend schema seconds number cpu_seconds number
     return [jsonio::write_file [file join $b sim $env $cell.$part.json] $r $schema]
+}
+
+# Returns the CPU seconds this process and the ngspice sessions it has waited for have used
+# (Linux /proc/self/stat: utime, stime, cutime, cstime in clock ticks).
+proc ::bicorner::steps::cpu_seconds {} {
+    set f [open /proc/self/stat r]
+    set stat [read $f]
+    close $f
+    # the fields after the command name, which is in parentheses and may hold spaces
+    set rest [string range $stat [expr {[string last ")" $stat] + 2}] end]
+    set ticks [expr {[lindex $rest 11] + [lindex $rest 12] + [lindex $rest 13] + [lindex $rest 14]}]
+    return [expr {$ticks / double([exec getconf CLK_TCK])}]
 }
 
 # Step write: joins a cell's parts into build/SPEC/sim/ENV/CELL.json and writes its Liberty
@@ -214,4 +226,12 @@ proc ::bicorner::steps::step_gate_paths {spec env} {
     set out [file join $b gates paths $env]
     set r [paths::run $spec [file join $b lib $env.lib] $out]
     return [split [string trimright [steps::fileutil_cat [file join $out report.txt]] \n] \n]
+}
+
+# Step check-settings: the production ngspice settings against a fine reference on a fixed short
+# list of constraint ends and delay points; returns the report lines (also in
+# build/SPEC/gates/settings/ENV/report.txt) and fails when an item misses or has no value.
+proc ::bicorner::steps::step_check_settings {spec env} {
+    set b [build_dir $spec]
+    return [settings::run $spec $env [kit $spec $env] [file join $b netlists] [file join $b gates settings $env]]
 }

@@ -11,11 +11,12 @@ set tmp [file join [::tcltest::configure -tmpdir] bench.[pid]]
 file mkdir $tmp
 
 # Returns the status line of a bisection of x over [LO, HI] ps whose trial passes when x >= T.
-proc run_bisection {name tol iterations lo hi t} {
+# GROW {LOMIN HIMAX STEP} lets the bracket move outward.
+proc run_bisection {name tol iterations lo hi t {grow {}}} {
     global tmp
     set ctx [dict create spec [dict create tolerance $tol iterations $iterations]]
     set trial "  let bc_ok = \$x ge $t\n  set ok = \"\$&bc_ok\""
-    set b [::bicorner::bench::bisection $ctx t1 x $lo $hi $trial s1]
+    set b [::bicorner::bench::bisection $ctx t1 x $lo $hi $trial s1 unbracketed 0 $grow]
     set deck "* bisection test $name\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n$b\nquit 0\n.endc\n.end\n"
     set r [::bicorner::sim::run $deck [file join $tmp $name] -arcs t1]
     return [lindex [dict get $r lines] 0]
@@ -51,6 +52,28 @@ test bench-bisect-7 {a tolerance just under 0.25 ps needs one more halving} -bod
     set l [run_bisection tolpast 0.2499e-12 24 0 1 0.3]
     list [dict get $l status] [dict get $l count] [dict get $l width]
 } -result {converged 5 0.125}
+
+test bench-bisect-8 {a warm bracket below the end moves up: [100, 110] step 10 checks 110, 120, 140, then halves 20 ps} -body {
+    set l [run_bisection growup 0.25e-12 24 100 110 123.4 {-1000 1000 10}]
+    list [dict get $l status] [dict get $l moves] [dict get $l count] \
+        [expr {[dict get $l value] >= 123.4 && [dict get $l value] - 123.4 <= 0.25}]
+} -result {converged 2 10 1}
+
+test bench-bisect-9 {a warm bracket above the end moves down with a doubling step until its low end fails} -body {
+    set l [run_bisection growdown 0.25e-12 24 200 210 123.4 {-1000 1000 10}]
+    list [dict get $l status] [dict get $l moves] [dict get $l lo] [dict get $l hi] \
+        [expr {[dict get $l value] >= 123.4 && [dict get $l value] - 123.4 <= 0.25}]
+} -result {converged 4 123.281 123.438 1}
+
+test bench-bisect-10 {a bracket that moves down to its cold low end, which still passes, does not bracket} -body {
+    set l [run_bisection growfloor 0.25e-12 24 200 210 123.4 {150 1000 10}]
+    list [dict get $l status] [dict get $l moves] [dict get $l lo]
+} -result {unbracketed 3 150}
+
+test bench-bisect-11 {at most 8 moves: an end 1000 ps above a 0.01 ps step is unbracketed} -body {
+    set l [run_bisection growmax 0.25e-12 24 0 0.01 1000 {-1e6 1e6 0.01}]
+    list [dict get $l status] [dict get $l moves]
+} -result {unbracketed 8}
 
 # Hand check of a delay: bench::delay_point on an RC low-pass (tests/cases/bench_rc.sp),
 # R = 10 kohm, C = 100 fF, driven by a 1 ps ramp: 50% delay RC ln 2 = 693.1 ps, 20-80%
@@ -94,25 +117,28 @@ test bench-hand-setup {setup end by bisection against a plain sweep of fixed ske
     set R [::bicorner::bench::relaxed $ctx $t $t 0.3e-9]
     set levels [::bicorner::bench::constraint_levels $ctx $arc]
     set res [::bicorner::cellsim::by_arc [::bicorner::cellsim::session $ctx [file join $tmp setup] "" \
-        "setup hand check" $levels [list [::bicorner::bench::constraint_pair $ctx $arc 0 0 $t $t $R 0]] \
+        "setup hand check" $levels [list [::bicorner::bench::constraint_pair $ctx $arc 0 0 $t $t $R 0 -want rise/setup -ref 0.3e-9]] \
         [list setup_hold.D.CLK/rise/0.0/setup]]]
     set v [dict get $res setup_hold.D.CLK/rise/0.0/setup value]
-    set tl [::bicorner::bench::constraint_timeline $ctx $arc $t $t $R]
-    set tclk [dict get $tl tclk]
+    set tl [::bicorner::bench::constraint_timeline $ctx $arc $t $t $R 0.3e-9]
     set Rp [dict get $tl R]
     set h [expr {[dict get $tl Tc_rise] / 2.0}]
-    # one plain deck a skew: D rises ts before the CLK edge and falls R after it
+    # one plain deck a skew: the CLK edge at base + ts, D rising ts before it and falling R after
     set out {}
     foreach ts [list $Rp [expr {$v - 2.0}] [expr {$v - 0.6}] [expr {$v + 0.6}] [expr {$v + 2.0}]] {
+        set tclk [expr {[dict get $tl base] + max($ts, 0.0)}]
+        set tstop [expr {$tclk + [dict get $tl tail]}]
+        set clk [::bicorner::bench::edges_pwl $ctx 0 [concat [lmap e [dict get $tl pre] {list [expr {[lindex $e 0] * 1e-12}] $t}] \
+            [list [list [expr {$tclk * 1e-12}] $t]]]]
         set d [list 0 0 [expr {($tclk - $ts - $h) * 1e-12}] 0 [expr {($tclk - $ts + $h) * 1e-12}] 1.8 \
             [expr {($tclk + $Rp - $h) * 1e-12}] 1.8 [expr {($tclk + $Rp + $h) * 1e-12}] 0]
         set text "* plain sweep ts=$ts ps\n[dict get $ctx models].include $netlist\n.temp 25\n"
-        append text ".option trtol=1 reltol=1e-4\nVvpwr VPWR 0 1.8\nVvgnd VGND 0 0\nVvpb VPB 0 1.8\nVvnb VNB 0 0\n"
+        append text ".option [dict get $ctx options]\nVvpwr VPWR 0 1.8\nVvgnd VGND 0 0\nVvpb VPB 0 1.8\nVvnb VNB 0 0\n"
         append text "Xdut CLK D RESET_B VGND VNB VPB VPWR Q $name\nvr RESET_B 0 1.8\ncl Q 0 5e-16\n"
-        append text "vc CLK 0 pwl([dict get $tl rpwl])\nvd D 0 pwl([::bicorner::deck::pwl $d])\n"
-        append text ".tran 50p [dict get $tl tstop]p\n"
-        append text ".meas tran dq trig v(CLK) val=0.9 rise=2 targ v(Q) val=0.9 rise=1 td=[expr {$tclk - 20}]p\n"
-        append text ".meas tran qe find v(Q) at=[dict get $tl tstop]p\n.end\n"
+        append text "vc CLK 0 pwl([::bicorner::deck::pwl $clk])\nvd D 0 pwl([::bicorner::deck::pwl $d])\n"
+        append text ".tran 50p ${tstop}p 0 [format %g [dict get $ctx tmax]]\n"
+        append text ".meas tran dq trig v(CLK) val=0.9 rise=1 td=[expr {$tclk - 20}]p targ v(Q) val=0.9 rise=1 td=[expr {$tclk - 20}]p\n"
+        append text ".meas tran qe find v(Q) at=[expr {$tstop - 1}]p\n.end\n"
         set dir [file join $tmp sweep[llength $out]]
         file mkdir $dir
         set f [open [file join $dir deck.sp] w]; puts $f $text; close $f

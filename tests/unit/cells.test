@@ -71,6 +71,34 @@ test cells-r4-1 {R4: the SCE setup rise_constraint comes from SCE's own rising e
         [regexp {alter @vin_sce\[pwl\] = pwc} $block]
 } -result {{setup rise_constraint rise setup} 1 1}
 
+# Transient windows by hand, 20/80 thresholds and derate 1 (full ramp = transition / 0.6): related
+# 60 ps (ramp 100 ps), constrained 120 ps (ramp 200 ps), reference 200 ps.
+# edfxtp_1 D (flip-flop): preamble CLK edges at 150 ps and 150 + 400 + 100 = 650 ps; the data edge
+# no earlier than 650 + 100 + 200 + 100 = 1050 ps; the tail 100 + 50 + 3 x 200 + 300 = 1050 ps.
+test cells-window-1 {a flip-flop's constraint timeline: preamble, earliest data edge and tail} -body {
+    set tl [bicorner::bench::constraint_timeline [::cells_test::ctx $::cells_test::edfxtp] \
+        {id setup_hold.D.CLK kind setup_hold pin D} 60e-12 120e-12 2e-9 200e-12]
+    list [dict get $tl pre] [dict get $tl base] [dict get $tl tail] [dict get $tl tclk]
+} -result {{{150.0 100.0} {650.0 100.0}} 1050.0 1050.0 {$tk}}
+
+test cells-window-2 {a trial places the related edge at base + lead (never before base) and stops tail after its last edge} -body {
+    set ctx [::cells_test::ctx $::cells_test::edfxtp]
+    set tl [bicorner::bench::constraint_timeline $ctx {id setup_hold.D.CLK kind setup_hold pin D} 60e-12 120e-12 2e-9 200e-12]
+    set t [bicorner::bench::trial $ctx $tl D 0 [bicorner::bench::pulse_edges $tl {$x} 2000] \
+        [dict create kind capture output {Q 0}] {$x} 0]
+    list [regexp {let tkv = 1050.0 \+ \(\$x\)\n  if tkv lt 1050.0\n    let tkv = 1050.0} $t] \
+        [regexp {let tsv = \(\$tk \+ tsv \+ 1050\.0\) \* 1e-12} $t] [regexp {tran 50p \$tss} $t] \
+        [regexp {alter @vin_clk\[pwl\] = pwk} $t] [regexp {find v\(Q\) at=\$tse} $t]
+} -result {1 1 1 1 1}
+
+test cells-window-3 {a latch has no preamble: its earliest data edge is 200 ps plus half of each ramp} -body {
+    set cell [dict create name l ports {D GATE_N Q} latch {args {IQ IQ_N} enable !GATE_N data_in D} \
+        pins {D {direction input} GATE_N {direction input} Q {direction output function IQ}}]
+    set tl [bicorner::bench::constraint_timeline [::cells_test::ctx $cell] {id setup_hold.D.GATE_N kind setup_hold pin D} \
+        60e-12 120e-12 2e-9 200e-12]
+    list [dict get $tl pre] [dict get $tl base]
+} -result {{} 350.0}
+
 test cells-r4-2 {R4: the DE hold fall_constraint comes from the pulse whose second edge falls (polarity rise)} -body {
     set ctx [::cells_test::ctx $::cells_test::edfxtp]
     set arc {id setup_hold.DE.CLK kind setup_hold pin DE side_states {{D 1 Q 0} {D 0 Q 1}}}

@@ -76,9 +76,18 @@ set kit [dict create header {time_scale 1e-9 cap_scale 1e-12} cells [dict create
 
 set cidx {1e-11 5e-10 1.5e-09}
 set ok3 {{converged converged converged} {converged converged converged} {converged converged converged}}
-# Returns a 3x3 constraint table dict with VALUES (s) and STATUS.
-proc ::libwrite_test::ctable {values status} {
-    return [dict create index_1 $::cidx index_2 $::cidx values $values status $status]
+# Returns a 3x3 constraint table dict with VALUES (s) and STATUS, whose cell centres' direct
+# values equal its bilinear interpolation, except those CHANGED {{T C} VALUE} gives.
+proc ::libwrite_test::ctable {values status {changed {}}} {
+    set t [dict create index_1 $::cidx index_2 $::cidx values $values status $status]
+    set cs {}
+    foreach p [bicorner::cellsim::centres $::cidx $::cidx] {
+        lassign $p x1 x2
+        set v [expr {[dict exists $changed $p] ? [dict get $changed $p] : [bicorner::table::lookup $t $x1 $x2]}]
+        lappend cs [list $x1 $x2 converged $v]
+    }
+    dict set t centres $cs
+    return $t
 }
 set tables [dict create \
     setup_rising [dict create \
@@ -166,6 +175,46 @@ test libwrite-fragment-10 {a timing group whose tables are all left out is not w
     set d [lindex [bicorner::liberty::find [bicorner::liberty::read_string $text t] pin D] 0]
     list [llength [bicorner::liberty::find $d timing]] $misses
 } -result {0 {{sky130_fd_sc_hd__dfrtp_2/D/setup_rising/rise_constraint 0.1:unconverged} {sky130_fd_sc_hd__dfrtp_2/D/setup_rising/fall_constraint 0.1:unconverged}}}
+
+# A flat 20 ps table: a centre's limit is the 2 ps floor. The first centre is
+# (2.55e-10, 2.55e-10), the last (1e-9, 1e-9).
+set flat20 {{2e-11 2e-11 2e-11} {2e-11 2e-11 2e-11} {2e-11 2e-11 2e-11}}
+proc ::libwrite_test::centre_case {changed} {
+    set t [dict create setup_rising [dict create rise_constraint [::libwrite_test::ctable $::flat20 $::ok3 $changed]]]
+    set p [dict create constraint [dict create arcs [list [dict create id D kind setup_hold pin D related_pin CLK tables $t]]]]
+    lassign [bicorner::libwrite::cell_fragment $::kit sky130_fd_sc_hd__dfrtp_2 $p] text misses
+    set d [lindex [bicorner::liberty::find [bicorner::liberty::read_string $text t] pin D] 0]
+    return [list [llength [bicorner::liberty::find $d timing]] $misses]
+}
+
+test libwrite-centre-1 {a centre 2.00 ps off a 20 ps table is within the bound: the table is written, no miss} -body {
+    ::libwrite_test::centre_case {{2.55e-10 2.55e-10} 1.8e-11}
+} -result {1 {}}
+
+test libwrite-centre-2 {a centre 2.01 ps off is just past the bound: the table is left out and listed with the error} -body {
+    ::libwrite_test::centre_case {{2.55e-10 2.55e-10} 1.799e-11}
+} -result {0 {{sky130_fd_sc_hd__dfrtp_2/D/setup_rising/rise_constraint centre_error=2.01ps(11.2%) related=255.00ps constrained=255.00ps interpolated=20.00ps direct=17.99ps}}}
+
+test libwrite-centre-3 {unequal centre errors in both orders: the worse (3 ps) is the one listed} -body {
+    set a [::libwrite_test::centre_case {{2.55e-10 2.55e-10} 1.7e-11 {1e-9 1e-9} 2.1e-11}]
+    set b [::libwrite_test::centre_case {{2.55e-10 2.55e-10} 2.1e-11 {1e-9 1e-9} 1.7e-11}]
+    list [regexp -inline {related=\S+} [lindex $a 1 0]] [regexp -inline {related=\S+} [lindex $b 1 0]]
+} -result {related=255.00ps related=1000.00ps}
+
+test libwrite-centre-4 {a table with a centre that gave no value is left out and listed} -body {
+    set t [::libwrite_test::ctable $::flat20 $::ok3]
+    dict set t centres [lreplace [dict get $t centres] 1 1 [list 2.55e-10 1.005e-09 unbracketed 0.0]]
+    set p [dict create constraint [dict create arcs [list [dict create id D kind setup_hold pin D related_pin CLK \
+        tables [dict create setup_rising [dict create rise_constraint $t]]]]]]
+    lindex [bicorner::libwrite::cell_fragment $::kit sky130_fd_sc_hd__dfrtp_2 $p] 1
+} -result {{sky130_fd_sc_hd__dfrtp_2/D/setup_rising/rise_constraint centre:centre_at_255.00_ps,_1005.00_ps_is_unbracketed}}
+
+test libwrite-centre-5 {a constraint table without centres is left out and listed} -body {
+    set t [dict remove [::libwrite_test::ctable $::flat20 $::ok3] centres]
+    set p [dict create constraint [dict create arcs [list [dict create id D kind setup_hold pin D related_pin CLK \
+        tables [dict create setup_rising [dict create rise_constraint $t]]]]]]
+    lindex [bicorner::libwrite::cell_fragment $::kit sky130_fd_sc_hd__dfrtp_2 $p] 1
+} -result {{sky130_fd_sc_hd__dfrtp_2/D/setup_rising/rise_constraint centre:no_centre_was_simulated}}
 
 test libwrite-fragment-12 {a min_pulse_width table is written 1-D in ns; one with an unconverged entry is a miss, as is a delay arc with a miss} -body {
     set p3 [dict create \

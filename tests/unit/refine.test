@@ -1,5 +1,5 @@
-# refine.test: the between-point refinement of constraint grids (cellsim::point_ratios,
-# max_ratio, warm_brackets, split_list; bench::bracket) and parallel sessions (sim::run_many).
+# refine.test: the refinement of constraint tables (end ratios, predictions, merging results,
+# brackets) and parallel sessions (sim::run_many).
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
@@ -44,17 +44,15 @@ test refine-split-3 {split_list refuses a size of 0} -body {
     bicorner::cellsim::split_list {a b} 0
 } -returnCodes error -match glob -result {*positive integer*}
 
-test refine-ratio-1 {point_ratios: an exactly bilinear surface gives ratio 0 at a centre} -body {
+test refine-ratio-1 {end_ratios: an exactly bilinear surface gives ratio 0 at a centre} -body {
     set idx {1e-11 5e-10}
     set grid {{1e-11 1e-11} {1e-11 5e-10} {5e-10 1e-11} {5e-10 5e-10} {2.55e-10 2.55e-10}}
     set r [::refine_test::results $grid ::refine_test::flat]
-    set d [bicorner::cellsim::point_ratios $::refine_test::ctx $::refine_test::arc $idx $idx $r {{2.55e-10 2.55e-10}}]
+    set d [bicorner::cellsim::end_ratios $r $idx $idx rise setup {{2.55e-10 2.55e-10}}]
     format %.6f [dict get $d {2.55e-10 2.55e-10}]
 } -result 0.000000
 
-test refine-ratio-2 {point_ratios: a centre 2 ps off a 20 ps value is at the limit (ratio 1), 2.1 ps past it} -body {
-    # grid values all 20 ps (2e-11 s after the ps->s step below); the centre direct value is
-    # 22 ps or 22.1 ps; the limit is max(5%, 2 ps) of the direct value: 2 ps for both.
+test refine-ratio-2 {end_ratios: a centre 2 ps off a 20 ps value is at the limit (ratio 1), 2.1 ps past it} -body {
     set idx {1e-11 5e-10}
     set grid {{1e-11 1e-11} {1e-11 5e-10} {5e-10 1e-11} {5e-10 5e-10}}
     set out {}
@@ -63,41 +61,96 @@ test refine-ratio-2 {point_ratios: a centre 2 ps off a 20 ps value is at the lim
         set centre [::refine_test::results {{2.55e-10 2.55e-10}} [list apply [list {t c} "return $dv"]]]
         set r [dict merge $r $centre]
         lappend out [format %.3f [bicorner::cellsim::max_ratio \
-            [bicorner::cellsim::point_ratios $::refine_test::ctx $::refine_test::arc $idx $idx $r {{2.55e-10 2.55e-10}}]]]
+            [bicorner::cellsim::end_ratios $r $idx $idx rise setup {{2.55e-10 2.55e-10}}]]]
     }
     set out
 } -result {1.000 1.050}
 
-test refine-ratio-3 {point_ratios passes over a table with an entry short of a value} -body {
+test refine-ratio-3 {end_ratios gives nothing for a table with an entry short of a value} -body {
     set idx {1e-11 5e-10}
     set grid {{1e-11 1e-11} {1e-11 5e-10} {5e-10 1e-11} {5e-10 5e-10} {2.55e-10 2.55e-10}}
     set r [::refine_test::results $grid ::refine_test::flat]
-    foreach k {rise/setup fall/setup rise/hold fall/hold} {
-        dict set r {1e-11 1e-11} ends $k [dict create status unbracketed value 0]
-    }
-    bicorner::cellsim::point_ratios $::refine_test::ctx $::refine_test::arc $idx $idx $r {{2.55e-10 2.55e-10}}
-} -result {{2.55e-10 2.55e-10} 0.0}
+    dict set r {1e-11 1e-11} ends rise/setup [dict create status unbracketed value 0]
+    list [bicorner::cellsim::end_ratios $r $idx $idx rise setup {{2.55e-10 2.55e-10}}] \
+        [dict size [bicorner::cellsim::end_ratios $r $idx $idx fall setup {{2.55e-10 2.55e-10}}]]
+} -result {{} 1}
 
 test refine-max-1 {max_ratio picks the greatest in both orders, 0 for none} -body {
     list [bicorner::cellsim::max_ratio {a 1.5 b 0.5}] [bicorner::cellsim::max_ratio {a 0.5 b 1.5}] \
         [bicorner::cellsim::max_ratio {}]
 } -result {1.5 1.5 0.0}
 
-test refine-warm-1 {warm_brackets: estimate plus and minus max(20 ps, 10%)} -body {
-    # values in ps through end_value's 1e-12: grid all 100 ps and 300 ps rows
-    set idx {1e-11 5e-10}
-    set r {}
-    foreach p {{1e-11 1e-11} {1e-11 5e-10}} { dict set r $p [dict create ends [dict create rise/setup {status converged value 100} fall/setup {status converged value 100} rise/hold {status converged value 100} fall/hold {status converged value 100}]] }
-    foreach p {{5e-10 1e-11} {5e-10 5e-10}} { dict set r $p [dict create ends [dict create rise/setup {status converged value 300} fall/setup {status converged value 300} rise/hold {status converged value 300} fall/hold {status converged value 300}]] }
-    set w [bicorner::cellsim::warm_brackets $::refine_test::ctx $::refine_test::arc $idx $idx $r {{2.55e-10 1e-11}}]
-    lmap x [dict get $w {2.55e-10 1e-11} rise/setup] {format %.2f $x}
-} -result {180.00 220.00}
+# f(t, c) = 10 + 3t + 2t^2 + c + 0.5c^2 (ps) on the index {0 1 3} of both axes: every corner
+# differs, and a quadratic along each axis is what the bend correction restores exactly.
+proc ::refine_test::quad {t c} { return [expr {(10.0 + 3*$t + 2*$t*$t + $c + 0.5*$c*$c) * 1e-12}] }
+proc ::refine_test::quad_table {idx1 idx2} {
+    set v [lmap t $idx1 {lmap c $idx2 {::refine_test::quad $t $c}}]
+    return [dict create index_1 $idx1 index_2 $idx2 values $v]
+}
 
-test refine-bracket-1 {bench::bracket clips a warm bracket to the cold one, else gives the cold one} -body {
+test refine-predict-1 {predict: off the grid in both axes, in the last interval of t, the bend makes a quadratic exact} -body {
+    set tab [::refine_test::quad_table {0 1 3} {0 1 3}]
+    lassign [bicorner::cellsim::predict $tab 2.2 0.4 3.0] est w
+    # bilinear 28.8 ps by hand; bends -1.92 (t) and -0.12 (c) ps; the true value 26.76 ps
+    list [format %.4f $est] [format %.4f [expr {[::refine_test::quad 2.2 0.4] * 1e12}]] [format %.2f $w]
+} -result {26.7600 26.7600 3.00}
+
+test refine-predict-2 {predict: the half width is 0.6 times the bend when that passes the floor} -body {
+    set tab [::refine_test::quad_table {0 1 3} {0 1 3}]
+    lassign [bicorner::cellsim::predict $tab 2.2 0.4 0.1] est w
+    format %.4f $w
+} -result 1.2240
+
+test refine-predict-3 {predict: two points an axis show no bend, so the estimate is bilinear} -body {
+    set tab [::refine_test::quad_table {0 3} {0 1}]
+    lassign [bicorner::cellsim::predict $tab 1.5 0.5 3.0] est w
+    # bilinear of the corners 10, 11.5, 37, 38.5 ps at the centre
+    list [format %.4f $est] $w
+} -result {24.2500 3.0}
+
+test refine-ref-1 {expected_ref interpolates the starting grid's references; a missing one gives none} -body {
+    set refs [dict create {1 1} 2e-10 {1 3} 3e-10 {3 1} 4e-10 {3 3} 5e-10]
+    list [format %.3g [bicorner::cellsim::expected_ref $refs {1 3} {2 2.5}]] \
+        [bicorner::cellsim::expected_ref [dict remove $refs {3 3}] {1 3} {2 2}]
+} -result {3.75e-10 {}}
+
+test refine-merge-1 {merge_results adds a pair's new ends and keeps its others, relaxed skew and reference} -body {
+    set r {{1 1} {relaxed 2e-9 ref 1e-10 ends {rise/setup {status converged value 5}}}}
+    set m {{1 1} {relaxed 3e-9 ref 2e-10 ends {rise/hold {status converged value -7}}}}
+    set x [bicorner::cellsim::merge_results $r $m]
+    list [dict get $x {1 1} relaxed] [lsort [dict keys [dict get $x {1 1} ends]]]
+} -result {2e-9 {rise/hold rise/setup}}
+
+test refine-merge-2 {merge_converged takes a converged end over one that did not converge, never the reverse} -body {
+    set more {p {ends {rise/setup {status unbracketed value 0} rise/hold {status converged value 4}}}}
+    set again {p {ends {rise/setup {status converged value 6} rise/hold {status unbracketed value 0}}}}
+    set x [bicorner::cellsim::merge_converged $more $again]
+    list [dict get $x p ends rise/setup status] [dict get $x p ends rise/hold value]
+} -result {converged 4}
+
+test refine-retry-1 {retry_jobs runs again cold only the ends whose status asks for it} -body {
+    set more {p {ends {rise/setup {status unbracketed} rise/hold {status converged}}} q {ends {fall/setup {status unflat}}}}
+    bicorner::cellsim::retry_jobs $more {p {rise/setup rise/hold} q {fall/setup}} {unbracketed unflat}
+} -result {{p rise/setup {} {}} {q fall/setup {} {}}}
+
+test refine-ends-1 {converged_ends counts each converged end and contour point, not references or failed ends} -body {
+    set r {p {ends {rise/setup {status converged} rise/hold {status unbracketed} rise/ref {status measured}
+                    rise/contour.1 {status converged} fall/setup {status converged}}}
+           q {ends {rise/removal {status converged}}}}
+    bicorner::cellsim::converged_ends $r 0
+} -result 4
+
+test refine-ends-2 {converged_ends with side states counts each state's bisection, not the merged end} -body {
+    set r {p {ends {rise/setup {status converged} rise/setup.s0 {status converged} rise/setup.s1 {status converged}
+                    rise/hold.s0 {status unconverged} rise/hold.s1 {status converged} rise/hold {status unconverged}}}}
+    bicorner::cellsim::converged_ends $r 1
+} -result 3
+
+test refine-bracket-1 {bench::bracket clips a warm bracket to the cold one and lets it move within it; else the cold one} -body {
     list [bicorner::bench::bracket {rise/setup {-50 50}} rise/setup -20 2000] \
         [bicorner::bench::bracket {} rise/setup -20 2000] \
         [bicorner::bench::bracket {rise/setup {3000 4000}} rise/setup -20 2000]
-} -result {{-20.00 50.00} {-20 2000} {-20 2000}}
+} -result {{-20.00 50.00 {-20 2000 70.00}} {-20 2000 {}} {-20 2000 {}}}
 
 proc ::refine_test::deck {v fail} {
     set q [expr {$fail ? "quit 3" : "quit 0"}]

@@ -72,15 +72,15 @@ test spec-ci-2 {ci.spec: numbers in seconds} -constraints kit -body {
         [expr {[dict get $d reference_slews related] == 0.5e-9}] \
         [expr {[dict get $d reference_slews constrained] == 0.5e-9}] \
         [expr {[lindex [dict get $d constraint_index] 0] == 0.01e-9}] \
-        [expr {[lindex [dict get $d constraint_index] 1] == 0.5e-9}] \
-        [expr {[lindex [dict get $d constraint_index] 2] == 1.5e-9}] \
+        [expr {[lindex [dict get $d constraint_index] 1] == 0.1e-9}] \
+        [expr {[lindex [dict get $d constraint_index] 3] == 1.5e-9}] \
         [llength [dict get $d constraint_index]] \
         [expr {[dict get $d pushout] == 0.10}] [expr {[dict get $d glitch_limit] == 0.10}] \
         [expr {[dict get $d between_points error_pct] == 5}] \
         [expr {[dict get $d between_points error_ps] == 2e-12}] \
         [dict get $d between_points max_added] [dict get $d contour_points] \
         [dict get $d delay_index]
-} -result {1 24 1 1 1 1 1 1 3 1 1 1 1 4 5 kit}
+} -result {1 24 1 1 1 1 1 1 4 1 1 1 1 4 5 kit}
 
 test spec-ci-3 {ci.spec: cells, arcs and their lines} -constraints kit -body {
     set d [bicorner::spec::read $ci]
@@ -110,7 +110,7 @@ test spec-release-1 {release.spec: three environments, all built, six cells} -co
     }
     list [dict get $d name] $envs [dict get $d build] [dict keys [dict get $d cells]] \
         [expr {[dict get $d tolerance] == 0.25e-12}] \
-        [expr {[lindex [dict get $d constraint_index] 2] == 1.5e-9}]
+        [expr {[lindex [dict get $d constraint_index] 3] == 1.5e-9}]
 } -result {release {typical tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80.lib slow ss_100C_1v60 sky130_fd_sc_hd__ss_100C_1v60.lib fast ff_n40C_1v95 sky130_fd_sc_hd__ff_n40C_1v95.lib} {typical slow fast} {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__sdfrtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4} 1 1}
 
 test spec-release-2 {release.spec: when and side states of the scan and enable cells} -constraints kit -body {
@@ -166,6 +166,13 @@ test spec-error-3 {a cell body never closed names the cell's line} -constraints 
 test spec-error-4 {an unknown command names its line} -constraints kit -body {
     read_error [file join $cases spec_unknown.spec]
 } -result "[file join $cases spec_unknown.spec]:6: unknown command 'pushout_pct'"
+
+test spec-error-4b {gate_slews_ns, no longer a setting, is an unknown command naming its line} -constraints kit -body {
+    set path [variant {^contour_points } "contour_points 5\ngate_slews_ns -related 0.2 -constrained 0.9"]
+    set f [open $path]; set k [lsearch -regexp [split [read $f] \n] {^gate_slews_ns }]; close $f
+    list [string map [list "$path:[expr {$k + 1}]:" FILE:LINE:] [read_error $path]] \
+        [dict exists [bicorner::spec::read $ci] gate_slews]
+} -result {{FILE:LINE: unknown command 'gate_slews_ns'} 0}
 
 test spec-error-5 {kit nokit} -constraints kit -body {
     read_error [file join $cases spec_nokit.spec]

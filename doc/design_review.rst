@@ -1,0 +1,211 @@
+Design review: failing cases and what covers them
+=================================================
+
+Each row is a case in which the design failed or could fail, found by a review of the plan or of
+a build. It gives the severity, the fix (or the reason for none) and the test or run that covers
+it. "Not built yet" names the part that will build the fix; such parts stand on signoff/pending.
+
+Severity: *high* means a wrong number could reach a written library or a sign-off could pass on
+one; *medium* means a build fails or costs far more than planned; *low* means a report or a
+figure is misleading while the library stays right.
+
+First review of the plan (R1 to R12)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A relaxed skew fixed at 2 ns breaks the 1.5 ns column (overlapping ramps) and the slow
+       ends, so the reference itself is pushed out.
+     - high
+     - ``bench::relaxed``: both full ramps plus twice the reference delay, at least 2 ns; the
+       reference is taken again at 1.5 x relaxed and must agree within 0.5%.
+     - Every constraint session (``BC .../ref flat=``, status ``unflat`` past 0.5%); the 1.5 ns
+       column is in every constraint table of build/ci/lib/typical.lib; overlapping ramps fail in
+       tests/unit/deck.test (``deck::pwl``) and tests/unit/libwrite.test.
+   * - R2
+     - One unbracketed or unconverged bisection voided the whole session and lost the cell.
+     - high
+     - One status line per arc; the loop goes on; a table with an entry short of a value is left
+       out and listed.
+     - tests/unit/libwrite.test (``cell_fragment`` with an unbracketed entry),
+       tests/unit/bench.test (``bench-bisect-4``, ``-5``, ``-10``, ``-11``); CI compares
+       build/ci/misses.txt with signoff/pending (``bicorner pending``).
+   * - R3
+     - The model header left MC_PR_SWITCH at 0 under the statistical product, so x moved nothing.
+     - high
+     - The whole product is replaced by ``x_NAME*a/s``.
+     - tests/unit/deck.test: x = e_polycd moves sw_polycd by 1.5 nm through a probe resistor;
+       x = 0 gives the kit's tt delay. Monte Carlo draws: not built yet (mc step).
+   * - R4
+     - Constraint tables were named by the captured value, and only one side state was run.
+     - high
+     - ``bench::table_map`` names a table by the constrained pin's own edge; select and enable
+       pins run both side states and the larger setup and hold are written.
+     - tests/unit/libwrite.test; tests/unit/cells.test (``cells-r4-1``, ``cells-r4-2``).
+   * - R5
+     - The report's ratio against the shipped tables holds the wiring capacitance that plain
+       netlists lack.
+     - low
+     - Headline ratio against the kit's ss and ff device models on the same bench.
+     - Not built yet (kit_corner_comparison and report steps).
+   * - R6
+     - ``abc -liberty`` on a library of sequential cells only has no gate and stops.
+     - medium
+     - dfflibmap with the written library, abc with the kit's library.
+     - The mapping gate (tcl/mapping.tcl, tests/unit/mapping.test).
+   * - R7
+     - K = 1, or a cluster that holds both extremes of one performance, makes alpha unreachable.
+     - high
+     - Such merges are at infinite distance; an unreachable alpha counts as a jump.
+     - Not built yet (corners step).
+   * - R8
+     - K is chosen at run time against a static sign-off corner list.
+     - medium
+     - K capped by the spec; signoff/corners.toml generated and compared in CI.
+     - Not built yet (corners step).
+   * - R9
+     - A spec switch or a kit file changed in place was served stale results.
+     - high
+     - build/SPEC/ paths with the spec.sha stamp; the cache key hashes every included file.
+     - tests/unit/sim.test (a changed included file changes the key). The ci-then-release remake
+       of fits: not built yet (fit step).
+   * - R10
+     - Faults built in a copy missed the cache and ran past the fault limit.
+     - medium
+     - ``sim`` and ``write`` are separate steps; the key replaces the project root by a token.
+     - tests/unit/sim.test (one deck under two roots gives one key); signoff's fault stage in CI.
+   * - R11
+     - CI time was never added up.
+     - medium
+     - The CI time on 2 cores is measured and written into README's results.
+     - README, "Results".
+   * - R12
+     - Monte Carlo of six cells in one deck is too dear.
+     - medium
+     - One bench instance per performance, all bisections in lockstep.
+     - Not built yet (mc step).
+
+Second review (cases read from the plan)
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The cells and corners of the release spec are never signed off, since CI signs off the CI
+       spec only.
+     - high
+     - A release sign-off configuration, its SIGNOFF PASS, the own gates on build/release and its
+       misses on the list before a release is cut.
+     - Not built yet; pending row ``bicorner:open:release/signoff``.
+   * - S2
+     - The held-out gate passes a surface whose slope is reversed, because max(5%, 2 ps) of the
+       value does not see the change with process.
+     - high
+     - A second bound: the worst held-out error at most a fraction of the performance's simulated
+       range over the design points, floored at the bisection tolerance.
+     - Not built yet (fit step); pending row ``bicorner:open:step/fit``.
+   * - S3
+     - A relaxed corner falls short of a covered worst case, because the least alpha per
+       performance assumes monotonic surfaces.
+     - high
+     - The least alpha at which all members are at or past their extremes together, and a gate
+       that simulates each member at x_asc against its simulated extreme.
+     - Not built yet (corners step); pending row ``bicorner:open:step/corners``.
+   * - S4
+     - The cap on K forces a corner with no relaxation factor.
+     - medium
+     - The cap never selects a K whose alpha is unreachable; the smallest K with a reachable alpha
+       is built and the report says the cap was exceeded.
+     - Not built yet (corners step); pending row ``bicorner:open:step/corners``.
+
+Review of the constraint tables (2026-12-20)
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - dfrtp_2's setup_rising rise_constraint, interpolated at related 71.25 ps and constrained
+       40.6 ps, gave 39.6 ps against 35.0 ps from a fresh bisection (12.5%, 4.4 ps). The build's
+       own centre checks showed it and the same rule was broken on six cells of the release
+       build, yet every table was written with no miss listed. The constraints gate looked at one
+       slew pair, far from the small slews where clocks sit.
+     - high
+     - Each constraint table refines on its own index from a starting index that is denser at
+       small slews (0.01, 0.1, 0.4, 1.5 ns); a cell is split where its centre passes 0.8 of the
+       bound; every cell centre of every written table is compared with a fresh bisection, and a
+       table whose worst centre still misses max(5%, 2 ps) is left out of the library and listed
+       with its error (``libwrite::centre_miss``). The constraints gate checks every table at
+       three points of its own final index.
+     - tests/unit/libwrite.test (``libwrite-centre-1`` to ``-5``: just inside is written, just
+       past is left out and listed, unequal errors in both orders, a centre without a value);
+       tests/unit/refine.test; tests/unit/cgate.test; the constraints gate in ``make check``.
+   * - C2
+     - dfrtp_2's constraint part cost 8,364 transients and about 1,100 s of one core at one
+       corner, which the statistical corners multiply by four in CI and by up to nine for the
+       release.
+     - medium
+     - Per-table refinement, so a table refines without simulating its neighbours; brackets
+       around each table's prediction (bilinear plus the bend of the neighbouring index points),
+       moved outward by doubling when they do not bracket; a reference delay expected from the
+       starting grid instead of a reference session at each new pair; transient windows that end
+       a settling time after each trial's last edge.
+     - README's results (transients per converged end, seconds of one core per cell and part);
+       tests/unit/bench.test (``bench-bisect-8`` to ``-11``), tests/unit/refine.test.
+   * - R13
+     - The centre checks ran at production settings and the gate at fine ones, so a centre could
+       be written and then fail a gate that can never be listed; the centre does not bound a
+       curved cell; a fixed gate pair becomes a grid point once its table gains that index point.
+     - high
+     - The production settings are checked against a fine reference (largest step 1 ps, reltol
+       1e-5) on a fixed short list of ends and delays; the centre checks and the gate run at the
+       production settings; the gate's points lie on each table's own final index (the quarter
+       point of its first cell, the centre of a middle cell, the three-quarter point of its last
+       cell), never on an index point.
+     - ``bicorner check-settings`` in ``make check`` (tests/unit/settings.test); the gate's
+       points in tests/unit/cgate.test. Seen in a build of this issue: with cells split only past
+       the bound, dlxtn_1's setup_rising fall_constraint passed its centre check (0.98 of the
+       bound) while the gate's quarter point of the same cell missed (4.73 ps of 4.08 ps); cells
+       are now split past 0.8 of the bound (``cellsim::split_share``).
+   * - R13b
+     - At reltol 1e-4 the constraint ends wandered by up to 1 ps from one slew to the next and lay
+       up to 2.4 ps from the fine reference, so no refinement could interpolate a table to 2 ps.
+     - high
+     - Constraint sessions run at reltol 1e-5 with a largest step of 200 ps; the settings check
+       holds every listed end within 0.5 ps of the fine reference.
+     - ``bicorner check-settings`` in ``make check``; README's settings table.
+   * - R14
+     - A gate at fine settings costs about 25 production transients a point, which put CI at
+       about 98 minutes.
+     - medium
+     - The gate runs at the production settings; the fine reference is a separate check on a
+       short list; the kit ss/ff comparison runs with the report, outside CI.
+     - The CI time on 2 cores in README's results.
+   * - R15
+     - A fault build that stops before merge and the gate, or whose refinement compares the
+       damaged netlist with itself, builds fine and is never caught.
+     - high
+     - The master-latch fault's build runs through merge and its command is the constraints
+       gate, which simulates the kit's own netlist; setup-as-hold is caught by signoff's arcs.
+     - signoff's fault stage in CI (signoff/typical.toml, ``[[fault]]``).

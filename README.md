@@ -12,7 +12,7 @@ the first two (spec/ci.spec). What is not built yet stands in signoff/pending.
 
     make          # the main job: build/ci/lib/typical.lib from spec/ci.spec (dfrtp_2, dlxtn_1)
     make SPEC=release   # the six cells: build/release/lib/typical.lib (outside CI)
-    make check    # the tests: unit tests, independent numpy/scipy checks, own gates
+    make check    # the tests: settings check, unit tests, independent numpy/scipy checks, own gates
 
 `.ci/run` installs what these use (Debian: tcl8.6, tcllib, make; PyPI: numpy, scipy, pytest),
 runs `make check`, builds the library and signs it off.
@@ -27,7 +27,8 @@ runs `make check`, builds the library and signs it off.
   `signoff run signoff/typical.toml`. Only a last line of `SIGNOFF PASS` is signed off.
 - Python 3 with numpy and scipy, only as an independent check in tests/independent.
 
-The statement names tcllib's math::linearalgebra for numerics; nothing in this release needs it yet.
+Numerics are plain Tcl (table lookup, bisection, the refinement's predictions); no C++ extension
+is built in this release.
 
 ## What it does
 
@@ -40,6 +41,8 @@ One step a process (`bin/bicorner STEP SPEC ...`), run by make; paths under `bui
 | sim | `sim/typical/CELL.PART.json`, PART constraint, pulse, delay, cap: one ngspice session per arc group, bisections inside `.control` |
 | write | `sim/typical/CELL.json` (all parts, contours included) and `lib/typical/CELL.lib`, `CELL.misses`; no simulation |
 | merge | `lib/typical.lib`, `lib/typical.misses`; `misses.txt` |
+| check-settings | `gates/settings/typical/report.txt`: production settings against the fine reference |
+| gate-constraints, gate-mapping, gate-paths | `gates/NAME/typical/report.txt`: the own accuracy gates on the written library |
 
 Benches (decks/): constraint ends by bisection to 0.25 ps on a pulse of the constrained pin, pass
 criterion a 10% push-out of the reference delay (flip-flop: clock to output; latch setup: data to
@@ -49,6 +52,40 @@ delay, at least 2 ns) with a flatness check at 1.5 times relaxed; delay and tran
 the kit's 7 x 7 index, checked between points against a fresh run (bilinear, 5% or 2 ps) and given
 more index points where they miss; min_pulse_width by bisection (a width no larger than the input's
 full-swing ramp is written as the ramp's width); pin capacitance as charge over swing.
+
+Each constraint table (one timing_type and rise_constraint or fall_constraint) carries its own
+index_1 and index_2. All tables of an arc start on the spec's index, which is denser at small
+slews (0.01, 0.1, 0.4 and 1.5 ns), and every cell centre of it is measured. A table whose
+bilinear interpolation misses a centre by more than 0.8 of max(5%, 2 ps) then gains index points
+where it bends (the edge midpoints of the missed cell tell which axis), up to 8 a side, and only
+its own end is simulated there. The share of 0.8 is there because in a cell bent like a square
+root, as tables are at small slews, the worst error lies near the quarter point. When the
+refinement ends, every cell centre of every table has been compared with a fresh bisection. A
+table whose worst centre still misses max(5%, 2 ps) is left out of the library and listed in
+misses.txt with that error, so it must stand on signoff/pending.
+
+Away from the starting grid a bisection starts from a bracket around the table's prediction:
+bilinear interpolation plus the bend that the neighbouring index points show along each axis,
+with a half width of 0.6 times that bend and at least 2 ps. A bracket that does not bracket moves
+outward with a doubling step (at most 8 moves, within the cold bracket); both ends are always
+checked. A new slew pair takes its reference delay from the starting grid's references, and
+references already measured at a pair and relaxed skew are not run again. Each transient starts
+the related edge as early as the trial's setup skew allows and stops three reference delays and
+300 ps after its last edge.
+
+The ngspice settings are held to a fine reference. `bicorner check-settings` (in `make check`)
+runs a fixed short list of constraint ends and delay points of both CI cells at the production
+settings and at a largest internal step of 1 ps with reltol 1e-5. Each constraint end must agree
+within 0.5 ps and each delay or transition within 0.5% or 0.5 ps, or the check fails. Production
+runs constraint sessions at `trtol=1 reltol=1e-5` with a largest step of 200 ps, and delay
+sessions at `trtol=1 reltol=1e-5`, both with a 50 ps output step.
+
+The constraints gate (`bicorner gate-constraints`, in `make check`) interpolates every written
+constraint table at three points of its own final index (the quarter point of its first cell in
+both axes, the centre of a middle cell, the three-quarter point of its last cell), none of them an
+index point, and compares each with a direct bisection there on the kit's own netlist at the
+production settings. It prints the worst point of each table and fails when one misses max(5%,
+2 ps).
 
 Cells with a select or enable pin take their side pins from the spec: a `when` condition (the
 timing group carries it and its `sdf_cond`), or side states run one by one, the larger setup and
