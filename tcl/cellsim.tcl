@@ -14,7 +14,7 @@ namespace eval ::bicorner::cellsim {
         delay {options "trtol=1 reltol=1e-5" tstep 50p}
     }
     # least half width (ps) of a bracket around a table's prediction
-    variable warm_floor 2.0
+    variable warm_floor 1.0
     # a constraint table's cell is split when its centre error passes this share of the bound:
     # in a cell bent like a square root (small slews) the worst error lies near the quarter
     # point, about 1.2 times the centre's

@@ -66,7 +66,7 @@ misses.txt with that error, so it must stand on signoff/pending.
 
 Away from the starting grid a bisection starts from a bracket around the table's prediction:
 bilinear interpolation plus the bend that the neighbouring index points show along each axis,
-with a half width of 0.6 times that bend and at least 2 ps. A bracket that does not bracket moves
+with a half width of 0.6 times that bend and at least 1 ps. A bracket that does not bracket moves
 outward with a doubling step (at most 8 moves, within the cold bracket); both ends are always
 checked. A new slew pair takes its reference delay from the starting grid's references, and
 references already measured at a pair and relaxed skew are not run again. Each transient starts
