@@ -172,7 +172,10 @@ Review of the constraint tables (2026-12-20)
        starting grid instead of a reference session at each new pair; transient windows that end
        a settling time after each trial's last edge.
      - README's results (transients per converged end, seconds of one core per cell and part);
-       tests/unit/bench.test (``bench-bisect-8`` to ``-11``), tests/unit/refine.test.
+       tests/unit/bench.test (``bench-bisect-8`` to ``-11``), tests/unit/refine.test. Not met:
+       the tables that now meet the bound at every centre cost dfrtp_2 1,252 s of one core at 9.9
+       transients a converged end (README run E), against 400 s and 8; pending row
+       ``bicorner:open:budget/constraint_cost``.
    * - R13
      - The centre checks ran at production settings and the gate at fine ones, so a centre could
        be written and then fail a gate that can never be listed; the centre does not bound a
@@ -189,8 +192,9 @@ Review of the constraint tables (2026-12-20)
        bound) while the gate's quarter point of the same cell missed (4.73 ps of 4.08 ps); cells
        are now split past 0.8 of the bound (``cellsim::split_share``).
    * - R13b
-     - At reltol 1e-4 the constraint ends wandered by up to 1 ps from one slew to the next and lay
-       up to 2.4 ps from the fine reference, so no refinement could interpolate a table to 2 ps.
+     - At reltol 1e-4 the constraint ends wandered from one slew to the next and lay up to 2.4 ps
+       from the fine reference (README's settings table), so no refinement could interpolate a
+       table to 2 ps.
      - high
      - Constraint sessions run at reltol 1e-5 with a largest step of 200 ps; the settings check
        holds every listed end within 0.5 ps of the fine reference.

@@ -7,8 +7,8 @@ namespace eval ::bicorner::cellsim {
     namespace path ::bicorner
     # ngspice options, output step and largest internal step (tmax, seconds) per kind of session;
     # `bicorner check-settings` holds them to a fine reference (largest step 1 ps, reltol 1e-5).
-    # At reltol 1e-4 constraint ends wandered by up to 1 ps from one slew to the next and lay up
-    # to 2.4 ps from the reference, which no refinement can interpolate to 2 ps.
+    # At reltol 1e-4 constraint ends wandered from one slew to the next and lay up to 2.4 ps from
+    # the reference, which no refinement can interpolate to 2 ps.
     variable options {
         constraint {options "trtol=1 reltol=1e-5" tstep 50p tmax 200e-12}
         delay {options "trtol=1 reltol=1e-5" tstep 50p}

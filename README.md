@@ -106,35 +106,75 @@ version.
 
 ## Results
 
-Run A: `.ci/run` on a clean clone of commit aba2021 (typical library of spec/ci.spec, dfrtp_2
-and dlxtn_1), `taskset -c 0,1`, CI=true, 2026-12-19. Run B: each `bicorner sim` part of the same
-code alone on one core (`BICORNER_JOBS=1`, empty session cache), 2026-12-19. Run C: the six cells
-with the spec of commit 0b9e0d4 (spec/ci.spec then held all six, constraint grids gaining at most
-2 index points a side, dfrtp_2 4), built outside CI on 6 cores, then `signoff run` on a
-configuration listing the six cells and the constraints gate, 2026-12-19. Delay and slew errors
-are signoff's comparisons; where signoff gives a range over side states, the error is to the
-nearest end of the range. Run D: `.ci/run` as run A on a clean clone of commit 9ca2306.
+Run E is `.ci/run` on a clean clone of commit 792740b (the typical library of spec/ci.spec,
+dfrtp_2 and dlxtn_1), `taskset -c 0,1`, CI=true, empty HOME, 2026-12-20. Its session cache was
+empty, so every transient was simulated; seconds of one core are the CPU seconds that each `bicorner
+sim` step and its ngspice sessions used (`cpu_seconds` in build/ci/sim/typical/CELL.PART.json).
+Delay and slew errors are signoff's comparisons; where signoff gives a range over side states, the
+error is to the nearest end of the range. Run B, the comparison for cost, is each `bicorner sim`
+part of commit aba2021 alone on one core (`BICORNER_JOBS=1`, empty cache, 2026-12-19), before the
+constraint tables refined each on its own index.
 
 | figure | value | run |
 |---|---|---|
-| signoff/typical.toml | SIGNOFF PASS (liberty, reference, logic, arcs 47 of 47, faults 2 of 2) | A |
-| kit_median_error_typical_plain_pct | 18.0% (bound 25%) | A |
-| median constraint gap to the kit's tt tables (signoff note, not judged) | 32.0% | A |
-| worst delay error, dfrtp_2 | 0.91% (2.2 ps; CLK->Q cell_rise between grid points) | A |
-| worst delay error, dlxtn_1 | 1.59% (9.3 ps; D->Q cell_fall between grid points) | A |
-| worst slew error, dfrtp_2 | 2.33% (3.9 ps; RESET_B->Q fall_transition between grid points) | A |
-| worst slew error, dlxtn_1 | 0.47% (0.06 ps; GATE_N->Q fall_transition between grid points) | A |
-| constraints gate (related 0.2 ns, constrained 0.9 ns) | worst dfrtp_2 removal_rising, 10.1 ps of 24.1 ps allowed | A |
-| paths gate (dfrtp_2 -> dlxtn_1 -> dlxtn_1 -> dfrtp_2, OpenSTA against ngspice) | worst 0.29% (ff1/Q rise; limit 10%) | A |
-| mapping gate (tests/cases/mapping_small.v) | 4 dfrtp_2, 1 dlxtn_1, no generic flip-flop or latch | A |
-| mean transients per contour point | 15.5 (10 points, both cells) | A |
-| transients, dfrtp_2 / dlxtn_1 | 8,728 / 4,685 | A |
-| seconds of one core, dfrtp_2 | 1,090 s (constraints 1,028, delays 51, pulse widths 9, capacitance 2) | B |
-| seconds of one core, dlxtn_1 | 339 s (constraints 309, delays 26, pulse widths 2, capacitance 1) | B |
-| CI minutes on 2 cores | 37 min, of which signoff's planted faults 17.7 min | A |
-| CI minutes on 2 cores, commit 9ca2306 (the master-latch fault builds only dfrtp_2's D arc) | 30.6 min, of which the planted faults 12.8 min; SIGNOFF PASS | D |
+| signoff/typical.toml | SIGNOFF PASS (liberty 10 of 10, reference, logic 2 of 2, arcs 47 of 47, faults 2 of 2) | E |
+| kit_median_error_typical_plain_pct | 18.0% (bound 25%) | E |
+| median constraint gap to the kit's tt tables (signoff note, not judged) | 39.5% | E |
+| worst delay error, dfrtp_2 | 0.91% (2.2 ps; CLK->Q cell_rise between grid points) | E |
+| worst delay error, dlxtn_1 | 1.59% (9.3 ps; D->Q cell_fall between grid points) | E |
+| worst slew error, dfrtp_2 | 2.33% (3.9 ps; RESET_B->Q fall_transition between grid points) | E |
+| worst slew error, dlxtn_1 | 0.47% (0.06 ps; GATE_N->Q fall_transition between grid points) | E |
+| constraint tables left out (centre or entry without a value) | none | E |
+| constraints gate, worst of each table at three points of its own index | every table passes; worst dlxtn_1 setup_rising rise_constraint at (250 ps, 325 ps), 4.95 ps of 6.22 ps allowed; worst of dfrtp_2 setup_rising fall_constraint at (468.75 ps, 250 ps), 3.81 ps of 6.34 ps; 30 points, 569 transients | E |
+| settings check (production against the fine reference) | pass; worst constraint end 0.19 ps of 0.5 ps, worst delay or transition 0.28 ps of 0.51 ps (table below) | E |
+| paths gate (dfrtp_2 -> dlxtn_1 -> dlxtn_1 -> dfrtp_2, OpenSTA against ngspice) | worst 0.29% (ff1/Q rise; limit 10%) | E |
+| mapping gate (tests/cases/mapping_small.v) | 4 dfrtp_2, 1 dlxtn_1, no generic flip-flop or latch | E |
+| constraint transients and converged ends, dfrtp_2 | 8,037 transients, 811 converged ends (6 tables) | E |
+| constraint transients and converged ends, dlxtn_1 | 2,803 transients, 224 converged ends (4 tables) | E |
+| constraint transients per converged end, dfrtp_2 / dlxtn_1 (target 8) | 9.9 / 12.5 (the starting 4 x 4 grid is bisected from cold brackets, about 16 each; ends from a bracket around a prediction take 5 to 8) | E |
+| seconds of one core, dfrtp_2 | 1,338 s (constraints 1,252, delays 57, pulse widths 26, capacitance 2) | E |
+| seconds of one core, dlxtn_1 | 288 s (constraints 250, delays 31, pulse widths 7, capacitance 1) | E |
+| seconds of one core, the same parts at aba2021 | dfrtp_2: constraints 1,028, delays 51, pulse widths 9, capacitance 2; dlxtn_1: constraints 309, delays 26, pulse widths 2, capacitance 1 | B |
+| signoff's fault stage | 952 s for both faults; the master-latch fault's build (dfrtp_2's D arc on the damaged netlist, one session at a time) 903 s, then the constraints gate 44 s, which missed by 32.77 ps of 5.69 ps (dfrtp_2 setup_rising rise_constraint at 1,362.5 ps, 1,362.5 ps) | E |
+| CI minutes on 2 cores | 40 min, of which signoff's planted faults 16 min | E |
 
-Six cells, run C:
+The constraint part of dfrtp_2 now costs more than it did at aba2021, not a third of it. Every
+table meets max(5%, 2 ps) at each cell centre and at the gate's three points, where the build
+reviewed at 37e76b4 missed by up to 2.3 times the bound, and that takes more points. dfrtp_2's
+tables end on 7 x 6, 10 x 6, 8 x 8 and 10 x 8 for D, 12 x 9 for recovery and 5 x 5 for removal;
+dlxtn_1's on 5 x 6, 5 x 4, 6 x 6 and 5 x 4. The constraint sessions also run at reltol 1e-5, which
+costs more a transient than reltol 1e-4, because at reltol 1e-4 the ends lay up to 2.4 ps from the
+fine reference (last column below), more than a 2 ps bound can absorb. The target of 400 s a
+flip-flop and 8 transients a converged end stands on signoff/pending with these figures.
+
+The settings check of run E (`build/ci/gates/settings/typical/report.txt`), production against the
+fine reference, in ps. The last column is the same check run on the working tree just before
+commit b53d21f with the constraint settings of aba2021 (reltol 1e-4, largest step 50 ps),
+2026-12-20:
+
+| item (related, constrained slew) | fine reference | production | difference | reltol 1e-4, difference |
+|---|---|---|---|---|
+| dfrtp_2 D setup, rising pulse (0.01 ns, 0.01 ns) | 40.680 | 40.676 | 0.004 | 0.184 |
+| dfrtp_2 D hold, falling pulse (0.01 ns, 0.01 ns) | -22.280 | -22.277 | 0.003 | 0.003 |
+| dfrtp_2 D setup, rising pulse (0.5 ns, 0.5 ns) | 79.900 | 79.903 | 0.002 | 0.749 |
+| dfrtp_2 D hold, falling pulse (0.5 ns, 0.5 ns) | -66.802 | -66.989 | 0.186 | 2.442 |
+| dfrtp_2 RESET_B recovery (0.5 ns, 0.5 ns) | -44.608 | -44.417 | 0.191 | 0.370 |
+| dfrtp_2 RESET_B removal (0.5 ns, 0.5 ns) | 406.480 | 406.483 | 0.003 | 0.373 |
+| dlxtn_1 D setup, rising pulse (0.5 ns, 0.5 ns) | 110.670 | 110.674 | 0.004 | 1.688 |
+| dlxtn_1 D hold, falling pulse (0.5 ns, 0.5 ns) | -101.910 | -101.908 | 0.002 | 1.124 |
+| worst of 16 delays and transitions (dlxtn_1 D->Q rise_transition, 0.122 ns, 9.00 fF) | 101.444 | 101.725 | 0.281 (limit 0.507) | unchanged |
+
+The limits are 0.5 ps for a constraint end, and 0.5% or 0.5 ps for a delay or transition. A fine
+transient costs about 10 production ones (constraint 10.0 times, delay 8.2 times in run E), and the
+whole check took 119 s on the 2 cores of run E.
+
+### The six cells at commit 0b9e0d4
+
+Run C built the six cells outside CI on 6 cores with the spec of commit 0b9e0d4 (spec/ci.spec then
+held all six, with constraint grids shared by an arc's tables and gaining at most 2 index points a
+side, dfrtp_2 4), then ran `signoff run` on a configuration listing the six cells and the
+constraints gate of that commit (one slew pair), 2026-12-19. These tables predate the per-table
+refinement and the centre rule, so the release run must build them again.
 
 | figure | value |
 |---|---|
@@ -152,8 +192,5 @@ With 2 index points a side the four cells' grids miss the constraints gate (sdfr
 4, counted by transients, the six cells take about 50 to 55 minutes of CI on 2 cores. CI therefore
 builds the two cells of spec/ci.spec, and the other four stand on signoff/pending.
 
-The constraint tables start on the spec's 3 x 3 index and gain index points where a cell's centre
-misses bilinear interpolation by more than 5% or 2 ps (up to 4 a side): dfrtp_2's D tables end on
-7 x 7, its RESET_B tables on 7 x 6, dlxtn_1's on 7 x 6 (run A). That refinement is most of the
-constraint time. The contours at the reference slews (0.5 ns, 0.5 ns) start where a pulse of
-full-swing ramps first fits at the setup end; nearer the hold end the pulse's ramps would overlap.
+The contours at the reference slews (0.5 ns, 0.5 ns) start where a pulse of full-swing ramps first
+fits at the setup end; nearer the hold end the pulse's ramps would overlap.
