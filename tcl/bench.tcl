@@ -572,28 +572,17 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour args} {
         if {[dict exists $o -known] && [dict exists [dict get $o -known] $pol/ref$sfx]} {
             set known [dict get $o -known $pol/ref$sfx]
         }
+        set refs [list $ctx $tl $pin $lp $ref_edges $ref2_edges $crit_s $Rp $R15 $known]
         if {[dict get $crit_s kind] eq "stay"} {
             # no delay to refer to: the output must hold at relaxed and at 1.5 x relaxed
-            if {[llength $known]} {
-                lappend lines "set dlim = 1" "set ok1 = [dict get $known holds]" "set ok2 = [dict get $known holds15]"
-            } else {
-                lappend lines "set dlim = 1" \
-                    [trial $ctx $tl $pin $lp $ref_edges $crit_s $Rp] {set ok1 = "$ok"} \
-                    [trial $ctx $tl $pin $lp $ref2_edges $crit_s $R15] {set ok2 = "$ok"}
-            }
+            lappend lines {*}[reference_lines {*}$refs {ok1 ok2} {holds holds15} ok]
             lappend lines \
                 "echo \"BC arc=$base/ref$sfx status=measured value=0 holds=\$ok1 holds15=\$ok2 relaxed=$Rp reused=[llength $known] unit=s\"" \
                 {set flat = 0} {set ref1 = 0} {set ref2 = 0} \
                 {if $ok1 eq 1} {  if $ok2 eq 1} {    set flat = 1} {  end} {end} \
                 {if $flat eq 1}
         } else {
-            if {[llength $known]} {
-                lappend lines "set dlim = 1" "set ref1 = [dict get $known value]" "set ref2 = [dict get $known value15]"
-            } else {
-                lappend lines "set dlim = 1" \
-                    [trial $ctx $tl $pin $lp $ref_edges $crit_s $Rp] {set ref1 = "$dmeas"} \
-                    [trial $ctx $tl $pin $lp $ref2_edges $crit_s $R15] {set ref2 = "$dmeas"}
-            }
+            lappend lines {*}[reference_lines {*}$refs {ref1 ref2} {value value15} dmeas]
             lappend lines \
                 {let rel = abs($ref2 - $ref1) / abs($ref1)} {set relv = "$&rel"} \
                 "echo \"BC arc=$base/ref$sfx status=measured value=\$ref1 value15=\$ref2 flat=\$relv relaxed=$Rp reused=[llength $known] unit=s\"" \
@@ -660,6 +649,20 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour args} {
         lappend lines "end"
     }
     return [join $lines \n]
+}
+
+# Returns the control lines of the two reference trials, at relaxed (R) and at 1.5 x relaxed
+# (R15), leaving their results (set variable FROM of each trial) in the set variables VARS; with
+# KNOWN, an earlier session's reference line, its fields KEYS are used and no trial is run.
+proc ::bicorner::bench::reference_lines {ctx tl pin lp edges edges15 crit R R15 known vars keys from} {
+    lassign $vars v1 v2
+    lassign $keys k1 k2
+    if {[llength $known]} {
+        return [list "set dlim = 1" "set $v1 = [dict get $known $k1]" "set $v2 = [dict get $known $k2]"]
+    }
+    return [list "set dlim = 1" \
+        [trial $ctx $tl $pin $lp $edges $crit $R] "set $v1 = \"\$$from\"" \
+        [trial $ctx $tl $pin $lp $edges15 $crit $R15] "set $v2 = \"\$$from\""]
 }
 
 # Returns the bisection bracket {LO HI GROW} (ps) of an end: the warm bracket WARM gives for KEY

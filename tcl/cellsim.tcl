@@ -91,6 +91,27 @@ proc ::bicorner::cellsim::session_chunks {ctx rundir cache title levels chunks} 
     return $lines
 }
 
+# Returns the session chunks {CONTROL IDS} of BLOCKS, each {CONTROL_BLOCK IDS}, in order: a chunk
+# is closed once it holds SIZE status ids or more, so that its deck, and its cache key, do not
+# depend on how many sessions run at once.
+proc ::bicorner::cellsim::pack_blocks {blocks size} {
+    set chunks {}
+    set ctl {}
+    set ids {}
+    foreach b $blocks {
+        lassign $b c i
+        lappend ctl $c
+        lappend ids {*}$i
+        if {[llength $ids] >= $size} {
+            lappend chunks [list $ctl $ids]
+            set ctl {}
+            set ids {}
+        }
+    }
+    if {[llength $ctl]} { lappend chunks [list $ctl $ids] }
+    return $chunks
+}
+
 # Returns LIST split, in order, into chunks of at most SIZE elements. The size is fixed (not the
 # job count), so a session's deck, and its cache key, do not depend on how many run at once.
 proc ::bicorner::cellsim::split_list {list size} {
@@ -178,9 +199,7 @@ proc ::bicorner::cellsim::run_pairs {ctx arc jobs rundir tag cache contour {rsca
         }
     }
     # the bisections, about 8 ends a session
-    set chunks {}
-    set ctl {}
-    set ids {}
+    set blocks {}
     set k 0
     set out {}
     foreach job $jobs {
@@ -193,27 +212,23 @@ proc ::bicorner::cellsim::run_pairs {ctx arc jobs rundir tag cache contour {rsca
             [dict get $l relaxed] eq [format %.2f [expr {$R * 1e12}]]}}]
         set nc [expr {[dict get $arc kind] eq "setup_hold" && $p eq $contour ? [dict get $spec contour_points] : 0}]
         if {$nc} { set want {} }
-        lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R $nc -warm $warm -want $want -ref $ref -known $known]
+        set block [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R $nc -warm $warm -want $want -ref $ref -known $known]
         set run {}
         foreach pol $pols {
             foreach e [bench::ends $arc] {
                 if {![llength $want] || "$pol/$e" in $want} { lappend run $pol/$e }
             }
         }
+        set ids {}
         foreach pe $run {
             lassign [split $pe /] pol e
             foreach x $sfx { lappend ids $id/$pol/p$k./$e$x }
         }
+        lappend blocks [list $block $ids]
         dict set out $p [dict create relaxed $R ref $ref label p$k. run $run]
         incr k
-        if {[llength $ids] >= 8} {
-            lappend chunks [list $ctl $ids]
-            set ctl {}
-            set ids {}
-        }
     }
-    if {[llength $ctl]} { lappend chunks [list $ctl $ids] }
-    set res [by_arc [session_chunks $ctx $rundir/$id.$tag $cache "$name $id" $levels $chunks]]
+    set res [by_arc [session_chunks $ctx $rundir/$id.$tag $cache "$name $id" $levels [pack_blocks $blocks 8]]]
     dict for {key l} $res {
         if {[dict exists $l count]} { incr n [dict get $l count] }
         if {[string match */ref* $key] && ![string match */ref0* $key] && [dict exists $l reused] && ![dict get $l reused]} { incr n 2 }

@@ -219,28 +219,22 @@ proc ::bicorner::cgate::bisect {ctx arc wants refs rscale rundir label cache} {
     set id [dict get $arc id]
     set levels [bench::constraint_levels $ctx $arc]
     set sfx [bench::state_suffixes $ctx $arc]
-    set chunks {}
-    set control {}
-    set ids {}
+    set blocks {}
     set k 0
     dict for {p want} $wants {
         lassign $p trel tcon
         set ref [dict get $refs $p]
         set R [expr {$rscale * [bench::relaxed $ctx $trel $tcon $ref]}]
-        lappend control [bench::constraint_pair $ctx $arc $label $k $trel $tcon $R 0 -want $want -ref $ref]
+        set ids {}
         foreach pe $want {
             lassign [split $pe /] pol end
             foreach x $sfx { lappend ids $id/$pol/$label.$k/$end$x }
         }
+        lappend blocks [list [bench::constraint_pair $ctx $arc $label $k $trel $tcon $R 0 -want $want -ref $ref] $ids]
         incr k
-        if {[llength $ids] >= 8} {
-            lappend chunks [list $control $ids]
-            set control {}
-            set ids {}
-        }
     }
-    if {[llength $control]} { lappend chunks [list $control $ids] }
-    set res [cellsim::by_arc [cellsim::session_chunks $ctx $rundir $cache "$name $id gate" $levels $chunks]]
+    set res [cellsim::by_arc [cellsim::session_chunks $ctx $rundir $cache "$name $id gate" $levels \
+        [cellsim::pack_blocks $blocks 8]]]
 
     # transients: each bisection's trials, and the two reference trials of each polarity
     set n 0

@@ -40,6 +40,11 @@ test refine-split-2 {split_list does not depend on a job count: size 3 of 9 give
     llength [bicorner::cellsim::split_list {1 2 3 4 5 6 7 8 9} 3]
 } -result 3
 
+test refine-pack-1 {pack_blocks closes a session at 8 status ids or more, keeping the blocks' order} -body {
+    set blocks {{a {1 2 3}} {b {4 5 6 7 8}} {c {9}} {d {10 11 12 13 14 15 16 17}} {e {18}}}
+    lmap c [bicorner::cellsim::pack_blocks $blocks 8] {list [lindex $c 0] [llength [lindex $c 1]]}
+} -result {{{a b} 8} {{c d} 9} {e 1}}
+
 test refine-split-3 {split_list refuses a size of 0} -body {
     bicorner::cellsim::split_list {a b} 0
 } -returnCodes error -match glob -result {*positive integer*}
