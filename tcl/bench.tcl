@@ -569,9 +569,7 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour args} {
         }
         # the references a session at this pair and relaxed skew has measured are not run again
         set known {}
-        if {[dict exists $o -known] && [dict exists [dict get $o -known] $pol/ref$sfx]} {
-            set known [dict get $o -known $pol/ref$sfx]
-        }
+        if {[dict exists $o -known $pol/ref$sfx]} { set known [dict get $o -known $pol/ref$sfx] }
         set refs [list $ctx $tl $pin $lp $ref_edges $ref2_edges $crit_s $Rp $R15 $known]
         if {[dict get $crit_s kind] eq "stay"} {
             # no delay to refer to: the output must hold at relaxed and at 1.5 x relaxed
@@ -595,7 +593,6 @@ proc ::bicorner::bench::constraint_pair {ctx arc i j trel tcon R contour args} {
         if {$kind eq "setup_hold"} {
             set crit_h [expr {[dict get $tl class] in {ff clock_gate} ? $crit_s :
                 [dict create kind stay output [list $out $ol0] hold [expr {1 - $ol0}] from "$tclk + \$x - [expr {$Tc / 2.0}]"]}]
-            set blocks {}
             if {"setup" in $run_ends} {
                 lassign [bracket $warm $pol/setup $lo_edge $Rp] slo shi sgrow
                 # a cold bracket's high end is the relaxed trial that passed above: it is not run again

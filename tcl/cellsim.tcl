@@ -147,8 +147,8 @@ proc ::bicorner::cellsim::reference_pair {spec} {
 #
 # Each Liberty table of a constraint arc (one polarity and end) refines on its own index. The
 # spec's starting grid and its cell centres are measured for every table; then a table whose
-# bilinear interpolation misses a centre by more than max(5%, 2 ps) gains index points where it
-# bends, and only its own end is simulated there. Away from the starting grid a bisection starts
+# bilinear interpolation misses a centre by more than split_share of max(5%, 2 ps) gains index
+# points where it bends, and only its own end is simulated there. Away from the starting grid a bisection starts
 # from a bracket around the table's prediction and moves it outward when it does not bracket.
 
 # Returns {RESULTS N}: RESULTS {"TREL TCON" {relaxed R ref REF ends {POL/END BCDICT}}} of the
@@ -173,30 +173,8 @@ proc ::bicorner::cellsim::run_pairs {ctx arc jobs rundir tag cache contour {rsca
     }
     set refs {}
     if {[llength $need]} {
-        set chunks {}
-        set k 0
-        foreach part [split_list $need 4] {
-            set ctl {}
-            set ids {}
-            foreach p $part {
-                lassign $p trel tcon
-                set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
-                lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R0 0 -mode refs]
-                foreach pol $pols { foreach x $sfx { lappend ids $id/$pol/p$k./ref0$x } }
-                incr k
-            }
-            lappend chunks [list $ctl $ids]
-        }
-        set ref0 [by_arc [session_chunks $ctx $rundir/$id.$tag.ref $cache "$name $id reference delays" $levels $chunks]]
-        set k 0
-        foreach p $need {
-            set ref 0
-            foreach pol $pols { foreach x $sfx { set ref [expr {max($ref, [dict get $ref0 $id/$pol/p$k./ref0$x value])}] } }
-            if {$ref <= 0} { set ref 2e-9 }
-            dict set refs $p $ref
-            incr n [expr {[llength $pols] * [llength $sfx]}]
-            incr k
-        }
+        lassign [reference_delays $ctx $arc $need $rundir/$id.$tag.ref $cache "$name $id reference delays"] refs m
+        incr n $m
     }
     # the bisections, about 8 ends a session
     set blocks {}
@@ -231,7 +209,8 @@ proc ::bicorner::cellsim::run_pairs {ctx arc jobs rundir tag cache contour {rsca
     set res [by_arc [session_chunks $ctx $rundir/$id.$tag $cache "$name $id" $levels [pack_blocks $blocks 8]]]
     dict for {key l} $res {
         if {[dict exists $l count]} { incr n [dict get $l count] }
-        if {[string match */ref* $key] && ![string match */ref0* $key] && [dict exists $l reused] && ![dict get $l reused]} { incr n 2 }
+        # a reference line: two trials unless an earlier session's were reused
+        if {[dict exists $l reused] && ![dict get $l reused]} { incr n 2 }
     }
     dict for {p d} $out {
         set lab [dict get $d label]
@@ -250,6 +229,40 @@ proc ::bicorner::cellsim::run_pairs {ctx arc jobs rundir tag cache contour {rsca
         dict unset out $p run
     }
     return [list $out $n]
+}
+
+# Returns {REFS N}: REFS {PAIR REF} the reference delay (s) of constraint ARC at each of PAIRS, the
+# greatest over its polarities and side states, taken at the relaxed skew of a 2 ns delay, four
+# pairs a session in RUNDIR.*; N the transients.
+proc ::bicorner::cellsim::reference_delays {ctx arc pairs rundir cache title} {
+    set id [dict get $arc id]
+    set pols [bench::polarities $ctx $arc]
+    set sfx [bench::state_suffixes $ctx $arc]
+    set chunks {}
+    set k 0
+    foreach part [split_list $pairs 4] {
+        set ctl {}
+        set ids {}
+        foreach p $part {
+            lassign $p trel tcon
+            set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
+            lappend ctl [bench::constraint_pair $ctx $arc p$k "" $trel $tcon $R0 0 -mode refs]
+            foreach pol $pols { foreach x $sfx { lappend ids $id/$pol/p$k./ref0$x } }
+            incr k
+        }
+        lappend chunks [list $ctl $ids]
+    }
+    set ref0 [by_arc [session_chunks $ctx $rundir $cache $title [bench::constraint_levels $ctx $arc] $chunks]]
+    set refs {}
+    set k 0
+    foreach p $pairs {
+        set ref 0
+        foreach pol $pols { foreach x $sfx { set ref [expr {max($ref, [dict get $ref0 $id/$pol/p$k./ref0$x value])}] } }
+        if {$ref <= 0} { set ref 2e-9 }
+        dict set refs $p $ref
+        incr k
+    }
+    return [list $refs [expr {[llength $pairs] * [llength $pols] * [llength $sfx]}]]
 }
 
 # Returns the status line with the larger value of an end over side states: the first one that

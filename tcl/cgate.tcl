@@ -155,39 +155,8 @@ proc ::bicorner::cgate::counterpart {ctx t} {
 proc ::bicorner::cgate::direct {ctx arc wants rundir cache} {
     set name [dict get $ctx cell name]
     set id [dict get $arc id]
-    set levels [bench::constraint_levels $ctx $arc]
-    set pols [bench::polarities $ctx $arc]
-    set sfx [bench::state_suffixes $ctx $arc]
-    set pairs [dict keys $wants]
-    set n 0
-
-    # reference delays, four points a session
-    set chunks {}
-    set k 0
-    foreach part [cellsim::split_list $pairs 4] {
-        set control {}
-        set ids {}
-        foreach p $part {
-            lassign $p trel tcon
-            set R0 [bench::relaxed $ctx $trel $tcon 2e-9]
-            lappend control [bench::constraint_pair $ctx $arc g $k $trel $tcon $R0 0 -mode refs]
-            foreach pol $pols { foreach x $sfx { lappend ids $id/$pol/g.$k/ref0$x } }
-            incr k
-        }
-        lappend chunks [list $control $ids]
-    }
-    set r0 [cellsim::by_arc [cellsim::session_chunks $ctx $rundir/$id.ref $cache "$name $id gate reference delays" \
-        $levels $chunks]]
-    set refs {}
-    set k 0
-    foreach p $pairs {
-        set ref 0
-        foreach pol $pols { foreach x $sfx { set ref [expr {max($ref, [dict get $r0 $id/$pol/g.$k/ref0$x value])}] } }
-        if {$ref <= 0} { set ref 2e-9 }
-        dict set refs $p $ref
-        incr n [expr {[llength $pols] * [llength $sfx]}]
-        incr k
-    }
+    lassign [cellsim::reference_delays $ctx $arc [dict keys $wants] $rundir/$id.ref $cache \
+        "$name $id gate reference delays"] refs n
 
     lassign [bisect $ctx $arc $wants $refs 1 $rundir/$id g $cache] results m
     incr n $m

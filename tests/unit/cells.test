@@ -71,8 +71,9 @@ test cells-r4-1 {R4: the SCE setup rise_constraint comes from SCE's own rising e
         [regexp {alter @vin_sce\[pwl\] = pwc} $block]
 } -result {{setup rise_constraint rise setup} 1 1}
 
-# Transient windows by hand, 20/80 thresholds and derate 1 (full ramp = transition / 0.6): related
-# 60 ps (ramp 100 ps), constrained 120 ps (ramp 200 ps), reference 200 ps.
+# Transient windows worked out from the timeline, 20/80 thresholds and derate 1 (full ramp =
+# transition / 0.6): related 60 ps (ramp 100 ps), constrained 120 ps (ramp 200 ps), reference
+# 200 ps.
 # edfxtp_1 D (flip-flop): preamble CLK edges at 150 ps and 150 + 400 + 100 = 650 ps; the data edge
 # no earlier than 650 + 100 + 200 + 100 = 1050 ps; the tail 100 + 50 + 3 x 200 + 300 = 1050 ps.
 test cells-window-1 {a flip-flop's constraint timeline: preamble, earliest data edge and tail} -body {

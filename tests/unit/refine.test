@@ -96,7 +96,7 @@ proc ::refine_test::quad_table {idx1 idx2} {
 test refine-predict-1 {predict: off the grid in both axes, in the last interval of t, the bend makes a quadratic exact} -body {
     set tab [::refine_test::quad_table {0 1 3} {0 1 3}]
     lassign [bicorner::cellsim::predict $tab 2.2 0.4 3.0] est w
-    # bilinear 28.8 ps by hand; bends -1.92 (t) and -0.12 (c) ps; the true value 26.76 ps
+    # bilinear of the four corners 28.8 ps; bends -1.92 (t) and -0.12 (c) ps; f itself 26.76 ps
     list [format %.4f $est] [format %.4f [expr {[::refine_test::quad 2.2 0.4] * 1e12}]] [format %.2f $w]
 } -result {26.7600 26.7600 3.00}
 

@@ -139,8 +139,9 @@ constraint tables refined each on its own index.
 | CI minutes on 2 cores | 40 min, of which signoff's planted faults 16 min | E |
 
 The constraint part of dfrtp_2 now costs more than it did at aba2021, not a third of it. Every
-table meets max(5%, 2 ps) at each cell centre and at the gate's three points, where the build
-reviewed at 37e76b4 missed by up to 2.3 times the bound, and that takes more points. dfrtp_2's
+table meets max(5%, 2 ps) at each cell centre and at the gate's three points, where the build of
+37e76b4 recorded centre errors of up to 2.3 times the bound in its own JSON (and wrote those
+tables), and that takes more points. dfrtp_2's
 tables end on 7 x 6, 10 x 6, 8 x 8 and 10 x 8 for D, 12 x 9 for recovery and 5 x 5 for removal;
 dlxtn_1's on 5 x 6, 5 x 4, 6 x 6 and 5 x 4. The constraint sessions also run at reltol 1e-5, which
 costs more a transient than reltol 1e-4, because at reltol 1e-4 the ends lay up to 2.4 ps from the
