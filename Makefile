@@ -4,13 +4,19 @@ SPEC     ?= ci
 SPECFILE := spec/$(SPEC).spec
 B        := build/$(SPEC)
 BICORNER := tclsh bin/bicorner
-ENVS     := typical
+ENVS     := $(shell tclsh bin/bicorner envs $(SPECFILE))
 CELLS    := $(shell tclsh bin/bicorner cells $(SPECFILE))
 PARTS    := constraint pulse delay cap
 SOURCES  := $(wildcard tcl/*.tcl) $(wildcard decks/*.sp) bin/bicorner
 export BICORNER_INPUTS_SHA := $(CURDIR)/$(B)/inputs.sha
-# ngspice sessions a step runs at once (cellsim::jobs); make -j sets how many steps run at once
+# ngspice sessions a step runs at once (cellsim::jobs); make -j sets how many steps run at once.
+# The release spec's six constraint steps each refine arc after arc, so each takes the machine's
+# cores when the others are done.
+ifeq ($(SPEC),release)
+export BICORNER_JOBS ?= $(shell nproc)
+else
 export BICORNER_JOBS ?= 2
+endif
 
 .PHONY: all libs check unit independent settings gates clean
 .DELETE_ON_ERROR:

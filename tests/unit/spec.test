@@ -102,7 +102,7 @@ test spec-ci-4 {ci.spec: sha256 of the file's bytes, file and name} -constraints
         [string length [dict get $d sha256]] [dict get $d file]
 } -result [list 1 64 $ci]
 
-test spec-release-1 {release.spec: three environments, all built, six cells} -constraints kit -body {
+test spec-release-1 {release.spec: three environments, the typical one built, six cells} -constraints kit -body {
     set d [bicorner::spec::read $release]
     set envs {}
     dict for {e v} [dict get $d environments] {
@@ -111,7 +111,7 @@ test spec-release-1 {release.spec: three environments, all built, six cells} -co
     list [dict get $d name] $envs [dict get $d build] [dict keys [dict get $d cells]] \
         [expr {[dict get $d tolerance] == 0.25e-12}] \
         [expr {[lindex [dict get $d constraint_index] 3] == 1.5e-9}]
-} -result {release {typical tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80.lib slow ss_100C_1v60 sky130_fd_sc_hd__ss_100C_1v60.lib fast ff_n40C_1v95 sky130_fd_sc_hd__ff_n40C_1v95.lib} {typical slow fast} {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__sdfrtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4} 1 1}
+} -result {release {typical tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80.lib slow ss_100C_1v60 sky130_fd_sc_hd__ss_100C_1v60.lib fast ff_n40C_1v95 sky130_fd_sc_hd__ff_n40C_1v95.lib} typical {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__sdfrtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4} 1 1}
 
 test spec-release-2 {release.spec: when and side states of the scan and enable cells} -constraints kit -body {
     set d [bicorner::spec::read $release]
