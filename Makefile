@@ -18,7 +18,7 @@ else
 export BICORNER_JOBS ?= 2
 endif
 
-.PHONY: all libs check unit independent settings gates clean
+.PHONY: all libs check unit independent settings gates configs clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -57,7 +57,14 @@ $(B)/misses.txt: libs
 	@cat $(foreach e,$(ENVS),$(B)/lib/$(e).misses) > $@
 	@echo "misses: $$(grep -c . $@ || true) table(s) left out, listed in $@"
 
-check: settings unit independent gates
+check: configs settings unit independent gates
+
+# signoff/release.toml is generated from spec/release.spec; a difference fails
+configs:
+	@mkdir -p build
+	$(BICORNER) signoff-config spec/release.spec > build/release.toml.new
+	@cmp -s build/release.toml.new signoff/release.toml || { diff build/release.toml.new signoff/release.toml; \
+		echo "configs: signoff/release.toml differs from \`bicorner signoff-config spec/release.spec\`"; exit 1; }
 
 # the production ngspice settings against a fine reference on a fixed short list; fails when missed
 settings: $(foreach e,$(ENVS),$(B)/$(e)/kit.json) $(foreach c,$(CELLS),$(B)/netlists/$(c).spice)

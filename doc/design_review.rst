@@ -111,7 +111,12 @@ Second review (cases read from the plan)
      - high
      - A release sign-off configuration, its SIGNOFF PASS, the own gates on build/release and its
        misses on the list before a release is cut.
-     - Not built yet; pending row ``bicorner:open:release/signoff``.
+     - ``bin/release-check`` (README): ``make SPEC=release``, ``signoff run
+       signoff/release.toml``, the constraints, paths, mapping and round-trip gates on
+       build/release, and ``bicorner pending`` on the release spec's rows; its last line allows a
+       release only when all pass and signoff/pending is empty (tests/unit/release.test,
+       ``release-verdict-1`` to ``-5``). signoff/release.toml is generated from the release spec
+       and ``make check`` fails when the committed file differs (``release-config-2``).
    * - S2
      - The held-out gate passes a surface whose slope is reversed, because max(5%, 2 ps) of the
        value does not see the change with process.
@@ -206,6 +211,16 @@ Review of the constraint tables (2026-12-20)
      - The gate runs at the production settings; the fine reference is a separate check on a
        short list; the kit ss/ff comparison runs with the report, outside CI.
      - The CI time on 2 cores in README's results.
+   * - R16
+     - One list for two runs: a table that only the release build leaves out must stand on
+       signoff/pending before a release, but CI compared the list with its own misses and failed
+       on the extra row.
+     - medium
+     - Miss rows carry the spec in their key (``bicorner:miss:SPEC/ENV/...``); CI and the release
+       check each compare only their own spec's rows with their own build's misses; a miss row
+       without a spec fails.
+     - tests/unit/pending.test (``pending-spec-1``: a release row does not fail CI;
+       ``pending-spec-2``: a CI miss missing from the list does; ``-3`` to ``-6``).
    * - R15
      - A fault build that stops before merge and the gate, or whose refinement compares the
        damaged netlist with itself, builds fine and is never caught.
@@ -213,3 +228,35 @@ Review of the constraint tables (2026-12-20)
      - The master-latch fault's build runs through merge and its command is the constraints
        gate, which simulates the kit's own netlist; setup-as-hold is caught by signoff's arcs.
      - signoff's fault stage in CI (signoff/typical.toml, ``[[fault]]``).
+
+Review of the release build (2026-12-20)
+----------------------------------------
+
+The first build of the six cells under the per-table refinement (``make -j8 SPEC=release`` at
+06c50a5) found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - dlclkp_4's enabling setup (GATE pulsing high before CLK): since the transient windows were
+       trimmed, the clock edge's time is a control variable, and the check that the gated clock
+       keeps its level named an undefined variable. Every trial failed, so every setup end landed
+       on the relaxed skew (2000 ps at slews 10 ps / 10 ps).
+     - high
+     - The keep measurement takes the same delay time as the clock-to-output measurement.
+     - tests/unit/bench.test (``bench-clock-gate-1``: the end converges below half the relaxed
+       skew, and the deck names no undefined time).
+   * - V2
+     - A contour point that does not bracket was run again cold with no end to run, which wrote
+       an empty session and stopped the cell's constraint step.
+     - medium
+     - Only constraint ends (setup, hold, recovery, removal) run again; a contour point stays as
+       measured.
+     - tests/unit/refine.test (``refine-retry-2``).

@@ -394,7 +394,7 @@ proc ::bicorner::bench::criterion {ctx tl pin level0 edges crit tstop} {
                 # enters that band to the end
                 set band [expr {$olevel1 ? $ql - $g : $ql + $g}]
                 lappend lines "  let bc_kt = -1" \
-                    "  meas tran bc_kt when v($out)=$band $oedge=1 td=${td}p" \
+                    "  meas tran bc_kt when v($out)=$band $oedge=1 td=$td" \
                     "  let bc_kf = abs(bc_kt) + 1e-12" {  set kfs = "$&bc_kf"} \
                     "  let bc_km = -1" "  meas tran bc_km [expr {$olevel1 ? "min" : "max"}] v($out) from=\$kfs to=$tstop" \
                     "  let bc_ok = bc_ok and (bc_kt gt 0) and (bc_km gt -1) and (abs(bc_km - $ql) le $g + 1e-6)"

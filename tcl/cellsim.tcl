@@ -429,11 +429,14 @@ proc ::bicorner::cellsim::measure {ctx arc wants rundir tag cache contour result
 }
 
 # Returns cold jobs {PAIR WANT {} {}} for the ends of WANTS whose status in MORE is one of STATUSES.
+# Only constraint ends (POL/setup, POL/hold, POL/recovery, POL/removal) run again; a contour point
+# that does not bracket stays as it is.
 proc ::bicorner::cellsim::retry_jobs {more wants statuses} {
     set jobs {}
     dict for {p want} $wants {
         set again {}
         foreach pe [expr {[llength $want] ? $want : [dict keys [dict get $more $p ends]]}] {
+            if {![regexp {^\w+/(setup|hold|recovery|removal)$} $pe]} continue
             if {[dict exists $more $p ends $pe] && [dict get $more $p ends $pe status] in $statuses} { lappend again $pe }
         }
         if {[llength $again]} { lappend jobs [list $p $again {} {}] }

@@ -1,11 +1,8 @@
-# mapping.tcl: the mapping gate (architecture section 8). Yosys synthesises a small design,
-# `dfflibmap -liberty` maps its flip-flops and latches with the written library alone, then
-# `abc -liberty` maps the combinational logic with the kit's Liberty of the same environment.
-# The gate reads `stat` after synth (the generic sequential cells the design needs) and after
-# mapping, and fails when a generic cell remains, when a sequential cell of the mapped design
-# is not a cell of the written library, or when the sequential count changed.
-#
-# Files in OUTDIR: mapping.ys (the script), yosys.log, stat_synth.txt, stat.txt, mapped.v.
+# mapping.tcl: the mapping gate. Each design of tests/cases whose expected cells the spec holds is
+# synthesised by Yosys; flip-flops and latches are mapped by `dfflibmap -liberty` on the written
+# library, an enable bank by `clockgate -liberty` where the design asks for it, and the rest by
+# `abc -liberty` on the kit's Liberty of the environment. A survey run of `dfflibmap -info` and
+# `clockgate` on the written library alone tells which of its cells Yosys can use at all.
 
 namespace eval ::bicorner::mapping {
     # Yosys's generic sequential cell types: gate level ($_DFF_PN0_, $_DLATCH_P_, ...) and
@@ -16,6 +13,19 @@ namespace eval ::bicorner::mapping {
     # Rows of a stat section before its cell list, in Yosys's words.
     variable stat_rows {wires {wire bits} {public wires} {public wire bits} ports {port bits}
         memories {memory bits} processes cells submodules}
+    # The gate's designs (tests/cases/NAME.v), the written cells Yosys is expected to use in each,
+    # and the -min_net_size of its clockgate pass (0: no clockgate pass).
+    variable designs {
+        mapping_small {
+            expect {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1}
+            clockgate 0
+        }
+        mapping_release {
+            expect {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__edfxtp_1
+                sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4}
+            clockgate 4
+        }
+    }
 }
 
 # Returns 1 if NAME is a Yosys generic sequential cell type, else 0.
@@ -119,19 +129,139 @@ proc ::bicorner::mapping::parse_stat {text {name <string>}} {
     return $cells
 }
 
-# Returns the dict CELL -> 1 (sequential: an ff, latch or statetable group) or 0 of every cell
-# of the Liberty file PATH.
+# Returns {rising ICG falling ICG converted N} of the text of one `clockgate` pass TEXT (a
+# `tee -o` file): the ICG cells it selected from the Liberty file ("" for none) and the number
+# of flip-flops it converted. NAME stands for the file in messages. A missing pass header or
+# Converted line, a second pass, or any other line (a Liberty warning among them) is an error
+# naming NAME and the line.
+proc ::bicorner::mapping::parse_clockgate {text {name <string>}} {
+    set out [dict create rising "" falling "" converted -1]
+    set seen 0
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set t [string trim $line]
+        if {$t eq "" || [regexp {^<suppressed ~[0-9]+ debug messages>$} $t]} {
+            continue
+        }
+        if {[regexp {^[0-9]+(\.[0-9]+)*\. Executing CLOCK_GATE pass} $t]} {
+            if {$seen} {
+                error "$name:$n: a second clockgate pass"
+            }
+            set seen 1
+            continue
+        }
+        if {!$seen} {
+            error "$name:$n: unparsed line before the clockgate pass: \"$t\""
+        }
+        if {[regexp {^Selected (rising|falling) edge ICG \\?(\S+) from Liberty file$} $t -> edge cell]} {
+            if {[dict get $out $edge] ne ""} {
+                error "$name:$n: a second $edge edge ICG $cell after [dict get $out $edge]"
+            }
+            dict set out $edge $cell
+            continue
+        }
+        if {[regexp {^Converted ([0-9]+) FFs\.$} $t -> count]} {
+            if {[dict get $out converted] >= 0} {
+                error "$name:$n: a second Converted line"
+            }
+            dict set out converted $count
+            continue
+        }
+        error "$name:$n: unparsed line in the clockgate pass: \"$t\""
+    }
+    if {!$seen} {
+        error "$name: no clockgate pass (no \"Executing CLOCK_GATE pass\" line)"
+    }
+    if {[dict get $out converted] < 0} {
+        error "$name: the clockgate pass has no \"Converted N FFs.\" line (truncated?)"
+    }
+    return $out
+}
+
+# Returns {match {CELL TYPE ...} skip {CELL MESSAGE ...}} of the text of one `debug dfflibmap
+# -info` pass TEXT (a `tee -o` file): the cells it matched to a Yosys cell type, and those it
+# skipped with Yosys's own message. NAME stands for the file in messages. A missing pass header
+# or end (the dfflegalize command line), or any other line, is an error naming NAME and the line.
+proc ::bicorner::mapping::parse_dfflibmap {text {name <string>}} {
+    set match [dict create]
+    set skip [dict create]
+    set state before
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set t [string trim $line]
+        if {$t eq "" || [regexp {^<suppressed ~[0-9]+ debug messages>$} $t]} {
+            continue
+        }
+        if {[regexp {^[0-9]+(\.[0-9]+)*\. Executing DFFLIBMAP pass} $t]} {
+            if {$state ne "before"} {
+                error "$name:$n: a second dfflibmap pass"
+            }
+            set state cells
+            continue
+        }
+        if {$state eq "before"} {
+            error "$name:$n: unparsed line before the dfflibmap pass: \"$t\""
+        }
+        if {$state eq "done"} {
+            error "$name:$n: unparsed line after the dfflibmap pass: \"$t\""
+        }
+        if {$state eq "cells" && [regexp {cell '([^']+)'.* - skipping\.$} $t -> cell]} {
+            dict set skip $cell $t
+            continue
+        }
+        if {$state eq "cells"
+                && [regexp {^cell (\S+) \([^)]*\) is an? [a-z ]+ match for cell type (\$\S+)\.$} $t -> cell type]} {
+            dict lappend match $cell $type
+            continue
+        }
+        if {$state eq "cells" && $t eq "final dff/dlatch cell mappings:"} {
+            set state final
+            continue
+        }
+        if {$state eq "final" && ([regexp {^unmapped dff/dlatch cell: \$\S+$} $t]
+                || [regexp {^\\\S+ _\S+_ \(.*\);$} $t])} {
+            continue
+        }
+        if {$state eq "final" && [string match "dfflegalize command line: *" $t]} {
+            set state done
+            continue
+        }
+        error "$name:$n: unparsed line in the dfflibmap pass: \"$t\""
+    }
+    if {$state eq "before"} {
+        error "$name: no dfflibmap pass (no \"Executing DFFLIBMAP pass\" line)"
+    }
+    if {$state ne "done"} {
+        error "$name: the dfflibmap pass has no dfflegalize command line (truncated?)"
+    }
+    return [dict create match $match skip $skip]
+}
+
+# Returns the dict CELL -> 1 (sequential: an ff, latch or statetable group, or a
+# clock_gating_integrated_cell) or 0 of every cell of the Liberty file PATH.
 proc ::bicorner::mapping::lib_cells {path} {
     variable seq_groups
+    variable lib_cells_seen
     if {![file isfile $path]} {
         error "mapping: Liberty file $path does not exist"
     }
+
+    # the kit's Liberty takes seconds to parse, and every design reads it again
+    file stat $path info
+    set key [list [file normalize $path] $info(mtime) $info(size)]
+    if {[info exists lib_cells_seen] && [dict exists $lib_cells_seen $key]} {
+        return [dict get $lib_cells_seen $key]
+    }
+
     set tree [::bicorner::liberty::read_file $path]
     set out [dict create]
     foreach cell [::bicorner::liberty::find $tree cell] {
         set seq 0
         foreach st [lindex $cell 3] {
-            if {[lindex $st 0] eq "group" && [lindex $st 1] in $seq_groups} {
+            if {([lindex $st 0] eq "group" && [lindex $st 1] in $seq_groups)
+                    || ([lindex $st 0] eq "simple" && [lindex $st 1] eq "clock_gating_integrated_cell")} {
                 set seq 1
             }
         }
@@ -140,6 +270,7 @@ proc ::bicorner::mapping::lib_cells {path} {
     if {![dict size $out]} {
         error "mapping: Liberty file $path holds no cell"
     }
+    dict set lib_cells_seen $key $out
     return $out
 }
 
@@ -157,8 +288,10 @@ proc ::bicorner::mapping::generic_of {counts} {
 # Returns the report {cells COUNTS generic NEEDED written NAMES}: NEEDED the generic sequential
 # cells of stat dict SYNTH (the design after synth), COUNTS the mapped design's stat dict,
 # NAMES the sequential cells of COUNTS, each a cell of LIBCELLS (lib_cells of the written
-# library LIBPATH). KITCELLS is lib_cells of KITLIB. Errors name the cell and the files.
-proc ::bicorner::mapping::judge {synth counts libcells kitcells libpath kitlib} {
+# library LIBPATH). KITCELLS is lib_cells of KITLIB. Every cell of EXPECT must be in COUNTS.
+# ICGS are the clock gates that clockgate placed, left out of the flip-flop and latch count.
+# Errors name the cell and the files.
+proc ::bicorner::mapping::judge {synth counts libcells kitcells libpath kitlib {expect {}} {icgs {}}} {
     set needed [generic_of $synth]
     if {![dict size $needed]} {
         error "mapping: the design has no flip-flop or latch after synth ([dict keys $synth]);\
@@ -182,13 +315,25 @@ proc ::bicorner::mapping::judge {synth counts libcells kitcells libpath kitlib} 
         }
         if {[dict exists $libcells $cell] && [dict get $libcells $cell]} {
             lappend written $cell
-            incr seq $count
+            if {$cell ni $icgs} {
+                incr seq $count
+            }
         } elseif {![dict exists $kitcells $cell]} {
             error "mapping: cell $cell ($count) is in neither $libpath nor $kitlib"
         } elseif {[dict get $kitcells $cell]} {
             error "mapping: sequential cell $cell ($count) is not a cell of the written library\
                 $libpath (it is the kit's, $kitlib)"
         }
+    }
+    set missing {}
+    foreach c $expect {
+        if {![dict exists $counts $c]} {
+            lappend missing $c
+        }
+    }
+    if {[llength $missing]} {
+        error "mapping: the mapped design lacks [join $missing {, }], which Yosys is expected to\
+            use from $libpath (mapped: [join [lmap c $written {string cat $c=[dict get $counts $c]}] { }])"
     }
     if {$seq != $need} {
         error "mapping: the design needs $need flip-flops and latches ([join $needed { }]) but\
@@ -199,9 +344,10 @@ proc ::bicorner::mapping::judge {synth counts libcells kitcells libpath kitlib} 
 
 # Returns the Yosys script text of the gate: DESIGN (Verilog, top module named as the file)
 # mapped with LIBPATH's flip-flops and latches and KITLIB's combinational cells; stat files
-# and the netlist go into OUTDIR. The last stat reads LIBPATH after KITLIB, so that the areas of
-# the cells both name are LIBPATH's.
-proc ::bicorner::mapping::script {libpath kitlib design outdir} {
+# and the netlist go into OUTDIR. With CLOCKGATE above 0, `clockgate -liberty LIBPATH
+# -min_net_size CLOCKGATE` runs before dfflibmap, its output in OUTDIR/clockgate.txt. The last
+# stat reads LIBPATH after KITLIB, so that the areas of the cells both name are LIBPATH's.
+proc ::bicorner::mapping::script {libpath kitlib design outdir {clockgate 0}} {
     set top [file rootname [file tail $design]]
     foreach path [list $libpath $kitlib $design $outdir] {
         if {[regexp {["\n]} $path]} {
@@ -210,12 +356,17 @@ proc ::bicorner::mapping::script {libpath kitlib design outdir} {
     }
     set q [lmap p [list $libpath $kitlib $design \
         [file join $outdir stat_synth.txt] [file join $outdir stat.txt] \
-        [file join $outdir mapped.v]] {string cat \" $p \"}]
-    lassign $q lib kit src synthstat stat netlist
+        [file join $outdir mapped.v] [file join $outdir clockgate.txt]] {string cat \" $p \"}]
+    lassign $q lib kit src synthstat stat netlist gates
+    set gating {}
+    if {$clockgate > 0} {
+        set gating [list "tee -q -o $gates clockgate -liberty $lib -min_net_size $clockgate"]
+    }
     return [join [list \
         "read_verilog $src" \
         "synth -flatten -top $top" \
         "tee -q -o $synthstat stat" \
+        {*}$gating \
         "dfflibmap -liberty $lib" \
         "abc -liberty $kit" \
         "opt_clean" \
@@ -266,12 +417,14 @@ proc ::bicorner::mapping::yosys {scriptfile log libpath} {
     error "mapping: yosys failed: $line (script $scriptfile, log $log)"
 }
 
-# Returns the report {cells {NAME COUNT ...} generic {NAME COUNT ...} written {NAME ...}} of the
-# mapping gate on the written library LIBPATH with the kit's Liberty KITLIB and the Verilog
-# DESIGN (its top module named as the file): cells the mapped design's stat, generic the
-# generic sequential cells it needed after synth, written the written library's cells in it.
-# Writes its files into OUTDIR; any failure is an error (judge, yosys).
-proc ::bicorner::mapping::run {libpath kitlib design outdir} {
+# Returns the report {cells {NAME COUNT ...} generic {NAME COUNT ...} written {NAME ...}
+# clockgate CLOCKGATE} of the mapping gate on the written library LIBPATH with the kit's Liberty
+# KITLIB and the Verilog DESIGN (its top module named as the file): cells the mapped design's
+# stat, generic the generic sequential cells it needed after synth, written the written
+# library's cells in it, CLOCKGATE parse_clockgate of the clockgate pass ({} without one).
+# EXPECT and CLOCKGATE are as in the designs table. Writes its files into OUTDIR; any failure
+# is an error (judge, yosys).
+proc ::bicorner::mapping::run {libpath kitlib design outdir {expect {}} {clockgate 0}} {
     foreach {what path} [list "written library" $libpath "kit library" $kitlib design $design] {
         if {![file isfile $path]} {
             error "mapping: $what $path does not exist"
@@ -282,12 +435,12 @@ proc ::bicorner::mapping::run {libpath kitlib design outdir} {
     set design [file normalize $design]
     set outdir [file normalize $outdir]
     file mkdir $outdir
-    foreach f {stat_synth.txt stat.txt mapped.v yosys.log} {
+    foreach f {stat_synth.txt stat.txt mapped.v yosys.log clockgate.txt} {
         file delete [file join $outdir $f]
     }
     set scriptfile [file join $outdir mapping.ys]
     set f [open $scriptfile w]
-    puts -nonewline $f [script $libpath $kitlib $design $outdir]
+    puts -nonewline $f [script $libpath $kitlib $design $outdir $clockgate]
     close $f
     yosys $scriptfile [file join $outdir yosys.log] $libpath
     set synthfile [file join $outdir stat_synth.txt]
@@ -297,9 +450,178 @@ proc ::bicorner::mapping::run {libpath kitlib design outdir} {
             error "mapping: yosys exited 0 but wrote no $path"
         }
     }
+    set gating {}
+    set icgs {}
+    if {$clockgate > 0} {
+        set gatefile [file join $outdir clockgate.txt]
+        if {![file isfile $gatefile]} {
+            error "mapping: yosys exited 0 but wrote no $gatefile"
+        }
+        set gating [parse_clockgate [slurp $gatefile] $gatefile]
+        set icgs [lsearch -all -inline -not [list [dict get $gating rising] [dict get $gating falling]] ""]
+    }
     set synth [parse_stat [slurp $synthfile] $synthfile]
     set counts [parse_stat [slurp $statfile] $statfile]
     set libcells [lib_cells $libpath]
     set kitcells [lib_cells $kitlib]
-    return [judge $synth $counts $libcells $kitcells $libpath $kitlib]
+    set r [judge $synth $counts $libcells $kitcells $libpath $kitlib $expect $icgs]
+    dict set r clockgate $gating
+    return $r
+}
+
+# Returns {dfflibmap DFF clockgate GATE}: parse_dfflibmap and parse_clockgate of one Yosys run of
+# `debug dfflibmap -info` and `clockgate` on the written library LIBPATH alone, no design read.
+# Writes survey.ys, yosys.log, dfflibmap.txt and clockgate.txt into OUTDIR.
+proc ::bicorner::mapping::survey {libpath outdir} {
+    if {![file isfile $libpath]} {
+        error "mapping: written library $libpath does not exist"
+    }
+    set libpath [file normalize $libpath]
+    set outdir [file normalize $outdir]
+    foreach path [list $libpath $outdir] {
+        if {[regexp {["\n]} $path]} {
+            error "mapping: path \"$path\" holds a quote or a newline, which a Yosys script cannot carry"
+        }
+    }
+    file mkdir $outdir
+    set dfffile [file join $outdir dfflibmap.txt]
+    set gatefile [file join $outdir clockgate.txt]
+    foreach path [list $dfffile $gatefile [file join $outdir yosys.log]] {
+        file delete $path
+    }
+    set scriptfile [file join $outdir survey.ys]
+    set f [open $scriptfile w]
+    puts $f "tee -q -o \"$dfffile\" debug dfflibmap -info -liberty \"$libpath\""
+    puts $f "tee -q -o \"$gatefile\" clockgate -liberty \"$libpath\""
+    close $f
+    yosys $scriptfile [file join $outdir yosys.log] $libpath
+    foreach path [list $dfffile $gatefile] {
+        if {![file isfile $path]} {
+            error "mapping: yosys exited 0 but wrote no $path"
+        }
+    }
+    return [dict create dfflibmap [parse_dfflibmap [slurp $dfffile] $dfffile] \
+        clockgate [parse_clockgate [slurp $gatefile] $gatefile]]
+}
+
+# Returns {can {CELL HOW ...} cannot {CELL REASON ...}} for the sequential cells of LIBCELLS
+# (lib_cells of the written library) by SURVEY (survey's dict): HOW names the pass that can use
+# the cell, REASON quotes dfflibmap's own message where it gives one.
+proc ::bicorner::mapping::usable {libcells survey} {
+    set match [dict get $survey dfflibmap match]
+    set skip [dict get $survey dfflibmap skip]
+    set gating [dict get $survey clockgate]
+    set can [dict create]
+    set cannot [dict create]
+    dict for {cell seq} $libcells {
+        if {!$seq} {
+            continue
+        }
+        if {[dict exists $match $cell]} {
+            dict set can $cell "dfflibmap -liberty ([join [dict get $match $cell] {, }])"
+        } elseif {$cell eq [dict get $gating rising]} {
+            dict set can $cell "clockgate -liberty (rising edge ICG)"
+        } elseif {$cell eq [dict get $gating falling]} {
+            dict set can $cell "clockgate -liberty (falling edge ICG)"
+        } elseif {[dict exists $skip $cell]} {
+            dict set cannot $cell "dfflibmap skips it (\"[dict get $skip $cell]\") and clockgate\
+                does not select it as an ICG"
+        } else {
+            dict set cannot $cell "dfflibmap -info finds no cell type for it and clockgate does\
+                not select it as an ICG"
+        }
+    }
+    return [dict create can $can cannot $cannot]
+}
+
+# Returns {run {DESIGN ...} skip {DESIGN {CELL ...} ...}}: the designs of the table DESIGNS whose
+# expected cells are all in the list CELLS (the spec's cells), and the others with the expected
+# cells that CELLS lacks, both in the table's order.
+proc ::bicorner::mapping::select {cells designs} {
+    set run {}
+    set skip [dict create]
+    dict for {design d} $designs {
+        set missing {}
+        foreach c [dict get $d expect] {
+            if {$c ni $cells} {
+                lappend missing $c
+            }
+        }
+        if {[llength $missing]} {
+            dict set skip $design $missing
+        } else {
+            lappend run $design
+        }
+    }
+    return [dict create run $run skip $skip]
+}
+
+# Returns PATH relative to the project root when it lies under it, else PATH.
+proc ::bicorner::mapping::shown {path} {
+    set root [file normalize $::bicorner::root]
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Returns the report lines of the mapping gate on the written library LIBPATH (the spec's cells
+# CELLS) with the kit's Liberty KITLIB, and writes them to OUTDIR/report.txt: the survey's
+# usable and unusable cells, then each design of DESIGNS (the designs table by default, files
+# tests/cases/DESIGN.v) that select runs, into OUTDIR/DESIGN, and each it does not run. A design
+# that fails, or no design to run, is an error; an earlier report is removed first so that a
+# failed run leaves none.
+proc ::bicorner::mapping::gate {cells libpath kitlib outdir {designs {}}} {
+    if {![dict size $designs]} {
+        set designs $::bicorner::mapping::designs
+    }
+    set report [file join $outdir report.txt]
+    file delete $report
+    set chosen [select $cells $designs]
+    if {![llength [dict get $chosen run]]} {
+        set why [lmap {d m} [dict get $chosen skip] {string cat "$d.v lacks [join $m {, }]"}]
+        error "mapping: no design of the gate can run on the spec's cells ([join $why {; }])"
+    }
+    set lines [list "mapping gate: [shown $libpath], combinational cells from [shown $kitlib]"]
+
+    # what Yosys can use
+    set use [usable [lib_cells $libpath] [survey $libpath [file join $outdir survey]]]
+    dict for {cell how} [dict get $use can] {
+        lappend lines "Yosys can use $cell through $how"
+    }
+    dict for {cell why} [dict get $use cannot] {
+        lappend lines "Yosys cannot use $cell: $why"
+    }
+
+    # designs
+    foreach design [dict get $chosen run] {
+        set d [dict get $designs $design]
+        set file [file join $::bicorner::root tests cases $design.v]
+        if {[catch {run $libpath $kitlib $file [file join $outdir $design] \
+                [dict get $d expect] [dict get $d clockgate]} r]} {
+            regsub {^mapping: } $r {} r
+            error "mapping: design [shown $file]: $r"
+        }
+        lappend lines "design [shown $file]: expected [join [dict get $d expect] {, }]"
+        if {[dict get $d clockgate] > 0} {
+            set g [dict get $r clockgate]
+            set icgs [lsearch -all -inline -not [list [dict get $g rising] [dict get $g falling]] ""]
+            lappend lines "  clockgate -min_net_size [dict get $d clockgate]: [dict get $g converted]\
+                flip-flops behind [join $icgs {, }]"
+        }
+        dict for {c n} [dict get $r cells] {
+            lappend lines "  $c $n"
+        }
+        lappend lines "  written cells used: [join [dict get $r written] {, }]"
+    }
+    dict for {design missing} [dict get $chosen skip] {
+        lappend lines "design tests/cases/$design.v not run: the spec lacks [join $missing {, }]"
+    }
+
+    file mkdir $outdir
+    set f [open $report w]
+    puts $f [join $lines \n]
+    close $f
+    return $lines
 }

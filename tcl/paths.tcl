@@ -1,8 +1,7 @@
-# paths.tcl: the paths gate (architecture section 8). A chain of the library's own cells, a
-# launching sky130_fd_sc_hd__dfrtp_2, two sky130_fd_sc_hd__dlxtn_1 held transparent and a
-# capturing dfrtp_2, is timed by OpenSTA on the written Liberty and simulated in ngspice on the
-# kit's cell netlists. The arrival of each edge at each stage output and at the capturing D pin,
-# from the CLK 50% crossing, must lie within 10% of ngspice's.
+# paths.tcl: the paths gate (architecture section 8). Each case is a small design of the
+# library's own cells, timed by OpenSTA on the written Liberty and simulated in ngspice on the
+# kit's cell netlists. The arrival of each edge at each compared pin, from the clock port's 50%
+# crossing, must lie within 10% of ngspice's. A case runs when the spec holds all its cells.
 
 namespace eval ::bicorner::paths {
     namespace path ::bicorner
@@ -10,45 +9,140 @@ namespace eval ::bicorner::paths {
     variable limit 0.10
     # A relative error at the limit to within this fraction of it passes (floating point).
     variable epsilon 1e-9
-    # The chain: INSTANCE CELL {PIN NET ...}. It does not invert: dfrtp_2 Q follows D and
-    # dlxtn_1 D->Q is positive_unate, so a rising D of ff1 arrives as a rise at every stage.
-    variable instances {
-        ff1  sky130_fd_sc_hd__dfrtp_2 {CLK clk D d RESET_B rst_n Q n1}
-        lat1 sky130_fd_sc_hd__dlxtn_1 {D n1 GATE_N gn Q n2}
-        lat2 sky130_fd_sc_hd__dlxtn_1 {D n2 GATE_N gn Q n3}
-        ff2  sky130_fd_sc_hd__dfrtp_2 {CLK clk D n3 RESET_B rst_n Q q}
-    }
-    variable module paths_chain
-    variable inputs {clk d rst_n gn}
-    variable outputs {q}
-    # Constant ports: set_case_analysis in OpenSTA, a DC source in ngspice. RESET_B high keeps
-    # the flops out of reset; GATE_N low holds the latches transparent.
-    variable ties {rst_n 1 gn 0}
-    # Compared pins in path order, each with its net; ff2/D shares net n3 with lat2/Q.
-    variable stages {ff1/Q n1 lat1/Q n2 lat2/Q n3 ff2/D n3}
-    variable edges {rise fall}
-    variable launch ff1/CLK
-    variable startpoint ff1
-    variable endpoint ff2
-    # Extra loads (F): set_load in OpenSTA, a capacitor in ngspice; both lie between index_2
-    # points of the kit's delay grid, as do the pin loads alone.
-    variable loads {n1 4e-15 n3 15e-15}
-    # The clock port, its input transition and its period (s).
-    variable clock {port clk transition 0.1e-9 period 10e-9}
-    # ngspice timeline (s): 50% times of the edges of each PWL port from level 0. CLK rises at
-    # 1 ns (the flops take D = 0), 5 ns (D = 1 launched) and 9 ns (D = 0 launched); each edge
-    # of the gate is measured after its td, which lies inside the CLK low phase before the
-    # launching rise.
-    variable timeline {
-        waves {clk {1e-9 3e-9 5e-9 7e-9 9e-9} d {2.5e-9 6.5e-9}}
-        td {rise 4e-9 fall 8e-9}
-        tstep 50e-12
-        tstop 12e-9
-    }
     # ngspice options of the session (as the delay tables' sessions: tcl/cellsim.tcl).
     variable options "trtol=1 reltol=1e-5"
-    # Digits of OpenSTA's report_checks.
+    # Digits of OpenSTA's reports.
     variable digits 6
+    # The cases, each a dict:
+    #   title      the case's name in reports and the deck's title line
+    #   instances  INSTANCE CELL {PIN NET ...}
+    #   ties       constant ports: set_case_analysis in OpenSTA, a DC source in ngspice
+    #   stages     compared pins in path order, each with its net
+    #   loads      extra loads (F): set_load in OpenSTA, a capacitor in ngspice
+    #   launch     the clock pin whose row must lie at the clock edge with the input transition
+    #   through    pins every OpenSTA path must pass, with the clock's edge
+    #   checks     the report_checks path, rising and falling, to the pin `to`
+    #   paths      PIN EDGE timed by report_path after the report_checks
+    #   triggers   "STAGE EDGE" timed from the clock's fall (all others from its rise)
+    #   timeline   ngspice: 50% times of the edges of each PWL port from level 0, each
+    #              measurement's td ("STAGE EDGE", else EDGE), tstep and tstop (s)
+    variable cases {
+        chain {
+            title chain
+            module paths_chain
+            instances {
+                ff1  sky130_fd_sc_hd__dfrtp_2 {CLK clk D d RESET_B rst_n Q n1}
+                lat1 sky130_fd_sc_hd__dlxtn_1 {D n1 GATE_N gn Q n2}
+                lat2 sky130_fd_sc_hd__dlxtn_1 {D n2 GATE_N gn Q n3}
+                ff2  sky130_fd_sc_hd__dfrtp_2 {CLK clk D n3 RESET_B rst_n Q q}
+            }
+            inputs {clk d rst_n gn}
+            outputs {q}
+            ties {rst_n 1 gn 0}
+            stages {ff1/Q n1 lat1/Q n2 lat2/Q n3 ff2/D n3}
+            loads {n1 4e-15 n3 15e-15}
+            clock {port clk transition 0.1e-9 period 10e-9}
+            launch ff1/CLK
+            through {}
+            checks {start ff1 end ff2 to ff2/D format full}
+            paths {}
+            triggers {}
+            timeline {
+                waves {clk {1e-9 3e-9 5e-9 7e-9 9e-9} d {2.5e-9 6.5e-9}}
+                td {rise 4e-9 fall 8e-9}
+                tstep 50e-12
+                tstop 12e-9
+            }
+        }
+        gated_clock {
+            title {gated clock}
+            module paths_gated
+            instances {
+                cg  sky130_fd_sc_hd__dlclkp_4 {CLK clk GATE en GCLK gclk}
+                sff sky130_fd_sc_hd__sdfrtp_1 {CLK gclk D d SCD scd SCE sce RESET_B rst_n Q n1}
+                fsb sky130_fd_sc_hd__dfsbp_1 {CLK gclk D n1 SET_B set_n Q q Q_N qn}
+            }
+            inputs {clk d en scd sce rst_n set_n}
+            outputs {q qn}
+            ties {en 1 scd 0 sce 0 rst_n 1 set_n 1}
+            stages {cg/GCLK gclk sff/Q n1 fsb/D n1 fsb/Q q fsb/Q_N qn}
+            loads {gclk 6e-15 n1 4e-15 q 6e-15 qn 15e-15}
+            clock {port clk transition 0.1e-9 period 10e-9}
+            launch clk
+            through {cg/CLK cg/GCLK}
+            checks {start sff end fsb to fsb/D format full_clock_expanded}
+            paths {cg/GCLK rise cg/GCLK fall fsb/Q rise fsb/Q fall fsb/Q_N rise fsb/Q_N fall}
+            triggers {{cg/GCLK fall} fall}
+            timeline {
+                waves {clk {1e-9 3e-9 5e-9 7e-9 9e-9 11e-9 13e-9} d {2.5e-9 6.5e-9}}
+                td {
+                    {cg/GCLK rise} 4e-9 {cg/GCLK fall} 6e-9 {sff/Q rise} 4e-9 {sff/Q fall} 8e-9
+                    {fsb/D rise} 4e-9 {fsb/D fall} 8e-9 {fsb/Q rise} 8e-9 {fsb/Q fall} 12e-9
+                    {fsb/Q_N rise} 12e-9 {fsb/Q_N fall} 8e-9
+                }
+                tstep 50e-12
+                tstop 16e-9
+            }
+        }
+    }
+}
+
+# The chain does not invert: dfrtp_2 Q follows D and dlxtn_1 D->Q is positive_unate, so a
+# rising D of ff1 arrives as a rise at every stage. RESET_B high keeps the flops out of reset
+# and GATE_N low holds the latches transparent. The clock rises at 1 ns (the flops take
+# D = 0), 5 ns (D = 1 launched) and 9 ns (D = 0 launched); each edge is measured after its td,
+# which lies in the clock's low phase before the launching rise.
+#
+# In the gated clock case GATE high enables dlclkp_4, so GCLK follows CLK into both flops. The
+# clock rises at 1, 5, 9 and 13 ns. sff takes D = 0 at 1 ns and launches the rise of n1 at 5 ns
+# and its fall at 9 ns; fsb takes n1 = 0 at 5 ns, so Q rises (Q_N falls) at 9 ns and falls
+# (Q_N rises) at 13 ns. GCLK falls are timed from the clock's fall at 7 ns.
+#
+# Every extra load, and every pin load alone, lies between index_2 points of the kit's delay
+# tables of the driving cell.
+
+# Returns the case dict of NAME.
+proc ::bicorner::paths::case {name} {
+    variable cases
+    if {![dict exists $cases $name]} {
+        error "paths: no case $name (cases: [join [dict keys $cases] {, }])"
+    }
+    return [dict get $cases $name]
+}
+
+# Returns the cells of CASE, each once, in instance order.
+proc ::bicorner::paths::case_cells {case} {
+    set out {}
+    foreach {inst cell conn} [dict get $case instances] {
+        if {$cell ni $out} { lappend out $cell }
+    }
+    return $out
+}
+
+# Returns {run {NAME ...} skipped {NAME REASON ...}} of the cases for the spec's cells CELLS: a
+# case runs when CELLS hold all of its cells. SPECFILE names the spec in the error raised when
+# no case runs.
+proc ::bicorner::paths::select {cells specfile} {
+    variable cases
+    set run {}
+    set skipped {}
+    set needs {}
+    dict for {name case} $cases {
+        set missing {}
+        foreach c [case_cells $case] {
+            if {$c ni $cells} { lappend missing $c }
+        }
+        if {[llength $missing]} {
+            dict set skipped $name "the spec holds no [join $missing {, }]"
+        } else {
+            lappend run $name
+        }
+        lappend needs "[dict get $case title] needs [join [case_cells $case] {, }]"
+    }
+    if {![llength $run]} {
+        error "paths: $specfile holds the cells of no case of the gate ([join $needs {; }])"
+    }
+    return [dict create run $run skipped $skipped]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -99,26 +193,25 @@ proc ::bicorner::paths::compare {sta spice limit} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# The chain as Verilog, SDC and the OpenSTA script
+# The case as Verilog, SDC and the OpenSTA script
 
-# Returns the structural Verilog text of the chain.
-proc ::bicorner::paths::verilog {} {
-    variable instances
-    variable module
-    variable inputs
-    variable outputs
+# Returns the structural Verilog text of CASE.
+proc ::bicorner::paths::verilog {case} {
+    set module [dict get $case module]
+    set inputs [dict get $case inputs]
+    set outputs [dict get $case outputs]
     set ports [concat $inputs $outputs]
     set wires {}
-    foreach {inst cell conn} $instances {
+    foreach {inst cell conn} [dict get $case instances] {
         foreach {pin net} $conn {
             if {$net ni $ports && $net ni $wires} { lappend wires $net }
         }
     }
-    set out [list "// $module: the paths gate's chain (tcl/paths.tcl)" \
+    set out [list "// $module: the paths gate's case [dict get $case title] (tcl/paths.tcl)" \
         "module $module ([join $ports {, }]);" \
         "  input [join $inputs {, }];" "  output [join $outputs {, }];" \
         "  wire [join $wires {, }];"]
-    foreach {inst cell conn} $instances {
+    foreach {inst cell conn} [dict get $case instances] {
         set pins [lmap {pin net} $conn {string cat .$pin ($net)}]
         lappend out "  $cell $inst ([join $pins {, }]);"
     }
@@ -126,24 +219,22 @@ proc ::bicorner::paths::verilog {} {
     return [join $out \n]\n
 }
 
-# Returns the SDC text of the chain under Liberty header HEADER (its time and cap units).
-proc ::bicorner::paths::sdc {header} {
-    variable clock
-    variable ties
-    variable loads
+# Returns the SDC text of CASE under Liberty header HEADER (its time and cap units).
+proc ::bicorner::paths::sdc {case header} {
+    set clock [dict get $case clock]
     set ts [dict get $header time_scale]
     set cs [dict get $header cap_scale]
     set p [dict get $clock port]
-    set out [list "# paths gate: clock, constants and loads of the chain (tcl/paths.tcl);\
-            times in [dict get $header time_unit], capacitances in units of\
+    set out [list "# paths gate: clock, constants and loads of the case [dict get $case title]\
+            (tcl/paths.tcl); times in [dict get $header time_unit], capacitances in units of\
             [dict get $header capacitive_load_unit]" \
         "create_clock -name $p -period [unit [dict get $clock period] $ts] \[get_ports $p\]" \
         "set_propagated_clock \[get_clocks $p\]" \
         "set_input_transition [unit [dict get $clock transition] $ts] \[get_ports $p\]"]
-    foreach {port level} $ties {
+    foreach {port level} [dict get $case ties] {
         lappend out "set_case_analysis $level \[get_ports $port\]"
     }
-    foreach {net c} $loads {
+    foreach {net c} [dict get $case loads] {
         lappend out "set_load [unit $c $cs] \[get_nets $net\]"
     }
     return [join $out \n]\n
@@ -154,18 +245,28 @@ proc ::bicorner::paths::unit {value scale} {
     return [format %.10g [expr {$value / $scale}]]
 }
 
-# Returns the OpenSTA script that reads LIBPATH, VERILOG and SDC and reports the worst rising
-# and falling path to the capturing D pin, each after a `BC report=EDGE` line, then `BC end`.
-proc ::bicorner::paths::sta_script {libpath verilog sdc} {
-    variable module
-    variable endpoint
+# Returns the OpenSTA script of CASE that reads LIBPATH, VERILOG and SDC and reports the worst
+# rising and falling path to the case's checked pin, each after a `BC report=EDGE` line, then
+# each of the case's report_path pins after a `BC path=PIN EDGE` line, then `BC end`.
+proc ::bicorner::paths::sta_script {case libpath verilog sdc} {
     variable digits
+    set to [dict get $case checks to]
+    set format [dict get $case checks format]
     set out [list "# paths gate: OpenSTA script (tcl/paths.tcl)" \
-        [list read_liberty $libpath] [list read_verilog $verilog] "link_design $module" \
+        [list read_liberty $libpath] [list read_verilog $verilog] "link_design [dict get $case module]" \
         [list read_sdc $sdc]]
     foreach edge {rise fall} {
         lappend out "puts \"BC report=$edge\"" \
-            "report_checks -path_delay max -${edge}_to \[get_pins $endpoint/D\] -format full\
+            "report_checks -path_delay max -${edge}_to \[get_pins $to\] -format $format\
+                -fields {slew cap input_pins} -digits $digits"
+    }
+    if {[llength [dict get $case paths]]} {
+        # OpenSTA 3.1's report_path prints nothing until a report_checks has found the arrivals
+        lappend out "# report_path reads the arrivals that report_checks found above"
+    }
+    foreach {pin edge} [dict get $case paths] {
+        lappend out "puts \"BC path=$pin $edge\"" \
+            "report_path -max \[get_pins $pin\] $edge -format full_clock_expanded\
                 -fields {slew cap input_pins} -digits $digits"
     }
     lappend out "puts \"BC end\""
@@ -250,11 +351,13 @@ proc ::bicorner::paths::pin_desc {desc} {
     return [list [expr {$mark eq "^" ? "rise" : "fall"}] $pin $cell]
 }
 
-# Returns 1 when the row description DESC is one report_checks prints beside a path's pins.
+# Returns 1 when the row description DESC is one report_checks or report_path prints beside a
+# path's pins.
 proc ::bicorner::paths::known_desc {desc} {
     foreach re {
         {^clock \S+ \((rise|fall) edge\)$}
         {^clock network delay \((propagated|ideal)\)$}
+        {^clock source latency$}
         {^clock reconvergence pessimism$}
         {^library (setup|hold) time$}
         {^data (arrival|required) time$}
@@ -265,13 +368,16 @@ proc ::bicorner::paths::known_desc {desc} {
     return 0
 }
 
-# Returns a dict {rise REPORT fall REPORT warnings {LINE ...}} of the reports in the OpenSTA log
-# TEXT (read from LOG), one per `BC report=EDGE` line: REPORT {start INST end INST line N rows
-# {ROW ...}}, ROW a dict {pin edge cap slew delay time line} of each pin of the data arrival
-# part. Every line must parse: a report without its path or slack, a line no pattern takes,
-# an Error line or a missing `BC end` fails naming LOG and the line.
+# Returns a dict {reports {KEY REPORT} warnings {LINE ...} end N} of the sections in the
+# OpenSTA log TEXT (read from LOG), N the line of `BC end`. KEY is rise or fall for each `BC
+# report=EDGE` line (report_checks) and "PIN EDGE" for each `BC path=PIN EDGE` line
+# (report_path). REPORT is {kind check|path pin PIN edge EDGE start INST end INST line N clock
+# {name C edge E time T line N} rows {ROW ...}}, ROW a dict {pin edge cap slew delay time line}
+# of each pin of the data arrival part, clock the first clock edge row of that part. Every line
+# must parse: a report without its path or slack, a report_path section without a path, a line
+# no pattern takes, an Error line or a missing `BC end` fails naming LOG and the line.
 proc ::bicorner::paths::parse_sta {text log} {
-    set p [dict create state outside edge "" cols {} reports {} warnings {} ended 0]
+    set p [dict create state outside key "" cols {} reports {} warnings {} ended 0]
     set n 0
     foreach line [split $text \n] {
         incr n
@@ -292,8 +398,7 @@ proc ::bicorner::paths::parse_sta {text log} {
             }
         }
     }
-    dict set reports warnings [dict get $p warnings]
-    return $reports
+    return [dict create reports $reports warnings [dict get $p warnings] end [dict get $p ended]]
 }
 
 # Returns the parser state P after line LINE (number N, named WHERE in errors) of the log.
@@ -302,19 +407,23 @@ proc ::bicorner::paths::sta_line {p line where n} {
     if {[dict get $p ended] && $t ne ""} {
         error "paths: OpenSTA log $where follows `BC end`: \"$t\""
     }
-    if {[regexp {^BC report=(rise|fall)$} $t -> e] || $t eq "BC end"} {
-        set edge [dict get $p edge]
-        if {$edge ne "" && [dict get $p state] ne "done"} {
-            error "paths: OpenSTA report $edge ends at $where before its slack line"
-        }
+    set kind ""
+    if {[regexp {^BC report=(rise|fall)$} $t -> e]} {
+        lassign [list check $e "" $e] kind key pin edge
+    } elseif {[regexp {^BC path=(\S+) (rise|fall)$} $t -> pin edge]} {
+        lassign [list path [list $pin $edge]] kind key
+    }
+    if {$kind ne "" || $t eq "BC end"} {
+        close_section $p $where
         if {$t eq "BC end"} {
-            dict set p ended 1
-        } elseif {[dict exists $p reports $e]} {
-            error "paths: OpenSTA log $where: report $e given twice"
+            dict set p ended $n
+        } elseif {[dict exists $p reports $key]} {
+            error "paths: OpenSTA log $where: report $key given twice"
         } else {
-            dict set p edge $e
+            dict set p key $key
             dict set p state head
-            dict set p reports $e [dict create start "" end "" line $n rows {}]
+            dict set p reports $key [dict create kind $kind pin $pin edge $edge start "" end "" \
+                line $n clock {} rows {}]
         }
         return $p
     }
@@ -342,15 +451,32 @@ proc ::bicorner::paths::sta_line {p line where n} {
     }
 }
 
+# Fails when the section open in the parser state P, which a marker at WHERE closes, is not
+# complete: a report_checks section must have reached its slack line, a report_path section
+# its path rows.
+proc ::bicorner::paths::close_section {p where} {
+    set key [dict get $p key]
+    if {$key eq ""} return
+    set rep [dict get $p reports $key]
+    if {[dict get $rep kind] eq "check"} {
+        if {[dict get $p state] ne "done"} {
+            error "paths: OpenSTA report $key ends at $where before its slack line"
+        }
+    } elseif {[dict get $p state] ne "arrival" || ![llength [dict get $rep rows]]} {
+        error "paths: OpenSTA report_path $key (line [dict get $rep line]) ends at $where without\
+            a path"
+    }
+}
+
 # Returns the parser state P after the report header line LINE (WHERE in errors).
 proc ::bicorner::paths::head_line {p line where} {
     set t [string trim $line]
-    set edge [dict get $p edge]
+    set key [dict get $p key]
     if {$t eq "No paths found."} {
-        error "paths: OpenSTA report $edge finds no path ($where)"
+        error "paths: OpenSTA report $key finds no path ($where)"
     }
     if {[regexp {^(Startpoint|Endpoint): (\S+) \(.*\)$} $t -> what inst]} {
-        dict set p reports $edge [expr {$what eq "Startpoint" ? "start" : "end"}] $inst
+        dict set p reports $key [expr {$what eq "Startpoint" ? "start" : "end"}] $inst
         return $p
     }
     if {[regexp {^Path (Group|Type): \S+$} $t]} { return $p }
@@ -364,7 +490,8 @@ proc ::bicorner::paths::head_line {p line where} {
 }
 
 # Returns the parser state P after the path table line LINE (number N, WHERE in errors): a pin
-# row of the data arrival part is kept; the data arrival time and the slack move the state on.
+# row and the first clock edge row of the data arrival part are kept; the data arrival time
+# and the slack move the state on.
 proc ::bicorner::paths::table_line {p line where n} {
     set t [string trim $line]
     if {[regexp {^-+$} $t]} { return $p }
@@ -374,19 +501,23 @@ proc ::bicorner::paths::table_line {p line where n} {
     }
     set desc [dict get $r desc]
     set state [dict get $p state]
+    set key [dict get $p key]
     set pd [pin_desc $desc]
     if {[llength $pd]} {
         if {$state eq "arrival"} {
-            set edge [dict get $p edge]
-            set rows [dict get $p reports $edge rows]
+            set rows [dict get $p reports $key rows]
             lappend rows [dict create pin [lindex $pd 1] edge [lindex $pd 0] cap [dict get $r cap] \
                 slew [dict get $r slew] delay [dict get $r delay] time [dict get $r time] line $n]
-            dict set p reports $edge rows $rows
+            dict set p reports $key rows $rows
         }
         return $p
     }
     if {![known_desc $desc]} {
         error "paths: OpenSTA log $where: unknown path row \"$desc\""
+    }
+    if {$state eq "arrival" && ![dict size [dict get $p reports $key clock]]
+            && [regexp {^clock (\S+) \((rise|fall) edge\)$} $desc -> name edge]} {
+        dict set p reports $key clock [dict create name $name edge $edge time [dict get $r time] line $n]
     }
     if {$desc eq "data arrival time" && $state eq "arrival"} {
         dict set p state required
@@ -399,61 +530,142 @@ proc ::bicorner::paths::table_line {p line where n} {
     return $p
 }
 
-# Returns a dict {"STAGE EDGE" ROW} of every stage and edge from the parsed reports REPORTS
-# (parse_sta), after checking the path's start and end instances and the launching clock pin
-# (time 0, slew TRANSITION in library units); a stage or edge absent from the reports fails.
-proc ::bicorner::paths::sta_rows {reports log transition} {
-    variable stages
-    variable edges
-    variable launch
-    variable startpoint
-    variable endpoint
+# Returns a dict {"STAGE EDGE" ROW} of every stage and edge of CASE from the parsed log PARSED
+# (parse_sta), ROW with its arrival from the clock edge and that edge (arrival, clock). Each
+# section is checked first: the report_checks path's start and end instances, the report_path
+# path's last pin, the launching clock pin (at the clock edge, slew TRANSITION in library
+# units), the pins every path must pass and the times adding up row by row. A stage or edge
+# absent from the reports, or timed from the other clock edge than ngspice's, fails.
+proc ::bicorner::paths::sta_rows {case parsed log transition} {
     variable digits
     set tol [expr {pow(10, -$digits)}]
-    set found {}
-    foreach e {rise fall} {
-        set rep [dict get $reports $e]
-        if {[dict get $rep start] ne $startpoint || [dict get $rep end] ne $endpoint} {
-            error "paths: OpenSTA report $e ($log line [dict get $rep line]) runs from\
-                [dict get $rep start] to [dict get $rep end], not from $startpoint to $endpoint"
+    set reports [dict get $parsed reports]
+    set launch [dict get $case launch]
+    set keys {rise fall}
+    foreach {pin e} [dict get $case paths] { lappend keys [list $pin $e] }
+    dict for {key rep} $reports {
+        if {$key ni $keys} {
+            error "paths: OpenSTA log $log line [dict get $rep line]: report $key is not one of the\
+                case [dict get $case title]"
         }
-        set clk {}
-        foreach r [dict get $rep rows] {
-            set pin [dict get $r pin]
-            if {$pin eq $launch} {
-                set clk $r
-                continue
+    }
+    set found {}
+    foreach key $keys {
+        if {![dict exists $reports $key]} {
+            error "paths: OpenSTA log $log has no report_path $key: no `BC path=$key` line before\
+                `BC end` at line [dict get $parsed end]"
+        }
+        set rep [dict get $reports $key]
+        set kind [dict get $rep kind]
+        set what [expr {$kind eq "check" ? "report $key" : "report_path $key"}]
+        set where "$log line [dict get $rep line]"
+        set rows [dict get $rep rows]
+
+        # path ends
+        if {$kind eq "check"} {
+            set want [list [dict get $case checks start] [dict get $case checks end]]
+            if {[list [dict get $rep start] [dict get $rep end]] ne $want} {
+                error "paths: OpenSTA $what ($where) runs from [dict get $rep start] to\
+                    [dict get $rep end], not from [lindex $want 0] to [lindex $want 1]"
             }
-            set key [list $pin [dict get $r edge]]
-            if {[dict exists $found $key]} {
-                set old [dict get $found $key]
-                if {abs([dict get $old time] - [dict get $r time]) > $tol} {
-                    error "paths: OpenSTA gives $key two arrivals: [dict get $old time] ($log line\
-                        [dict get $old line]) and [dict get $r time] ($log line [dict get $r line])"
+        } else {
+            set last [lindex $rows end]
+            if {[dict get $last pin] ne [dict get $rep pin] || [dict get $last edge] ne [dict get $rep edge]} {
+                error "paths: OpenSTA $what ($log line [dict get $last line]) ends at\
+                    [dict get $last pin] [dict get $last edge], not at $key"
+            }
+        }
+
+        # launching clock pin
+        set clk [dict get $rep clock]
+        if {![dict size $clk]} {
+            error "paths: OpenSTA $what ($where) has no clock edge row"
+        }
+        set ce [dict get $clk edge]
+        set ct [dict get $clk time]
+        set li [row_index $rows $launch 0]
+        if {$li < 0} {
+            error "paths: OpenSTA $what ($where) has no row for $launch"
+        }
+        set lr [lindex $rows $li]
+        if {[dict get $lr edge] ne $ce || abs([dict get $lr time] - $ct) > $tol
+                || [dict get $lr slew] eq "" || abs([dict get $lr slew] - $transition) > $tol} {
+            error "paths: OpenSTA $what ($log line [dict get $lr line]): $launch is not a $ce\
+                at time [format %g $ct] with slew $transition (the clock's input transition)"
+        }
+
+        # pins every path passes
+        set at $li
+        foreach pin [dict get $case through] {
+            set i [row_index $rows $pin [expr {$at + 1}]]
+            if {$i < 0 || [dict get [lindex $rows $i] edge] ne $ce} {
+                error "paths: OpenSTA $what ($where) does not pass $pin ($ce) after\
+                    [dict get [lindex $rows $at] pin]"
+            }
+            set at $i
+        }
+
+        # each row's time is the previous row's plus its delay
+        set prev $lr
+        foreach r [lrange $rows $li+1 end] {
+            set d [dict get $r delay]
+            if {![string is double -strict $d]
+                    || abs([dict get $r time] - [dict get $prev time] - $d) > 2 * $tol} {
+                error "paths: OpenSTA $what ($log line [dict get $r line]): time [dict get $r time]\
+                    at [dict get $r pin] is not [dict get $prev time] at [dict get $prev pin] plus\
+                    the delay \"$d\""
+            }
+            set prev $r
+        }
+
+        foreach r [lrange $rows $li+1 end] {
+            dict set r arrival [expr {[dict get $r time] - $ct}]
+            dict set r clock $ce
+            set k [list [dict get $r pin] [dict get $r edge]]
+            if {[dict exists $found $k]} {
+                set old [dict get $found $k]
+                if {abs([dict get $old arrival] - [dict get $r arrival]) > 2 * $tol
+                        || [dict get $old clock] ne $ce} {
+                    error "paths: OpenSTA gives $k two arrivals: [format %.6f [dict get $old arrival]]\
+                        from the clock's [dict get $old clock] ($log line [dict get $old line]) and\
+                        [format %.6f [dict get $r arrival]] from its $ce ($log line [dict get $r line])"
                 }
                 continue
             }
-            dict set found $key $r
-        }
-        if {![dict size $clk]} {
-            error "paths: OpenSTA report $e ($log line [dict get $rep line]) has no row for $launch"
-        }
-        if {[dict get $clk edge] ne "rise" || abs([dict get $clk time]) > $tol
-                || [dict get $clk slew] eq "" || abs([dict get $clk slew] - $transition) > $tol} {
-            error "paths: OpenSTA report $e ($log line [dict get $clk line]): $launch is not a rise\
-                at time 0 with slew $transition (the clock's input transition)"
+            dict set found $k $r
         }
     }
     set out {}
-    foreach {stage net} $stages {
-        foreach e $edges {
-            if {![dict exists $found [list $stage $e]]} {
+    foreach {stage net} [dict get $case stages] {
+        foreach e {rise fall} {
+            set k [list $stage $e]
+            if {![dict exists $found $k]} {
                 error "paths: OpenSTA reports give no $e arrival at $stage ($log)"
             }
-            dict set out [list $stage $e] [dict get $found [list $stage $e]]
+            set r [dict get $found $k]
+            set want [trigger $case $stage $e]
+            if {[dict get $r clock] ne $want} {
+                error "paths: OpenSTA times $k from the clock's [dict get $r clock] ($log line\
+                    [dict get $r line]); ngspice times it from the clock's $want"
+            }
+            dict set out $k $r
         }
     }
     return $out
+}
+
+# Returns the index of the first row of ROWS at pin PIN from index FROM, or -1.
+proc ::bicorner::paths::row_index {rows pin from} {
+    for {set i $from} {$i < [llength $rows]} {incr i} {
+        if {[dict get [lindex $rows $i] pin] eq $pin} { return $i }
+    }
+    return -1
+}
+
+# Returns the clock edge (rise or fall) that STAGE's EDGE of CASE is timed from.
+proc ::bicorner::paths::trigger {case stage edge} {
+    set t [dict get $case triggers]
+    return [expr {[dict exists $t [list $stage $edge]] ? [dict get $t [list $stage $edge]] : "rise"}]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -488,16 +700,15 @@ proc ::bicorner::paths::pin_dir {tree libpath cell pin} {
     return [liberty::attr [lib_pin $tree $libpath $cell $pin] direction]
 }
 
-# Returns the load (library cap units) that net NET carries for an EDGE: the input pins on it
-# by the Liberty tree TREE, plus its set_load.
-proc ::bicorner::paths::net_load {tree libpath header net edge} {
-    variable instances
-    variable loads
+# Returns the load (library cap units) that net NET of CASE carries for an EDGE: the input pins
+# on it by the Liberty tree TREE, plus its set_load.
+proc ::bicorner::paths::net_load {case tree libpath header net edge} {
+    set loads [dict get $case loads]
     set c 0.0
     if {[dict exists $loads $net]} {
         set c [expr {[dict get $loads $net] / [dict get $header cap_scale]}]
     }
-    foreach {inst cell conn} $instances {
+    foreach {inst cell conn} [dict get $case instances] {
         foreach {pin n} $conn {
             if {$n eq $net && [pin_dir $tree $libpath $cell $pin] eq "input"} {
                 set c [expr {$c + [pin_cap $tree $libpath $cell $pin $edge]}]
@@ -507,20 +718,19 @@ proc ::bicorner::paths::net_load {tree libpath header net edge} {
     return $c
 }
 
-# Returns nothing; checks that the load OpenSTA reports at each driving stage of ROWS
+# Returns nothing; checks that the load OpenSTA reports at each driving stage of CASE in ROWS
 # (sta_rows) is the pin caps plus set_load of its net, so that no wire load adds to it.
-proc ::bicorner::paths::check_loads {rows tree libpath header log} {
-    variable stages
+proc ::bicorner::paths::check_loads {case rows tree libpath header log} {
     variable digits
     set tol [expr {pow(10, -$digits)}]
-    foreach {stage net} $stages {
+    foreach {stage net} [dict get $case stages] {
         lassign [split $stage /] inst pin
-        set cell [inst_cell $inst]
+        set cell [inst_cell $case $inst]
         if {[pin_dir $tree $libpath $cell $pin] ne "output"} continue
         dict for {key r} $rows {
             if {[lindex $key 0] ne $stage} continue
             set e [lindex $key 1]
-            set want [net_load $tree $libpath $header $net $e]
+            set want [net_load $case $tree $libpath $header $net $e]
             if {[dict get $r cap] eq "" || abs([dict get $r cap] - $want) > $tol} {
                 error "paths: OpenSTA load at $stage $e is \"[dict get $r cap]\" ($log line\
                     [dict get $r line]), not the pin caps plus set_load of $net,\
@@ -530,13 +740,12 @@ proc ::bicorner::paths::check_loads {rows tree libpath header log} {
     }
 }
 
-# Returns the cell of instance INST of the chain.
-proc ::bicorner::paths::inst_cell {inst} {
-    variable instances
-    foreach {i cell conn} $instances {
+# Returns the cell of instance INST of CASE.
+proc ::bicorner::paths::inst_cell {case inst} {
+    foreach {i cell conn} [dict get $case instances] {
         if {$i eq $inst} { return $cell }
     }
-    error "paths: the chain has no instance $inst"
+    error "paths: the case [dict get $case title] has no instance $inst"
 }
 
 # Returns 1 when the Liberty tree TREE has a default_wire_load or a wire_load group.
@@ -553,20 +762,24 @@ proc ::bicorner::paths::arc_id {stage edge} {
     return path.$stage.$edge
 }
 
-# Returns the deck text of the chain for the kit at KITROOT, its netlist NETLIST and the Liberty
+# Returns the td (s) after which STAGE's EDGE of CASE is measured.
+proc ::bicorner::paths::td {case stage edge} {
+    set td [dict get $case timeline td]
+    if {[dict exists $td [list $stage $edge]]} { return [dict get $td [list $stage $edge]] }
+    return [dict get $td $edge]
+}
+
+# Returns the deck text of CASE for the kit at KITROOT, its netlist NETLIST and the Liberty
 # HEADER (supply, temperature, thresholds, slew derate).
-proc ::bicorner::paths::deck_text {kitroot netlist header} {
-    variable instances
-    variable ties
-    variable loads
-    variable clock
-    variable timeline
+proc ::bicorner::paths::deck_text {case kitroot netlist header} {
     variable options
+    set clock [dict get $case clock]
+    set timeline [dict get $case timeline]
     set oc [dict get $header default_operating_conditions]
     set vdd [expr {double([dict get $header operating_conditions $oc voltage])}]
     set temp [expr {double([dict get $header operating_conditions $oc temperature])}]
     set sources {}
-    foreach {port level} $ties {
+    foreach {port level} [dict get $case ties] {
         lappend sources "V$port $port 0 dc [format %g [expr {$level * $vdd}]]"
     }
     set ctx [dict create vdd $vdd header $header]
@@ -576,27 +789,27 @@ proc ::bicorner::paths::deck_text {kitroot netlist header} {
         lappend sources "V$port $port 0 pwl([deck::pwl $pts])"
     }
     set caps {}
-    dict for {net c} $loads {
+    dict for {net c} [dict get $case loads] {
         lappend caps "cload_$net $net 0 [format %.6g $c]"
     }
+    set insts [lmap {i c x} [dict get $case instances] {set i}]
     set map [dict create \
-        TITLE "chain [join [lmap {i c x} $instances {set i}] { -> }], CLK transition [format %g [expr {$tr * 1e9}]] ns" \
+        TITLE "[dict get $case title] [join $insts { -> }], CLK transition [format %g [expr {$tr * 1e9}]] ns" \
         MODELS [string trimright [deck::model_header $kitroot {}] \n] \
         NETLIST $netlist TEMP [format %g $temp] OPTIONS $options VDD [format %g $vdd] \
-        INSTANCES [join [instance_lines $netlist] \n] SOURCES [join $sources \n] \
+        INSTANCES [join [instance_lines $case $netlist] \n] SOURCES [join $sources \n] \
         LOADS [join $caps \n] \
         TSTEP [format %g [dict get $timeline tstep]] TSTOP [format %g [dict get $timeline tstop]] \
-        MEASURES [join [measures $ctx] \n]]
+        MEASURES [join [measures $case $ctx] \n]]
     return [deck::fill [deck::template path] $map path.sp]
 }
 
-# Returns the instance lines of the chain, each cell's ports in the order of its subcircuit in
-# the SPICE file NETLIST, supplies on the nets of their own names.
-proc ::bicorner::paths::instance_lines {netlist} {
-    variable instances
+# Returns the instance lines of CASE, each cell's ports in the order of its subcircuit in the
+# SPICE file NETLIST, supplies on the nets of their own names.
+proc ::bicorner::paths::instance_lines {case netlist} {
     set text [sim::slurp $netlist]
     set lines {}
-    foreach {inst cell conn} $instances {
+    foreach {inst cell conn} [dict get $case instances] {
         set nets {}
         foreach p [dict get [kit::subckt_text $netlist $text $cell] ports] {
             if {[dict exists $conn $p]} {
@@ -604,7 +817,8 @@ proc ::bicorner::paths::instance_lines {netlist} {
             } elseif {$p in {VPWR VGND VPB VNB}} {
                 lappend nets $p
             } else {
-                error "paths: port $p of $cell ($netlist) is not connected in the chain"
+                error "paths: port $p of $cell ($netlist) is not connected in the case\
+                    [dict get $case title]"
             }
         }
         lappend lines "X$inst [join $nets { }] $cell"
@@ -612,32 +826,29 @@ proc ::bicorner::paths::instance_lines {netlist} {
     return $lines
 }
 
-# Returns the control lines that measure, for each stage and edge, the delay from the CLK rise
-# after the edge's td to the stage's net crossing its output threshold, and its transition,
-# and print `BC arc=path.STAGE.EDGE status=measured value=S slew=S` (-1: no crossing). CTX is
-# {vdd V header HEADER}.
-proc ::bicorner::paths::measures {ctx} {
-    variable clock
-    variable timeline
-    variable stages
-    variable edges
+# Returns the control lines that measure, for each stage and edge of CASE, the delay from the
+# clock edge after the measurement's td to the stage's net crossing its output threshold, and
+# its transition, and print `BC arc=path.STAGE.EDGE status=measured value=S slew=S` (-1: no
+# crossing). CTX is {vdd V header HEADER}.
+proc ::bicorner::paths::measures {case ctx} {
     set header [dict get $ctx header]
     set vdd [dict get $ctx vdd]
-    set cport [dict get $clock port]
-    set vin [format %.6g [bench::vth $ctx input_threshold_pct rise]]
+    set cport [dict get $case clock port]
     set derate [dict get $header slew_derate_from_library]
     set meas {}
     set n 0
-    foreach {stage net} $stages {
-        foreach e $edges {
+    foreach {stage net} [dict get $case stages] {
+        foreach e {rise fall} {
             incr n
-            set td [format %.6e [dict get $timeline td $e]]
+            set trig [trigger $case $stage $e]
+            set vin [format %.6g [bench::vth $ctx input_threshold_pct $trig]]
+            set td [format %.6e [td $case $stage $e]]
             set vo [format %.6g [bench::vth $ctx output_threshold_pct $e]]
             set lo [format %.6g [expr {[dict get $header slew_lower_threshold_pct_$e] / 100.0 * $vdd}]]
             set hi [format %.6g [expr {[dict get $header slew_upper_threshold_pct_$e] / 100.0 * $vdd}]]
-            lappend meas "* [arc_id $stage $e]: CLK rise at $vin V to $net ($stage) $e at $vo V" \
+            lappend meas "* [arc_id $stage $e]: CLK $trig at $vin V to $net ($stage) $e at $vo V" \
                 "let bc_d$n = -1" "let bc_a$n = -1" "let bc_b$n = -1" \
-                "meas tran bc_d$n trig v($cport) val=$vin rise=1 td=$td targ v($net) val=$vo $e=1 td=$td" \
+                "meas tran bc_d$n trig v($cport) val=$vin $trig=1 td=$td targ v($net) val=$vo $e=1 td=$td" \
                 "meas tran bc_a$n when v($net)=[expr {$e eq "rise" ? $lo : $hi}] $e=1 td=$td" \
                 "meas tran bc_b$n when v($net)=[expr {$e eq "rise" ? $hi : $lo}] $e=1 td=$td" \
                 "let bc_s$n = (bc_b$n - bc_a$n) / $derate" \
@@ -648,25 +859,35 @@ proc ::bicorner::paths::measures {ctx} {
     return $meas
 }
 
-# Returns a dict {"STAGE EDGE" {value S slew S}} from the session result R of sim::run; an arc
-# whose output never crossed its thresholds fails naming the deck and log.
-proc ::bicorner::paths::spice_arrivals {r} {
-    variable stages
-    variable edges
+# Returns the arc ids of the session of CASE.
+proc ::bicorner::paths::arc_ids {case} {
+    set ids {}
+    foreach {stage net} [dict get $case stages] {
+        foreach e {rise fall} { lappend ids [arc_id $stage $e] }
+    }
+    return $ids
+}
+
+# Returns a dict {"STAGE EDGE" {value S slew S}} of CASE from the session result R of sim::run;
+# an arc whose output never crossed its thresholds fails naming the deck and log.
+proc ::bicorner::paths::spice_arrivals {case r} {
     set by {}
     foreach l [dict get $r lines] {
         if {[dict exists $l arc]} { dict set by [dict get $l arc] $l }
     }
     set where "(deck [dict get $r deck], log [dict get $r log])"
     set out {}
-    foreach {stage net} $stages {
-        foreach e $edges {
+    foreach {stage net} [dict get $case stages] {
+        foreach e {rise fall} {
             set id [arc_id $stage $e]
+            if {![dict exists $by $id]} {
+                error "paths: ngspice printed no line for arc $id $where"
+            }
             set l [dict get $by $id]
             set v [expr {[dict exists $l value] ? [dict get $l value] : ""}]
             set s [expr {[dict exists $l slew] ? [dict get $l slew] : ""}]
             if {[dict get $l status] ne "measured" || ![string is double -strict $v] || $v <= 0} {
-                error "paths: ngspice arc $id: $net gave no $e arrival after the CLK edge\
+                error "paths: ngspice arc $id: $net gave no $e arrival after the clock edge\
                     (status [dict get $l status], value \"$v\") $where"
             }
             if {![string is double -strict $s] || $s <= 0} {
@@ -681,96 +902,125 @@ proc ::bicorner::paths::spice_arrivals {r} {
 # ---------------------------------------------------------------------------------------------
 # The gate
 
-# Returns the OpenSTA side of the gate on the Liberty LIBPATH, run in OUTDIR (chain.v, chain.sdc,
+# Returns the OpenSTA side of CASE on the Liberty LIBPATH, run in OUTDIR (design.v, design.sdc,
 # sta.tcl, sta.log): a dict {tree T header H rows {"STAGE EDGE" ROW} warnings {LINE ...} log
 # PATH}, ROW as sta_rows gives it (library units); the load at each driving stage is checked.
-proc ::bicorner::paths::sta_side {libpath outdir} {
-    variable instances
-    variable clock
+proc ::bicorner::paths::sta_side {case libpath outdir} {
     if {![file isfile $libpath]} {
         error "paths: library $libpath does not exist"
     }
     set libpath [file normalize $libpath]
-    set outdir [file normalize $outdir]
-    file mkdir $outdir
     set tree [liberty::read_file $libpath]
     set header [kit::header $tree $libpath]
-    foreach {inst cell conn} $instances {
+    return [sta_case $case $libpath $tree $header $outdir]
+}
+
+# Returns sta_side's dict for CASE on the Liberty tree TREE with header HEADER read from LIBPATH.
+proc ::bicorner::paths::sta_case {case libpath tree header outdir} {
+    set outdir [file normalize $outdir]
+    file mkdir $outdir
+    foreach {inst cell conn} [dict get $case instances] {
         lib_pin $tree $libpath $cell [lindex $conn 0]
     }
-    sim::spit [file join $outdir chain.v] [verilog]
-    sim::spit [file join $outdir chain.sdc] [sdc $header]
-    sim::spit [file join $outdir sta.tcl] [sta_script $libpath [file join $outdir chain.v] \
-        [file join $outdir chain.sdc]]
+    set v [file join $outdir design.v]
+    set s [file join $outdir design.sdc]
+    sim::spit $v [verilog $case]
+    sim::spit $s [sdc $case $header]
+    sim::spit [file join $outdir sta.tcl] [sta_script $case $libpath $v $s]
     set log [file join $outdir sta.log]
-    set reports [parse_sta [run_sta $outdir sta.tcl sta.log] $log]
-    set tr [expr {[dict get $clock transition] / [dict get $header time_scale]}]
-    set rows [sta_rows $reports $log $tr]
-    check_loads $rows $tree $libpath $header $log
-    return [dict create tree $tree header $header rows $rows warnings [dict get $reports warnings] \
+    set parsed [parse_sta [run_sta $outdir sta.tcl sta.log] $log]
+    set tr [expr {[dict get $case clock transition] / [dict get $header time_scale]}]
+    set rows [sta_rows $case $parsed $log $tr]
+    check_loads $case $rows $tree $libpath $header $log
+    return [dict create tree $tree header $header rows $rows warnings [dict get $parsed warnings] \
         log $log]
 }
 
 # Returns the report dict of the paths gate for spec dict SPEC on the written Liberty LIBPATH,
-# writing its files into OUTDIR (chain.v, chain.sdc, sta.tcl, sta.log, spice/, report.txt):
-# {library items worst error pass limit sta_version ngspice sta_log deck log cache_key
-# wire_load warnings report}, items {"STAGE EDGE" {sta S spice S error E sta_slew S
-# spice_slew S cap F}} in seconds and farads. Raises an error naming the worst item when it
-# misses the limit.
+# writing each case's files into OUTDIR/CASE (design.v, design.sdc, sta.tcl, sta.log, spice/)
+# and the report into OUTDIR/report.txt: {library pass limit sta_version ngspice wire_load
+# report cases {CASE {title items worst error pass sta_log deck log cache_key warnings}}
+# skipped {CASE REASON}}, items {"STAGE EDGE" {sta S spice S error E clock EDGE sta_slew S
+# spice_slew S cap F}} in seconds and farads. Only the cases whose cells are all in the spec
+# run. Raises an error naming the worst item of each case that misses the limit.
 proc ::bicorner::paths::run {spec libpath outdir} {
     variable limit
-    variable stages
-    variable edges
     if {[dict exists $spec netlist] && [dict get $spec netlist] ne "plain"} {
         error "paths: the gate simulates the kit's plain netlists; [dict get $spec file] names\
             netlist [dict get $spec netlist]"
     }
+    set sel [select [dict keys [dict get $spec cells]] [dict get $spec file]]
     set lib [dict get $spec library]
     set netlist [file join [dict get $spec kit_root] libs.ref $lib spice $lib.spice]
     if {![file isfile $netlist]} {
         error "paths: kit netlist $netlist does not exist"
     }
+    if {![file isfile $libpath]} {
+        error "paths: library $libpath does not exist"
+    }
     set libpath [file normalize $libpath]
     set outdir [file normalize $outdir]
-    set st [sta_side $libpath $outdir]
-    set header [dict get $st header]
-    set rows [dict get $st rows]
+    set tree [liberty::read_file $libpath]
+    set header [kit::header $tree $libpath]
     set ts [dict get $header time_scale]
 
-    set ids {}
-    foreach {stage net} $stages { foreach e $edges { lappend ids [arc_id $stage $e] } }
-    set deck [deck_text [dict get $spec kit_root] $netlist $header]
-    set r [sim::run $deck [file join $outdir spice] -arcs $ids \
-        -cache [file join $::bicorner::root build cache]]
-    set spice [spice_arrivals $r]
-
-    set sta {}
-    set sv {}
-    dict for {key row} $rows { dict set sta $key [expr {[dict get $row time] * $ts}] }
-    dict for {key m} $spice { dict set sv $key [dict get $m value] }
-    set c [compare $sta $sv $limit]
-    set items {}
-    dict for {key it} [dict get $c items] {
-        set row [dict get $rows $key]
-        dict set it sta_slew [expr {[dict get $row slew] * $ts}]
-        dict set it spice_slew [dict get $spice $key slew]
-        dict set it cap [expr {[dict get $row cap] eq "" ? "" : [dict get $row cap] * [dict get $header cap_scale]}]
-        dict set items $key $it
+    # OpenSTA, one case after another
+    set sides {}
+    set sessions {}
+    foreach name [dict get $sel run] {
+        set case [case $name]
+        dict set sides $name [sta_case $case $libpath $tree $header [file join $outdir $name]]
+        lappend sessions [list [deck_text $case [dict get $spec kit_root] $netlist $header] \
+            [file join $outdir $name spice] -arcs [arc_ids $case] \
+            -cache [file join $::bicorner::root build cache]]
     }
-    set wl [expr {[has_wire_load [dict get $st tree]] ? "has a wire_load group or default_wire_load"
+
+    # ngspice sessions
+    set results [sim::run_many [cellsim::jobs] $sessions]
+
+    set cases {}
+    set pass 1
+    set misses {}
+    foreach name [dict get $sel run] r $results {
+        set case [case $name]
+        set rows [dict get $sides $name rows]
+        set spice [spice_arrivals $case $r]
+        set sta {}
+        set sv {}
+        dict for {key row} $rows { dict set sta $key [expr {[dict get $row arrival] * $ts}] }
+        dict for {key m} $spice { dict set sv $key [dict get $m value] }
+        set c [compare $sta $sv $limit]
+        set items {}
+        dict for {key it} [dict get $c items] {
+            set row [dict get $rows $key]
+            dict set it clock [dict get $row clock]
+            dict set it sta_slew [expr {[dict get $row slew] * $ts}]
+            dict set it spice_slew [dict get $spice $key slew]
+            dict set it cap [expr {[dict get $row cap] eq "" ? "" : [dict get $row cap] * [dict get $header cap_scale]}]
+            dict set items $key $it
+        }
+        dict set cases $name [dict create title [dict get $case title] items $items \
+            worst [dict get $c worst] error [dict get $c error] pass [dict get $c pass] \
+            sta_log [dict get $sides $name log] deck [dict get $r deck] log [dict get $r log] \
+            cache_key [dict get $r key] warnings [dict get $sides $name warnings]]
+        if {![dict get $c pass]} {
+            set pass 0
+            set w [dict get $items [dict get $c worst]]
+            lappend misses "case [dict get $case title] at [dict get $c worst]: OpenSTA\
+                [ns [dict get $w sta]] ns, ngspice [ns [dict get $w spice]] ns, error\
+                [format %.2f [expr {100 * [dict get $c error]}]]% > [format %g [expr {100 * $limit}]]%"
+        }
+    }
+
+    set wl [expr {[has_wire_load $tree] ? "has a wire_load group or default_wire_load"
         : "has no wire_load group and no default_wire_load"}]
-    set report [dict create library $libpath items $items worst [dict get $c worst] \
-        error [dict get $c error] pass [dict get $c pass] limit $limit sta_version [sta_version] \
-        ngspice [string trimleft [sim::version] "* "] sta_log [dict get $st log] \
-        deck [dict get $r deck] log [dict get $r log] cache_key [dict get $r key] \
+    set report [dict create library $libpath pass $pass limit $limit sta_version [sta_version] \
+        ngspice [string trimleft [sim::version] "* "] \
         wire_load "the library $wl; each load OpenSTA reports equals the pin caps plus set_load" \
-        warnings [dict get $st warnings] report [file join $outdir report.txt]]
+        report [file join $outdir report.txt] cases $cases skipped [dict get $sel skipped]]
     sim::spit [file join $outdir report.txt] [report_text $report]
-    if {![dict get $c pass]} {
-        set w [dict get $items [dict get $c worst]]
-        error "paths: gate missed at [dict get $c worst]: OpenSTA [ns [dict get $w sta]] ns,\
-            ngspice [ns [dict get $w spice]] ns, error [format %.2f [expr {100 * [dict get $c error]}]]%\
-            > [format %g [expr {100 * $limit}]]% (report [file join $outdir report.txt])"
+    if {!$pass} {
+        error "paths: gate missed in [join $misses {; }] (report [file join $outdir report.txt])"
     }
     return $report
 }
@@ -780,40 +1030,62 @@ proc ::bicorner::paths::ns {s} {
     return [format %.4f [expr {$s * 1e9}]]
 }
 
-# Returns the text of report.txt from the report dict REPORT of run.
+# Returns the text of report.txt from the report dict REPORT of run: a head, then one section a
+# case, run or not, then the result.
 proc ::bicorner::paths::report_text {report} {
-    variable clock
-    variable loads
-    variable ties
-    variable instances
-    set chain [join [lmap {i c x} $instances {string cat $i " " ($c)}] { -> }]
-    set lds [join [lmap {n c} $loads {string cat $n " " [format %g [expr {$c * 1e12}]] " pF"}] {, }]
-    set out [list "# paths gate (architecture section 8): OpenSTA against ngspice on one chain" \
-        "# chain: $chain; ties [join [lmap {p l} $ties {string cat $p = $l}] {, }] (set_case_analysis, DC)" \
-        "# CLK input transition [format %g [expr {[dict get $clock transition] * 1e9}]] ns (ramp of\
-            transition/(upper-lower) in ngspice); extra loads $lds" \
+    variable cases
+    set run [dict keys [dict get $report cases]]
+    set skipped [dict get $report skipped]
+    set out [list "# paths gate (architecture section 8): OpenSTA against ngspice, one section a case" \
         "# library: [dict get $report library]" \
-        "# OpenSTA [dict get $report sta_version]: [dict get $report sta_log]" \
-        "# [dict get $report ngspice]: [dict get $report deck] (log [dict get $report log],\
-            cache key [dict get $report cache_key])" \
-        "# wire load: [dict get $report wire_load]"]
-    foreach w [dict get $report warnings] {
-        lappend out "# OpenSTA warning: $w"
+        "# OpenSTA [dict get $report sta_version]; [dict get $report ngspice]" \
+        "# wire load: [dict get $report wire_load]" \
+        "# cases run: [titles $run]; not run: [titles [dict keys $skipped]]" \
+        "# arrival from the clock port's 50% crossing of the edge in column from; error = |sta -\
+            spice| / spice; slews and load for reading, not gated"]
+    dict for {name case} $cases {
+        set title [dict get $case title]
+        lappend out ""
+        if {[dict exists $skipped $name]} {
+            lappend out "case $title: not run, [dict get $skipped $name]"
+            continue
+        }
+        if {![dict exists $report cases $name]} continue
+        set r [dict get $report cases $name]
+        set clock [dict get $case clock]
+        set chain [join [lmap {i c x} [dict get $case instances] {string cat $i " " ($c)}] { -> }]
+        set lds [join [lmap {n c} [dict get $case loads] {string cat $n " " [format %g [expr {$c * 1e12}]] " pF"}] {, }]
+        lappend out "case $title: $chain" \
+            "# ties [join [lmap {p l} [dict get $case ties] {string cat $p = $l}] {, }] (set_case_analysis, DC)" \
+            "# clock [dict get $clock port] input transition [format %g [expr {[dict get $clock transition] * 1e9}]] ns\
+                (ramp of transition/(upper-lower) in ngspice); extra loads $lds" \
+            "# OpenSTA log: [dict get $r sta_log]" \
+            "# ngspice deck: [dict get $r deck] (log [dict get $r log], cache key [dict get $r cache_key])"
+        foreach w [dict get $r warnings] {
+            lappend out "# OpenSTA warning: $w"
+        }
+        lappend out [format "%-8s %-5s %-5s %10s %10s %9s %12s %14s %9s" stage edge from sta_ns spice_ns \
+            error_pct sta_slew_ns spice_slew_ns load_pf]
+        dict for {key it} [dict get $r items] {
+            lassign $key stage edge
+            set cap [expr {[dict get $it cap] eq "" ? "-" : [format %.6f [expr {[dict get $it cap] * 1e12}]]}]
+            lappend out [format "%-8s %-5s %-5s %10s %10s %9.2f %12s %14s %9s" $stage $edge \
+                [dict get $it clock] [ns [dict get $it sta]] [ns [dict get $it spice]] \
+                [expr {100 * [dict get $it error]}] [ns [dict get $it sta_slew]] \
+                [ns [dict get $it spice_slew]] $cap]
+        }
+        lassign [dict get $r worst] stage edge
+        lappend out [format "worst %s %s %.2f%% (limit %g%%): %s" $stage $edge \
+            [expr {100 * [dict get $r error]}] [expr {100 * [dict get $report limit]}] \
+            [expr {[dict get $r pass] ? "pass" : "FAIL"}]]
     }
-    lappend out "# arrival from the CLK 50% crossing; error = |sta - spice| / spice; slews and load\
-        for reading, not gated" \
-        [format "%-8s %-5s %10s %10s %9s %12s %14s %9s" stage edge sta_ns spice_ns error_pct \
-            sta_slew_ns spice_slew_ns load_pf]
-    dict for {key it} [dict get $report items] {
-        lassign $key stage edge
-        set cap [expr {[dict get $it cap] eq "" ? "-" : [format %.6f [expr {[dict get $it cap] * 1e12}]]}]
-        lappend out [format "%-8s %-5s %10s %10s %9.2f %12s %14s %9s" $stage $edge \
-            [ns [dict get $it sta]] [ns [dict get $it spice]] [expr {100 * [dict get $it error]}] \
-            [ns [dict get $it sta_slew]] [ns [dict get $it spice_slew]] $cap]
-    }
-    lassign [dict get $report worst] stage edge
-    lappend out [format "worst %s %s %.2f%% (limit %g%%): %s" $stage $edge \
-        [expr {100 * [dict get $report error]}] [expr {100 * [dict get $report limit]}] \
-        [expr {[dict get $report pass] ? "pass" : "FAIL"}]]
+    lappend out "" "paths gate: [expr {[dict get $report pass] ? "pass" : "FAIL"}]\
+        ([llength $run] case(s) run, [dict size $skipped] not run)"
     return [join $out \n]\n
+}
+
+# Returns the titles of the cases NAMES joined by commas, or "none".
+proc ::bicorner::paths::titles {names} {
+    if {![llength $names]} { return none }
+    return [join [lmap n $names {dict get [case $n] title}] {, }]
 }

@@ -205,26 +205,24 @@ proc ::bicorner::steps::step_gate_constraints {spec env} {
     return [cgate::run $spec [kit $spec $env] [file join $b lib $env.lib] [file join $b gates constraints $env]]
 }
 
-# Step gate-mapping: Yosys maps tests/cases/mapping_small.v with build/SPEC/lib/ENV.lib
-# (dfflibmap) and the kit's Liberty of the environment (abc); returns the report lines and fails
-# when a generic flip-flop or latch is left or a written cell is missing.
+# Step gate-mapping: Yosys maps each design of the mapping gate whose expected cells the spec
+# holds with build/SPEC/lib/ENV.lib (dfflibmap, clockgate) and the kit's Liberty of the
+# environment (abc); returns the report lines (also in build/SPEC/gates/mapping/ENV/report.txt)
+# and fails when a design misses.
 proc ::bicorner::steps::step_gate_mapping {spec env} {
     set b [build_dir $spec]
-    set r [mapping::run [file join $b lib $env.lib] [dict get $spec environments $env liberty_path] \
-        [file join $::bicorner::root tests cases mapping_small.v] [file join $b gates mapping $env]]
-    set lines [list "mapping gate: build/[dict get $spec name]/lib/$env.lib maps tests/cases/mapping_small.v"]
-    dict for {c n} [dict get $r cells] { lappend lines "  $c $n" }
-    lappend lines "written cells used: [join [dict get $r written] {, }]"
-    return $lines
+    return [mapping::gate [dict keys [dict get $spec cells]] [file join $b lib $env.lib] \
+        [dict get $spec environments $env liberty_path] [file join $b gates mapping $env]]
 }
 
-# Step gate-paths: OpenSTA times a chain of the library's cells against the same chain in
-# ngspice; returns the report lines (build/SPEC/gates/paths/ENV/report.txt) and fails when an
-# arrival misses by more than 10%.
+# Step gate-paths: OpenSTA times each case of the paths gate whose cells are all in the spec
+# (the chain, the gated clock) against the same case in ngspice; returns the report lines
+# (build/SPEC/gates/paths/ENV/report.txt, which also names the cases not run) and fails when
+# an arrival misses by more than 10% or the spec holds the cells of no case.
 proc ::bicorner::steps::step_gate_paths {spec env} {
     set b [build_dir $spec]
     set out [file join $b gates paths $env]
-    set r [paths::run $spec [file join $b lib $env.lib] $out]
+    paths::run $spec [file join $b lib $env.lib] $out
     return [split [string trimright [steps::fileutil_cat [file join $out report.txt]] \n] \n]
 }
 
@@ -234,4 +232,15 @@ proc ::bicorner::steps::step_gate_paths {spec env} {
 proc ::bicorner::steps::step_check_settings {spec env} {
     set b [build_dir $spec]
     return [settings::run $spec $env [kit $spec $env] [file join $b netlists] [file join $b gates settings $env]]
+}
+
+# Step gate-roundtrip: build/SPEC/lib/ENV.lib read and written again must give the same bytes;
+# returns the report line and fails naming the file when it does not.
+proc ::bicorner::steps::step_gate_roundtrip {spec env} {
+    set path [file join [build_dir $spec] lib $env.lib]
+    set text [fileutil_cat $path]
+    if {[liberty::write [liberty::read_string $text $path]] ne $text} {
+        error "$path: read and written again, the library does not give the same bytes"
+    }
+    return "round trip: $path reads back byte-stable ([string length $text] bytes)"
 }

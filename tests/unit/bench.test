@@ -157,5 +157,27 @@ test bench-hand-setup {setup end by bisection against a plain sweep of fixed ske
     set verdicts
 } -result {0 0 1 1}
 
+# The clock gate's enabling setup (GATE pulsing high before CLK rises): the gated clock must rise
+# within the push-out and keep its level. At slews 10 ps / 10 ps its end lies far below the
+# relaxed skew; a keep measurement that never runs makes every trial fail and the end land on
+# the relaxed skew.
+test bench-clock-gate-1 {dlclkp_4 GATE setup rise_constraint converges well below the relaxed skew} -constraints kit -body {
+    set spec [::bicorner::spec::read [file join $root spec release.spec]]
+    set kit [::bicorner::kit::load $spec typical]
+    set name sky130_fd_sc_hd__dlclkp_4
+    set lib [dict get $spec library]
+    set netlist [file join [dict get $spec kit_root] libs.ref $lib spice $lib.spice]
+    set ctx [::bicorner::cellsim::with_options [::bicorner::cellsim::context $spec $kit $name $netlist] constraint]
+    set arc [lindex [dict get $spec cells $name arcs] 0]
+    set t 10e-12
+    set R [::bicorner::bench::relaxed $ctx $t $t 0.1e-9]
+    set block [::bicorner::bench::constraint_pair $ctx $arc 0 0 $t $t $R 0 -want rise/setup -ref 0.1e-9]
+    set res [::bicorner::cellsim::by_arc [::bicorner::cellsim::session $ctx [file join $tmp gate] "" \
+        "clock gate setup" [::bicorner::bench::constraint_levels $ctx $arc] [list $block] \
+        [list setup_hold.GATE.CLK/rise/0.0/setup]]]
+    set l [dict get $res setup_hold.GATE.CLK/rise/0.0/setup]
+    list [regexp {td=\$tds\w} $block] [dict get $l status] [expr {[dict get $l value] < 0.5 * $R * 1e12}]
+} -result {0 converged 1}
+
 file delete -force $tmp
 cleanupTests

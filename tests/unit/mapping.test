@@ -8,6 +8,14 @@
 #   dff_left      mapping_small.v, `dfflibmap -map-only` with mapping_dlxtn.lib: $_DFF_PN0_ stays
 #   dlatch_p_left mapping_latch_p.v, `dfflibmap -map-only` with mapping_dfrtp.lib: $_DLATCH_P_ stays
 #   truncated     good cut after its 11th cell; garbled: good with one cell row mangled (line 17)
+#   release       mapping_release.v, clockgate and dfflibmap with mapping_release.lib,
+#                 `stat -liberty mapping_release.lib`
+# Saved clockgate texts (tests/cases/mapping_clockgate_*.txt) are `tee -o FILE clockgate ...`:
+#   release       mapping_release.v after synth, `-liberty mapping_release.lib -min_net_size 4`
+#   none          the same with mapping_seq.lib, which holds no ICG
+#   noenable      no design, a copy of mapping_release.lib without GATE's clock_gate_enable_pin
+# tests/cases/mapping_dfflibmap_release.txt is `tee -o FILE debug dfflibmap -info -liberty
+# mapping_release.lib` with no design.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
@@ -47,6 +55,20 @@ proc fails {script} {
         return $msg
     }
     return ""
+}
+
+# Returns the path of a copy of tests/cases/mapping_release.lib in the test folder without the
+# cell group CELL.
+proc without {cell} {
+    set text [slurp [file join $::cases mapping_release.lib]]
+    set from [string first "    cell (\"$cell\")" $text]
+    set to [string first "\n    cell (" $text [expr {$from + 1}]]
+    if {$to < 0} {
+        set to [string last "\n\}" $text]
+    }
+    set path [file join $::tmp no_$cell.lib]
+    spit $path "[string range $text 0 $from-1][string range $text $to+1 end]"
+    return $path
 }
 
 # Returns the stat dict of the saved text tests/cases/mapping_stat_NAME.txt.
@@ -295,6 +317,229 @@ test mapping-run-10 {run: the written build/ci/lib/typical.lib maps mapping_smal
     list [dict get $r written] [dict get $r generic] [dict get $r cells sky130_fd_sc_hd__dfrtp_2] \
         [dict get $r cells sky130_fd_sc_hd__dlxtn_1] [lsearch -all -inline [dict keys [dict get $r cells]] {$*}]
 } -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} {{$_DFF_PN0_} 4 {$_DLATCH_N_} 1} 4 1 {}}
+
+# --- parse_clockgate ------------------------------------------------------------------------
+
+test mapping-clockgate-1 {parse_clockgate: the release run selects dlclkp_4 and converts the bank} -body {
+    bicorner::mapping::parse_clockgate [slurp [file join $cases mapping_clockgate_release.txt]] c.txt
+} -result {rising sky130_fd_sc_hd__dlclkp_4 falling {} converted 4}
+
+test mapping-clockgate-2 {parse_clockgate: a library with no ICG selects none and converts none} -body {
+    bicorner::mapping::parse_clockgate [slurp [file join $cases mapping_clockgate_none.txt]] c.txt
+} -result {rising {} falling {} converted 0}
+
+test mapping-clockgate-3 {parse_clockgate: Yosys's warning on a malformed ICG fails naming the file and line} -body {
+    set path [file join $cases mapping_clockgate_noenable.txt]
+    fails {bicorner::mapping::parse_clockgate [slurp $path] $path}
+} -match glob -result {*mapping_clockgate_noenable.txt:3: unparsed line in the clockgate pass: "Warning: Malformed liberty file - extra pin GATE in cell sky130_fd_sc_hd__dlclkp_4"}
+
+test mapping-clockgate-4 {parse_clockgate: an empty text has no clockgate pass} -body {
+    fails {bicorner::mapping::parse_clockgate "\n\n" c.txt}
+} -result {c.txt: no clockgate pass (no "Executing CLOCK_GATE pass" line)}
+
+test mapping-clockgate-5 {parse_clockgate: the release text without its pass header fails at its first line} -body {
+    set text [slurp [file join $cases mapping_clockgate_release.txt]]
+    regsub -line {^.*Executing CLOCK_GATE pass.*$} $text {} text
+    fails {bicorner::mapping::parse_clockgate $text c.txt}
+} -result {c.txt:2: unparsed line before the clockgate pass: "Selected rising edge ICG \sky130_fd_sc_hd__dlclkp_4 from Liberty file"}
+
+test mapping-clockgate-6 {parse_clockgate: a pass cut before its Converted line fails} -body {
+    set text [slurp [file join $cases mapping_clockgate_release.txt]]
+    fails {bicorner::mapping::parse_clockgate [string range $text 0 [string first Converted $text]-1] c.txt}
+} -result {c.txt: the clockgate pass has no "Converted N FFs." line (truncated?)}
+
+test mapping-clockgate-7 {parse_clockgate: a second pass fails} -body {
+    set text [slurp [file join $cases mapping_clockgate_release.txt]]
+    fails {bicorner::mapping::parse_clockgate $text$text c.txt}
+} -match glob -result {c.txt:*: a second clockgate pass}
+
+test mapping-clockgate-8 {parse_clockgate: both edges are kept apart} -body {
+    bicorner::mapping::parse_clockgate "1. Executing CLOCK_GATE pass (x).\nSelected falling edge ICG \\n_icg from Liberty file\nSelected rising edge ICG \\p_icg from Liberty file\nConverted 2 FFs.\n" c.txt
+} -result {rising p_icg falling n_icg converted 2}
+
+# --- parse_dfflibmap ------------------------------------------------------------------------
+
+test mapping-dfflibmap-1 {parse_dfflibmap: four cells matched, sdfrtp_1 skipped with Yosys's message} -body {
+    set d [bicorner::mapping::parse_dfflibmap [slurp [file join $cases mapping_dfflibmap_release.txt]] d.txt]
+    list [dict get $d match] [dict keys [dict get $d skip]] \
+        [string match {Inference failed on expression '(D&!SCE) | (SCD&SCE)'*does not contain ff output 'IQ' - skipping.} \
+            [dict get $d skip sky130_fd_sc_hd__sdfrtp_1]]
+} -result {{sky130_fd_sc_hd__dfrtp_2 {{$_DFF_PN0_}} sky130_fd_sc_hd__dfsbp_1 {{$_DFF_PN1_}} sky130_fd_sc_hd__edfxtp_1 {{$_DFFE_PP_}} sky130_fd_sc_hd__dlxtn_1 {{$_DLATCH_N_}}} sky130_fd_sc_hd__sdfrtp_1 1}
+
+test mapping-dfflibmap-2 {parse_dfflibmap: an empty text has no dfflibmap pass} -body {
+    fails {bicorner::mapping::parse_dfflibmap "\n" d.txt}
+} -result {d.txt: no dfflibmap pass (no "Executing DFFLIBMAP pass" line)}
+
+test mapping-dfflibmap-3 {parse_dfflibmap: a pass cut before the dfflegalize command line fails} -body {
+    set text [slurp [file join $cases mapping_dfflibmap_release.txt]]
+    fails {bicorner::mapping::parse_dfflibmap [string range $text 0 [string first "dfflegalize command" $text]-1] d.txt}
+} -result {d.txt: the dfflibmap pass has no dfflegalize command line (truncated?)}
+
+test mapping-dfflibmap-4 {parse_dfflibmap: an unknown line fails naming the file and line} -body {
+    set text [slurp [file join $cases mapping_dfflibmap_release.txt]]
+    set text [string map {"final dff/dlatch cell mappings:" "final dff/dlatch cell mapping:"} $text]
+    fails {bicorner::mapping::parse_dfflibmap $text d.txt}
+} -result {d.txt:8: unparsed line in the dfflibmap pass: "final dff/dlatch cell mapping:"}
+
+# --- usable ---------------------------------------------------------------------------------
+
+test mapping-usable-1 {usable: five cells of the release library through two passes, sdfrtp_1 with dfflibmap's reason} -body {
+    set survey [dict create \
+        dfflibmap [bicorner::mapping::parse_dfflibmap [slurp [file join $cases mapping_dfflibmap_release.txt]] d.txt] \
+        clockgate [bicorner::mapping::parse_clockgate [slurp [file join $cases mapping_clockgate_release.txt]] c.txt]]
+    set u [bicorner::mapping::usable [bicorner::mapping::lib_cells [file join $cases mapping_release.lib]] $survey]
+    list [dict get $u can] [dict keys [dict get $u cannot]] \
+        [string match {dfflibmap skips it ("Inference failed on expression*") and clockgate does not select it as an ICG} \
+            [dict get $u cannot sky130_fd_sc_hd__sdfrtp_1]]
+} -result {{sky130_fd_sc_hd__dfrtp_2 {dfflibmap -liberty ($_DFF_PN0_)} sky130_fd_sc_hd__dlxtn_1 {dfflibmap -liberty ($_DLATCH_N_)} sky130_fd_sc_hd__edfxtp_1 {dfflibmap -liberty ($_DFFE_PP_)} sky130_fd_sc_hd__dfsbp_1 {dfflibmap -liberty ($_DFF_PN1_)} sky130_fd_sc_hd__dlclkp_4 {clockgate -liberty (rising edge ICG)}} sky130_fd_sc_hd__sdfrtp_1 1}
+
+test mapping-usable-2 {usable: a falling-edge ICG, a cell with no message, a combinational cell left out} -body {
+    set survey {dfflibmap {match {a {$_DFF_P_}} skip {}} clockgate {rising {} falling g converted 0}}
+    bicorner::mapping::usable {a 1 g 1 s 1 inv 0} $survey
+} -result {can {a {dfflibmap -liberty ($_DFF_P_)} g {clockgate -liberty (falling edge ICG)}} cannot {s {dfflibmap -info finds no cell type for it and clockgate does not select it as an ICG}}}
+
+test mapping-usable-3 {usable: a clock gate that clockgate does not select cannot be used} -body {
+    set survey {dfflibmap {match {} skip {}} clockgate {rising {} falling {} converted 0}}
+    dict keys [dict get [bicorner::mapping::usable {g 1} $survey] cannot]
+} -result g
+
+# --- select ---------------------------------------------------------------------------------
+
+test mapping-select-1 {select: spec/ci.spec runs mapping_small alone and names the cells mapping_release lacks} -body {
+    set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec ci.spec]] cells]]
+    bicorner::mapping::select $cells $bicorner::mapping::designs
+} -result {run mapping_small skip {mapping_release {sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4}}}
+
+test mapping-select-2 {select: spec/release.spec runs both designs} -body {
+    set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec release.spec]] cells]]
+    bicorner::mapping::select $cells $bicorner::mapping::designs
+} -result {run {mapping_small mapping_release} skip {}}
+
+test mapping-select-3 {select: the release cells but dfsbp_1 leave mapping_release out for that one cell} -body {
+    set cells {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__sdfrtp_1
+        sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlclkp_4}
+    bicorner::mapping::select $cells $bicorner::mapping::designs
+} -result {run mapping_small skip {mapping_release sky130_fd_sc_hd__dfsbp_1}}
+
+test mapping-select-4 {select: a spec without dlxtn_1 runs no design} -body {
+    set cells {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__sdfrtp_1 sky130_fd_sc_hd__edfxtp_1
+        sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4}
+    bicorner::mapping::select $cells $bicorner::mapping::designs
+} -result {run {} skip {mapping_small sky130_fd_sc_hd__dlxtn_1 mapping_release sky130_fd_sc_hd__dlxtn_1}}
+
+test mapping-select-5 {designs: every design file exists and every expected cell is a release spec cell} -body {
+    set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec release.spec]] cells]]
+    set bad {}
+    dict for {design d} $bicorner::mapping::designs {
+        if {![file isfile [file join $cases $design.v]]} { lappend bad $design.v }
+        foreach c [dict get $d expect] { if {$c ni $cells} { lappend bad $c } }
+    }
+    set bad
+} -result {}
+
+# --- judge with expected cells and a clock gate ---------------------------------------------
+
+set synth_release {{$_AND_} 1 {$_DFFE_PN0P_} 4 {$_DFFE_PP_} 1 {$_DFF_PN0_} 1 {$_DFF_PN1_} 1
+    {$_DLATCH_N_} 1 {$_MUX_} 1 {$_NAND_} 6 {$_OR_} 1 {$_XNOR_} 6 {$_XOR_} 7}
+set expect_release {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__edfxtp_1
+    sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4}
+set releasecells [bicorner::mapping::lib_cells [file join $cases mapping_release.lib]]
+set kitcells_release [dict merge $kitcells {sky130_fd_sc_hd__lpflow_isobufsrc_1 0 sky130_fd_sc_hd__nand2_1 0
+    sky130_fd_sc_hd__nor2_1 0 sky130_fd_sc_hd__o21ai_0 0 sky130_fd_sc_hd__dlclkp_4 1}]
+
+test mapping-judge-10 {judge: the release stat meets its expectation, the ICG outside the flip-flop count} -body {
+    set r [bicorner::mapping::judge $synth_release [stat_case release] $releasecells $kitcells_release \
+        w.lib k.lib $expect_release sky130_fd_sc_hd__dlclkp_4]
+    list [dict get $r written] [dict get $r cells sky130_fd_sc_hd__dfrtp_2]
+} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__edfxtp_1} 5}
+
+test mapping-judge-11 {judge: an expected cell missing from stat fails naming it} -body {
+    set counts [dict remove [stat_case release] sky130_fd_sc_hd__edfxtp_1]
+    dict incr counts sky130_fd_sc_hd__dfrtp_2
+    fails {bicorner::mapping::judge $synth_release $counts $releasecells $kitcells_release \
+        w.lib k.lib $expect_release sky130_fd_sc_hd__dlclkp_4}
+} -result {mapping: the mapped design lacks sky130_fd_sc_hd__edfxtp_1, which Yosys is expected to use from w.lib (mapped: sky130_fd_sc_hd__dfrtp_2=6 sky130_fd_sc_hd__dfsbp_1=1 sky130_fd_sc_hd__dlclkp_4=1 sky130_fd_sc_hd__dlxtn_1=1)}
+
+test mapping-judge-12 {judge: two expected cells missing are both named} -body {
+    set counts [dict remove [stat_case release] sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__dfsbp_1]
+    fails {bicorner::mapping::judge $synth_release $counts $releasecells $kitcells_release \
+        w.lib k.lib $expect_release sky130_fd_sc_hd__dlclkp_4}
+} -match glob -result {mapping: the mapped design lacks sky130_fd_sc_hd__dfsbp_1, sky130_fd_sc_hd__dlclkp_4, which*}
+
+test mapping-judge-13 {judge: an ICG that clockgate did not report counts as a ninth flip-flop and fails} -body {
+    fails {bicorner::mapping::judge $synth_release [stat_case release] $releasecells $kitcells_release \
+        w.lib k.lib $expect_release}
+} -match glob -result {mapping: the design needs 8 flip-flops and latches * but maps to 9 cells of w.lib *}
+
+test mapping-judge-14 {judge: a kit ICG in place of the written one fails naming it} -body {
+    set counts [dict remove [stat_case release] sky130_fd_sc_hd__dlclkp_4]
+    dict set counts sky130_fd_sc_hd__dlclkp_1 1
+    fails {bicorner::mapping::judge $synth_release $counts $releasecells [dict merge $kitcells_release {sky130_fd_sc_hd__dlclkp_1 1}] \
+        w.lib k.lib $expect_release sky130_fd_sc_hd__dlclkp_1}
+} -result {mapping: sequential cell sky130_fd_sc_hd__dlclkp_1 (1) is not a cell of the written library w.lib (it is the kit's, k.lib)}
+
+test mapping-lib-5 {lib_cells: a clock gate is sequential by its clock_gating_integrated_cell alone} -body {
+    spit [file join $tmp icg.lib] "library (c) {\n  cell (g) {\n    clock_gating_integrated_cell : \"latch_posedge\" ;\n    pin (GCLK) { direction : output ; }\n  }\n}\n"
+    bicorner::mapping::lib_cells [file join $tmp icg.lib]
+} -result {g 1}
+
+test mapping-script-3 {script: clockgate runs before dfflibmap only when asked} -body {
+    set s [bicorner::mapping::script /w/t.lib /k/kit.lib /d/mapping_release.v /o 4]
+    list [regexp {stat\ntee -q -o "/o/clockgate.txt" clockgate -liberty "/w/t.lib" -min_net_size 4\ndfflibmap -liberty "/w/t.lib"\n} $s] \
+        [regexp {clockgate} [bicorner::mapping::script /w/t.lib /k/kit.lib /d/mapping_small.v /o]]
+} -result {1 0}
+
+# --- run and gate: Yosys on the release design ----------------------------------------------
+
+test mapping-run-11 {run: mapping_release.v with mapping_release.lib uses the five expected cells} -body {
+    set r [bicorner::mapping::run [file join $cases mapping_release.lib] $kitlib \
+        [file join $cases mapping_release.v] [file join $tmp release] $expect_release 4]
+    list [dict get $r written] [dict get $r clockgate] [dict get $r cells sky130_fd_sc_hd__dfrtp_2] \
+        [lsearch -all -inline [dict keys [dict get $r cells]] {$*}]
+} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__edfxtp_1} {rising sky130_fd_sc_hd__dlclkp_4 falling {} converted 4} 5 {}}
+
+test mapping-run-12 {run: without edfxtp_1 the enable flip-flop maps elsewhere and the run fails naming it} -body {
+    fails {bicorner::mapping::run [without sky130_fd_sc_hd__edfxtp_1] $kitlib \
+        [file join $cases mapping_release.v] [file join $tmp no_edfxtp] $expect_release 4}
+} -match glob -result {mapping: the mapped design lacks sky130_fd_sc_hd__edfxtp_1, which Yosys is expected to use from */no_sky130_fd_sc_hd__edfxtp_1.lib*}
+
+test mapping-run-13 {run: without dlclkp_4 clockgate selects no ICG and the run fails naming it} -body {
+    fails {bicorner::mapping::run [without sky130_fd_sc_hd__dlclkp_4] $kitlib \
+        [file join $cases mapping_release.v] [file join $tmp no_dlclkp] $expect_release 4}
+} -match glob -result {mapping: the mapped design lacks sky130_fd_sc_hd__dlclkp_4, which*}
+
+test mapping-gate-1 {gate: the release cells run both designs and report sdfrtp_1 with its reason} -body {
+    set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec release.spec]] cells]]
+    set lines [bicorner::mapping::gate $cells [file join $cases mapping_release.lib] $kitlib [file join $tmp gate_release]]
+    list [llength [lsearch -all $lines {Yosys can use *}]] [lsearch -all -inline $lines {Yosys cannot use *sdfrtp_1: dfflibmap skips it*}] \
+        [lsearch -all -inline $lines {design *}] [lsearch -inline $lines {  clockgate*}] \
+        [expr {[slurp [file join $tmp gate_release report.txt]] eq "[join $lines \n]\n"}]
+} -match glob -result {5 {{Yosys cannot use sky130_fd_sc_hd__sdfrtp_1: dfflibmap skips it*}} {{design tests/cases/mapping_small.v: expected sky130_fd_sc_hd__dfrtp_2, sky130_fd_sc_hd__dlxtn_1} {design tests/cases/mapping_release.v: expected *}} {  clockgate -min_net_size 4: 4 flip-flops behind sky130_fd_sc_hd__dlclkp_4} 1}
+
+test mapping-gate-2 {gate: the CI cells run mapping_small alone and name what mapping_release lacks} -body {
+    set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec ci.spec]] cells]]
+    set lines [bicorner::mapping::gate $cells [file join $cases mapping_seq.lib] $kitlib [file join $tmp gate_ci]]
+    list [lsearch -all -inline $lines {design *}] [lsearch -all -inline $lines {Yosys cannot*}]
+} -result {{{design tests/cases/mapping_small.v: expected sky130_fd_sc_hd__dfrtp_2, sky130_fd_sc_hd__dlxtn_1} {design tests/cases/mapping_release.v not run: the spec lacks sky130_fd_sc_hd__edfxtp_1, sky130_fd_sc_hd__dfsbp_1, sky130_fd_sc_hd__dlclkp_4}} {}}
+
+test mapping-gate-3 {gate: a spec without dlxtn_1 runs no design, fails and leaves no report} -body {
+    set out [file join $tmp gate_none]
+    file mkdir $out
+    spit [file join $out report.txt] "an earlier report\n"
+    list [fails {bicorner::mapping::gate {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dfsbp_1} \
+        [file join $cases mapping_release.lib] $kitlib $out}] [file exists [file join $out report.txt]]
+} -result {{mapping: no design of the gate can run on the spec's cells (mapping_small.v lacks sky130_fd_sc_hd__dlxtn_1; mapping_release.v lacks sky130_fd_sc_hd__dlxtn_1, sky130_fd_sc_hd__edfxtp_1, sky130_fd_sc_hd__dlclkp_4)} 0}
+
+test mapping-gate-4 {gate: a design that misses fails naming the design and the cell} -body {
+    set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec release.spec]] cells]]
+    fails {bicorner::mapping::gate $cells [without sky130_fd_sc_hd__dfsbp_1] $kitlib [file join $tmp gate_no_dfsbp]}
+} -match glob -result {mapping: design tests/cases/mapping_release.v: the mapped design lacks sky130_fd_sc_hd__dfsbp_1, which*}
+
+test mapping-gate-5 {gate: the written build/ci/lib/typical.lib with the CI cells} -constraints lib -body {
+    set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec ci.spec]] cells]]
+    set lines [bicorner::mapping::gate $cells $typical $kitlib [file join $tmp gate_typical]]
+    list [lsearch -all -inline $lines {design *}] [lsearch -all -inline $lines {Yosys cannot*}]
+} -result {{{design tests/cases/mapping_small.v: expected sky130_fd_sc_hd__dfrtp_2, sky130_fd_sc_hd__dlxtn_1} {design tests/cases/mapping_release.v not run: the spec lacks sky130_fd_sc_hd__edfxtp_1, sky130_fd_sc_hd__dfsbp_1, sky130_fd_sc_hd__dlclkp_4}} {}}
 
 file delete -force $tmp
 cleanupTests

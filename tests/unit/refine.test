@@ -138,6 +138,13 @@ test refine-retry-1 {retry_jobs runs again cold only the ends whose status asks 
     bicorner::cellsim::retry_jobs $more {p {rise/setup rise/hold} q {fall/setup}} {unbracketed unflat}
 } -result {{p rise/setup {} {}} {q fall/setup {} {}}}
 
+test refine-retry-2 {a contour point that does not bracket, at the pair whose every end was asked for, is not run again} -body {
+    set more {p {ends {rise/setup {status unbracketed} rise/hold {status converged} rise/contour.1 {status unbracketed}
+                       rise/contour.1/th {status measured} rise/setup.s0 {status unbracketed}}}
+              q {ends {fall/contour.2 {status unbracketed}}}}
+    bicorner::cellsim::retry_jobs $more {p {} q {}} {unbracketed unflat}
+} -result {{p rise/setup {} {}}}
+
 test refine-ends-1 {converged_ends counts each converged end and contour point, not references or failed ends} -body {
     set r {p {ends {rise/setup {status converged} rise/hold {status unbracketed} rise/ref {status measured}
                     rise/contour.1 {status converged} fall/setup {status converged}}}

@@ -4,9 +4,10 @@ bicorner re-characterises sequential cells of sky130_fd_sc_hd in ngspice and wri
 OpenSTA and Yosys read. Its goal, by the method of "Application-Specific Worst Case Corners Using
 Response Surfaces and Statistical Models" (section II), is application-specific worst-case process
 corners from the kit's statistical models; this release builds the typical corner (kit tt
-models, tt_025C_1v80 conditions). The benches cover the six cells sky130_fd_sc_hd__dfrtp_2,
-dlxtn_1, sdfrtp_1, edfxtp_1, dfsbp_1 and dlclkp_4 (spec/release.spec); CI builds and signs off
-the first two (spec/ci.spec). What is not built yet stands in signoff/pending.
+models, tt_025C_1v80 conditions). The release spec (spec/release.spec) holds the six cells
+sky130_fd_sc_hd__dfrtp_2, dlxtn_1, sdfrtp_1, edfxtp_1, dfsbp_1 and dlclkp_4, and the release
+check signs them off outside CI. CI builds and signs off a fixed sample of the first two
+(spec/ci.spec). What is not built yet stands in signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -17,6 +18,17 @@ the first two (spec/ci.spec). What is not built yet stands in signoff/pending.
 `.ci/run` installs what these use (Debian: tcl8.6, tcllib, make; PyPI: numpy, scipy, pytest),
 runs `make check`, builds the library and signs it off.
 
+The release check runs outside CI, before a release is cut:
+
+    bin/release-check   # make SPEC=release, signoff run signoff/release.toml, the own gates on
+                        # build/release, build/release/misses.txt against signoff/pending
+
+Every step runs even when an earlier one fails, and each step's result goes into
+build/release/release-check.txt. The last line reads `RELEASE MAY BE CUT` only when signoff's last
+line is SIGNOFF PASS, every gate passes and signoff/pending is empty. signoff/release.toml is
+generated from the release spec by `bicorner signoff-config spec/release.spec` and committed; `make
+check` generates it again, without simulating, and fails when the two differ.
+
 ## Tools the project needs
 
 - Tcl 8.6 with tcllib (json, tcltest, sha256, fileutil).
@@ -24,11 +36,13 @@ runs `make check`, builds the library and signs it off.
   sky130_fd_sc_hd Liberty, LEF and SPICE).
 - OpenSTA (`sta`) and Yosys for the paths and mapping gates.
 - `signoff`: the project's sign-off. Run it from the project root as
-  `signoff run signoff/typical.toml`. Only a last line of `SIGNOFF PASS` is signed off.
+  `signoff run signoff/typical.toml` (the CI sample) or `signoff run signoff/release.toml` (the
+  six cells). Only a last line of `SIGNOFF PASS` is signed off.
 - Python 3 with numpy and scipy, only as an independent check in tests/independent.
 
-Numerics are plain Tcl (table lookup, bisection, the refinement's predictions); no C++ extension
-is built in this release.
+The statement allows the numerics in plain Tcl with tcllib, or in a small C++ extension built
+against tcl-dev with Eigen. bicorner uses plain Tcl (table lookup, bisection, the refinement's
+predictions), and no C++ extension is built in this release.
 
 ## What it does
 
@@ -43,6 +57,11 @@ One step a process (`bin/bicorner STEP SPEC ...`), run by make; paths under `bui
 | merge | `lib/typical.lib`, `lib/typical.misses`; `misses.txt` |
 | check-settings | `gates/settings/typical/report.txt`: production settings against the fine reference |
 | gate-constraints, gate-mapping, gate-paths | `gates/NAME/typical/report.txt`: the own accuracy gates on the written library |
+| gate-roundtrip | the written library read and written again gives the same bytes |
+| signoff-config | the text of `signoff/SPEC.toml`: the spec's cells at each environment it builds |
+| envs, cells | the environments the spec builds and its cells, one a line (read by make) |
+| pending | signoff/pending against `misses.txt`, the spec's own miss rows only |
+| release-verdict | the last line of the release check, from `release-check.txt` and signoff/pending |
 
 Benches (decks/): constraint ends by bisection to 0.25 ps on a pulse of the constrained pin, pass
 criterion a 10% push-out of the reference delay (flip-flop: clock to output; latch setup: data to
@@ -62,7 +81,10 @@ its own end is simulated there. The share of 0.8 is there because in a cell bent
 root, as tables are at small slews, the worst error lies near the quarter point. When the
 refinement ends, every cell centre of every table has been compared with a fresh bisection. A
 table whose worst centre still misses max(5%, 2 ps) is left out of the library and listed in
-misses.txt with that error, so it must stand on signoff/pending.
+misses.txt with that error, so it must stand on signoff/pending. Such a row carries the spec in
+its key (`bicorner:miss:release/typical/CELL/PIN/TIMING_TYPE/TABLE`), because CI and the release
+check share the list. Each compares only its own spec's rows with its own build's misses, so a
+table that only the release build leaves out does not fail CI.
 
 Away from the starting grid a bisection starts from a bracket around the table's prediction:
 bilinear interpolation plus the bend that the neighbouring index points show along each axis,
