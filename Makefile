@@ -7,6 +7,12 @@ BICORNER := tclsh bin/bicorner
 ENVS     := $(shell tclsh bin/bicorner envs $(SPECFILE))
 CELLS    := $(shell tclsh bin/bicorner cells $(SPECFILE))
 PARTS    := constraint pulse delay cap
+ifeq ($(strip $(ENVS)),)
+$(error $(SPECFILE): no environment to build (see the message above))
+endif
+ifeq ($(strip $(CELLS)),)
+$(error $(SPECFILE): no cell to build (see the message above))
+endif
 SOURCES  := $(wildcard tcl/*.tcl) $(wildcard decks/*.sp) bin/bicorner
 export BICORNER_INPUTS_SHA := $(CURDIR)/$(B)/inputs.sha
 # ngspice sessions a step runs at once (cellsim::jobs); make -j sets how many steps run at once.

@@ -109,6 +109,33 @@ index point, and compares each with a direct bisection there on the kit's own ne
 production settings. It prints the worst point of each table and fails when one misses max(5%,
 2 ps).
 
+The paths gate (`bicorner gate-paths`) runs each case whose cells the spec holds. The chain is
+dfrtp_2, two transparent dlxtn_1 and a capturing dfrtp_2. In the gated clock case, dlclkp_4 with
+GATE held high clocks sdfrtp_1 and dfsbp_1, and sdfrtp_1's Q drives dfsbp_1's D. OpenSTA's
+arrival at every stage and edge, from the clock port's 50% crossing, must lie within 10% of
+ngspice's on the kit's netlists. Every OpenSTA path of the gated case must pass through the clock
+gate.
+
+The mapping gate (`bicorner gate-mapping`) maps each design whose expected cells the spec holds,
+with `dfflibmap -liberty` on the written library, `clockgate -liberty` where a design asks for it,
+and abc on the kit's Liberty of the same environment for the combinational logic.
+tests/cases/mapping_small.v needs a flip-flop with asynchronous reset and a negative-enable latch.
+tests/cases/mapping_release.v adds an asynchronous set, a synchronous enable, a scan mux and a
+4-bit bank that shares a clock enable. The gate fails when `stat` lacks an expected cell, when a
+generic flip-flop or latch is left, or when a mapped sequential cell is not a written one.
+
+Yosys 0.69 uses five of the six cells. dfflibmap maps dfrtp_2 ($_DFF_PN0_), dfsbp_1
+($_DFF_PN1_), dlxtn_1 ($_DLATCH_N_) and edfxtp_1 ($_DFFE_PP_, whose next_state `(D&DE) |
+(IQ&!DE)` Yosys reads as an enable). dlclkp_4 has no ff or latch group, so dfflibmap never uses
+it, but `clockgate -liberty` picks it as the rising-edge clock gate by its
+clock_gating_integrated_cell attribute and places it in front of the bank. Yosys cannot use
+sdfrtp_1. dfflibmap skips a cell whose next_state is neither a plain data pin nor that enable
+form, and sdfrtp_1's `(D&!SCE) | (SCD&SCE)` has a second data input ("Inference failed ... because
+it does not contain ff output 'IQ'"). The kit's own Liberty draws the same message for every
+sdf* cell, so the design's scan flip-flop maps to dfrtp_2 with the scan mux in kit logic. The
+gate's report gives sdfrtp_1 a line of its own with Yosys's message. The lone enable flip-flop
+stays on edfxtp_1 only because clockgate runs with `-min_net_size 4`.
+
 Cells with a select or enable pin take their side pins from the spec: a `when` condition (the
 timing group carries it and its `sdf_cond`), or side states run one by one, the larger setup and
 the larger hold written (sdfrtp_1 SCE, edfxtp_1 DE). What a clock edge stores, and so whether the
