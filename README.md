@@ -218,29 +218,48 @@ The limits are 0.5 ps for a constraint end, and 0.5% or 0.5 ps for a delay or tr
 transient costs about 10 production ones (constraint 10.0 times, delay 8.2 times in run E), and the
 whole check took 119 s on the 2 cores of run E.
 
-### The six cells at commit 0b9e0d4
+### The six cells: the release check
 
-Run C built the six cells outside CI on 6 cores with the spec of commit 0b9e0d4 (spec/ci.spec then
-held all six, with constraint grids shared by an arc's tables and gaining at most 2 index points a
-side, dfrtp_2 4), then ran `signoff run` on a configuration listing the six cells and the
-constraints gate of that commit (one slew pair), 2026-12-19. These tables predate the per-table
-refinement and the centre rule, so the release run must build them again.
+Run F is `bin/release-check` on a clean clone of commit dc1ede5 on this 8-core machine, empty
+HOME, empty session cache, 2026-12-20. It built spec/release.spec (`make -j8 SPEC=release`, eight
+ngspice sessions a step), ran `signoff run signoff/release.toml` and the own gates on
+build/release, and compared build/release/misses.txt with signoff/pending. Every step passed, and
+its last line was "RELEASE MAY NOT BE CUT: signoff/pending holds 12 row(s)", as it must be while
+the statistical corners and the other open rows stand there. Seconds of one core are the
+`cpu_seconds` of each cell's four `bicorner sim` steps. Delay and slew errors are signoff's, to the
+nearest end of a side-state range as in run E.
 
 | figure | value |
 |---|---|
-| signoff, six cells | SIGNOFF PASS (liberty 22 of 22, reference, logic 7 of 7, arcs 153 of 153) |
+| signoff/release.toml | SIGNOFF PASS (liberty 22 of 22, reference, logic 7 of 7, arcs 153 of 153) |
 | kit_median_error_typical_plain_pct, six cells | 20.1% (bound 25%) |
-| worst delay / slew error, sdfrtp_1 | 0.93% (2.0 ps, CLK->Q fall between) / 1.75% (1.6 ps, RESET_B->Q fall between) |
-| worst delay / slew error, edfxtp_1 | 0.36% (2.7 ps, CLK->Q fall between) / 0.32% (1.6 ps, CLK->Q fall between) |
-| worst delay / slew error, dfsbp_1 | 1.30% (3.5 ps, CLK->Q_N rise between) / 0.85% (0.1 ps, CLK->Q fall between) |
-| worst delay / slew error, dlclkp_4 | 3.02% (10.0 ps, CLK->GCLK rise between) / 0.91% (1.0 ps, CLK->GCLK rise between) |
-| constraints gate | missed: sdfrtp_1 recovery_rising rise_constraint, 8.5 ps of 6.8 ps allowed |
-| transients (wall seconds of the sim steps, two sessions at once, three steps sharing 6 cores) | sdfrtp_1 17,206 (3,634 s), edfxtp_1 10,868 (2,558 s), dfsbp_1 4,192 (647 s), dlclkp_4 2,660 (324 s) |
-| mean transients per contour point | 15.0 to 16.0 a cell |
+| median constraint gap to the kit's tt tables (signoff note, not judged) | 36.7% |
+| `make -j8 SPEC=release`, wall | 31 min (the constraint steps of edfxtp_1 and sdfrtp_1 refine arc after arc and end last) |
+| seconds of one core, all six cells | 12,080 s |
+| constraints gate on build/release | pass, 42 tables at 3 points each (126 direct bisections, 2,767 transients); worst dlxtn_1 setup_rising rise_constraint, 4.95 ps of 6.22 ps; sdfrtp_1 recovery_rising rise_constraint 0.79 ps of 4.30 ps |
+| tables left out | none |
+| paths gate | pass; chain worst 0.29% (ff1/Q rise), gated clock worst 1.80% (dfsbp_1 Q rise) |
+| mapping gate | pass; mapping_small.v uses dfrtp_2 and dlxtn_1, mapping_release.v uses dfrtp_2, dfsbp_1, dlclkp_4, dlxtn_1 and edfxtp_1; sdfrtp_1 reported as not usable |
+| round trip | build/release/lib/typical.lib byte-stable (101,214 bytes) |
+| whole release check | 44 min (the constraints gate ran one session at a time in this run, 12 min; the check now gives the gates the machine's cores) |
 
-With 2 index points a side the four cells' grids miss the constraints gate (sdfrtp_1 above); with
-4, counted by transients, the six cells take about 50 to 55 minutes of CI on 2 cores. CI therefore
-builds the two cells of spec/ci.spec, and the other four stand on signoff/pending.
+| cell | seconds of one core (constraints, delays, pulse widths, capacitance) | constraint transients / converged ends | constraint tables (index_1 x index_2) | worst delay error | worst slew error |
+|---|---|---|---|---|---|
+| dfrtp_2 | 1,477 (1,386, 63, 26, 2) | 8,037 / 811 (9.9) | 7x6 10x6 8x8 10x8 12x9 5x5 | 0.91% (2.2 ps, CLK->Q rise between) | 2.33% (3.9 ps, RESET_B->Q fall between) |
+| dlxtn_1 | 278 (246, 28, 3, 1) | 2,803 / 224 (12.5) | 5x6 5x4 6x6 5x4 | 1.59% (9.3 ps, D->Q fall between) | 0.47% (0.1 ps, GATE_N->Q fall between) |
+| sdfrtp_1 | 3,933 (3,795, 96, 37, 5) | 15,247 / 1,261 (12.1) | fourteen tables, 4x4 to 12x8 (recovery) | 0.93% (2.0 ps, CLK->Q fall between) | 1.75% (1.6 ps, RESET_B->Q fall between) |
+| edfxtp_1 | 4,119 (4,056, 32, 28, 2) | 14,378 / 1,197 (12.0) | eight tables, 5x6 to 8x9 | 0.36% (2.7 ps, CLK->Q fall between) | 0.32% (1.6 ps, CLK->Q fall between) |
+| dfsbp_1 | 1,856 (1,643, 170, 41, 3) | 7,148 / 696 (10.3) | 8x8 10x6 8x8 8x7 6x7 6x6 | 1.30% (3.5 ps, CLK->Q_N rise between) | 0.85% (0.1 ps, CLK->Q fall between) |
+| dlclkp_4 | 416 (403, 12, 1, 1) | 3,493 / 304 (11.5) | 7x5 7x4 6x6 7x5 | 3.02% (10.0 ps, CLK->GCLK rise between) | 0.91% (1.0 ps, CLK->GCLK rise between) |
 
-The contours at the reference slews (0.5 ns, 0.5 ns) start where a pulse of full-swing ramps first
-fits at the setup end; nearer the hold end the pulse's ramps would overlap.
+sdfrtp_1's recovery table, which missed the constraints gate in run C (8.5 ps of 6.8 ps with two
+index points a side), now ends on 12 x 8 and passes. signoff's worst delay and slew errors of
+the four cells are run C's to the digits printed there. The first build of this issue stopped on dlclkp_4 and
+found two faults of the per-table refinement that no CI cell reaches (doc/design_review.rst, V1
+and V2).
+
+Run C, at commit 0b9e0d4 (2026-12-19, before the per-table refinement), built the six cells with
+constraint grids shared by an arc's tables and at most 2 added index points a side. It passed
+signoff with the same kit median of 20.1%, and missed the constraints gate on sdfrtp_1's recovery
+table. Its constraint transients were sdfrtp_1 17,206, edfxtp_1 10,868, dfsbp_1 4,192 and
+dlclkp_4 2,660, on smaller tables.
