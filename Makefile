@@ -28,7 +28,7 @@ endif
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: libs $(B)/misses.txt
+all: libs $(B)/misses.txt $(B)/vars.json
 
 libs: $(foreach e,$(ENVS),$(B)/lib/$(e).lib)
 
@@ -44,6 +44,10 @@ $(B)/%/kit.json: $(B)/spec.sha tcl/kit.tcl tcl/liberty.tcl tcl/spec.tcl
 
 $(B)/netlists/%.spice: $(B)/spec.sha tcl/kit.tcl
 	$(BICORNER) netlist $(SPECFILE) $*
+
+# the kit's Monte Carlo variables and which of them reach the cells' devices
+$(B)/vars.json: $(B)/spec.sha tcl/procvars.tcl $(foreach c,$(CELLS),$(B)/netlists/$(c).spice)
+	$(BICORNER) vars $(SPECFILE)
 
 define ENV_RULES
 $(B)/sim/$(1)/%.$(2).json: $(B)/$(1)/kit.json $(B)/netlists/%.spice $(SOURCES)

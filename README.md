@@ -50,6 +50,7 @@ One step a process (`bin/bicorner STEP SPEC ...`), run by make; paths under `bui
 
 | step | output |
 |---|---|
+| vars | `vars.txt`, `vars.json`: every statistical term of the kit's `.lib mc` and the files it includes, its spread as ngspice evaluates it, live or inert, and whether the cells' devices read it |
 | kit | `typical/kit.json`: the kit Liberty header of the environment, cells' pins, functions, ff/latch groups, LEF area, delay index values |
 | netlist | `netlists/CELL.spice`: the cell's subcircuit from the kit's SPICE |
 | sim | `sim/typical/CELL.PART.json`, PART constraint, pulse, delay, cap: one ngspice session per arc group, bisections inside `.control` |
@@ -147,6 +148,13 @@ GCLK delays, and its open (low) pulse width; the Liberty holds the statetable, t
 and the clock_gate_* attributes. A clock's and a latch enable's min_pulse_width is the larger of
 the widths with the data going up and down.
 
+`bicorner vars` lists the process variables of the kit's Monte Carlo section, the parameters the
+screening of the method (section II-A) starts from. On the kit as installed, sw_polycd (std 1.5 nm)
+and sw_activecd (std 5 nm) are the live variables that reach the cells' devices.
+sky130_fd_pr__special_nfet_01v8, the pass-gate device, is missing from `.lib mc` and carries no
+process variable, and sw_nsd_pw_cj and sw_psd_nw_cj reach the cells but are GAUSS terms with zero
+mean, which ngspice never varies. build/ci/vars.txt gives the file and line of each fact.
+
 Liberty carries no power groups (internal_power, leakage_power) in this release.
 
 Sessions are cached under `build/cache/KEY`, KEY the sha256 of the deck text (project root
@@ -217,6 +225,12 @@ commit b53d21f with the constraint settings of aba2021 (reltol 1e-4, largest ste
 The limits are 0.5 ps for a constraint end, and 0.5% or 0.5 ps for a delay or transition. A fine
 transient costs about 10 production ones (constraint 10.0 times, delay 8.2 times in run E), and the
 whole check took 119 s on the 2 cores of run E.
+
+Run G is `.ci/run` on a clean clone of commit eb5aefb (`taskset -c 0,1`, empty HOME,
+2026-12-20), with CI=true exported by .ci/run itself: exit 0, SIGNOFF PASS (faults 2 of 2), 639
+unit tests passed and none skipped, no table left out, 49 min, of which signoff's planted faults
+took 1,150 s. Other work ran on the machine's other six cores during part of it (the end of run F
+and unit tests), so its minutes are an upper figure.
 
 ### The six cells: the release check
 
