@@ -48,7 +48,7 @@ test procvars-kit-1 {the kit's model library is at $PDK_ROOT/sky130A (the kit te
 
 test procvars-text-1 {statements: + lines join across comments and blank lines, end-of-line comments go} -body {
     set sts [bicorner::procvars::statements ".param a = 1 ; note\n* comment\n\n+ b = 2\nR1 x y 3 \$ ohm\n" t.sp]
-    list [lmap st $sts {dict get $st text}] [lmap st $sts {dict get $st line}] \
+    list [lmap statement $sts {dict get $statement text}] [lmap statement $sts {dict get $statement line}] \
         [bicorner::procvars::line_at [lindex $sts 0] 14]
 } -result {{{.param a = 1 b = 2} {R1 x y 3}} {1 5} 4}
 
