@@ -232,6 +232,10 @@ unit tests passed and none skipped, no table left out, 49 min, of which signoff'
 took 1,150 s. Other work ran on the machine's other six cores during part of it (the end of run F
 and unit tests), so its minutes are an upper figure.
 
+Run H is the same on a clean clone of commit c14eacf (`bicorner vars` and its tests added), with
+the machine otherwise idle: exit 0, SIGNOFF PASS (faults 2 of 2), 667 unit tests passed and none
+skipped, no table left out, 44 min, of which signoff's planted faults took 1,003 s.
+
 ### The six cells: the release check
 
 Run F is `bin/release-check` on a clean clone of commit dc1ede5 on this 8-core machine, empty
