@@ -118,24 +118,38 @@ proc ::bicorner::deck::include_ref {line} {
     return [lrange $words 0 1]
 }
 
+# Returns {FIRST LAST}: the line numbers of `.lib SECTION` and of its `.endl` in the library text
+# TEXT read from PATH; a missing section or `.endl` fails naming the file (and the line).
+proc ::bicorner::deck::section_bounds {text section path} {
+    set n 0
+    set first 0
+    foreach line [split $text \n] {
+        incr n
+        if {!$first} {
+            if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && [string equal -nocase $name $section]} {
+                set first $n
+            }
+        } elseif {[regexp -nocase {^\s*\.endl\M} $line]} {
+            return [list $first $n]
+        }
+    }
+    if {$first} {
+        error "$path:$first: `.lib $section` has no `.endl`"
+    }
+    error "$path: no section `.lib $section`"
+}
+
 # Returns the lines of the library text TEXT up to the `.endl` of section SECTION, every line
 # outside `.lib SECTION` blanked, so that list index + 1 is still the line number in PATH.
 proc ::bicorner::deck::lib_section {text section path} {
+    lassign [section_bounds $text $section $path] first last
     set out {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {!$inside && [regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name]
-            && [string equal -nocase $name $section]} {
-            set inside 1
-            lappend out ""
-            continue
-        }
-        if {$inside && [regexp -nocase {^\s*\.endl} $line]} {
-            return $out
-        }
-        lappend out [expr {$inside ? $line : ""}]
+    set n 0
+    foreach line [lrange [split $text \n] 0 [expr {$last - 2}]] {
+        incr n
+        lappend out [expr {$n > $first ? $line : ""}]
     }
-    error "deck: $path has no complete section `.lib $section` ... `.endl`"
+    return $out
 }
 
 # Returns the header files (header_files under KITROOT) in the order the kit's `.lib tt` section

@@ -352,26 +352,6 @@ proc ::bicorner::procvars::ids_into {tree outvar} {
 
 # --- reading a section --------------------------------------------------------------------
 
-# Returns {FIRST LAST}: the lines of `.lib SECTION` and its `.endl` in the library TEXT (PATH).
-proc ::bicorner::procvars::section_lines {text path section} {
-    set n 0
-    set first 0
-    foreach line [split $text \n] {
-        incr n
-        if {!$first} {
-            if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && [string equal -nocase $name $section]} {
-                set first $n
-            }
-        } elseif {[regexp -nocase {^\s*\.endl\M} $line]} {
-            return [list $first $n]
-        }
-    }
-    if {$first} {
-        error "$path:$first: `.lib $section` has no `.endl`"
-    }
-    error "$path: no section `.lib $section`"
-}
-
 # Returns the reading of section SECTION of the model library LIBPATH and of every file it
 # includes: a dict with library, section, lines {FIRST LAST}, files (each {path P from
 # FILE:LINE}), params, subckts, models, instances (see add_statement), kept per process.
@@ -383,7 +363,7 @@ proc ::bicorner::procvars::read_section {libpath section} {
     if {[dict exists $sections $key]} {
         return [dict get $sections $key]
     }
-    set lines [section_lines $text $libpath $section]
+    set lines [::bicorner::deck::section_bounds $text $section $libpath]
     set db [dict create library $libpath section $section lines $lines files {} \
         params {} subckts {} models {} instances {} notes {}]
     set stack {}
@@ -419,7 +399,7 @@ proc ::bicorner::procvars::read_text {dbvar stackvar path text chain {first 1} {
             if {$sec eq ""} {
                 read_text db stack $target $sub [concat $chain [list $target]]
             } else {
-                lassign [section_lines $sub $target $sec] a b
+                lassign [::bicorner::deck::section_bounds $sub $sec $target] a b
                 read_text db stack $target $sub [concat $chain [list $target]] [expr {$a + 1}] [expr {$b - 1}]
             }
             continue

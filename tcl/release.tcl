@@ -1,5 +1,4 @@
-# release.tcl: the release spec's signoff configuration, generated from the spec, and the verdict
-# of the release check (bin/release-check) on the results of its steps.
+# release.tcl: a spec's signoff configuration, and the release check's verdict
 
 namespace eval ::bicorner::release {
     namespace path ::bicorner

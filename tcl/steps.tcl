@@ -185,9 +185,7 @@ proc ::bicorner::steps::step_merge {spec env} {
     }
     set name "bicorner_[dict get $spec library]__${env}_[dict get $spec name]"
     set text [libwrite::library [kit $spec $env] $name $frags]
-    # the written library must read back as written (byte-stable round trip)
-    set again [liberty::write [liberty::read_string $text $env.lib]]
-    if {$again ne $text} { error "$env.lib: the written library does not read back byte-stable" }
+    round_trip $text $env.lib
     set out [file join $b lib $env.lib]
     set f [open $out.tmp w]; puts -nonewline $f $text; close $f
     file rename -force $out.tmp $out
@@ -234,13 +232,18 @@ proc ::bicorner::steps::step_check_settings {spec env} {
     return [settings::run $spec $env [kit $spec $env] [file join $b netlists] [file join $b gates settings $env]]
 }
 
-# Step gate-roundtrip: build/SPEC/lib/ENV.lib read and written again must give the same bytes;
-# returns the report line and fails naming the file when it does not.
+# Returns nothing; fails naming NAME when the Liberty TEXT, read and written again, does not give
+# the same bytes.
+proc ::bicorner::steps::round_trip {text name} {
+    if {[liberty::write [liberty::read_string $text $name]] ne $text} {
+        error "$name: read and written again, the library does not give the same bytes"
+    }
+}
+
+# Step gate-roundtrip: the round trip of build/SPEC/lib/ENV.lib as it lies on disk.
 proc ::bicorner::steps::step_gate_roundtrip {spec env} {
     set path [file join [build_dir $spec] lib $env.lib]
     set text [fileutil_cat $path]
-    if {[liberty::write [liberty::read_string $text $path]] ne $text} {
-        error "$path: read and written again, the library does not give the same bytes"
-    }
+    round_trip $text $path
     return "round trip: $path reads back byte-stable ([string length $text] bytes)"
 }

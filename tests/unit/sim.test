@@ -212,7 +212,12 @@ test sim-key-6 {key: `.lib FILE SECTION` reaches the files of that section only}
     set c [bicorner::sim::key $deck ""]
     list [string equal $a $b] [string equal $b $c] \
         [fails {bicorner::sim::key "* k6\n.lib $tmp/k6/lib.sp three\n" ""}]
-} -result [list 1 0 "deck: $tmp/k6/lib.sp has no complete section `.lib three` ... `.endl`"]
+} -result [list 1 0 "$tmp/k6/lib.sp: no section `.lib three`"]
+
+test sim-key-7 {key: a `.lib` section without its `.endl` fails naming the file and the section's line} -body {
+    spit $tmp/k7/lib.sp "* lib\n.lib one\n.include one.sp\n"
+    fails {bicorner::sim::key "* k7\n.lib $tmp/k7/lib.sp one\n" ""}
+} -result "$tmp/k7/lib.sp:2: `.lib one` has no `.endl`"
 
 test sim-key-7 {key: an include cycle fails naming the chain} -body {
     spit $tmp/k7/a.sp ".include b.sp\n"
