@@ -1,5 +1,4 @@
-# bicorner: steps as targets (architecture section 3). `make` builds the typical library of
-# spec/ci.spec; `make SPEC=release` the release spec's; `make check` runs the tests and own checks.
+# bicorner: one target a step; SPEC=release builds the six cells
 SPEC     ?= ci
 SPECFILE := spec/$(SPEC).spec
 B        := build/$(SPEC)

@@ -1,4 +1,4 @@
-# bench.tcl: a cell's arcs as ngspice sessions (architecture section 4).
+# bench.tcl: a cell's arcs as ngspice sessions
 #
 # Constraint arcs (setup/hold, recovery/removal), delay and transition tables, min_pulse_width and
 # pin capacitance. Every session is one deck made from decks/*.sp; bisections run inside its

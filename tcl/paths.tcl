@@ -1,11 +1,11 @@
-# paths.tcl: the paths gate (architecture section 8). Each case is a small design of the
+# paths.tcl: the paths gate. Each case is a small design of the
 # library's own cells, timed by OpenSTA on the written Liberty and simulated in ngspice on the
 # kit's cell netlists. The arrival of each edge at each compared pin, from the clock port's 50%
 # crossing, must lie within 10% of ngspice's. A case runs when the spec holds all its cells.
 
 namespace eval ::bicorner::paths {
     namespace path ::bicorner
-    # The gate's limit on |sta - spice| / spice (architecture section 8: "arrival within 10%").
+    # limit on |sta - spice| / spice
     variable limit 0.10
     # A relative error at the limit to within this fraction of it passes (floating point).
     variable epsilon 1e-9
@@ -1036,7 +1036,7 @@ proc ::bicorner::paths::report_text {report} {
     variable cases
     set run [dict keys [dict get $report cases]]
     set skipped [dict get $report skipped]
-    set out [list "# paths gate (architecture section 8): OpenSTA against ngspice, one section a case" \
+    set out [list "# paths gate: OpenSTA against ngspice, one section a case" \
         "# library: [dict get $report library]" \
         "# OpenSTA [dict get $report sta_version]; [dict get $report ngspice]" \
         "# wire load: [dict get $report wire_load]" \

@@ -1,5 +1,4 @@
-# steps.tcl: the steps of bin/bicorner, one a process (architecture section 3). Each reads its
-# inputs under build/SPEC/ and writes its outputs there; paths come from the spec's name.
+# steps.tcl: the steps of bin/bicorner, one a process, each reading and writing under build/SPEC/
 
 namespace eval ::bicorner::steps {
     namespace path ::bicorner
