@@ -5,6 +5,7 @@ B        := build/$(SPEC)
 BICORNER := tclsh bin/bicorner
 ENVS     := $(shell tclsh bin/bicorner envs $(SPECFILE))
 CELLS    := $(shell tclsh bin/bicorner cells $(SPECFILE))
+METHOD   := $(shell tclsh bin/bicorner method-envs $(SPECFILE))
 PARTS    := constraint pulse delay cap
 ifeq ($(strip $(ENVS)),)
 $(error $(SPECFILE): no environment to build (see the message above))
@@ -23,11 +24,11 @@ else
 export BICORNER_JOBS ?= 2
 endif
 
-.PHONY: all libs check unit independent settings gates configs clean
+.PHONY: all libs fits report check unit independent settings gates configs clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: libs $(B)/misses.txt $(B)/vars.json
+all: libs $(B)/misses.txt $(B)/vars.json fits
 
 libs: $(foreach e,$(ENVS),$(B)/lib/$(e).lib)
 
@@ -48,6 +49,15 @@ $(B)/netlists/%.spice: $(B)/spec.sha tcl/kit.tcl
 $(B)/vars.json: $(B)/spec.sha tcl/procvars.tcl $(foreach c,$(CELLS),$(B)/netlists/$(c).spice)
 	$(BICORNER) vars $(SPECFILE)
 
+# screening and response surfaces at each environment the spec searches
+fits: $(foreach e,$(METHOD),$(B)/$(e)/rsm.json)
+
+$(B)/%/screen.json: $(B)/%/kit.json $(B)/vars.json $(foreach c,$(CELLS),$(B)/netlists/$(c).spice) $(SOURCES)
+	$(BICORNER) screen $(SPECFILE) $*
+
+$(B)/%/rsm.json: $(B)/%/screen.json tcl/rsm.tcl tcl/doe.tcl tcl/method.tcl
+	$(BICORNER) fit $(SPECFILE) $*
+
 define ENV_RULES
 $(B)/sim/$(1)/%.$(2).json: $(B)/$(1)/kit.json $(B)/netlists/%.spice $(SOURCES)
 	$(BICORNER) sim $(SPECFILE) $(1) $$* $(2)
@@ -62,11 +72,16 @@ $(B)/lib/$(1).lib: $(foreach c,$(CELLS),$(B)/lib/$(1)/$(c).lib)
 endef
 $(foreach e,$(ENVS),$(eval $(call WRITE_RULES,$(e))))
 
-$(B)/misses.txt: libs
-	@cat $(foreach e,$(ENVS),$(B)/lib/$(e).misses) > $@
-	@echo "misses: $$(grep -c . $@ || true) table(s) left out, listed in $@"
+$(B)/misses.txt: libs fits
+	@cat $(foreach e,$(ENVS),$(B)/lib/$(e).misses) $(foreach e,$(METHOD),$(B)/$(e)/rsm.misses) > $@
+	@echo "misses: $$(grep -c . $@ || true) table(s) or surface(s) left out, listed in $@"
 
 check: configs settings unit independent gates
+
+# reports/bicorner.md from this build; RUN names the run that made it (committed, so never in CI)
+report: fits
+	@test -n "$(RUN)" || { echo "report: say which run made the build, e.g. make report RUN='run J, 1a2b3c4'"; exit 1; }
+	$(BICORNER) report $(SPECFILE) $(RUN)
 
 # signoff/release.toml is generated from spec/release.spec; a difference fails
 configs:
@@ -79,8 +94,9 @@ configs:
 settings: $(foreach e,$(ENVS),$(B)/$(e)/kit.json) $(foreach c,$(CELLS),$(B)/netlists/$(c).spice)
 	$(foreach e,$(ENVS),$(BICORNER) check-settings $(SPECFILE) $(e) &&) true
 
-# own accuracy gates on the written libraries; each fails the build when missed
-gates: libs
+# own accuracy gates on the written libraries and the surfaces; each fails the build when missed
+gates: libs fits
+	$(foreach e,$(METHOD),$(BICORNER) gate-heldout $(SPECFILE) $(e) &&) true
 	$(foreach e,$(ENVS),$(BICORNER) gate-constraints $(SPECFILE) $(e) &&) true
 	$(foreach e,$(ENVS),$(BICORNER) gate-mapping $(SPECFILE) $(e) &&) true
 	$(foreach e,$(ENVS),$(BICORNER) gate-paths $(SPECFILE) $(e) &&) true

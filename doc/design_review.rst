@@ -43,7 +43,10 @@ First review of the plan (R1 to R12)
      - high
      - The whole product is replaced by ``x_NAME*a/s``.
      - tests/unit/deck.test: x = e_polycd moves sw_polycd by 1.5 nm through a probe resistor;
-       x = 0 gives the kit's tt delay. Monte Carlo draws: not built yet (mc step).
+       x = 0 gives the kit's tt delay (``deck-header-*``). Monte Carlo header: two samples draw
+       different values; 200 draws of sw_polycd with the CI spec's seed, each over the vars
+       reader's std, have mean and standard deviation within three sampling errors of 0 and 1
+       (``deck-mc-1``), and the first two equal decks of one sample each (``deck-mc-2``).
    * - R4
      - Constraint tables were named by the captured value, and only one side state was run.
      - high
@@ -75,8 +78,12 @@ First review of the plan (R1 to R12)
      - A spec switch or a kit file changed in place was served stale results.
      - high
      - build/SPEC/ paths with the spec.sha stamp; the cache key hashes every included file.
-     - tests/unit/sim.test (a changed included file changes the key). The ci-then-release remake
-       of fits: not built yet (fit step).
+     - tests/unit/sim.test (a changed included file changes the key). tests/unit/method.test
+       ``method-remake-1``: make builds a spec's screening and fits in its own build folder, a
+       second spec makes its own, a second make with the same spec makes nothing, and a changed
+       spec text remakes them. That test found the stamp never remade after the first build (the
+       empty ``.SECONDARY`` made the stamp's FORCE prerequisite count as up to date); FORCE is
+       now phony.
    * - R10
      - Faults built in a copy missed the cache and ran past the fault limit.
      - medium
@@ -123,7 +130,11 @@ Second review (cases read from the plan)
      - high
      - A second bound: the worst held-out error at most a fraction of the performance's simulated
        range over the design points, floored at the bisection tolerance.
-     - Not built yet (fit step); pending row ``bicorner:open:step/fit``.
+     - tests/unit/rsm.test: a setup end moving from 98 to 102 ps across the ball, fitted with a
+       reversed slope and with a flat surface, passes the first bound and misses the second; a
+       surface 0.49 ps off passes both, 0.51 ps misses the second alone, and each bound has a case
+       just past it. tests/unit/method.test ``method-gate-2`` and ``-3``: the gate step fails on
+       the reversed and the flat surface. Run J: the gate on the CI sample (README).
    * - S3
      - A relaxed corner falls short of a covered worst case, because the least alpha per
        performance assumes monotonic surfaces.
@@ -260,3 +271,46 @@ The first build of the six cells under the per-table refinement (``make -j8 SPEC
      - Only constraint ends (setup, hold, recovery, removal) run again; a contour point stays as
        measured.
      - tests/unit/refine.test (``refine-retry-2``).
+
+Screening and response surfaces (2026-12-20)
+--------------------------------------------
+
+The screen and fit steps on the CI sample at the slow and fast environments, and their tests,
+found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - One performance session runs every constraint arc of a cell. Without more, an arc's block
+       would start from the input levels the previous arc left (dfrtp_2's removal block after the
+       D blocks), since ``tran`` takes its operating point from the sources as they stand.
+     - high
+     - Each arc's block first sets every input source to that arc's own static levels.
+     - tests/unit/method.test ``method-perf-1``: dfrtp_2's six ends at the typical environment
+       in one session equal the sim step's bench (one arc a session, same relaxed skew) within
+       twice the bisection tolerance.
+   * - M2
+     - With one centre point, every other point of a spherical central composite design lies on
+       the sphere, so the centre's row has leverage 1: its residual is always zero and any error
+       of the centre's value goes into the constant term unseen by the fit's residuals.
+     - medium
+     - None in the design, which is the method's own. The held-out points, drawn inside the ball,
+       see a shifted constant term, and the gate fails a surface it moves past either bound.
+     - tests/unit/rsm.test (the noise case at the centre); the held-out gate in CI.
+   * - M3
+     - A Monte Carlo loop that draws sample k by ``setseed`` and ``mc_source`` in one session
+       draws the same values every time: ``$&`` prints the seed with six digits (20261220 becomes
+       2.02612E+07), and ``mc_source`` reads the header's ``.options seed`` again, which resets
+       the generator.
+     - medium
+     - The loop's seeds are written by Tcl (``deck::sample_seed``), and its deck carries the kit's
+       header without the seed option; the product's header keeps one seed a deck.
+     - tests/unit/deck.test ``deck-mc-1`` (the printed seeds are base + k) and ``deck-mc-2``
+       (the loop's first two samples equal decks of one sample each).

@@ -294,6 +294,24 @@ proc ::bicorner::deck::model_header {kitroot x args} {
     return [join $out \n]\n
 }
 
+# Returns the random seed of Monte Carlo sample INDEX (from 0) under the base seed BASE: BASE + INDEX.
+proc ::bicorner::deck::sample_seed {base index} {
+    # Decimal digits only: Tcl reads a leading 0 as octal (010 + 0 is 8).
+    if {![regexp {^[1-9][0-9]*$} $base]} {
+        error "deck::sample_seed: base seed must be a positive integer, not \"$base\""
+    }
+    if {![regexp {^(0|[1-9][0-9]*)$} $index]} {
+        error "deck::sample_seed: sample index must be an integer >= 0, not \"$index\""
+    }
+    # ngspice-45 ignores `setseed 2147483648` with a warning and takes 4294967297 as 1.
+    set seed [expr {$base + $index}]
+    if {$seed > 2147483647} {
+        error "deck::sample_seed: seed $base + $index = $seed exceeds 2147483647, the largest\
+            seed ngspice takes"
+    }
+    return $seed
+}
+
 # Returns the text `t0 v0 t1 v1 ...` of a PWL source from the flat list POINTS, after checking
 # that the times strictly increase as written.
 proc ::bicorner::deck::pwl {points} {

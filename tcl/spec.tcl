@@ -18,7 +18,7 @@ namespace eval ::bicorner::spec {
 proc ::bicorner::spec::top_commands {} {
     return {kit library netlist environment build pushout glitch_limit bisection
         relaxed_floor_ns reference_slews_ns constraint_index_ns delay_index
-        between_points contour_points cell}
+        between_points contour_points method screening held_out monte_carlo cell}
 }
 
 # Returns the commands of a cell body.
@@ -36,7 +36,7 @@ proc ::bicorner::spec::cmd_constraint_max_added {args} {
 # Returns the spec dict of the file PATH (see architecture.md, section 1 and the reader's
 # keys: file name sha256 kit kit_root library netlist environments build pushout
 # glitch_limit tolerance iterations relaxed_floor reference_slews constraint_index
-# delay_index between_points contour_points cells).
+# delay_index between_points contour_points method screening held_out monte_carlo cells).
 proc ::bicorner::spec::read {path} {
     if {![file isfile $path]} {
         return -code error "$path: spec file does not exist"
@@ -51,7 +51,11 @@ proc ::bicorner::spec::read {path} {
         sha256 [::sha2::sha256 -hex -- $bytes] \
         netlist plain pushout 0.1 glitch_limit 0.1 relaxed_floor 2e-9 delay_index kit \
         between_points [dict create error_pct 5.0 error_ps 2e-12 max_added 4 constraint_max_added 2] \
-        contour_points 5 environments {} cells {} seen {}]
+        contour_points 5 environments {} cells {} seen {} \
+        method [dict create environments {} z 3.0] \
+        screening [dict create threshold 1e-12 threshold_pct 1.0] \
+        held_out [dict create points 12 seed 1] \
+        monte_carlo [dict create samples 200 seed 1]]
 
     set i [interp create -safe]
     try {
@@ -360,6 +364,48 @@ proc ::bicorner::spec::cmd_contour_points {args} {
     return [list contour_points [integer contour_points [lindex $args 0] 1 64]]
 }
 
+# Returns {method {environments {ENV ...} z Z}}: the environments whose process space is searched
+# and the radius z (standard deviations) of the design's sphere.
+proc ::bicorner::spec::cmd_method {args} {
+    set o [options method $args {-environments -z} -environments]
+    set envs [dict get $o -environments]
+    if {[catch {llength $envs}] || [llength $envs] < 1} {
+        return -code error "method -environments: expected a list of environments"
+    }
+    foreach e $envs {
+        name "method -environments" $e
+        if {[llength [lsearch -all -exact $envs $e]] > 1} {
+            return -code error "method -environments: environment '$e' is named twice"
+        }
+    }
+    set z 3.0
+    if {[dict exists $o -z]} { set z [open_range "method -z" [dict get $o -z] 0 10] }
+    return [list method [dict create environments $envs z $z]]
+}
+
+# Returns {screening {threshold S threshold_pct P}}: a variable is kept when its main effect on a
+# performance exceeds the larger of the two.
+proc ::bicorner::spec::cmd_screening {args} {
+    set o [options screening $args {-threshold_ps -threshold_pct} {-threshold_ps -threshold_pct}]
+    return [list screening [dict create \
+        threshold [positive "screening -threshold_ps" [dict get $o -threshold_ps] -12] \
+        threshold_pct [positive "screening -threshold_pct" [dict get $o -threshold_pct] 0]]]
+}
+
+# Returns {held_out {points N seed S}}.
+proc ::bicorner::spec::cmd_held_out {args} {
+    set o [options held_out $args {-points -seed} {-points -seed}]
+    return [list held_out [dict create points [integer "held_out -points" [dict get $o -points] 1 1000] \
+        seed [integer "held_out -seed" [dict get $o -seed] 1 2000000000]]]
+}
+
+# Returns {monte_carlo {samples N seed S}}: sample i draws with seed S + i.
+proc ::bicorner::spec::cmd_monte_carlo {args} {
+    set o [options monte_carlo $args {-samples -seed} {-samples -seed}]
+    return [list monte_carlo [dict create samples [integer "monte_carlo -samples" [dict get $o -samples] 1 100000] \
+        seed [integer "monte_carlo -seed" [dict get $o -seed] 1 2000000000]]]
+}
+
 # Returns {cell NAME BODY}.
 proc ::bicorner::spec::cmd_cell {args} {
     arity cell $args 2 {NAME BODY}
@@ -548,6 +594,10 @@ proc ::bicorner::spec::apply_record {path st line rec} {
             dict set st build [lindex $rec 1]
             dict set st build_line $line
         }
+        method {
+            dict set st method [lindex $rec 1]
+            dict set st method_line $line
+        }
         bisection {
             dict set st tolerance [lindex $rec 1]
             dict set st iterations [lindex $rec 2]
@@ -642,10 +692,15 @@ proc ::bicorner::spec::finish {path st} {
             return -code error "$path:[dict get $st build_line]: environment '$env' named by build is not defined"
         }
     }
+    foreach env [dict get $st method environments] {
+        if {![dict exists $st environments $env]} {
+            return -code error "$path:[dict get $st method_line]: environment '$env' named by method is not defined"
+        }
+    }
     set out {}
     foreach key {file name sha256 kit kit_root library netlist environments build pushout
             glitch_limit tolerance iterations relaxed_floor reference_slews constraint_index
-            delay_index between_points contour_points cells} {
+            delay_index between_points contour_points method screening held_out monte_carlo cells} {
         dict set out $key [dict get $st $key]
     }
     return $out

@@ -214,5 +214,126 @@ test deck-header-10 {model_header: X = {} gives the CLK->Q delay of dfrtp_2 that
     list [expr {$a > 5e-11 && $a < 1e-9}] [expr {abs($a - $b) <= 1e-15}]
 } -result {1 1}
 
+# --- Monte Carlo samples --------------------------------------------------------------------
+
+test deck-seed-1 {sample_seed: base + index; 2147483647 passes, one past it fails} -body {
+    list [bicorner::deck::sample_seed 20261220 0] [bicorner::deck::sample_seed 20261220 199] \
+        [bicorner::deck::sample_seed 1 0] [bicorner::deck::sample_seed 2147483646 1] \
+        [fails {bicorner::deck::sample_seed 2147483647 1}] [fails {bicorner::deck::sample_seed 2147483648 0}]
+} -result {20261220 20261419 1 2147483647 {deck::sample_seed: seed 2147483647 + 1 = 2147483648 exceeds 2147483647, the largest seed ngspice takes} {deck::sample_seed: seed 2147483648 + 0 = 2147483648 exceeds 2147483647, the largest seed ngspice takes}}
+
+test deck-seed-2 {sample_seed: a base that is not a positive integer and a negative or garbled index fail} -body {
+    concat [lmap base {0 -1 1.5 abc {} 010 +5 0x10} {fails {bicorner::deck::sample_seed $base 0}}] \
+        [lmap index {-1 1.0 x {} 01} {fails {bicorner::deck::sample_seed 7 $index}}]
+} -result {{deck::sample_seed: base seed must be a positive integer, not "0"} {deck::sample_seed: base seed must be a positive integer, not "-1"} {deck::sample_seed: base seed must be a positive integer, not "1.5"} {deck::sample_seed: base seed must be a positive integer, not "abc"} {deck::sample_seed: base seed must be a positive integer, not ""} {deck::sample_seed: base seed must be a positive integer, not "010"} {deck::sample_seed: base seed must be a positive integer, not "+5"} {deck::sample_seed: base seed must be a positive integer, not "0x10"} {deck::sample_seed: sample index must be an integer >= 0, not "-1"} {deck::sample_seed: sample index must be an integer >= 0, not "1.0"} {deck::sample_seed: sample index must be an integer >= 0, not "x"} {deck::sample_seed: sample index must be an integer >= 0, not ""} {deck::sample_seed: sample index must be an integer >= 0, not "01"}}
+
+# Returns the Monte Carlo header of KITROOT at seed BASE without its `.options seed` line.
+# mc_source reads the whole deck again, so that line would set every draw of deck_draws.sp back
+# to BASE (tried: 5 draws, one value).
+proc loop_header {kitroot base} {
+    set h [bicorner::deck::model_header $kitroot {} -mc $base]
+    if {[regsub -line -all {^\.options seed=\S+\s*$} $h "" h] != 1} {
+        error "the Monte Carlo header at seed $base has no single `.options seed=` line"
+    }
+    return $h
+}
+
+# Returns {SEED I ...}, the seed and current of each draw of the session result R of
+# deck_draws.sp, in order; a draw out of order or without a number fails naming the log.
+proc draw_currents {r} {
+    set out {}
+    set k 0
+    foreach d [dict get $r lines] {
+        if {![dict exists $d k]} continue
+        foreach key {k seed i} {
+            if {![dict exists $d $key]} {
+                error "[dict get $r log]: draw line $k has no $key= ($d)"
+            }
+        }
+        if {[dict get $d k] ne $k} {
+            error "[dict get $r log]: draw line $k carries k=[dict get $d k]"
+        }
+        set i [dict get $d i]
+        if {![string is double -strict $i] || $i == 0} {
+            error "[dict get $r log]: draw $k: current \"$i\" is not a non-zero number"
+        }
+        lappend out [dict get $d seed] $i
+        incr k
+    }
+    return $out
+}
+
+# Returns {N MEAN SD} of the numbers XS.
+proc stats {xs} {
+    set n [llength $xs]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $mean) ** 2}] }
+    return [list $n $mean [expr {sqrt($ss / ($n - 1))}]]
+}
+
+set ci [bicorner::spec::read [file join $::bicorner::root spec ci.spec]]
+
+test deck-mc-1 {Monte Carlo: the spec's draws of sw_polycd over the reader's std are standard normal} -body {
+    set base [dict get $ci monte_carlo seed]
+    set samples [dict get $ci monte_carlo samples]
+    set root [dict get $ci kit_root]
+
+    # the reader's std of sw_polycd
+    set a [bicorner::procvars::analyse [file join $root libs.tech combined sky130.lib.spice] \
+        [bicorner::procvars::cell_devices [bicorner::procvars::cell_sources $ci]]]
+    set found [lmap v [dict get $a variables] {
+        expr {[dict get $v name] eq "sw_polycd" && [dict get $v live] && [dict get $v reaches] ? $v : [continue]}
+    }]
+    if {[llength $found] != 1} {
+        error "the kit's analysis has [llength $found] live variables sw_polycd that reach the cells, not 1"
+    }
+    set std [dict get [lindex $found 0] std]
+
+    # one session, sample k at seed base + k
+    set seeds {}
+    for {set k 0} {$k < $samples} {incr k} {
+        lappend seeds [bicorner::deck::sample_seed $base $k]
+    }
+    set text [bicorner::deck::fill [slurp $cases/deck_draws.sp] \
+        [dict create MODELS [loop_header $root $base] SEEDS $seeds] deck_draws]
+    set t0 [clock milliseconds]
+    set loop [bicorner::sim::run $text $tmp/draws -arcs draws]
+    set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set drawn [draw_currents $loop]
+
+    set xs [lmap {seed i} $drawn {expr {(-1.0 / $i - 1.0) * 1e-9 / $std}}]
+    lassign [stats $xs] n mean sd
+    puts [format "deck-mc-1: %d draws of sw_polycd (std %g), seeds %d to %d: mean %.4f, std %.4f, %.2f s" \
+        $n $std [lindex $seeds 0] [lindex $seeds end] $mean $sd $seconds]
+    list $n [expr {[dict keys $drawn] eq $seeds}] [expr {abs($mean) < 3 / sqrt($n)}] \
+        [expr {abs($sd - 1) < 3 / sqrt(2.0 * ($n - 1))}]
+} -result {200 1 1 1}
+
+test deck-mc-2 {Monte Carlo: samples 0 and 1 as their own decks give the loop's first two currents} -body {
+    set one [slurp $cases/deck_draws_one.sp]
+    set own {}
+    foreach k {0 1} {
+        set h [bicorner::deck::model_header $root {} -mc [bicorner::deck::sample_seed $base $k]]
+        set text [bicorner::deck::fill $one [dict create MODELS $h] deck_draws_one]
+        lappend own [bc_value [bicorner::sim::run $text $tmp/draw$k -arcs draw] draw i]
+    }
+    set first [lmap {seed i} [lrange $drawn 0 3] {set i}]
+    list [expr {$own eq $first}] [expr {[lindex $own 0] != [lindex $own 1]}]
+} -result {1 1}
+
+test deck-mc-3 {Monte Carlo: a draw line without a current, with a garbled one or out of order fails naming the log} -body {
+    set log $tmp/draws/ngspice.log
+    lmap lines {
+        {{k 0 seed 5 i -1.2} {k 1 seed 6}}
+        {{k 0 seed 5 i -1.2} {k 1 seed 6 i 1.2x}}
+        {{k 0 seed 5 i 0}}
+        {{k 1 seed 6 i -1.2}}
+    } {fails {draw_currents [dict create lines $lines log $log]}}
+} -result [list "$tmp/draws/ngspice.log: draw line 1 has no i= (k 1 seed 6)" \
+    "$tmp/draws/ngspice.log: draw 1: current \"1.2x\" is not a non-zero number" \
+    "$tmp/draws/ngspice.log: draw 0: current \"0\" is not a non-zero number" \
+    "$tmp/draws/ngspice.log: draw line 0 carries k=1"]
+
 file delete -force $tmp
 cleanupTests

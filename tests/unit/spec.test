@@ -62,8 +62,22 @@ test spec-ci-1 {ci.spec: kit, library, environment and build} -constraints kit -
         [dict get $d netlist] [dict keys [dict get $d environments]] \
         [dict get $d environments typical liberty] \
         [file tail [dict get $d environments typical liberty_path]] [dict get $d build]
-} -result [list ci sky130A [file join $pdk sky130A] sky130_fd_sc_hd plain typical \
+} -result [list ci sky130A [file join $pdk sky130A] sky130_fd_sc_hd plain {typical slow fast} \
     tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80.lib typical]
+
+test spec-method-1 {ci.spec: the process search at slow and fast, z, screening threshold, held-out points and Monte Carlo seed} -constraints kit -body {
+    set d [bicorner::spec::read $ci]
+    list [dict get $d method] [dict get $d screening] [dict get $d held_out] [dict get $d monte_carlo]
+} -result {{environments {slow fast} z 3.0} {threshold 1e-12 threshold_pct 1.0} {points 12 seed 20261220} {samples 200 seed 20261220}}
+
+test spec-method-2 {method, screening, held_out and monte_carlo: an undefined environment, z out of range, a missing option and a zero count fail naming the line} -constraints kit -body {
+    list [read_error [variant {^method} "method -environments {slow nokit} -z 3"]] \
+        [read_error [variant {^method} "method -environments {slow fast} -z 12"]] \
+        [read_error [variant {^screening} "screening -threshold_ps 1"]] \
+        [read_error [variant {^held_out} "held_out -points 0 -seed 1"]] \
+        [read_error [variant {^monte_carlo} "monte_carlo -samples 200 -seed x"]] \
+        [dict get [bicorner::spec::read [variant {^method} "# no search"]] method]
+} -match glob -result {{*spec_variant.spec:37: environment 'nokit' named by method is not defined} {*spec_variant.spec:37: method -z: 12 is outside the open range 0..10} {*spec_variant.spec:38: screening: option '-threshold_pct' is missing} {*spec_variant.spec:39: held_out -points: 0 is outside 1..1000} {*spec_variant.spec:40: monte_carlo -seed: 'x' is not an integer} {environments {} z 3.0}}
 
 test spec-ci-2 {ci.spec: numbers in seconds} -constraints kit -body {
     set d [bicorner::spec::read $ci]
@@ -227,7 +241,7 @@ test spec-error-15 {each mandatory setting missing from the file fails naming it
     } {
         lappend out [read_error [variant $pattern "# $name left out"]]
     }
-    lappend out [read_error [variant {^environment} "# environment left out"]]
+    lappend out [read_error [variant {^environment} "# environment left out" {^environment} # {^environment} # {^method} #]]
     lappend out [read_error [file join $cases spec_no_cell.spec]]
     lappend out [read_error [variant {^library} "# library left out"]]
     lappend out [read_error [variant {^kit} "# kit left out"]]

@@ -4,14 +4,17 @@ bicorner re-characterises sequential cells of sky130_fd_sc_hd in ngspice and wri
 OpenSTA and Yosys read. Its goal, by the method of "Application-Specific Worst Case Corners Using
 Response Surfaces and Statistical Models" (section II), is application-specific worst-case process
 corners from the kit's statistical models; this release builds the typical corner (kit tt
-models, tt_025C_1v80 conditions). The release spec (spec/release.spec) holds the six cells
+models, tt_025C_1v80 conditions) and the method's first half, the screening of the process
+variables and the response surfaces of the cells' setup and hold ends at the slow and fast
+environments. The release spec (spec/release.spec) holds the six cells
 sky130_fd_sc_hd__dfrtp_2, dlxtn_1, sdfrtp_1, edfxtp_1, dfsbp_1 and dlclkp_4, and the release
 check signs them off outside CI. CI builds and signs off a fixed sample of the first two
 (spec/ci.spec). What is not built yet stands in signoff/pending.
 
 ## Set-up on a fresh machine
 
-    make          # the main job: build/ci/lib/typical.lib from spec/ci.spec (dfrtp_2, dlxtn_1)
+    make          # the main job: build/ci/lib/typical.lib from spec/ci.spec (dfrtp_2, dlxtn_1),
+                  # and the screening and response surfaces at the slow and fast environments
     make SPEC=release   # the six cells: build/release/lib/typical.lib (outside CI)
     make check    # the tests: settings check, unit tests, independent numpy/scipy checks, own gates
 
@@ -51,6 +54,10 @@ One step a process (`bin/bicorner STEP SPEC ...`), run by make; paths under `bui
 | step | output |
 |---|---|
 | vars | `vars.txt`, `vars.json`: every statistical term of the kit's `.lib mc` and the files it includes, its spread as ngspice evaluates it, live or inert, and whether the cells' devices read it |
+| screen | `ENV/screen.json`: Plackett-Burman screening at +-z over the live variables at each environment the spec searches (slow, fast); main effects and kept variables |
+| fit | `ENV/rsm.json`, `ENV/rsm.misses`: quadratic surfaces on a spherical central composite design, checked at held-out points |
+| gate-heldout | the held-out gate on `ENV/rsm.json` (in `make check`) |
+| report | reports/bicorner.md from the build, naming the run (`make report RUN=...`) |
 | kit | `typical/kit.json`: the kit Liberty header of the environment, cells' pins, functions, ff/latch groups, LEF area, delay index values |
 | netlist | `netlists/CELL.spice`: the cell's subcircuit from the kit's SPICE |
 | sim | `sim/typical/CELL.PART.json`, PART constraint, pulse, delay, cap: one ngspice session per arc group, bisections inside `.control` |
@@ -60,7 +67,7 @@ One step a process (`bin/bicorner STEP SPEC ...`), run by make; paths under `bui
 | gate-constraints, gate-mapping, gate-paths | `gates/NAME/typical/report.txt`: the own accuracy gates on the written library |
 | gate-roundtrip | the written library read and written again gives the same bytes |
 | signoff-config | the text of `signoff/SPEC.toml`: the spec's cells at each environment it builds |
-| envs, cells | the environments the spec builds and its cells, one a line (read by make) |
+| envs, method-envs, cells | the environments the spec builds Liberty at, those whose process space it searches, and its cells, one a line (read by make) |
 | pending | signoff/pending against `misses.txt`, the spec's own miss rows only |
 | release-verdict | the last line of the release check, from `release-check.txt` and signoff/pending |
 
@@ -154,6 +161,31 @@ and sw_activecd (std 5 nm) are the live variables that reach the cells' devices.
 sky130_fd_pr__special_nfet_01v8, the pass-gate device, is missing from `.lib mc` and carries no
 process variable, and sw_nsd_pw_cj and sw_psd_nw_cj reach the cells but are GAUSS terms with zero
 mean, which ngspice never varies. build/ci/vars.txt gives the file and line of each fact.
+
+The method's performances are the setup and hold ends (recovery and removal ends of RESET_B) of
+each constraint arc at the spec's reference slews (0.5 ns related, 0.5 ns constrained), ten for
+the CI sample. One ngspice session a cell measures all of them at one process point x, with the
+model header at x (each live variable's statistical product replaced by x times its std). Each
+arc's block in that session first sets every input to the arc's own static levels, and every
+point of an environment runs the relaxed skews of x = 0, so the timelines are the same. The
+process space is searched at the slow (ss_100C_1v60 conditions) and fast (ff_n40C_1v95
+conditions) environments, as the spec's `method -environments` line says.
+
+`bicorner screen` runs a Plackett-Burman design at +-z (z = 3, the spec's `method -z`) over every
+live variable that reaches the cells, N the least multiple of 4 above their count, and keeps a
+variable when its main effect on some performance exceeds the larger of 1 ps and 1% of that
+performance's value at x = 0 (`screening -threshold_ps 1 -threshold_pct 1`). `bicorner fit` runs
+a spherical central composite design on the kept variables (every point but the centre on the
+sphere of radius z) and fits y = a + b'x + x'Bx to each performance by least squares. Twelve
+held-out points (`held_out -points 12 -seed 20261220`), drawn inside the ball of radius z over all
+live variables and never used in the fit, are simulated as well. The held-out gate (`bicorner
+gate-heldout`, in `make check`) passes a surface when every held-out error is within max(5%,
+2 ps) of the simulated value and the largest is within 10% of the performance's simulated range
+over the design points, but never less than twice the bisection tolerance. The second bound
+catches a surface whose process slope is wrong, which the first cannot see. A surface that misses
+is left out of what follows and written to `ENV/rsm.misses`, so it must stand on signoff/pending
+by name with its error. The gate fails when a surface in use misses, or when a surface is left out
+without its miss line.
 
 Liberty carries no power groups (internal_power, leakage_power) in this release.
 
