@@ -24,11 +24,11 @@ else
 export BICORNER_JOBS ?= 2
 endif
 
-.PHONY: all libs fits report check unit independent settings gates configs clean FORCE
+.PHONY: all libs fits corners report check unit independent settings gates configs clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: libs $(B)/misses.txt $(B)/vars.json fits
+all: libs $(B)/misses.txt $(B)/vars.json fits corners
 
 libs: $(foreach e,$(ENVS),$(B)/lib/$(e).lib)
 
@@ -49,14 +49,18 @@ $(B)/netlists/%.spice: $(B)/spec.sha tcl/kit.tcl
 $(B)/vars.json: $(B)/spec.sha tcl/procvars.tcl $(foreach c,$(CELLS),$(B)/netlists/$(c).spice)
 	$(BICORNER) vars $(SPECFILE)
 
-# screening and response surfaces at each environment the spec searches
+# screening, response surfaces and corners at each environment the spec searches
 fits: $(foreach e,$(METHOD),$(B)/$(e)/rsm.json)
+corners: $(foreach e,$(METHOD),$(B)/$(e)/corners.json)
 
 $(B)/%/screen.json: $(B)/%/kit.json $(B)/vars.json $(foreach c,$(CELLS),$(B)/netlists/$(c).spice) $(SOURCES)
 	$(BICORNER) screen $(SPECFILE) $*
 
 $(B)/%/rsm.json: $(B)/%/screen.json tcl/rsm.tcl tcl/doe.tcl tcl/method.tcl
 	$(BICORNER) fit $(SPECFILE) $*
+
+$(B)/%/corners.json: $(B)/%/rsm.json tcl/corner.tcl tcl/cornerstep.tcl tcl/cornerdeck.tcl
+	$(BICORNER) corners $(SPECFILE) $*
 
 define ENV_RULES
 $(B)/sim/$(1)/%.$(2).json: $(B)/$(1)/kit.json $(B)/netlists/%.spice $(SOURCES)
@@ -95,8 +99,9 @@ settings: $(foreach e,$(ENVS),$(B)/$(e)/kit.json) $(foreach c,$(CELLS),$(B)/netl
 	$(foreach e,$(ENVS),$(BICORNER) check-settings $(SPECFILE) $(e) &&) true
 
 # own accuracy gates on the written libraries and the surfaces; each fails the build when missed
-gates: libs fits
+gates: libs fits corners
 	$(foreach e,$(METHOD),$(BICORNER) gate-heldout $(SPECFILE) $(e) &&) true
+	$(foreach e,$(METHOD),$(BICORNER) gate-cover $(SPECFILE) $(e) &&) true
 	$(foreach e,$(ENVS),$(BICORNER) gate-constraints $(SPECFILE) $(e) &&) true
 	$(foreach e,$(ENVS),$(BICORNER) gate-mapping $(SPECFILE) $(e) &&) true
 	$(foreach e,$(ENVS),$(BICORNER) gate-paths $(SPECFILE) $(e) &&) true

@@ -67,13 +67,22 @@ First review of the plan (R1 to R12)
    * - R7
      - K = 1, or a cluster that holds both extremes of one performance, makes alpha unreachable.
      - high
-     - Such merges are at infinite distance; an unreachable alpha counts as a jump.
-     - Not built yet (corners step).
+     - Such merges are at infinite distance; an unreachable alpha counts as a jump; ranges are
+       floored at 2 ps; a degenerate objective is reported and not solved; an interior
+       stationary point is a note; the hard case is solved and named.
+     - tests/unit/corner.test: ``corner-cluster-5`` (the min and max of one performance never
+       merge), ``corner-cluster-1`` (three extremes of different performances merge to K = 1),
+       ``corner-scales-1`` (the 2 ps floor on a flat performance), ``corner-rep-5`` and ``-6``
+       (degenerate objective), ``corner-sphere-5`` to ``-8`` (hard cases), ``corner-sphere-10``
+       and ``-11`` (interior note), ``corner-choose-3`` (an unreachable alpha is a jump).
    * - R8
      - K is chosen at run time against a static sign-off corner list.
      - medium
-     - K capped by the spec; signoff/corners.toml generated and compared in CI.
-     - Not built yet (corners step).
+     - K capped by the spec (``corners -cap``: CI 2); names ENV_zZ_cI ordered by the lowest
+       extreme index a corner holds; signoff/corners.toml generated and compared in CI.
+     - tests/unit/cornerstep.test ``cornerstep-corners-1`` (names and order), corner.test
+       ``corner-choose-*``. signoff/corners.toml: not built yet (Liberty at the corners; pending row
+       ``bicorner:open:step/corner_liberty``).
    * - R9
      - A spec switch or a kit file changed in place was served stale results.
      - high
@@ -141,13 +150,19 @@ Second review (cases read from the plan)
      - high
      - The least alpha at which all members are at or past their extremes together, and a gate
        that simulates each member at x_asc against its simulated extreme.
-     - Not built yet (corners step); pending row ``bicorner:open:step/corners``.
+     - tests/unit/corner.test ``corner-alpha-1`` (review case 3: 100 + 100 alpha - 45 alpha^2 ps
+       against a maximum of 155.4 ps gives alpha = 1.05232, not the far root), ``corner-alpha-6``
+       (members past together); the cover gate in ``make check`` (``bicorner gate-cover``), with the
+       planted faults ``cluster_sign`` and ``relaxation_vector`` in signoff/typical.toml.
    * - S4
      - The cap on K forces a corner with no relaxation factor.
      - medium
      - The cap never selects a K whose alpha is unreachable; the smallest K with a reachable alpha
        is built and the report says the cap was exceeded.
-     - Not built yet (corners step); pending row ``bicorner:open:step/corners``.
+     - tests/unit/corner.test ``corner-case4-1`` to ``-5`` (review case 4: five linear
+       performances in two variables; with cap 2 the unreachable K = 3 and 2 are passed over and
+       K = 4 is built with the cap exceeded), ``corner-choose-5``. The fast environment of the
+       CI sample does this (README).
 
 Review of the constraint tables (2026-12-20)
 --------------------------------------------
@@ -314,3 +329,95 @@ found the cases below.
        header without the seed option; the product's header keeps one seed a deck.
      - tests/unit/deck.test ``deck-mc-1`` (the printed seeds are base + k) and ``deck-mc-2``
        (the loop's first two samples equal decks of one sample each).
+
+Worst-case corners (2026-12-20)
+-------------------------------
+
+The corners step and the cover gate on the CI sample at the slow and fast environments, and the
+plan's R17, gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - At z = 3 and alpha = 1.3 a corner lies at radius 3.9, while every design and held-out
+       point lies within 3, so alpha and K are read from the surfaces where nothing was checked.
+     - high
+     - The cover gate first draws the spec's count of points (``corners -shell_points 6``) on
+       shells between z and the largest corner radius, simulates them, and judges every surface
+       in use with the fit's two bounds; then it simulates each corner's members at the corner
+       against their own extremes.
+     - tests/unit/cornerstep.test ``cornerstep-judge-3`` (a shell miss fails the gate); the gate
+       in ``make check`` (the slow corners reach radius 4.29 in run K, README).
+   * - W1
+     - At a corner the binding member is predicted exactly at its extreme, so its simulated margin
+       is the surface's error at the corner less its error at the extreme. With both values
+       bisected to 0.25 ps on grids set by their brackets, a reported margin of -0.25 ps (the
+       gate's limit, seen on two fast corners) stood for a true shortfall anywhere up to 0.5 ps.
+     - medium
+     - The cover gate's sessions bisect to a quarter of the spec's tolerance, so a margin is known
+       to 0.0625 ps and the limit of one tolerance means what it says (run K: worst margin
+       -0.12 ps). No guard band is added to alpha, which stays the least alpha the method states;
+       a surface error past the tolerance at a corner therefore fails CI, with no step that moves
+       the corner.
+     - tests/unit/cornerstep.test ``cornerstep-judge-1`` (-0.25 ps passes, -0.26 ps fails); the
+       gate's lines in CI.
+   * - W2
+     - With the cluster objective's signs swapped, no count of corners has a reachable alpha. The
+       corners step then writes no corner rather than stopping, so that the gate can run and say
+       why.
+     - low
+     - The gate fails with ``cover: no corner to judge: MISSED``.
+     - tests/unit/cornerstep.test ``cornerstep-judge-3``; the ``cluster_sign`` fault in
+       signoff/typical.toml.
+   * - Q1
+     - The held-out points are random draws, and the six shell points leave a 141 degree sector
+       empty at slow; slow_z3_c1 lies in it at radius 4.29. The screening points at radius 4.24
+       were simulated but never compared with a surface, and at fast two surfaces miss the second
+       bound there (dfrtp_2 setup_rising and hold_rising fall_constraint, 1.36 and 1.44 ps against
+       0.78 and 0.66 ps), though those points lie beyond the fast corners' radius of 3.36.
+     - high
+     - Besides the shell draws, the cover gate judges with the fit's bounds every performance of
+       every cell simulated at each corner point, and the screening points between z and the
+       largest corner radius (at slow, all four), at no extra simulation. The held-out draws stay
+       random, as the method asks.
+     - The gate's ``shells:`` lines in CI (run K: 12 points a surface at slow, 10 at fast).
+   * - Q2
+     - A shell point beyond z that a surface misses fails CI outright: the surface has already
+       shaped the corners, and nothing recomputes them without it, so it cannot be left out and
+       listed as a held-out miss is.
+     - medium
+     - None yet. The shells reach the chosen corners' radius, which is only known after the
+       corners step. A spec limit on alpha, with shells in the fit step out to that radius, would
+       let such a surface be left out before the corners are sought.
+     - Open; named in the closing note of the issue that built the corners.
+   * - Q3
+     - A cluster objective with a wrong sign goes unseen by the cover gate whenever some count
+       stays reachable, since relaxation restores the cover from any direction. Swapping the
+       signs for clusters of two or more members only leaves K = 20 corners, each a member's own
+       extreme, and every cover margin passes.
+     - medium
+     - The corners step scores each representative with the members' surfaces directly (not
+       through ``corner::objective``) and the cover gate fails a corner whose representative
+       scores worse than one of its members' own extremes, which the sphere minimum never does.
+     - tests/unit/cornerstep.test ``cornerstep-judge-4``, ``cornerstep-corners-1``.
+   * - Q4
+     - Corner folders of an earlier run stay in build/SPEC/corners when K falls or z changes.
+     - low
+     - The corners step deletes the environment's corner folders before it writes its own.
+     - Read in ``cornerstep::step_corners``; no test.
+   * - Q5
+     - Screening keeps a variable above max(1 ps, 1% of the value), so a 467 ps removal end can
+       drop a variable worth up to 4.67 ps, and main effects cannot see a pure quadratic or
+       cross term. A dropped variable sits at 0 in every corner and extreme, so the cover gate
+       never sees it; only the held-out points, drawn over every live variable, do.
+     - medium
+     - None on this kit: both live variables are kept at both environments. The rule is the plan's
+       (1 ps or 1%); the held-out draws over all variables stay the check.
+     - The screening tables in reports/bicorner.md.

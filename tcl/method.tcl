@@ -8,7 +8,7 @@ namespace eval ::bicorner::method {
     # half widths (ps) of a bracket around a performance's expected value: the centre's value in
     # screening (a corner of the design at z = 3 lay up to 36 ps from it), the screening's linear
     # prediction in the fit
-    variable warm_half {screen 20.0 fit 8.0}
+    variable warm_half {screen 20.0 fit 4.0}
 }
 
 # Returns {NAMES STDS}: the live variables that reach the cells, from build/SPEC/vars.json, and

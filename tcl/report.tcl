@@ -1,7 +1,8 @@
-# report.tcl: reports/bicorner.md from the build's JSON files. So far it holds the process
-# variables (vars.json), the screening (ENV/screen.json) and the response surfaces with their
-# held-out errors (ENV/rsm.json). Every number comes from those files; a file or key that is
-# missing, or a value that is not a number, is an error naming the file.
+# report.tcl: reports/bicorner.md from the build's JSON files. It holds the process variables
+# (vars.json), the screening (ENV/screen.json), the response surfaces with their held-out errors
+# (ENV/rsm.json) and the worst-case corners with their cover gate (ENV/corners.json,
+# ENV/cover.json). Every number comes from those files; a file or key that is missing, or a value
+# that is not a number, is an error naming the file.
 
 namespace eval ::bicorner::report {
     namespace path ::bicorner
@@ -502,6 +503,422 @@ proc ::bicorner::report::write_method {spec run path {build ""}} {
         them. The corners, their comparison with the kit's ss and ff models and tables, and the Monte\
         Carlo comparison are not in it yet, and will be added by later steps.\n\n"
     append text [method_section $spec $run $build]
+    return [save $path $text]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Worst-case corners
+
+# Returns the numbers of the list XS at KEY of WHERE as "(x1, x2, ...)" with N decimals; COUNT,
+# when given, is the length the list must have.
+proc ::bicorner::report::vector {xs where key n {count ""}} {
+    if {$count ne "" && [llength $xs] != $count} {
+        error "report: $where: $key has [llength $xs] values, not $count"
+    }
+    return "([join [lmap v $xs {fmt $n [number $v "report: $where: $key"]}] {, }])"
+}
+
+# Returns the extreme indices of the list IS at KEY of WHERE, each a whole number below N.
+proc ::bicorner::report::indices {is where key n} {
+    if {![llength $is]} { error "report: $where: $key is empty" }
+    foreach i $is {
+        if {![regexp {^\s*[0-9]+\s*$} $i] || [scan $i %d] >= $n} {
+            error "report: $where: $key holds \"$i\", which is not an extreme index below $n"
+        }
+    }
+    return [lmap i $is {scan $i %d}]
+}
+
+# Returns {MARGIN ENTRY} for each corner of the cover entries COVER (read from PATH), keyed by
+# the corner's name: the least margin of its members, or an empty margin and the first member
+# without a value when one has none.
+proc ::bicorner::report::worst_margins {cover path} {
+    set worst {}
+    set i 0
+    foreach m $cover {
+        set where "$path: cover entry [incr i]"
+        set name [field $m $where corner]
+        foreach key {cell performance sense at_corner at_extreme} { field $m $where $key }
+        set margin [field $m $where margin]
+        if {$margin eq ""} {
+            if {![dict exists $worst $name] || [lindex [dict get $worst $name] 0] ne ""} {
+                dict set worst $name [list "" $m]
+            }
+            continue
+        }
+        set margin [number $margin "report: $where: margin"]
+        foreach key {at_corner at_extreme} { numfield $m $where $key }
+        if {![dict exists $worst $name]} {
+            dict set worst $name [list $margin $m]
+        } else {
+            set held [lindex [dict get $worst $name] 0]
+            if {$held ne "" && $margin < $held} { dict set worst $name [list $margin $m] }
+        }
+    }
+    return $worst
+}
+
+# Returns {ERROR SHELL INDEX} for the shell entries SHELLS (read from PATH): the largest held-out
+# error (max_err) of those that hold a check, that entry and its number from 1; {} when none does.
+proc ::bicorner::report::largest_shell {shells path} {
+    set most {}
+    set i 0
+    foreach s $shells {
+        set where "$path: shells entry [incr i]"
+        if {[field $s $where missing] ne ""} continue
+        set e [numfield $s $where check max_err]
+        if {![llength $most] || $e > [lindex $most 0]} { set most [list $e $s $i] }
+    }
+    return $most
+}
+
+# Returns the lines on the extremes of the corners file C of ENV, read from PATH.
+proc ::bicorner::report::extremes_part {spec env c path} {
+    set kept [field $c $path kept]
+    set surfaces [field $c $path surfaces]
+    set extremes [field $c $path extremes]
+    set z [numfield $c $path z]
+    if {![llength $surfaces] || [llength $extremes] != 2 * [llength $surfaces]} {
+        error "report: $path has [llength $extremes] extremes for [llength $surfaces] surfaces, not two a surface"
+    }
+    set out {}
+    lappend out [format "At %s (%s) the %d used surfaces give 2m = %d extremes on the sphere of radius\
+        z = %g over the kept variables %s. They are numbered from 0, and the clusters and corners below\
+        name them by these numbers." $env [dict get $spec environments $env liberty] [llength $surfaces] \
+        [llength $extremes] $z [join $kept { and }]] ""
+
+    # the table
+    set rows {}
+    set interior {}
+    set cases {}
+    set i 0
+    foreach e $extremes {
+        set where "$path: extremes entry $i"
+        set cell [field $e $where cell]
+        set perf [field $e $where performance]
+        set sense [field $e $where sense]
+        if {$sense ne [lindex {min max} [expr {$i % 2}]]} {
+            error "report: $where: sense is \"$sense\", but the extremes of a surface come as min then max"
+        }
+        if {"$cell/$perf" ne [lindex $surfaces [expr {$i / 2}]]} {
+            error "report: $where is of $cell/$perf, but the surface it belongs to is [lindex $surfaces [expr {$i / 2}]]"
+        }
+        set case [field $e $where case]
+        if {$case ni {linear normal hard}} { error "report: $where: case is \"$case\", not linear, normal or hard" }
+        dict lappend cases $case $i
+        set inside [flag $e $where interior]
+        if {$inside} { lappend interior $i }
+        numfield $e $where lambda
+        lappend rows [list $i [short $spec $cell] $perf $sense [fmt 2 [numfield $e $where value]] \
+            [vector [field $e $where x] $where x 3 [llength $kept]] $case [expr {$inside ? "yes" : "no"}]]
+        incr i
+    }
+    lappend out {*}[table [list index cell performance sense "value (ps)" "x ([join $kept {, }])" case interior] $rows] ""
+
+    # the cases worth a word
+    set notes {}
+    if {[dict exists $cases linear]} {
+        lappend notes "[plural [dict get $cases linear] Extreme Extremes] [join [dict get $cases linear] {, }]\
+            [expr {[llength [dict get $cases linear]] == 1 ? "has" : "have"}] a surface without a quadratic\
+            part (B = 0), so x lies along -b or b."
+    }
+    if {[dict exists $cases hard]} {
+        lappend notes "[plural [dict get $cases hard] Extreme Extremes] [join [dict get $cases hard] {, }]\
+            [expr {[llength [dict get $cases hard]] == 1 ? "is" : "are"}] of the hard case, where b has no\
+            component along the extreme eigenvector of B, and the eigenvector was added to reach the sphere."
+    }
+    if {[llength $interior]} {
+        lappend notes "[plural $interior {The surface of extreme} {The surfaces of extremes}] [join $interior {, }]\
+            [plural $interior {has its stationary point} {have their stationary points}] inside the ball. The\
+            root on the sphere is still the extreme on the sphere."
+    } else {
+        lappend notes "No surface has its stationary point inside the ball."
+    }
+    lappend out [join $notes " "]
+    return $out
+}
+
+# Returns SINGULAR or PLURAL after the count of the list ITEMS.
+proc ::bicorner::report::plural {items singular plural} {
+    return [expr {[llength $items] == 1 ? $singular : $plural}]
+}
+
+# Returns {LINES K}: the lines on the merge sequence and the choice of the corners file C, read
+# from PATH, and the chosen count.
+proc ::bicorner::report::sequence_part {spec env c path} {
+    set n [llength [field $c $path extremes]]
+    set sequence [field $c $path sequence]
+    if {![llength $sequence]} { error "report: $path: sequence is empty" }
+    set rows {}
+    set alphas {}
+    set i 0
+    foreach s $sequence {
+        set where "$path: sequence entry $i"
+        set K [intfield $s $where K]
+        if {$K != $n - $i} { error "report: $where: K is $K, but the sequence counts down from $n by one" }
+        set clusters [field $s $where clusters]
+        if {[llength $clusters] != $K} { error "report: $where holds [llength $clusters] clusters at K = $K" }
+
+        # alpha(K) against its clusters
+        set worst 0.0
+        set reach 1
+        set j 0
+        foreach cl $clusters {
+            set cw "$where: clusters entry $j"
+            indices [field $cl $cw members] $cw members $n
+            if {[flag $cl $cw reachable]} {
+                set a [numfield $cl $cw alpha]
+                if {$a > $worst} { set worst $a }
+            } else {
+                set reach 0
+            }
+            incr j
+        }
+        set alpha [field $s $where alpha]
+        if {$alpha ne ""} { set alpha [number $alpha "report: $where: alpha"] }
+        if {!$reach && $alpha ne ""} { error "report: $where: alpha is $alpha, but a cluster is unreachable" }
+        if {$reach && ($alpha eq "" || $alpha != $worst)} {
+            error "report: $where: alpha is \"$alpha\", but the greatest alpha of its clusters is $worst"
+        }
+        lappend alphas [list $K $alpha]
+
+        # the merge that made this count
+        if {$i == 0} {
+            if {[llength [field $s $where merged]] || [field $s $where distance] ne ""} {
+                error "report: $where: the first count has a merge"
+            }
+            set merged "-"
+            set distance "-"
+        } else {
+            set pair [field $s $where merged]
+            if {[llength $pair] != 2} { error "report: $where: merged holds [llength $pair] clusters, not 2" }
+            set merged [join [lmap cl $pair {string cat "{" [join [indices $cl $where merged $n] {, }] "}"}] " + "]
+            set distance [fmt 4 [numfield $s $where distance]]
+        }
+        lappend rows [list $K $merged $distance [if {$alpha eq ""} { string cat unreachable } else { fmt 4 $alpha }]]
+        incr i
+    }
+
+    set out {}
+    lappend out [format "The merge sequence at %s starts from one cluster an extreme and merges the nearest\
+        pair at each step. The distance is that of the range-scaled performances, and alpha(K) is the\
+        greatest relaxation factor over the K clusters, unreachable when some member never reaches its\
+        extreme." $env] ""
+    lappend out {*}[table {K merged distance alpha(K)} $rows] ""
+
+    # the choice, checked against the spec's stop rule
+    set choice [field $c $path choice]
+    set cw "$path: choice"
+    set K [intfield $choice $cw K]
+    set kjump [intfield $choice $cw k_jump]
+    set exceeded [flag $choice $cw cap_exceeded]
+    set cap [dict get $spec corners cap]
+    set jump [dict get $spec corners jump]
+    set counts [lmap a $alphas {lindex $a 0}]
+    if {![llength [lsearch -all -not -exact [lmap a $alphas {lindex $a 1}] {}]]} {
+        if {$K != 0} { error "report: $cw: K is $K, but no count has a reachable alpha" }
+        lappend out "No count of corners has a reachable alpha, so no corner was built at $env."
+        return [list $out 0]
+    }
+    set mine [corner::choose $alphas $cap $jump]
+    foreach {key have} [list K $K k_jump $kjump cap_exceeded $exceeded] {
+        if {[dict get $mine $key] != $have} {
+            error "report: $cw: $key is $have, but the stop rule (cap $cap, jump [format %g $jump]) on the alpha(K) of the sequence gives [dict get $mine $key]"
+        }
+    }
+    set aK [number [field $choice $cw alpha] "report: $cw: alpha"]
+    if {$aK != [dict get $mine alpha]} { error "report: $cw: alpha is $aK, but alpha($K) of the sequence is [dict get $mine alpha]" }
+
+    # why K_jump
+    set sentences {}
+    set j [lsearch -exact $counts $kjump]
+    if {$j == [llength $counts] - 1} {
+        lappend sentences "No merge raises alpha by more than the jump of [format %g $jump], so K_jump is the last count, $kjump."
+    } else {
+        lassign [lindex $alphas [expr {$j + 1}]] next after
+        if {$after eq ""} {
+            lappend sentences "The merge to K = $next leaves alpha unreachable, so K_jump = $kjump."
+        } else {
+            lappend sentences "The merge to K = $next raises alpha from [fmt 4 [lindex $alphas $j 1]] to\
+                [fmt 4 $after], more than the jump of [format %g $jump], so K_jump = $kjump."
+        }
+    }
+
+    # the cap, and counts passed over
+    set candidate [expr {min($kjump, $cap)}]
+    if {$cap < $kjump} { lappend sentences "The cap of $cap corners lies below K_jump, so the cap, not the jump, sets the count." }
+    set skipped [lmap a $alphas {
+        lassign $a k v
+        expr {$k >= $candidate && $k < $K ? $k : [continue]}
+    }]
+    if {$exceeded} {
+        lappend sentences "The cap was exceeded, because alpha is unreachable at K = [join [lsort -integer $skipped] { and }].\
+            K = $K is the smallest count above the cap with a reachable alpha."
+    } elseif {[llength $skipped]} {
+        lappend sentences "Alpha is unreachable at K = [join [lsort -integer $skipped] { and }], so the count rises to $K."
+    }
+    lappend sentences "We chose K = $K, with alpha($K) = [fmt 4 $aK]."
+    lappend out [join $sentences " "]
+    return [list $out $K]
+}
+
+# Returns {LINES NAMES}: the lines on the corners of the corners file C, read from PATH, of which
+# there must be K, and their names in order.
+proc ::bicorner::report::corner_table {c path K} {
+    set names [field $c $path variables]
+    set n [llength [field $c $path extremes]]
+    set corners [field $c $path corners]
+    if {[llength $corners] != $K} { error "report: $path holds [llength $corners] corners, but the choice is K = $K" }
+    if {!$K} { return [list {} {}] }
+    set rows {}
+    set seen {}
+    set order {}
+    set i 0
+    foreach corner $corners {
+        set where "$path: corners entry $i"
+        set name [field $corner $where name]
+        set members [indices [field $corner $where members] $where members $n]
+        foreach p $members {
+            if {$p in $seen} { error "report: $where: extreme $p is in two corners" }
+            lappend seen $p
+        }
+        set x [field $corner $where x]
+        set text [vector $x $where x 3 [llength $names]]
+        vector [field $corner $where x_cluster] $where x_cluster 3 [llength $names]
+        set radius [numfield $corner $where radius]
+        set norm [expr {sqrt([tcl::mathop::+ 0.0 {*}[lmap v $x {expr {$v * $v}}]])}]
+        if {abs($norm - $radius) > 1e-6 * max(1.0, $norm)} {
+            error "report: $where: radius is $radius, but ||x|| is [fmt 6 $norm]"
+        }
+        lappend rows [list $name [join $members {, }] $text [fmt 3 $radius] [fmt 4 [numfield $corner $where alpha]]]
+        lappend order $name
+        incr i
+    }
+    if {[llength $seen] != $n} { error "report: $path: the corners hold [llength $seen] of the $n extremes" }
+    set out [table [list corner members "x ([join $names {, }])" "radius, norm of x" alpha] $rows]
+    return [list $out $order]
+}
+
+# Returns the lines on the cover gate's file CV of ENV, read from PATH, for the corners NAMES
+# of the corners file C, read from CPATH.
+proc ::bicorner::report::cover_part {spec env c cpath cv path names} {
+    set z [numfield $c $cpath z]
+    set shells [field $cv $path shells]
+    set rmax [numfield $cv $path radius]
+    set passed [flag $cv $path passed]
+    set transients [format %d [expr {round([numfield $cv $path transients])}]]
+    set out {}
+
+    # shells
+    set missing {}
+    set meet 0
+    set i 0
+    foreach s $shells {
+        set where "$path: shells entry [incr i]"
+        set who "[short $spec [field $s $where cell]] [field $s $where performance]"
+        if {[field $s $where missing] ne ""} {
+            lappend missing "$who ([dict get $s missing])"
+            continue
+        }
+        foreach key {bound1 bound2 worst_err} { numfield $s $where check $key }
+        if {[flag $s $where check ok1] && [flag $s $where check ok2]} { incr meet }
+    }
+    set words [format "The cover gate ran %d transients at %s. " $transients $env]
+    if {![llength $shells]} {
+        append words [format "No corner lies beyond z = %g, so no shell point was needed." $z]
+    } else {
+        append words [format "On held-out shells between radius %g and %.3f, %d of the %d used surfaces meet both\
+            bounds." $z $rmax $meet [llength $shells]]
+        set most [largest_shell $shells $path]
+        if {[llength $most]} {
+            lassign $most e s k
+            set where "$path: shells entry $k"
+            append words [format " The largest error is %.2f ps (%s %s at point %d, bound2 %.2f ps)." $e \
+                [short $spec [dict get $s cell]] [dict get $s performance] [intfield $s $where check max_index] \
+                [dict get $s check bound2]]
+        }
+        if {[llength $missing]} { append words " No value was found at a shell point for [join $missing {, }]." }
+    }
+    lappend out $words ""
+
+    # cover, one row a corner
+    set tol [expr {[dict get $spec tolerance] * 1e12}]
+    lappend out [format "Every member of a corner was simulated at the corner and at its own extreme. The\
+        margin is how far the corner's value lies at or past the extreme's, in the member's sense, and\
+        the gate lets it fall short by at most the tolerance of %g ps. The table gives the least margin of\
+        each corner:" $tol] ""
+    set cover [field $cv $path cover]
+    set worst [worst_margins $cover $path]
+    foreach name [dict keys $worst] {
+        if {$name ni $names} { error "report: $path covers the corner $name, which $cpath does not hold: the two files are not of one run" }
+    }
+    set rows {}
+    foreach name $names corner [field $c $path corners] {
+        set count [llength [lsearch -all -exact [lmap m $cover {dict get $m corner}] $name]]
+        if {$count != [llength [dict get $corner members]]} {
+            error "report: $path covers $count members of $name, which has [llength [dict get $corner members]]"
+        }
+        lassign [dict get $worst $name] margin m
+        set who "[short $spec [dict get $m cell]] [dict get $m performance] [dict get $m sense]"
+        if {$margin eq ""} {
+            lappend rows [list $name $count "no value" $who [dict get $m at_corner] [dict get $m at_extreme]]
+        } else {
+            lappend rows [list $name $count [fmt 2 $margin] $who [fmt 2 [dict get $m at_corner]] [fmt 2 [dict get $m at_extreme]]]
+        }
+    }
+    lappend out {*}[table {corner members "least margin (ps)" member "at the corner (ps)" "at its extreme (ps)"} $rows] ""
+    if {$passed} {
+        lappend out "The cover gate passed at $env."
+    } else {
+        lappend out "The cover gate failed at $env. Its own lines:" "" "```" {*}[field $cv $path lines] "```"
+    }
+    return $out
+}
+
+# Returns the Markdown text of the report's section on the worst-case corners of SPEC, from the
+# build folder BUILD (default build/NAME) of the run RUN.
+proc ::bicorner::report::corners_section {spec run {build ""}} {
+    if {$build eq ""} { set build [steps::build_dir $spec] }
+    set envs [dict get $spec method environments]
+    if {![llength $envs]} { error "report: [dict get $spec file]: the spec searches no environment (method -environments)" }
+    foreach env $envs {
+        set cpath [file join $build $env corners.json]
+        set vpath [file join $build $env cover.json]
+        dict set files $env [list $cpath [load $cpath] $vpath [load $vpath]]
+    }
+
+    set out {}
+    lappend out "## Worst-case corners" ""
+    lappend out "This section reads the build of $run, in [rel $build $::bicorner::root]. It follows\
+        \"Application-Specific Worst Case Corners Using Response Surfaces and Statistical Models\",\
+        sections II-B to II-E. At each environment we find the least and greatest value of every used\
+        surface on the sphere of radius z, merge those 2m extremes into clusters of similar\
+        performance, and give each cluster one point on the sphere that is relaxed outward by alpha\
+        until every member reaches its own extreme. The count of corners K is the last before a merge\
+        that raises alpha by more than [format %g [dict get $spec corners jump]], and at most\
+        [dict get $spec corners cap] unless alpha is unreachable there. A cover gate then checks each\
+        corner in ngspice." ""
+    foreach env $envs {
+        lassign [dict get $files $env] cpath c vpath cv
+        if {[field $c $cpath environment] ne $env} { error "report: $cpath holds the corners of [dict get $c environment], not $env" }
+        set z [numfield $c $cpath z]
+        if {$z != [dict get $spec method z]} { error "report: $cpath was searched at z = $z, the spec asks [format %g [dict get $spec method z]]" }
+        lappend out "### Corners at $env" ""
+        lappend out {*}[extremes_part $spec $env $c $cpath] ""
+        lassign [sequence_part $spec $env $c $cpath] lines K
+        lappend out {*}$lines ""
+        lassign [corner_table $c $cpath $K] lines names
+        if {[llength $lines]} {
+            lappend out [format "The corners at %s, each at x = alpha times its cluster's point on the sphere:" $env] ""
+            lappend out {*}$lines ""
+        }
+        lappend out {*}[cover_part $spec $env $c $cpath $cv $vpath $names] ""
+    }
+    return [join [lrange $out 0 end-1] \n]\n
+}
+
+# Writes text TEXT to PATH through a temporary file; returns PATH.
+proc ::bicorner::report::save {path text} {
     file mkdir [file dirname $path]
     set tmp $path.tmp[pid]
     set f [open $tmp w]
@@ -509,4 +926,20 @@ proc ::bicorner::report::write_method {spec run path {build ""}} {
     close $f
     file rename -force $tmp $path
     return $path
+}
+
+# Writes reports/bicorner.md for SPEC and the run RUN to PATH: a title, an opening paragraph,
+# the section on variables, screening and surfaces and the section on the corners. Returns PATH.
+proc ::bicorner::report::write_report {spec run path {build ""}} {
+    set cells [lmap c [dict keys [dict get $spec cells]] {short $spec $c}]
+    set text "# bicorner report\n\n"
+    append text "bicorner re-characterises sequential cells of [dict get $spec library] in ngspice, writes\
+        Liberty for them, and looks for application-specific worst-case process corners in the kit's\
+        statistical models. This report covers the spec [dict get $spec name] (cells [join $cells {, }]).\
+        It holds the process variables, their screening, the response surfaces fitted over them and\
+        the worst-case corners found on those surfaces. Liberty at the corners, its comparison with\
+        the kit's ss and ff models and tables, and the Monte Carlo comparison are not in it yet.\n\n"
+    append text [method_section $spec $run $build] \n
+    append text [corners_section $spec $run $build]
+    return [save $path $text]
 }

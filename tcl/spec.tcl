@@ -18,7 +18,7 @@ namespace eval ::bicorner::spec {
 proc ::bicorner::spec::top_commands {} {
     return {kit library netlist environment build pushout glitch_limit bisection
         relaxed_floor_ns reference_slews_ns constraint_index_ns delay_index
-        between_points contour_points method screening held_out monte_carlo cell}
+        between_points contour_points method screening held_out corners monte_carlo cell}
 }
 
 # Returns the commands of a cell body.
@@ -33,10 +33,10 @@ proc ::bicorner::spec::cmd_constraint_max_added {args} {
     return [list constraint_max_added [integer constraint_max_added [lindex $args 0] 0 64]]
 }
 
-# Returns the spec dict of the file PATH (see architecture.md, section 1 and the reader's
-# keys: file name sha256 kit kit_root library netlist environments build pushout
-# glitch_limit tolerance iterations relaxed_floor reference_slews constraint_index
-# delay_index between_points contour_points method screening held_out monte_carlo cells).
+# Returns the spec dict of the file PATH, with the keys: file name sha256 kit kit_root library
+# netlist environments build pushout glitch_limit tolerance iterations relaxed_floor
+# reference_slews constraint_index delay_index between_points contour_points method screening
+# held_out corners monte_carlo cells.
 proc ::bicorner::spec::read {path} {
     if {![file isfile $path]} {
         return -code error "$path: spec file does not exist"
@@ -55,6 +55,7 @@ proc ::bicorner::spec::read {path} {
         method [dict create environments {} z 3.0] \
         screening [dict create threshold 1e-12 threshold_pct 1.0] \
         held_out [dict create points 12 seed 1] \
+        corners [dict create cap 2 jump 0.05 shell_points 6] \
         monte_carlo [dict create samples 200 seed 1]]
 
     set i [interp create -safe]
@@ -399,6 +400,16 @@ proc ::bicorner::spec::cmd_held_out {args} {
         seed [integer "held_out -seed" [dict get $o -seed] 1 2000000000]]]
 }
 
+# Returns {corners {cap N jump J shell_points N}}: at most N corners an environment unless
+# no smaller count has a reachable relaxation factor, the largest rise of alpha a merge may make,
+# and the held-out points drawn on shells out to the corners' radius.
+proc ::bicorner::spec::cmd_corners {args} {
+    set o [options corners $args {-cap -jump -shell_points} {-cap -jump -shell_points}]
+    return [list corners [dict create cap [integer "corners -cap" [dict get $o -cap] 1 64] \
+        jump [open_range "corners -jump" [dict get $o -jump] 0 10] \
+        shell_points [integer "corners -shell_points" [dict get $o -shell_points] 1 1000]]]
+}
+
 # Returns {monte_carlo {samples N seed S}}: sample i draws with seed S + i.
 proc ::bicorner::spec::cmd_monte_carlo {args} {
     set o [options monte_carlo $args {-samples -seed} {-samples -seed}]
@@ -700,7 +711,7 @@ proc ::bicorner::spec::finish {path st} {
     set out {}
     foreach key {file name sha256 kit kit_root library netlist environments build pushout
             glitch_limit tolerance iterations relaxed_floor reference_slews constraint_index
-            delay_index between_points contour_points method screening held_out monte_carlo cells} {
+            delay_index between_points contour_points method screening held_out corners monte_carlo cells} {
         dict set out $key [dict get $st $key]
     }
     return $out

@@ -280,5 +280,212 @@ test report-write-1 {the report holds the title, the opening paragraph and the s
         [string match *\n$section $text]
 } -result {{# bicorner report} 1 1 1}
 
+# --- corners_section
+
+# Returns the report spec with what the corners section reads besides: the stop rule's CAP and
+# jump and the gate's tolerance.
+proc ::report_test::corner_spec {{cap 2}} {
+    return [dict merge [spec] [dict create tolerance 2.5e-13 corners [dict create cap $cap jump 0.05 shell_points 6]]]
+}
+
+# Returns a new build folder NAME as `build` makes it, with the corners cases added; MAP is applied
+# to the text of FILE (corners or cover), and a file named in SKIP is left out.
+proc ::report_test::corner_build {name {file ""} {map {}} {skip {}}} {
+    set dir [build $name]
+    foreach {key case target} {corners report_slow_corners.json slow/corners.json
+            cover report_slow_cover.json slow/cover.json} {
+        if {$key in $skip} continue
+        set f [open [file join $::cases $case]]
+        set text [read $f]
+        close $f
+        if {$key eq $file} {
+            set changed [string map $map $text]
+            if {$changed eq $text} { error "corner_build: the map changes nothing in $case" }
+            set text $changed
+        }
+        set f [open [file join $dir $target] w]
+        puts -nonewline $f $text
+        close $f
+    }
+    return $dir
+}
+
+set corners [bicorner::report::corners_section [::report_test::corner_spec] "run T, the unit test" [::report_test::corner_build cgood]]
+
+test report-corners-1 {the first sentence names the run, and the paper is cited once} -body {
+    list [string match "This section reads the build of run T, the unit test, *" [lindex [::report_test::lines $corners "This section"] 0]] \
+        [regexp -all {Application-Specific Worst Case Corners} $corners] [regexp -all {sections II-B to II-E} $corners]
+} -result {1 1 1}
+
+test report-corners-2 {the extremes: a hard case, an interior one, and the notes on both} -body {
+    list [::report_test::row $corners "| 2 "] [::report_test::row $corners "| 3 "] \
+        [regexp {Extreme 2 is of the hard case} $corners] [regexp {The surface of extreme 3 has its stationary point inside the ball} $corners]
+} -result [list {2 dfrtp_2 D/hold_rising/rise_constraint min -80.05 {(2.400, 1.800)} hard no} \
+    {3 dfrtp_2 D/hold_rising/rise_constraint max -72.27 {(-2.400, -1.800)} normal yes} 1 1]
+
+test report-corners-3 {the merge sequence: the first count, a merge, and an unreachable alpha} -body {
+    list [::report_test::row $corners "| 4   |"] [::report_test::row $corners "| 3   |"] [::report_test::row $corners "| 2   |"]
+} -result {{4 - - 1.0000} {3 {{0} + {3}} 0.0123 1.0100} {2 {{1} + {2}} 0.5000 unreachable}}
+
+test report-corners-4 {the choice: K_jump from the unreachable merge and the cap exceeded} -body {
+    ::report_test::lines $corners "The merge to K"
+} -result [list {The merge to K = 2 leaves alpha unreachable, so K_jump = 3. The cap of 2 corners lies below K_jump, so the cap, not the jump, sets the count. The cap was exceeded, because alpha is unreachable at K = 2. K = 3 is the smallest count above the cap with a reachable alpha. We chose K = 3, with alpha(3) = 1.0100.}]
+
+test report-corners-5 {the corners table: members, x, radius and alpha} -body {
+    list [::report_test::row $corners "| slow_z3_c1 | 0, 3"] [::report_test::row $corners "| slow_z3_c3 | 2 "]
+} -result {{slow_z3_c1 {0, 3} {(-2.424, -1.818)} 3.030 1.0100} {slow_z3_c3 2 {(2.400, 1.800)} 3.000 1.0000}}
+
+test report-corners-6 {the cover gate: the least margin of a corner, the largest shell error, the verdict} -body {
+    list [::report_test::row $corners "| slow_z3_c1 | 2 "] [::report_test::lines $corners "The cover gate"]
+} -result [list {slow_z3_c1 2 -0.12 {dfrtp_2 D/hold_rising/rise_constraint max} -72.39 -72.27} \
+    [list {The cover gate ran 84 transients at slow. On held-out shells between radius 3 and 3.030, 2 of the 2 used surfaces meet both bounds. The largest error is 0.34 ps (dfrtp_2 D/hold_rising/rise_constraint at point 1, bound2 0.75 ps).} \
+        {The cover gate passed at slow.}]]
+
+test report-corners-7 {a cap at K_jump chooses K_jump itself, without the cap sentences} -body {
+    set text [bicorner::report::corners_section [::report_test::corner_spec 3] T [::report_test::corner_build cap3 corners \
+        {{"cap_exceeded": true} {"cap_exceeded": false}}]]
+    ::report_test::lines $text "The merge to K"
+} -result [list {The merge to K = 2 leaves alpha unreachable, so K_jump = 3. We chose K = 3, with alpha(3) = 1.0100.}]
+
+test report-corners-8 {a choice that the spec's stop rule does not give fails naming the file and the key} -body {
+    set dir [::report_test::corner_build cap4]
+    ::report_test::message { bicorner::report::corners_section [::report_test::corner_spec 4] T $dir }
+} -result "report: [file join $tmp cap4 slow corners.json]: choice: cap_exceeded is 1, but the stop rule (cap 4, jump 0.05) on the alpha(K) of the sequence gives 0"
+
+test report-corners-9 {a failed gate shows its own lines} -body {
+    set text [bicorner::report::corners_section [::report_test::corner_spec] T [::report_test::corner_build failed cover \
+        {{"passed": true} {"passed": false}}]]
+    list [::report_test::lines $text "The cover gate failed"] [llength [::report_test::lines $text "cover: slow_z3_c"]]
+} -result {{{The cover gate failed at slow. Its own lines:}} 3}
+
+test report-corners-10 {a shell without a value is named, and the largest error comes from the others} -body {
+    set text [bicorner::report::corners_section [::report_test::corner_spec] T [::report_test::corner_build noshell cover \
+        {{"values": [-78.86, -75.1, -81.17],
+      "missing": "",} {"values": [],
+      "missing": "unbracketed",}}]]
+    ::report_test::lines $text "The cover gate ran"
+} -result [list {The cover gate ran 84 transients at slow. On held-out shells between radius 3 and 3.030, 1 of the 2 used surfaces meet both bounds. The largest error is 0.21 ps (dfrtp_2 D/setup_rising/rise_constraint at point 2, bound2 0.76 ps). No value was found at a shell point for dfrtp_2 D/hold_rising/rise_constraint (unbracketed).}]
+
+test report-corners-11 {a member without a value is the corner's worst} -body {
+    set text [bicorner::report::corners_section [::report_test::corner_spec] T [::report_test::corner_build nomargin cover \
+        {{"at_corner": 90.92,
+      "at_extreme": 91.32,
+      "margin": 0.4} {"at_corner": "unbracketed",
+      "at_extreme": 91.32,
+      "margin": ""}}]]
+    ::report_test::row $text "| slow_z3_c1 | 2 "
+} -result {slow_z3_c1 2 {no value} {dfrtp_2 D/setup_rising/rise_constraint min} unbracketed 91.32}
+
+# --- the worst of the cover and of the shells
+
+test report-worst-1 {the least margin, the negative one last and first} -body {
+    set a [dict create corner c1 cell x performance p sense min at_corner 1 at_extreme 1 margin 0.4]
+    set b [dict create corner c1 cell x performance q sense max at_corner 1 at_extreme 1 margin -0.12]
+    list [lindex [dict get [bicorner::report::worst_margins [list $a $b] f] c1] 0] \
+        [lindex [dict get [bicorner::report::worst_margins [list $b $a] f] c1] 0]
+} -result {-0.12 -0.12}
+
+test report-worst-2 {the least margin of two positive ones, in both orders} -body {
+    set a [dict create corner c1 cell x performance p sense min at_corner 1 at_extreme 1 margin 0.4]
+    set b [dict create corner c1 cell x performance q sense max at_corner 1 at_extreme 1 margin 0.05]
+    list [dict get [lindex [dict get [bicorner::report::worst_margins [list $a $b] f] c1] 1] performance] \
+        [dict get [lindex [dict get [bicorner::report::worst_margins [list $b $a] f] c1] 1] performance]
+} -result {q q}
+
+test report-worst-3 {a member without a value wins over one with a value, in both orders} -body {
+    set a [dict create corner c1 cell x performance p sense min at_corner 1 at_extreme 1 margin -3]
+    set b [dict create corner c1 cell x performance q sense max at_corner unbracketed at_extreme 1 margin {}]
+    list [dict get [bicorner::report::worst_margins [list $a $b] f] c1] [dict get [bicorner::report::worst_margins [list $b $a] f] c1]
+} -result [list [list {} {corner c1 cell x performance q sense max at_corner unbracketed at_extreme 1 margin {}}] \
+    [list {} {corner c1 cell x performance q sense max at_corner unbracketed at_extreme 1 margin {}}]]
+
+test report-worst-4 {the largest shell error, in both orders} -body {
+    set a [dict create cell x performance p missing "" check {max_err 0.21}]
+    set b [dict create cell x performance q missing "" check {max_err 0.34}]
+    set ab [bicorner::report::largest_shell [list $a $b] f]
+    set ba [bicorner::report::largest_shell [list $b $a] f]
+    list [lindex $ab 0] [lindex $ab 2] [lindex $ba 0] [lindex $ba 2]
+} -result {0.34 2 0.34 1}
+
+test report-worst-5 {the largest shell error skips a shell without a value} -body {
+    set a [dict create cell x performance p missing "" check {max_err 0.21}]
+    set b [dict create cell x performance q missing unbracketed check {}]
+    list [lindex [bicorner::report::largest_shell [list $a $b] f] 0] [lindex [bicorner::report::largest_shell [list $b $a] f] 0] \
+        [bicorner::report::largest_shell [list $b] f]
+} -result {0.21 0.21 {}}
+
+# --- corners_section failures
+
+test report-cfail-1 {a missing corners.json fails naming it} -body {
+    set dir [::report_test::corner_build nocorners "" {} corners]
+    ::report_test::message { bicorner::report::corners_section [::report_test::corner_spec] T $dir }
+} -result "report: [file join $tmp nocorners slow corners.json] is missing"
+
+test report-cfail-2 {a missing cover.json fails naming it} -body {
+    set dir [::report_test::corner_build nocover "" {} cover]
+    ::report_test::message { bicorner::report::corners_section [::report_test::corner_spec] T $dir }
+} -result "report: [file join $tmp nocover slow cover.json] is missing"
+
+test report-cfail-3 {a word for an extreme's value fails naming the file and the key} -body {
+    set dir [::report_test::corner_build wordvalue corners {{"value": -80.04652099} {"value": "many"}}]
+    ::report_test::message { bicorner::report::corners_section [::report_test::corner_spec] T $dir }
+} -result "report: [file join $tmp wordvalue slow corners.json]: extremes entry 2: value is not a number: \"many\""
+
+test report-cfail-4 {a word for a margin fails naming the file and the key} -body {
+    set dir [::report_test::corner_build wordmargin cover {{"margin": 0.4} {"margin": "wide"}}]
+    ::report_test::message { bicorner::report::corners_section [::report_test::corner_spec] T $dir }
+} -result "report: [file join $tmp wordmargin slow cover.json]: cover entry 1: margin is not a number: \"wide\""
+
+test report-cfail-5 {garbled JSON fails naming the file and the line} -body {
+    set dir [::report_test::corner_build garbledc corners {{"scales": [7.913992197, 7.774804654],} {"scales": [7.913992197,, 7.774804654],}}]
+    string match "jsonio: [file join $tmp garbledc slow corners.json] is not valid JSON: at *corners.json:52:*" \
+        [::report_test::message { bicorner::report::corners_section [::report_test::corner_spec] T $dir }]
+} -result 1
+
+test report-cfail-6 {a radius just past its tolerance from the norm of x fails; one just inside passes} -body {
+    set past [::report_test::corner_build radiuspast corners {{"radius": 3.03} {"radius": 3.0300031}}]
+    set inside [::report_test::corner_build radiusin corners {{"radius": 3.03} {"radius": 3.0300029}}]
+    list [::report_test::message { bicorner::report::corners_section [::report_test::corner_spec] T $past }] \
+        [::report_test::row [bicorner::report::corners_section [::report_test::corner_spec] T $inside] "| slow_z3_c1 | 0, 3"]
+} -result [list "report: [file join $tmp radiuspast slow corners.json]: corners entry 0: radius is 3.0300031, but ||x|| is 3.030000" \
+    {slow_z3_c1 {0, 3} {(-2.424, -1.818)} 3.030 1.0100}]
+
+test report-cfail-7 {an alpha(K) that is not its clusters' greatest fails} -body {
+    set dir [::report_test::corner_build alphak corners {{"alpha": 1.01,
+      "clusters"} {"alpha": 1.02,
+      "clusters"}}]
+    ::report_test::message { bicorner::report::corners_section [::report_test::corner_spec] T $dir }
+} -result "report: [file join $tmp alphak slow corners.json]: sequence entry 1: alpha is \"1.02\", but the greatest alpha of its clusters is 1.01"
+
+test report-cfail-8 {a cover of a corner that corners.json does not hold fails naming both files} -body {
+    set dir [::report_test::corner_build stalecover cover {{"corner": "slow_z3_c3"} {"corner": "slow_z3_c4"}}]
+    ::report_test::message { bicorner::report::corners_section [::report_test::corner_spec] T $dir }
+} -result "report: [file join $tmp stalecover slow cover.json] covers the corner slow_z3_c4, which [file join $tmp stalecover slow corners.json] does not hold: the two files are not of one run"
+
+test report-cfail-9 {corners that leave an extreme out fail} -body {
+    set dir [::report_test::corner_build leftout corners {{"members": [2],
+      "x": [2.4, 1.8]} {"members": [0],
+      "x": [2.4, 1.8]}}]
+    ::report_test::message { bicorner::report::corners_section [::report_test::corner_spec] T $dir }
+} -result "report: [file join $tmp leftout slow corners.json]: corners entry 2: extreme 0 is in two corners"
+
+# --- write_report
+
+test report-whole-1 {the report holds the title, the opening paragraph and both sections in order} -body {
+    set dir [::report_test::corner_build whole]
+    set path [bicorner::report::write_report [::report_test::corner_spec] "run T, the unit test" [file join $tmp whole reports bicorner.md] $dir]
+    set method [bicorner::report::method_section [::report_test::corner_spec] "run T, the unit test" $dir]
+    set cornerpart [bicorner::report::corners_section [::report_test::corner_spec] "run T, the unit test" $dir]
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set first [string first "\n## Process variables, screening and response surfaces\n" $text]
+    set second [string first "\n## Worst-case corners\n" $text]
+    list [lindex [split $text \n] 0] [regexp {worst-case corners found on those surfaces} $text] \
+        [regexp {Liberty at the corners, its comparison with the kit's ss and ff models and tables, and the Monte Carlo comparison are not in it yet} $text] \
+        [expr {$first > 0 && $second > $first}] [string match *\n$cornerpart $text] \
+        [string equal $method\n [string range $text [expr {$first + 1}] $second]]
+} -result {{# bicorner report} 1 1 1 1 1}
+
 file delete -force $tmp
 cleanupTests

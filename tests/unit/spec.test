@@ -67,8 +67,8 @@ test spec-ci-1 {ci.spec: kit, library, environment and build} -constraints kit -
 
 test spec-method-1 {ci.spec: the process search at slow and fast, z, screening threshold, held-out points and Monte Carlo seed} -constraints kit -body {
     set d [bicorner::spec::read $ci]
-    list [dict get $d method] [dict get $d screening] [dict get $d held_out] [dict get $d monte_carlo]
-} -result {{environments {slow fast} z 3.0} {threshold 1e-12 threshold_pct 1.0} {points 12 seed 20261220} {samples 200 seed 20261220}}
+    list [dict get $d method] [dict get $d screening] [dict get $d held_out] [dict get $d monte_carlo] [dict get $d corners]
+} -result {{environments {slow fast} z 3.0} {threshold 1e-12 threshold_pct 1.0} {points 12 seed 20261220} {samples 200 seed 20261220} {cap 2 jump 0.05 shell_points 6}}
 
 test spec-method-2 {method, screening, held_out and monte_carlo: an undefined environment, z out of range, a missing option and a zero count fail naming the line} -constraints kit -body {
     list [read_error [variant {^method} "method -environments {slow nokit} -z 3"]] \
@@ -76,8 +76,9 @@ test spec-method-2 {method, screening, held_out and monte_carlo: an undefined en
         [read_error [variant {^screening} "screening -threshold_ps 1"]] \
         [read_error [variant {^held_out} "held_out -points 0 -seed 1"]] \
         [read_error [variant {^monte_carlo} "monte_carlo -samples 200 -seed x"]] \
+        [read_error [variant {^corners} "corners -cap 0 -jump 0.05 -shell_points 6"]] \
         [dict get [bicorner::spec::read [variant {^method} "# no search"]] method]
-} -match glob -result {{*spec_variant.spec:37: environment 'nokit' named by method is not defined} {*spec_variant.spec:37: method -z: 12 is outside the open range 0..10} {*spec_variant.spec:38: screening: option '-threshold_pct' is missing} {*spec_variant.spec:39: held_out -points: 0 is outside 1..1000} {*spec_variant.spec:40: monte_carlo -seed: 'x' is not an integer} {environments {} z 3.0}}
+} -match glob -result {{*spec_variant.spec:37: environment 'nokit' named by method is not defined} {*spec_variant.spec:37: method -z: 12 is outside the open range 0..10} {*spec_variant.spec:38: screening: option '-threshold_pct' is missing} {*spec_variant.spec:39: held_out -points: 0 is outside 1..1000} {*spec_variant.spec:40: monte_carlo -seed: 'x' is not an integer} {*spec_variant.spec:41: corners -cap: 0 is outside 1..64} {environments {} z 3.0}}
 
 test spec-ci-2 {ci.spec: numbers in seconds} -constraints kit -body {
     set d [bicorner::spec::read $ci]

@@ -1,0 +1,5 @@
+* cornerdeck_nodevice: an element bound to a device the kit does not define
+.subckt inv A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__nosuch_fet w=1e+06u l=150000u
+.ends

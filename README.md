@@ -57,6 +57,8 @@ One step a process (`bin/bicorner STEP SPEC ...`), run by make; paths under `bui
 | screen | `ENV/screen.json`: Plackett-Burman screening at +-z over the live variables at each environment the spec searches (slow, fast); main effects and kept variables |
 | fit | `ENV/rsm.json`, `ENV/rsm.misses`: quadratic surfaces on a spherical central composite design, checked at held-out points |
 | gate-heldout | the held-out gate on `ENV/rsm.json` (in `make check`) |
+| corners | `ENV/corners.json`: the 2m extremes on the sphere, the merge sequence, alpha(K), the chosen K and each corner's point; `corners/C/models.spice` and `corners/C/CELL.spice` |
+| gate-cover | held-out points on shells out to the corners' radius, and every member of every corner simulated at the corner against its own extreme (in `make check`); `ENV/cover.json` |
 | report | reports/bicorner.md from the build, naming the run (`make report RUN=...`) |
 | kit | `typical/kit.json`: the kit Liberty header of the environment, cells' pins, functions, ff/latch groups, LEF area, delay index values |
 | netlist | `netlists/CELL.spice`: the cell's subcircuit from the kit's SPICE |
@@ -186,6 +188,35 @@ catches a surface whose process slope is wrong, which the first cannot see. A su
 is left out of what follows and written to `ENV/rsm.misses`, so it must stand on signoff/pending
 by name with its error. The gate fails when a surface in use misses, or when a surface is left out
 without its miss line.
+
+`bicorner corners` finds the worst-case corners of an environment from its surfaces, after the
+same paper's sections II-B to II-E. Each surface's minimum and maximum on the sphere of radius z
+come from bisection on the Lagrange multiplier (a purely linear surface in closed form, the hard
+case solved and named). The 2m extremes are clustered by the greatest range-scaled distance over
+member pairs, ranges floored at 2 ps, and the minimum and maximum of one performance never share a
+cluster. Each cluster's representative minimises the signed, scaled sum of its members' surfaces
+on the sphere, and its relaxation factor alpha is the least alpha of at least 1 at which every
+member is at or past its extreme together, found by steps of 0.005 (at most 400) and then
+bisection. alpha(K) is the largest over the K clusters. K is the last count before the first
+merge that raises alpha by more than 0.05 (an unreachable alpha counts as such a rise), and at
+most the spec's cap (`corners -cap 2` in CI). The cap never selects a K whose alpha is unreachable,
+so the smallest K above it with a reachable alpha is built and the choice says the cap was
+exceeded. A corner is x_asc = alpha x_cluster, named ENV_zZ_cI in the order of the lowest extreme
+index it holds (slow_z3_c1). `corners/C/models.spice` is the model header at x_asc, for any
+circuit, and `corners/C/CELL.spice` is the cell bound to copies of the kit's nfet_01v8 and
+pfet_01v8_hvt subcircuits whose process variables are renamed for the corner, to load after the
+kit's typical models.
+
+The cover gate (`bicorner gate-cover`, in `make check`) checks the surfaces beyond the ball where
+they were fitted, since a corner is read from them there. It simulates six held-out points
+(`corners -shell_points 6`) on shells between z and the largest corner radius, and every cell at
+every corner point, and judges every surface in use at those points and at the screening points in
+that range with the fit's two bounds. Then it simulates every member of every corner at the
+corner and at its own extreme point, and fails when one falls short of its extreme by more than
+the bisection tolerance (0.25 ps). Its sessions bisect to a quarter of that tolerance, so that a
+margin is known well within the limit. It also fails a corner whose representative scores worse,
+on the members' own surfaces, than one of the members' extremes, which the minimum on the sphere
+never does.
 
 Liberty carries no power groups (internal_power, leakage_power) in this release.
 
