@@ -4,17 +4,19 @@ bicorner re-characterises sequential cells of sky130_fd_sc_hd in ngspice and wri
 OpenSTA and Yosys read. Its goal, by the method of "Application-Specific Worst Case Corners Using
 Response Surfaces and Statistical Models" (section II), is application-specific worst-case process
 corners from the kit's statistical models; this release builds the typical corner (kit tt
-models, tt_025C_1v80 conditions) and the method's first half, the screening of the process
-variables and the response surfaces of the cells' setup and hold ends at the slow and fast
-environments. The release spec (spec/release.spec) holds the six cells
-sky130_fd_sc_hd__dfrtp_2, dlxtn_1, sdfrtp_1, edfxtp_1, dfsbp_1 and dlclkp_4, and the release
-check signs them off outside CI. CI builds and signs off a fixed sample of the first two
-(spec/ci.spec). What is not built yet stands in signoff/pending.
+models, tt_025C_1v80 conditions) and, at the slow and fast environments, the screening of the
+process variables, the response surfaces of the cells' setup and hold ends and the worst-case
+corners on them, with a model deck for each corner. Liberty at those corners is not built yet.
+The release spec (spec/release.spec) holds the six cells sky130_fd_sc_hd__dfrtp_2, dlxtn_1,
+sdfrtp_1, edfxtp_1, dfsbp_1 and dlclkp_4, and the release check signs them off outside CI. CI
+builds and signs off a fixed sample of the first two (spec/ci.spec). What is not built yet stands
+in signoff/pending.
 
 ## Set-up on a fresh machine
 
     make          # the main job: build/ci/lib/typical.lib from spec/ci.spec (dfrtp_2, dlxtn_1),
-                  # and the screening and response surfaces at the slow and fast environments
+                  # and the screening, response surfaces and worst-case corners at the slow and
+                  # fast environments
     make SPEC=release   # the six cells: build/release/lib/typical.lib (outside CI)
     make check    # the tests: settings check, unit tests, independent numpy/scipy checks, own gates
 
@@ -298,6 +300,35 @@ and unit tests), so its minutes are an upper figure.
 Run H is the same on a clean clone of commit c14eacf (`bicorner vars` and its tests added), with
 the machine otherwise idle: exit 0, SIGNOFF PASS (faults 2 of 2), 667 unit tests passed and none
 skipped, no table left out, 44 min, of which signoff's planted faults took 1,003 s.
+
+### Screening, response surfaces and corners: runs J and K
+
+Run J is `.ci/run` on a clean clone of commit f82b574 (screening and response surfaces added),
+`taskset -c 0,1`, empty HOME, with other work on cores 2 to 7 for most of it, 2026-12-20: exit 0,
+SIGNOFF PASS (faults 2 of 2, 914 s), 807 unit tests passed and none skipped, no table or surface
+left out, 41 min. Run K is the same on commit ed58283 (corners, the cover gate and the two corner
+faults added), with the machine otherwise idle: exit 0, SIGNOFF PASS (faults 4 of 4, 1,006 s), 920 unit tests
+passed and none skipped, nothing left out, 48 min. reports/bicorner.md is made from run K's build
+and gives every table in full; the figures below come from it and from build/ci/ENV/*.json.
+
+| figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) | run |
+|---|---|---|---|
+| live variables reaching the cells, kept by screening | sw_polycd, sw_activecd; both kept | both kept | K |
+| held-out gate, worst error of 10 surfaces at 12 points | 0.39 ps (dfrtp_2 recovery, bound 2.96 ps) | 0.31 ps (dlxtn_1 setup fall_constraint, bound 2.64 ps) | J, K |
+| transients per process point, dfrtp_2 / dlxtn_1 (fit) | 48 / 32 | 48 / 32 | K |
+| screen and fit, transients and CPU seconds | 613 and 1,680; 66 s and 188 s | 611 and 1,680; 73 s and 229 s | K |
+| alpha(K) from K = 20 down | 1.000 to 1.019 at K = 4, 1.278 at 3, 1.429 at 2 | 1.000 to 1.024 at K = 6, 1.120 at 5 and 4, unreachable at 3 and 2 | K |
+| chosen K | 2 (the cap; the jump alone gives 4) | 4 (the cap of 2 exceeded: alpha unreachable at 3 and 2) | K |
+| corners: x (sw_polycd, sw_activecd), radius, alpha | slow_z3_c1 (-3.60, -2.33), 4.29, 1.429; slow_z3_c2 (2.75, 2.67), 3.83, 1.278 | fast_z3_c1 (-3.00, 0.01), 3.00, 1.000; c2 (2.88, 1.73), 3.36, 1.120; c3 (-1.21, -2.83), 3.07, 1.024; c4 (-1.32, 3.07), 3.34, 1.114 | K |
+| cover gate, worst margin (limit -0.25 ps) | 0.00 ps (slow_z3_c2) | -0.12 ps (fast_z3_c4) | K |
+| cover gate, worst error beyond z (12 and 10 points a surface) | 1.31 ps (dfrtp_2 recovery, bound 2.96 ps) | 0.38 ps (dfrtp_2 recovery, bound 1.88 ps) | K |
+| cover gate transients | 1,723 | 1,891 | K |
+| corners step, Tcl | 0.44 s (6.3 s with the corner decks, most of it reading the kit's `.lib tt`) | 0.40 s (6.1 s) | K's build, cores 2 to 7 |
+
+On 8 cores (`make -j8 fits`, `BICORNER_JOBS=4`, empty cache, commit f82b574) screening and fits
+of both environments took 3.1 min and 630 s of one core; the fit's brackets were +-8 ps then, and
++-4 ps since ed58283, which gives the same values (both land on the same 0.25 ps grid) with 1,680
+transients an environment instead of 1,890.
 
 ### The six cells: the release check
 
