@@ -24,18 +24,9 @@ proc ::bicorner::corner::number {v what} {
     return $d
 }
 
-# Returns the dot product of the equal-length lists U and V.
-proc ::bicorner::corner::dot {u v} {
-    set s 0.0
-    foreach p $u q $v {
-        set s [expr {$s + $p * $q}]
-    }
-    return $s
-}
-
 # Returns the Euclidean norm of the list V.
 proc ::bicorner::corner::norm {v} {
-    return [expr {sqrt([dot $v $v])}]
+    return [expr {sqrt([::bicorner::rsm::dot $v $v])}]
 }
 
 # Returns the largest magnitude among the entries of the matrix M.
@@ -143,7 +134,7 @@ proc ::bicorner::corner::eigen {B} {
     }
     set frobenius2 0.0
     foreach row $a {
-        set frobenius2 [expr {$frobenius2 + [dot $row $row]}]
+        set frobenius2 [expr {$frobenius2 + [::bicorner::rsm::dot $row $row]}]
     }
     set converged 0
     for {set sweep 0} {$sweep <= $sweeps} {incr sweep} {
@@ -271,7 +262,7 @@ proc ::bicorner::corner::sphere_extreme {fit z sense} {
 
     # eigen coordinates
     lassign [eigen $B] d vectors
-    set c [lmap v $vectors {dot $v $b}]
+    set c [lmap v $vectors {::bicorner::rsm::dot $v $b}]
     set pole [expr {$s > 0 ? 0 : $k - 1}]
     set e [lindex $d $pole]
     set g [lmap di $d {expr {$s * ($di - $e)}}]
@@ -301,7 +292,7 @@ proc ::bicorner::corner::sphere_extreme {fit z sense} {
         }
     }
     if {$hard && [norm $p] < $z} {
-        set t [expr {sqrt($z * $z - [dot $p $p])}]
+        set t [expr {sqrt($z * $z - [::bicorner::rsm::dot $p $p])}]
         lset p $pole $t
         set x [combine $vectors $p]
         return [dict create x $x value [::bicorner::rsm::predict $fit $x] lambda [expr {0.0 - $e}] \

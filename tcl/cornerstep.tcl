@@ -199,37 +199,11 @@ proc ::bicorner::cornerstep::step_corners {spec env} {
 # ---------------------------------------------------------------------------------------------
 # Held-out shells and the cover gate
 
-# Returns {VALUES N}: the performance status lines {PERF BCDICT} of each session of SESSIONS, each
-# {CELL X WARM} with X a point over NAMES and WARM {PERF {LO HI}}, run [cellsim::jobs] at once in
-# RUNDIR.K; N the transients.
-proc ::bicorner::cornerstep::run_sessions {spec env names sessions refs rundir} {
-    set decks {}
-    set ctxs {}
-    set k 0
-    foreach s $sessions {
-        lassign $s cell xs warm
-        set ctx [method::context $spec $env $cell [method::point $names $xs]]
-        lassign [cellsim::performance_deck $ctx [dict get $refs $cell] $warm] text ids
-        lappend decks [list $text $rundir.$k -arcs $ids -cache [steps::cache_dir]]
-        lappend ctxs $ctx
-        incr k
-    }
-    set out {}
-    set n 0
-    foreach ctx $ctxs r [sim::run_many [cellsim::jobs] $decks] {
-        lassign [cellsim::performance_values $ctx [dict get $r lines]] v m
-        lappend out $v
-        incr n $m
-    }
-    return [list $out $n]
-}
-
 # Returns the warm brackets {PERF {LO HI}} of CELL's used surfaces of fit R at the point XS over
 # the fit's variables.
 proc ::bicorner::cornerstep::warm {r cell xs} {
     variable warm_half
-    set names [dict get $r variables]
-    set kx [lmap name [dict get $r kept] {lindex $xs [lsearch -exact $names $name]}]
+    set kx [method::kept_point [dict get $r variables] [dict get $r kept] $xs]
     set w {}
     dict for {perf s} [dict get $r cells $cell] {
         if {![dict get $s used]} continue
@@ -237,15 +211,6 @@ proc ::bicorner::cornerstep::warm {r cell xs} {
         dict set w $perf [list [format %.2f [expr {$y - $warm_half}]] [format %.2f [expr {$y + $warm_half}]]]
     }
     return $w
-}
-
-# Returns the reference delays {CELL {ARC_ID REF}} of ENV's screening.
-proc ::bicorner::cornerstep::references {spec env} {
-    set sp [method::out_path $spec $env screen.json]
-    if {![file isfile $sp]} { error "$sp is missing: run `bicorner screen [dict get $spec file] $env` first" }
-    set refs {}
-    dict for {cell c} [dict get [jsonio::read_file $sp] cells] { dict set refs $cell [dict get $c refs] }
-    return $refs
 }
 
 # Returns the cover of ENV's corners: {SHELL COVER N RMAX}. SHELL lists per used surface the
@@ -263,7 +228,10 @@ proc ::bicorner::cornerstep::cover {spec env} {
     set names [dict get $r variables]
     set kept [dict get $r kept]
     set z [dict get $r z]
-    set refs [references $spec $env]
+    set sp [method::out_path $spec $env screen.json]
+    if {![file isfile $sp]} { error "$sp is missing: run `bicorner screen [dict get $spec file] $env` first" }
+    set scr [jsonio::read_file $sp]
+    set refs [method::screen_refs $scr]
     set cells [dict keys [dict get $spec cells]]
     set fine $spec
     dict set fine tolerance [expr {[dict get $spec tolerance] / 4.0}]
@@ -300,11 +268,15 @@ proc ::bicorner::cornerstep::cover {spec env} {
         }
     }
     set rundir [file join [steps::build_dir $spec] run $env cover]
-    lassign [run_sessions $fine $env $names $sessions $refs $rundir/point] values n
+    set k 0
+    foreach q $sessions {
+        lset sessions $k end+1 $rundir/point.$k
+        incr k
+    }
+    lassign [method::run_sessions $fine $env $names $sessions $refs] values n
 
     # the screening's points between z and the largest corner radius
     set screened {}
-    set scr [jsonio::read_file [method::out_path $spec $env screen.json]]
     foreach xs [dict get $scr design] k [bicorner::bench::range [llength [dict get $scr design]]] {
         set radius [expr {sqrt([tcl::mathop::+ 0.0 {*}[lmap v $xs {expr {$v * $v}}]])}]
         if {$radius > $z && $radius <= $rmax} { lappend screened [list $xs $k] }
@@ -335,7 +307,7 @@ proc ::bicorner::cornerstep::cover {spec env} {
             if {$missing eq "" && ![llength $ys]} continue
             set chk {}
             if {$missing eq ""} {
-                set hx [lmap xs $xs_all {lmap name $kept {lindex $xs [lsearch -exact $names $name]}}]
+                set hx [lmap xs $xs_all {method::kept_point $names $kept $xs}]
                 set chk [rsm::held_out [dict get $s fit] $hx $ys [rsm::range [dict get $s values]] [dict get $r tolerance_ps]]
             }
             lappend shells [dict create cell $cell performance $perf values $ys missing $missing check $chk \

@@ -73,17 +73,37 @@ proc ::bicorner::method::references {spec env rundir} {
     return [list $refs $n]
 }
 
+# Returns {VALUES N}: the performance status lines {PERF BCDICT} of each session of SESSIONS, in
+# order, each {CELL X WARM RUNDIR} with X a point over NAMES and WARM {PERF {LO HI}} (ps, {} runs
+# cold); N the transients. Sessions run [cellsim::jobs] at once.
+proc ::bicorner::method::run_sessions {spec env names sessions refs} {
+    set decks {}
+    set ctxs {}
+    foreach s $sessions {
+        lassign $s cell xs warm rundir
+        set ctx [context $spec $env $cell [point $names $xs]]
+        lassign [cellsim::performance_deck $ctx [dict get $refs $cell] $warm] text ids
+        lappend decks [list $text $rundir -arcs $ids -cache [steps::cache_dir]]
+        lappend ctxs $ctx
+    }
+    set out {}
+    set n 0
+    foreach ctx $ctxs r [sim::run_many [cellsim::jobs] $decks] {
+        lassign [cellsim::performance_values $ctx [dict get $r lines]] v m
+        lappend out $v
+        incr n $m
+    }
+    return [list $out $n]
+}
+
 # Returns {VALUES N}: VALUES {CELL {{PERF BCDICT} ...}} one dict a point of POINTS (each a list
 # over NAMES), N the transients. WARM {CELL {PERF {CENTRE SLOPES}}} gives each point's bracket
-# centre + slopes . x +- HALF (ps); {} runs cold. Sessions run [cellsim::jobs] at once.
+# centre + slopes . x +- HALF (ps); {} runs cold.
 proc ::bicorner::method::run_points {spec env names points refs warm rundir {half 20.0}} {
     set sessions {}
-    set keys {}
-    set ctxs {}
     foreach cell [dict keys [dict get $spec cells]] {
         set k 0
         foreach xs $points {
-            set ctx [context $spec $env $cell [point $names $xs]]
             set w {}
             if {[dict exists $warm $cell]} {
                 dict for {perf cs} [dict get $warm $cell] {
@@ -93,22 +113,26 @@ proc ::bicorner::method::run_points {spec env names points refs warm rundir {hal
                     dict set w $perf [list [format %.2f [expr {$y - $half}]] [format %.2f [expr {$y + $half}]]]
                 }
             }
-            lassign [cellsim::performance_deck $ctx [dict get $refs $cell] $w] text ids
-            lappend sessions [list $text $rundir/$cell.$k -arcs $ids -cache [steps::cache_dir]]
-            lappend keys $cell
-            dict set ctxs $cell $ctx
+            lappend sessions [list $cell $xs $w $rundir/$cell.$k]
             incr k
         }
     }
-    set results [sim::run_many [cellsim::jobs] $sessions]
+    lassign [run_sessions $spec $env $names $sessions $refs] values n
     set out {}
-    set n 0
-    foreach cell $keys r $results {
-        lassign [cellsim::performance_values [dict get $ctxs $cell] [dict get $r lines]] v m
-        dict lappend out $cell $v
-        incr n $m
-    }
+    foreach s $sessions v $values { dict lappend out [lindex $s 0] $v }
     return [list $out $n]
+}
+
+# Returns the coordinates over KEPT of the point XS over NAMES.
+proc ::bicorner::method::kept_point {names kept xs} {
+    return [lmap name $kept {lindex $xs [lsearch -exact $names $name]}]
+}
+
+# Returns the reference delays {CELL {ARC_ID REF}} of the screening SCR (screen.json read).
+proc ::bicorner::method::screen_refs {scr} {
+    set refs {}
+    dict for {cell c} [dict get $scr cells] { dict set refs $cell [dict get $c refs] }
+    return $refs
 }
 
 # Returns {YS MISSING}: the values (ps) of PERF at each point of VALUES (a list of {PERF BCDICT}),
@@ -274,8 +298,7 @@ proc ::bicorner::method::fit {spec env} {
             dict set warm $cell $perf [list [dict get $p scale] $slopes]
         }
     }
-    set refs {}
-    dict for {cell c} [dict get $scr cells] { dict set refs $cell [dict get $c refs] }
+    set refs [screen_refs $scr]
     set rundir [file join [steps::build_dir $spec] run $env fit]
     lassign [run_points $spec $env $names [concat $design $held] $refs $warm $rundir [dict get $warm_half fit]] values n
 
@@ -302,10 +325,10 @@ proc ::bicorner::method::fit {spec env} {
             }
             set ys [dict get $s values]
             set hys [dict get $s held_values]
-            set kx [lmap row $design {lmap name $kept {lindex $row [lsearch -exact $names $name]}}]
+            set kx [lmap row $design {kept_point $names $kept $row}]
             set f [rsm::fit $kx $ys]
             set range [rsm::range $ys]
-            set hx [lmap row $held {lmap name $kept {lindex $row [lsearch -exact $names $name]}}]
+            set hx [lmap row $held {kept_point $names $kept $row}]
             set chk [rsm::held_out $f $hx $hys $range $tol]
             dict set s range $range
             dict set s fit $f

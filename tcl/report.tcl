@@ -491,21 +491,6 @@ proc ::bicorner::report::method_section {spec run {build ""}} {
     return [join $out \n]\n
 }
 
-# Writes reports/bicorner.md for SPEC and the run RUN to PATH (through a temporary file): a
-# title, an opening paragraph and the section on variables, screening and surfaces. Returns PATH.
-proc ::bicorner::report::write_method {spec run path {build ""}} {
-    set cells [lmap c [dict keys [dict get $spec cells]] {short $spec $c}]
-    set text "# bicorner report\n\n"
-    append text "bicorner re-characterises sequential cells of [dict get $spec library] in ngspice, writes\
-        Liberty for them, and looks for application-specific worst-case process corners in the kit's\
-        statistical models. This report covers the spec [dict get $spec name] (cells [join $cells {, }]).\
-        So far it holds the process variables, their screening and the response surfaces fitted over\
-        them. The corners, their comparison with the kit's ss and ff models and tables, and the Monte\
-        Carlo comparison are not in it yet, and will be added by later steps.\n\n"
-    append text [method_section $spec $run $build]
-    return [save $path $text]
-}
-
 # ---------------------------------------------------------------------------------------------
 # Worst-case corners
 
@@ -825,10 +810,11 @@ proc ::bicorner::report::cover_part {spec env c cpath cv path names} {
     }
     set words [format "The cover gate ran %d transients at %s. " $transients $env]
     if {![llength $shells]} {
-        append words [format "No corner lies beyond z = %g, so no shell point was needed." $z]
+        append words [format "No surface in use was judged beyond z = %g." $z]
     } else {
-        append words [format "On held-out shells between radius %g and %.3f, %d of the %d used surfaces meet both\
-            bounds." $z $rmax $meet [llength $shells]]
+        append words [format "At the points between radius %g and %.3f (held-out draws on shells, every corner\
+            point and the screening points in that range), %d of the %d used surfaces meet both bounds." \
+            $z $rmax $meet [llength $shells]]
         set most [largest_shell $shells $path]
         if {[llength $most]} {
             lassign $most e s k
@@ -837,7 +823,7 @@ proc ::bicorner::report::cover_part {spec env c cpath cv path names} {
                 [short $spec [dict get $s cell]] [dict get $s performance] [intfield $s $where check max_index] \
                 [dict get $s check bound2]]
         }
-        if {[llength $missing]} { append words " No value was found at a shell point for [join $missing {, }]." }
+        if {[llength $missing]} { append words " No value was found at a point beyond z for [join $missing {, }]." }
     }
     lappend out $words ""
 

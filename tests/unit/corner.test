@@ -35,7 +35,7 @@ proc ::corner_test::surface {a b B} {
     return [dict create k [llength $b] a $a b $b B $B]
 }
 
-# Returns the five linear performances of review case 4: y_k = 100 + 10 k + 10 u_k'x with u_k at
+# Returns five linear performances in two variables: y_k = 100 + 10 k + 10 u_k'x with u_k at
 # 72 k degrees.
 proc ::corner_test::pentagon {} {
     set pi [expr {acos(-1.0)}]
@@ -483,7 +483,7 @@ test corner-rep-7 {a member naming a performance that does not exist fails} -bod
 
 # relaxation factors
 
-test corner-alpha-1 {review case 3: y = 100 + 100 alpha - 45 alpha^2 reaches 155.4 at 1.0523} -body {
+test corner-alpha-1 {a member that rises and falls along the ray: y = 100 + 100 alpha - 45 alpha^2 reaches 155.4 at 1.0523} -body {
     # 45 alpha^2 - 100 alpha + 55.4 = 0: alpha = (100 - sqrt(10000 - 4 * 45 * 55.4)) / 90
     # = (100 - sqrt 28) / 90 = 1.0523164; the step at 1.055 is the first past (step 11)
     set fits [list [::corner_test::surface 100 {100} {{-45}}]]
@@ -519,7 +519,7 @@ test corner-alpha-5 {within 1e-9 ps of the extreme counts as past, 2e-9 does not
 } -result {1.0 1}
 
 test corner-alpha-6 {two members must be past together, in both orders} -body {
-    # member A (review case 3) is past on [1.0523, 1.1700]; member B, y = 100 + 10 alpha as a max
+    # member A (the rising and falling one of corner-alpha-1) is past on [1.0523, 1.1700]; member B, y = 100 + 10 alpha as a max
     # of 111, only from 1.1: together from 1.1. With B's extreme at 112 (from 1.2) the ranges
     # never meet, though each member alone is reachable.
     set fits [list [::corner_test::surface 100 {100} {{-45}}] [::corner_test::surface 100 {10} {{0}}]]
@@ -578,7 +578,7 @@ test corner-choose-7 {garbled alphas, counts that do not fall and a bad cap fail
         [fails {bicorner::corner::choose {{3 {}} {2 {}}} 2 0.05}]
 } -result {{corner: choose: alpha at K = 2: 'abc' is not a finite number} {corner: choose: entry 1 has K = 3 after K = 3, the counts must fall} {corner: choose: the cap '0' is not a positive count} {corner: choose: no count at or above 2 has a reachable alpha}}
 
-# review case 4: five linear performances in two variables
+# five linear performances in two variables, extremes 36 degrees apart
 #
 # u_k at 72 k degrees, |b| = 10, z = 3: every range is 60 ps, so every scale is 60. Extreme 2k
 # (the minimum of k) lies at 72 k + 180 degrees and 2k + 1 (the maximum) at 72 k, so the ten

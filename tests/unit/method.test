@@ -87,12 +87,12 @@ test method-gate-1 {held-out gate: a surface fitted on its own line passes, with
     ::bicorner::method::gate_heldout $r rsm.json {}
 } -result {{held-out: c D/setup_rising/rise_constraint worst 0.00 ps at point 2 of 3 (simulated 98.67 ps), bounds 4.93 and 0.50 ps: PASS}}
 
-test method-gate-2 {held-out gate: a used surface with the reversed slope (second review, case 2) misses the second bound and fails} -body {
+test method-gate-2 {held-out gate: a used surface with the reversed slope of a setup end moving from 98 to 102 ps misses the second bound and fails} -body {
     set r [one_surface [line_fit 100.0 [expr {-2.0 / 3.0}]] $held 1]
     fails { ::bicorner::method::gate_heldout $r rsm.json {} }
 } -result {held-out: c D/setup_rising/rise_constraint worst 2.67 ps at point 2 of 3 (simulated 98.67 ps), bounds 4.93 and 0.50 ps: MISSED}
 
-test method-gate-3 {held-out gate: a flat surface (second review, case 2) misses too; one 0.49 ps off passes} -body {
+test method-gate-3 {held-out gate: a flat surface misses too; one 0.49 ps off passes} -body {
     set flat [fails { ::bicorner::method::gate_heldout [one_surface [line_fit 100.0 0.0] $held 1] rsm.json {} }]
     set near [::bicorner::method::gate_heldout [one_surface [line_fit 100.49 [expr {2.0 / 3.0}]] $held 1] rsm.json {}]
     list [string match *MISSED $flat] [string match {*worst 0.49 ps*PASS} [lindex $near 0]]
@@ -167,7 +167,7 @@ test method-perf-1 {performances: dfrtp_2's six ends in one session equal the si
 } -result {1 1 1 1 1 1}
 
 # make with a stand-in for bin/bicorner that only logs its steps and touches their outputs
-test method-remake-1 {R9: a spec's fits live in build/SPEC; a second spec makes its own, and a changed spec text remakes screening and fit} -setup {
+test method-remake-1 {a spec's fits live in build/SPEC; a second spec makes its own, and a changed spec text remakes screening and fit} -setup {
     set fake $tmp/fake.tcl
     set f [open $fake w]
     puts $f {

@@ -268,18 +268,6 @@ test report-none-1 {no used surface: the section says so instead of a histogram}
     list [llength [::report_test::lines $text "```"]] [::report_test::lines $text "No surface is used"]
 } -result {0 {{No surface is used, so there is no held-out error to show.}}}
 
-# --- write_method
-
-test report-write-1 {the report holds the title, the opening paragraph and the section} -body {
-    set path [bicorner::report::write_method [::report_test::spec] "run T, the unit test" [file join $tmp out reports bicorner.md] [::report_test::build good]]
-    set f [open $path]
-    set text [read $f]
-    close $f
-    list [lindex [split $text \n] 0] [regexp {Monte Carlo comparison are not in it yet} $text] \
-        [llength [::report_test::lines $text "## Process variables, screening and response surfaces"]] \
-        [string match *\n$section $text]
-} -result {{# bicorner report} 1 1 1}
-
 # --- corners_section
 
 # Returns the report spec with what the corners section reads besides: the stop rule's CAP and
@@ -338,7 +326,7 @@ test report-corners-5 {the corners table: members, x, radius and alpha} -body {
 test report-corners-6 {the cover gate: the least margin of a corner, the largest shell error, the verdict} -body {
     list [::report_test::row $corners "| slow_z3_c1 | 2 "] [::report_test::lines $corners "The cover gate"]
 } -result [list {slow_z3_c1 2 -0.12 {dfrtp_2 D/hold_rising/rise_constraint max} -72.39 -72.27} \
-    [list {The cover gate ran 84 transients at slow. On held-out shells between radius 3 and 3.030, 2 of the 2 used surfaces meet both bounds. The largest error is 0.34 ps (dfrtp_2 D/hold_rising/rise_constraint at point 1, bound2 0.75 ps).} \
+    [list {The cover gate ran 84 transients at slow. At the points between radius 3 and 3.030 (held-out draws on shells, every corner point and the screening points in that range), 2 of the 2 used surfaces meet both bounds. The largest error is 0.34 ps (dfrtp_2 D/hold_rising/rise_constraint at point 1, bound2 0.75 ps).} \
         {The cover gate passed at slow.}]]
 
 test report-corners-7 {a cap at K_jump chooses K_jump itself, without the cap sentences} -body {
@@ -364,7 +352,7 @@ test report-corners-10 {a shell without a value is named, and the largest error 
       "missing": "",} {"values": [],
       "missing": "unbracketed",}}]]
     ::report_test::lines $text "The cover gate ran"
-} -result [list {The cover gate ran 84 transients at slow. On held-out shells between radius 3 and 3.030, 1 of the 2 used surfaces meet both bounds. The largest error is 0.21 ps (dfrtp_2 D/setup_rising/rise_constraint at point 2, bound2 0.76 ps). No value was found at a shell point for dfrtp_2 D/hold_rising/rise_constraint (unbracketed).}]
+} -result [list {The cover gate ran 84 transients at slow. At the points between radius 3 and 3.030 (held-out draws on shells, every corner point and the screening points in that range), 1 of the 2 used surfaces meet both bounds. The largest error is 0.21 ps (dfrtp_2 D/setup_rising/rise_constraint at point 2, bound2 0.76 ps). No value was found at a point beyond z for dfrtp_2 D/hold_rising/rise_constraint (unbracketed).}]
 
 test report-corners-11 {a member without a value is the corner's worst} -body {
     set text [bicorner::report::corners_section [::report_test::corner_spec] T [::report_test::corner_build nomargin cover \

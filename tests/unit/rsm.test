@@ -190,7 +190,7 @@ test rsm-range-2 {an empty list and a garbled value fail} -body {
     list [fails {bicorner::rsm::range {}}] [fails {bicorner::rsm::range {1 2 -}}]
 } -result {{rsm: range: no values} {rsm: range: value 3: '-' is not a finite number}}
 
-# held-out bounds: the second design review's case 2
+# held-out bounds: a setup end moving from 98 to 102 ps across the ball, fitted with a wrong slope
 
 set setup_design [lmap x $design {expr {100 + (2.0 / 3) * [lindex $x 0]}}]
 set setup_inside {{1.5 0.5} {-2.0 1.0} {0.5 -2.5} {2.5 1.0}}

@@ -308,8 +308,10 @@ Run J is `.ci/run` on a clean clone of commit f82b574 (screening and response su
 SIGNOFF PASS (faults 2 of 2, 914 s), 807 unit tests passed and none skipped, no table or surface
 left out, 41 min. Run K is the same on commit ed58283 (corners, the cover gate and the two corner
 faults added), with the machine otherwise idle: exit 0, SIGNOFF PASS (faults 4 of 4, 1,006 s), 920 unit tests
-passed and none skipped, nothing left out, 48 min. reports/bicorner.md is made from run K's build
-and gives every table in full; the figures below come from it and from build/ci/ENV/*.json.
+passed and none skipped, nothing left out, 48 min. Run L, on commit 1aa834b (a pending row
+reworded), machine otherwise idle, gave the same: exit 0, SIGNOFF PASS (faults 4 of 4, 1,032 s),
+920 unit tests passed, none skipped, 50 min. reports/bicorner.md is made from run K's build and
+gives every table in full; the figures below come from it and from build/ci/ENV/*.json.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) | run |
 |---|---|---|---|

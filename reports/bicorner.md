@@ -183,7 +183,7 @@ The corners at slow, each at x = alpha times its cluster's point on the sphere:
 | slow_z3_c1 | 0, 2, 5, 7, 9, 10, 12, 14, 17, 19 | (-3.602, -2.325)           | 4.287             | 1.4291 |
 | slow_z3_c2 | 1, 3, 4, 6, 8, 11, 13, 15, 16, 18 | (2.750, 2.671)             | 3.833             | 1.2777 |
 
-The cover gate ran 1723 transients at slow. On held-out shells between radius 3 and 4.287, 10 of the 10 used surfaces meet both bounds. The largest error is 1.31 ps (dfrtp_2 RESET_B/recovery_rising/rise_constraint at point 10, bound2 2.96 ps).
+The cover gate ran 1723 transients at slow. At the points between radius 3 and 4.287 (held-out draws on shells, every corner point and the screening points in that range), 10 of the 10 used surfaces meet both bounds. The largest error is 1.31 ps (dfrtp_2 RESET_B/recovery_rising/rise_constraint at point 10, bound2 2.96 ps).
 
 Every member of a corner was simulated at the corner and at its own extreme. The margin is how far the corner's value lies at or past the extreme's, in the member's sense, and the gate lets it fall short by at most the tolerance of 0.25 ps. The table gives the least margin of each corner:
 
@@ -258,7 +258,7 @@ The corners at fast, each at x = alpha times its cluster's point on the sphere:
 | fast_z3_c3 | 2, 7, 9, 10, 12, 17 | (-1.208, -2.825)           | 3.072             | 1.0242 |
 | fast_z3_c4 | 3, 6, 8, 11, 13, 16 | (-1.320, 3.070)            | 3.342             | 1.1139 |
 
-The cover gate ran 1891 transients at fast. On held-out shells between radius 3 and 3.358, 10 of the 10 used surfaces meet both bounds. The largest error is 0.38 ps (dfrtp_2 RESET_B/recovery_rising/rise_constraint at point 3, bound2 1.88 ps).
+The cover gate ran 1891 transients at fast. At the points between radius 3 and 3.358 (held-out draws on shells, every corner point and the screening points in that range), 10 of the 10 used surfaces meet both bounds. The largest error is 0.38 ps (dfrtp_2 RESET_B/recovery_rising/rise_constraint at point 3, bound2 1.88 ps).
 
 Every member of a corner was simulated at the corner and at its own extreme. The margin is how far the corner's value lies at or past the extreme's, in the member's sense, and the gate lets it fall short by at most the tolerance of 0.25 ps. The table gives the least margin of each corner:
 
