@@ -13,7 +13,7 @@ endif
 ifeq ($(strip $(CELLS)),)
 $(error $(SPECFILE): no cell to build (see the message above))
 endif
-SOURCES  := $(wildcard tcl/*.tcl) $(wildcard decks/*.sp) bin/bicorner
+SOURCES  := $(filter-out tcl/sim/example.tcl decks/example_%.sp,$(wildcard tcl/*.tcl tcl/*/*.tcl decks/*.sp)) bin/bicorner
 export BICORNER_INPUTS_SHA := $(CURDIR)/$(B)/inputs.sha
 # ngspice sessions a step runs at once (cellsim::jobs); make -j sets how many steps run at once.
 # The release spec's six constraint steps each refine arc after arc, so each takes the machine's
@@ -39,14 +39,14 @@ $(B)/spec.sha: FORCE
 	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 FORCE:
 
-$(B)/%/kit.json: $(B)/spec.sha tcl/kit.tcl tcl/liberty.tcl tcl/spec.tcl
+$(B)/%/kit.json: $(B)/spec.sha tcl/kit/kit.tcl tcl/kit/liberty.tcl tcl/spec.tcl tcl/util.tcl tcl/steps.tcl
 	$(BICORNER) kit $(SPECFILE) $*
 
-$(B)/netlists/%.spice: $(B)/spec.sha tcl/kit.tcl
+$(B)/netlists/%.spice: $(B)/spec.sha tcl/kit/kit.tcl tcl/util.tcl tcl/steps.tcl
 	$(BICORNER) netlist $(SPECFILE) $*
 
 # the kit's Monte Carlo variables and which of them reach the cells' devices
-$(B)/vars.json: $(B)/spec.sha tcl/procvars.tcl $(foreach c,$(CELLS),$(B)/netlists/$(c).spice)
+$(B)/vars.json: $(B)/spec.sha tcl/method/procvars.tcl $(foreach c,$(CELLS),$(B)/netlists/$(c).spice)
 	$(BICORNER) vars $(SPECFILE)
 
 # screening, response surfaces and corners at each environment the spec searches
@@ -56,10 +56,10 @@ corners: $(foreach e,$(METHOD),$(B)/$(e)/corners.json)
 $(B)/%/screen.json: $(B)/%/kit.json $(B)/vars.json $(foreach c,$(CELLS),$(B)/netlists/$(c).spice) $(SOURCES)
 	$(BICORNER) screen $(SPECFILE) $*
 
-$(B)/%/rsm.json: $(B)/%/screen.json tcl/rsm.tcl tcl/doe.tcl tcl/method.tcl
+$(B)/%/rsm.json: $(B)/%/screen.json tcl/method/rsm.tcl tcl/method/doe.tcl tcl/method/method.tcl
 	$(BICORNER) fit $(SPECFILE) $*
 
-$(B)/%/corners.json: $(B)/%/rsm.json tcl/corner.tcl tcl/cornerstep.tcl tcl/cornerdeck.tcl
+$(B)/%/corners.json: $(B)/%/rsm.json tcl/method/corner.tcl tcl/method/cornerstep.tcl tcl/method/cornerdeck.tcl
 	$(BICORNER) corners $(SPECFILE) $*
 
 define ENV_RULES
@@ -69,7 +69,7 @@ endef
 $(foreach e,$(ENVS),$(foreach p,$(PARTS),$(eval $(call ENV_RULES,$(e),$(p)))))
 
 define WRITE_RULES
-$(B)/lib/$(1)/%.lib: $(foreach p,$(PARTS),$(B)/sim/$(1)/%.$(p).json) tcl/libwrite.tcl tcl/steps.tcl
+$(B)/lib/$(1)/%.lib: $(foreach p,$(PARTS),$(B)/sim/$(1)/%.$(p).json) tcl/write/libwrite.tcl tcl/steps.tcl
 	$(BICORNER) write $(SPECFILE) $(1) $$*
 $(B)/lib/$(1).lib: $(foreach c,$(CELLS),$(B)/lib/$(1)/$(c).lib)
 	$(BICORNER) merge $(SPECFILE) $(1)

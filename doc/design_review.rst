@@ -25,7 +25,7 @@ First review of the plan (R1 to R12)
      - A relaxed skew fixed at 2 ns breaks the 1.5 ns column (overlapping ramps) and the slow
        ends, so the reference itself is pushed out.
      - high
-     - ``bench::relaxed``: both full ramps plus twice the reference delay, at least 2 ns; the
+     - ``constraint::relaxed``: both full ramps plus twice the reference delay, at least 2 ns; the
        reference is taken again at 1.5 x relaxed and must agree within 0.5%.
      - Every constraint session (``BC .../ref flat=``, status ``unflat`` past 0.5%); the 1.5 ns
        column is in every constraint table of build/ci/lib/typical.lib; overlapping ramps fail in
@@ -50,7 +50,7 @@ First review of the plan (R1 to R12)
    * - R4
      - Constraint tables were named by the captured value, and only one side state was run.
      - high
-     - ``bench::table_map`` names a table by the constrained pin's own edge; select and enable
+     - ``delay::table_map`` names a table by the constrained pin's own edge; select and enable
        pins run both side states and the larger setup and hold are written.
      - tests/unit/libwrite.test; tests/unit/cells.test (``cells-r4-1``, ``cells-r4-2``).
    * - R5
@@ -63,7 +63,7 @@ First review of the plan (R1 to R12)
      - ``abc -liberty`` on a library of sequential cells only has no gate and stops.
      - medium
      - dfflibmap with the written library, abc with the kit's library.
-     - The mapping gate (tcl/mapping.tcl, tests/unit/mapping.test).
+     - The mapping gate (tcl/gates/mapping.tcl, tests/unit/mapping.test).
    * - R7
      - K = 1, or a cluster that holds both extremes of one performance, makes alpha unreachable.
      - high
@@ -87,7 +87,7 @@ First review of the plan (R1 to R12)
      - A spec switch or a kit file changed in place was served stale results.
      - high
      - build/SPEC/ paths with the spec.sha stamp; the cache key hashes every included file.
-     - tests/unit/sim.test (a changed included file changes the key). tests/unit/method.test
+     - tests/unit/session.test (a changed included file changes the key). tests/unit/method.test
        ``method-remake-1``: make builds a spec's screening and fits in its own build folder, a
        second spec makes its own, a second make with the same spec makes nothing, and a changed
        spec text remakes them. That test found the stamp never remade after the first build (the
@@ -97,7 +97,7 @@ First review of the plan (R1 to R12)
      - Faults built in a copy missed the cache and ran past the fault limit.
      - medium
      - ``sim`` and ``write`` are separate steps; the key replaces the project root by a token.
-     - tests/unit/sim.test (one deck under two roots gives one key); signoff's fault stage in CI.
+     - tests/unit/session.test (one deck under two roots gives one key); signoff's fault stage in CI.
    * - R11
      - CI time was never added up.
      - medium
@@ -191,7 +191,7 @@ Review of the constraint tables (2026-12-20)
        three points of its own final index.
      - tests/unit/libwrite.test (``libwrite-centre-1`` to ``-5``: just inside is written, just
        past is left out and listed, unequal errors in both orders, a centre without a value);
-       tests/unit/refine.test; tests/unit/cgate.test; the constraints gate in ``make check``.
+       tests/unit/refine.test; tests/unit/constraints_gate.test; the constraints gate in ``make check``.
    * - C2
      - dfrtp_2's constraint part cost 8,364 transients and about 1,100 s of one core at one
        corner, which the statistical corners multiply by four in CI and by up to nine for the
@@ -218,10 +218,10 @@ Review of the constraint tables (2026-12-20)
        point of its first cell, the centre of a middle cell, the three-quarter point of its last
        cell), never on an index point.
      - ``bicorner check-settings`` in ``make check`` (tests/unit/settings.test); the gate's
-       points in tests/unit/cgate.test. Seen in a build of this issue: with cells split only past
+       points in tests/unit/constraints_gate.test. Seen in a build of this issue: with cells split only past
        the bound, dlxtn_1's setup_rising fall_constraint passed its centre check (0.98 of the
        bound) while the gate's quarter point of the same cell missed (4.73 ps of 4.08 ps); cells
-       are now split past 0.8 of the bound (``cellsim::split_share``).
+       are now split past 0.8 of the bound (``constraint::split_share``).
    * - R13b
      - At reltol 1e-4 the constraint ends wandered from one slew to the next and lay up to 2.4 ps
        from the fine reference (README's settings table), so no refinement could interpolate a
@@ -421,3 +421,106 @@ plan's R17, gave the cases below.
      - None on this kit: both live variables are kept at both environments. The rule is the plan's
        (1 ps or 1%); the held-out draws over all variables stay the check.
      - The screening tables in reports/bicorner.md.
+
+Layout by stage (2026-12-21)
+----------------------------
+
+The sources were regrouped by stage (tcl/kit, sim, write, method, gates, release), with one
+table of steps, shared helpers in tcl/util.tcl and one form of error message. A reviewer given
+only the requirements and the plan, and the helpers who reworked each stage, gave the cases
+below. The move was to change no deck and no library byte.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - Comments in the deck templates, and ``*`` lines the Tcl writes into decks, are deck text.
+       A comment pass over them, or a path rewrite of "tcl/bench.tcl" in decks/header.sp, changes
+       every session's deck and cache key.
+     - high
+     - decks/*.sp and every string that enters a deck were left out of the comment pass and the
+       path rewrite. decks/header.sp and decks/path.sp still name tcl/bench.tcl and
+       tcl/paths.tcl, the files of the old layout, because changing them would change every deck.
+     - tests/same_decks.sh on both commits, compared by tests/compare_decks.sh (closing note).
+   * - L2
+     - The comparison of decks passes without comparing: with a filled session cache only the
+       changed decks run, and test decks carry process ids, so either nothing or everything
+       differs.
+     - high
+     - Each record starts from an empty cache, an ngspice wrapper records every session that
+       runs (root, /tmp paths and test process ids replaced by tokens), and the build's decks are
+       compared apart from the tests' decks, with their counts.
+     - tests/compare_decks.sh prints the counts on both sides.
+   * - L3
+     - The comparison runs spec/ci.spec only, so a constant reached only by release cells (the
+       10 ps side-pin edge of sdfrtp_1 and edfxtp_1, dlclkp_4's clock-gate branches) could change
+       with nothing to catch it. ``4e-9 * 1e12`` is 4000.0000000000005, not 4000.
+     - high
+     - Each constant keeps the unit and the text of the literal it replaced (``side_edge
+       10e-12``, ``settle_unknown 4000``, ``fallback_load 0.5e-15``). The constraint decks of all
+       six release cells were compared before and after by a helper's script, byte-identical; that
+       script is not kept, and no kept test compares the release spec's decks (open).
+     - Open: no kept test. The CI sample's decks by L1's comparison.
+   * - L4
+     - Step procs moved out of steps.tcl called ``kit``, ``build_dir`` and ``cellsim::${part}_part``,
+       which no longer resolved in their new namespaces, and ``cover::warm`` read ``warm_half``
+       left in cornerstep's namespace. No unit test calls a step proc, so unit tests passed while
+       sim, write, merge, check-settings and gate-cover failed.
+     - medium
+     - Calls name ``steps::kit`` and ``steps::build_dir``; the sim step maps each part to its proc
+       in a dict; ``warm_half`` moved to cover's namespace.
+     - tests/unit/steps.test (every proc of the table exists); every step runs in ``make check``
+       and ``make``.
+   * - L5
+     - A missing ``.include`` read through ``util::read_file`` names only the missing file, not
+       the file and line that asked for it.
+     - medium
+     - procvars catches at the include and raises ``FILE:LINE: PATH does not exist``.
+     - tests/unit/procvars.test ``procvars-fail-2``, its expected message unchanged.
+   * - L6
+     - A message beginning with a cell named on the command line was taken for a file name and
+       printed without its step; a message from deep in a session named no cell.
+     - medium
+     - ``steps::main`` prints ``FILE:LINE:`` and file messages as they are, puts ``STEP`` before
+       a message beginning with one of the spec's cells, ``STEP CELL:`` before any other message
+       of a step given a cell, and ``STEP:`` otherwise. release-verdict prints its line unchanged.
+     - tests/unit/steps.test (each form).
+   * - L7
+     - The four fault patches named files that moved and context lines whose messages changed,
+       and patch's default fuzz can land a hunk on a look-alike line.
+     - medium
+     - Remade last, against the new files with the same change, each checked with ``patch -p1
+       -F0 --dry-run``.
+     - signoff's fault stage in CI (closing note: faults caught).
+   * - L8
+     - ``kit::decimal``, ``kit::scaled`` and ``spec::si`` look like copies of the number check,
+       but replacing them with ``util::number`` and a product changes values that enter decks
+       (0.0017 * 1e-12 is 1.6999999999999998e-15, not 1.7e-15).
+     - medium
+     - They stay: each rounds a decimal once from its text. ``util::number`` only checks.
+     - tests/unit/kit.test, tests/unit/spec.test.
+   * - L9
+     - An edit to a file under tcl/STAGE/ would remake no result if make's prerequisites named
+       only tcl/*.tcl; the example benches and their generator would remake every session.
+     - medium
+     - SOURCES is ``tcl/*.tcl tcl/*/*.tcl decks/*.sp`` without the example files; the kit and
+       netlist rules also name tcl/util.tcl and tcl/steps.tcl.
+     - No test (read in the Makefile).
+   * - L10
+     - The gates' session cache was ``build/cache`` written out, so ``BICORNER_CACHE`` moved the
+       characteriser's cache and not the gates'.
+     - low
+     - The constraints and paths gates take ``steps::cache_dir``.
+     - No test.
+   * - L11
+     - A process point written with a leading zero (``010``) passes ``util::number`` as 10.0,
+       while the model header writes the text and ``expr`` reads it as octal 8.
+     - low
+     - None yet: the method writes every x itself as a Tcl double, never with a leading zero.
+     - Open: no test.

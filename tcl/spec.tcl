@@ -1,46 +1,36 @@
-# spec.tcl: reads a spec file (spec/*.spec) into a dict.
-#
-# A spec file is a list of Tcl commands evaluated in a safe interpreter in which every
-# built-in command is hidden; the only commands are aliases into this reader. Each alias
-# checks its arguments and appends a record to the interpreter's ::records; the reader
-# applies the records in file order. Times are written in ns or ps and capacitances in pF,
-# as the command names say; the returned dict holds seconds and farads.
-#
-# Every error reads "FILE:LINE: message", LINE being the line of the failing command in the
-# file (inside a cell body, the line of the inner command); a setting missing from the whole
-# file reads "FILE: message".
+# Reads a spec file (spec/*.spec) into a dict. The file is run as Tcl in a safe interpreter whose
+# built-in commands are all hidden, so its only commands are aliases that check their arguments and
+# leave a record, and the reader applies the records in file order. Times are written in ns or ps
+# and capacitances in pF, as the command names say, and the dict holds seconds and farads.
 
 namespace eval ::bicorner::spec {
+    namespace path ::bicorner
     namespace export read
 }
 
-# Returns the top-level commands of a spec file.
 proc ::bicorner::spec::top_commands {} {
-    return {kit library netlist environment build pushout glitch_limit bisection
+    return {kit library netlist environment build pushout glitch_limit reference_flatness bisection
         relaxed_floor_ns reference_slews_ns constraint_index_ns delay_index
         between_points contour_points method screening held_out corners monte_carlo cell}
 }
 
-# Returns the commands of a cell body.
 proc ::bicorner::spec::cell_commands {} {
     return {setup_hold recovery_removal delay min_pulse_width capacitance constraint_max_added}
 }
 
-# Returns {constraint_max_added N}: the cell's own count of index points its constraint grids may
-# gain a side (the spec's between_points -constraint_max_added otherwise).
+# a cell's own count of index points its constraint grids may gain a side, in place of
+# between_points -constraint_max_added
 proc ::bicorner::spec::cmd_constraint_max_added {args} {
     arity constraint_max_added $args 1 N
     return [list constraint_max_added [integer constraint_max_added [lindex $args 0] 0 64]]
 }
 
-# Returns the spec dict of the file PATH, with the keys: file name sha256 kit kit_root library
-# netlist environments build pushout glitch_limit tolerance iterations relaxed_floor
-# reference_slews constraint_index delay_index between_points contour_points method screening
-# held_out corners monte_carlo cells.
 proc ::bicorner::spec::read {path} {
     if {![file isfile $path]} {
         return -code error "$path: spec file does not exist"
     }
+
+    # read as bytes rather than through util::read_file, because the sha256 is of the bytes
     set f [open $path rb]
     set bytes [::read $f]
     close $f
@@ -49,7 +39,7 @@ proc ::bicorner::spec::read {path} {
 
     set st [dict create file $path name [file rootname [file tail $path]] \
         sha256 [::sha2::sha256 -hex -- $bytes] \
-        netlist plain pushout 0.1 glitch_limit 0.1 relaxed_floor 2e-9 delay_index kit \
+        netlist plain pushout 0.1 glitch_limit 0.1 reference_flatness 0.005 relaxed_floor 2e-9 delay_index kit \
         between_points [dict create error_pct 5.0 error_ps 2e-12 max_added 4 constraint_max_added 2] \
         contour_points 5 environments {} cells {} seen {} \
         method [dict create environments {} z 3.0] \
@@ -58,6 +48,7 @@ proc ::bicorner::spec::read {path} {
         corners [dict create cap 2 jump 0.05 shell_points 6] \
         monte_carlo [dict create samples 200 seed 1]]
 
+    # the file's commands in a safe interpreter
     set i [interp create -safe]
     try {
         foreach c [$i eval {info commands}] {
@@ -79,7 +70,7 @@ proc ::bicorner::spec::read {path} {
     return [finish $path $st]
 }
 
-# Returns nothing; makes NAMES the only alias commands of interpreter I.
+# NAMES become the only alias commands of interpreter I
 proc ::bicorner::spec::set_commands {i names} {
     foreach c [concat [top_commands] [cell_commands]] {
         if {$c in [$i aliases]} {
@@ -91,10 +82,9 @@ proc ::bicorner::spec::set_commands {i names} {
     }
 }
 
-# Returns the list {LINE TEXT ...} of the commands of TEXT, LINE counting from FIRST.
-# A command stands on one line, except that a line ending in an open brace continues to
-# the line that closes it. Any other line that leaves a brace, quote or bracket open is an
-# error naming that line.
+# {LINE TEXT ...} of the commands of TEXT, LINE counting from FIRST. A command stands on one
+# line unless that line ends in an open brace, which carries it on to the line that closes it.
+# Any other line that leaves a brace, quote or bracket open is an error naming that line.
 proc ::bicorner::spec::split_commands {path text first} {
     set out {}
     set lines [split $text \n]
@@ -115,7 +105,7 @@ proc ::bicorner::spec::split_commands {path text first} {
         while {![info complete $buf]} {
             incr k
             if {$k >= $n} {
-                # The body never closes: report a garbled inner line if there is one.
+                # a body that never closes: a garbled inner line is reported first
                 split_commands $path [join [lrange $lines [expr {$start + 1}] end] \n] \
                     [expr {$first + $start + 1}]
                 return -code error "$path:[expr {$first + $start}]: brace opened here is not closed"
@@ -127,7 +117,6 @@ proc ::bicorner::spec::split_commands {path text first} {
     return $out
 }
 
-# Returns the records made by evaluating command text CMD (at line LINE) in interpreter I.
 proc ::bicorner::spec::eval_command {i path line cmd} {
     interp invokehidden $i set ::records {}
     if {[catch {$i eval $cmd} msg]} {
@@ -139,31 +128,21 @@ proc ::bicorner::spec::eval_command {i path line cmd} {
     return [interp invokehidden $i set ::records]
 }
 
-# Returns nothing; the alias behind every spec command: checks the arguments of command
-# NAME and appends its record to ::records of interpreter I.
+# the alias behind every spec command: its record goes to ::records of interpreter I
 proc ::bicorner::spec::command {i name args} {
     set rec [cmd_$name {*}$args]
     interp invokehidden $i lappend ::records $rec
     return
 }
 
-# Returns the double of TEXT, a plain decimal number; errors naming WHAT otherwise.
-proc ::bicorner::spec::number {what text} {
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
-        return -code error "$what: '$text' is not a number"
-    }
-    return [expr {double($text)}]
-}
-
-# Returns the double of decimal TEXT times 10**EXP, rounded once from the decimal.
+# TEXT times 10**EXP, shifted in the decimal exponent so that the value is rounded only once
 proc ::bicorner::spec::si {what text exp} {
-    number $what $text
+    util::number $text $what
     regexp {^([^eE]+)(?:[eE]([+-]?[0-9]+))?$} $text -> mant e
     if {$e eq ""} {set e 0}
     return [expr {double("${mant}e[expr {[scan $e %d] + $exp}]")}]
 }
 
-# Returns integer TEXT checked to lie in LO..HI.
 proc ::bicorner::spec::integer {what text lo hi} {
     if {![regexp {^[0-9]+$} $text]} {
         return -code error "$what: '$text' is not an integer"
@@ -175,16 +154,14 @@ proc ::bicorner::spec::integer {what text lo hi} {
     return $v
 }
 
-# Returns the double of TEXT checked to lie strictly between LO and HI.
 proc ::bicorner::spec::open_range {what text lo hi} {
-    set v [number $what $text]
+    set v [util::number $text $what]
     if {!($v > $lo && $v < $hi)} {
         return -code error "$what: $text is outside the open range $lo..$hi"
     }
     return $v
 }
 
-# Returns the double of TEXT times 10**EXP, checked to be greater than 0.
 proc ::bicorner::spec::positive {what text exp} {
     set v [si $what $text $exp]
     if {!($v > 0)} {
@@ -193,7 +170,6 @@ proc ::bicorner::spec::positive {what text exp} {
     return $v
 }
 
-# Returns NAME checked to be a plain name (letters, digits, underscore).
 proc ::bicorner::spec::name {what text} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $text]} {
         return -code error "$what: '$text' is not a name"
@@ -201,42 +177,37 @@ proc ::bicorner::spec::name {what text} {
     return $text
 }
 
-# Returns a dict OPTION -> value of ARGS for command CMD; ALLOWED lists the options,
-# REQUIRED those that must be given.
+# -option value pairs of command CMD into a dict keyed by the option with its dash; every option
+# of REQUIRED must be given, and none twice
 proc ::bicorner::spec::options {cmd arglist allowed required} {
+    set given [util::options $cmd $arglist [lmap a $allowed {string range $a 1 end}]]
+    set seen {}
+    foreach {opt value} $arglist {
+        if {$opt in $seen} {
+            return -code error "$cmd: option $opt is given twice"
+        }
+        lappend seen $opt
+    }
     set out {}
-    foreach {opt value} $arglist {
-        if {$opt ni $allowed} {
-            return -code error "$cmd: unknown option '$opt' (expected [join $allowed {, }])"
-        }
-    }
-    if {[llength $arglist] % 2} {
-        return -code error "$cmd: option '[lindex $arglist end]' has no value"
-    }
-    foreach {opt value} $arglist {
-        if {[dict exists $out $opt]} {
-            return -code error "$cmd: option '$opt' is given twice"
-        }
-        dict set out $opt $value
+    dict for {name value} $given {
+        dict set out -$name $value
     }
     foreach opt $required {
         if {![dict exists $out $opt]} {
-            return -code error "$cmd: option '$opt' is missing"
+            return -code error "$cmd: option $opt is missing"
         }
     }
     return $out
 }
 
-# Returns nothing; errors unless ARGS has exactly N words for command CMD with usage USAGE.
 proc ::bicorner::spec::arity {cmd arglist n usage} {
     if {[llength $arglist] != $n} {
         return -code error "$cmd: expected '$cmd $usage'"
     }
 }
 
-# Record makers, one for each command: each returns {COMMAND VALUE ...}, values in SI units.
+# record makers, {COMMAND VALUE ...} in SI units
 
-# Returns {kit NAME}.
 proc ::bicorner::spec::cmd_kit {args} {
     arity kit $args 1 NAME
     set n [lindex $args 0]
@@ -246,13 +217,11 @@ proc ::bicorner::spec::cmd_kit {args} {
     return [list kit $n]
 }
 
-# Returns {library NAME}.
 proc ::bicorner::spec::cmd_library {args} {
     arity library $args 1 NAME
     return [list library [name library [lindex $args 0]]]
 }
 
-# Returns {netlist plain|extracted}.
 proc ::bicorner::spec::cmd_netlist {args} {
     arity netlist $args 1 plain|extracted
     set v [lindex $args 0]
@@ -262,7 +231,6 @@ proc ::bicorner::spec::cmd_netlist {args} {
     return [list netlist $v]
 }
 
-# Returns {environment NAME CORNER}.
 proc ::bicorner::spec::cmd_environment {args} {
     if {[llength $args] < 1} {
         return -code error "environment: expected 'environment NAME -liberty CORNER'"
@@ -272,7 +240,6 @@ proc ::bicorner::spec::cmd_environment {args} {
     return [list environment $env [name "environment $env: -liberty" [dict get $o -liberty]]]
 }
 
-# Returns {build {ENV ...}}.
 proc ::bicorner::spec::cmd_build {args} {
     if {[llength $args] < 1} {
         return -code error "build: expected 'build ENV ?ENV ...?'"
@@ -286,19 +253,23 @@ proc ::bicorner::spec::cmd_build {args} {
     return [list build $args]
 }
 
-# Returns {pushout FRACTION}.
 proc ::bicorner::spec::cmd_pushout {args} {
     arity pushout $args 1 FRACTION
     return [list pushout [open_range pushout [lindex $args 0] 0 1]]
 }
 
-# Returns {glitch_limit FRACTION}.
 proc ::bicorner::spec::cmd_glitch_limit {args} {
     arity glitch_limit $args 1 FRACTION
     return [list glitch_limit [open_range glitch_limit [lindex $args 0] 0 1]]
 }
 
-# Returns {bisection TOLERANCE_S ITERATIONS}.
+# the largest relative change of a reference delay from the relaxed skew to 1.5 times it for
+# which the reference counts as flat
+proc ::bicorner::spec::cmd_reference_flatness {args} {
+    arity reference_flatness $args 1 FRACTION
+    return [list reference_flatness [open_range reference_flatness [lindex $args 0] 0 1]]
+}
+
 proc ::bicorner::spec::cmd_bisection {args} {
     set o [options bisection $args {-tolerance_ps -iterations} {-tolerance_ps -iterations}]
     return [list bisection \
@@ -306,13 +277,11 @@ proc ::bicorner::spec::cmd_bisection {args} {
         [integer "bisection -iterations" [dict get $o -iterations] 1 64]]
 }
 
-# Returns {relaxed_floor_ns SECONDS}.
 proc ::bicorner::spec::cmd_relaxed_floor_ns {args} {
     arity relaxed_floor_ns $args 1 NS
     return [list relaxed_floor_ns [positive relaxed_floor_ns [lindex $args 0] -9]]
 }
 
-# Returns {reference_slews_ns {related S constrained S}}.
 proc ::bicorner::spec::cmd_reference_slews_ns {args} {
     set o [options reference_slews_ns $args {-related -constrained} {-related -constrained}]
     return [list reference_slews_ns [dict create \
@@ -320,7 +289,6 @@ proc ::bicorner::spec::cmd_reference_slews_ns {args} {
         constrained [positive "reference_slews_ns -constrained" [dict get $o -constrained] -9]]]
 }
 
-# Returns {constraint_index_ns {S ...}}.
 proc ::bicorner::spec::cmd_constraint_index_ns {args} {
     arity constraint_index_ns $args 1 {{NS NS ...}}
     set l [lindex $args 0]
@@ -338,7 +306,6 @@ proc ::bicorner::spec::cmd_constraint_index_ns {args} {
     return [list constraint_index_ns $out]
 }
 
-# Returns {delay_index kit}.
 proc ::bicorner::spec::cmd_delay_index {args} {
     arity delay_index $args 1 kit
     if {[lindex $args 0] ne "kit"} {
@@ -347,7 +314,6 @@ proc ::bicorner::spec::cmd_delay_index {args} {
     return [list delay_index kit]
 }
 
-# Returns {between_points {error_pct P error_ps S max_added N}}.
 proc ::bicorner::spec::cmd_between_points {args} {
     set all {-error_pct -error_ps -max_added}
     set o [options between_points $args [concat $all -constraint_max_added] $all]
@@ -359,14 +325,13 @@ proc ::bicorner::spec::cmd_between_points {args} {
         constraint_max_added [integer "between_points -constraint_max_added" $cm 0 64]]]
 }
 
-# Returns {contour_points N}.
 proc ::bicorner::spec::cmd_contour_points {args} {
     arity contour_points $args 1 N
     return [list contour_points [integer contour_points [lindex $args 0] 1 64]]
 }
 
-# Returns {method {environments {ENV ...} z Z}}: the environments whose process space is searched
-# and the radius z (standard deviations) of the design's sphere.
+# the environments whose process space is searched, and z, the radius of the design's sphere in
+# standard deviations
 proc ::bicorner::spec::cmd_method {args} {
     set o [options method $args {-environments -z} -environments]
     set envs [dict get $o -environments]
@@ -384,8 +349,7 @@ proc ::bicorner::spec::cmd_method {args} {
     return [list method [dict create environments $envs z $z]]
 }
 
-# Returns {screening {threshold S threshold_pct P}}: a variable is kept when its main effect on a
-# performance exceeds the larger of the two.
+# a variable is kept when its main effect on a performance exceeds the larger of the two
 proc ::bicorner::spec::cmd_screening {args} {
     set o [options screening $args {-threshold_ps -threshold_pct} {-threshold_ps -threshold_pct}]
     return [list screening [dict create \
@@ -393,16 +357,15 @@ proc ::bicorner::spec::cmd_screening {args} {
         threshold_pct [positive "screening -threshold_pct" [dict get $o -threshold_pct] 0]]]
 }
 
-# Returns {held_out {points N seed S}}.
 proc ::bicorner::spec::cmd_held_out {args} {
     set o [options held_out $args {-points -seed} {-points -seed}]
     return [list held_out [dict create points [integer "held_out -points" [dict get $o -points] 1 1000] \
         seed [integer "held_out -seed" [dict get $o -seed] 1 2000000000]]]
 }
 
-# Returns {corners {cap N jump J shell_points N}}: at most N corners an environment unless
-# no smaller count has a reachable relaxation factor, the largest rise of alpha a merge may make,
-# and the held-out points drawn on shells out to the corners' radius.
+# at most cap corners an environment unless no smaller count has a reachable relaxation factor,
+# jump the largest rise of alpha a merge may make, and shell_points the held-out points drawn on
+# shells out to the corners' radius
 proc ::bicorner::spec::cmd_corners {args} {
     set o [options corners $args {-cap -jump -shell_points} {-cap -jump -shell_points}]
     return [list corners [dict create cap [integer "corners -cap" [dict get $o -cap] 1 64] \
@@ -410,32 +373,28 @@ proc ::bicorner::spec::cmd_corners {args} {
         shell_points [integer "corners -shell_points" [dict get $o -shell_points] 1 1000]]]
 }
 
-# Returns {monte_carlo {samples N seed S}}: sample i draws with seed S + i.
+# sample i draws with seed S + i
 proc ::bicorner::spec::cmd_monte_carlo {args} {
     set o [options monte_carlo $args {-samples -seed} {-samples -seed}]
     return [list monte_carlo [dict create samples [integer "monte_carlo -samples" [dict get $o -samples] 1 100000] \
         seed [integer "monte_carlo -seed" [dict get $o -seed] 1 2000000000]]]
 }
 
-# Returns {cell NAME BODY}.
 proc ::bicorner::spec::cmd_cell {args} {
     arity cell $args 2 {NAME BODY}
     return [list cell [name cell [lindex $args 0]] [lindex $args 1]]
 }
 
-# Cell-level record makers: each returns {arc ARCDICT} or {capacitance PINS}.
+# cell body record makers, {arc ARCDICT}, {capacitance PINS} or {constraint_max_added N}
 
-# Returns {arc ARCDICT} of kind setup_hold.
 proc ::bicorner::spec::cmd_setup_hold {args} {
     return [list arc [constraint_arc setup_hold $args {-related -when -side_states}]]
 }
 
-# Returns {arc ARCDICT} of kind recovery_removal.
 proc ::bicorner::spec::cmd_recovery_removal {args} {
     return [list arc [constraint_arc recovery_removal $args {-related}]]
 }
 
-# Returns the ARCDICT of constraint command KIND with ARGS, taking options ALLOWED.
 proc ::bicorner::spec::constraint_arc {kind arglist allowed} {
     if {[llength $arglist] < 1} {
         return -code error "$kind: expected '$kind PIN -related PIN ...'"
@@ -452,7 +411,6 @@ proc ::bicorner::spec::constraint_arc {kind arglist allowed} {
         when $when side_states $side]
 }
 
-# Returns the -when expression of option dict O, or "" when absent.
 proc ::bicorner::spec::expect_when {cmd o} {
     if {![dict exists $o -when]} {
         return ""
@@ -464,7 +422,7 @@ proc ::bicorner::spec::expect_when {cmd o} {
     return $w
 }
 
-# Returns the side-state list L checked: each element a PIN LEVEL list, LEVEL 0 or 1.
+# each state a list of PIN LEVEL pairs, LEVEL 0 or 1
 proc ::bicorner::spec::side_states {cmd l} {
     if {[catch {llength $l}] || [llength $l] < 1} {
         return -code error "$cmd -side_states: expected a list of {PIN 0|1 ...} states"
@@ -490,7 +448,6 @@ proc ::bicorner::spec::side_states {cmd l} {
     return $out
 }
 
-# Returns {arc ARCDICT} of kind delay.
 proc ::bicorner::spec::cmd_delay {args} {
     if {[llength $args] < 1} {
         return -code error "delay: expected 'delay FROM -to TO ?-timing_type T? ?-when EXPR?'"
@@ -510,7 +467,6 @@ proc ::bicorner::spec::cmd_delay {args} {
         timing_type $tt when [expect_when delay $o]]]
 }
 
-# Returns {arc ARCDICT} of kind min_pulse_width.
 proc ::bicorner::spec::cmd_min_pulse_width {args} {
     if {[llength $args] < 1} {
         return -code error "min_pulse_width: expected 'min_pulse_width PIN -levels {high|low ...}'"
@@ -533,7 +489,6 @@ proc ::bicorner::spec::cmd_min_pulse_width {args} {
         levels $levels]]
 }
 
-# Returns {capacitance {PIN ...}}.
 proc ::bicorner::spec::cmd_capacitance {args} {
     if {[llength $args] < 1} {
         return -code error "capacitance: expected 'capacitance PIN ?PIN ...?'"
@@ -547,7 +502,6 @@ proc ::bicorner::spec::cmd_capacitance {args} {
     return [list capacitance $args]
 }
 
-# Returns ST after recording that setting KEY was set at LINE; errors if set before.
 proc ::bicorner::spec::once {path st line key} {
     if {[dict exists $st seen $key]} {
         return -code error "$path:$line: $key is set twice (first at line [dict get $st seen $key])"
@@ -556,7 +510,6 @@ proc ::bicorner::spec::once {path st line key} {
     return $st
 }
 
-# Returns ST with top-level record REC (from line LINE) applied.
 proc ::bicorner::spec::apply_record {path st line rec} {
     set key [lindex $rec 0]
     if {$key ne "environment"} {
@@ -614,14 +567,13 @@ proc ::bicorner::spec::apply_record {path st line rec} {
             dict set st iterations [lindex $rec 2]
         }
         default {
-            # relaxed_floor_ns, reference_slews_ns, constraint_index_ns hold seconds.
+            # the _ns settings hold seconds already
             dict set st [regsub {_ns$} $key ""] [lindex $rec 1]
         }
     }
     return $st
 }
 
-# Returns ST with cell record REC (command text CMD at LINE) and its body applied.
 proc ::bicorner::spec::read_cell {i path st line cmd rec} {
     lassign $rec - cell body
     if {![dict exists $st library]} {
@@ -634,7 +586,7 @@ proc ::bicorner::spec::read_cell {i path st line cmd rec} {
     if {[dict exists $st cells $cell]} {
         return -code error "$path:$line: cell $cell is defined twice (first at line [dict get $st cells $cell line])"
     }
-    # The body's first line is the line on which its brace opens.
+    # the body's first line is the one on which its brace opens
     set at [string first "\{$body\}" $cmd]
     set first $line
     if {$at >= 0} {
@@ -685,7 +637,7 @@ proc ::bicorner::spec::read_cell {i path st line cmd rec} {
     return $st
 }
 
-# Returns the spec dict from reader state ST, after the checks that need the whole file.
+# the checks that need the whole file, then the spec dict
 proc ::bicorner::spec::finish {path st} {
     foreach key {kit library build bisection reference_slews_ns constraint_index_ns} {
         if {![dict exists $st seen $key]} {
@@ -710,7 +662,7 @@ proc ::bicorner::spec::finish {path st} {
     }
     set out {}
     foreach key {file name sha256 kit kit_root library netlist environments build pushout
-            glitch_limit tolerance iterations relaxed_floor reference_slews constraint_index
+            glitch_limit reference_flatness tolerance iterations relaxed_floor reference_slews constraint_index
             delay_index between_points contour_points method screening held_out corners monte_carlo cells} {
         dict set out $key [dict get $st $key]
     }

@@ -1,4 +1,4 @@
-"""Independent check of tcl/corner.tcl: bicorner::corner::sphere_extreme against an
+"""Independent check of tcl/method/corner.tcl: bicorner::corner::sphere_extreme against an
 eigen-decomposition with the secular equation solved by scipy.optimize.brentq, and against
 SLSQP from many starts (and a dense sampling of the circle for k = 2), on 200 seeded random
 quadratics in 2 to 6 variables and on constructed hard cases.

@@ -1,4 +1,4 @@
-"""Independent check of tcl/doe.tcl with numpy: the Plackett-Burman designs are
+"""Independent check of tcl/method/doe.tcl with numpy: the Plackett-Burman designs are
 balanced and orthogonal (D'D = N I, column sums 0), every non-centre point of the
 central composite design lies at radius z, and the factorial part's model matrix of
 mains and two-factor products has orthogonal columns.

@@ -1,4 +1,4 @@
-"""Independent check of tcl/rsm.tcl: bicorner::rsm::fit against numpy.linalg.lstsq
+"""Independent check of tcl/method/rsm.tcl: bicorner::rsm::fit against numpy.linalg.lstsq
 on the same quadratic model matrix, on seeded noisy quadratic data for k = 2, 3, 4.
 Run with: python3 -m pytest tests/independent/test_rsm.py"""
 import pathlib

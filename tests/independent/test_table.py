@@ -1,4 +1,4 @@
-"""Independent check of tcl/table.tcl: bicorner::table::lookup against
+"""Independent check of tcl/kit/table.tcl: bicorner::table::lookup against
 scipy.interpolate.RegularGridInterpolator (method linear, linear extrapolation
 outside the grid) on the 3x4 table of tests/unit/table.test.
 Run with: python3 -m pytest tests/independent/test_table.py"""

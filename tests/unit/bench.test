@@ -1,24 +1,23 @@
-# bench.test: the bisection block of decks/constraint.sp at its limits, and two hand checks of
-# the benches: a delay and transition on a known RC, and a setup end against a plain sweep of
-# fixed skews made without the control loop.
+# The bisection block of decks/constraint.sp at its limits, and hand checks of the benches.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 set root $::bicorner::root
 set tmp [file join [::tcltest::configure -tmpdir] bench.[pid]]
 file mkdir $tmp
 
-# Returns the status line of a bisection of x over [LO, HI] ps whose trial passes when x >= T.
-# GROW {LOMIN HIMAX STEP} lets the bracket move outward.
+# the status line of a bisection of x over [LO, HI] ps whose trial passes when x >= T; GROW
+# {LOMIN HIMAX STEP} lets the bracket move outward
 proc run_bisection {name tol iterations lo hi t {grow {}}} {
     global tmp
     set ctx [dict create spec [dict create tolerance $tol iterations $iterations]]
     set trial "  let bc_ok = \$x ge $t\n  set ok = \"\$&bc_ok\""
-    set b [::bicorner::bench::bisection $ctx t1 x $lo $hi $trial s1 unbracketed 0 $grow]
+    set b [::bicorner::constraint::bisection $ctx t1 x $lo $hi $trial s1 unbracketed 0 $grow]
     set deck "* bisection test $name\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n$b\nquit 0\n.endc\n.end\n"
-    set r [::bicorner::sim::run $deck [file join $tmp $name] -arcs t1]
+    set r [::bicorner::session::run $deck [file join $tmp $name] -arcs t1]
     return [lindex [dict get $r lines] 0]
 }
 
@@ -75,7 +74,7 @@ test bench-bisect-11 {at most 8 moves: an end 1000 ps above a 0.01 ps step is un
     list [dict get $l status] [dict get $l moves]
 } -result {unbracketed 8}
 
-# Hand check of a delay: bench::delay_point on an RC low-pass (tests/cases/bench_rc.sp),
+# Hand check of a delay: delay::delay_point on an RC low-pass (tests/cases/bench_rc.sp),
 # R = 10 kohm, C = 100 fF, driven by a 1 ps ramp: 50% delay RC ln 2 = 693.1 ps, 20-80%
 # transition RC ln 4 = 1386.3 ps. A factor of 2 or a swapped edge fails the 1% bound.
 test bench-hand-delay {delay and transition of an RC against RC ln 2 and RC ln 4} -body {
@@ -89,10 +88,10 @@ test bench-hand-delay {delay and transition of an RC against RC ln 2 and RC ln 4
         cmin 1e-18 models "* no device models: the RC needs none" netlist [file join $root tests cases bench_rc.sp]]
     set stim [dict create waves [dict create A {0 0 1e-9 0 1.001e-9 1.8}] levels {} tstop 8e-9 \
         edges [list {A rise 1 Y rise 0.5e-9}]]
-    set lines [::bicorner::bench::delay_point $ctx rc $stim 1e-18]
+    set lines [::bicorner::delay::delay_point $ctx rc $stim 1e-18]
     set deck [::bicorner::bench::deck $ctx "RC hand check" [::bicorner::bench::sources $ctx {} {}] \
         [::bicorner::bench::loads $ctx 1e-18] $lines]
-    set l [lindex [dict get [::bicorner::sim::run $deck [file join $tmp rc] -arcs rc] lines] 0]
+    set l [lindex [dict get [::bicorner::session::run $deck [file join $tmp rc] -arcs rc] lines] 0]
     set d [dict get $l cell_rise]
     set s [dict get $l rise_transition]
     set hd [expr {1e-9 * log(2)}]
@@ -114,13 +113,13 @@ test bench-hand-setup {setup end by bisection against a plain sweep of fixed ske
     set ctx [::bicorner::cellsim::with_options [::bicorner::cellsim::context $spec $kit $name $netlist] constraint]
     set arc [lindex [dict get $spec cells $name arcs] 0]
     set t 10e-12
-    set R [::bicorner::bench::relaxed $ctx $t $t 0.3e-9]
-    set levels [::bicorner::bench::constraint_levels $ctx $arc]
+    set R [::bicorner::constraint::relaxed $ctx $t $t 0.3e-9]
+    set levels [::bicorner::constraint::constraint_levels $ctx $arc]
     set res [::bicorner::cellsim::by_arc [::bicorner::cellsim::session $ctx [file join $tmp setup] "" \
-        "setup hand check" $levels [list [::bicorner::bench::constraint_pair $ctx $arc 0 0 $t $t $R 0 -want rise/setup -ref 0.3e-9]] \
+        "setup hand check" $levels [list [::bicorner::constraint::constraint_pair $ctx $arc 0 0 $t $t $R 0 -want rise/setup -ref 0.3e-9]] \
         [list setup_hold.D.CLK/rise/0.0/setup]]]
     set v [dict get $res setup_hold.D.CLK/rise/0.0/setup value]
-    set tl [::bicorner::bench::constraint_timeline $ctx $arc $t $t $R 0.3e-9]
+    set tl [::bicorner::constraint::constraint_timeline $ctx $arc $t $t $R 0.3e-9]
     set Rp [dict get $tl R]
     set h [expr {[dict get $tl Tc_rise] / 2.0}]
     # one plain deck a skew: the CLK edge at base + ts, D rising ts before it and falling R after
@@ -170,10 +169,10 @@ test bench-clock-gate-1 {dlclkp_4 GATE setup rise_constraint converges well belo
     set ctx [::bicorner::cellsim::with_options [::bicorner::cellsim::context $spec $kit $name $netlist] constraint]
     set arc [lindex [dict get $spec cells $name arcs] 0]
     set t 10e-12
-    set R [::bicorner::bench::relaxed $ctx $t $t 0.1e-9]
-    set block [::bicorner::bench::constraint_pair $ctx $arc 0 0 $t $t $R 0 -want rise/setup -ref 0.1e-9]
+    set R [::bicorner::constraint::relaxed $ctx $t $t 0.1e-9]
+    set block [::bicorner::constraint::constraint_pair $ctx $arc 0 0 $t $t $R 0 -want rise/setup -ref 0.1e-9]
     set res [::bicorner::cellsim::by_arc [::bicorner::cellsim::session $ctx [file join $tmp gate] "" \
-        "clock gate setup" [::bicorner::bench::constraint_levels $ctx $arc] [list $block] \
+        "clock gate setup" [::bicorner::constraint::constraint_levels $ctx $arc] [list $block] \
         [list setup_hold.GATE.CLK/rise/0.0/setup]]]
     set l [dict get $res setup_hold.GATE.CLK/rise/0.0/setup]
     list [regexp {td=\$tds\w} $block] [dict get $l status] [expr {[dict get $l value] < 0.5 * $R * 1e12}]

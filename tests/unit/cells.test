@@ -1,10 +1,9 @@
-# cells.test: the benches' reading of cell functions: side states and when conditions of
-# constraint arcs (finding R4), the clock gate's statetable, delay side states, the larger end
-# over side states, and sdf_cond.
+# How the benches read cell functions.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::cells_test {
     variable sdfrtp [dict create name sky130_fd_sc_hd__sdfrtp_1 ports {CLK D RESET_B SCD SCE Q} \
@@ -18,13 +17,14 @@ namespace eval ::cells_test {
         statetable {args {{CLK GATE} M0} table {L L : - : L,L H : - : H,H - : - : N}} \
         pins {CLK {direction input clock true} GATE {direction input} GCLK {direction output state_function (CLK*M0)}
               M0 {direction internal internal_node M0}}]
-    # Returns a context holding CELL and a 20/80 header at 1.8 V.
+    # a context holding CELL and a 20/80 header at 1.8 V
     proc ctx {cell} {
         return [dict create cell $cell vdd 1.8 header [dict create slew_derate_from_library 1 \
             slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80 \
             slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80 \
             input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 output_threshold_pct_fall 50] \
-            spec [dict create pushout 0.1 glitch_limit 0.1 tolerance 0.25e-12 iterations 24 relaxed_floor 2e-9] tstep 50p]
+            spec [dict create pushout 0.1 glitch_limit 0.1 reference_flatness 0.005 tolerance 0.25e-12 iterations 24 \
+                relaxed_floor 2e-9] tstep 50p]
     }
 }
 
@@ -63,8 +63,8 @@ test cells-r4-1 {R4: the SCE setup rise_constraint comes from SCE's own rising e
     # and its first edge goes to VDD, whatever the captured value (with D 1 SCD 0 it is 0)
     set ctx [::cells_test::ctx $::cells_test::sdfrtp]
     set arc {id setup_hold.SCE.CLK kind setup_hold pin SCE side_states {{D 1 SCD 0} {D 0 SCD 1}}}
-    set text [bicorner::bench::constraint_pair $ctx $arc 0 0 10e-12 10e-12 2e-9 0]
-    set map [bicorner::bench::table_map $ctx $arc]
+    set text [bicorner::constraint::constraint_pair $ctx $arc 0 0 10e-12 10e-12 2e-9 0]
+    set map [bicorner::constraint::table_map $ctx $arc]
     set i [string first "bisection of ts" [string range $text [string first "setup_hold.SCE.CLK/rise/0.0/setup.s0" $text] end]]
     set block [string range $text [string first "setup_hold.SCE.CLK/rise/0.0/setup.s0" $text] end]
     list [lrange $map 0 3] [regexp {let pwc\[1\] = 0\.0\n  let pwc\[2\][^\n]*\n  let pwc\[3\] = 0\.0\n  let pwc\[4\][^\n]*\n  let pwc\[5\] = 1\.8} $block] \
@@ -77,15 +77,15 @@ test cells-r4-1 {R4: the SCE setup rise_constraint comes from SCE's own rising e
 # edfxtp_1 D (flip-flop): preamble CLK edges at 150 ps and 150 + 400 + 100 = 650 ps; the data edge
 # no earlier than 650 + 100 + 200 + 100 = 1050 ps; the tail 100 + 50 + 3 x 200 + 300 = 1050 ps.
 test cells-window-1 {a flip-flop's constraint timeline: preamble, earliest data edge and tail} -body {
-    set tl [bicorner::bench::constraint_timeline [::cells_test::ctx $::cells_test::edfxtp] \
+    set tl [bicorner::constraint::constraint_timeline [::cells_test::ctx $::cells_test::edfxtp] \
         {id setup_hold.D.CLK kind setup_hold pin D} 60e-12 120e-12 2e-9 200e-12]
     list [dict get $tl pre] [dict get $tl base] [dict get $tl tail] [dict get $tl tclk]
 } -result {{{150.0 100.0} {650.0 100.0}} 1050.0 1050.0 {$tk}}
 
 test cells-window-2 {a trial places the related edge at base + lead (never before base) and stops tail after its last edge} -body {
     set ctx [::cells_test::ctx $::cells_test::edfxtp]
-    set tl [bicorner::bench::constraint_timeline $ctx {id setup_hold.D.CLK kind setup_hold pin D} 60e-12 120e-12 2e-9 200e-12]
-    set t [bicorner::bench::trial $ctx $tl D 0 [bicorner::bench::pulse_edges $tl {$x} 2000] \
+    set tl [bicorner::constraint::constraint_timeline $ctx {id setup_hold.D.CLK kind setup_hold pin D} 60e-12 120e-12 2e-9 200e-12]
+    set t [bicorner::constraint::trial $ctx $tl D 0 [bicorner::constraint::pulse_edges $tl {$x} 2000] \
         [dict create kind capture output {Q 0}] {$x} 0]
     list [regexp {let tkv = 1050.0 \+ \(\$x\)\n  if tkv lt 1050.0\n    let tkv = 1050.0} $t] \
         [regexp {let tsv = \(\$tk \+ tsv \+ 1050\.0\) \* 1e-12} $t] [regexp {tran 50p \$tss} $t] \
@@ -95,15 +95,28 @@ test cells-window-2 {a trial places the related edge at base + lead (never befor
 test cells-window-3 {a latch has no preamble: its earliest data edge is 200 ps plus half of each ramp} -body {
     set cell [dict create name l ports {D GATE_N Q} latch {args {IQ IQ_N} enable !GATE_N data_in D} \
         pins {D {direction input} GATE_N {direction input} Q {direction output function IQ}}]
-    set tl [bicorner::bench::constraint_timeline [::cells_test::ctx $cell] {id setup_hold.D.GATE_N kind setup_hold pin D} \
+    set tl [bicorner::constraint::constraint_timeline [::cells_test::ctx $cell] {id setup_hold.D.GATE_N kind setup_hold pin D} \
         60e-12 120e-12 2e-9 200e-12]
     list [dict get $tl pre] [dict get $tl base]
 } -result {{} 350.0}
 
+test cells-flat-1 {the spec's reference_flatness is the limit the deck puts on the reference's change} -body {
+    set ctx [::cells_test::ctx $::cells_test::edfxtp]
+    set arc {id setup_hold.D.CLK kind setup_hold pin D when DE}
+    set out [regexp -all {\n  if \$relv le 0\.005\n} [bicorner::constraint::constraint_pair $ctx $arc 0 0 10e-12 10e-12 2e-9 0]]
+    dict set ctx spec reference_flatness 0.02
+    lappend out [regexp -all {\n  if \$relv le 0\.02\n} [bicorner::constraint::constraint_pair $ctx $arc 0 0 10e-12 10e-12 2e-9 0]]
+} -result {2 2}
+
+test cells-options-1 {constraint_pair: an unknown option fails naming the cell and the arc} -body {
+    set ctx [::cells_test::ctx $::cells_test::edfxtp]
+    fails { bicorner::constraint::constraint_pair $ctx {id setup_hold.D.CLK kind setup_hold pin D} 0 0 10e-12 10e-12 2e-9 0 -reference 1e-10 }
+} -result {sky130_fd_sc_hd__edfxtp_1 setup_hold.D.CLK: unknown option -reference (expected -mode, -warm, -want, -ref, -known)}
+
 test cells-r4-2 {R4: the DE hold fall_constraint comes from the pulse whose second edge falls (polarity rise)} -body {
     set ctx [::cells_test::ctx $::cells_test::edfxtp]
     set arc {id setup_hold.DE.CLK kind setup_hold pin DE side_states {{D 1 Q 0} {D 0 Q 1}}}
-    lrange [bicorner::bench::table_map $ctx $arc] 12 15
+    lrange [bicorner::constraint::table_map $ctx $arc] 12 15
 } -result {hold fall_constraint rise hold}
 
 test cells-gate-1 {the clock gate's statetable: CLK holds when high, so CLK rising closes; GATE is data} -body {
@@ -128,8 +141,8 @@ test cells-larger-1 {larger_end: the greater value in both orders; a failed stat
     set a {status converged value 10}
     set b {status converged value 12}
     set u {status unbracketed value 0}
-    list [dict get [bicorner::cellsim::larger_end [list $a $b]] value] [dict get [bicorner::cellsim::larger_end [list $b $a]] value] \
-        [dict get [bicorner::cellsim::larger_end [list $a $u]] status] [dict get [bicorner::cellsim::larger_end [list $u $a]] status]
+    list [dict get [bicorner::constraint::larger_end [list $a $b]] value] [dict get [bicorner::constraint::larger_end [list $b $a]] value] \
+        [dict get [bicorner::constraint::larger_end [list $a $u]] status] [dict get [bicorner::constraint::larger_end [list $u $a]] status]
 } -result {12 12 unbracketed unbracketed}
 
 test cells-sdf-1 {sdf_cond of when conditions; a disjunction fails} -body {

@@ -2,44 +2,37 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 namespace eval ::cellsim_test {}
 
-# Returns the message of the error SCRIPT raises, or "no error".
-proc ::cellsim_test::message {script} {
-    if {[catch {uplevel 1 $script} m]} {
-        return $m
-    }
-    return "no error"
-}
-
-# Returns X seconds in ps rounded to 1e-6 ps.
+# seconds in ps, to 1e-6 ps
 proc ::cellsim_test::ps {x} {
     return [format %.6f [expr {$x * 1e12}]]
 }
 
-# --- slowest: the index of the greatest delay, the first of equals
+# slowest, the index of the greatest delay (the first of equals)
 
 test cellsim-slowest-1 {slowest {1 3 2} is 1} -body {
-    bicorner::cellsim::slowest {1 3 2}
+    bicorner::delay::slowest {1 3 2}
 } -result 1
 
 test cellsim-slowest-2 {slowest {3 1 2} is 0} -body {
-    bicorner::cellsim::slowest {3 1 2}
+    bicorner::delay::slowest {3 1 2}
 } -result 0
 
 test cellsim-slowest-3 {slowest {2 2} is 0, the first of equals} -body {
-    bicorner::cellsim::slowest {2 2}
+    bicorner::delay::slowest {2 2}
 } -result 0
 
 test cellsim-slowest-4 {slowest {1 2 3} is 2 and {3 2 1} is 0: the greatest in either order} -body {
-    list [bicorner::cellsim::slowest {1 2 3}] [bicorner::cellsim::slowest {3 2 1}]
+    list [bicorner::delay::slowest {1 2 3}] [bicorner::delay::slowest {3 2 1}]
 } -result {2 0}
 
 test cellsim-slowest-5 {slowest of delays in seconds, four side states, the third the slowest} -body {
-    bicorner::cellsim::slowest {3.12e-10 3.1e-10 3.25e-10 3.2e-10}
+    bicorner::delay::slowest {3.12e-10 3.1e-10 3.25e-10 3.2e-10}
 } -result 2
 
-# --- centres, quantities, by_arc
+# centres, quantities, by_arc
 
 test cellsim-centres-1 {centres of {1 2 4} x {10 20}: the two midpoints} -body {
     bicorner::cellsim::centres {1 2 4} {10 20}
@@ -50,7 +43,7 @@ test cellsim-centres-2 {centres of a 3 x 3 grid: four midpoints, row by row} -bo
 } -result {{2.0 4.0} {2.0 10.0} {5.0 4.0} {5.0 10.0}}
 
 test cellsim-quantities-1 {quantities keeps the delay and transition keys of a status line, sorted} -body {
-    bicorner::cellsim::quantities {arc CLK_Q/p0 status measured cell_rise 3e-10 rise_transition 5e-11 cell_fall 2.9e-10 fall_transition 4e-11}
+    bicorner::delay::quantities {arc CLK_Q/p0 status measured cell_rise 3e-10 rise_transition 5e-11 cell_fall 2.9e-10 fall_transition 4e-11}
 } -result {cell_fall cell_rise fall_transition rise_transition}
 
 test cellsim-by-arc-1 {by_arc keys the status lines by arc and drops lines without one} -body {
@@ -58,33 +51,33 @@ test cellsim-by-arc-1 {by_arc keys the status lines by arc and drops lines witho
     list [dict keys $d] [dict get $d a/rise/0.0/hold status]
 } -result {{a/rise/0.0/setup a/rise/0.0/hold} unbracketed}
 
-# --- grid_values
+# grid_values
 
 set gv_grid [dict create \
     {1 10} {cell_rise 5e-11} {1 20} {cell_rise 6e-11} \
     {2 10} {cell_rise 7e-11} {2 20} {cell_rise 8e-11}]
 
 test cellsim-grid-1 {grid_values gives the rows along index_1, columns along index_2} -body {
-    bicorner::cellsim::grid_values $gv_grid {1 2} {10 20} cell_rise
+    bicorner::delay::grid_values $gv_grid {1 2} {10 20} cell_rise
 } -result {{5e-11 6e-11} {7e-11 8e-11}}
 
 test cellsim-grid-2 {a grid point that lacks the quantity fails naming the point and the quantity} -body {
     set g [dict replace $gv_grid {2 20} {rise_transition 3e-11}]
-    set m [::cellsim_test::message { bicorner::cellsim::grid_values $g {1 2} {10 20} cell_rise }]
+    set m [fails { bicorner::delay::grid_values $g {1 2} {10 20} cell_rise }]
     list [string match "*transition 2 load 20*" $m] [string match *cell_rise* $m]
 } -result {1 1}
 
 test cellsim-grid-3 {a value of -1 (a measurement that failed) fails naming the point} -body {
     set g [dict replace $gv_grid {2 20} {cell_rise -1}]
-    ::cellsim_test::message { bicorner::cellsim::grid_values $g {1 2} {10 20} cell_rise }
+    fails { bicorner::delay::grid_values $g {1 2} {10 20} cell_rise }
 } -result {delay point transition 2 load 20: cell_rise not measured ("-1")}
 
 test cellsim-grid-4 {a value of 0 is not positive and fails} -body {
     set g [dict replace $gv_grid {1 10} {cell_rise 0}]
-    ::cellsim_test::message { bicorner::cellsim::grid_values $g {1 2} {10 20} cell_rise }
+    fails { bicorner::delay::grid_values $g {1 2} {10 20} cell_rise }
 } -result {delay point transition 1 load 10: cell_rise not measured ("0")}
 
-# --- worst_centre
+# worst_centre
 
 # A 3 x 3 grid (2 x 2 cells) whose cell_rise is bilinear, so that lookup at a centre gives the
 # function exactly: f(t, c) = 10 ps + 0.05 t + 2000 c (t in s, c in F); rise_transition likewise
@@ -96,12 +89,12 @@ set wc_ctx {spec {between_points {error_pct 5 error_ps 2e-12}}}
 set wc_idx1 {1e-10 3e-10 7e-10}
 set wc_idx2 {2e-15 6e-15 1.4e-14}
 
-# Returns the bilinear cell_rise of the case at (T, C).
+# the case's bilinear cell_rise
 proc ::cellsim_test::f {t c} {
     return [expr {10e-12 + 0.05 * $t + 2000.0 * $c}]
 }
 
-# Returns the bilinear rise_transition of the case at (T, C).
+# the case's bilinear rise_transition
 proc ::cellsim_test::g {t c} {
     return [expr {20e-12 + 0.1 * $t + 1000.0 * $c}]
 }
@@ -114,8 +107,8 @@ foreach t $wc_idx1 {
     }
 }
 
-# Returns the centres dict {"T C" BCDICT} of the case with simulated cell_rise SIM(I,J) given as
-# a dict {"I J" VALUE}; other cells take f exactly. ORDER is forward or reverse.
+# centres {"T C" BCDICT} of the case, with the simulated cell_rise of cell (I, J) from SIMS
+# {"I J" VALUE} and f elsewhere; ORDER is forward or reverse
 proc ::cellsim_test::centres {sims order} {
     set pts {}
     foreach t {2e-10 5e-10} i {0 1} {
@@ -137,7 +130,7 @@ proc ::cellsim_test::centres {sims order} {
 # ratio 1.2 (past 5%). The worst is (1,1).
 test cellsim-centre-1 {worst_centre: one centre exactly at the floor, one past 5%; the past one, cell (1,1), ratio 1.2} -body {
     set cen [::cellsim_test::centres [dict create {0 0} 26e-12 {1 1} [expr {55e-12 / 1.06}]] forward]
-    lassign [bicorner::cellsim::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] r i j q est sim
+    lassign [bicorner::delay::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] r i j q est sim
     list [format %.6f $r] $i $j $q [::cellsim_test::ps $est] [::cellsim_test::ps $sim]
 } -result {1.200000 1 1 cell_rise 55.000000 51.886792}
 
@@ -145,40 +138,40 @@ test cellsim-centre-1 {worst_centre: one centre exactly at the floor, one past 5
 # (exactly 5%); cell (0,0) 28 - 2.01 = 25.99 ps, ratio 2.01 / 2 = 1.005 (past the floor).
 test cellsim-centre-2 {worst_centre: the same with the at-limit and past cells swapped; the past one, cell (0,0), ratio 1.005} -body {
     set cen [::cellsim_test::centres [dict create {1 1} [expr {55e-12 / 1.05}] {0 0} 25.99e-12] reverse]
-    lassign [bicorner::cellsim::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] r i j q est sim
+    lassign [bicorner::delay::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] r i j q est sim
     list [format %.6f $r] $i $j $q [::cellsim_test::ps $est] [::cellsim_test::ps $sim]
 } -result {1.005000 0 0 cell_rise 28.000000 25.990000}
 
 test cellsim-centre-3 {worst_centre: a centre exactly at the limit alone gives ratio 1 at its cell (1,1)} -body {
     set cen [::cellsim_test::centres [dict create {1 1} [expr {55e-12 / 1.05}]] forward]
-    lassign [bicorner::cellsim::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] r i j q
+    lassign [bicorner::delay::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] r i j q
     list [format %.6f $r] $i $j $q
 } -result {1.000000 1 1 cell_rise}
 
 test cellsim-centre-4 {worst_centre: a grid point without the quantity fails naming it} -body {
     set g [dict replace $wc_grid {3e-10 6e-15} {arc grid status measured rise_transition 3e-11 cell_rise -1}]
     set cen [::cellsim_test::centres {} forward]
-    ::cellsim_test::message { bicorner::cellsim::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $g $cen }
+    fails { bicorner::delay::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $g $cen }
 } -result {delay point transition 3e-10 load 6e-15: cell_rise not measured ("-1")}
 
-# --- reference_pair
+# reference_pair
 
 test cellsim-refpair-1 {reference_pair of ci.spec-like values (index 0.01 0.5 1.5 ns, reference 0.5 0.5 ns) is {1 1}} -body {
-    bicorner::cellsim::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 5e-10 constrained 5e-10}}
+    bicorner::constraint::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 5e-10 constrained 5e-10}}
 } -result {1 1}
 
 test cellsim-refpair-2 {reference_pair with unequal slews, in both orders: {0 2} and {2 0}} -body {
-    list [bicorner::cellsim::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 1e-11 constrained 1.5e-09}}] \
-        [bicorner::cellsim::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 1.5e-09 constrained 1e-11}}]
+    list [bicorner::constraint::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 1e-11 constrained 1.5e-09}}] \
+        [bicorner::constraint::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 1.5e-09 constrained 1e-11}}]
 } -result {{0 2} {2 0}}
 
 test cellsim-refpair-3 {reference_pair is {} when a reference slew is not in the index} -body {
-    list [bicorner::cellsim::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 3e-10 constrained 5e-10}}] \
-        [bicorner::cellsim::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 5e-10 constrained 3e-10}}]
+    list [bicorner::constraint::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 3e-10 constrained 5e-10}}] \
+        [bicorner::constraint::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 5e-10 constrained 3e-10}}]
 } -result {{} {}}
 
 test cellsim-refpair-4 {reference_pair matches by value: 0.5e-9 written as 5.0e-10 is found} -body {
-    bicorner::cellsim::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 5.0e-10 constrained 0.5e-9}}
+    bicorner::constraint::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 5.0e-10 constrained 0.5e-9}}
 } -result {1 1}
 
 cleanupTests

@@ -1,21 +1,13 @@
-# Tests of tcl/corner.tcl: eigenvalues, extremes on the sphere, clustering, representatives,
-# relaxation factors and the choice of K, each against a case worked by hand.
+# Tests of tcl/method/corner.tcl, each against a case worked by hand.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::corner_test {}
 
-# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
-proc fails {script} {
-    if {[catch {uplevel 1 $script} msg]} {
-        return $msg
-    }
-    return ""
-}
-
-# Returns 1 when the numbers of the equal-shaped lists U and V differ by at most TOL.
+# 1 when the numbers of the equal-shaped lists U and V differ by at most TOL
 proc ::corner_test::close {u v tol} {
     set u [concat {*}[concat {*}$u]]
     set v [concat {*}[concat {*}$v]]
@@ -30,13 +22,12 @@ proc ::corner_test::close {u v tol} {
     return 1
 }
 
-# Returns the surface of two variables A + B'x + x'Bx.
+# A + B'x + x'Bx in two variables
 proc ::corner_test::surface {a b B} {
     return [dict create k [llength $b] a $a b $b B $B]
 }
 
-# Returns five linear performances in two variables: y_k = 100 + 10 k + 10 u_k'x with u_k at
-# 72 k degrees.
+# five linear performances in two variables, y_k = 100 + 10 k + 10 u_k'x with u_k at 72 k degrees
 proc ::corner_test::pentagon {} {
     set pi [expr {acos(-1.0)}]
     set fits {}
@@ -48,8 +39,8 @@ proc ::corner_test::pentagon {} {
     return $fits
 }
 
-# Returns {Y owners} of FITS at their extremes EXTS: extreme 2k is the minimum of performance k,
-# 2k + 1 its maximum.
+# {Y owners} of FITS at their extremes EXTS, extreme 2k the minimum of performance k and 2k + 1
+# its maximum
 proc ::corner_test::table {fits exts} {
     set Y {}
     set owners {}
@@ -65,7 +56,7 @@ proc ::corner_test::table {fits exts} {
     return [list $Y $owners]
 }
 
-# Returns the members {K SENSE YSTAT} of the cluster CLUSTER of extremes.
+# members {K SENSE YSTAT} of the cluster CLUSTER of extremes
 proc ::corner_test::members {exts cluster} {
     lmap p $cluster {
         set k [expr {$p / 2}]
@@ -74,8 +65,8 @@ proc ::corner_test::members {exts cluster} {
     }
 }
 
-# Returns alpha(K) of every clustering of SEQUENCE as {K ALPHA}, ALPHA the greatest over the
-# clusters or {} when a cluster is unreachable.
+# {K ALPHA} of every clustering of SEQUENCE, ALPHA the greatest over the clusters or {} when a
+# cluster is unreachable
 proc ::corner_test::alphas {fits exts scales sequence z} {
     set out {}
     foreach record $sequence {
@@ -127,7 +118,7 @@ test corner-eigen-9 {a 1x1 matrix and a repeated eigenvalue} -body {
 
 test corner-eigen-4 {a non-symmetric matrix fails naming both entries} -body {
     fails {bicorner::corner::eigen {{1 2} {3 1}}}
-} -result {corner: eigen: B is not symmetric: row 1 column 2 is 2.0, row 2 column 1 is 3.0}
+} -result {B is not symmetric: row 1 column 2 is 2.0, row 2 column 1 is 3.0}
 
 test corner-eigen-5 {asymmetry of 2e-12 relative fails, 0.5e-12 passes} -body {
     list [string match {*not symmetric*} [fails {bicorner::corner::eigen {{1 1} {1.000000000002 1}}}]] \
@@ -136,7 +127,7 @@ test corner-eigen-5 {asymmetry of 2e-12 relative fails, 0.5e-12 passes} -body {
 
 test corner-eigen-6 {a matrix that is not square fails} -body {
     list [fails {bicorner::corner::eigen {{1 2} {2}}}] [fails {bicorner::corner::eigen {}}]
-} -result {{corner: eigen: B row 2 has 1 entries, B has 2 rows} {corner: eigen: B is empty}}
+} -result {{B row 2 has 1 entries, B has 2 rows} {B is empty}}
 
 test corner-eigen-7 {one sweep is not enough for the 3x3 and fails} -setup {
     set saved $::bicorner::corner::sweeps
@@ -145,11 +136,11 @@ test corner-eigen-7 {one sweep is not enough for the 3x3 and fails} -setup {
     fails {bicorner::corner::eigen {{2 -1 0} {-1 2 -1} {0 -1 2}}}
 } -cleanup {
     set ::bicorner::corner::sweeps $saved
-} -result {corner: eigen: the Jacobi rotations did not converge in 1 sweeps}
+} -result {the Jacobi rotations did not converge in 1 sweeps}
 
 test corner-eigen-8 {a garbled entry names its place} -body {
     fails {bicorner::corner::eigen {{1 2} {2 x}}}
-} -result {corner: eigen: B row 2 column 2: 'x' is not a finite number}
+} -result {B row 2 column 2: 'x' is not a finite number}
 
 # extremes on the sphere
 
@@ -281,13 +272,13 @@ test corner-sphere-12 {a rotated B agrees with its diagonal form} -body {
 
 test corner-sphere-13 {b = 0 and B = 0 fails as flat} -body {
     fails {bicorner::corner::sphere_extreme [::corner_test::surface 100 {0 0} {{0 0} {0 0}}] 3 min}
-} -result {corner: sphere_extreme: the surface is flat (b = 0 and B = 0), it has no extreme}
+} -result {the surface is flat (b = 0 and B = 0), it has no extreme}
 
 test corner-sphere-14 {dimensions that disagree name them} -body {
     list [fails {bicorner::corner::sphere_extreme {k 2 a 0 b {1 2 3} B {{1 0} {0 1}}} 3 min}] \
         [fails {bicorner::corner::sphere_extreme {k 2 a 0 b {1 2} B {{1 0 0} {0 1 0}}} 3 min}] \
         [fails {bicorner::corner::sphere_extreme {k 3 a 0 b {1 2 3} B {{1 0} {0 1}}} 3 min}]
-} -result {{corner: sphere_extreme: b has 3 entries, k is 2} {corner: sphere_extreme: B row 1 has 3 entries, B has 2 rows} {corner: sphere_extreme: B has 2 rows, k is 3}}
+} -result {{b has 3 entries, k is 2} {B row 1 has 3 entries, B has 2 rows} {B has 2 rows, k is 3}}
 
 test corner-sphere-15 {z of 0 or below, a garbled z, a wrong sense and a missing B fail} -body {
     set f [::corner_test::surface 100 {1 0} {{1 0} {0 1}}]
@@ -296,7 +287,7 @@ test corner-sphere-15 {z of 0 or below, a garbled z, a wrong sense and a missing
         [fails {bicorner::corner::sphere_extreme $f three min}] \
         [fails {bicorner::corner::sphere_extreme $f 3 least}] \
         [fails {bicorner::corner::sphere_extreme [dict remove $f B] 3 min}]
-} -result {{corner: sphere_extreme: the radius z = 0.0 is not positive} {corner: sphere_extreme: the radius z = -1.0 is not positive} {corner: sphere_extreme: z: 'three' is not a finite number} {corner: sphere_extreme: sense 'least' is neither min nor max} {corner: sphere_extreme: the surface has no B}}
+} -result {{the radius z = 0.0 is not positive} {the radius z = -1.0 is not positive} {z: 'three' is not a finite number} {sense 'least' is neither min nor max} {the surface has no B}}
 
 test corner-sphere-16 {five halvings cannot reach the root and fail} -setup {
     set saved $::bicorner::corner::halvings
@@ -305,11 +296,11 @@ test corner-sphere-16 {five halvings cannot reach the root and fail} -setup {
     fails {bicorner::corner::sphere_extreme [::corner_test::surface 100 {12 24} {{1 0} {0 2}}] 5 min}
 } -cleanup {
     set ::bicorner::corner::halvings $saved
-} -match glob -result {corner: sphere_extreme: the min on the sphere z = 5.0 did not converge in 5 halvings (||x|| = *)}
+} -match glob -result {the min on the sphere z = 5.0 did not converge in 5 halvings (||x|| = *)}
 
 test corner-sphere-17 {a non-symmetric B fails through the surface} -body {
     fails {bicorner::corner::sphere_extreme [::corner_test::surface 0 {1 0} {{1 2} {0 1}}] 3 min}
-} -result {corner: eigen: B is not symmetric: row 1 column 2 is 2.0, row 2 column 1 is 0.0}
+} -result {B is not symmetric: row 1 column 2 is 2.0, row 2 column 1 is 0.0}
 
 # extremes and scales
 
@@ -324,7 +315,7 @@ test corner-extremes-1 {min and max of each surface in order} -body {
 test corner-extremes-2 {surfaces of different k fail naming the first that differs} -body {
     fails {bicorner::corner::extremes [list [::corner_test::surface 0 {1 0} {{1 0} {0 1}}] \
         [::corner_test::surface 0 {1 0} {{1 0} {0 1}}] [::corner_test::surface 0 {1} {{1}}]] 3}
-} -result {corner: extremes: surface 2 has k = 1, surface 0 has k = 2}
+} -result {surface 2 has k = 1, surface 0 has k = 2}
 
 test corner-scales-1 {ranges 60 and 2.04 ps are kept, 0.6 ps and a range just under 2 ps give the 2 ps floor} -body {
     # linear surfaces on z = 3: range 2 z |b| = 6 |b|
@@ -335,7 +326,7 @@ test corner-scales-1 {ranges 60 and 2.04 ps are kept, 0.6 ps and a range just un
 
 test corner-scales-2 {an extreme without a value fails} -body {
     fails {bicorner::corner::scales {{min {value 1} max {value 4}} {min {x 1}}}}
-} -result {corner: scales: performance 1 has no min and max value}
+} -result {performance 1 has no min and max value}
 
 # clustering
 
@@ -408,7 +399,7 @@ test corner-cluster-7 {a garbled Y, a missing value and wrong owners fail naming
         [fails {bicorner::corner::merge_sequence {{0 0} {1 1}} {10 10} {{0 min} {2 max}}}] \
         [fails {bicorner::corner::merge_sequence {{0 0} {1 1}} {10 10} {{0 min} {1 top}}}] \
         [fails {bicorner::corner::merge_sequence {{0 0} {1 1}} {10 10} {{0 min}}}]
-} -result {{corner: distance_matrix: Y of extreme 1, performance 1: 'abc' is not a finite number} {corner: distance_matrix: Y row of extreme 1 does not hold 2 values, one a performance} {corner: distance_matrix: the scale of performance 1 is 0.0, not positive} {corner: merge_sequence: extreme 1 names performance '2', there are 2} {corner: merge_sequence: extreme 1 has sense 'top', neither min nor max} {corner: merge_sequence: 1 owners for 2 extremes}}
+} -result {{Y of extreme 1, performance 1: 'abc' is not a finite number} {Y row of extreme 1 does not hold 2 values, one a performance} {the scale of performance 1 is 0.0, not positive} {extreme 1 names performance '2', there are 2} {extreme 1 has sense 'top', neither min nor max} {1 owners for 2 extremes}}
 
 # representatives
 
@@ -479,7 +470,7 @@ test corner-rep-7 {a member naming a performance that does not exist fails} -bod
     list [fails {bicorner::corner::representative $fits {{0 max 130} {3 min 20}} {60} 3}] \
         [fails {bicorner::corner::objective $fits {{0 top 130}} {60}}] \
         [fails {bicorner::corner::objective $fits {{0 max 1x}} {60}}]
-} -result {{corner: objective: member 1 names performance '3', there are 1} {corner: objective: member 0 has sense 'top', neither min nor max} {corner: objective: member 0 extreme: '1x' is not a finite number}}
+} -result {{member 1 names performance '3', there are 1} {member 0 has sense 'top', neither min nor max} {member 0 extreme: '1x' is not a finite number}}
 
 # relaxation factors
 
@@ -535,7 +526,7 @@ test corner-alpha-7 {a garbled point or member fails} -body {
     list [fails {bicorner::corner::alpha $fits {{0 max 130}} {1 2}}] \
         [fails {bicorner::corner::alpha $fits {{0 max 130}} {one}}] \
         [fails {bicorner::corner::alpha $fits {{1 max 130}} {1}}]
-} -result {{corner: alpha: the point x_c does not hold 1 coordinates} {corner: alpha: x_c coordinate 1: 'one' is not a finite number} {corner: alpha: member 0 names performance '1', there are 1}}
+} -result {{the point x_c does not hold 1 coordinates} {x_c coordinate 1: 'one' is not a finite number} {member 0 names performance '1', there are 1}}
 
 # choice of K
 
@@ -576,7 +567,7 @@ test corner-choose-7 {garbled alphas, counts that do not fall and a bad cap fail
         [fails {bicorner::corner::choose {{3 1.0} {3 1.1}} 2 0.05}] \
         [fails {bicorner::corner::choose {{3 1.0}} 0 0.05}] \
         [fails {bicorner::corner::choose {{3 {}} {2 {}}} 2 0.05}]
-} -result {{corner: choose: alpha at K = 2: 'abc' is not a finite number} {corner: choose: entry 1 has K = 3 after K = 3, the counts must fall} {corner: choose: the cap '0' is not a positive count} {corner: choose: no count at or above 2 has a reachable alpha}}
+} -result {{alpha at K = 2: 'abc' is not a finite number} {entry 1 has K = 3 after K = 3, the counts must fall} {the cap '0' is not a positive count} {no count at or above 2 has a reachable alpha}}
 
 # five linear performances in two variables, extremes 36 degrees apart
 #

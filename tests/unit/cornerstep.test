@@ -1,34 +1,27 @@
-# Tests of tcl/cornerstep.tcl: corner names, the corners step on surfaces written here, and the
-# cover gate's judgement of margins and held-out shells.
+# Tests of tcl/method/cornerstep.tcl and tcl/method/cover.tcl.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 set root $::bicorner::root
 
-# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
-proc fails {script} {
-    if {[catch {uplevel 1 $script} msg]} { return $msg }
-    return ""
-}
-
-# Returns a cover entry of corner C: member PERF of SENSE simulated AT at the corner and EXT at
-# its extreme (ps).
+# cover entry of corner C: member PERF of SENSE simulated AT at the corner and EXT at its extreme
+# (ps)
 proc member {c perf sense at ext} {
     return [dict create corner $c cell dfrtp_2 performance $perf sense $sense at_corner $at at_extreme $ext \
         margin [expr {$sense eq "max" ? $at - $ext : $ext - $at}]]
 }
 
-# Returns the spec of spec/ci.spec with its build folder named for this test run.
+# spec/ci.spec with its build folder named for this test run
 proc test_spec {} {
     set spec [::bicorner::spec::read [file join $::root spec ci.spec]]
     dict set spec name cornerstep_[pid]
     return $spec
 }
 
-# Returns nothing; writes a fit result with linear surfaces {CELL PERF A B1 B2 ...} (y = A + B.x
-# over sw_polycd and sw_activecd) to the build folder of SPEC at ENV.
+# SURFACES are {CELL PERF A B1 B2 ...}, y = A + B.x over sw_polycd and sw_activecd
 proc write_fit {spec env surfaces} {
     set cells {}
     foreach s $surfaces {
@@ -81,31 +74,31 @@ test cornerstep-corners-2 {corners: a fit without a used surface, and a missing 
     dict set r cells c D/setup_rising/rise_constraint used 0
     ::bicorner::jsonio::write_file $path $r [::bicorner::method::fit_schema]
     set b [fails { ::bicorner::cornerstep::corners $spec slow }]
-    list [string match "*rsm.json is missing*" $a] [string match "*rsm.json: no surface passed the held-out gate*" $b]
+    list [string match "*rsm.json: missing*" $a] [string match "*rsm.json: no surface passed the held-out gate*" $b]
 } -cleanup {
     file delete -force [::bicorner::steps::build_dir $spec]
 } -result {1 1}
 
 test cornerstep-judge-1 {cover gate: a member 0.25 ps short of its extreme passes, 0.26 ps short fails} -body {
-    set ok [::bicorner::cornerstep::judge {} [list [member slow_z3_c1 p max 99.75 100.0]] 0.25 3.0 3.0]
-    set miss [fails { ::bicorner::cornerstep::judge {} [list [member slow_z3_c1 p max 99.74 100.0]] 0.25 3.0 3.0 }]
+    set ok [::bicorner::cover::judge {} [list [member slow_z3_c1 p max 99.75 100.0]] 0.25 3.0 3.0]
+    set miss [fails { ::bicorner::cover::judge {} [list [member slow_z3_c1 p max 99.74 100.0]] 0.25 3.0 3.0 }]
     list [lindex $ok end] [lindex [split $miss \n] end]
 } -result {{cover: slow_z3_c1 worst margin -0.25 ps, dfrtp_2 p max: 99.75 ps at the corner against 100.00 ps at its extreme: PASS} {cover: slow_z3_c1 worst margin -0.26 ps, dfrtp_2 p max: 99.74 ps at the corner against 100.00 ps at its extreme: MISSED}}
 
 test cornerstep-judge-2 {cover gate: the worst margin of a corner is picked with unequal margins in both orders, for min and max} -body {
     set a [member c1 p max 103.0 100.0]
     set b [member c1 q min 49.0 50.0]
-    list [lindex [::bicorner::cornerstep::judge {} [list $a $b] 0.25 3.0 3.0] end] \
-        [lindex [::bicorner::cornerstep::judge {} [list $b $a] 0.25 3.0 3.0] end]
+    list [lindex [::bicorner::cover::judge {} [list $a $b] 0.25 3.0 3.0] end] \
+        [lindex [::bicorner::cover::judge {} [list $b $a] 0.25 3.0 3.0] end]
 } -result {{cover: c1 worst margin 1.00 ps, dfrtp_2 q min: 49.00 ps at the corner against 50.00 ps at its extreme: PASS} {cover: c1 worst margin 1.00 ps, dfrtp_2 q min: 49.00 ps at the corner against 50.00 ps at its extreme: PASS}}
 
 test cornerstep-judge-3 {cover gate: a member without a value, no corner at all, and a shell miss each fail} -body {
     set m [dict create corner c1 cell dfrtp_2 performance p sense max at_corner unbracketed at_extreme 100.0 margin {}]
-    set a [fails { ::bicorner::cornerstep::judge {} [list $m] 0.25 3.0 3.0 }]
-    set b [fails { ::bicorner::cornerstep::judge {} {} 0.25 3.0 3.0 }]
+    set a [fails { ::bicorner::cover::judge {} [list $m] 0.25 3.0 3.0 }]
+    set b [fails { ::bicorner::cover::judge {} {} 0.25 3.0 3.0 }]
     set shell [dict create cell dfrtp_2 performance p values {1 2} missing "" \
         check {worst_err 0.8 worst_index 2 worst_sim 100 bound1 5.0 bound2 0.5 ok1 1 ok2 0 errors {0.1 0.8}}]
-    set c [fails { ::bicorner::cornerstep::judge [list $shell] [list [member c1 p max 101 100]] 0.25 4.0 3.0 }]
+    set c [fails { ::bicorner::cover::judge [list $shell] [list [member c1 p max 101 100]] 0.25 4.0 3.0 }]
     list [lindex [split $a \n] end] [lindex [split $b \n] end] [lindex [split $c \n] 0]
 } -result {{cover: c1 dfrtp_2 p has no value (corner unbracketed, extreme 100.0): MISSED} {cover: no corner to judge: MISSED} {shells: dfrtp_2 p worst 0.80 ps at point 2 of 2 (radius 3 to 4.00), bounds 5.00 and 0.50 ps: MISSED}}
 
@@ -113,8 +106,8 @@ test cornerstep-judge-4 {cover gate: a representative that scores worse than a m
     set ok [dict create name c1 score -0.5 best_extreme_score -0.5]
     set bad [dict create name c2 score -0.1 best_extreme_score -0.5]
     set m [list [member c1 p max 101 100]]
-    list [llength [::bicorner::cornerstep::judge {} $m 0.25 3.0 3.0 [list $ok]]] \
-        [lindex [split [fails { ::bicorner::cornerstep::judge {} $m 0.25 3.0 3.0 [list $ok $bad] }] \n] 0]
+    list [llength [::bicorner::cover::judge {} $m 0.25 3.0 3.0 [list $ok]]] \
+        [lindex [split [fails { ::bicorner::cover::judge {} $m 0.25 3.0 3.0 [list $ok $bad] }] \n] 0]
 } -result {2 {cover: c2 representative scores -0.100000, worse than a member's own extreme (-0.500000): MISSED}}
 
 cleanupTests

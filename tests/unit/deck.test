@@ -1,8 +1,9 @@
-# Tests of tcl/deck.tcl: templates, @KEY@ fields, PWL lists, ramp times and the model header.
+# Tests of tcl/sim/deck.tcl: templates, @KEY@ fields, PWL lists, ramp times and the model header.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(PDK_ROOT unset)"}] sky130A]
 set cases [file join $::bicorner::root tests cases]
@@ -10,23 +11,9 @@ set tmp [file join [::tcltest::configure -tmpdir] deck.[pid]]
 file delete -force $tmp
 file mkdir $tmp
 
-# Returns the text of file PATH.
-proc slurp {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
+interp alias {} slurp {} ::bicorner::util::read_file
 
-# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
-proc fails {script} {
-    if {[catch {uplevel 1 $script} msg]} {
-        return $msg
-    }
-    return ""
-}
-
-# Returns the value of KEY on the status line of ARC in the session result R of sim::run.
+# KEY on the status line of ARC in the session result R
 proc bc_value {r arc key} {
     foreach d [dict get $r lines] {
         if {[dict exists $d arc] && [dict get $d arc] eq $arc} {
@@ -36,21 +23,21 @@ proc bc_value {r arc key} {
     error "no BC line for arc $arc"
 }
 
-# Returns the BC value v of the probe deck deck_probe.sp with model header HEADER, run in DIR.
+# BC value v of deck_probe.sp with model header HEADER, run in DIR
 proc probe {header dir} {
     set text [bicorner::deck::fill [slurp $::cases/deck_probe.sp] [dict create MODELS $header] deck_probe]
-    return [bc_value [bicorner::sim::run $text $dir -arcs probe] probe v]
+    return [bc_value [bicorner::session::run $text $dir -arcs probe] probe v]
 }
 
 test deck-kit-1 {the kit is at $PDK_ROOT/sky130A (the model header tests need it)} -body {
     file isfile $kit/libs.tech/combined/sky130.lib.spice
 } -result 1
 
-# --- template and fill ----------------------------------------------------------------------
+# template and fill
 
 test deck-template-1 {template: a missing template fails naming its path} -body {
     fails {bicorner::deck::template nosuchdeck}
-} -result "deck::template: no template nosuchdeck: [file join $::bicorner::root decks nosuchdeck.sp] does not exist"
+} -result "[file join $::bicorner::root decks nosuchdeck.sp]: no template nosuchdeck, the file does not exist"
 
 test deck-template-2 {template: reads decks/NAME.sp under the project root} -setup {
     set saved $::bicorner::root
@@ -71,11 +58,11 @@ test deck-fill-1 {fill: every @KEY@ replaced, @ in device names untouched} -body
 
 test deck-fill-2 {fill: an @KEY@ missing from the map fails naming it, its line and the deck} -body {
     fails {bicorner::deck::fill "* x\nR1 a 0 @R1@\nR2 a 0 @R2@\n" {R1 1k} constraint}
-} -result {deck::fill: constraint: @R2@ (line 3) left unfilled (not in the map)}
+} -result {constraint: @R2@ (line 3) left unfilled (not in the map)}
 
 test deck-fill-3 {fill: a map key that the text does not hold fails naming it} -body {
     fails {bicorner::deck::fill "R1 a 0 @R1@\n" {R1 1k R9 2k} delay}
-} -result {deck::fill: delay holds no @R9@ for the map's key(s)}
+} -result {delay: no @R9@ in the text for the map's key(s)}
 
 test deck-fill-4 {fill: the deck cases fill completely} -body {
     set probe [bicorner::deck::fill [slurp $cases/deck_probe.sp] {MODELS {* m}} deck_probe]
@@ -83,7 +70,7 @@ test deck-fill-4 {fill: the deck cases fill completely} -body {
     list [regexp {@[A-Za-z_]+@} $probe] [regexp {@[A-Za-z_]+@} $dff]
 } -result {0 0}
 
-# --- pwl ------------------------------------------------------------------------------------
+# pwl
 
 test deck-pwl-1 {pwl: increasing times are written with %.12e} -body {
     bicorner::deck::pwl {0 0 1e-9 0 1.05e-9 1.8}
@@ -103,9 +90,9 @@ test deck-pwl-4 {pwl: times 1e-22 s apart, equal as written, fail} -body {
 
 test deck-pwl-5 {pwl: an odd count and a non-number fail} -body {
     list [fails {bicorner::deck::pwl {0 0 1e-9}}] [fails {bicorner::deck::pwl {0 0 1n 1.8}}]
-} -result {{deck::pwl: PWL needs pairs of time and value, got 3 numbers} {deck::pwl: PWL time at point 1 is not a number: "1n"}}
+} -result {{PWL needs pairs of time and value, got 3 numbers} {PWL time at point 1: '1n' is not a finite number}}
 
-# --- ramp_time ------------------------------------------------------------------------------
+# ramp_time
 
 set hdr {slew_derate_from_library 1 slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
     slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90}
@@ -124,14 +111,14 @@ test deck-ramp-3 {ramp_time: the edge picks its own thresholds; rise is the defa
 
 test deck-ramp-4 {ramp_time: a missing header key fails naming it} -body {
     fails {bicorner::deck::ramp_time 1e-9 [dict remove $hdr slew_upper_threshold_pct_fall] fall}
-} -result {deck::ramp_time: Liberty header has no slew_upper_threshold_pct_fall}
+} -result {Liberty header has no slew_upper_threshold_pct_fall}
 
 test deck-ramp-5 {ramp_time: thresholds in the wrong order, a bad derate, a bad edge fail} -body {
     list [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_lower_threshold_pct_rise 80 slew_upper_threshold_pct_rise 20]}] \
         [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_derate_from_library 0]}] \
         [fails {bicorner::deck::ramp_time 1e-9 $hdr up}] \
         [fails {bicorner::deck::ramp_time -1e-9 $hdr}]
-} -result {{deck::ramp_time: slew thresholds 80% to 20% (rise) are not 0 <= lower < upper <= 100} {deck::ramp_time: slew_derate_from_library 0 lies outside (0, 1]} {deck::ramp_time: edge must be rise or fall, not "up"} {deck::ramp_time: transition must be a number >= 0, not "-1e-9"}}
+} -result {{slew thresholds 80% to 20% (rise) are not 0 <= lower < upper <= 100} {slew_derate_from_library 0 lies outside (0, 1]} {edge must be rise or fall, not "up"} {transition must be >= 0, not "-1e-9"}}
 
 test deck-ramp-6 {ramp_time: limits: derate 1 and thresholds 0/100 pass, derate 1.0001 and lower = upper fail} -body {
     list [format %.4e [bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_lower_threshold_pct_rise 0 slew_upper_threshold_pct_rise 100]]] \
@@ -140,9 +127,9 @@ test deck-ramp-6 {ramp_time: limits: derate 1 and thresholds 0/100 pass, derate 
         [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_lower_threshold_pct_fall 50 slew_upper_threshold_pct_fall 50] fall}] \
         [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_upper_threshold_pct_rise 100.5]}] \
         [fails {bicorner::deck::ramp_time 1e-9 [dict replace $hdr slew_derate_from_library 0.5x]}]
-} -result {1.0000e-09 0.0 {deck::ramp_time: slew_derate_from_library 1.0001 lies outside (0, 1]} {deck::ramp_time: slew thresholds 50% to 50% (fall) are not 0 <= lower < upper <= 100} {deck::ramp_time: slew thresholds 20% to 100.5% (rise) are not 0 <= lower < upper <= 100} {deck::ramp_time: slew_derate_from_library is not a number: "0.5x"}}
+} -result {1.0000e-09 0.0 {slew_derate_from_library 1.0001 lies outside (0, 1]} {slew thresholds 50% to 50% (fall) are not 0 <= lower < upper <= 100} {slew thresholds 20% to 100.5% (rise) are not 0 <= lower < upper <= 100} {slew_derate_from_library: '0.5x' is not a finite number}}
 
-# --- model header ---------------------------------------------------------------------------
+# model header
 
 test deck-include-1 {include_ref: .include, .inc, quoted, .lib FILE SECTION, .lib NAME} -body {
     lmap line {{.include a.sp} {.INC "b c.sp"} {  .lib 'd.lib' tt} {.lib tt} {.libx e} {* .include f}} {
@@ -173,16 +160,16 @@ test deck-header-3 {model_header: sw_polycd at x = 1 moves it by 1.5 nm, read ba
 
 test deck-header-4 {model_header: a variable the file does not hold fails naming it} -body {
     fails {bicorner::deck::model_header $kit {nosuchvar 1}}
-} -result "deck::model_header: $kit/libs.tech/combined/continuous/parameters_fet_tt.spice has no .param line for variable nosuchvar"
+} -result "$kit/libs.tech/combined/continuous/parameters_fet_tt.spice: no .param line for variable nosuchvar"
 
 test deck-header-5 {model_header: variables without a plain AGAUSS product fail naming them} -body {
     list [fails {bicorner::deck::model_header $kit {sw_nldd 1}}] [fails {bicorner::deck::model_header $kit {sw_nw_rs_mult 1}}] \
         [fails {bicorner::deck::model_header $kit {sw_tox_lv_corner 1}}]
-} -match glob -result {{*variable sw_nldd has no process_mc_factor*MC_PR_SWITCH*AGAUSS(mu,a,s) product in * (line 28: *)} {*variable sw_nw_rs_mult has no * (line 21: *EXP(AGAUSS(0,0.12,1)))} {*variable sw_tox_lv_corner has no * (line 17: *)}}
+} -match glob -result {{*:28: variable sw_nldd has no process_mc_factor*MC_PR_SWITCH*AGAUSS(mu,a,s) product: *} {*:21: variable sw_nw_rs_mult has no * product: *EXP(AGAUSS(0,0.12,1))} {*:17: variable sw_tox_lv_corner has no * product: *}}
 
 test deck-header-6 {model_header: a non-number x and a wrong kit root fail} -body {
     list [fails {bicorner::deck::model_header $kit {sw_polycd 1.5x}}] [fails {bicorner::deck::model_header $tmp/nokit {}}]
-} -result [list {deck::model_header: x of sw_polycd is not a number: "1.5x"} "deck: cannot read $tmp/nokit/libs.tech/combined/sky130.lib.spice: couldn't open \"$tmp/nokit/libs.tech/combined/sky130.lib.spice\": no such file or directory"]
+} -result [list {x of sw_polycd: '1.5x' is not a finite number} "$tmp/nokit/libs.tech/combined/sky130.lib.spice: cannot be read: no such file or directory"]
 
 test deck-header-7 {model_header -mc: the kit's text with MC_PR_SWITCH=1 and the seed option} -body {
     set h [bicorner::deck::model_header $kit {} -mc 7]
@@ -200,7 +187,7 @@ test deck-header-8 {model_header -mc: one seed gives one draw, another seed anot
 test deck-header-9 {model_header -mc: a process point or a bad seed fails} -body {
     list [fails {bicorner::deck::model_header $kit {sw_polycd 1} -mc 7}] [fails {bicorner::deck::model_header $kit {} -mc 0}] \
         [fails {bicorner::deck::model_header $kit {} -seed 7}]
-} -result {{deck::model_header: -mc draws every variable; the process point must be {}} {deck::model_header: -mc takes a positive integer seed, not "0"} {deck::model_header: unknown option -seed (expected -mc SEED)}}
+} -result {{-mc draws every variable, so the process point must be {}} {-mc takes a positive integer seed, not "0"} {model header: unknown option -seed (expected -mc)}}
 
 test deck-header-10 {model_header: X = {} gives the CLK->Q delay of dfrtp_2 that `.lib sky130.lib.spice tt` gives, to 1e-15 s} -body {
     set map [dict create CELLS $kit/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
@@ -209,27 +196,27 @@ test deck-header-10 {model_header: X = {} gives the CLK->Q delay of dfrtp_2 that
     set template [slurp $cases/deck_dfrtp2.sp]
     set ours [bicorner::deck::fill $template [dict replace $map MODELS [bicorner::deck::model_header $kit {}]] deck_dfrtp2]
     set lib [bicorner::deck::fill $template [dict replace $map MODELS ".lib $kit/libs.tech/combined/sky130.lib.spice tt"] deck_dfrtp2]
-    set a [bc_value [bicorner::sim::run $ours $tmp/dff_header -arcs clkq] clkq value]
-    set b [bc_value [bicorner::sim::run $lib $tmp/dff_lib -arcs clkq] clkq value]
+    set a [bc_value [bicorner::session::run $ours $tmp/dff_header -arcs clkq] clkq value]
+    set b [bc_value [bicorner::session::run $lib $tmp/dff_lib -arcs clkq] clkq value]
     list [expr {$a > 5e-11 && $a < 1e-9}] [expr {abs($a - $b) <= 1e-15}]
 } -result {1 1}
 
-# --- Monte Carlo samples --------------------------------------------------------------------
+# Monte Carlo samples
 
 test deck-seed-1 {sample_seed: base + index; 2147483647 passes, one past it fails} -body {
     list [bicorner::deck::sample_seed 20261220 0] [bicorner::deck::sample_seed 20261220 199] \
         [bicorner::deck::sample_seed 1 0] [bicorner::deck::sample_seed 2147483646 1] \
         [fails {bicorner::deck::sample_seed 2147483647 1}] [fails {bicorner::deck::sample_seed 2147483648 0}]
-} -result {20261220 20261419 1 2147483647 {deck::sample_seed: seed 2147483647 + 1 = 2147483648 exceeds 2147483647, the largest seed ngspice takes} {deck::sample_seed: seed 2147483648 + 0 = 2147483648 exceeds 2147483647, the largest seed ngspice takes}}
+} -result {20261220 20261419 1 2147483647 {seed 2147483647 + 1 = 2147483648 exceeds 2147483647, the largest seed ngspice takes} {seed 2147483648 + 0 = 2147483648 exceeds 2147483647, the largest seed ngspice takes}}
 
 test deck-seed-2 {sample_seed: a base that is not a positive integer and a negative or garbled index fail} -body {
     concat [lmap base {0 -1 1.5 abc {} 010 +5 0x10} {fails {bicorner::deck::sample_seed $base 0}}] \
         [lmap index {-1 1.0 x {} 01} {fails {bicorner::deck::sample_seed 7 $index}}]
-} -result {{deck::sample_seed: base seed must be a positive integer, not "0"} {deck::sample_seed: base seed must be a positive integer, not "-1"} {deck::sample_seed: base seed must be a positive integer, not "1.5"} {deck::sample_seed: base seed must be a positive integer, not "abc"} {deck::sample_seed: base seed must be a positive integer, not ""} {deck::sample_seed: base seed must be a positive integer, not "010"} {deck::sample_seed: base seed must be a positive integer, not "+5"} {deck::sample_seed: base seed must be a positive integer, not "0x10"} {deck::sample_seed: sample index must be an integer >= 0, not "-1"} {deck::sample_seed: sample index must be an integer >= 0, not "1.0"} {deck::sample_seed: sample index must be an integer >= 0, not "x"} {deck::sample_seed: sample index must be an integer >= 0, not ""} {deck::sample_seed: sample index must be an integer >= 0, not "01"}}
+} -result {{base seed must be a positive integer, not "0"} {base seed must be a positive integer, not "-1"} {base seed must be a positive integer, not "1.5"} {base seed must be a positive integer, not "abc"} {base seed must be a positive integer, not ""} {base seed must be a positive integer, not "010"} {base seed must be a positive integer, not "+5"} {base seed must be a positive integer, not "0x10"} {sample index must be an integer >= 0, not "-1"} {sample index must be an integer >= 0, not "1.0"} {sample index must be an integer >= 0, not "x"} {sample index must be an integer >= 0, not ""} {sample index must be an integer >= 0, not "01"}}
 
-# Returns the Monte Carlo header of KITROOT at seed BASE without its `.options seed` line.
-# mc_source reads the whole deck again, so that line would set every draw of deck_draws.sp back
-# to BASE (tried: 5 draws, one value).
+# The Monte Carlo header of KITROOT at seed BASE without its `.options seed` line. mc_source reads
+# the whole deck again, so that line would set every draw of deck_draws.sp back to BASE (5 draws
+# gave one value).
 proc loop_header {kitroot base} {
     set h [bicorner::deck::model_header $kitroot {} -mc $base]
     if {[regsub -line -all {^\.options seed=\S+\s*$} $h "" h] != 1} {
@@ -238,8 +225,7 @@ proc loop_header {kitroot base} {
     return $h
 }
 
-# Returns {SEED I ...}, the seed and current of each draw of the session result R of
-# deck_draws.sp, in order; a draw out of order or without a number fails naming the log.
+# {SEED I ...} of each draw of deck_draws.sp in the session result R, in order
 proc draw_currents {r} {
     set out {}
     set k 0
@@ -263,7 +249,7 @@ proc draw_currents {r} {
     return $out
 }
 
-# Returns {N MEAN SD} of the numbers XS.
+# {N MEAN SD}
 proc stats {xs} {
     set n [llength $xs]
     set mean [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
@@ -298,7 +284,7 @@ test deck-mc-1 {Monte Carlo: the spec's draws of sw_polycd over the reader's std
     set text [bicorner::deck::fill [slurp $cases/deck_draws.sp] \
         [dict create MODELS [loop_header $root $base] SEEDS $seeds] deck_draws]
     set t0 [clock milliseconds]
-    set loop [bicorner::sim::run $text $tmp/draws -arcs draws]
+    set loop [bicorner::session::run $text $tmp/draws -arcs draws]
     set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     set drawn [draw_currents $loop]
 
@@ -316,7 +302,7 @@ test deck-mc-2 {Monte Carlo: samples 0 and 1 as their own decks give the loop's 
     foreach k {0 1} {
         set h [bicorner::deck::model_header $root {} -mc [bicorner::deck::sample_seed $base $k]]
         set text [bicorner::deck::fill $one [dict create MODELS $h] deck_draws_one]
-        lappend own [bc_value [bicorner::sim::run $text $tmp/draw$k -arcs draw] draw i]
+        lappend own [bc_value [bicorner::session::run $text $tmp/draw$k -arcs draw] draw i]
     }
     set first [lmap {seed i} [lrange $drawn 0 3] {set i}]
     list [expr {$own eq $first}] [expr {[lindex $own 0] != [lindex $own 1]}]

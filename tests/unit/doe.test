@@ -1,21 +1,12 @@
-# Tests of tcl/doe.tcl: screening design and effects, the central composite design and the
-# held-out points.
+# Tests of tcl/method/doe.tcl.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::doe_test {}
 
-# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
-proc ::doe_test::fails {script} {
-    if {[catch {uplevel 1 $script} msg]} {
-        return $msg
-    }
-    return ""
-}
-
-# Returns the dot product of two equal-length lists.
 proc ::doe_test::dot {a b} {
     set s 0
     foreach x $a y $b {
@@ -24,13 +15,12 @@ proc ::doe_test::dot {a b} {
     return $s
 }
 
-# Returns column J of the rows ROWS.
 proc ::doe_test::column {rows j} {
     lmap row $rows {lindex $row $j}
 }
 
-# Returns a list of problems with the two-level design ROWS of K columns: an entry other than
-# 1 or -1, a column sum other than 0 or a pair of columns with a non-zero dot product.
+# problems of the two-level design ROWS of K columns: an entry other than 1 or -1, a column sum
+# other than 0 or a pair of columns with a non-zero dot product
 proc ::doe_test::pb_problems {rows k} {
     set problems {}
     foreach row $rows {
@@ -57,8 +47,8 @@ proc ::doe_test::pb_problems {rows k} {
     return $problems
 }
 
-# Returns the pairs of aliased columns among the K mains and their two-factor products on the
-# two-level rows ROWS; a resolution V design has none.
+# pairs of aliased columns among the K mains and their two-factor products on the two-level rows
+# ROWS, none in a resolution V design
 proc ::doe_test::aliases {rows k} {
     set names {}
     set columns {}
@@ -83,24 +73,23 @@ proc ::doe_test::aliases {rows k} {
     return $aliased
 }
 
-# Returns the Euclidean norm of POINT.
 proc ::doe_test::norm {point} {
     expr {sqrt([dot $point $point])}
 }
 
-# --- pb_size ------------------------------------------------------------------------------
+# pb_size
 
 test doe-pbsize-1 {least multiple of 4 above k, on both sides of each step} -body {
     lmap k {1 3 4 7 8 11 12} {bicorner::doe::pb_size $k}
 } -result {4 4 8 8 12 12 16}
 
 test doe-pbsize-2 {k below 1 or not an integer fails} -body {
-    lmap k {0 -3 2.5 two {}} {::doe_test::fails {bicorner::doe::pb_size $k}}
+    lmap k {0 -3 2.5 two {}} {fails {bicorner::doe::pb_size $k}}
 } -result [lmap k {0 -3 2.5 two {}} {
-    string cat "pb_size: k '$k' is not an integer of at least 1"
+    string cat "k '$k' is not an integer of at least 1"
 }]
 
-# --- pb_design ----------------------------------------------------------------------------
+# pb_design
 
 test doe-pbdesign-1 {run counts and shape} -body {
     lmap k {2 3 7 11 19 23} {
@@ -128,14 +117,14 @@ test doe-pbdesign-5 {12 runs: the generator row of Plackett and Burman, shifted,
 } -result {{1 1 -1 1 1 1 -1 -1 -1 1 -1} {-1 1 1 -1 1 1 1 -1 -1 -1 1} {-1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1}}
 
 test doe-pbdesign-6 {k needing 28 runs fails naming k} -body {
-    ::doe_test::fails {bicorner::doe::pb_design 24}
-} -match glob -result {pb_design: k = 24 needs 28 runs, *}
+    fails {bicorner::doe::pb_design 24}
+} -match glob -result {k = 24 needs 28 runs, *}
 
 test doe-pbdesign-7 {a bad k fails} -body {
-    ::doe_test::fails {bicorner::doe::pb_design 0}
-} -result {pb_size: k '0' is not an integer of at least 1}
+    fails {bicorner::doe::pb_design 0}
+} -result {k '0' is not an integer of at least 1}
 
-# --- main_effects -------------------------------------------------------------------------
+# main_effects
 
 set ::doe_test::d4 {{-1 -1} {1 -1} {-1 1} {1 1}}
 
@@ -150,21 +139,21 @@ test doe-effects-2 {the same coefficients on swapped variables, effects swapped}
 } -result {-6.0 4.0}
 
 test doe-effects-3 {a word among the responses fails naming the row} -body {
-    ::doe_test::fails {bicorner::doe::main_effects $::doe_test::d4 {11 15 five 9}}
-} -result {main_effects: response of row 3 'five' is not a finite number}
+    fails {bicorner::doe::main_effects $::doe_test::d4 {11 15 five 9}}
+} -result {response of row 3: 'five' is not a finite number}
 
 test doe-effects-4 {one response short fails} -body {
-    ::doe_test::fails {bicorner::doe::main_effects $::doe_test::d4 {11 15 5}}
-} -result {main_effects: 3 responses for 4 design rows}
+    fails {bicorner::doe::main_effects $::doe_test::d4 {11 15 5}}
+} -result {3 responses for 4 design rows}
 
 test doe-effects-5 {a design entry other than 1 or -1 fails naming the row} -body {
-    list [::doe_test::fails {bicorner::doe::main_effects {{1 1} {-1 0} {1 -1} {-1 -1}} {1 2 3 4}}] \
-        [::doe_test::fails {bicorner::doe::main_effects {{1 1} {-1 1} {1} {-1 -1}} {1 2 3 4}}]
-} -result {{main_effects: design row 2 holds '0', not 1 or -1} {main_effects: design row 3 has 1 entries, row 1 has 2}}
+    list [fails {bicorner::doe::main_effects {{1 1} {-1 0} {1 -1} {-1 -1}} {1 2 3 4}}] \
+        [fails {bicorner::doe::main_effects {{1 1} {-1 1} {1} {-1 -1}} {1 2 3 4}}]
+} -result {{design row 2 holds '0', not 1 or -1} {design row 3 has 1 entries, row 1 has 2}}
 
 test doe-effects-6 {a column on one level fails} -body {
-    ::doe_test::fails {bicorner::doe::main_effects {{1 1} {1 -1}} {1 2}}
-} -result {main_effects: column 1 does not take both levels}
+    fails {bicorner::doe::main_effects {{1 1} {1 -1}} {1 2}}
+} -result {column 1 does not take both levels}
 
 test doe-effects-7 {on an 8-run design each coefficient comes back as twice itself} -body {
     set d [bicorner::doe::pb_design 7]
@@ -173,7 +162,7 @@ test doe-effects-7 {on an 8-run design each coefficient comes back as twice itse
     bicorner::doe::main_effects $d $ys
 } -result {1.0 -2.5 0.0 6.0 -1.5 4.0 -4.0}
 
-# --- keep ---------------------------------------------------------------------------------
+# keep
 
 test doe-keep-1 {just past the threshold is kept, just under and equal are dropped} -body {
     list [bicorner::doe::keep 1.001e-12 50e-12 1e-12 1] \
@@ -191,11 +180,11 @@ test doe-keep-2 {on a large scale the percentage takes over} -body {
 } -result {0 0 1 1}
 
 test doe-keep-3 {a word or a negative limit fails} -body {
-    list [::doe_test::fails {bicorner::doe::keep 1e-12 big 1e-12 1}] \
-        [::doe_test::fails {bicorner::doe::keep 1e-12 1e-9 -1e-12 1}]
-} -result {{keep: scale 'big' is not a finite number} {keep: threshold '-1e-12' and pct '1' must not be negative}}
+    list [fails {bicorner::doe::keep 1e-12 big 1e-12 1}] \
+        [fails {bicorner::doe::keep 1e-12 1e-9 -1e-12 1}]
+} -result {{scale: 'big' is not a finite number} {threshold '-1e-12' and pct '1' must not be negative}}
 
-# --- ccd ----------------------------------------------------------------------------------
+# ccd
 
 test doe-ccd-1 {point counts: full factorial to k = 4, half fraction at 5, 6, 7, quarter at 8} -body {
     lmap k {1 2 3 4 5 6 7 8} {llength [bicorner::doe::ccd $k 3]}
@@ -238,12 +227,12 @@ test doe-ccd-5 {the alias check finds a resolution IV fraction (E = ABC)} -body 
 } -result {{0*1 2*4} {0*2 1*4} {0*4 1*2}}
 
 test doe-ccd-6 {k outside 1 to 8, or z not positive, fails} -body {
-    list [::doe_test::fails {bicorner::doe::ccd 9 3}] [::doe_test::fails {bicorner::doe::ccd 0 3}] \
-        [::doe_test::fails {bicorner::doe::ccd 2 0}] [::doe_test::fails {bicorner::doe::ccd 2 z}] \
-        [::doe_test::fails {bicorner::doe::ccd_fraction 9}]
-} -result {{ccd: k = 9 is above 8, the largest design built here} {ccd: k '0' is not an integer of at least 1} {ccd: z '0' is not positive} {ccd: z 'z' is not a finite number} {ccd_fraction: k = 9 is above 8, the largest design built here}}
+    list [fails {bicorner::doe::ccd 9 3}] [fails {bicorner::doe::ccd 0 3}] \
+        [fails {bicorner::doe::ccd 2 0}] [fails {bicorner::doe::ccd 2 z}] \
+        [fails {bicorner::doe::ccd_fraction 9}]
+} -result {{k = 9 is above 8, the largest design built here} {k '0' is not an integer of at least 1} {z '0' is not positive} {z: 'z' is not a finite number} {k = 9 is above 8, the largest design built here}}
 
-# --- ball_points --------------------------------------------------------------------------
+# ball_points
 
 test doe-ball-1 {the same seed gives the same points, another seed others} -body {
     set a [bicorner::doe::ball_points 20 3 0 3 12345]
@@ -307,16 +296,16 @@ test doe-ball-5 {a shell: the mean of r^k matches the uniform volume between the
 test doe-ball-6 {bad arguments fail} -body {
     lmap args {{0 2 0 3 1} {5 2 4 3 1} {5 2 0 0 1} {5 2 -1 3 1} {5 2 0 3 0} {5 2 0 3 1.5}
         {5 2 0 3 2147483647} {5 0 0 3 1} {5 2 0 x 1}} {
-        ::doe_test::fails {bicorner::doe::ball_points {*}$args}
+        fails {bicorner::doe::ball_points {*}$args}
     }
-} -result [list {ball_points: n '0' is not an integer of at least 1} \
-    {ball_points: rmin '4' is not between 0 and rmax '3'} \
-    {ball_points: rmax '0' is not positive} \
-    {ball_points: rmin '-1' is not between 0 and rmax '3'} \
-    {ball_points: seed '0' is not an integer from 1 to 2147483646} \
-    {ball_points: seed '1.5' is not an integer from 1 to 2147483646} \
-    {ball_points: seed '2147483647' is not an integer from 1 to 2147483646} \
-    {ball_points: k '0' is not an integer of at least 1} \
-    {ball_points: rmax 'x' is not a finite number}]
+} -result [list {n '0' is not an integer of at least 1} \
+    {rmin '4' is not between 0 and rmax '3'} \
+    {rmax '0' is not positive} \
+    {rmin '-1' is not between 0 and rmax '3'} \
+    {seed '0' is not an integer from 1 to 2147483646} \
+    {seed '1.5' is not an integer from 1 to 2147483646} \
+    {seed '2147483647' is not an integer from 1 to 2147483646} \
+    {k '0' is not an integer of at least 1} \
+    {rmax: 'x' is not a finite number}]
 
 cleanupTests

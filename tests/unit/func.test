@@ -1,8 +1,9 @@
-# func.test: Liberty Boolean functions (tcl/func.tcl).
+# Liberty Boolean functions (tcl/kit/func.tcl).
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 test func-eval-1 {sdfrtp next_state: D when SCE is low, SCD when high} -body {
     set f {(D&!SCE) | (SCD&SCE)}

@@ -2,6 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 namespace eval ::jsonio_test {}
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -9,7 +10,7 @@ set cases [file join $root tests cases]
 set tmp [file join [::tcltest::configure -tmpdir] jsonio.[pid]]
 file mkdir $tmp
 
-# Returns 1 if lists (or lists of lists) A and B hold equal numbers, entry for entry, else 0.
+# 1 when A and B hold equal numbers entry for entry, lists of lists too
 proc ::jsonio_test::same {a b} {
     if {[llength $a] != [llength $b]} {
         return 0
@@ -26,7 +27,7 @@ proc ::jsonio_test::same {a b} {
     return 1
 }
 
-# Returns the message of the error SCRIPT raises, or "no error".
+# the error of SCRIPT, "no error" when it succeeds
 proc ::jsonio_test::message {script} {
     if {[catch {uplevel 1 $script} m]} {
         return $m
@@ -54,7 +55,7 @@ set value [dict create \
         hold_rising [dict create index_1 {1e-11} status {unconverged}]] \
     header [dict create time_unit 1ns slew_derate_from_library 1 nom_voltage 1.8 library sky130_fd_sc_hd__tt_025C_1v80]]
 
-# --- round trip
+# round trip
 
 test jsonio-roundtrip-1 {write_file then read_file gives back every key and value} -body {
     set p [bicorner::jsonio::write_file [file join $tmp roundtrip.json] $value $schema]
@@ -93,37 +94,37 @@ test jsonio-encode-3 {auto writes a number bare and a word as a string} -body {
     list [bicorner::jsonio::encode 1.8 auto] [bicorner::jsonio::encode 1ns auto] [bicorner::jsonio::encode nan auto]
 } -result [list 1.8 {"1ns"} {"nan"}]
 
-# --- schema errors
+# schema errors
 
 test jsonio-schema-1 {a key that an object schema does not name (and no `*`) fails naming the key} -body {
     ::jsonio_test::message {
         bicorner::jsonio::encode {cell dfrtp_2 corner slow_z3_c1} {object cell string}
     }
-} -result {jsonio: key "corner" is not in the schema}
+} -result {key "corner" is not in the schema}
 
 test jsonio-schema-2 {a key not in an object schema nested inside a dict and a list fails} -body {
     ::jsonio_test::message {
         bicorner::jsonio::encode {a {{id x extra 1}}} {dict {list {object id string}}}
     }
-} -result {jsonio: key "extra" is not in the schema}
+} -result {key "extra" is not in the schema}
 
 test jsonio-number-1 {a word under number fails} -body {
     ::jsonio_test::message { bicorner::jsonio::encode abc number }
-} -result {jsonio: "abc" is not a finite number}
+} -result {number: 'abc' is not a finite number}
 
 test jsonio-number-2 {nan, NaN, inf, -Inf and Infinity under number fail} -body {
     lmap v {nan NaN inf -Inf Infinity} {
-        string match {jsonio: * is not a finite number} [::jsonio_test::message { bicorner::jsonio::encode $v number }]
+        string match {number: * is not a finite number} [::jsonio_test::message { bicorner::jsonio::encode $v number }]
     }
 } -result {1 1 1 1 1}
 
 test jsonio-number-3 {an empty string under number fails} -body {
     ::jsonio_test::message { bicorner::jsonio::encode {} number }
-} -result {jsonio: "" is not a finite number}
+} -result {number: '' is not a finite number}
 
 test jsonio-number-4 {a number past the range of a double (1e400) is not finite and fails} -body {
     ::jsonio_test::message { bicorner::jsonio::encode 1e400 number }
-} -result {jsonio: "1e400" is not a finite number}
+} -result {number: '1e400' is not a finite number}
 
 test jsonio-number-6 {a zero-padded decimal 010 is written as the decimal 10, not read as octal 8} -body {
     bicorner::jsonio::encode 010 number
@@ -131,24 +132,24 @@ test jsonio-number-6 {a zero-padded decimal 010 is written as the decimal 10, no
 
 test jsonio-number-5 {a non-number inside a list of lists under number fails} -body {
     ::jsonio_test::message { bicorner::jsonio::encode {{1 2} {3 x}} {list {list number}} }
-} -result {jsonio: "x" is not a finite number}
+} -result {number: 'x' is not a finite number}
 
 test jsonio-schema-3 {an unknown schema word fails naming it} -body {
     ::jsonio_test::message { bicorner::jsonio::encode 1 real }
-} -result {jsonio: unknown schema "real"}
+} -result {unknown schema "real"}
 
-# --- reading
+# reading
 
 test jsonio-read-1 {read_file of a missing file fails naming it} -body {
     set p [file join $tmp no_such_file.json]
     set m [::jsonio_test::message { bicorner::jsonio::read_file $p }]
-    list [string match "jsonio: cannot read $p:*" $m]
+    list [string match "$p: cannot be read:*" $m]
 } -result 1
 
 test jsonio-read-2 {read_file of garbled JSON fails naming the file} -body {
     set p [file join $cases jsonio_garbled.json]
     set m [::jsonio_test::message { bicorner::jsonio::read_file $p }]
-    list [string match "jsonio: $p is not valid JSON:*" $m]
+    list [string match "$p:*: not valid JSON:*" $m]
 } -result 1
 
 test jsonio-read-3 {read_file of garbled JSON names the line of the fault (line 3: `2.5e-12,,`)} -body {
@@ -167,7 +168,7 @@ test jsonio-read-5 {read_file of an empty file fails naming it} -body {
     set p [file join $tmp empty.json]
     close [open $p w]
     set m [::jsonio_test::message { bicorner::jsonio::read_file $p }]
-    string match "jsonio: $p is not valid JSON:*" $m
+    string match "$p:1: not valid JSON:*" $m
 } -result 1
 
 file delete -force $tmp

@@ -1,29 +1,26 @@
 package require tcltest 2.5; namespace import ::tcltest::*; lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]; package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set cases [file join $root tests cases]
 testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]]}]
 
-# Returns the text of case file NAME in tests/cases.
 proc case_text {name} {
-    set f [open [file join $::cases $name] r]
-    set t [read $f]
-    close $f
-    return $t
+    return [bicorner::util::read_file [file join $::cases $name]]
 }
 
-# Returns TEXT with each OLD of the pairs replaced by NEW; errors if an OLD is absent.
+# each OLD of the pairs must be in TEXT
 proc edit {text args} {
     foreach {old new} $args {
         if {[string first $old $text] < 0} {
-            error "edit: '$old' is not in the text"
+            error "'$old' is not in the text"
         }
         set text [string map [list $old $new] $text]
     }
     return $text
 }
 
-# Returns the header dict of Liberty TEXT, or the error message prefixed "error: ".
+# the header dict of Liberty TEXT, or its error after "error: "
 proc header_of {text} {
     set path [makeFile $text kit_variant.lib]
     if {[catch {bicorner::kit::header [bicorner::liberty::read_file $path] $path} h]} {
@@ -32,8 +29,8 @@ proc header_of {text} {
     return $h
 }
 
-# Returns the spec dict of a kit laid out in the test directory from Liberty, LEF and SPICE
-# texts, naming the cells of CELLS (dict NAME -> {line N arcs {...} capacitance {...}}).
+# a spec whose kit is laid out in the test directory from the three texts; CELLS is
+# NAME -> {line N arcs {...} capacitance {...}}
 proc case_kit {libtext leftext spicetext cells} {
     set kroot [file join [temporaryDirectory] kit_case]
     file delete -force $kroot
@@ -41,9 +38,7 @@ proc case_kit {libtext leftext spicetext cells} {
     foreach {sub name text} [list lib case_lib__case_typ.lib $libtext lef case_lib.lef $leftext \
             spice case_lib.spice $spicetext] {
         file mkdir [file join $dir $sub]
-        set f [open [file join $dir $sub $name] w]
-        puts -nonewline $f $text
-        close $f
+        bicorner::util::write_file [file join $dir $sub $name] $text
     }
     return [dict create file case.spec name case kit kit_case kit_root $kroot library case_lib \
         environments [dict create typical [dict create liberty case_typ \
@@ -51,7 +46,7 @@ proc case_kit {libtext leftext spicetext cells} {
         build typical cells $cells]
 }
 
-# Returns the spec cells dict for case_dff and case_latch, with the arcs ARCS of case_dff.
+# case_dff with ARCS, and case_latch
 proc case_cells {{arcs {}}} {
     if {![llength $arcs]} {
         set arcs [list [dict create kind setup_hold id setup_hold.D.CLK pin D related CLK \
@@ -63,7 +58,7 @@ proc case_cells {{arcs {}}} {
             to Q timing_type "" when "" line 7]] capacitance {D}]]
 }
 
-# Returns the error message of kit::load on the case kit, PATH of the test directory as TMP.
+# kit::load's error with the test directory written TMP, or "loaded"
 proc load_error {spec} {
     if {[catch {bicorner::kit::load $spec typical} m]} {
         return [string map [list [temporaryDirectory] TMP] $m]
@@ -252,7 +247,7 @@ test kit-lef-2 {a missing macro, a macro without SIZE, a garbled SIZE, a missing
     }
     catch {bicorner::kit::lef_area [file join $cases kit_absent.lef] case_dff} m
     lappend out [string map [list $cases CASES] $m]
-} -result {{LEF: no MACRO case_none} {LEF:22: MACRO case_nosize has no SIZE} {LEF:28: SIZE of MACRO case_badsize is not 'SIZE w BY h ;'} {CASES/kit_absent.lef: file does not exist}}
+} -result {{LEF: no MACRO case_none} {LEF:22: MACRO case_nosize has no SIZE} {LEF:28: SIZE of MACRO case_badsize is not 'SIZE w BY h ;'} {CASES/kit_absent.lef: cannot be read: no such file or directory}}
 
 test kit-subckt-1 {ports joined across a + line; the text from .subckt to .ends} -body {
     set d [bicorner::kit::subckt [file join $cases kit_small.spice] case_dff]

@@ -2,6 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 namespace eval ::liberty_test {}
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -12,15 +13,7 @@ set kitlef [file join $pdk sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.
 testConstraint kit [file exists $kitlib]
 testConstraint ci [info exists ::env(CI)]
 
-# Returns the text of file PATH.
-proc ::liberty_test::slurp {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# Returns the message of the error SCRIPT raises, or "no error".
+# the error of SCRIPT, "no error" when it succeeds
 proc ::liberty_test::message {script} {
     if {[catch {uplevel 1 $script} m]} {
         return $m
@@ -32,7 +25,7 @@ set small [bicorner::liberty::read_file [file join $cases liberty_small.lib]]
 set latch [lindex [bicorner::liberty::find $small cell bc_dlxtp] 0]
 set pinD [lindex [bicorner::liberty::find $latch pin D] 0]
 
-# --- reading: groups, attributes, comments, continuations
+# reading
 
 test liberty-read-1 {the top group is the library, arguments unquoted} -body {
     lrange $small 0 2
@@ -79,7 +72,7 @@ test liberty-read-10 {a group brace on the next line} -body {
     bicorner::liberty::read_string "library (a)\n\{\n    cell (b)\n    \{\n    \}\n\}\n" s
 } -result {group library a {{group cell b {}}}}
 
-# --- tables
+# tables
 
 test liberty-table-1 {2-D setup_falling rise_constraint: index and rows} -body {
     set t [lindex [bicorner::liberty::find $pinD timing] 0]
@@ -117,7 +110,7 @@ test liberty-table-6 {the table read from the case feeds table::lookup} -body {
     format %.6f [bicorner::table::lookup $d 0.21 0.02]
 } -result 0.117500
 
-# --- errors name FILE:LINE
+# errors name FILE:LINE
 
 test liberty-error-1 {unbalanced brace: the unclosed group's line} -body {
     ::liberty_test::message {bicorner::liberty::read_file [file join $cases liberty_brace.lib]}
@@ -145,7 +138,7 @@ test liberty-error-6 {a statement that is neither simple, complex nor group} -bo
 
 test liberty-error-7 {missing file: the message names it} -body {
     ::liberty_test::message {bicorner::liberty::read_file [file join $cases liberty_absent.lib]}
-} -match glob -result {*liberty_absent.lib: cannot read Liberty file: *no such file*}
+} -match glob -result {*liberty_absent.lib: cannot be read: *no such file*}
 
 test liberty-error-8 {1-D table: one value more than index_1} -body {
     ::liberty_test::message {bicorner::liberty::read_string "library (a) \{\n  t (x) \{\n    index_1 (\"1, 2\") ;\n    values (\"1, 2, 3\") ;\n  \}\n\}\n" y.lib}
@@ -192,10 +185,10 @@ test liberty-error-15 {the statement cut short by the end of the file} -body {
     ::liberty_test::message {bicorner::liberty::read_string "library (a) \{\n  a :" z.lib}
 } -result {z.lib:2: statement is cut short by the end of the file}
 
-# --- writing and round trips
+# writing and round trips
 
 test liberty-write-1 {the writer's layout for the small case} -body {
-    expr {[bicorner::liberty::write $small] eq [::liberty_test::slurp [file join $cases liberty_small_written.lib]]}
+    expr {[bicorner::liberty::write $small] eq [bicorner::util::read_file [file join $cases liberty_small_written.lib]]}
 } -result 1
 
 test liberty-write-2 {round trip of the small case: write, read, write is byte-stable} -body {
@@ -244,7 +237,7 @@ test liberty-write-5 {an unquoted value that is not one word is quoted so it rea
 
 test liberty-write-6 {a value holding a newline cannot be written} -body {
     ::liberty_test::message {bicorner::liberty::write [bicorner::liberty::group library x [list [list simple when "A\nB" 1]]]}
-} -result "liberty::write: in when, 'A\nB' holds a newline or a quote"
+} -result "when: 'A\nB' holds a newline or a quote"
 
 test liberty-write-11 {an escaped quote is written; a bare quote or a final backslash is not} -body {
     set ok [bicorner::liberty::group library x [list [list simple sdf_cond {A == \"1\"} 1]]]
@@ -252,26 +245,26 @@ test liberty-write-11 {an escaped quote is written; a bare quote or a final back
     list [expr {$w eq [bicorner::liberty::write [bicorner::liberty::read_string $w]]}] \
         [::liberty_test::message {bicorner::liberty::write [bicorner::liberty::group library x {{simple a {b"c} 1}}]}] \
         [::liberty_test::message {bicorner::liberty::write [bicorner::liberty::group library x [list [list simple a "b\\" 1]]]}]
-} -result {1 {liberty::write: in a, 'b"c' holds a newline or a quote} {liberty::write: in a, 'b\' holds a newline or a quote}}
+} -result {1 {a: 'b"c' holds a newline or a quote} {a: 'b\' holds a newline or a quote}}
 
 test liberty-write-7 {a statement of no known kind cannot be written} -body {
     ::liberty_test::message {bicorner::liberty::write [bicorner::liberty::group library x {{attribute a b}}]}
-} -result {liberty::write: in library, not a statement: attribute a b}
+} -result {library: not a statement: attribute a b}
 
 test liberty-write-8 {a complex argument not of the form {TEXT QUOTED} cannot be written} -body {
     ::liberty_test::message {bicorner::liberty::write [bicorner::liberty::group library x {{complex index_1 {{1, 2}}}}]}
-} -result {liberty::write: index_1 argument '1, 2' is not {TEXT QUOTED}}
+} -result {index_1: argument '1, 2' is not {TEXT QUOTED}}
 
 test liberty-write-9 {a table entry past the range of a double cannot be written} -body {
     ::liberty_test::message {bicorner::liberty::write [bicorner::liberty::group library x [list [bicorner::liberty::cplx values {{1, 1e999}} 1]]]}
-} -result {liberty::num: '1e999' is out of range}
+} -result {'1e999' is out of range}
 
 test liberty-write-10 {-0 in a table is written 0} -body {
     set t [bicorner::liberty::group library x [list [bicorner::liberty::cplx values {{-0.000, 1, -0.5}} 1]]]
     lindex [split [bicorner::liberty::write $t] \n] 1
 } -result {    values ("0, 1, -0.5") ;}
 
-# --- num
+# num
 
 test liberty-num-1 {canonical numbers} -body {
     lmap x {0.0100000000 25.000000000 1.5e+00 0.0000022640 -0.0000000000 -0 12345678901 .5 +3 1.42e-05} {
@@ -290,9 +283,9 @@ test liberty-num-2 {num of its own output is the same string} -body {
 
 test liberty-num-3 {a word, hexadecimal, Inf and NaN are not numbers} -body {
     lmap x {abc 0x10 Inf NaN 1e999} {::liberty_test::message {bicorner::liberty::num $x}}
-} -result {{liberty::num: 'abc' is not a number} {liberty::num: '0x10' is not a number} {liberty::num: 'Inf' is not a number} {liberty::num: 'NaN' is not a number} {liberty::num: '1e999' is out of range}}
+} -result {{'abc' is not a number} {'0x10' is not a number} {'Inf' is not a number} {'NaN' is not a number} {'1e999' is out of range}}
 
-# --- walking helpers and constructors
+# walking and constructors
 
 test liberty-walk-1 {find without a name gives every group of the type} -body {
     lmap p [bicorner::liberty::find $latch pin] {lindex $p 2}
@@ -312,11 +305,11 @@ test liberty-walk-4 {complex gives each attribute's arguments, quotes removed} -
 
 test liberty-walk-5 {make_table: a 2-D table whose rows do not fit index_2 fails} -body {
     ::liberty_test::message {bicorner::liberty::make_table cell_rise t {1 2} {1 2 3} {{1 2 3} {4 5}}}
-} -result {liberty::make_table cell_rise: a row of 2 for 3 index_2 points}
+} -result {cell_rise: a row of 2 for 3 index_2 points}
 
 test liberty-walk-6 {make_table: rows of values for index_1 of another length fail} -body {
     ::liberty_test::message {bicorner::liberty::make_table cell_rise t {1 2 3} {1 2} {{1 2} {4 5}}}
-} -result {liberty::make_table cell_rise: 2 rows for 3 index_1 points}
+} -result {cell_rise: 2 rows for 3 index_1 points}
 
 test liberty-walk-7 {make_table then table gives the numbers back} -body {
     bicorner::liberty::table [bicorner::liberty::make_table fall_constraint t {0.01 0.5} {0.02 0.6 1.5} {{0.1 0.2 0.3} {0.4 0.5 0.6}}]
@@ -324,9 +317,9 @@ test liberty-walk-7 {make_table then table gives the numbers back} -body {
 
 test liberty-walk-8 {cplx: quote flags must match the arguments} -body {
     ::liberty_test::message {bicorner::liberty::cplx define {a b c} {0 0}}
-} -result {liberty::cplx define: 2 quote flags for 3 arguments}
+} -result {define: 2 quote flags for 3 arguments}
 
-# --- the kit's tt Liberty
+# the kit's tt Liberty
 
 test liberty-kit-0 {where CI runs, the kit's tt Liberty is there, so liberty-kit-1 runs} -constraints ci -body {
     file exists $kitlib
@@ -335,7 +328,7 @@ test liberty-kit-0 {where CI runs, the kit's tt Liberty is there, so liberty-kit
 test liberty-kit-1 {kit tt: dfrtp_2 area is the LEF's width x height, 4 pin groups, ff clocked_on CLK, byte-stable second round trip} -constraints kit -body {
     set lib [bicorner::liberty::read_file $kitlib]
     set cell [lindex [bicorner::liberty::find $lib cell sky130_fd_sc_hd__dfrtp_2] 0]
-    set lef [::liberty_test::slurp $kitlef]
+    set lef [bicorner::util::read_file $kitlef]
     set at [string first "MACRO sky130_fd_sc_hd__dfrtp_2\n" $lef]
     regexp -start $at {SIZE ([0-9.]+) BY ([0-9.]+)} $lef -> w h
     set area [bicorner::liberty::attr $cell area]

@@ -2,9 +2,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 namespace eval ::libwrite_test {}
 
-# Returns the message of the error SCRIPT raises, or "no error".
+# the error of SCRIPT, "no error" when it succeeds
 proc ::libwrite_test::message {script} {
     if {[catch {uplevel 1 $script} m]} {
         return $m
@@ -12,12 +13,12 @@ proc ::libwrite_test::message {script} {
     return "no error"
 }
 
-# Returns a list of lists of numbers formatted %.6g, for comparing table values.
+# rows of numbers at %.6g, for comparing tables
 proc ::libwrite_test::g6 {rows} {
     return [lmap row $rows {lmap x $row {format %.6g $x}}]
 }
 
-# Returns the first timing group of pin group PIN whose timing_type is TTYPE, or {}.
+# the first timing group of PIN with timing_type TTYPE, or {}
 proc ::libwrite_test::timing {pin ttype} {
     foreach t [bicorner::liberty::find $pin timing] {
         if {[bicorner::liberty::attr $t timing_type ""] eq $ttype} {
@@ -27,7 +28,7 @@ proc ::libwrite_test::timing {pin ttype} {
     return {}
 }
 
-# --- bad_entries
+# bad_entries
 
 test libwrite-bad-1 {bad_entries of a 2-D status table names each entry short of a value as I.J:status} -body {
     bicorner::libwrite::bad_entries {index_1 {1 2 3} index_2 {1 2 3}
@@ -47,14 +48,14 @@ test libwrite-bad-4 {bad_entries of a 2-D table of one column (3 x 1) reads it a
     bicorner::libwrite::bad_entries {index_1 {1 2 3} index_2 {1} status {converged unbracketed converged}}
 } -result {1.0:unbracketed}
 
-# --- template_name
+# template_name
 
 test libwrite-template-1 {template_name of 2-D and 1-D kinds} -body {
     list [bicorner::libwrite::template_name constraint 3 3] [bicorner::libwrite::template_name delay 7 7] \
         [bicorner::libwrite::template_name mpw 3 0] [bicorner::libwrite::template_name delay 8 7]
 } -result {constraint_template_3x3 delay_template_7x7 mpw_template_3 delay_template_8x7}
 
-# --- cell_fragment on a synthetic kit and parts
+# cell_fragment on a made-up kit
 
 # The kit's pins carry capacitance figures (0.0099, 0.0097, 0.0101) and a max_capacitance
 # (0.1304) that must not reach the written cell: only the measured cap part's values may.
@@ -76,8 +77,8 @@ set kit [dict create header {time_scale 1e-9 cap_scale 1e-12} cells [dict create
 
 set cidx {1e-11 5e-10 1.5e-09}
 set ok3 {{converged converged converged} {converged converged converged} {converged converged converged}}
-# Returns a 3x3 constraint table dict with VALUES (s) and STATUS, whose cell centres' direct
-# values equal its bilinear interpolation, except those CHANGED {{T C} VALUE} gives.
+# a 3x3 constraint table whose centres' direct values equal its bilinear interpolation, except
+# where CHANGED {{T C} VALUE} gives another
 proc ::libwrite_test::ctable {values status {changed {}}} {
     set t [dict create index_1 $::cidx index_2 $::cidx values $values status $status]
     set cs {}
@@ -236,7 +237,7 @@ test libwrite-fragment-11 {a cell the kit dict does not hold fails} -body {
     catch {bicorner::libwrite::cell_fragment $kit sky130_fd_sc_hd__nokit_1 $parts}
 } -result 1
 
-# --- library: the kit header and the fragments
+# library
 
 set full_header [dict create \
     time_scale 1e-9 cap_scale 1e-12 delay_model table_lookup time_unit 1ns voltage_unit 1V \
@@ -263,7 +264,7 @@ test libwrite-library-2 {library carries the header's thresholds and derate} -bo
     }
 } -result {20 80 1 case_typical}
 
-# --- timing_words
+# timing_words
 
 set cell_dfsbp [dict create name case_dfsbp ff {args {IQ IQ_N} clocked_on CLK next_state D preset !SET_B} \
     pins {CLK {direction input} D {direction input} SET_B {direction input} Q {direction output function IQ}
@@ -302,17 +303,17 @@ test libwrite-words-7 {an arc kind with no timing words fails naming it} -body {
     ::libwrite_test::message { bicorner::libwrite::timing_words $cell_dfrtp {kind scan from D to Q timing_type ""} }
 } -result {no timing words for scan}
 
-# --- bench: table_map, closing_edge, edges_pwl
+# table_map, closing_edge, edges_pwl
 
 test bench-table-map-1 {table_map of a setup_hold arc: setup rise_constraint from polarity rise, hold rise_constraint from polarity fall (R4)} -body {
-    set m [bicorner::bench::table_map [dict create cell $cell_dfrtp] {kind setup_hold pin D id D}]
+    set m [bicorner::constraint::table_map [dict create cell $cell_dfrtp] {kind setup_hold pin D id D}]
     set out {}
     foreach {ttype table pol end} $m { dict set out "$ttype $table" [list $pol $end] }
     lmap k {{setup rise_constraint} {setup fall_constraint} {hold rise_constraint} {hold fall_constraint}} {dict get $out $k}
 } -result {{rise setup} {fall setup} {fall hold} {rise hold}}
 
 test bench-table-map-2 {table_map of recovery_removal on RESET_B (released by a rising edge): rise_constraint tables} -body {
-    bicorner::bench::table_map [dict create cell $cell_dfrtp] {kind recovery_removal pin RESET_B id RESET_B}
+    bicorner::constraint::table_map [dict create cell $cell_dfrtp] {kind recovery_removal pin RESET_B id RESET_B}
 } -result {recovery rise_constraint rise recovery removal rise_constraint rise removal}
 
 test bench-closing-1 {closing_edge: ff clocked_on "CLK" is {CLK rise}, "!CLK" {CLK fall}} -body {
@@ -326,7 +327,7 @@ test bench-closing-2 {closing_edge: latch enable "!GATE_N" is {GATE_N rise}, ena
 
 test bench-closing-3 {closing_edge of a clocked_on of two pins fails naming the cell} -body {
     ::libwrite_test::message { bicorner::bench::closing_edge {name case_gated ff {args {IQ IQ_N} clocked_on "CLK&EN"}} }
-} -result {cell case_gated: cannot read a single closing edge from its function}
+} -result {case_gated: cannot read a single closing edge from its function}
 
 set pwl_ctx {vdd 1.8 header {slew_derate_from_library 1 slew_upper_threshold_pct_rise 80 slew_lower_threshold_pct_rise 20
     slew_upper_threshold_pct_fall 80 slew_lower_threshold_pct_fall 20}}

@@ -1,4 +1,4 @@
-# Tests of tcl/mapping.tcl: stat parsing, the gate's judgement, and Yosys runs of the gate on
+# Tests of tcl/gates/mapping.tcl: stat parsing, the gate's judgement, and Yosys runs of the gate on
 # the libraries of tests/cases and on the written build/ci/lib/typical.lib.
 #
 # Saved stat texts (tests/cases/mapping_stat_*.txt) are Yosys 0.69 `tee -o FILE stat` output of
@@ -20,6 +20,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 set cases [file join $::bicorner::root tests cases]
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -34,47 +35,23 @@ file mkdir $tmp
 testConstraint lib [expr {[file exists $typical]
     || ([info exists ::env(CI)] && $::env(CI) eq "true")}]
 
-# Returns the text of file PATH.
-proc slurp {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# Returns nothing; writes TEXT to PATH.
-proc spit {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
-proc fails {script} {
-    if {[catch {uplevel 1 $script} msg]} {
-        return $msg
-    }
-    return ""
-}
-
-# Returns the path of a copy of tests/cases/mapping_release.lib in the test folder without the
-# cell group CELL.
+# a copy of tests/cases/mapping_release.lib in the test folder without the cell group CELL
 proc without {cell} {
-    set text [slurp [file join $::cases mapping_release.lib]]
+    set text [bicorner::util::read_file [file join $::cases mapping_release.lib]]
     set from [string first "    cell (\"$cell\")" $text]
     set to [string first "\n    cell (" $text [expr {$from + 1}]]
     if {$to < 0} {
         set to [string last "\n\}" $text]
     }
     set path [file join $::tmp no_$cell.lib]
-    spit $path "[string range $text 0 $from-1][string range $text $to+1 end]"
+    bicorner::util::write_file $path "[string range $text 0 $from-1][string range $text $to+1 end]"
     return $path
 }
 
-# Returns the stat dict of the saved text tests/cases/mapping_stat_NAME.txt.
+# the stat dict of the saved text tests/cases/mapping_stat_NAME.txt
 proc stat_case {name} {
     set path [file join $::cases mapping_stat_$name.txt]
-    return [bicorner::mapping::parse_stat [slurp $path] $path]
+    return [bicorner::mapping::parse_stat [bicorner::util::read_file $path] $path]
 }
 
 # A stat text of one module: cells row TOTAL and the cell rows ROWS ({COUNT NAME} ...).
@@ -96,7 +73,7 @@ set kitcells {sky130_fd_sc_hd__a21oi_1 0 sky130_fd_sc_hd__and2_0 0 sky130_fd_sc_
     sky130_fd_sc_hd__maj3_1 0 sky130_fd_sc_hd__nand2b_1 0 sky130_fd_sc_hd__xnor2_1 0
     sky130_fd_sc_hd__xnor3_1 0 sky130_fd_sc_hd__xor2_1 0 sky130_fd_sc_hd__clkinv_1 0}
 
-# --- parse_stat -----------------------------------------------------------------------------
+# parse_stat
 
 test mapping-stat-1 {parse_stat: the good text gives every cell row, in stat's order} -body {
     set d [stat_case good]
@@ -163,7 +140,7 @@ test mapping-stat-15 {parse_stat: an unknown line after the cell list fails} -bo
     fails {bicorner::mapping::parse_stat "[stat_text 1 {{1 a}}]   Estimated flux: 3\n" s.txt}
 } -match glob -result {s.txt:12: unparsed line after the cell list of "top": "Estimated flux: 3"}
 
-# --- generic_seq ----------------------------------------------------------------------------
+# generic_seq
 
 test mapping-generic-1 {generic_seq: Yosys's flip-flops and latches, not logic or library cells} -body {
     lmap n {$_DFF_PN0_ $_DFF_P_ $_DFFE_PP_ $_SDFF_PP0_ $_SDFFCE_PN1P_ $_DFFSR_PNN_ $_ALDFF_PP_
@@ -173,7 +150,7 @@ test mapping-generic-1 {generic_seq: Yosys's flip-flops and latches, not logic o
     }
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0}
 
-# --- judge ----------------------------------------------------------------------------------
+# judge
 
 test mapping-judge-1 {judge: the good stat passes with both written cells} -body {
     set r [bicorner::mapping::judge $synth_small [stat_case good] $seqcells $kitcells w.lib k.lib]
@@ -182,43 +159,43 @@ test mapping-judge-1 {judge: the good stat passes with both written cells} -body
 
 test mapping-judge-2 {judge: a $_DFF_PN0_ left fails naming it and the written library} -body {
     fails {bicorner::mapping::judge $synth_small [stat_case dff_left] $seqcells $kitcells w.lib k.lib}
-} -result {mapping: generic sequential cell $_DFF_PN0_ (4) remains after dfflibmap: no cell of w.lib implements it}
+} -result {generic sequential cell $_DFF_PN0_ (4) remains after dfflibmap: no cell of w.lib implements it}
 
 test mapping-judge-3 {judge: a $_DLATCH_P_ left fails naming it} -body {
     fails {bicorner::mapping::judge {$_DFF_PN0_ 1 $_DLATCH_P_ 1 $_XOR_ 1} [stat_case dlatch_p_left] \
         {sky130_fd_sc_hd__dfrtp_2 1} $kitcells w.lib k.lib}
-} -result {mapping: generic sequential cell $_DLATCH_P_ (1) remains after dfflibmap: no cell of w.lib implements it}
+} -result {generic sequential cell $_DLATCH_P_ (1) remains after dfflibmap: no cell of w.lib implements it}
 
 test mapping-judge-4 {judge: a kit flip-flop that the written library lacks fails naming it} -body {
     set counts {sky130_fd_sc_hd__dfrtp_1 4 sky130_fd_sc_hd__dlxtn_1 1 sky130_fd_sc_hd__xor2_1 3}
     fails {bicorner::mapping::judge $synth_small $counts $seqcells $kitcells w.lib k.lib}
-} -result {mapping: sequential cell sky130_fd_sc_hd__dfrtp_1 (4) is not a cell of the written library w.lib (it is the kit's, k.lib)}
+} -result {sequential cell sky130_fd_sc_hd__dfrtp_1 (4) is not a cell of the written library w.lib (it is the kit's, k.lib)}
 
 test mapping-judge-5 {judge: a generic logic cell that abc left fails naming it} -body {
     set counts {sky130_fd_sc_hd__dfrtp_2 4 sky130_fd_sc_hd__dlxtn_1 1 $_XOR_ 2}
     fails {bicorner::mapping::judge $synth_small $counts $seqcells $kitcells w.lib k.lib}
-} -result {mapping: generic cell $_XOR_ (2) remains: abc -liberty k.lib left it unmapped}
+} -result {generic cell $_XOR_ (2) remains: abc -liberty k.lib left it unmapped}
 
 test mapping-judge-6 {judge: a cell of neither library fails} -body {
     set counts {sky130_fd_sc_hd__dfrtp_2 4 sky130_fd_sc_hd__dlxtn_1 1 nokit_inv 1}
     fails {bicorner::mapping::judge $synth_small $counts $seqcells $kitcells w.lib k.lib}
-} -result {mapping: cell nokit_inv (1) is in neither w.lib nor k.lib}
+} -result {cell nokit_inv (1) is in neither w.lib nor k.lib}
 
 test mapping-judge-7 {judge: one mapped flip-flop fewer than the design needs fails} -body {
     set counts {sky130_fd_sc_hd__dfrtp_2 3 sky130_fd_sc_hd__dlxtn_1 1}
     fails {bicorner::mapping::judge $synth_small $counts $seqcells $kitcells w.lib k.lib}
-} -result {mapping: the design needs 5 flip-flops and latches ($_DFF_PN0_ 4 $_DLATCH_N_ 1) but maps to 4 cells of w.lib (sky130_fd_sc_hd__dfrtp_2=3 sky130_fd_sc_hd__dlxtn_1=1)}
+} -result {the design needs 5 flip-flops and latches ($_DFF_PN0_ 4 $_DLATCH_N_ 1) but maps to 4 cells of w.lib (sky130_fd_sc_hd__dfrtp_2=3 sky130_fd_sc_hd__dlxtn_1=1)}
 
 test mapping-judge-8 {judge: one mapped cell more than the design needs fails} -body {
     set counts {sky130_fd_sc_hd__dfrtp_2 4 sky130_fd_sc_hd__dlxtn_1 2}
     fails {bicorner::mapping::judge $synth_small $counts $seqcells $kitcells w.lib k.lib}
-} -match glob -result {mapping: the design needs 5 flip-flops and latches * but maps to 6 cells of w.lib *}
+} -match glob -result {the design needs 5 flip-flops and latches * but maps to 6 cells of w.lib *}
 
 test mapping-judge-9 {judge: a design with no flip-flop or latch tests nothing and fails} -body {
     fails {bicorner::mapping::judge {$_XOR_ 3} {sky130_fd_sc_hd__xor2_1 3} $seqcells $kitcells w.lib k.lib}
-} -match glob -result {mapping: the design has no flip-flop or latch after synth*it tests nothing of w.lib}
+} -match glob -result {the design has no flip-flop or latch after synth*it tests nothing of w.lib}
 
-# --- lib_cells and script -------------------------------------------------------------------
+# lib_cells and script
 
 test mapping-lib-1 {lib_cells: the cells of a Liberty file, sequential marked 1} -body {
     bicorner::mapping::lib_cells [file join $cases mapping_seq.lib]
@@ -226,15 +203,15 @@ test mapping-lib-1 {lib_cells: the cells of a Liberty file, sequential marked 1}
 
 test mapping-lib-2 {lib_cells: a missing file fails naming it} -body {
     fails {bicorner::mapping::lib_cells [file join $tmp none.lib]}
-} -match glob -result {mapping: Liberty file */none.lib does not exist}
+} -match glob -result {*/none.lib: the Liberty file does not exist}
 
 test mapping-lib-3 {lib_cells: a garbled file fails naming the file and line} -body {
-    spit [file join $tmp garbled.lib] "library (g) \{\n  cell (a) \{\n    area : 1 \n    pin (A) \{ direction : input ; \}\n  \}\n"
+    bicorner::util::write_file [file join $tmp garbled.lib] "library (g) \{\n  cell (a) \{\n    area : 1 \n    pin (A) \{ direction : input ; \}\n  \}\n"
     fails {bicorner::mapping::lib_cells [file join $tmp garbled.lib]}
 } -match glob -result {*garbled.lib:*}
 
 test mapping-lib-4 {lib_cells: a combinational cell is marked 0} -body {
-    spit [file join $tmp comb.lib] "library (c) {\n  cell (inv) {\n    pin (A) { direction : input ; }\n    pin (Y) { direction : output ; function : \"!A\" ; }\n  }\n}\n"
+    bicorner::util::write_file [file join $tmp comb.lib] "library (c) {\n  cell (inv) {\n    pin (A) { direction : input ; }\n    pin (Y) { direction : output ; function : \"!A\" ; }\n  }\n}\n"
     bicorner::mapping::lib_cells [file join $tmp comb.lib]
 } -result {inv 0}
 
@@ -247,9 +224,9 @@ test mapping-script-1 {script: dfflibmap reads the written library alone, before
 
 test mapping-script-2 {script: a path with a quote fails} -body {
     fails {bicorner::mapping::script {/w/"t.lib} /k/kit.lib /d/x.v /o}
-} -match glob -result {mapping: path "/w/"t.lib" holds a quote*}
+} -match glob -result {path "/w/"t.lib" holds a quote*}
 
-# --- run: Yosys -----------------------------------------------------------------------------
+# run: Yosys
 
 test mapping-run-1 {run: mapping_small.v maps with mapping_seq.lib, both cells listed} -body {
     set r [bicorner::mapping::run [file join $cases mapping_seq.lib] $kitlib \
@@ -272,33 +249,33 @@ test mapping-run-2 {run: a positive-enable latch maps to dlxtn_1 behind an inver
 test mapping-run-3 {run: a positive-enable latch with no latch in the library fails naming $_DLATCH_P_} -body {
     fails {bicorner::mapping::run [file join $cases mapping_dfrtp.lib] $kitlib \
         [file join $cases mapping_latch_p.v] [file join $tmp dfrtp_latch_p]}
-} -match glob -result {mapping: no cell of */mapping_dfrtp.lib implements $_DLATCH_P_: yosys: ERROR: *(type $_DLATCH_P_) cannot be legalized*}
+} -match glob -result {no cell of */mapping_dfrtp.lib implements $_DLATCH_P_: yosys: ERROR: *(type $_DLATCH_P_) cannot be legalized*}
 
 test mapping-run-4 {run: reset flip-flops with no flip-flop in the library fail naming $_DFF_PN0_} -body {
     fails {bicorner::mapping::run [file join $cases mapping_dlxtn.lib] $kitlib \
         [file join $cases mapping_small.v] [file join $tmp dlxtn_small]}
-} -match glob -result {mapping: no cell of */mapping_dlxtn.lib implements $_DFF_PN0_: yosys: ERROR: *}
+} -match glob -result {no cell of */mapping_dlxtn.lib implements $_DFF_PN0_: yosys: ERROR: *}
 
 test mapping-run-5 {run: a missing written library fails naming it} -body {
     fails {bicorner::mapping::run [file join $tmp none.lib] $kitlib \
         [file join $cases mapping_small.v] [file join $tmp none]}
-} -match glob -result {mapping: written library */none.lib does not exist}
+} -match glob -result {*/none.lib: the written library does not exist}
 
 test mapping-run-6 {run: a missing design fails naming it} -body {
     fails {bicorner::mapping::run [file join $cases mapping_seq.lib] $kitlib \
         [file join $tmp none.v] [file join $tmp none]}
-} -match glob -result {mapping: design */none.v does not exist}
+} -match glob -result {*/none.v: the design does not exist}
 
 test mapping-run-7 {run: a missing kit library fails naming it} -body {
     fails {bicorner::mapping::run [file join $cases mapping_seq.lib] [file join $tmp nokit.lib] \
         [file join $cases mapping_small.v] [file join $tmp none]}
-} -match glob -result {mapping: kit library */nokit.lib does not exist}
+} -match glob -result {*/nokit.lib: the kit library does not exist}
 
 test mapping-run-8 {run: a design Yosys cannot read fails quoting its ERROR line} -body {
-    spit [file join $tmp mapping_bad.v] "module mapping_bad (input a, output y);\n  assign y = a +;\nendmodule\n"
+    bicorner::util::write_file [file join $tmp mapping_bad.v] "module mapping_bad (input a, output y);\n  assign y = a +;\nendmodule\n"
     fails {bicorner::mapping::run [file join $cases mapping_seq.lib] $kitlib \
         [file join $tmp mapping_bad.v] [file join $tmp bad]}
-} -match glob -result {mapping: yosys failed: */mapping_bad.v:2: ERROR: syntax error*(script */mapping.ys, log */yosys.log)}
+} -match glob -result {yosys failed: */mapping_bad.v:2: ERROR: syntax error*(script */mapping.ys, log */yosys.log)}
 
 test mapping-run-9 {run: yosys not on PATH fails} -setup {
     set savedpath $::env(PATH)
@@ -310,7 +287,7 @@ test mapping-run-9 {run: yosys not on PATH fails} -setup {
 } -cleanup {
     set ::env(PATH) $savedpath
     array unset ::auto_execs yosys
-} -result {mapping: yosys is not on PATH}
+} -result {yosys is not on PATH}
 
 test mapping-run-10 {run: the written build/ci/lib/typical.lib maps mapping_small.v} -constraints lib -body {
     set r [bicorner::mapping::run $typical $kitlib [file join $cases mapping_small.v] [file join $tmp typical]]
@@ -318,19 +295,19 @@ test mapping-run-10 {run: the written build/ci/lib/typical.lib maps mapping_smal
         [dict get $r cells sky130_fd_sc_hd__dlxtn_1] [lsearch -all -inline [dict keys [dict get $r cells]] {$*}]
 } -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} {{$_DFF_PN0_} 4 {$_DLATCH_N_} 1} 4 1 {}}
 
-# --- parse_clockgate ------------------------------------------------------------------------
+# parse_clockgate
 
 test mapping-clockgate-1 {parse_clockgate: the release run selects dlclkp_4 and converts the bank} -body {
-    bicorner::mapping::parse_clockgate [slurp [file join $cases mapping_clockgate_release.txt]] c.txt
+    bicorner::mapping::parse_clockgate [bicorner::util::read_file [file join $cases mapping_clockgate_release.txt]] c.txt
 } -result {rising sky130_fd_sc_hd__dlclkp_4 falling {} converted 4}
 
 test mapping-clockgate-2 {parse_clockgate: a library with no ICG selects none and converts none} -body {
-    bicorner::mapping::parse_clockgate [slurp [file join $cases mapping_clockgate_none.txt]] c.txt
+    bicorner::mapping::parse_clockgate [bicorner::util::read_file [file join $cases mapping_clockgate_none.txt]] c.txt
 } -result {rising {} falling {} converted 0}
 
 test mapping-clockgate-3 {parse_clockgate: Yosys's warning on a malformed ICG fails naming the file and line} -body {
     set path [file join $cases mapping_clockgate_noenable.txt]
-    fails {bicorner::mapping::parse_clockgate [slurp $path] $path}
+    fails {bicorner::mapping::parse_clockgate [bicorner::util::read_file $path] $path}
 } -match glob -result {*mapping_clockgate_noenable.txt:3: unparsed line in the clockgate pass: "Warning: Malformed liberty file - extra pin GATE in cell sky130_fd_sc_hd__dlclkp_4"}
 
 test mapping-clockgate-4 {parse_clockgate: an empty text has no clockgate pass} -body {
@@ -338,18 +315,18 @@ test mapping-clockgate-4 {parse_clockgate: an empty text has no clockgate pass} 
 } -result {c.txt: no clockgate pass (no "Executing CLOCK_GATE pass" line)}
 
 test mapping-clockgate-5 {parse_clockgate: the release text without its pass header fails at its first line} -body {
-    set text [slurp [file join $cases mapping_clockgate_release.txt]]
+    set text [bicorner::util::read_file [file join $cases mapping_clockgate_release.txt]]
     regsub -line {^.*Executing CLOCK_GATE pass.*$} $text {} text
     fails {bicorner::mapping::parse_clockgate $text c.txt}
 } -result {c.txt:2: unparsed line before the clockgate pass: "Selected rising edge ICG \sky130_fd_sc_hd__dlclkp_4 from Liberty file"}
 
 test mapping-clockgate-6 {parse_clockgate: a pass cut before its Converted line fails} -body {
-    set text [slurp [file join $cases mapping_clockgate_release.txt]]
+    set text [bicorner::util::read_file [file join $cases mapping_clockgate_release.txt]]
     fails {bicorner::mapping::parse_clockgate [string range $text 0 [string first Converted $text]-1] c.txt}
 } -result {c.txt: the clockgate pass has no "Converted N FFs." line (truncated?)}
 
 test mapping-clockgate-7 {parse_clockgate: a second pass fails} -body {
-    set text [slurp [file join $cases mapping_clockgate_release.txt]]
+    set text [bicorner::util::read_file [file join $cases mapping_clockgate_release.txt]]
     fails {bicorner::mapping::parse_clockgate $text$text c.txt}
 } -match glob -result {c.txt:*: a second clockgate pass}
 
@@ -357,10 +334,10 @@ test mapping-clockgate-8 {parse_clockgate: both edges are kept apart} -body {
     bicorner::mapping::parse_clockgate "1. Executing CLOCK_GATE pass (x).\nSelected falling edge ICG \\n_icg from Liberty file\nSelected rising edge ICG \\p_icg from Liberty file\nConverted 2 FFs.\n" c.txt
 } -result {rising p_icg falling n_icg converted 2}
 
-# --- parse_dfflibmap ------------------------------------------------------------------------
+# parse_dfflibmap
 
 test mapping-dfflibmap-1 {parse_dfflibmap: four cells matched, sdfrtp_1 skipped with Yosys's message} -body {
-    set d [bicorner::mapping::parse_dfflibmap [slurp [file join $cases mapping_dfflibmap_release.txt]] d.txt]
+    set d [bicorner::mapping::parse_dfflibmap [bicorner::util::read_file [file join $cases mapping_dfflibmap_release.txt]] d.txt]
     list [dict get $d match] [dict keys [dict get $d skip]] \
         [string match {Inference failed on expression '(D&!SCE) | (SCD&SCE)'*does not contain ff output 'IQ' - skipping.} \
             [dict get $d skip sky130_fd_sc_hd__sdfrtp_1]]
@@ -371,22 +348,22 @@ test mapping-dfflibmap-2 {parse_dfflibmap: an empty text has no dfflibmap pass} 
 } -result {d.txt: no dfflibmap pass (no "Executing DFFLIBMAP pass" line)}
 
 test mapping-dfflibmap-3 {parse_dfflibmap: a pass cut before the dfflegalize command line fails} -body {
-    set text [slurp [file join $cases mapping_dfflibmap_release.txt]]
+    set text [bicorner::util::read_file [file join $cases mapping_dfflibmap_release.txt]]
     fails {bicorner::mapping::parse_dfflibmap [string range $text 0 [string first "dfflegalize command" $text]-1] d.txt}
 } -result {d.txt: the dfflibmap pass has no dfflegalize command line (truncated?)}
 
 test mapping-dfflibmap-4 {parse_dfflibmap: an unknown line fails naming the file and line} -body {
-    set text [slurp [file join $cases mapping_dfflibmap_release.txt]]
+    set text [bicorner::util::read_file [file join $cases mapping_dfflibmap_release.txt]]
     set text [string map {"final dff/dlatch cell mappings:" "final dff/dlatch cell mapping:"} $text]
     fails {bicorner::mapping::parse_dfflibmap $text d.txt}
 } -result {d.txt:8: unparsed line in the dfflibmap pass: "final dff/dlatch cell mapping:"}
 
-# --- usable ---------------------------------------------------------------------------------
+# usable
 
 test mapping-usable-1 {usable: five cells of the release library through two passes, sdfrtp_1 with dfflibmap's reason} -body {
     set survey [dict create \
-        dfflibmap [bicorner::mapping::parse_dfflibmap [slurp [file join $cases mapping_dfflibmap_release.txt]] d.txt] \
-        clockgate [bicorner::mapping::parse_clockgate [slurp [file join $cases mapping_clockgate_release.txt]] c.txt]]
+        dfflibmap [bicorner::mapping::parse_dfflibmap [bicorner::util::read_file [file join $cases mapping_dfflibmap_release.txt]] d.txt] \
+        clockgate [bicorner::mapping::parse_clockgate [bicorner::util::read_file [file join $cases mapping_clockgate_release.txt]] c.txt]]
     set u [bicorner::mapping::usable [bicorner::mapping::lib_cells [file join $cases mapping_release.lib]] $survey]
     list [dict get $u can] [dict keys [dict get $u cannot]] \
         [string match {dfflibmap skips it ("Inference failed on expression*") and clockgate does not select it as an ICG} \
@@ -403,7 +380,7 @@ test mapping-usable-3 {usable: a clock gate that clockgate does not select canno
     dict keys [dict get [bicorner::mapping::usable {g 1} $survey] cannot]
 } -result g
 
-# --- select ---------------------------------------------------------------------------------
+# select
 
 test mapping-select-1 {select: spec/ci.spec runs mapping_small alone and names the cells mapping_release lacks} -body {
     set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec ci.spec]] cells]]
@@ -437,7 +414,7 @@ test mapping-select-5 {designs: every design file exists and every expected cell
     set bad
 } -result {}
 
-# --- judge with expected cells and a clock gate ---------------------------------------------
+# judge with expected cells and a clock gate
 
 set synth_release {{$_AND_} 1 {$_DFFE_PN0P_} 4 {$_DFFE_PP_} 1 {$_DFF_PN0_} 1 {$_DFF_PN1_} 1
     {$_DLATCH_N_} 1 {$_MUX_} 1 {$_NAND_} 6 {$_OR_} 1 {$_XNOR_} 6 {$_XOR_} 7}
@@ -458,28 +435,28 @@ test mapping-judge-11 {judge: an expected cell missing from stat fails naming it
     dict incr counts sky130_fd_sc_hd__dfrtp_2
     fails {bicorner::mapping::judge $synth_release $counts $releasecells $kitcells_release \
         w.lib k.lib $expect_release sky130_fd_sc_hd__dlclkp_4}
-} -result {mapping: the mapped design lacks sky130_fd_sc_hd__edfxtp_1, which Yosys is expected to use from w.lib (mapped: sky130_fd_sc_hd__dfrtp_2=6 sky130_fd_sc_hd__dfsbp_1=1 sky130_fd_sc_hd__dlclkp_4=1 sky130_fd_sc_hd__dlxtn_1=1)}
+} -result {the mapped design lacks sky130_fd_sc_hd__edfxtp_1, which Yosys is expected to use from w.lib (mapped: sky130_fd_sc_hd__dfrtp_2=6 sky130_fd_sc_hd__dfsbp_1=1 sky130_fd_sc_hd__dlclkp_4=1 sky130_fd_sc_hd__dlxtn_1=1)}
 
 test mapping-judge-12 {judge: two expected cells missing are both named} -body {
     set counts [dict remove [stat_case release] sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__dfsbp_1]
     fails {bicorner::mapping::judge $synth_release $counts $releasecells $kitcells_release \
         w.lib k.lib $expect_release sky130_fd_sc_hd__dlclkp_4}
-} -match glob -result {mapping: the mapped design lacks sky130_fd_sc_hd__dfsbp_1, sky130_fd_sc_hd__dlclkp_4, which*}
+} -match glob -result {the mapped design lacks sky130_fd_sc_hd__dfsbp_1, sky130_fd_sc_hd__dlclkp_4, which*}
 
 test mapping-judge-13 {judge: an ICG that clockgate did not report counts as a ninth flip-flop and fails} -body {
     fails {bicorner::mapping::judge $synth_release [stat_case release] $releasecells $kitcells_release \
         w.lib k.lib $expect_release}
-} -match glob -result {mapping: the design needs 8 flip-flops and latches * but maps to 9 cells of w.lib *}
+} -match glob -result {the design needs 8 flip-flops and latches * but maps to 9 cells of w.lib *}
 
 test mapping-judge-14 {judge: a kit ICG in place of the written one fails naming it} -body {
     set counts [dict remove [stat_case release] sky130_fd_sc_hd__dlclkp_4]
     dict set counts sky130_fd_sc_hd__dlclkp_1 1
     fails {bicorner::mapping::judge $synth_release $counts $releasecells [dict merge $kitcells_release {sky130_fd_sc_hd__dlclkp_1 1}] \
         w.lib k.lib $expect_release sky130_fd_sc_hd__dlclkp_1}
-} -result {mapping: sequential cell sky130_fd_sc_hd__dlclkp_1 (1) is not a cell of the written library w.lib (it is the kit's, k.lib)}
+} -result {sequential cell sky130_fd_sc_hd__dlclkp_1 (1) is not a cell of the written library w.lib (it is the kit's, k.lib)}
 
 test mapping-lib-5 {lib_cells: a clock gate is sequential by its clock_gating_integrated_cell alone} -body {
-    spit [file join $tmp icg.lib] "library (c) {\n  cell (g) {\n    clock_gating_integrated_cell : \"latch_posedge\" ;\n    pin (GCLK) { direction : output ; }\n  }\n}\n"
+    bicorner::util::write_file [file join $tmp icg.lib] "library (c) {\n  cell (g) {\n    clock_gating_integrated_cell : \"latch_posedge\" ;\n    pin (GCLK) { direction : output ; }\n  }\n}\n"
     bicorner::mapping::lib_cells [file join $tmp icg.lib]
 } -result {g 1}
 
@@ -489,7 +466,7 @@ test mapping-script-3 {script: clockgate runs before dfflibmap only when asked} 
         [regexp {clockgate} [bicorner::mapping::script /w/t.lib /k/kit.lib /d/mapping_small.v /o]]
 } -result {1 0}
 
-# --- run and gate: Yosys on the release design ----------------------------------------------
+# run and gate: Yosys on the release design
 
 test mapping-run-11 {run: mapping_release.v with mapping_release.lib uses the five expected cells} -body {
     set r [bicorner::mapping::run [file join $cases mapping_release.lib] $kitlib \
@@ -501,19 +478,19 @@ test mapping-run-11 {run: mapping_release.v with mapping_release.lib uses the fi
 test mapping-run-12 {run: without edfxtp_1 the enable flip-flop maps elsewhere and the run fails naming it} -body {
     fails {bicorner::mapping::run [without sky130_fd_sc_hd__edfxtp_1] $kitlib \
         [file join $cases mapping_release.v] [file join $tmp no_edfxtp] $expect_release 4}
-} -match glob -result {mapping: the mapped design lacks sky130_fd_sc_hd__edfxtp_1, which Yosys is expected to use from */no_sky130_fd_sc_hd__edfxtp_1.lib*}
+} -match glob -result {the mapped design lacks sky130_fd_sc_hd__edfxtp_1, which Yosys is expected to use from */no_sky130_fd_sc_hd__edfxtp_1.lib*}
 
 test mapping-run-13 {run: without dlclkp_4 clockgate selects no ICG and the run fails naming it} -body {
     fails {bicorner::mapping::run [without sky130_fd_sc_hd__dlclkp_4] $kitlib \
         [file join $cases mapping_release.v] [file join $tmp no_dlclkp] $expect_release 4}
-} -match glob -result {mapping: the mapped design lacks sky130_fd_sc_hd__dlclkp_4, which*}
+} -match glob -result {the mapped design lacks sky130_fd_sc_hd__dlclkp_4, which*}
 
 test mapping-gate-1 {gate: the release cells run both designs and report sdfrtp_1 with its reason} -body {
     set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec release.spec]] cells]]
     set lines [bicorner::mapping::gate $cells [file join $cases mapping_release.lib] $kitlib [file join $tmp gate_release]]
     list [llength [lsearch -all $lines {Yosys can use *}]] [lsearch -all -inline $lines {Yosys cannot use *sdfrtp_1: dfflibmap skips it*}] \
         [lsearch -all -inline $lines {design *}] [lsearch -inline $lines {  clockgate*}] \
-        [expr {[slurp [file join $tmp gate_release report.txt]] eq "[join $lines \n]\n"}]
+        [expr {[bicorner::util::read_file [file join $tmp gate_release report.txt]] eq "[join $lines \n]\n"}]
 } -match glob -result {5 {{Yosys cannot use sky130_fd_sc_hd__sdfrtp_1: dfflibmap skips it*}} {{design tests/cases/mapping_small.v: expected sky130_fd_sc_hd__dfrtp_2, sky130_fd_sc_hd__dlxtn_1} {design tests/cases/mapping_release.v: expected *}} {  clockgate -min_net_size 4: 4 flip-flops behind sky130_fd_sc_hd__dlclkp_4} 1}
 
 test mapping-gate-2 {gate: the CI cells run mapping_small alone and name what mapping_release lacks} -body {
@@ -525,15 +502,15 @@ test mapping-gate-2 {gate: the CI cells run mapping_small alone and name what ma
 test mapping-gate-3 {gate: a spec without dlxtn_1 runs no design, fails and leaves no report} -body {
     set out [file join $tmp gate_none]
     file mkdir $out
-    spit [file join $out report.txt] "an earlier report\n"
+    bicorner::util::write_file [file join $out report.txt] "an earlier report\n"
     list [fails {bicorner::mapping::gate {sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dfsbp_1} \
         [file join $cases mapping_release.lib] $kitlib $out}] [file exists [file join $out report.txt]]
-} -result {{mapping: no design of the gate can run on the spec's cells (mapping_small.v lacks sky130_fd_sc_hd__dlxtn_1; mapping_release.v lacks sky130_fd_sc_hd__dlxtn_1, sky130_fd_sc_hd__edfxtp_1, sky130_fd_sc_hd__dlclkp_4)} 0}
+} -result {{no design of the gate can run on the spec's cells (mapping_small.v lacks sky130_fd_sc_hd__dlxtn_1; mapping_release.v lacks sky130_fd_sc_hd__dlxtn_1, sky130_fd_sc_hd__edfxtp_1, sky130_fd_sc_hd__dlclkp_4)} 0}
 
 test mapping-gate-4 {gate: a design that misses fails naming the design and the cell} -body {
     set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec release.spec]] cells]]
     fails {bicorner::mapping::gate $cells [without sky130_fd_sc_hd__dfsbp_1] $kitlib [file join $tmp gate_no_dfsbp]}
-} -match glob -result {mapping: design tests/cases/mapping_release.v: the mapped design lacks sky130_fd_sc_hd__dfsbp_1, which*}
+} -match glob -result {tests/cases/mapping_release.v: the mapped design lacks sky130_fd_sc_hd__dfsbp_1, which*}
 
 test mapping-gate-5 {gate: the written build/ci/lib/typical.lib with the CI cells} -constraints lib -body {
     set cells [dict keys [dict get [bicorner::spec::read [file join $::bicorner::root spec ci.spec]] cells]]

@@ -1,28 +1,21 @@
-# Tests of tcl/method.tcl: the screening's keep rule, the held-out gate, the miss lines, the
-# performance session against the sim step's own bench, and the fits' remake on a changed spec.
+# Tests of tcl/method/method.tcl and tcl/method/performance.tcl.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 set root $::bicorner::root
 set tmp [file join [::tcltest::configure -tmpdir] method.[pid]]
 file delete -force $tmp
 file mkdir $tmp
 
-# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
-proc fails {script} {
-    if {[catch {uplevel 1 $script} msg]} { return $msg }
-    return ""
-}
-
-# Returns the status line of a converged performance of VALUE ps.
 proc converged {value} {
     return [dict create status converged value $value]
 }
 
-# Returns {CENTRE VALUES} for cell c with one performance p: CENTRE ps at x = 0 and, at each +-1
-# row of DESIGN, CENTRE + sum of EFFECTS/2 times the row's signs.
+# {CENTRE VALUES} for cell c with one performance p: CENTRE ps at x = 0 and, at each +-1 row of
+# DESIGN, CENTRE + sum of EFFECTS/2 times the row's signs
 proc screened {design centre effects} {
     set vs {}
     foreach row $design {
@@ -33,20 +26,19 @@ proc screened {design centre effects} {
     return [list [dict create c [list [dict create p [converged $centre]]]] [dict create c $vs]]
 }
 
-# Returns a fit dict of the surface y = A + S x1 on two variables, fitted by rsm::fit on the
-# spherical CCD at radius 3.
+# y = A + S x1 on two variables, fitted on the spherical CCD at radius 3
 proc line_fit {a s} {
     set pts [::bicorner::doe::ccd 2 3.0]
     return [::bicorner::rsm::fit $pts [lmap p $pts {expr {$a + $s * [lindex $p 0]}}]]
 }
 
-# Returns a fit result (as fit writes it) for cell c with one surface p: simulated values
-# 100 + (2/3) x1 at the design and at the held-out points HELD, fitted by FIT, marked USED.
+# a fit result as fit writes it, for cell c with one surface p: simulated values 100 + (2/3) x1
+# at the design and at the held-out points HELD, fitted by FIT, marked USED
 proc one_surface {fit held used {miss ""}} {
     set design [::bicorner::doe::ccd 2 3.0]
     set ys [lmap p $design {expr {100.0 + 2.0 / 3.0 * [lindex $p 0]}}]
     set hys [lmap p $held {expr {100.0 + 2.0 / 3.0 * [lindex $p 0]}}]
-    set s [dict create values $ys held_values $hys range [::bicorner::rsm::range $ys] fit $fit check {} used $used miss $miss]
+    set s [dict create values $ys held_values $hys range [::bicorner::rsm::spread $ys] fit $fit check {} used $used miss $miss]
     return [dict create environment slow z 3.0 variables {sw_polycd sw_activecd} kept {sw_polycd sw_activecd} \
         design $design held_out $held tolerance_ps 0.25 cells [dict create c [dict create D/setup_rising/rise_constraint $s]]]
 }
@@ -124,7 +116,7 @@ test method-gate-6 {gate-heldout step: a missing rsm.json, and a garbled miss li
     set f [open $b/slow/rsm.json w]; puts $f "{}"; close $f
     set f [open $b/slow/rsm.misses w]; puts $f "slow c/D/setup_rising/rise_constraint surface: x\nslow-garbled"; close $f
     set c [fails { ::bicorner::method::step_gate_heldout $spec slow }]
-    list [string match "*rsm.json is missing*" $a] [string match "*rsm.misses:2: a miss is*" $c] \
+    list [string match "*rsm.json: missing*" $a] [string match "*rsm.misses:2: a miss is*" $c] \
         [string match "*not searched*" [fails { ::bicorner::method::step_gate_heldout $spec typical }]]
 } -cleanup {
     file delete -force $b
@@ -146,15 +138,15 @@ test method-perf-1 {performances: dfrtp_2's six ends in one session equal the si
     set kit [::bicorner::steps::kit $spec typical]
     set ctx [::bicorner::cellsim::context $spec $kit $cell [file join [::bicorner::steps::build_dir $spec] netlists $cell.spice]]
     set cache [file join $tmp cache]
-    lassign [::bicorner::cellsim::performance_refs $ctx $tmp/refs $cache] refs
-    lassign [::bicorner::cellsim::performances $ctx $tmp/perf $cache $refs] values
+    lassign [::bicorner::performance::performance_refs $ctx $tmp/refs $cache] refs
+    lassign [::bicorner::performance::performances $ctx $tmp/perf $cache $refs] values
     set pair [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]]
     set ctxc [::bicorner::cellsim::with_options $ctx constraint]
     set out {}
-    foreach arc [::bicorner::cellsim::constraint_arcs $ctx] {
+    foreach arc [::bicorner::performance::constraint_arcs $ctx] {
         set id [dict get $arc id]
-        lassign [::bicorner::cellsim::run_pairs $ctxc $arc [list [list $pair {} {} [dict get $refs $id] {}]] $tmp/pairs x $cache {}] res
-        dict for {perf where} [::bicorner::cellsim::performance_names $ctx] {
+        lassign [::bicorner::constraint::run_pairs $ctxc $arc [list [list $pair {} {} [dict get $refs $id] {}]] $tmp/pairs x $cache {}] res
+        dict for {perf where} [::bicorner::performance::performance_names $ctx] {
             lassign $where aid pol end
             if {$aid ne $id} continue
             set a [dict get $values $perf value]
@@ -188,7 +180,7 @@ test method-remake-1 {a spec's fits live in build/SPEC; a second spec makes its 
     close $f
     file copy -force [file join $root spec ci.spec] $tmp/one.spec
     file copy -force [file join $root spec ci.spec] $tmp/two.spec
-    # runs make fits for spec NAME; returns the steps logged
+    # the steps that make fits logs for spec NAME
     proc run_fits {name} {
         global tmp root fake
         set ::env(FAKE_B) $tmp/build/$name

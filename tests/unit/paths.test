@@ -1,4 +1,4 @@
-# Tests of tcl/paths.tcl: the comparison and its limit, the choice of cases from the spec's
+# Tests of tcl/gates/paths.tcl: the comparison and its limit, the choice of cases from the spec's
 # cells, the OpenSTA report parser, the load check, the SDC units, the ngspice decks,
 # hand-calculated arrivals on made-up libraries, and the whole gate on the written library
 # build/ci/lib/typical.lib (the release check runs it on build/release).
@@ -6,6 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 package require sha256
 
 set cases [file join $::bicorner::root tests cases]
@@ -26,20 +27,11 @@ testConstraint lib [expr {[file isfile $written]
 set chain [bicorner::paths::case chain]
 set gated [bicorner::paths::case gated_clock]
 
-# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
-proc fails {script} {
-    if {[catch {uplevel 1 $script} msg]} {
-        return $msg
-    }
-    return ""
-}
-
-# Returns 1 when the numbers A and B differ by at most TOL.
 proc near {a b tol} {
     return [expr {abs($a - $b) <= $tol}]
 }
 
-# Returns TEXT with the first line matching the regexp RE replaced by NEW ("" deletes it).
+# the first line matching RE replaced by NEW ("" deletes it)
 proc edit_line {text re new} {
     set out {}
     set done 0
@@ -55,12 +47,11 @@ proc edit_line {text re new} {
     return [join $out \n]
 }
 
-# Returns TEXT without any line matching the regexp RE.
 proc drop_lines {text re} {
     return [join [lsearch -all -inline -not -regexp [split $text \n] $re] \n]
 }
 
-# Returns the 1-based number of the first line of TEXT matching the regexp RE, or 0.
+# the number from 1 of the first line matching RE, or 0
 proc line_no {text re} {
     set n 0
     foreach line [split $text \n] {
@@ -70,7 +61,7 @@ proc line_no {text re} {
     return 0
 }
 
-# Returns TEXT without its lines FROM to TO (1-based, both kept out).
+# TEXT without its lines FROM to TO, numbered from 1, both left out
 proc cut_lines {text from to} {
     set lines [split $text \n]
     return [join [concat [lrange $lines 0 $from-2] [lrange $lines $to end]] \n]
@@ -157,7 +148,7 @@ set small_arrivals {
     {lat2/Q rise} 1.0838 {lat2/Q fall} 1.0142 {ff2/D rise} 1.0838 {ff2/D fall} 1.0142
 }
 
-# Returns the dict {"STAGE EDGE" arrival} of sta_rows of CASE on the parsed log TEXT.
+# dict {"STAGE EDGE" arrival} of sta_rows on the parsed log TEXT
 proc times {text {transition 0.1} {case ""}} {
     if {$case eq ""} { set case $::chain }
     set rows [bicorner::paths::sta_rows $case [bicorner::paths::parse_sta $text sta.log] sta.log $transition]
@@ -166,7 +157,7 @@ proc times {text {transition 0.1} {case ""}} {
     return $out
 }
 
-# Returns 1 when the dict GOT {KEY number} holds the keys of WANT in order, each within TOL.
+# 1 when GOT {KEY number} holds the keys of WANT in order, each within TOL
 proc same_numbers {got want tol} {
     if {[dict keys $got] ne [dict keys $want]} { return 0 }
     dict for {k v} $want {
@@ -177,7 +168,7 @@ proc same_numbers {got want tol} {
 
 # OpenSTA 3.1's log of the gate's sta.tcl for the gated clock case on
 # tests/cases/paths_gated.lib (made-up bilinear tables).
-set gated_log [bicorner::sim::slurp [file join $cases paths_gated_sta.txt]]
+set gated_log [bicorner::util::read_file [file join $cases paths_gated_sta.txt]]
 
 # The arrivals (ns) of the gated clock case on paths_gated.lib, worked out from its tables at
 # input slew s and load C (set_load plus the pin caps of the edge). GCLK rise: s = 0.1, C =
@@ -202,13 +193,11 @@ set gated_arrivals {
     {fsb/Q_N rise} 0.774764 {fsb/Q_N fall} 0.804764
 }
 
-# Returns the error message of sta_rows of the gated case on the log TEXT ("" when it passes).
 proc gated_fails {text} {
     fails {times $text 0.1 $::gated}
 }
 
-# Returns the bilinear interpolation of the Liberty table dict TABLE (liberty::table) at
-# (X1, X2); a point outside the index fails.
+# TABLE as liberty::table gives it; a point outside the index fails
 proc bilinear {table x1 x2} {
     set i1 [dict get $table index_1]
     set i2 [dict get $table index_2]
@@ -227,8 +216,8 @@ proc bilinear {table x1 x2} {
     return [expr {(1 - $u) * (1 - $w) * $v00 + (1 - $u) * $w * $v01 + $u * (1 - $w) * $v10 + $u * $w * $v11}]
 }
 
-# Returns the table dict of QUANTITY (cell_rise, rise_transition, ...) of the timing group of
-# CELL's pin PIN with related_pin RELATED in the Liberty tree TREE.
+# QUANTITY (cell_rise, rise_transition, ...) of the timing group of CELL's pin PIN related to
+# RELATED
 proc lib_table {tree cell pin related quantity} {
     set c [lindex [bicorner::liberty::find $tree cell $cell] 0]
     set p [lindex [bicorner::liberty::find $c pin $pin] 0]
@@ -249,9 +238,9 @@ proc lib_table {tree cell pin related quantity} {
     return $t
 }
 
-# Returns the hand sum (ns) of the table lookups of the gated case's path to fsb/Q_N EDGE in
-# the Liberty tree TREE read from LIBPATH: dlclkp_4 CLK->GCLK cell_rise at the clock's 0.1 ns
-# and GCLK's rising load, then dfsbp_1 CLK->Q_N cell_EDGE at GCLK's rise_transition and 0.015 pF.
+# The hand sum (ns) of the table lookups on the gated case's path to fsb/Q_N EDGE: dlclkp_4
+# CLK->GCLK cell_rise at the clock's 0.1 ns and GCLK's rising load, then dfsbp_1 CLK->Q_N
+# cell_EDGE at GCLK's rise_transition and 0.015 pF.
 proc qn_sum {tree libpath edge} {
     set g [expr {0.006 + [bicorner::paths::pin_cap $tree $libpath sky130_fd_sc_hd__sdfrtp_1 CLK rise]
         + [bicorner::paths::pin_cap $tree $libpath sky130_fd_sc_hd__dfsbp_1 CLK rise]}]
@@ -261,7 +250,7 @@ proc qn_sum {tree libpath edge} {
     return [expr {$d1 + $d2}]
 }
 
-# --- compare: the 10% limit ----------------------------------------------------------------
+# compare: the 10% limit
 
 test paths-compare-1 {compare: an error of exactly 10% passes} -body {
     set c [bicorner::paths::compare {{lat1/Q rise} 1.1e-9} {{lat1/Q rise} 1.0e-9} 0.10]
@@ -299,27 +288,27 @@ test paths-compare-6 {compare: error is relative to ngspice, not to OpenSTA} -bo
 
 test paths-compare-7 {compare: a stage without an OpenSTA arrival fails naming it} -body {
     fails {bicorner::paths::compare {{ff1/Q rise} 1e-10} {{ff1/Q rise} 1e-10 {lat1/Q rise} 2e-10} 0.1}
-} -result {paths::compare: no STA arrival for lat1/Q rise}
+} -result {no STA arrival for lat1/Q rise}
 
 test paths-compare-8 {compare: an OpenSTA arrival without ngspice's fails naming it} -body {
     fails {bicorner::paths::compare {{ff1/Q rise} 1e-10 {ff2/D fall} 2e-10} {{ff1/Q rise} 1e-10} 0.1}
-} -result {paths::compare: no ngspice arrival for ff2/D fall (OpenSTA gives 2e-10)}
+} -result {no ngspice arrival for ff2/D fall (OpenSTA gives 2e-10)}
 
 test paths-compare-9 {compare: a garbled OpenSTA number fails naming the item} -body {
     fails {bicorner::paths::compare {{ff1/Q rise} 0.3x} {{ff1/Q rise} 1e-10} 0.1}
-} -result {paths::compare: STA arrival of ff1/Q rise is not a number: "0.3x"}
+} -result {STA arrival of ff1/Q rise is not a number: "0.3x"}
 
 test paths-compare-10 {compare: an ngspice arrival of 0 fails (no division by it)} -body {
     fails {bicorner::paths::compare {{ff1/Q rise} 1e-10} {{ff1/Q rise} 0} 0.1}
-} -result {paths::compare: ngspice arrival of ff1/Q rise is not a number > 0: "0"}
+} -result {ngspice arrival of ff1/Q rise is not a number > 0: "0"}
 
 test paths-compare-11 {compare: a limit that is no number fails} -body {
     fails {bicorner::paths::compare {{ff1/Q rise} 1e-10} {{ff1/Q rise} 1e-10} ten}
-} -result {paths::compare: limit "ten" is not a number >= 0}
+} -result {limit "ten" is not a number >= 0}
 
 test paths-compare-12 {compare: nothing to compare fails} -body {
     fails {bicorner::paths::compare {} {} 0.1}
-} -result {paths::compare: no ngspice arrival to compare}
+} -result {no ngspice arrival to compare}
 
 test paths-compare-13 {compare: gated clock keys, OpenSTA 10.01% above and below ngspice both fail} -body {
     set a [bicorner::paths::compare {{cg/GCLK fall} 1.1001e-10} {{cg/GCLK fall} 1.0e-10} 0.10]
@@ -340,7 +329,7 @@ test paths-compare-15 {compare: the worst of a case's items, 10.01% after 9.99%,
     list [dict get $a worst] [dict get $a pass] [dict get $b worst] [dict get $b pass]
 } -result {{fsb/Q fall} 0 {cg/GCLK rise} 0}
 
-# --- select: the cases the spec's cells allow ------------------------------------------------
+# select: the cases the spec's cells allow
 
 set cispec [bicorner::spec::read [file join $::bicorner::root spec ci.spec]]
 set relspec [bicorner::spec::read [file join $::bicorner::root spec release.spec]]
@@ -368,12 +357,12 @@ test paths-select-4 {select: the gated clock's cells without dlxtn_1 run the gat
 
 test paths-select-5 {select: a spec holding the cells of no case fails naming it and each case's cells} -body {
     fails {bicorner::paths::select {sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfrtp_2} one.spec}
-} -result {paths: one.spec holds the cells of no case of the gate (chain needs sky130_fd_sc_hd__dfrtp_2, sky130_fd_sc_hd__dlxtn_1; gated clock needs sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__sdfrtp_1, sky130_fd_sc_hd__dfsbp_1)}
+} -result {one.spec: the spec holds the cells of no case of the gate (chain needs sky130_fd_sc_hd__dfrtp_2, sky130_fd_sc_hd__dlxtn_1; gated clock needs sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__sdfrtp_1, sky130_fd_sc_hd__dfsbp_1)}
 
 test paths-select-6 {run: a spec holding no case fails before OpenSTA or ngspice runs} -body {
     set s [dict replace $cispec cells [dict create sky130_fd_sc_hd__edfxtp_1 {}] file one.spec]
     fails {bicorner::paths::run $s $written $tmp/nocase}
-} -match glob -result {paths: one.spec holds the cells of no case of the gate (*)}
+} -match glob -result {one.spec: the spec holds the cells of no case of the gate (*)}
 
 test paths-report-1 {report_text: a case not run has its own section with the reason} -body {
     set item [dict create sta 2.4e-10 spice 2.41e-10 error 0.0041 clock rise sta_slew 4e-11 spice_slew 4e-11 cap 5e-15]
@@ -393,7 +382,7 @@ test paths-report-1 {report_text: a case not run has its own section with the re
         [regexp -all -line {^ff1/Q +(rise|fall) +rise } $text]
 } -result {1 1 1 1 2}
 
-# --- parse_sta and sta_rows on OpenSTA's report --------------------------------------------
+# parse_sta and sta_rows on OpenSTA's report
 
 test paths-parse-1 {parse_sta: the Time column of each stage, rise and fall (hand calculation)} -body {
     same_numbers [times $small_log] $small_arrivals 1e-9
@@ -407,29 +396,29 @@ test paths-parse-2 {parse_sta: the load and slew columns of a driving stage} -bo
 
 test paths-parse-3 {parse_sta: a stage absent from the report fails naming the line where the times stop adding up} -body {
     fails {times [drop_lines $small_log { lat1/Q }]}
-} -result {paths: OpenSTA report rise (sta.log line 14): time 0.626000 at lat2/D is not 0.280000 at lat1/D plus the delay "0.000000"}
+} -result {sta.log:14: report rise: time 0.626000 at lat2/D is not 0.280000 at lat1/D plus the delay "0.000000"}
 
 test paths-parse-3b {sta_rows: a stage of the case that no report holds fails naming it} -body {
     set c [dict replace $chain stages [concat [dict get $chain stages] {ff2/Q q}]]
     fails {times $small_log 0.1 $c}
-} -result {paths: OpenSTA reports give no rise arrival at ff2/Q (sta.log)}
+} -result {sta.log: OpenSTA reports give no rise arrival at ff2/Q}
 
 test paths-parse-4 {parse_sta: a garbled path row (a number under no column) fails naming the line} -body {
     set text [edit_line $small_log { lat1/Q } \
         "   0.002000    0.050000   0.346000    0.626000 ^ lat1/Q (sky130_fd_sc_hd__dlxtn_1)"]
     fails {times $text}
-} -result {paths: OpenSTA log sta.log line 14 is not a path row: "0.002000    0.050000   0.346000    0.626000 ^ lat1/Q (sky130_fd_sc_hd__dlxtn_1)"}
+} -result {sta.log:14: not a path row: "0.002000    0.050000   0.346000    0.626000 ^ lat1/Q (sky130_fd_sc_hd__dlxtn_1)"}
 
 test paths-parse-5 {parse_sta: a row with an unknown description fails naming the line} -body {
     set text [edit_line $small_log {library setup time} \
         "                          -0.100000    9.900001   library sethold time"]
     fails {times $text}
-} -result {paths: OpenSTA log sta.log line 24: unknown path row "library sethold time"}
+} -result {sta.log:24: unknown path row "library sethold time"}
 
 test paths-parse-6 {parse_sta: a line outside every pattern of the header fails naming it} -body {
     set text [edit_line $small_log {^Path Type: max} "Path Type max"]
     fails {times $text}
-} -result {paths: OpenSTA log sta.log line 5 is not a report header line: "Path Type max"}
+} -result {sta.log:5: not a report header line: "Path Type max"}
 
 test paths-parse-7 {parse_sta: a missing report section fails} -body {
     set at [line_no $small_log {^BC report=fall}]
@@ -437,57 +426,57 @@ test paths-parse-7 {parse_sta: a missing report section fails} -body {
     set lines [split $small_log \n]
     set text [join [concat [lrange $lines 0 $at-2] [lrange $lines $end-1 end]] \n]
     fails {times $text}
-} -result {paths: OpenSTA log sta.log has no report fall (no `BC report=fall` line)}
+} -result {sta.log: no report fall (no `BC report=fall` line)}
 
 test paths-parse-8 {parse_sta: a log cut short (no BC end) fails} -body {
     fails {times [drop_lines $small_log {^BC end}]}
-} -result {paths: OpenSTA log sta.log has no `BC end` line: the script did not finish}
+} -result {sta.log: no `BC end` line: the OpenSTA script did not finish}
 
 test paths-parse-9 {parse_sta: a report cut before its slack fails naming where it ends} -body {
     set lines [split $small_log \n]
     set at [line_no $small_log {^BC report=fall}]
     fails {times [join [concat [lrange $lines 0 20] [lrange $lines $at-1 end]] \n]}
-} -result {paths: OpenSTA report rise ends at sta.log line 22 before its slack line}
+} -result {sta.log:22: report rise ends before its slack line}
 
 test paths-parse-10 {parse_sta: "No paths found." fails} -body {
     set text [string map [list "Path Group: clk\nPath Type: max" "No paths found."] $small_log]
     fails {times $text}
-} -result {paths: OpenSTA report rise finds no path (sta.log line 4)}
+} -result {sta.log:4: report rise finds no path}
 
 test paths-parse-11 {parse_sta: an Error line fails naming it} -body {
     fails {times "Error: chain.v line 3, syntax error\n$small_log"}
-} -result {paths: OpenSTA error at sta.log line 1: Error: chain.v line 3, syntax error}
+} -result {sta.log:1: Error: chain.v line 3, syntax error}
 
 test paths-parse-12 {parse_sta: a Warning line is kept, and the numbers still read} -body {
     set p [bicorner::paths::parse_sta "Warning: x.lib line 4, attribute foo ignored.\n$small_log" sta.log]
     dict get $p warnings
-} -result {{sta.log line 1: Warning: x.lib line 4, attribute foo ignored.}}
+} -result {{sta.log:1: Warning: x.lib line 4, attribute foo ignored.}}
 
 test paths-parse-13 {parse_sta: text after BC end fails} -body {
     fails {times "${small_log}Segmentation fault\n"}
-} -match glob -result {paths: OpenSTA log sta.log line * follows `BC end`: "Segmentation fault"}
+} -match glob -result {sta.log:*: a line after `BC end`: "Segmentation fault"}
 
 test paths-rows-1 {sta_rows: a launching CLK slew other than the set input transition fails} -body {
     fails {times $small_log 0.2}
-} -result {paths: OpenSTA report rise (sta.log line 11): ff1/CLK is not a rise at time 0 with slew 0.2 (the clock's input transition)}
+} -result {sta.log:11: report rise: ff1/CLK is not a rise at time 0 with slew 0.2 (the clock's input transition)}
 
 test paths-rows-2 {sta_rows: a path ending anywhere but ff2 fails} -body {
     set text [string map [list "Endpoint: ff2 (" "Endpoint: lat1 ("] $small_log]
     fails {times $text}
-} -result {paths: OpenSTA report rise (sta.log line 1) runs from ff1 to lat1, not from ff1 to ff2}
+} -result {sta.log:1: report rise runs from ff1 to lat1, not from ff1 to ff2}
 
 test paths-rows-3 {sta_rows: two reports disagreeing on one stage's arrival fails} -body {
     set text [string map [list "v lat2/D (" "^ lat2/D ("] $small_log]
     fails {times $text}
-} -result {paths: OpenSTA gives lat2/D rise two arrivals: 0.626000 from the clock's rise (sta.log line 15) and 0.598000 from its rise (sta.log line 47)}
+} -result {sta.log:47: OpenSTA gives lat2/D rise two arrivals: 0.626000 from the clock's rise (line 15) and 0.598000 from its rise (line 47)}
 
 test paths-rows-4 {sta_rows: a row whose time is not the previous time plus its delay fails naming the line} -body {
     set text [edit_line $small_log { lat1/Q } \
         "   0.002000    0.050000    0.346000    0.726000 ^ lat1/Q (sky130_fd_sc_hd__dlxtn_1)"]
     fails {times $text}
-} -result {paths: OpenSTA report rise (sta.log line 14): time 0.726000 at lat1/Q is not 0.280000 at lat1/D plus the delay "0.346000"}
+} -result {sta.log:14: report rise: time 0.726000 at lat1/Q is not 0.280000 at lat1/D plus the delay "0.346000"}
 
-# --- parse_sta and sta_rows on the gated clock case's report -------------------------------
+# parse_sta and sta_rows on the gated clock case's report
 
 test paths-gparse-1 {sta_rows: every stage and edge of the gated clock case from its log (hand calculation)} -body {
     same_numbers [times $gated_log 0.1 $gated] $gated_arrivals 1e-6
@@ -500,66 +489,66 @@ test paths-gparse-2 {sta_rows: GCLK's fall is timed from the clock's fall, every
 
 test paths-gparse-3 {sta_rows: a missing report_path section fails naming the log and where the sections end} -body {
     gated_fails [cut_lines $gated_log 95 104]
-} -result {paths: OpenSTA log sta.log has no report_path fsb/Q fall: no `BC path=fsb/Q fall` line before `BC end` at line 115}
+} -result {sta.log: no report_path fsb/Q fall: no `BC path=fsb/Q fall` line before `BC end` at line 115}
 
 test paths-gparse-4 {parse_sta: a report_path section that printed nothing fails naming its line and where it ends} -body {
     gated_fails [cut_lines $gated_log 96 104]
-} -result {paths: OpenSTA report_path fsb/Q fall (line 95) ends at sta.log line 96 without a path}
+} -result {sta.log:96: report_path fsb/Q fall (line 95) ends without a path}
 
 test paths-gparse-5 {parse_sta: a report_path section with its header and no row fails} -body {
     gated_fails [cut_lines $gated_log 98 104]
-} -result {paths: OpenSTA report_path fsb/Q fall (line 95) ends at sta.log line 98 without a path}
+} -result {sta.log:98: report_path fsb/Q fall (line 95) ends without a path}
 
 test paths-gparse-6 {parse_sta: a garbled row of a report_path section fails naming the line} -body {
     gated_fails [edit_line $gated_log {v fsb/Q \(} \
         "   0.006000    0.051580    0.407618  0.636618 v fsb/Q (sky130_fd_sc_hd__dfsbp_1)"]
-} -result {paths: OpenSTA log sta.log line 104 is not a path row: "0.006000    0.051580    0.407618  0.636618 v fsb/Q (sky130_fd_sc_hd__dfsbp_1)"}
+} -result {sta.log:104: not a path row: "0.006000    0.051580    0.407618  0.636618 v fsb/Q (sky130_fd_sc_hd__dfsbp_1)"}
 
 test paths-gparse-7 {parse_sta: a garbled column header of a report_path section fails naming the line} -body {
     set lines [split $gated_log \n]
     lset lines 95 "        Cap        Slew       Delay        Tim   Description"
     gated_fails [join $lines \n]
-} -result {paths: OpenSTA log sta.log line 96 is not a report header line: "Cap        Slew       Delay        Tim   Description"}
+} -result {sta.log:96: not a report header line: "Cap        Slew       Delay        Tim   Description"}
 
 test paths-gparse-8 {sta_rows: a flop's path that does not pass the clock gate fails naming the section} -body {
     set lines [split $gated_log \n]
     gated_fails [join [lreplace $lines 101 101] \n]
-} -result {paths: OpenSTA report_path fsb/Q fall (sta.log line 95) does not pass cg/GCLK (rise) after cg/CLK}
+} -result {sta.log:95: report_path fsb/Q fall does not pass cg/GCLK (rise) after cg/CLK}
 
 test paths-gparse-9 {sta_rows: a Q arrival without the clock gate's delay fails naming the line} -body {
     gated_fails [edit_line $gated_log {v fsb/Q \(} \
         "   0.006000    0.051580    0.407618    0.407618 v fsb/Q (sky130_fd_sc_hd__dfsbp_1)"]
-} -result {paths: OpenSTA report_path fsb/Q fall (sta.log line 104): time 0.407618 at fsb/Q is not 0.229000 at fsb/CLK plus the delay "0.407618"}
+} -result {sta.log:104: report_path fsb/Q fall: time 0.407618 at fsb/Q is not 0.229000 at fsb/CLK plus the delay "0.407618"}
 
 test paths-gparse-10 {sta_rows: a report_path section that ends at another pin fails naming the line} -body {
     set lines [split $gated_log \n]
     gated_fails [join [lreplace $lines 103 103] \n]
-} -result {paths: OpenSTA report_path fsb/Q fall (sta.log line 103) ends at fsb/CLK rise, not at fsb/Q fall}
+} -result {sta.log:103: report_path fsb/Q fall ends at fsb/CLK rise, not at fsb/Q fall}
 
 test paths-gparse-11 {sta_rows: GCLK's fall launched by the clock's rise at 5 ns fails naming the line} -body {
     gated_fails [string map {{clock clk (fall edge)} {clock clk (rise edge)}} $gated_log]
-} -result {paths: OpenSTA report_path cg/GCLK fall (sta.log line 82): clk is not a rise at time 5 with slew 0.1 (the clock's input transition)}
+} -result {sta.log:82: report_path cg/GCLK fall: clk is not a rise at time 5 with slew 0.1 (the clock's input transition)}
 
 test paths-gparse-12 {sta_rows: a clock slew other than the input transition in the report_checks path fails} -body {
     fails {times $gated_log 0.2 $gated}
-} -result {paths: OpenSTA report rise (sta.log line 11): clk is not a rise at time 0 with slew 0.2 (the clock's input transition)}
+} -result {sta.log:11: report rise: clk is not a rise at time 0 with slew 0.2 (the clock's input transition)}
 
 test paths-gparse-13 {sta_rows: a section the case does not ask for fails naming its line} -body {
     set text [string map [list "BC path=cg/GCLK rise" "BC path=sff/CLK rise"] $gated_log]
     gated_fails $text
-} -result {paths: OpenSTA log sta.log line 69: report sff/CLK rise is not one of the case gated clock}
+} -result {sta.log:69: report sff/CLK rise is not one of the case gated clock}
 
 test paths-gparse-14 {sta_rows: the chain's case does not take the gated clock's log} -body {
     fails {times $gated_log}
-} -result {paths: OpenSTA log sta.log line 69: report cg/GCLK rise is not one of the case chain}
+} -result {sta.log:69: report cg/GCLK rise is not one of the case chain}
 
-# --- check_loads: no wire load ------------------------------------------------------------
+# check_loads: no wire load
 
 set smalltree [bicorner::liberty::read_file $small]
 set smallhead [bicorner::kit::header $smalltree $small]
 set smallrows [bicorner::paths::sta_rows $chain [bicorner::paths::parse_sta $small_log sta.log] sta.log 0.1]
 
-# Returns the message of check_loads on the small rows with lat2/Q rise's load moved by DC pF.
+# check_loads on the small rows with lat2/Q rise's load moved by DC pF
 proc loads_with {dc} {
     set rows $::smallrows
     dict set rows {lat2/Q rise} cap [expr {[dict get $rows {lat2/Q rise} cap] + $dc}]
@@ -576,7 +565,7 @@ test paths-loads-2 {check_loads: 0.9e-6 pF above the sum (under one printed digi
 
 test paths-loads-3 {check_loads: 1.1e-6 pF above the sum (a wire load) fails naming the stage} -body {
     loads_with 1.1e-6
-} -result {paths: OpenSTA load at lat2/Q rise is "0.0166011" (sta.log line 16), not the pin caps plus set_load of n3, 0.016600: a wire load adds capacitance}
+} -result {sta.log:16: OpenSTA load at lat2/Q rise is "0.0166011", not the pin caps plus set_load of n3, 0.016600: a wire load adds capacitance}
 
 test paths-loads-4 {check_loads: a load 1.1e-6 pF below the sum fails too} -body {
     string match {*lat2/Q rise*a wire load adds capacitance} [loads_with -1.1e-6]
@@ -592,7 +581,7 @@ test paths-loads-6 {has_wire_load: the made-up library has none} -body {
     bicorner::paths::has_wire_load $smalltree
 } -result 0
 
-# --- SDC, Verilog and the OpenSTA run on the made-up library ---------------------------------
+# SDC, Verilog and the OpenSTA run on the made-up library
 
 test paths-sdc-1 {sdc: ns and pF} -body {
     lrange [split [bicorner::paths::sdc $chain $smallhead] \n] 1 end-1
@@ -616,16 +605,14 @@ test paths-sta-1 {sta_side: OpenSTA on the made-up library gives the hand-calcul
 
 test paths-sta-2 {sta_side: a library that does not exist fails naming it} -body {
     fails {bicorner::paths::sta_side $chain $tmp/none.lib $tmp/none}
-} -result "paths: library $tmp/none.lib does not exist"
+} -result "$tmp/none.lib: the library does not exist"
 
 test paths-sta-3 {sta_side: a library without the chain's cells fails naming the cell} -body {
-    set f [open $tmp/nocell.lib w]
-    puts $f [string map {sky130_fd_sc_hd__dlxtn_1 other_latch} [bicorner::sim::slurp $small]]
-    close $f
+    bicorner::util::write_file $tmp/nocell.lib [string map {sky130_fd_sc_hd__dlxtn_1 other_latch} [bicorner::util::read_file $small]]\n
     fails {bicorner::paths::sta_side $chain $tmp/nocell.lib $tmp/nocell}
-} -result "paths: $tmp/nocell.lib holds 0 cell group(s) sky130_fd_sc_hd__dlxtn_1, not one"
+} -result "$tmp/nocell.lib: 0 cell group(s) sky130_fd_sc_hd__dlxtn_1, not one"
 
-# --- the ngspice deck ----------------------------------------------------------------------
+# the ngspice deck
 
 test paths-deck-1 {deck_text: instances in the kit's port order, DC ties, loads} -body {
     set d [bicorner::paths::deck_text $chain $kitroot $kitspice $smallhead]
@@ -654,9 +641,9 @@ test paths-spice-1 {spice_arrivals: an output that never crossed fails naming ar
     }
     lset lines 3 [dict create arc path.lat1/Q.fall status measured value -1 slew -1]
     fails {bicorner::paths::spice_arrivals $chain [dict create lines $lines deck /r/deck.sp log /r/ngspice.log]}
-} -result {paths: ngspice arc path.lat1/Q.fall: n2 gave no fall arrival after the clock edge (status measured, value "-1") (deck /r/deck.sp, log /r/ngspice.log)}
+} -result {/r/ngspice.log: ngspice arc path.lat1/Q.fall: n2 gave no fall arrival after the clock edge (status measured, value "-1", deck /r/deck.sp)}
 
-# --- the gated clock case: Verilog, SDC, OpenSTA on its made-up library, deck -------------------
+# the gated clock case: Verilog, SDC, OpenSTA on its made-up library, deck
 
 set gatedtree [bicorner::liberty::read_file $gatedlib]
 set gatedhead [bicorner::kit::header $gatedtree $gatedlib]
@@ -693,7 +680,7 @@ test paths-sta-4 {sta_side: OpenSTA on paths_gated.lib gives the hand-calculated
 
 test paths-sta-6 {sta_side: tests/cases/paths_gated_sta.txt is OpenSTA's log of the current script on paths_gated.lib} -body {
     bicorner::paths::sta_side $gated $gatedlib $tmp/gatedlog
-    expr {[bicorner::sim::slurp $tmp/gatedlog/sta.log] eq $gated_log}
+    expr {[bicorner::util::read_file $tmp/gatedlog/sta.log] eq $gated_log}
 } -result 1
 
 test paths-hand-2 {OpenSTA's fsb/Q_N rise on paths_gated.lib is the hand sum of its bilinear lookups (0.774764 ns), not the swapped edge's 0.804764 ns} -body {
@@ -709,7 +696,7 @@ test paths-loads-7 {check_loads: the gated clock's loads on paths_gated.lib; GCL
     dict set rows {cg/GCLK rise} cap [expr {[dict get $rows {cg/GCLK rise} cap] + 1.1e-6}]
     set b [fails {bicorner::paths::check_loads $gated $rows $gatedtree $gatedlib $gatedhead sta.log}]
     list $a $b
-} -result {{} {paths: OpenSTA load at cg/GCLK rise is "0.0104011" (sta.log line 13), not the pin caps plus set_load of gclk, 0.010400: a wire load adds capacitance}}
+} -result {{} {sta.log:13: OpenSTA load at cg/GCLK rise is "0.0104011", not the pin caps plus set_load of gclk, 0.010400: a wire load adds capacitance}}
 
 test paths-loads-8 {every load of both cases, and its extra load and pin loads alone, lies strictly between index_2 points of the kit's table of the driving arc} -body {
     set kitlib [file join $kitroot libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
@@ -743,7 +730,7 @@ test paths-loads-8 {every load of both cases, and its extra load and pin loads a
 
 test paths-sta-5 {sta_side: a library without dlclkp_4 fails the gated clock naming the cell} -body {
     fails {bicorner::paths::sta_side $gated $small $tmp/gsmall}
-} -result "paths: $small holds 0 cell group(s) sky130_fd_sc_hd__dlclkp_4, not one"
+} -result "$small: 0 cell group(s) sky130_fd_sc_hd__dlclkp_4, not one"
 
 test paths-deck-4 {deck_text: the chain's deck text is unchanged, so its cached session is found (sha256 with the kit root as @KIT@)} -body {
     set d [bicorner::paths::deck_text $chain $kitroot $kitspice $smallhead]
@@ -768,12 +755,12 @@ test paths-deck-7 {deck_text: the clock of the gated case rises at 1, 5, 9 and 1
     list $mids [lsearch -inline -regexp $lines {^tran }]
 } -result {{1.000 1.8 3.000 0 5.000 1.8 7.000 0 9.000 1.8 11.000 0 13.000 1.8} {tran 5e-11 1.6e-08}}
 
-# --- the gate on the written libraries ---------------------------------------------------------
+# the gate on the written libraries
 
 set spec $cispec
 set gate ""
 
-# Returns the report dict of the gate on the written CI library (run once per test file).
+# the gate on the written CI library, run once per test file
 proc gate {} {
     if {$::gate eq ""} {
         set ::gate [bicorner::paths::run $::spec $::written $::tmp/gate]
@@ -784,11 +771,11 @@ proc gate {} {
 
 test paths-run-1 {run: a missing library fails naming it} -body {
     fails {bicorner::paths::run $spec $tmp/none.lib $tmp/none}
-} -result "paths: library $tmp/none.lib does not exist"
+} -result "$tmp/none.lib: the library does not exist"
 
 test paths-run-2 {run: the CI spec runs the chain alone, within 10% of ngspice at every stage and edge, and says the gated clock was not run} -constraints lib -body {
     set r [gate]
-    set text [bicorner::sim::slurp [dict get $r report]]
+    set text [bicorner::util::read_file [dict get $r report]]
     set c [dict get $r cases chain]
     puts "paths gate: chain worst [dict get $c worst] [format %.2f [expr {100 * [dict get $c error]}]]%\
         ([dict get $r report])"
@@ -802,8 +789,8 @@ test paths-run-2 {run: the CI spec runs the chain alone, within 10% of ngspice a
 test paths-run-3 {run: the kit's own tt Liberty misses the gate (its tables hold wiring the plain netlists lack), naming the case and the worst item} -body {
     set kitlib [file join $kitroot libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
     set msg [fails {bicorner::paths::run $spec $kitlib $tmp/kit}]
-    set text [bicorner::sim::slurp $tmp/kit/report.txt]
-    list [string match "paths: gate missed in case chain at * * OpenSTA * ns, ngspice * ns, error *% > 10% (report $tmp/kit/report.txt)" $msg] \
+    set text [bicorner::util::read_file $tmp/kit/report.txt]
+    list [string match "gate missed in case chain at * * OpenSTA * ns, ngspice * ns, error *% > 10% (report $tmp/kit/report.txt)" $msg] \
         [regexp -line {^worst \S+ (rise|fall) [0-9.]+% \(limit 10%\): FAIL$} $text] \
         [regexp -line {^paths gate: FAIL \(1 case\(s\) run, 1 not run\)$} $text] \
         [regexp {has a wire_load group or default_wire_load; each load OpenSTA reports equals the pin caps plus set_load} $text]
@@ -812,7 +799,7 @@ test paths-run-3 {run: the kit's own tt Liberty misses the gate (its tables hold
 test paths-run-4 {run: a spec without dlclkp_4 runs the chain and reports the gated clock not run for that cell} -constraints lib -body {
     set s [dict replace $relspec cells [dict remove [dict get $relspec cells] sky130_fd_sc_hd__dlclkp_4]]
     set r [bicorner::paths::run $s $written $tmp/nogate]
-    set text [bicorner::sim::slurp [dict get $r report]]
+    set text [bicorner::util::read_file [dict get $r report]]
     list [dict get $r pass] [dict keys [dict get $r cases]] [dict get $r skipped] \
         [regexp -line {^# cases run: chain; not run: gated clock$} $text] \
         [regexp -line {^case gated clock: not run, the spec holds no sky130_fd_sc_hd__dlclkp_4$} $text] \

@@ -1,7 +1,9 @@
+# Tests of tcl/release/pending.tcl.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 namespace eval ::pending_test {}
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -9,15 +11,6 @@ set cases [file join $root tests cases]
 set tmp [file join [::tcltest::configure -tmpdir] pending.[pid]]
 file mkdir $tmp
 
-# Returns the message of the error SCRIPT raises, or "no error".
-proc ::pending_test::message {script} {
-    if {[catch {uplevel 1 $script} m]} {
-        return $m
-    }
-    return "no error"
-}
-
-# Returns the path of case file NAME under tests/cases.
 proc ::pending_test::case {name} {
     return [file join $::cases $name]
 }
@@ -26,7 +19,7 @@ set hold_key bicorner:miss:ci/typical/sky130_fd_sc_hd__dfrtp_2/D/hold_rising/fal
 set setup_key bicorner:miss:ci/typical/sky130_fd_sc_hd__dfrtp_2/D/setup_rising/rise_constraint
 set mpw_key bicorner:miss:ci/typical/sky130_fd_sc_hd__dfrtp_2/CLK/min_pulse_width/rise_constraint
 
-# --- read_rows
+# read_rows
 
 test pending-rows-1 {read_rows of a good file: keys and line numbers, the blank line 3 passed over} -body {
     lmap r [bicorner::pending::read_rows [::pending_test::case pending_good.txt]] {
@@ -40,20 +33,20 @@ test pending-rows-2 {read_rows keeps the whole reason after the key} -body {
 
 test pending-rows-3 {a row without a reason fails with FILE:LINE (line 3)} -body {
     set p [::pending_test::case pending_noreason.txt]
-    string match "$p:3: a row is `KEY REASON`: *" [::pending_test::message { bicorner::pending::read_rows $p }]
+    string match "$p:3: a row is `KEY REASON`: *" [fails { bicorner::pending::read_rows $p }]
 } -result 1
 
 test pending-rows-4 {a key with no colon fails with FILE:LINE (line 2) naming the key} -body {
     set p [::pending_test::case pending_nocolon.txt]
-    ::pending_test::message { bicorner::pending::read_rows $p }
+    fails { bicorner::pending::read_rows $p }
 } -result "[file join $cases pending_nocolon.txt]:2: key \"step/screen\" has no colon"
 
 test pending-rows-5 {read_rows of a missing file fails naming it} -body {
     set p [file join $tmp no_such_pending]
-    string match "$p: cannot read: *" [::pending_test::message { bicorner::pending::read_rows $p }]
+    string match "$p: cannot be read: *" [fails { bicorner::pending::read_rows $p }]
 } -result 1
 
-# --- gate_rows
+# gate_rows
 
 test pending-gate-1 {gate_rows finds rows whose keys name an accuracy gate, and no other} -body {
     set rows {
@@ -75,7 +68,7 @@ test pending-gate-3 {gate_rows of the good case file finds none} -body {
     bicorner::pending::gate_rows [bicorner::pending::read_rows [::pending_test::case pending_good.txt]]
 } -result {}
 
-# --- miss_keys
+# miss_keys
 
 test pending-misses-1 {miss_keys of a good misses file: one bicorner:miss key a line} -body {
     bicorner::pending::miss_keys [::pending_test::case pending_misses_good.txt] ci
@@ -88,15 +81,15 @@ test pending-misses-2 {miss_keys passes over a blank line and keeps file order} 
 test pending-misses-3 {a garbled misses line fails with FILE:LINE (line 2)} -body {
     set p [::pending_test::case pending_misses_garbled.txt]
     string match "$p:2: a miss is `ENV CELL/PIN/TIMING_TYPE/TABLE DETAIL`: *" \
-        [::pending_test::message { bicorner::pending::miss_keys $p ci }]
+        [fails { bicorner::pending::miss_keys $p ci }]
 } -result 1
 
 test pending-misses-4 {miss_keys of a missing file fails naming it} -body {
     set p [file join $tmp no_such_misses.txt]
-    string match "$p: cannot read: *" [::pending_test::message { bicorner::pending::miss_keys $p ci }]
+    string match "$p: cannot be read: *" [fails { bicorner::pending::miss_keys $p ci }]
 } -result 1
 
-# --- compare
+# compare
 
 test pending-compare-1 {a miss that the list does not hold is MISSING} -body {
     bicorner::pending::compare {{bicorner:open:step/fit {not built yet} 1}} [list $hold_key] ci
@@ -114,7 +107,7 @@ test pending-compare-4 {one missing and one extra at once, each named} -body {
     bicorner::pending::compare [list [list $setup_key 0.0:unconverged 1]] [list $hold_key] ci
 } -result [list [list $hold_key] [list $setup_key]]
 
-# --- check
+# check
 
 test pending-check-1 {check passes when the list and the misses agree and no gate stands on the list} -body {
     bicorner::pending::check [::pending_test::case pending_good.txt] [::pending_test::case pending_misses_good.txt] ci
@@ -123,7 +116,7 @@ test pending-check-1 {check passes when the list and the misses agree and no gat
 test pending-check-2 {check raises all three kinds of message: gate on the list, miss not listed, listed miss not built} -body {
     set p [::pending_test::case pending_check.txt]
     set m [::pending_test::case pending_misses_good.txt]
-    set msg [::pending_test::message { bicorner::pending::check $p $m ci }]
+    set msg [fails { bicorner::pending::check $p $m ci }]
     list [llength [split $msg \n]] \
         [expr {"$p:2: an accuracy gate never stands on the list: bicorner:gate:constraints" in [split $msg \n]}] \
         [expr {"$m: $hold_key is left out of the library but not on $p" in [split $msg \n]}] \
@@ -132,23 +125,23 @@ test pending-check-2 {check raises all three kinds of message: gate on the list,
 
 test pending-check-3 {check with a missing misses file fails naming it, never passes} -body {
     set m [file join $tmp no_such_misses.txt]
-    string match "$m: cannot read: *" \
-        [::pending_test::message { bicorner::pending::check [::pending_test::case pending_good.txt] $m ci }]
+    string match "$m: cannot be read: *" \
+        [fails { bicorner::pending::check [::pending_test::case pending_good.txt] $m ci }]
 } -result 1
 
 test pending-check-4 {check with a missing pending file fails naming it} -body {
     set p [file join $tmp no_such_pending]
-    string match "$p: cannot read: *" \
-        [::pending_test::message { bicorner::pending::check $p [::pending_test::case pending_misses_good.txt] ci }]
+    string match "$p: cannot be read: *" \
+        [fails { bicorner::pending::check $p [::pending_test::case pending_misses_good.txt] ci }]
 } -result 1
 
 test pending-check-5 {check with a garbled pending file fails with its FILE:LINE} -body {
     set p [::pending_test::case pending_noreason.txt]
     string match "$p:3: *" \
-        [::pending_test::message { bicorner::pending::check $p [::pending_test::case pending_misses_good.txt] ci }]
+        [fails { bicorner::pending::check $p [::pending_test::case pending_misses_good.txt] ci }]
 } -result 1
 
-# --- one list for two runs: each spec compares its own miss rows
+# one list for two runs: each spec compares its own miss rows
 
 set release_key bicorner:miss:release/typical/sky130_fd_sc_hd__sdfrtp_1/RESET_B/recovery_rising/rise_constraint
 
@@ -160,7 +153,7 @@ test pending-spec-2 {a CI miss missing from the list fails CI, though a release 
     set p [::pending_test::case pending_release_row.txt]
     set m [::pending_test::case pending_misses_release.txt]
     set key bicorner:miss:ci/typical/sky130_fd_sc_hd__sdfrtp_1/RESET_B/recovery_rising/rise_constraint
-    expr {"$m: $key is left out of the library but not on $p" in [split [::pending_test::message { bicorner::pending::check $p $m ci }] \n]}
+    expr {"$m: $key is left out of the library but not on $p" in [split [fails { bicorner::pending::check $p $m ci }] \n]}
 } -result 1
 
 test pending-spec-3 {the release check compares the release row with the release build's miss} -body {
@@ -169,22 +162,20 @@ test pending-spec-3 {the release check compares the release row with the release
 
 test pending-spec-4 {a release build without the listed miss fails the release check, naming the row} -body {
     set p [::pending_test::case pending_release_row.txt]
-    ::pending_test::message { bicorner::pending::check $p [::pending_test::case pending_misses_good.txt] release }
+    fails { bicorner::pending::check $p [::pending_test::case pending_misses_good.txt] release }
 } -result "[file join $cases pending_misses_good.txt]: bicorner:miss:release/typical/sky130_fd_sc_hd__dfrtp_2/D/hold_rising/fall_constraint is left out of the library but not on [file join $cases pending_release_row.txt]
 [file join $cases pending_release_row.txt]: $release_key is listed but the build has no such miss"
 
 test pending-spec-5 {a miss row without its spec fails with FILE:LINE} -body {
     set p [file join $tmp pending_nospec]
-    set f [open $p w]
-    puts $f "bicorner:open:step/fit not built yet"
-    puts $f "bicorner:miss:typical/sky130_fd_sc_hd__dfrtp_2/D/hold_rising/fall_constraint 1.2:unbracketed"
-    close $f
-    ::pending_test::message { bicorner::pending::check $p [::pending_test::case pending_misses_good.txt] ci }
+    bicorner::util::write_file $p "bicorner:open:step/fit not built yet
+bicorner:miss:typical/sky130_fd_sc_hd__dfrtp_2/D/hold_rising/fall_constraint 1.2:unbracketed\n"
+    fails { bicorner::pending::check $p [::pending_test::case pending_misses_good.txt] ci }
 } -match glob -result "*/pending_nospec:2: a miss row is bicorner:miss:SPEC/ENV/CELL/PIN/TIMING_TYPE/TABLE: bicorner:miss:typical/*"
 
 test pending-spec-6 {a spec name that is not a word fails} -body {
-    ::pending_test::message { bicorner::pending::check [::pending_test::case pending_good.txt] [::pending_test::case pending_misses_good.txt] {ci/x} }
-} -result {pending: spec name "ci/x" is not a word}
+    fails { bicorner::pending::check [::pending_test::case pending_good.txt] [::pending_test::case pending_misses_good.txt] {ci/x} }
+} -result {spec name "ci/x" is not a word}
 
 file delete -force $tmp
 cleanupTests

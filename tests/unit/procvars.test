@@ -1,9 +1,9 @@
-# Tests of tcl/procvars.tcl: reading model text, expressions, statistical terms, what reaches the
-# cells, on the small library of tests/cases and on the kit as installed.
+# Tests of tcl/method/procvars.tcl on the small library of tests/cases and on the kit as installed.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(PDK_ROOT unset)"}] sky130A]
 set kitlib [file join $kit libs.tech combined sky130.lib.spice]
@@ -12,22 +12,6 @@ set tmp [file join [::tcltest::configure -tmpdir] procvars.[pid]]
 file delete -force $tmp
 file mkdir $tmp
 
-# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
-proc fails {script} {
-    if {[catch {uplevel 1 $script} msg]} {
-        return $msg
-    }
-    return ""
-}
-
-# Returns nothing; writes TEXT to the file PATH.
-proc spit {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-# Returns the variable NAME of the analysis A.
 proc var {a name} {
     foreach v [dict get $a variables] {
         if {[dict get $v name] eq $name} { return $v }
@@ -35,7 +19,7 @@ proc var {a name} {
     error "no variable $name"
 }
 
-# Returns the facts of the analysis A whose text matches the glob PATTERN.
+# the facts of the analysis A whose text matches the glob PATTERN
 proc facts {a pattern} {
     return [lmap f [dict get $a facts] {expr {[string match $pattern [dict get $f text]] ? $f : [continue]}}]
 }
@@ -44,7 +28,7 @@ test procvars-kit-1 {the kit's model library is at $PDK_ROOT/sky130A (the kit te
     file isfile $kitlib
 } -result 1
 
-# --- text -----------------------------------------------------------------------------------
+# text
 
 test procvars-text-1 {statements: + lines join across comments and blank lines, end-of-line comments go} -body {
     set sts [bicorner::procvars::statements ".param a = 1 ; note\n* comment\n\n+ b = 2\nR1 x y 3 \$ ohm\n" t.sp]
@@ -64,7 +48,7 @@ test procvars-text-4 {words: blanks inside braces, quotes and parentheses do not
     bicorner::procvars::words {X1 a b {1 + 2} 'p q' f(x, y) sub}
 } -result {X1 a b {{1 + 2}} {'p q'} {f(x, y)} sub}
 
-# --- expressions ----------------------------------------------------------------------------
+# expressions
 
 test procvars-expr-1 {parse: precedence, powers from the left (ngspice 45 gives 64 and -4), {A} + B, quotes} -body {
     set db {values {} globals {} params {}}
@@ -93,7 +77,7 @@ test procvars-expr-4 {terms: a statistical call with the wrong argument count fa
     fails {bicorner::procvars::terms db [bicorner::procvars::parse {AGAUSS(0,1)} t] lib.sp:3}
 } -result {lib.sp:3: AGAUSS takes 3 arguments, not 2}
 
-# --- the small library ----------------------------------------------------------------------
+# the small library
 
 set cell [bicorner::procvars::cell_devices [list small_cell $cases/procvars_cell.spice]]
 set small [bicorner::procvars::analyse $cases/procvars_lib.spice $cell]
@@ -147,24 +131,24 @@ test procvars-case-9 {a device `.lib mc` lacks: not defined there, defined in `.
 } -result {0 1 {{{small_pass is defined in `.lib tt` at procvars_pass.spice:3 and reads no `.param` that holds a statistical term; its own text holds 1 statistical term(s), 1 of them inert under the Monte Carlo switches (AGAUSS(0, 1, 1): switched off (MC_MM_SWITCH = 0), inert), so it carries no process variable.} {procvars_pass.spice:3 procvars_pass.spice:8}}}}
 
 test procvars-case-10 {the last .param of a name is the one evaluated, in either order} -body {
-    spit $tmp/twice_a.spice ".lib mc\n.param d = 1\n.param e = {d*10}\n.param d = 2\n.endl mc\n"
-    spit $tmp/twice_b.spice ".lib mc\n.param d = 2\n.param e = {d*10}\n.param d = 1\n.endl mc\n"
+    bicorner::util::write_file $tmp/twice_a.spice ".lib mc\n.param d = 1\n.param e = {d*10}\n.param d = 2\n.endl mc\n"
+    bicorner::util::write_file $tmp/twice_b.spice ".lib mc\n.param d = 2\n.param e = {d*10}\n.param d = 1\n.endl mc\n"
     lmap f {twice_a twice_b} {
         set db [bicorner::procvars::evaluate_globals [bicorner::procvars::read_section $tmp/$f.spice mc]]
         dict get $db values e
     }
 } -result {20.0 10.0}
 
-# --- failures -------------------------------------------------------------------------------
+# failures
 
 test procvars-fail-1 {a garbled expression fails naming its file and line} -body {
     fails {bicorner::procvars::read_section $cases/procvars_garbled.spice mc}
 } -result "$cases/procvars_garbled.spice:5: .param bad: expression '{1.0 + * MC_PR_SWITCH*AGAUSS(0,0.1,1)}': unexpected '*' where a value is expected"
 
 test procvars-fail-2 {a missing include, a directive the reader does not read, a missing section} -body {
-    spit $tmp/inc.spice ".lib mc\n.param a = 1\n.include nothere.spice\n.endl mc\n"
-    spit $tmp/func.spice ".lib mc\n.func f(x) {2*x}\n.endl mc\n"
-    spit $tmp/open.spice ".lib mc\n.subckt s a b\nr1 a b 1\n.endl mc\n"
+    bicorner::util::write_file $tmp/inc.spice ".lib mc\n.param a = 1\n.include nothere.spice\n.endl mc\n"
+    bicorner::util::write_file $tmp/func.spice ".lib mc\n.func f(x) {2*x}\n.endl mc\n"
+    bicorner::util::write_file $tmp/open.spice ".lib mc\n.subckt s a b\nr1 a b 1\n.endl mc\n"
     list [fails {bicorner::procvars::read_section $tmp/inc.spice mc}] \
         [fails {bicorner::procvars::read_section $tmp/func.spice mc}] \
         [fails {bicorner::procvars::read_section $tmp/func.spice tt}] \
@@ -174,14 +158,14 @@ test procvars-fail-2 {a missing include, a directive the reader does not read, a
     "$tmp/func.spice: no section `.lib tt`" "$tmp/open.spice:2: .subckt s has no .ends"]
 
 test procvars-fail-3 {a cell missing from its netlist, and a cell without devices, fail} -body {
-    spit $tmp/empty.spice ".subckt empty_cell A Y\n.ends\n"
+    bicorner::util::write_file $tmp/empty.spice ".subckt empty_cell A Y\n.ends\n"
     list [fails {bicorner::procvars::cell_devices [list nocell $cases/procvars_cell.spice]}] \
         [fails {bicorner::procvars::cell_devices [list empty_cell $tmp/empty.spice]}]
 } -result [list "$cases/procvars_cell.spice: no .subckt nocell" "$tmp/empty.spice: .subckt empty_cell instantiates no device"]
 
-# --- ngspice's own draws --------------------------------------------------------------------
+# ngspice's own draws
 
-# Returns {N MEAN SD} of the numbers XS.
+# {N MEAN SD} of the numbers XS
 proc stats {xs} {
     set n [llength $xs]
     set mean [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
@@ -192,9 +176,9 @@ proc stats {xs} {
 
 
 test procvars-draws-1 {ngspice's draws of the small library agree with the reader's spreads (200 draws)} -body {
-    set text [bicorner::deck::fill [bicorner::procvars::slurp $cases/procvars_draws.sp test] \
+    set text [bicorner::deck::fill [bicorner::util::read_file $cases/procvars_draws.sp] \
         [dict create LIB $cases/procvars_lib.spice COUNT 200 BASE 1000] procvars_draws]
-    set r [bicorner::sim::run $text $tmp/draws -arcs draws]
+    set r [bicorner::session::run $text $tmp/draws -arcs draws]
     foreach k {len junction sheet well} { set $k {} }
     foreach d [dict get $r lines] {
         if {![dict exists $d k]} continue
@@ -214,7 +198,7 @@ test procvars-draws-1 {ngspice's draws of the small library agree with the reade
     lappend out [lsort -unique $junction] [llength $len]
 } -result {1 1 1 1 200}
 
-# --- the kit as installed -------------------------------------------------------------------
+# the kit as installed
 
 set ci [bicorner::spec::read [file join $::bicorner::root spec ci.spec]]
 
@@ -248,7 +232,7 @@ test procvars-kit-5 {step vars: writes vars.txt and vars.json, which reads back}
 } -body {
     lassign [split [bicorner::procvars::step_vars $ci] \n] txt json
     set d [bicorner::jsonio::read_file $json]
-    set text [bicorner::procvars::slurp $txt test]
+    set text [bicorner::util::read_file $txt]
     list [file tail $txt] [file tail $json] [dict get $d live] \
         [regexp -line {^  sw_polycd +1.5e-9 +libs.tech/combined/continuous/parameters_fet_tt.spice:19 } $text]
 } -cleanup {

@@ -1,8 +1,9 @@
-# release.test: the generated signoff configuration and the release check's verdict
+# Tests of tcl/release/release.tcl: the signoff configuration and the release verdict.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 namespace eval ::release_test {}
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -11,44 +12,37 @@ set tmp [file join [::tcltest::configure -tmpdir] release.[pid]]
 file mkdir $tmp
 testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]]}]
 
-# Returns the message of the error SCRIPT raises, or "no error".
-proc ::release_test::message {script} {
-    if {[catch {uplevel 1 $script} m]} { return $m }
-    return "no error"
-}
-
-# Returns a results dict with every step passed and signoff's last line SIGNOFF PASS.
+# every step passed and signoff's last line SIGNOFF PASS
 proc ::release_test::passed {} {
     return {config {pass {}} build {pass {}} signoff {pass {SIGNOFF PASS}} gate-constraints {pass {}} gate-paths {pass {}}
         gate-mapping {pass {}} gate-roundtrip {pass {}} pending {pass {}}}
 }
 
-# Returns the path of a file in the test's folder holding TEXT.
 proc ::release_test::file_of {name text} {
     set p [file join $::tmp $name]
-    set f [open $p w]; puts -nonewline $f $text; close $f
+    bicorner::util::write_file $p $text
     return $p
 }
 
-# --- nominal
+# nominal
 
 test release-nominal-1 {nominal reads the header's voltage and temperature, not a later cell's} -body {
     bicorner::release::nominal [file join $cases release_header.lib]
 } -result {1.9500000000 -40.000000000}
 
 test release-nominal-2 {a value that is no number fails naming the file and line 4} -body {
-    ::release_test::message { bicorner::release::nominal [file join $cases release_header_garbled.lib] }
+    fails { bicorner::release::nominal [file join $cases release_header_garbled.lib] }
 } -result "[file join $cases release_header_garbled.lib]:4: nom_voltage is not a number: \"nom_voltage : 1.8V;\""
 
 test release-nominal-3 {an attribute found only inside a cell group is missing from the header} -body {
-    ::release_test::message { bicorner::release::nominal [file join $cases release_header_novoltage.lib] }
+    fails { bicorner::release::nominal [file join $cases release_header_novoltage.lib] }
 } -result "[file join $cases release_header_novoltage.lib]: no nom_voltage before the first cell group"
 
 test release-nominal-4 {a missing Liberty fails naming it} -body {
-    string match "*/no_such.lib: cannot read: *" [::release_test::message { bicorner::release::nominal [file join $tmp no_such.lib] }]
+    string match "*/no_such.lib: cannot be read: *" [fails { bicorner::release::nominal [file join $tmp no_such.lib] }]
 } -result 1
 
-# --- signoff_config
+# signoff_config
 
 test release-config-1 {the release spec's configuration: six cells at the typical corner, 1.8 V and 25 C} -constraints kit -body {
     set text [bicorner::release::signoff_config [bicorner::spec::read [file join $root spec release.spec]]]
@@ -58,14 +52,14 @@ test release-config-1 {the release spec's configuration: six cells at the typica
 } -result {1 1 6}
 
 test release-config-2 {the committed signoff/release.toml is the generator's text} -constraints kit -body {
-    set f [open [file join $root signoff release.toml] r]; set committed [read $f]; close $f
+    set committed [bicorner::util::read_file [file join $root signoff release.toml]]
     expr {$committed eq [bicorner::release::signoff_config [bicorner::spec::read [file join $root spec release.spec]]]}
 } -result 1
 
 test release-config-3 {a library signoff has no kit for fails naming the spec} -constraints kit -body {
     set spec [bicorner::spec::read [file join $root spec ci.spec]]
     dict set spec library nokit_fd_sc
-    ::release_test::message { bicorner::release::signoff_config $spec }
+    fails { bicorner::release::signoff_config $spec }
 } -result "[file join $root spec ci.spec]: signoff names no kit for library nokit_fd_sc"
 
 test release-config-4 {the slow environment's corner carries its own Liberty's 1.6 V and 100 C} -constraints kit -body {
@@ -76,7 +70,7 @@ test release-config-4 {the slow environment's corner carries its own Liberty's 1
 vdd = 1.6
 temp = 100}}
 
-# --- read_results
+# read_results
 
 test release-results-1 {read_results of a good file: each step with its status and detail} -body {
     set r [bicorner::release::read_results [file join $cases release_results_good.txt]]
@@ -84,19 +78,19 @@ test release-results-1 {read_results of a good file: each step with its status a
 } -result {8 {pass {SIGNOFF PASS}} {pass {}}}
 
 test release-results-2 {a status other than pass or fail fails naming the file and line 2} -body {
-    ::release_test::message { bicorner::release::read_results [file join $cases release_results_garbled.txt] }
+    fails { bicorner::release::read_results [file join $cases release_results_garbled.txt] }
 } -result "[file join $cases release_results_garbled.txt]:2: a result is `STEP pass|fail DETAIL`: \"signoff passed SIGNOFF PASS\""
 
 test release-results-3 {an unknown step and a step given twice fail with their lines} -body {
-    list [::release_test::message { bicorner::release::read_results [::release_test::file_of r1 "build pass\ngate-timing pass\n"] }] \
-        [::release_test::message { bicorner::release::read_results [::release_test::file_of r2 "build pass\nbuild fail\n"] }]
+    list [fails { bicorner::release::read_results [::release_test::file_of r1 "build pass\ngate-timing pass\n"] }] \
+        [fails { bicorner::release::read_results [::release_test::file_of r2 "build pass\nbuild fail\n"] }]
 } -result [list "[file join $tmp r1]:2: unknown step \"gate-timing\"" "[file join $tmp r2]:2: step build is given twice"]
 
 test release-results-4 {a missing results file fails naming it} -body {
-    string match "*/no_such.txt: cannot read: *" [::release_test::message { bicorner::release::read_results [file join $tmp no_such.txt] }]
+    string match "*/no_such.txt: cannot be read: *" [fails { bicorner::release::read_results [file join $tmp no_such.txt] }]
 } -result 1
 
-# --- verdict
+# verdict
 
 test release-verdict-1 {every step passed, SIGNOFF PASS and an empty list: a release may be cut} -body {
     bicorner::release::verdict [::release_test::passed] 0
@@ -116,11 +110,11 @@ test release-verdict-4 {a failed gate and a step with no result each stop a rele
 } -result {0 {{gate-paths failed: worst 10.4% of 10%} {gate-roundtrip has no result}}}
 
 test release-verdict-5 {a row count that is no count fails} -body {
-    ::release_test::message { bicorner::release::verdict [::release_test::passed] -1 }
-} -result {verdict: row count "-1" is not a count}
+    fails { bicorner::release::verdict [::release_test::passed] -1 }
+} -result {row count "-1" is not a count}
 
 test release-check-1 {check: the good results with a list of three rows gives the refusal as an error} -body {
-    ::release_test::message { bicorner::release::check [file join $cases release_results_good.txt] [file join $cases pending_good.txt] }
+    fails { bicorner::release::check [file join $cases release_results_good.txt] [file join $cases pending_good.txt] }
 } -result "RELEASE MAY NOT BE CUT: signoff/pending holds 3 row(s)"
 
 test release-check-2 {check: the good results with an empty list may cut a release} -body {

@@ -1,20 +1,13 @@
-# Tests of tcl/rsm.tcl: model rows, the least-squares fit, prediction and the held-out bounds.
+# Tests of tcl/method/rsm.tcl.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::rsm_test {}
 
-# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
-proc fails {script} {
-    if {[catch {uplevel 1 $script} msg]} {
-        return $msg
-    }
-    return ""
-}
-
-# Returns the 9 points of the 2-variable spherical CCD at RADIUS: factorial, axial, centre.
+# the 9 points of the 2-variable spherical CCD at RADIUS: factorial, axial, centre
 proc ::rsm_test::ccd {radius} {
     set r [expr {$radius / sqrt(2.0)}]
     set m [expr {-$radius}]
@@ -22,13 +15,13 @@ proc ::rsm_test::ccd {radius} {
         [list $radius 0] [list $m 0] [list 0 $radius] [list 0 $m] {0 0}]
 }
 
-# Returns the hand surface 5 + 2 x1 - x2 + 0.5 x1^2 + 0.25 x1 x2 - x2^2 at X.
+# the hand surface 5 + 2 x1 - x2 + 0.5 x1^2 + 0.25 x1 x2 - x2^2 at X
 proc ::rsm_test::hand {x} {
     lassign $x x1 x2
     return [expr {5 + 2 * $x1 - $x2 + 0.5 * $x1 * $x1 + 0.25 * $x1 * $x2 - $x2 * $x2}]
 }
 
-# Returns the greatest absolute difference between the numbers of the equal-shaped lists U and V.
+# greatest absolute difference between the numbers of the equal-shaped lists U and V
 proc ::rsm_test::diff {u v} {
     set d 0.0
     foreach a [concat {*}$u] b [concat {*}$v] {
@@ -37,12 +30,12 @@ proc ::rsm_test::diff {u v} {
     return $d
 }
 
-# Returns a fit of k = 1 that predicts A + B x.
+# a fit of k = 1 that predicts A + B x
 proc ::rsm_test::line {a {b 0.0}} {
     return [dict create k 1 a $a b [list $b] B {{0.0}}]
 }
 
-# Returns {ok1 ok2} of FIT at the point {0} whose simulated value is Y.
+# {ok1 ok2} of FIT at the point {0} simulated at Y
 proc ::rsm_test::verdict {fit y range tol} {
     set h [bicorner::rsm::held_out $fit {{0}} [list $y] $range $tol]
     return [list [dict get $h ok1] [dict get $h ok2]]
@@ -67,7 +60,7 @@ test rsm-terms-3 {term counts} -body {
 
 test rsm-terms-4 {a garbled coordinate names its place} -body {
     fails {bicorner::rsm::terms {2 x3}}
-} -result {rsm: terms: coordinate 2: 'x3' is not a finite number}
+} -result {coordinate 2: 'x3' is not a finite number}
 
 # the hand case
 
@@ -96,11 +89,11 @@ test rsm-predict-1 {prediction off the design matches the formula} -body {
 
 test rsm-predict-2 {a point of the wrong length names both lengths} -body {
     fails {bicorner::rsm::predict $hand_fit {1 2 3}}
-} -result {rsm: predict: the point has 3 coordinates, the fit has 2}
+} -result {the point has 3 coordinates, the fit has 2}
 
 test rsm-predict-3 {a fit without B fails} -body {
     fails {bicorner::rsm::predict [dict remove $hand_fit B] {1 2}}
-} -result {rsm: predict: the fit has no B}
+} -result {the fit has no B}
 
 test rsm-fit-4 {a disturbed factorial point leaves a residual, the RMS of the fit's own errors} -body {
     # a stays 5: on this design the centre point alone sets the intercept
@@ -120,7 +113,7 @@ test rsm-fit-4 {a disturbed factorial point leaves a residual, the RMS of the fi
 
 test rsm-fit-5 {five points for six terms fail} -body {
     fails {bicorner::rsm::fit {{0 0} {1 0} {0 1} {-1 0} {0 -1}} {1 2 3 4 5}}
-} -result {rsm: fit: 5 points are too few for the 6 terms of a quadratic in 2 variables}
+} -result {5 points are too few for the 6 terms of a quadratic in 2 variables}
 
 test rsm-fit-6 {six points off a common conic fit the six terms exactly} -body {
     set points {{0 0} {1 0} {0 1} {-1 0} {0 -1} {1 1}}
@@ -131,12 +124,12 @@ test rsm-fit-6 {six points off a common conic fit the six terms exactly} -body {
 test rsm-fit-7 {points all on the line x2 = 2 x1 fail as rank-deficient at x2} -body {
     set points [lmap t {-2 -1.5 -1 -0.5 0 0.5 1 1.5 2} {list $t [expr {2 * $t}]}]
     fails {bicorner::rsm::fit $points [lmap x $points {::rsm_test::hand $x}]}
-} -match glob -result {rsm: fit: rank-deficient model matrix: the pivot of term x2 is *, below 1e-10 times the largest column norm *}
+} -match glob -result {rank-deficient model matrix: the pivot of term x2 is *, below 1e-10 times the largest column norm *}
 
 test rsm-fit-8 {a CCD at radius 1e-6 falls below the pivot limit at its squares} -body {
     set points [::rsm_test::ccd 1e-6]
     fails {bicorner::rsm::fit $points [lmap x $points {::rsm_test::hand $x}]}
-} -match glob -result {rsm: fit: rank-deficient model matrix: the pivot of term x1^2 is *}
+} -match glob -result {rank-deficient model matrix: the pivot of term x1^2 is *}
 
 test rsm-fit-9 {a CCD at radius 1e-4 stays above the pivot limit} -body {
     set points [::rsm_test::ccd 1e-4]
@@ -150,45 +143,45 @@ test rsm-fit-10 {a point of the wrong length names its index} -body {
     set points $design
     lset points 3 {1 2 3}
     fails {bicorner::rsm::fit $points {1 2 3 4 5 6 7 8 9}}
-} -result {rsm: fit: point 4 has 3 coordinates, point 1 has 2}
+} -result {point 4 has 3 coordinates, point 1 has 2}
 
 test rsm-fit-11 {a garbled coordinate names its point} -body {
     set points $design
     lset points 2 1 abc
     fails {bicorner::rsm::fit $points {1 2 3 4 5 6 7 8 9}}
-} -result {rsm: fit: point 3 coordinate 2: 'abc' is not a finite number}
+} -result {point 3 coordinate 2: 'abc' is not a finite number}
 
 test rsm-fit-12 {a garbled value names its point} -body {
     fails {bicorner::rsm::fit $design {1 2 3 4 5ps 6 7 8 9}}
-} -result {rsm: fit: point 5 value: '5ps' is not a finite number}
+} -result {point 5 value: '5ps' is not a finite number}
 
 test rsm-fit-13 {a value of NaN names its point} -body {
     fails {bicorner::rsm::fit $design {1 2 3 4 5 6 NaN 8 9}}
-} -result {rsm: fit: point 7 value: 'NaN' is not a finite number}
+} -result {point 7 value: 'NaN' is not a finite number}
 
 test rsm-fit-14 {a point that is not a list names its index} -body {
     set points $design
     lset points 1 "\{1 2"
     fails {bicorner::rsm::fit $points {1 2 3 4 5 6 7 8 9}}
-} -result {rsm: fit: point 2 is not a list}
+} -result {point 2 is not a list}
 
 test rsm-fit-15 {a value count that differs fails} -body {
     fails {bicorner::rsm::fit $design {1 2 3 4 5 6 7 8}}
-} -result {rsm: fit: 8 values for 9 points}
+} -result {8 values for 9 points}
 
 test rsm-fit-16 {no points fail} -body {
     fails {bicorner::rsm::fit {} {}}
-} -result {rsm: fit: no design points}
+} -result {no design points}
 
 # range
 
 test rsm-range-1 {the range in both orders} -body {
-    list [bicorner::rsm::range {98 102 100}] [bicorner::rsm::range {102 98 100}] [bicorner::rsm::range {7}]
+    list [bicorner::rsm::spread {98 102 100}] [bicorner::rsm::spread {102 98 100}] [bicorner::rsm::spread {7}]
 } -result {4.0 4.0 0.0}
 
 test rsm-range-2 {an empty list and a garbled value fail} -body {
-    list [fails {bicorner::rsm::range {}}] [fails {bicorner::rsm::range {1 2 -}}]
-} -result {{rsm: range: no values} {rsm: range: value 3: '-' is not a finite number}}
+    list [fails {bicorner::rsm::spread {}}] [fails {bicorner::rsm::spread {1 2 -}}]
+} -result {{no values} {value 3: '-' is not a finite number}}
 
 # held-out bounds: a setup end moving from 98 to 102 ps across the ball, fitted with a wrong slope
 
@@ -197,12 +190,12 @@ set setup_inside {{1.5 0.5} {-2.0 1.0} {0.5 -2.5} {2.5 1.0}}
 set setup_sim [lmap x $setup_inside {expr {100 + (2.0 / 3) * [lindex $x 0]}}]
 
 test rsm-held-1 {case 2: the setup end spans 4 ps over the design points} -body {
-    bicorner::rsm::range $setup_design
+    bicorner::rsm::spread $setup_design
 } -result 4.0
 
 test rsm-held-2 {case 2: the reversed slope passes the first bound and fails the second} -body {
     set f [bicorner::rsm::fit $design [lmap x $design {expr {100 - (2.0 / 3) * [lindex $x 0]}}]]
-    set h [bicorner::rsm::held_out $f $setup_inside $setup_sim [bicorner::rsm::range $setup_design] 0.25]
+    set h [bicorner::rsm::held_out $f $setup_inside $setup_sim [bicorner::rsm::spread $setup_design] 0.25]
     # errors 4/3 |x1|: 2, 2.67, 0.67, 3.33 ps; the last has the greatest ratio 3.33 / 5.08
     list [dict get $h ok1] [dict get $h ok2] [dict get $h bound2] [dict get $h worst_index] \
         [format %.4f [dict get $h worst_err]] [format %.4f [dict get $h bound1]]
@@ -210,19 +203,19 @@ test rsm-held-2 {case 2: the reversed slope passes the first bound and fails the
 
 test rsm-held-3 {case 2: the flat surface passes the first bound and fails the second} -body {
     set f [bicorner::rsm::fit $design [lrepeat 9 100]]
-    set h [bicorner::rsm::held_out $f $setup_inside $setup_sim [bicorner::rsm::range $setup_design] 0.25]
+    set h [bicorner::rsm::held_out $f $setup_inside $setup_sim [bicorner::rsm::spread $setup_design] 0.25]
     list [dict get $h ok1] [dict get $h ok2] [dict get $h bound2] [format %.4f [dict get $h max_err]]
 } -result {1 0 0.5 1.6667}
 
 test rsm-held-4 {case 2: a surface 0.49 ps off passes both bounds} -body {
     set f [bicorner::rsm::fit $design [lmap x $design {expr {100.49 + (2.0 / 3) * [lindex $x 0]}}]]
-    set h [bicorner::rsm::held_out $f $setup_inside $setup_sim [bicorner::rsm::range $setup_design] 0.25]
+    set h [bicorner::rsm::held_out $f $setup_inside $setup_sim [bicorner::rsm::spread $setup_design] 0.25]
     list [dict get $h ok1] [dict get $h ok2] [format %.6f [dict get $h max_err]]
 } -result {1 1 0.490000}
 
 test rsm-held-5 {case 2: a surface 0.51 ps off fails the second bound alone} -body {
     set f [bicorner::rsm::fit $design [lmap x $design {expr {100.51 + (2.0 / 3) * [lindex $x 0]}}]]
-    set h [bicorner::rsm::held_out $f $setup_inside $setup_sim [bicorner::rsm::range $setup_design] 0.25]
+    set h [bicorner::rsm::held_out $f $setup_inside $setup_sim [bicorner::rsm::spread $setup_design] 0.25]
     list [dict get $h ok1] [dict get $h ok2]
 } -result {1 0}
 
@@ -290,26 +283,26 @@ test rsm-worst-3 {equal ratios keep the first point in both orders} -body {
 
 test rsm-held-12 {no held-out points fail} -body {
     fails {bicorner::rsm::held_out [::rsm_test::line 100] {} {} 4 0.25}
-} -result {rsm: held_out: no held-out points}
+} -result {no held-out points}
 
 test rsm-held-13 {a value count that differs fails} -body {
     fails {bicorner::rsm::held_out [::rsm_test::line 100] {{0} {1}} {100} 4 0.25}
-} -result {rsm: held_out: 1 values for 2 points}
+} -result {1 values for 2 points}
 
 test rsm-held-14 {a point of the wrong length names its index} -body {
     fails {bicorner::rsm::held_out $hand_fit {{0 0} {1 2 3}} {5 5} 4 0.25}
-} -result {rsm: held_out: point 2 has 3 coordinates, the fit has 2}
+} -result {point 2 has 3 coordinates, the fit has 2}
 
 test rsm-held-15 {a garbled value names its point} -body {
     fails {bicorner::rsm::held_out [::rsm_test::line 100] {{0} {1} {2}} {100 100 x} 4 0.25}
-} -result {rsm: held_out: point 3 value: 'x' is not a finite number}
+} -result {point 3 value: 'x' is not a finite number}
 
 test rsm-held-16 {a garbled coordinate names its point} -body {
     fails {bicorner::rsm::held_out [::rsm_test::line 100] {{0} {?}} {100 100} 4 0.25}
-} -result {rsm: held_out: point 2 coordinate 1: '?' is not a finite number}
+} -result {point 2 coordinate 1: '?' is not a finite number}
 
 test rsm-held-17 {a negative range fails} -body {
     fails {bicorner::rsm::held_out [::rsm_test::line 100] {{0}} {100} -4 0.25}
-} -result {rsm: held_out: range -4.0 and tolerance 0.25 must not be negative}
+} -result {range -4.0 and tolerance 0.25 must not be negative}
 
 cleanupTests

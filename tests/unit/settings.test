@@ -1,24 +1,18 @@
+# Tests of tcl/gates/settings.tcl, the production settings against a fine reference.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 namespace eval ::settings_test {}
 
-# Returns the message of the error SCRIPT raises, or "no error".
-proc ::settings_test::message {script} {
-    if {[catch {uplevel 1 $script} m]} {
-        return $m
-    }
-    return "no error"
-}
-
-# Returns {ITEM PASS} of the worst of ITEMS.
+# {ITEM PASS} of the worst of ITEMS
 proc ::settings_test::worst {items} {
     set w [bicorner::settings::compare $items]
     return [list [dict get $w item] [dict get $w pass]]
 }
 
-# --- limits: a constraint end 0.5 ps; a delay or transition max(0.5%, 0.5 ps)
+# limits: a constraint end 0.5 ps; a delay or transition max(0.5%, 0.5 ps)
 
 test settings-end-1 {a constraint end 0.5 ps from the fine value passes} -body {
     ::settings_test::worst {{c D/rise/setup constraint 20.5e-12 20e-12}}
@@ -84,46 +78,46 @@ test settings-worst-5 {a 0.6 ps end is worse than a 0.9 ps delay at 200 ps, in e
         [::settings_test::worst {{c delay delay 200.9e-12 200e-12} {c end constraint 10.6e-12 10e-12}}]
 } -result {{end 0} {end 0}}
 
-# --- missing or garbled input fails
+# missing or garbled input fails
 
 test settings-input-1 {an empty list fails: nothing judged is no pass} -body {
-    ::settings_test::message { bicorner::settings::compare {} }
-} -result {settings check: no item to judge}
+    fails { bicorner::settings::compare {} }
+} -result {no item to judge}
 
 test settings-input-2 {a production value that is a bisection's status fails naming the item} -body {
-    ::settings_test::message {
+    fails {
         bicorner::settings::compare {{c a constraint 10e-12 10e-12} {dfrtp_2 {D rise/setup} constraint unbracketed 10e-12}}
     }
-} -result {settings check: dfrtp_2 D rise/setup: the production value "unbracketed" is not a number}
+} -result {dfrtp_2 D rise/setup: the production value: 'unbracketed' is not a finite number}
 
 test settings-input-3 {a fine value that is not a number fails naming the item} -body {
-    ::settings_test::message { bicorner::settings::compare {{dfrtp_2 {CLK cell_rise} delay 200e-12 nan}} }
-} -result {settings check: dfrtp_2 CLK cell_rise: the fine value "nan" is not a number}
+    fails { bicorner::settings::compare {{dfrtp_2 {CLK cell_rise} delay 200e-12 nan}} }
+} -result {dfrtp_2 CLK cell_rise: the fine value: 'nan' is not a finite number}
 
 test settings-input-4 {an empty value fails naming the item} -body {
-    ::settings_test::message { bicorner::settings::compare {{dfrtp_2 {CLK cell_fall} delay {} 200e-12}} }
-} -result {settings check: dfrtp_2 CLK cell_fall: the production value "" is not a number}
+    fails { bicorner::settings::compare {{dfrtp_2 {CLK cell_fall} delay {} 200e-12}} }
+} -result {dfrtp_2 CLK cell_fall: the production value: '' is not a finite number}
 
 test settings-input-5 {a missing fine value fails naming the item} -body {
-    ::settings_test::message { bicorner::settings::compare {{dfrtp_2 {D fall/hold} constraint 10e-12}} }
-} -result {settings check: dfrtp_2 D fall/hold: the fine value is missing}
+    fails { bicorner::settings::compare {{dfrtp_2 {D fall/hold} constraint 10e-12}} }
+} -result {dfrtp_2 D fall/hold: the fine value is missing}
 
 test settings-input-6 {missing values fail naming the item} -body {
-    ::settings_test::message { bicorner::settings::compare {{dfrtp_2 {D fall/hold} constraint}} }
-} -result {settings check: dfrtp_2 D fall/hold: the production value is missing}
+    fails { bicorner::settings::compare {{dfrtp_2 {D fall/hold} constraint}} }
+} -result {dfrtp_2 D fall/hold: the production value is missing}
 
 test settings-input-7 {an unknown kind of item fails} -body {
-    ::settings_test::message { bicorner::settings::compare {{c a pulse 10e-12 10e-12}} }
-} -result {settings check: unknown kind of item "pulse" (constraint or delay)}
+    fails { bicorner::settings::compare {{c a pulse 10e-12 10e-12}} }
+} -result {unknown kind of item "pulse" (constraint or delay)}
 
-# --- the table
+# the table
 
 test settings-table-1 {the table shows each item in ps with pass or MISSED, and an item without a value} -body {
     lmap l [lrange [bicorner::settings::table {{c a constraint 10.3e-12 10e-12} {c b constraint 11e-12 10e-12}
         {c d delay "not measured (-1)" 200e-12}}] 1 end] {regsub -all {\s+} $l " "}
 } -result {{c a 10.300 10.000 0.300 0.500 pass} {c b 11.000 10.000 1.000 0.500 MISSED} {c d not measured (-1) 200.000 - - MISSED (no value)}}
 
-# --- sessions
+# sessions
 
 test settings-transients-1 {transients: a bisection's count, two for its reference trials, one for a reference delay or a delay point} -body {
     bicorner::settings::transients {
@@ -154,7 +148,7 @@ test settings-apply-1 {the fine settings replace the options and the largest ste
 } -result {{trtol=1 reltol=1e-5} 1e-12 {trtol=1 reltol=1e-5} 200e-12 0}
 
 test settings-apply-2 {a setting other than options and tmax fails} -body {
-    ::settings_test::message { bicorner::settings::apply {options x} delay {tstep 1p} }
-} -result {settings check: unknown setting "tstep" (options or tmax)}
+    fails { bicorner::settings::apply {options x} delay {tstep 1p} }
+} -result {unknown setting "tstep" (options or tmax)}
 
 cleanupTests

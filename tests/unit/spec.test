@@ -1,4 +1,5 @@
 package require tcltest 2.5; namespace import ::tcltest::*; lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]; package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set cases [file join $root tests cases]
@@ -7,9 +8,8 @@ set release [file join $root spec release.spec]
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
 testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]]}]
 
-# Returns the path of a copy of spec/ci.spec in the test directory in which, for each pair
-# PATTERN NEW, the first line matching regexp PATTERN is replaced by NEW (several lines when
-# NEW holds newlines).
+# a copy of spec/ci.spec in the test directory in which, for each PATTERN NEW, the first line
+# matching regexp PATTERN is replaced by NEW (several lines when NEW holds newlines)
 proc variant {args} {
     set f [open $::ci r]
     set lines [split [read $f] \n]
@@ -17,14 +17,14 @@ proc variant {args} {
     foreach {pattern new} $args {
         set k [lsearch -regexp $lines $pattern]
         if {$k < 0} {
-            error "variant: no line of $::ci matches $pattern"
+            error "no line of $::ci matches $pattern"
         }
         set lines [lreplace $lines $k $k $new]
     }
     return [makeFile [join $lines \n] spec_variant.spec]
 }
 
-# Returns the error message of reading spec file PATH, or "read" when it reads.
+# the error of reading spec file PATH, or "read" when it reads
 proc read_error {path} {
     if {[catch {bicorner::spec::read $path} msg]} {
         return $msg
@@ -32,12 +32,10 @@ proc read_error {path} {
     return read
 }
 
-# Returns the value of KEY in the spec read from a ci.spec variant (PATTERN NEW).
 proc variant_value {pattern new key} {
     return [dict get [bicorner::spec::read [variant $pattern $new]] {*}$key]
 }
 
-# Returns the ids of the arcs of CELL in spec dict D.
 proc arc_ids {d cell} {
     set out {}
     foreach a [dict get $d cells $cell arcs] {
@@ -46,7 +44,6 @@ proc arc_ids {d cell} {
     return $out
 }
 
-# Returns the arc of CELL with ID in spec dict D.
 proc arc {d cell id} {
     foreach a [dict get $d cells $cell arcs] {
         if {[dict get $a id] eq $id} {
@@ -78,7 +75,7 @@ test spec-method-2 {method, screening, held_out and monte_carlo: an undefined en
         [read_error [variant {^monte_carlo} "monte_carlo -samples 200 -seed x"]] \
         [read_error [variant {^corners} "corners -cap 0 -jump 0.05 -shell_points 6"]] \
         [dict get [bicorner::spec::read [variant {^method} "# no search"]] method]
-} -match glob -result {{*spec_variant.spec:37: environment 'nokit' named by method is not defined} {*spec_variant.spec:37: method -z: 12 is outside the open range 0..10} {*spec_variant.spec:38: screening: option '-threshold_pct' is missing} {*spec_variant.spec:39: held_out -points: 0 is outside 1..1000} {*spec_variant.spec:40: monte_carlo -seed: 'x' is not an integer} {*spec_variant.spec:41: corners -cap: 0 is outside 1..64} {environments {} z 3.0}}
+} -match glob -result {{*spec_variant.spec:36: environment 'nokit' named by method is not defined} {*spec_variant.spec:36: method -z: 12 is outside the open range 0..10} {*spec_variant.spec:37: screening: option -threshold_pct is missing} {*spec_variant.spec:38: held_out -points: 0 is outside 1..1000} {*spec_variant.spec:39: monte_carlo -seed: 'x' is not an integer} {*spec_variant.spec:40: corners -cap: 0 is outside 1..64} {environments {} z 3.0}}
 
 test spec-ci-2 {ci.spec: numbers in seconds} -constraints kit -body {
     set d [bicorner::spec::read $ci]
@@ -108,7 +105,7 @@ test spec-ci-3 {ci.spec: cells, arcs and their lines} -constraints kit -body {
         [dict get [arc $d $c setup_hold.D.CLK] line] \
         [dict get [arc $d $c recovery_removal.RESET_B.CLK] pin] \
         [dict get [arc $d $c recovery_removal.RESET_B.CLK] related]
-} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} {setup_hold.D.CLK recovery_removal.RESET_B.CLK delay.CLK.Q delay.RESET_B.Q min_pulse_width.CLK min_pulse_width.RESET_B} {setup_hold.D.GATE_N delay.D.Q delay.GATE_N.Q min_pulse_width.GATE_N} {CLK D RESET_B} 18 clear {} {high low} 19 RESET_B CLK}
+} -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} {setup_hold.D.CLK recovery_removal.RESET_B.CLK delay.CLK.Q delay.RESET_B.Q min_pulse_width.CLK min_pulse_width.RESET_B} {setup_hold.D.GATE_N delay.D.Q delay.GATE_N.Q min_pulse_width.GATE_N} {CLK D RESET_B} 17 clear {} {high low} 18 RESET_B CLK}
 
 test spec-ci-4 {ci.spec: sha256 of the file's bytes, file and name} -constraints kit -body {
     package require sha256
@@ -211,7 +208,7 @@ test spec-error-9 {an arc command at top level is unknown} -constraints kit -bod
 
 test spec-error-10 {an error inside a cell body names the inner line} -constraints kit -body {
     read_error [file join $cases spec_inner.spec]
-} -result "[file join $cases spec_inner.spec]:15: delay: unknown option '-edge' (expected -to, -timing_type, -when)"
+} -result "[file join $cases spec_inner.spec]:15: delay: unknown option -edge (expected -to, -timing_type, -when)"
 
 test spec-error-11 {a top-level setting inside a cell body is unknown there} -constraints kit -body {
     read_error [file join $cases spec_top_in_cell.spec]
@@ -232,7 +229,7 @@ test spec-error-14 {PDK_ROOT unset} -constraints kit -setup {
     read_error $ci
 } -cleanup {
     set ::env(PDK_ROOT) $saved
-} -result "$ci:4: PDK_ROOT is not set, so kit 'sky130A' cannot be found"
+} -result "$ci:2: PDK_ROOT is not set, so kit 'sky130A' cannot be found"
 
 test spec-error-15 {each mandatory setting missing from the file fails naming it} -constraints kit -body {
     set out {}
@@ -247,7 +244,7 @@ test spec-error-15 {each mandatory setting missing from the file fails naming it
     lappend out [read_error [variant {^library} "# library left out"]]
     lappend out [read_error [variant {^kit} "# kit left out"]]
     string map [list [temporaryDirectory]/ "" $cases/ ""] $out
-} -result {{spec_variant.spec: mandatory setting 'build' is missing} {spec_variant.spec: mandatory setting 'bisection' is missing} {spec_variant.spec: mandatory setting 'reference_slews_ns' is missing} {spec_variant.spec: mandatory setting 'constraint_index_ns' is missing} {spec_variant.spec: mandatory setting 'environment' is missing (no environment is defined)} {spec_no_cell.spec: mandatory setting 'cell' is missing (no cell is defined)} {spec_variant.spec:7: environment typical comes before kit and library} {spec_variant.spec:5: library comes before kit}}
+} -result {{spec_variant.spec: mandatory setting 'build' is missing} {spec_variant.spec: mandatory setting 'bisection' is missing} {spec_variant.spec: mandatory setting 'reference_slews_ns' is missing} {spec_variant.spec: mandatory setting 'constraint_index_ns' is missing} {spec_variant.spec: mandatory setting 'environment' is missing (no environment is defined)} {spec_no_cell.spec: mandatory setting 'cell' is missing (no cell is defined)} {spec_variant.spec:5: environment typical comes before kit and library} {spec_variant.spec:3: library comes before kit}}
 
 # Limits: a value just inside and just past each.
 
@@ -257,34 +254,34 @@ test spec-limit-1 {pushout: 0 and 1 fail, 0.999 and 0.001 read} -constraints kit
         [read_error [variant {^pushout} {pushout -0.1}]] \
         [variant_value {^pushout} {pushout 0.999} pushout] \
         [variant_value {^pushout} {pushout 0.001} pushout]
-} -match glob -result {{*:9: pushout: 0 is outside the open range 0..1} {*:9: pushout: 1 is outside the open range 0..1} {*:9: pushout: -0.1 is outside the open range 0..1} 0.999 0.001}
+} -match glob -result {{*:7: pushout: 0 is outside the open range 0..1} {*:7: pushout: 1 is outside the open range 0..1} {*:7: pushout: -0.1 is outside the open range 0..1} 0.999 0.001}
 
 test spec-limit-2 {glitch_limit: 1 fails, 0.99 reads; a word is not a number} -constraints kit -body {
     list [read_error [variant {^glitch_limit} {glitch_limit 1.0}]] \
         [variant_value {^glitch_limit} {glitch_limit 0.99} glitch_limit] \
         [read_error [variant {^glitch_limit} {glitch_limit ten}]] \
         [read_error [variant {^glitch_limit} {glitch_limit 0x1}]]
-} -match glob -result {{*:10: glitch_limit: 1.0 is outside the open range 0..1} 0.99 {*:10: glitch_limit: 'ten' is not a number} {*:10: glitch_limit: '0x1' is not a number}}
+} -match glob -result {{*:8: glitch_limit: 1.0 is outside the open range 0..1} 0.99 {*:8: glitch_limit: 'ten' is not a finite number} {*:8: glitch_limit: '0x1' is not a finite number}}
 
 test spec-limit-3 {bisection -iterations: 64 and 1 read, 65 and 2.5 fail} -constraints kit -body {
     list [variant_value {^bisection} {bisection -tolerance_ps 0.25 -iterations 64} iterations] \
         [variant_value {^bisection} {bisection -tolerance_ps 0.25 -iterations 1} iterations] \
         [read_error [variant {^bisection} {bisection -tolerance_ps 0.25 -iterations 65}]] \
         [read_error [variant {^bisection} {bisection -tolerance_ps 0.25 -iterations 2.5}]]
-} -match glob -result {64 1 {*:11: bisection -iterations: 65 is outside 1..64} {*:11: bisection -iterations: '2.5' is not an integer}}
+} -match glob -result {64 1 {*:10: bisection -iterations: 65 is outside 1..64} {*:10: bisection -iterations: '2.5' is not an integer}}
 
 test spec-limit-4 {bisection -tolerance_ps: 0 and -0.25 fail, 1e-3 reads in seconds} -constraints kit -body {
     list [read_error [variant {^bisection} {bisection -tolerance_ps 0 -iterations 24}]] \
         [read_error [variant {^bisection} {bisection -tolerance_ps -0.25 -iterations 24}]] \
         [expr {[variant_value {^bisection} {bisection -tolerance_ps 1e-3 -iterations 24} tolerance] == 1e-15}]
-} -match glob -result {{*:11: bisection -tolerance_ps: 0 is not greater than 0} {*:11: bisection -tolerance_ps: -0.25 is not greater than 0} 1}
+} -match glob -result {{*:10: bisection -tolerance_ps: 0 is not greater than 0} {*:10: bisection -tolerance_ps: -0.25 is not greater than 0} 1}
 
 test spec-limit-5 {bisection: a missing, a repeated and an unknown option} -constraints kit -body {
     list [read_error [variant {^bisection} {bisection -tolerance_ps 0.25}]] \
         [read_error [variant {^bisection} {bisection -tolerance_ps 0.25 -iterations 24 -iterations 12}]] \
         [read_error [variant {^bisection} {bisection -tol 0.25 -iterations 24}]] \
         [read_error [variant {^bisection} {bisection -tolerance_ps 0.25 -iterations}]]
-} -match glob -result {{*:11: bisection: option '-iterations' is missing} {*:11: bisection: option '-iterations' is given twice} {*:11: bisection: unknown option '-tol' (expected -tolerance_ps, -iterations)} {*:11: bisection: option '-iterations' has no value}}
+} -match glob -result {{*:10: bisection: option -iterations is missing} {*:10: bisection: option -iterations is given twice} {*:10: bisection: unknown option -tol (expected -tolerance_ps, -iterations)} {*:10: bisection: option -iterations has no value}}
 
 test spec-limit-6 {constraint_index_ns: strictly increasing and positive} -constraints kit -body {
     list [read_error [variant {^constraint_index_ns} {constraint_index_ns {0.01 0.5 0.5}}]] \
@@ -293,7 +290,7 @@ test spec-limit-6 {constraint_index_ns: strictly increasing and positive} -const
         [read_error [variant {^constraint_index_ns} {constraint_index_ns {0.5}}]] \
         [read_error [variant {^constraint_index_ns} {constraint_index_ns {0.01 {0.5}1.5}}]] \
         [variant_value {^constraint_index_ns} {constraint_index_ns {0.01 0.02}} constraint_index]
-} -match glob -result {{*:14: constraint_index_ns: 0.5 does not increase on the value before it} {*:14: constraint_index_ns: 0.01 does not increase on the value before it} {*:14: constraint_index_ns: 0 is not greater than 0} {*:14: constraint_index_ns: expected a list of at least 2 values} {*:14: constraint_index_ns: expected a list of at least 2 values} {1e-11 2e-11}}
+} -match glob -result {{*:13: constraint_index_ns: 0.5 does not increase on the value before it} {*:13: constraint_index_ns: 0.01 does not increase on the value before it} {*:13: constraint_index_ns: 0 is not greater than 0} {*:13: constraint_index_ns: expected a list of at least 2 values} {*:13: constraint_index_ns: expected a list of at least 2 values} {1e-11 2e-11}}
 
 test spec-limit-7 {relaxed_floor_ns, reference_slews_ns, between_points and contour_points} -constraints kit -body {
     list [read_error [variant {^relaxed_floor_ns} {relaxed_floor_ns 0}]] \
@@ -304,31 +301,40 @@ test spec-limit-7 {relaxed_floor_ns, reference_slews_ns, between_points and cont
         [read_error [variant {^contour_points} {contour_points 0}]] \
         [variant_value {^contour_points} {contour_points 64} contour_points] \
         [read_error [variant {^contour_points} {contour_points 65}]]
-} -match glob -result {{*:12: relaxed_floor_ns: 0 is not greater than 0} 1 {*:13: reference_slews_ns: option '-constrained' is missing} {*:16: between_points -max_added: 65 is outside 0..64} 0 {*:17: contour_points: 0 is outside 1..64} 64 {*:17: contour_points: 65 is outside 1..64}}
+} -match glob -result {{*:11: relaxed_floor_ns: 0 is not greater than 0} 1 {*:12: reference_slews_ns: option -constrained is missing} {*:15: between_points -max_added: 65 is outside 0..64} 0 {*:16: contour_points: 0 is outside 1..64} 64 {*:16: contour_points: 65 is outside 1..64}}
+
+test spec-flatness-1 {reference_flatness: 0.005 in ci.spec and by default, 0.999 reads, 1 and 0 fail, a percentage is not a number} -constraints kit -body {
+    list [dict get [bicorner::spec::read $ci] reference_flatness] \
+        [variant_value {^reference_flatness} {# reference_flatness left out} reference_flatness] \
+        [variant_value {^reference_flatness} {reference_flatness 0.999} reference_flatness] \
+        [read_error [variant {^reference_flatness} {reference_flatness 1}]] \
+        [read_error [variant {^reference_flatness} {reference_flatness 0}]] \
+        [read_error [variant {^reference_flatness} {reference_flatness 0.5%}]]
+} -match glob -result {0.005 0.005 0.999 {*:9: reference_flatness: 1 is outside the open range 0..1} {*:9: reference_flatness: 0 is outside the open range 0..1} {*:9: reference_flatness: '0.5%' is not a finite number}}
 
 # Other checks of the reader.
 
 test spec-check-1 {a setting given twice names both lines} -constraints kit -body {
     read_error [variant {^pushout} "pushout 0.1\npushout 0.2"]
-} -match glob -result {*:10: pushout is set twice (first at line 9)}
+} -match glob -result {*:8: pushout is set twice (first at line 7)}
 
 test spec-check-2 {library and environment corner not in the kit} -constraints kit -body {
     list [read_error [variant {^library} {library nokit}]] \
         [read_error [variant {^environment} {environment typical -liberty nokit}]]
-} -match glob -result [list "*:5: library 'nokit' is not in kit sky130A (*/sky130A/libs.ref/nokit does not exist)" \
-    "*:7: environment 'typical': kit Liberty */sky130_fd_sc_hd/lib/sky130_fd_sc_hd__nokit.lib does not exist"]
+} -match glob -result [list "*:3: library 'nokit' is not in kit sky130A (*/sky130A/libs.ref/nokit does not exist)" \
+    "*:5: environment 'typical': kit Liberty */sky130_fd_sc_hd/lib/sky130_fd_sc_hd__nokit.lib does not exist"]
 
 test spec-check-3 {an environment before the library; one defined twice} -constraints kit -body {
     list [read_error [variant {^kit} "environment typical -liberty tt_025C_1v80\nkit sky130A"]] \
         [read_error [variant {^build} "environment typical -liberty tt_025C_1v80\nbuild typical"]]
-} -match glob -result {{*:4: environment typical comes before kit and library} {*:8: environment 'typical' is defined twice (first at line 7)}}
+} -match glob -result {{*:2: environment typical comes before kit and library} {*:6: environment 'typical' is defined twice (first at line 5)}}
 
 test spec-check-4 {netlist, delay_index and cell names} -constraints kit -body {
     list [variant_value {^netlist} {netlist extracted} netlist] \
         [read_error [variant {^netlist} {netlist spef}]] \
         [read_error [variant {^delay_index} {delay_index {0.1 0.2}}]] \
         [read_error [variant {^cell sky130_fd_sc_hd__dlxtn_1} "cell nokit__dlxtn_1 \{"]]
-} -match glob -result {extracted {*:6: netlist: 'spef' is neither plain nor extracted} {*:15: delay_index: '0.1 0.2' is not kit (the only index this release takes)} {*:27: cell 'nokit__dlxtn_1' is not a cell of library sky130_fd_sc_hd}}
+} -match glob -result {extracted {*:4: netlist: 'spef' is neither plain nor extracted} {*:14: delay_index: '0.1 0.2' is not kit (the only index this release takes)} {*:26: cell 'nokit__dlxtn_1' is not a cell of library sky130_fd_sc_hd}}
 
 test spec-check-5 {arc options checked inside the body, at the inner line} -constraints kit -body {
     list [read_error [variant {delay RESET_B} {    delay RESET_B -to Q -timing_type reset}]] \
@@ -337,20 +343,20 @@ test spec-check-5 {arc options checked inside the body, at the inner line} -cons
         [read_error [variant {setup_hold D -related CLK} {    setup_hold D -related CLK -side_states {{D 2}}}]] \
         [read_error [variant {setup_hold D -related CLK} {    setup_hold D -side_states {{SCE 1}}}]] \
         [read_error [variant {recovery_removal RESET_B} {    recovery_removal RESET_B -related CLK -when RESET_B}]]
-} -match glob -result {{*:22: delay -timing_type: 'reset' is not one of combinational, rising_edge, falling_edge, preset, clear} {*:23: min_pulse_width -levels: 'high' is given twice} {*:23: min_pulse_width -levels: 'rise' is neither high nor low} {*:19: setup_hold -side_states: level '2' of D is neither 0 nor 1} {*:19: setup_hold: option '-related' is missing} {*:20: recovery_removal: unknown option '-when' (expected -related)}}
+} -match glob -result {{*:21: delay -timing_type: 'reset' is not one of combinational, rising_edge, falling_edge, preset, clear} {*:22: min_pulse_width -levels: 'high' is given twice} {*:22: min_pulse_width -levels: 'rise' is neither high nor low} {*:18: setup_hold -side_states: level '2' of D is neither 0 nor 1} {*:18: setup_hold: option -related is missing} {*:19: recovery_removal: unknown option -when (expected -related)}}
 
 test spec-check-6 {an arc given twice in one cell names both lines} -constraints kit -body {
     read_error [variant {delay CLK -to Q} "    delay CLK -to Q\n    delay CLK -to Q -when RESET_B"]
-} -match glob -result {*:22: arc delay.CLK.Q is given twice in cell sky130_fd_sc_hd__dfrtp_2 (first at line 21)}
+} -match glob -result {*:21: arc delay.CLK.Q is given twice in cell sky130_fd_sc_hd__dfrtp_2 (first at line 20)}
 
 test spec-check-7 {a one-line cell body reports errors at the cell's line} -constraints kit -body {
     read_error [variant {^cell sky130_fd_sc_hd__dlxtn_1} "cell sky130_fd_sc_hd__dfrtp_1 {delay D -to Q -edge rise}\ncell sky130_fd_sc_hd__dlxtn_1 \{"]
-} -match glob -result {*:27: delay: unknown option '-edge' (expected -to, -timing_type, -when)}
+} -match glob -result {*:26: delay: unknown option -edge (expected -to, -timing_type, -when)}
 
 test spec-check-8 {no command substitution or variables: built-in commands are hidden} -constraints kit -body {
     list [read_error [variant {^pushout} {pushout [set x 0.2]}]] \
         [read_error [variant {^pushout} {pushout $x}]]
-} -match glob -result {{*:9: unknown command 'set'} {*:9: can't read "x": no such variable}}
+} -match glob -result {{*:7: unknown command 'set'} {*:7: can't read "x": no such variable}}
 
 test spec-check-9 {two commands on one line both apply} -constraints kit -body {
     set d [bicorner::spec::read [variant {^glitch_limit} {# glitch_limit below} \

@@ -2,6 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require bicorner
+source [file join [file dirname [info script]] common.tcl]
 namespace eval ::table_test {}
 
 # A 3x4 table of f(x1, x2) = x1^2 + 3*x1*x2 + x2^3 on the uneven grid
@@ -17,12 +18,12 @@ set T {
     values {{2.625 5 15 37} {7.125 11 24 49} {22.125 29 48 79}}
 }
 
-# Returns X rounded to 9 decimals, for comparing computed values.
+# rounded to 9 decimals for comparing
 proc ::table_test::r9 {x} {
     return [format %.9f $x]
 }
 
-# Returns the message of the error SCRIPT raises, or "no error".
+# the error of SCRIPT, "no error" when it succeeds
 proc ::table_test::message {script} {
     if {[catch {uplevel 1 $script} m]} {
         return $m
@@ -91,11 +92,11 @@ test table-1d-1 {1-D table: inside, at a point, both sides outside} -body {
 
 test table-1d-2 {1-D table takes one argument} -body {
     ::table_test::message {bicorner::table::lookup {index_1 {1 2} index_2 {} values {{1 2}}} 1 2}
-} -result {table: a 1-D table takes one argument, got 2}
+} -result {a 1-D table takes one argument, got 2}
 
 test table-2d-1 {2-D table needs two arguments} -body {
     ::table_test::message {bicorner::table::lookup $T 1}
-} -result {table: a 2-D table takes two arguments, got 1}
+} -result {a 2-D table takes two arguments, got 1}
 
 test table-single-1 {a single-point axis is constant along it} -body {
     # index_1 one point: the row along index_2 whatever x1; x2 = 1.5: 10 + 0.5 * 10 = 15
@@ -111,27 +112,27 @@ test table-single-2 {a single-point index_2 is constant along it} -body {
 
 test table-order-1 {an index_1 that is not strictly increasing fails} -body {
     ::table_test::message {bicorner::table::lookup {index_1 {1 2 2} index_2 {1 2} values {{1 2} {3 4} {5 6}}} 1 1}
-} -result {table: index_1 is not strictly increasing: 2 then 2}
+} -result {index_1 is not strictly increasing: 2 then 2}
 
 test table-order-2 {a decreasing index_2 fails} -body {
     ::table_test::message {bicorner::table::lookup {index_1 {1 2} index_2 {3 2 1} values {{1 2 3} {4 5 6}}} 1 1}
-} -result {table: index_2 is not strictly increasing: 3 then 2}
+} -result {index_2 is not strictly increasing: 3 then 2}
 
 test table-shape-1 {rows of values for another index_1 length fail} -body {
     ::table_test::message {bicorner::table::lookup {index_1 {1 2 3} index_2 {1 2} values {{1 2} {3 4}}} 1 1}
-} -result {table: 2 rows of values for 3 index_1 points}
+} -result {2 rows of values for 3 index_1 points}
 
 test table-shape-2 {a short row fails} -body {
     ::table_test::message {bicorner::table::lookup {index_1 {1 2} index_2 {1 2} values {{1 2} {3}}} 1 1}
-} -result {table: values row 2 has 1 entries for 2 index points}
+} -result {values row 2 has 1 entries for 2 index points}
 
 test table-shape-3 {a value that is not a number fails} -body {
     ::table_test::message {bicorner::table::lookup {index_1 {1 2} index_2 {} values {{1 abc}}} 1}
-} -result {table: 1-D values entry 'abc' is not a number}
+} -result {1-D values entry 'abc' is not a number}
 
 test table-shape-4 {a table without values fails} -body {
     ::table_test::message {bicorner::table::lookup {index_1 {1 2} index_2 {}} 1}
-} -result {table: no values in the table}
+} -result {no values in the table}
 
 test table-bracket-1 {bracket: interval and fraction inside, at points, outside} -body {
     lmap x {1 1.5 2 3 4 0 6} {bicorner::table::bracket {1 2 4} $x}
@@ -139,11 +140,11 @@ test table-bracket-1 {bracket: interval and fraction inside, at points, outside}
 
 test table-bracket-2 {bracket: one point, and an argument that is not a number} -body {
     list [bicorner::table::bracket {3} 7] [::table_test::message {bicorner::table::bracket {1 2} x}]
-} -result {{0 0.0} {table: 'x' is not a number}}
+} -result {{0 0.0} {'x' is not a number}}
 
 test table-bracket-3 {bracket: empty index fails} -body {
     ::table_test::message {bicorner::table::bracket {} 1}
-} -result {table: index is empty}
+} -result {index is empty}
 
 namespace delete ::table_test
 cleanupTests

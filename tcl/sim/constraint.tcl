@@ -1,0 +1,1072 @@
+# The setup, hold, recovery and removal benches, and the refinement of their tables. Every end is
+# found by a bisection inside ngspice's control loop, one slew pair at a time, and each table then
+# gains index points where bilinear interpolation misses a direct bisection at a cell's centre.
+
+namespace eval ::bicorner::constraint {
+    namespace path {::bicorner ::bicorner::bench ::bicorner::cellsim}
+    # least half width (ps) of a bracket around a table's prediction
+    variable warm_floor 1.0
+    # a constraint table's cell is split when its centre error passes this share of the bound:
+    # in a cell bent like a square root (small slews) the worst error lies near the quarter
+    # point, about 1.2 times the centre's
+    variable split_share 0.8
+    # outward moves a warm bisection bracket may make before its end is unbracketed
+    variable grow_moves 8
+
+    # A flip-flop's setup_hold bench opens with a preamble pulse of the related pin that loads
+    # the stored state. Its first ramp starts 100 ps in, after a quiet start from the operating
+    # point, and the pulse holds its level 400 ps between its ramps. The side pins move to their
+    # measured levels 300 ps into that level, once the state is loaded and 100 ps before the
+    # pulse ends.
+    variable preamble_start 100.0
+    variable preamble_width 400.0
+    variable side_switch 300.0
+    # a trial's earliest data edge lies 200 ps plus half a related ramp after the preamble's
+    # last ramp, or after the start, so that the cell is at rest when the trial begins
+    variable quiet 200.0
+    # the side pins' transition (s) is short, 10 ps, because they move inside the preamble, away
+    # from every measured edge
+    variable side_edge 10e-12
+    # a transient runs 3 reference delays past the related edge, and a generous 4 ns (in ps)
+    # while no reference delay is known yet
+    variable settle_unknown 4000.0
+    # Bisection brackets start 1 ps past the skews at which a pulse of full-swing ramps first fits
+    # (ts + th > Tc), so that the pulse's ramps never meet. A contour point's bracket starts 1 ps
+    # below the setup end, and the contour's first hold skew lies 2 ps past the fit at the setup
+    # end, so that this low end still fits by 1 ps. All three are integers: they are written
+    # into the control loop as they are.
+    variable fit_margin 1
+    variable below_setup 1
+    variable contour_margin 2
+    # a capture's delay is measured from 1 ps before the related ramp begins
+    variable td_lead 1.0
+}
+
+# Stimulus plan of a constraint arc at one slew pair, timeline in ps. R is the relaxed skew and
+# REF the reference delay (s), {} while it is being measured. The related edge of each trial sits
+# at $tk, which `trial` sets from the trial's own skews. A data edge never lies less than `base`
+# from the start, and the transient stops `tail` after the last data edge that the trial moves
+# after the related edge.
+proc ::bicorner::constraint::constraint_timeline {ctx arc trel tcon R {ref {}}} {
+    variable preamble_start
+    variable preamble_width
+    variable side_switch
+    variable quiet
+    variable settle_unknown
+    set cell [dict get $ctx cell]
+    set class [cell_class $cell]
+    lassign [closing_edge $cell] rpin redge
+    set rl0 [expr {$redge eq "rise" ? 0 : 1}]
+    set Tr [full_ramp $ctx $trel $redge]
+    set Tc [full_ramp $ctx $tcon rise]
+    set Tcf [full_ramp $ctx $tcon fall]
+    set Rp [expr {$R * 1e12}]
+    set Trp [expr {$Tr * 1e12}]
+    set Tcp [expr {max($Tc, $Tcf) * 1e12}]
+    if {$class eq "ff" && [dict get $arc kind] eq "setup_hold"} {
+        # A recovery_removal arc gets no preamble. Its asserted pin holds the state from the
+        # operating point on, as a long reset does, whereas a preamble leaves dfrtp_2's master
+        # feedback stack floating near 1 V, which moved its removal end by more than 30 ps.
+        set tpre [expr {$preamble_start + $Trp / 2.0}]
+        set tfall [expr {$tpre + $preamble_width + $Trp}]
+        set pre [list [list $tpre $Trp] [list $tfall $Trp]]
+        set base [expr {ceil($tfall + $Trp + $quiet + $Tcp / 2.0)}]
+        set tsw [expr {$tpre + $Trp / 2.0 + $side_switch}]
+    } else {
+        set pre {}
+        set tsw {}
+        set base [expr {ceil($quiet + $Tcp / 2.0 + $Trp / 2.0)}]
+    }
+    set settle [expr {$ref eq "" ? $settle_unknown : 3.0 * $ref * 1e12}]
+    set tail [expr {ceil($Tcp / 2.0 + $Trp / 2.0 + $settle + 300.0)}]
+    return [dict create rpin $rpin redge $redge rl0 $rl0 Tr $Trp Tc $Tcp \
+        Tc_rise [expr {$Tc * 1e12}] Tc_fall [expr {$Tcf * 1e12}] R [format %.2f $Rp] \
+        tclk {$tk} base $base tail $tail pre $pre class $class tsw $tsw]
+}
+
+# Control lines of one trial, leaving set variables `ok` (1 pass, 0 fail) and `dmeas`. EDGES are
+# the constrained pin's edge times (ps expressions). On a constraint timeline (key base) LEAD and
+# TAIL (ps expressions) are how far the trial's data edges reach before and after the related
+# edge. The related edge is placed at base + LEAD, and the transient ends the timeline's tail
+# after the later of the related edge and its last data edge.
+proc ::bicorner::constraint::trial {ctx tl pin level0 edges crit {lead 0} {tail 0}} {
+    set vec pwc
+    set lv $level0
+    set fe {}
+    foreach e $edges {
+        lappend fe [list $e [dict get $tl Tc_[dir $lv]]]
+        set lv [expr {1 - $lv}]
+    }
+
+    # related edge and stop time
+    set lines {}
+    if {[dict exists $tl base]} {
+        set base [dict get $tl base]
+        lappend lines "  let tkv = $base + ($lead)" "  if tkv lt $base" "    let tkv = $base" "  end" \
+            {  set tk = "$&tkv"}
+        set redges [concat [dict get $tl pre] [list [list {$tk} [dict get $tl Tr]]]]
+        lappend lines [control_pwl $ctx pwk [dict get $tl rl0] $redges] "  alter @[src [dict get $tl rpin]]\[pwl\] = pwk"
+        # levels are read 1 ps before the end, because the printed stop time may round past the
+        # last point
+        lappend lines "  let tsv = $tail" "  if tsv lt 0" "    let tsv = 0" "  end" \
+            "  let tsv = (\$tk + tsv + [dict get $tl tail]) * 1e-12" {  set tss = "$&tsv"} \
+            {  let tsv = tsv - 1e-12} {  set tse = "$&tsv"}
+        set tstop {$tss}
+        set tmeas {$tse}
+    } else {
+        set tstop [dict get $tl tstop]
+        set tmeas $tstop
+    }
+
+    lappend lines [control_pwl $ctx $vec $level0 $fe]
+    lappend lines "  alter @[src $pin]\[pwl\] = $vec"
+    lappend lines "  [tran_line $ctx [dict get $ctx tstep] $tstop]"
+    lappend lines {*}[criterion $ctx $tl $pin $level0 $edges $crit $tmeas]
+    lappend lines {  set ok = "$&bc_ok"} {  set dmeas = "$&bc_d"}
+    return [join $lines \n]
+}
+
+# Criterion lines of a trial, setting bc_ok and bc_d, by kind:
+#   capture  related edge to output within $dlim, and the output at its new level at the end
+#   follow   data edge to output within $dlim, and the output at its new level at the end
+#   stay     the output within the glitch limit of its level from a time on (a ps expression)
+#   final    the output at its new level at the end
+proc ::bicorner::constraint::criterion {ctx tl pin level0 edges crit tstop} {
+    variable td_lead
+    set cell [dict get $ctx cell]
+    set vdd [dict get $ctx vdd]
+    set g [expr {[dict get $ctx spec glitch_limit] * $vdd}]
+    lassign [dict get $crit output] out olevel0
+    set olevel1 [expr {1 - $olevel0}]
+    set oedge [dir $olevel0]
+    set vout [vth $ctx output_threshold_pct $oedge]
+    if {[string index $tstop 0] ne "\$"} { set tstop "${tstop}p" }
+    set lines {}
+    switch -- [dict get $crit kind] {
+        capture {
+            set redge [dict get $tl redge]
+            set vrel [vth $ctx input_threshold_pct $redge]
+            if {[dict exists $crit td]} {
+                set td "[format %.2f [dict get $crit td]]p"
+            } elseif {[string is double -strict [dict get $tl tclk]]} {
+                set td "[format %.2f [expr {[dict get $tl tclk] - [dict get $tl Tr] / 2.0 - $td_lead}]]p"
+            } else {
+                lappend lines "  let tdv = ([dict get $tl tclk] - [format %.2f [expr {[dict get $tl Tr] / 2.0 + $td_lead}]]) * 1e-12" \
+                    {  set tds = "$&tdv"}
+                set td {$tds}
+            }
+            lappend lines "  let bc_d = -1" \
+                "  meas tran bc_d trig v([dict get $tl rpin]) val=$vrel [dict get $tl redge]=1 td=$td targ v($out) val=$vout $oedge=1 td=$td"
+            set ql [expr {$olevel1 * $vdd}]
+            lappend lines "  let bc_qe = -1" "  meas tran bc_qe find v($out) at=$tstop" \
+                "  let bc_ok = (bc_d gt 0) and (bc_d le \$dlim) and (abs(bc_qe - $ql) le $g)"
+            if {[dict exists $crit keep] && [dict get $crit keep]} {
+                # the output keeps its new level, within the glitch limit, from when it first
+                # enters that band to the end
+                set band [expr {$olevel1 ? $ql - $g : $ql + $g}]
+                lappend lines "  let bc_kt = -1" \
+                    "  meas tran bc_kt when v($out)=$band $oedge=1 td=$td" \
+                    "  let bc_kf = abs(bc_kt) + 1e-12" {  set kfs = "$&bc_kf"} \
+                    "  let bc_km = -1" "  meas tran bc_km [expr {$olevel1 ? "min" : "max"}] v($out) from=\$kfs to=$tstop" \
+                    "  let bc_ok = bc_ok and (bc_kt gt 0) and (bc_km gt -1) and (abs(bc_km - $ql) le $g + 1e-6)"
+            }
+        }
+        follow {
+            set cedge [dir $level0]
+            set vin [vth $ctx input_threshold_pct $cedge]
+            lappend lines "  let bc_d = -1" \
+                "  meas tran bc_d trig v($pin) val=$vin $cedge=1 targ v($out) val=$vout $oedge=1"
+            set ql [expr {$olevel1 * $vdd}]
+            lappend lines "  let bc_qe = -1" "  meas tran bc_qe find v($out) at=$tstop" \
+                "  let bc_ok = (bc_d gt 0) and (bc_d le \$dlim) and (abs(bc_qe - $ql) le $g)"
+        }
+        stay {
+            # the output must hold level `hold` (0/1) from time `from` (ps expression) to the end
+            set hl [expr {[dict get $crit hold] * $vdd}]
+            lappend lines "  let bc_tf = ([dict get $crit from]) * 1e-12" {  set tfs = "$&bc_tf"} \
+                "  let bc_d = -1" "  let bc_qmin = -1" "  let bc_qmax = -1" \
+                "  meas tran bc_qmin min v($out) from=\$tfs to=$tstop" \
+                "  meas tran bc_qmax max v($out) from=\$tfs to=$tstop" \
+                "  let bc_ok = (bc_qmin gt -1) and (abs(bc_qmin - $hl) le $g) and (abs(bc_qmax - $hl) le $g)"
+        }
+        final {
+            # the output ends within the glitch limit of its new level
+            set ql [expr {(1 - $olevel0) * $vdd}]
+            lappend lines "  let bc_d = 0" "  let bc_qe = -1" "  meas tran bc_qe find v($out) at=$tstop" \
+                "  let bc_ok = (abs(bc_qe - $ql) le $g)"
+        }
+        default { error "unknown criterion [dict get $crit kind]" }
+    }
+    return $lines
+}
+
+# The bisection block (decks/constraint.sp) of variable VAR over [LO, HI] ps. GROW {LOMIN HIMAX
+# STEP} lets a bracket that does not bracket move outward within [LOMIN, HIMAX] by a doubling
+# step, at most grow_moves times. Without it the bracket is fixed.
+proc ::bicorner::constraint::bisection {ctx id var lo hi trial save {lopass unbracketed} {k0 0} {grow {}}} {
+    variable grow_moves
+    set tol [format %.4f [expr {[dict get $ctx spec tolerance] * 1e12}]]
+    set kmax [expr {[dict get $ctx spec iterations] + 1}]
+    if {[llength $grow]} {
+        lassign $grow lomin himax step
+        set gmax $grow_moves
+    } else {
+        lassign [list $lo $hi 0] lomin himax step
+        set gmax 0
+    }
+    return [deck::fill [deck::template constraint] [dict create ARC $id VAR $var \
+        LO [num_or_var $lo] HI [num_or_var $hi] TOL $tol KMAX $kmax TRIAL $trial SAVE $save LOPASS $lopass K0 $k0 \
+        LOMIN [num_or_var $lomin] HIMAX [num_or_var $himax] STEP [num_or_var $step] GROWMAX $gmax] constraint.sp]
+}
+
+# a number to 0.01 (ps), or a control-language variable reference as it is
+proc ::bicorner::constraint::num_or_var {v} {
+    if {[string index $v 0] eq "\$"} { return $v }
+    return [format %.2f $v]
+}
+
+# the constrained pin's edges (ps expressions) at setup skew TS and hold skew TH, each a number
+# or "$x"
+proc ::bicorner::constraint::pulse_edges {tl ts th} {
+    set tclk [dict get $tl tclk]
+    return [list "$tclk - ($ts)" "$tclk + ($th)"]
+}
+
+# the relaxed skew (s): both full ramps plus twice the reference delay REF (s), never less than
+# the spec's floor
+proc ::bicorner::constraint::relaxed {ctx trel tcon ref} {
+    set cell [dict get $ctx cell]
+    lassign [closing_edge $cell] rpin redge
+    set r [expr {[full_ramp $ctx $tcon rise] + [full_ramp $ctx $trel $redge] + 2.0 * $ref}]
+    return [expr {max($r, [dict get $ctx spec relaxed_floor])}]
+}
+
+# Control lines of one constraint arc at one slew pair (I of the related transition, J of the
+# constrained one): reference delays at R and 1.5 R and their flatness check, both ends of each
+# polarity, and CONTOUR contour points between them. Status ids read ARC/POL/I.J/END, END being
+# setup, hold, recovery, removal, ref or contour.K.
+#   -mode all|refs     refs runs the reference delays alone
+#   -warm {POL/END {LO HI}}  brackets (ps) such ends start from, moving outward when they do not
+#                      bracket
+#   -want {POL/END ...}  only those ends and their polarities' references (all when empty)
+#   -ref S             the reference delay expected, which sets how long a transient runs
+#   -known {POL/refSFX BCDICT}  reference lines an earlier session printed at this pair and
+#                      relaxed skew, whose values are used instead of running those trials again
+proc ::bicorner::constraint::constraint_pair {ctx arc i j trel tcon R contour args} {
+    variable side_edge
+    variable fit_margin
+    variable below_setup
+    variable contour_margin
+    set cell [dict get $ctx cell]
+    set o [dict merge {mode all warm {} want {} ref {} known {}} \
+        [util::options "[dict get $cell name] [dict get $arc id]" $args {mode warm want ref known}]]
+    set mode [dict get $o mode]
+    set warm [dict get $o warm]
+    set want [dict get $o want]
+    set kind [dict get $arc kind]
+    set pin [dict get $arc pin]
+
+    set tl [constraint_timeline $ctx $arc $trel $tcon $R [dict get $o ref]]
+    set Rp [dict get $tl R]
+    set Tc [dict get $tl Tc]
+    set tclk [dict get $tl tclk]
+    set p [dict get $ctx spec pushout]
+    set flatness [dict get $ctx spec reference_flatness]
+    lassign [state_output $cell] out inv
+    set lines [list "* ==== [dict get $arc id] slew pair $i.$j: related [dict get $tl rpin] [ps $trel] ps, constrained $pin [ps $tcon] ps, relaxed $Rp ps"]
+    set lo_edge [format %.2f [expr {$Tc - $Rp + $fit_margin}]]
+
+    if {$kind eq "setup_hold"} {
+        set pols {rise fall}
+    } else {
+        # the asynchronous pin's release edge is its only constrained edge
+        set act [async_state $cell $pin]
+        set pols [list [expr {[dict get [async_pins $cell] $pin] ? "rise" : "fall"}]]
+    }
+    set states [expr {$kind eq "setup_hold" && [dict get $tl class] eq "ff" ? [arc_states $ctx $arc] : [list {}]}]
+    set multi [expr {[llength $states] > 1}]
+    set plist {}
+    foreach state $states k [util::range [llength $states]] { foreach pol $pols { lappend plist [list $pol $state $k] } }
+    set all_ends [expr {$kind eq "setup_hold" ? {setup hold} : {recovery removal}}]
+
+    foreach item $plist {
+        lassign $item pol state k
+        set run_ends [expr {[llength $want] ? [lmap e $all_ends {expr {"$pol/$e" in $want ? $e : [continue]}}] : $all_ends}]
+        if {$contour > 0} { set run_ends $all_ends }
+        if {![llength $run_ends]} continue
+        set sfx [expr {$multi ? ".s$k" : ""}]
+        set base "[dict get $arc id]/$pol/$i.$j"
+        set l0 [expr {$pol eq "rise" ? 0 : 1}]
+        set lp $l0
+        set pre_edges {}
+
+        # stimulus and criterion
+        if {$kind eq "setup_hold" && [dict get $tl class] eq "ff"} {
+            set plan [ff_plan $ctx $arc $state $pol]
+            set ol0 [expr {[dict get $plan q0] ^ $inv}]
+            set crit_s [dict create kind [dict get $plan kind] output [list $out $ol0]]
+            if {[dict get $plan kind] eq "stay"} {
+                dict set crit_s hold $ol0
+                dict set crit_s from "$tclk - [expr {[dict get $tl Tr] / 2.0}]"
+            }
+            # side pins: levels at the preamble's edge, then the main levels while the clock is high
+            set lp [dict get $plan pre $pin]
+            if {$lp != $l0} { set pre_edges [list [dict get $tl tsw]] }
+            # every side pin is set in each block: an earlier block may have moved it
+            dict for {sp sv} [dict get $plan main] {
+                set pv [dict get $plan pre $sp]
+                set e [expr {$pv == $sv ? {} : [list [list [expr {[dict get $tl tsw] * 1e-12}] $side_edge]]}]
+                lappend lines "alter @[src $sp]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $pv $e]] \]"
+            }
+            set ref_edges [concat $pre_edges [pulse_edges $tl $Rp $Rp]]
+            set ref2_edges [concat $pre_edges [pulse_edges $tl [expr {1.5 * $Rp}] [expr {1.5 * $Rp}]]]
+        } elseif {$kind eq "setup_hold" && [dict get $tl class] eq "clock_gate"} {
+            # enabling (the enable pulses high): the clock edge reaches the gated clock within
+            # the push-out, which then keeps its level; disabling: the gated clock stays low
+            set ol0 0
+            if {$l0 == 0} {
+                set crit_s [dict create kind capture output [list $out 0] keep 1]
+            } else {
+                set crit_s [dict create kind stay output [list $out 0] hold 0 \
+                    from "$tclk - [expr {[dict get $tl Tr] / 2.0}]"]
+            }
+            set ref_edges [pulse_edges $tl $Rp $Rp]
+            set ref2_edges [pulse_edges $tl [expr {1.5 * $Rp}] [expr {1.5 * $Rp}]]
+        } elseif {$kind eq "setup_hold"} {
+            set ol0 [expr {$l0 ^ $inv}]
+            set crit_s [dict create kind follow output [list $out $ol0]]
+            set ref_edges [pulse_edges $tl $Rp $Rp]
+            set ref2_edges [pulse_edges $tl [expr {1.5 * $Rp}] [expr {1.5 * $Rp}]]
+        } else {
+            set ol0 [expr {$act ^ $inv}]
+            set crit_s [dict create kind capture output [list $out $ol0]]
+            set ref_edges [list "$tclk - $Rp"]
+            set ref2_edges [list "$tclk - [expr {1.5 * $Rp}]"]
+        }
+
+        # reference delays
+        set R15 [expr {1.5 * $Rp}]
+        if {$mode eq "refs"} {
+            lappend lines "set dlim = 1" [trial $ctx $tl $pin $lp $ref_edges $crit_s $Rp] {set ref1 = "$dmeas"} \
+                "echo \"BC arc=$base/ref0$sfx status=measured value=\$ref1 relaxed=$Rp unit=s\""
+            continue
+        }
+        # the references a session at this pair and relaxed skew has measured are not run again
+        set known {}
+        if {[dict exists $o known $pol/ref$sfx]} { set known [dict get $o known $pol/ref$sfx] }
+        set refs [list $ctx $tl $pin $lp $ref_edges $ref2_edges $crit_s $Rp $R15 $known]
+        if {[dict get $crit_s kind] eq "stay"} {
+            # no delay to refer to: the output must hold at relaxed and at 1.5 x relaxed
+            lappend lines {*}[reference_lines {*}$refs {ok1 ok2} {holds holds15} ok]
+            lappend lines \
+                "echo \"BC arc=$base/ref$sfx status=measured value=0 holds=\$ok1 holds15=\$ok2 relaxed=$Rp reused=[llength $known] unit=s\"" \
+                {set flat = 0} {set ref1 = 0} {set ref2 = 0} \
+                {if $ok1 eq 1} {  if $ok2 eq 1} {    set flat = 1} {  end} {end} \
+                {if $flat eq 1}
+        } else {
+            lappend lines {*}[reference_lines {*}$refs {ref1 ref2} {value value15} dmeas]
+            lappend lines \
+                {let rel = abs($ref2 - $ref1) / abs($ref1)} {set relv = "$&rel"} \
+                "echo \"BC arc=$base/ref$sfx status=measured value=\$ref1 value15=\$ref2 flat=\$relv relaxed=$Rp reused=[llength $known] unit=s\"" \
+                "let dl = \$ref1 * [expr {1.0 + $p}]" {set dlim = "$&dl"} \
+                {set flat = 0} \
+                {if $ref1 gt 0} \
+                "  if \$relv le $flatness" {    set flat = 1} {  end} {end} \
+                {if $flat eq 1}
+        }
+
+        # ends, when the reference is flat
+        if {$kind eq "setup_hold"} {
+            set crit_h [expr {[dict get $tl class] in {ff clock_gate} ? $crit_s :
+                [dict create kind stay output [list $out $ol0] hold [expr {1 - $ol0}] from "$tclk + \$x - [expr {$Tc / 2.0}]"]}]
+            if {"setup" in $run_ends} {
+                lassign [bracket $warm $pol/setup $lo_edge $Rp] slo shi sgrow
+                # a cold bracket's high end is the relaxed trial that passed above: it is not run again
+                set sk [expr {$shi == $Rp ? 1 : 0}]
+                lappend lines [bisection $ctx $base/setup$sfx ts $slo $shi \
+                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} $Rp]] $crit_s {$x} 0] \
+                    s_$pol unbracketed $sk $sgrow]
+            }
+            if {"hold" in $run_ends} {
+                lassign [bracket $warm $pol/hold $lo_edge $Rp] hlo hhi hgrow
+                set hk [expr {$hhi == $Rp && $crit_h eq $crit_s ? 1 : 0}]
+                lappend lines [bisection $ctx $base/hold$sfx th $hlo $hhi \
+                    [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl $Rp {$x}]] $crit_h $Rp {$x}] \
+                    h_$pol unbracketed $hk $hgrow]
+            }
+            if {$contour > 0} {
+                lappend lines "if \$s_${pol}_ok eq 1" "if \$h_${pol}_ok eq 1"
+                # contour hold skews from the hold end, or from where a pulse of full-swing ramps
+                # at the setup end first fits (ts + th > Tc), up to relaxed
+                lappend lines "let th0v = $Tc - \$s_$pol + $contour_margin" "if th0v lt \$h_$pol" "  let th0v = \$h_$pol" {end} \
+                    {set th0 = "$&th0v"} "echo \"BC arc=$base/contour$sfx/start status=measured value=\$th0 unit=ps\""
+                for {set k 1} {$k <= $contour} {incr k} {
+                    lappend lines "let thv = \$th0 + ($Rp - \$th0) * [format %.6f [expr {($k / ($contour + 1.0)) ** 2}]]" {set thk = "$&thv"} \
+                        "let lov = \$s_$pol - $below_setup" "let lo2 = $Tc - \$thk + $fit_margin" \
+                        {if lo2 gt lov} {  let lov = lo2} {end} {set clo = "$&lov"} \
+                        [bisection $ctx $base/contour.$k$sfx ts {$clo} $Rp \
+                            [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} {$thk}]] $crit_s {$x} {$thk}] c_$k ramp_bound] \
+                        "echo \"BC arc=$base/contour.$k$sfx/th status=measured value=\$thk unit=ps\""
+                }
+                lappend lines "end" "end"
+            }
+        } else {
+            set crit_r [dict create kind stay output [list $out $ol0] hold $ol0 \
+                from "$tclk - [expr {[dict get $tl Tr] / 2.0}]"]
+            if {"recovery" in $run_ends} {
+                lassign [bracket $warm $pol/recovery [expr {-$Rp}] $Rp] rlo rhi rgrow
+                lappend lines [bisection $ctx $base/recovery ts $rlo $rhi \
+                    [trial $ctx $tl $pin $l0 [list "$tclk - (\$x)"] $crit_s {$x} {-($x)}] r_$pol unbracketed \
+                    [expr {$rhi == $Rp ? 1 : 0}] $rgrow]
+            }
+            if {"removal" in $run_ends} {
+                lassign [bracket $warm $pol/removal [expr {-$Rp}] $Rp] mlo mhi mgrow
+                lappend lines [bisection $ctx $base/removal th $mlo $mhi \
+                    [trial $ctx $tl $pin $l0 [list "$tclk + (\$x)"] $crit_r {-($x)} {$x}] m_$pol unbracketed 0 $mgrow]
+            }
+        }
+
+        lappend lines "else"
+        foreach e $run_ends {
+            lappend lines "  echo \"BC arc=$base/$e$sfx status=unflat value=0 ref=\$ref1 ref15=\$ref2\""
+        }
+        lappend lines "end"
+    }
+    return [join $lines \n]
+}
+
+# The two reference trials, at relaxed (R) and at 1.5 x relaxed (R15), leave their results (set
+# variable FROM of each) in the set variables VARS. With KNOWN, an earlier session's reference
+# line, its fields KEYS are used and no trial is run.
+proc ::bicorner::constraint::reference_lines {ctx tl pin lp edges edges15 crit R R15 known vars keys from} {
+    lassign $vars v1 v2
+    lassign $keys k1 k2
+    if {[llength $known]} {
+        return [list "set dlim = 1" "set $v1 = [dict get $known $k1]" "set $v2 = [dict get $known $k2]"]
+    }
+    return [list "set dlim = 1" \
+        [trial $ctx $tl $pin $lp $edges $crit $R] "set $v1 = \"\$$from\"" \
+        [trial $ctx $tl $pin $lp $edges15 $crit $R15] "set $v2 = \"\$$from\""]
+}
+
+# {LO HI GROW} (ps): the warm bracket WARM gives for KEY (POL/END), clipped to the cold one [LO, HI]
+# and free to move outward within it by GROW {LO HI WIDTH}, else the cold one and no GROW
+proc ::bicorner::constraint::bracket {warm key lo hi} {
+    if {![dict exists $warm $key]} { return [list $lo $hi {}] }
+    lassign [dict get $warm $key] wlo whi
+    set wlo [expr {max($wlo, $lo)}]
+    set whi [expr {min($whi, $hi)}]
+    if {!($wlo < $whi)} { return [list $lo $hi {}] }
+    return [list [format %.2f $wlo] [format %.2f $whi] [list $lo $hi [format %.2f [expr {$whi - $wlo}]]]]
+}
+
+# side levels {PIN level}: asynchronous pins inactive, and for a recovery_removal arc the
+# next_state inputs at levels that capture the level opposite to the asynchronous action
+proc ::bicorner::constraint::constraint_levels {ctx arc} {
+    set cell [dict get $ctx cell]
+    set levels [async_pins $cell]
+    if {[dict get $arc kind] eq "recovery_removal"} {
+        set pin [dict get $arc pin]
+        set act [async_state $cell $pin]
+        dict set levels $pin [expr {1 - [dict get $levels $pin]}]
+        set a [data_levels $cell [expr {1 - $act}]]
+        set levels [dict merge $levels $a]
+    }
+    return $levels
+}
+
+# {I J} of the reference slews in the constraint index, or {} when they are not index values
+proc ::bicorner::constraint::reference_pair {spec} {
+    set idx [dict get $spec constraint_index]
+    set i [lsearch -exact -real $idx [dict get $spec reference_slews related]]
+    set j [lsearch -exact -real $idx [dict get $spec reference_slews constrained]]
+    if {$i < 0 || $j < 0} { return {} }
+    return [list $i $j]
+}
+
+# constraint part
+
+# Each Liberty table of a constraint arc (one polarity and end) refines on its own index. The
+# spec's starting grid and its cell centres are measured for every table. A table whose bilinear
+# interpolation then misses a centre by more than split_share of max(5%, 2 ps) gains index points
+# where it bends, and only its own end is simulated there. Away from the starting grid a
+# bisection starts from a bracket around the table's prediction and moves it outward when it does
+# not bracket.
+
+# {RESULTS N}, RESULTS {"TREL TCON" {relaxed R ref REF ends {POL/END BCDICT}}} and N the
+# transients. Each job is {PAIR WANT WARM REF KNOWN}: the ends POL/END to run (all when empty),
+# warm brackets {POL/END {LO HI}} (ps), the reference delay (s) and the reference lines measured
+# there before {POL/refSFX BCDICT}. A job without a reference delay first measures it in a
+# reference session at a generous skew. CONTOUR names the pair whose contour is taken, or {}, and
+# RSCALE multiplies the relaxed skew.
+proc ::bicorner::constraint::run_pairs {ctx arc jobs rundir tag cache contour {rscale 1}} {
+    set spec [dict get $ctx spec]
+    set name [dict get $ctx cell name]
+    set id [dict get $arc id]
+    set levels [constraint::constraint_levels $ctx $arc]
+    set pols [constraint::polarities $ctx $arc]
+    set sfx [bench::state_suffixes $ctx $arc]
+    set n 0
+
+    # reference delays where none is known
+    set need {}
+    foreach job $jobs {
+        lassign $job p want warm ref known
+        if {$ref eq "" && $p ni $need} { lappend need $p }
+    }
+    set refs {}
+    if {[llength $need]} {
+        lassign [reference_delays $ctx $arc $need $rundir/$id.$tag.ref $cache "$name $id reference delays"] refs m
+        incr n $m
+    }
+
+    # the bisections, about 8 ends a session
+    set blocks {}
+    set k 0
+    set out {}
+    foreach job $jobs {
+        lassign $job p want warm ref known
+        lassign $p trel tcon
+        if {$ref eq ""} { set ref [dict get $refs $p] }
+        set R [expr {$rscale * [constraint::relaxed $ctx $trel $tcon $ref]}]
+        # references measured at another relaxed skew do not serve
+        set known [dict filter $known script {key l} {expr {[dict exists $l relaxed] &&
+            [dict get $l relaxed] eq [format %.2f [expr {$R * 1e12}]]}}]
+        set nc [expr {[dict get $arc kind] eq "setup_hold" && $p eq $contour ? [dict get $spec contour_points] : 0}]
+        if {$nc} { set want {} }
+        set block [constraint::constraint_pair $ctx $arc p$k "" $trel $tcon $R $nc -warm $warm -want $want -ref $ref -known $known]
+        set run {}
+        foreach pol $pols {
+            foreach e [constraint::ends $arc] {
+                if {![llength $want] || "$pol/$e" in $want} { lappend run $pol/$e }
+            }
+        }
+        set ids {}
+        foreach pe $run {
+            lassign [split $pe /] pol e
+            foreach x $sfx { lappend ids $id/$pol/p$k./$e$x }
+        }
+        lappend blocks [list $block $ids]
+        dict set out $p [dict create relaxed $R ref $ref label p$k. run $run]
+        incr k
+    }
+    set res [by_arc [session_chunks $ctx $rundir/$id.$tag $cache "$name $id" $levels [pack_blocks $blocks 8]]]
+
+    # transients and ends
+    dict for {key l} $res {
+        if {[dict exists $l count]} { incr n [dict get $l count] }
+        # a reference line: two trials unless an earlier session's were reused
+        if {[dict exists $l reused] && ![dict get $l reused]} { incr n 2 }
+    }
+    dict for {p d} $out {
+        set lab [dict get $d label]
+        set ends {}
+        dict for {key l} $res {
+            set re [format {^%s/(\w+)/%s/(.+)$} [regsub -all {\.} $id {\.}] [regsub -all {\.} $lab {\.}]]
+            if {[regexp $re $key -> pol rest]} { dict set ends $pol/$rest $l }
+        }
+        # several side states: each end is the larger of theirs, with a value only when all have one
+        if {[llength $sfx] > 1} {
+            foreach pe [dict get $d run] {
+                dict set ends $pe [larger_end [lmap x $sfx {dict get $ends $pe$x}]]
+            }
+        }
+        dict set out $p ends $ends
+        dict unset out $p run
+    }
+    return [list $out $n]
+}
+
+# {REFS N}, REFS {PAIR REF} the reference delay (s) at each of PAIRS and N the transients. A
+# reference is the greatest over the arc's polarities and side states, taken at the relaxed skew
+# of a 2 ns delay, four pairs a session in RUNDIR.*.
+proc ::bicorner::constraint::reference_delays {ctx arc pairs rundir cache title} {
+    set id [dict get $arc id]
+    set pols [constraint::polarities $ctx $arc]
+    set sfx [bench::state_suffixes $ctx $arc]
+    set chunks {}
+    set k 0
+    foreach part [split_list $pairs 4] {
+        set ctl {}
+        set ids {}
+        foreach p $part {
+            lassign $p trel tcon
+            set R0 [constraint::relaxed $ctx $trel $tcon 2e-9]
+            lappend ctl [constraint::constraint_pair $ctx $arc p$k "" $trel $tcon $R0 0 -mode refs]
+            foreach pol $pols { foreach x $sfx { lappend ids $id/$pol/p$k./ref0$x } }
+            incr k
+        }
+        lappend chunks [list $ctl $ids]
+    }
+
+    set ref0 [by_arc [session_chunks $ctx $rundir $cache $title [constraint::constraint_levels $ctx $arc] $chunks]]
+
+    set refs {}
+    set k 0
+    foreach p $pairs {
+        set ref 0
+        foreach pol $pols { foreach x $sfx { set ref [expr {max($ref, [dict get $ref0 $id/$pol/p$k./ref0$x value])}] } }
+        if {$ref <= 0} { set ref 2e-9 }
+        dict set refs $p $ref
+        incr k
+    }
+    return [list $refs [expr {[llength $pairs] * [llength $pols] * [llength $sfx]}]]
+}
+
+# The status line of an end over side states: the first that gave no value when any did not
+# converge (the entry then has none), else the greatest.
+proc ::bicorner::constraint::larger_end {lines} {
+    set m [lindex $lines 0]
+    foreach l [lrange $lines 1 end] {
+        if {[dict get $m status] ne "converged"} break
+        if {[dict get $l status] ne "converged" || [dict get $l value] > [dict get $m value]} { set m $l }
+    }
+    return $m
+}
+
+# the value (s) of end POL/END at pair P, or {} when it was not run there or gave none
+proc ::bicorner::constraint::end_value {results p pol end} {
+    if {![dict exists $results $p ends $pol/$end]} { return {} }
+    set l [dict get $results $p ends $pol/$end]
+    if {[dict get $l status] ne "converged"} { return {} }
+    return [expr {[dict get $l value] * 1e-12}]
+}
+
+# {index_1 index_2 values} (s) of one end on IDX1 x IDX2, or {} when an entry has no value
+proc ::bicorner::constraint::end_table {results idx1 idx2 pol end} {
+    set vals {}
+    foreach t $idx1 {
+        set row {}
+        foreach c $idx2 {
+            set v [end_value $results [list $t $c] $pol $end]
+            if {$v eq ""} { return {} }
+            lappend row $v
+        }
+        lappend vals $row
+    }
+    return [dict create index_1 $idx1 index_2 $idx2 values $vals]
+}
+
+# {POINT RATIO} at each of POINTS where the end has a value, the ratio |bilinear on IDX1 x IDX2 -
+# direct| / max(5%, 2 ps), and empty when the table has an entry short of a value
+proc ::bicorner::constraint::end_ratios {results idx1 idx2 pol end points} {
+    set tab [end_table $results $idx1 $idx2 $pol $end]
+    if {$tab eq ""} { return {} }
+    set out {}
+    foreach p $points {
+        set dv [end_value $results $p $pol $end]
+        if {$dv eq ""} continue
+        lassign $p t c
+        dict set out $p [expr {abs([table::lookup $tab $t $c] - $dv) / [constraints_gate::limit $dv]}]
+    }
+    return $out
+}
+
+# 0 for an empty dict
+proc ::bicorner::constraint::max_ratio {d} {
+    set m 0.0
+    dict for {k v} $d { if {$v > $m} { set m $v } }
+    return $m
+}
+
+# {ESTIMATE WIDTH} (ps) of table TAB (s) at (T, C). The estimate is bilinear interpolation plus
+# the bend that the index points next to the cell show along each axis (second divided
+# differences), and a table with fewer than 3 points on an axis shows no bend along it. The half
+# width is the larger of FLOOR and 0.6 times that bend. It may fall short, since a bracket that
+# misses only moves outward at the cost of a trial or two.
+proc ::bicorner::constraint::predict {tab t c floor} {
+    set est [expr {[table::lookup $tab $t $c] * 1e12}]
+    set bend 0.0
+    set bendabs 0.0
+    foreach axis {1 2} x [list $t $c] {
+        set idx [dict get $tab index_$axis]
+        set m [llength $idx]
+        if {$m < 3} continue
+        set i [lindex [table::bracket $idx $x] 0]
+        set a [expr {$i >= 1 ? $i - 1 : 0}]
+        set xs [lrange $idx $a [expr {$a + 2}]]
+        # along this axis at the other coordinate
+        set fs {}
+        foreach xk $xs {
+            lappend fs [expr {($axis == 1 ? [table::lookup $tab $xk $c] : [table::lookup $tab $t $xk]) * 1e12}]
+        }
+        lassign $xs x0 x1 x2
+        lassign $fs f0 f1 f2
+        set d2 [expr {2.0 * ($f0 / (($x0 - $x1) * ($x0 - $x2)) + $f1 / (($x1 - $x0) * ($x1 - $x2)) +
+            $f2 / (($x2 - $x0) * ($x2 - $x1)))}]
+        set lo [lindex $idx $i]
+        set hi [lindex $idx [expr {$i + 1}]]
+        set b [expr {0.5 * $d2 * ($x - $lo) * ($x - $hi)}]
+        set bend [expr {$bend + $b}]
+        set bendabs [expr {$bendabs + abs($b)}]
+    }
+    return [list [expr {$est + $bend}] [expr {max($floor, 0.6 * $bendabs)}]]
+}
+
+# the reference delay (s) expected at PAIR, bilinear in REFS {PAIR REF} of the starting grid
+# IDX x IDX, or {} when one is missing
+proc ::bicorner::constraint::expected_ref {refs idx pair} {
+    set vals {}
+    foreach t $idx {
+        set row {}
+        foreach c $idx {
+            if {![dict exists $refs [list $t $c]]} { return {} }
+            lappend row [dict get $refs [list $t $c]]
+        }
+        lappend vals $row
+    }
+    lassign $pair t c
+    return [table::lookup [dict create index_1 $idx index_2 $idx values $vals] $t $c]
+}
+
+# {RESULTS N}, RESULTS with the ends WANTS {PAIR {POL/END ...}} measured and merged in, and N the
+# transients. INDICES {POL/END {IDX1 IDX2}} are the tables' current indices, and an end whose table
+# has every value starts from a bracket around its prediction there. REFS and REFIDX give the
+# expected reference delay of a new pair. Ends whose warm bracket or expected reference did not
+# serve (unbracketed, unflat) run again cold, and ends that still do not bracket run at twice the
+# relaxed skew. CONTOUR as run_pairs takes it.
+proc ::bicorner::constraint::measure {ctx arc wants rundir tag cache contour results indices refs refidx} {
+    variable warm_floor
+    if {![dict size $wants]} { return [list $results 0] }
+    set jobs {}
+    dict for {p want} $wants {
+        set ref {}
+        if {[dict exists $results $p ref]} {
+            set ref [dict get $results $p ref]
+        } elseif {[llength $refidx]} {
+            set ref [expected_ref $refs $refidx $p]
+        }
+        set warm {}
+        foreach pe $want {
+            if {![dict exists $indices $pe]} continue
+            lassign [split $pe /] pol end
+            lassign [dict get $indices $pe] idx1 idx2
+            set tab [end_table $results $idx1 $idx2 $pol $end]
+            if {$tab eq ""} continue
+            lassign [predict $tab {*}$p $warm_floor] est w
+            dict set warm $pe [list [expr {$est - $w}] [expr {$est + $w}]]
+        }
+        set known {}
+        if {[dict exists $results $p ends]} {
+            dict for {key l} [dict get $results $p ends] {
+                if {[regexp {^\w+/ref(\.s\d+)?$} $key] && [dict get $l status] eq "measured"} { dict set known $key $l }
+            }
+        }
+        lappend jobs [list $p $want $warm $ref $known]
+    }
+
+    lassign [run_pairs $ctx $arc $jobs $rundir $tag $cache $contour] more n
+    set retry [retry_jobs $more $wants {unbracketed unflat}]
+    if {[llength $retry]} {
+        lassign [run_pairs $ctx $arc $retry $rundir ${tag}cold $cache {}] again m
+        incr n $m
+        set more [merge_converged $more $again]
+    }
+
+    # An end that still does not bracket may lie where a pulse of full-swing ramps cannot reach
+    # at the relaxed skew (ts + th > the constrained ramp), and a reference that still moves by
+    # more than the spec's reference flatness from relaxed to 1.5 x relaxed was taken too close.
+    # Those ends run once more at twice the relaxed skew.
+    set wide [retry_jobs $more $wants {unbracketed unflat}]
+    if {[llength $wide]} {
+        lassign [run_pairs $ctx $arc $wide $rundir ${tag}wide $cache {} 2] again m
+        incr n $m
+        set more [merge_converged $more $again]
+    }
+    return [list [merge_results $results $more] $n]
+}
+
+# Cold jobs {PAIR WANT {} {}} for the ends of WANTS whose status in MORE is one of STATUSES. Only
+# constraint ends (POL/setup, POL/hold, POL/recovery, POL/removal) run again, and a contour point
+# that does not bracket stays as it is.
+proc ::bicorner::constraint::retry_jobs {more wants statuses} {
+    set jobs {}
+    dict for {p want} $wants {
+        set again {}
+        foreach pe [expr {[llength $want] ? $want : [dict keys [dict get $more $p ends]]}] {
+            if {![regexp {^\w+/(setup|hold|recovery|removal)$} $pe]} continue
+            if {[dict exists $more $p ends $pe] && [dict get $more $p ends $pe status] in $statuses} { lappend again $pe }
+        }
+        if {[llength $again]} { lappend jobs [list $p $again {} {}] }
+    }
+    return $jobs
+}
+
+# an end of AGAIN replaces MORE's only when it converged and MORE's did not
+proc ::bicorner::constraint::merge_converged {more again} {
+    dict for {p d} $again {
+        dict for {pe l} [dict get $d ends] {
+            if {[dict get $l status] eq "converged" && (![dict exists $more $p ends $pe] ||
+                    [dict get $more $p ends $pe status] ne "converged")} {
+                dict set more $p ends $pe $l
+            }
+        }
+    }
+    return $more
+}
+
+# end by end, a pair keeping its first relaxed skew and reference
+proc ::bicorner::constraint::merge_results {results more} {
+    dict for {p d} $more {
+        if {![dict exists $results $p]} {
+            dict set results $p $d
+            continue
+        }
+        dict for {pe l} [dict get $d ends] { dict set results $p ends $pe $l }
+    }
+    return $results
+}
+
+# The part dict of a cell's constraint arcs: per arc its Liberty tables, each on its own refined
+# index with every entry's status and the direct value at each centre of its final index, and
+# the contours at the reference slews. A table gains at most between_points
+# -constraint_max_added index points a side, or the cell's own count.
+proc ::bicorner::constraint::constraint_part {ctx rundir cache {only {}}} {
+    variable split_share
+    set ctx [with_options $ctx constraint]
+    set spec [dict get $ctx spec]
+    set cell [dict get $ctx cell]
+    set name [dict get $cell name]
+    set refpair [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]]
+    set budget [dict get $spec between_points constraint_max_added]
+    if {[dict exists $spec cells $name constraint_max_added]} { set budget [dict get $spec cells $name constraint_max_added] }
+    set arcs {}
+    set contours {}
+    set transients 0
+    set ends 0
+    foreach arc [dict get $spec cells $name arcs] {
+        set kind [dict get $arc kind]
+        if {$kind ni {setup_hold recovery_removal}} continue
+        if {[llength $only] && [dict get $arc id] ni $only} continue
+        set idx0 [dict get $spec constraint_index]
+        set keys {}
+        foreach {ttype table pol end} [constraint::table_map $ctx $arc] { lappend keys $pol/$end }
+        set indices {}
+        set added {}
+        foreach pe $keys {
+            dict set indices $pe [list $idx0 $idx0]
+            dict set added $pe {0 0}
+        }
+
+        # the starting grid and the reference slews (contour) from cold brackets
+        set wants {}
+        foreach p [grid_points $idx0 $idx0] { dict set wants $p {} }
+        if {![dict exists $wants $refpair]} { dict set wants $refpair {} }
+        lassign [measure $ctx $arc $wants $rundir r0 $cache $refpair {} {} {} {}] results n
+        incr transients $n
+        set refs {}
+        foreach p [grid_points $idx0 $idx0] { dict set refs $p [dict get $results $p ref] }
+
+        # the starting grid's centres, every end from a bracket around its prediction
+        set wants {}
+        foreach p [centres $idx0 $idx0] { dict set wants $p $keys }
+        lassign [measure $ctx $arc $wants $rundir r0c $cache {} $results $indices $refs $idx0] results n
+        incr transients $n
+
+        set round 0
+        while 1 {
+            # each table whose centres miss: the edge midpoints of its missed cells tell which
+            # axis bends there
+            set probes {}
+            set missed {}
+            foreach pe $keys {
+                lassign [split $pe /] pol end
+                lassign [dict get $indices $pe] idx1 idx2
+                lassign [dict get $added $pe] a1 a2
+                if {$a1 >= $budget && $a2 >= $budget} continue
+                set cells {}
+                dict for {p r} [end_ratios $results $idx1 $idx2 $pol $end [centres $idx1 $idx2]] {
+                    if {$r <= $split_share} continue
+                    lassign $p t c
+                    lassign [table::bracket $idx1 $t] i
+                    lassign [table::bracket $idx2 $c] j
+                    set e1 [list [list $t [lindex $idx2 $j]] [list $t [lindex $idx2 $j+1]]]
+                    set e2 [list [list [lindex $idx1 $i] $c] [list [lindex $idx1 $i+1] $c]]
+                    lappend cells [list $r $t $c $e1 $e2]
+                    foreach q [concat $e1 $e2] {
+                        if {![dict exists $results $q ends $pe]} { dict lappend probes $q $pe }
+                    }
+                }
+                if {[llength $cells]} { dict set missed $pe [lsort -real -decreasing -index 0 $cells] }
+            }
+            if {![dict size $missed]} break
+            incr round
+            set probes [dict map {q l} $probes {lsort -unique $l}]
+            lassign [measure $ctx $arc $probes $rundir r${round}e $cache {} $results $indices $refs $idx0] results n
+            incr transients $n
+
+            # the axis whose edge midpoints miss is split (both when both miss, or when neither
+            # does and only the cross term is left)
+            set wants {}
+            set grew 0
+            set before $indices
+            dict for {pe cells} $missed {
+                lassign [split $pe /] pol end
+                lassign [dict get $indices $pe] idx1 idx2
+                lassign [dict get $added $pe] a1 a2
+                set new1 {}
+                set new2 {}
+                foreach cl $cells {
+                    lassign $cl r t c e1 e2
+                    set r1 [max_ratio [end_ratios $results $idx1 $idx2 $pol $end $e1]]
+                    set r2 [max_ratio [end_ratios $results $idx1 $idx2 $pol $end $e2]]
+                    if {($r1 > $split_share || $r2 <= $split_share) && $a1 + [llength $new1] < $budget && $t ni $new1} { lappend new1 $t }
+                    if {($r2 > $split_share || $r1 <= $split_share) && $a2 + [llength $new2] < $budget && $c ni $new2} { lappend new2 $c }
+                }
+                if {![llength $new1] && ![llength $new2]} continue
+                set grew 1
+                set idx1 [lsort -real [concat $idx1 $new1]]
+                set idx2 [lsort -real [concat $idx2 $new2]]
+                dict set indices $pe [list $idx1 $idx2]
+                dict set added $pe [list [expr {$a1 + [llength $new1]}] [expr {$a2 + [llength $new2]}]]
+                foreach q [concat [grid_points $idx1 $idx2] [centres $idx1 $idx2]] {
+                    if {![dict exists $results $q ends $pe]} { dict lappend wants $q $pe }
+                }
+            }
+            if {!$grew} break
+
+            # the new points' brackets come from the indices before them
+            lassign [measure $ctx $arc $wants $rundir r$round $cache {} $results $before $refs $idx0] results n
+            incr transients $n
+        }
+
+        incr ends [converged_ends $results [expr {[llength [bench::state_suffixes $ctx $arc]] > 1}]]
+        lappend arcs [constraint_tables $ctx $arc $results $indices $added]
+        if {$kind eq "setup_hold" && [dict exists $results $refpair]} {
+            foreach pol [constraint::polarities $ctx $arc] {
+                lappend contours [contour $arc $pol $refpair [dict get $results $refpair] [dict get $spec contour_points]]
+            }
+        }
+    }
+    return [dict create cell $name part constraint arcs $arcs contours $contours transients $transients \
+        converged_ends $ends]
+}
+
+# converged bisections in RESULTS, each side state's own when STATES is true (the merged end
+# repeats one of them), else each end and contour point
+proc ::bicorner::constraint::converged_ends {results states} {
+    set re [expr {$states ? {^\w+/(setup|hold|recovery|removal|contour\.\d+)\.s\d+$} :
+        {^\w+/(setup|hold|recovery|removal|contour\.\d+)$}}]
+    set n 0
+    dict for {p d} $results {
+        dict for {key l} [dict get $d ends] {
+            if {[regexp $re $key] && [dict get $l status] eq "converged"} { incr n }
+        }
+    }
+    return $n
+}
+
+# A constraint arc's {id kind pin related_pin tables}, tables {TIMING_TYPE {rise_constraint|
+# fall_constraint {index_1 index_2 values status relaxed added centres}}} each on its own index
+# from INDICES {POL/END {IDX1 IDX2}}. Values are in seconds, with a status per entry, and centres
+# {{T C STATUS VALUE} ...} holds the direct bisection at each centre of the index.
+proc ::bicorner::constraint::constraint_tables {ctx arc results indices added} {
+    set cell [dict get $ctx cell]
+    lassign [bench::closing_edge $cell] rpin redge
+    set w [bench::edge_word $redge]
+    set tables {}
+    foreach {ttype table pol end} [constraint::table_map $ctx $arc] {
+        lassign [dict get $indices $pol/$end] idx1 idx2
+        set values {}
+        set status {}
+        set relaxed {}
+        foreach t $idx1 {
+            set vrow {}
+            set srow {}
+            set rrow {}
+            foreach c $idx2 {
+                set p [list $t $c]
+                set l [dict get $results $p ends $pol/$end]
+                set st [dict get $l status]
+                lappend srow $st
+                lappend vrow [expr {$st eq "converged" ? [dict get $l value] * 1e-12 : 0.0}]
+                lappend rrow [dict get $results $p relaxed]
+            }
+            lappend values $vrow
+            lappend status $srow
+            lappend relaxed $rrow
+        }
+        set cs {}
+        foreach p [centres $idx1 $idx2] {
+            lassign $p t c
+            if {![dict exists $results $p ends $pol/$end]} {
+                lappend cs [list $t $c none 0.0]
+                continue
+            }
+            set l [dict get $results $p ends $pol/$end]
+            set st [dict get $l status]
+            lappend cs [list $t $c $st [expr {$st eq "converged" ? [dict get $l value] * 1e-12 : 0.0}]]
+        }
+        dict set tables ${ttype}_$w $table [dict create index_1 $idx1 index_2 $idx2 values $values \
+            status $status relaxed $relaxed added [dict get $added $pol/$end] centres $cs]
+    }
+    return [dict create id [dict get $arc id] kind [dict get $arc kind] pin [dict get $arc pin] \
+        related_pin $rpin tables $tables]
+}
+
+# {RATIO T C INTERPOLATED DIRECT} of the worst centre of a written table T (index_1, index_2,
+# values and centres {{T C STATUS VALUE} ...}, s), RATIO the error over max(5%, 2 ps) and the
+# first of equal ratios taken. A table without centres, or one whose centre has no value, is an
+# error naming it.
+proc ::bicorner::constraint::centre_worst {t} {
+    if {![dict exists $t centres] || ![llength [dict get $t centres]]} { error "no centre was simulated" }
+    set worst {}
+    foreach cv [dict get $t centres] {
+        lassign $cv x1 x2 st dv
+        if {$st ne "converged"} { error "centre at [bench::ps $x1] ps, [bench::ps $x2] ps is $st" }
+        set est [table::lookup $t $x1 $x2]
+        set r [expr {abs($est - $dv) / [constraints_gate::limit $dv]}]
+        if {$worst eq "" || $r > [lindex $worst 0]} { set worst [list $r $x1 $x2 $est $dv] }
+    }
+    return $worst
+}
+
+# one polarity's contour at the reference pair from its run_pairs result R: the setup end, the
+# hold end and the points between, each {th ts status count} in seconds
+proc ::bicorner::constraint::contour {arc pol pair r n} {
+    set ends {}
+    foreach end {setup hold} {
+        set l [dict get $r ends $pol/$end]
+        dict set ends $end [dict create status [dict get $l status] value [expr {[dict get $l value] * 1e-12}] \
+            count [expr {[dict exists $l count] ? [dict get $l count] : 0}]]
+    }
+    set points {}
+    set start {}
+    if {[dict exists $r ends $pol/contour/start]} {
+        set start [expr {[dict get $r ends $pol/contour/start value] * 1e-12}]
+    }
+    for {set k 1} {$k <= $n} {incr k} {
+        if {![dict exists $r ends $pol/contour.$k]} continue
+        set l [dict get $r ends $pol/contour.$k]
+        set th [dict get $r ends $pol/contour.$k/th value]
+        lappend points [dict create th [expr {$th * 1e-12}] ts [expr {[dict get $l value] * 1e-12}] \
+            status [dict get $l status] count [dict get $l count]]
+    }
+    return [dict create id [dict get $arc id] polarity $pol pair $pair relaxed [dict get $r relaxed] \
+        start $start setup [dict get $ends setup] hold [dict get $ends hold] points $points]
+}
+
+# both pulse polarities for setup_hold, the asynchronous pin's release edge for recovery_removal
+proc ::bicorner::constraint::polarities {ctx arc} {
+    if {[dict get $arc kind] eq "setup_hold"} { return {rise fall} }
+    set off [dict get [async_pins [dict get $ctx cell]] [dict get $arc pin]]
+    return [list [expr {$off ? "rise" : "fall"}]]
+}
+
+proc ::bicorner::constraint::ends {arc} {
+    return [expr {[dict get $arc kind] eq "setup_hold" ? {setup hold} : {recovery removal}}]
+}
+
+# {TIMING_TYPE TABLE POLARITY END ...}, the bisection that fills each Liberty table. A constraint
+# is named by the constrained pin's own edge. A pulse 0-1-0 (polarity rise) gives the setup
+# rise_constraint by its first edge and the hold fall_constraint by its second, and a pulse 1-0-1
+# the setup fall_constraint and the hold rise_constraint. A release edge gives recovery and
+# removal tables of that edge.
+proc ::bicorner::constraint::table_map {ctx arc} {
+    if {[dict get $arc kind] eq "setup_hold"} {
+        return {setup rise_constraint rise setup setup fall_constraint fall setup
+                hold rise_constraint fall hold hold fall_constraint rise hold}
+    }
+    set e [polarities $ctx $arc]
+    return [list recovery ${e}_constraint $e recovery removal ${e}_constraint $e removal]
+}

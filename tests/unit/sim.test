@@ -1,310 +1,0 @@
-# Tests of tcl/sim.tcl: BC line parsing, ngspice sessions, failures, the cache and its key.
-package require tcltest 2.5
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
-package require bicorner
-
-set cases [file join $::bicorner::root tests cases]
-set tmp [file join [::tcltest::configure -tmpdir] sim.[pid]]
-file delete -force $tmp
-file mkdir $tmp
-
-# Returns the text of file PATH.
-proc slurp {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# Returns nothing; writes TEXT to PATH, making its folder.
-proc spit {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-# Returns the first line number (from 1) of file PATH that matches the regexp RE, or 0.
-proc line_of {path re} {
-    set n 0
-    foreach line [split [slurp $path] \n] {
-        incr n
-        if {[regexp $re $line]} {
-            return $n
-        }
-    }
-    return 0
-}
-
-# Returns the error message of SCRIPT run at the caller's level ("" when it succeeds).
-proc fails {script} {
-    if {[catch {uplevel 1 $script} msg]} {
-        return $msg
-    }
-    return ""
-}
-
-# --- parse_bc -------------------------------------------------------------------------------
-
-test sim-parse-1 {parse_bc: BC lines in order, other lines ignored} -body {
-    set text "Circuit: x\nBC arc=a status=converged value=1.5e-10 width=2e-13\nBCX=1\n no BC\nBC arc=b status=unbracketed value= lo=1 hi=2\n"
-    set lines [bicorner::sim::parse_bc $text d.sp d.log]
-    list [llength $lines] [dict get [lindex $lines 0] value] [dict get [lindex $lines 1] status] \
-        [dict get [lindex $lines 1] value]
-} -result {2 1.5e-10 unbracketed {}}
-
-test sim-parse-2 {parse_bc: a token without = fails with its log line} -body {
-    fails {bicorner::sim::parse_bc "x\ny\nBC arc=a status=measured v 3\n" d.sp d.log}
-} -match glob -result {*token "v" has no = at log line 3*(deck d.sp, log d.log)}
-
-test sim-parse-3 {parse_bc: an empty key fails with its log line} -body {
-    fails {bicorner::sim::parse_bc "BC arc=a\nBC =4\n" d.sp d.log}
-} -match glob -result {*empty key at log line 2*d.sp*d.log*}
-
-test sim-parse-4 {parse_bc: text without any BC line fails naming deck and log} -body {
-    fails {bicorner::sim::parse_bc "Circuit: x\nNo. of Data Rows : 1\n" /r/deck.sp /r/ngspice.log}
-} -result {sim: the session printed no BC line (deck /r/deck.sp, log /r/ngspice.log)}
-
-test sim-parse-5 {parse_bc: a status outside the four fails} -body {
-    fails {bicorner::sim::parse_bc "BC arc=a status=ok\n" d.sp d.log}
-} -match glob -result {*status "ok" is not one of converged, unbracketed, unconverged, measured, unflat, ramp_bound at log line 1*}
-
-test sim-parse-6 {parse_bc: a second status line for one arc fails naming both lines} -body {
-    fails {bicorner::sim::parse_bc "BC arc=a status=measured\nBC arc=b status=measured\nBC arc=a status=converged\n" d.sp d.log}
-} -match glob -result {*arc a has a second status line at log line 3 (first at log line 1)*}
-
-test sim-parse-7 {parse_bc: a key given twice on one line fails} -body {
-    fails {bicorner::sim::parse_bc "BC arc=a v=1 v=2\n" d.sp d.log}
-} -match glob -result {*key v given twice at log line 1*}
-
-test sim-parse-8 {parse_bc: a bare BC line fails} -body {
-    fails {bicorner::sim::parse_bc "BC\n" d.sp d.log}
-} -match glob -result {*BC line without key=value at log line 1*}
-
-test sim-parse-9 {parse_bc: a status line without arc fails} -body {
-    fails {bicorner::sim::parse_bc "BC status=measured v=1\n" d.sp d.log}
-} -match glob -result {*status line without arc= at log line 1*}
-
-# --- run ------------------------------------------------------------------------------------
-
-test sim-run-1 {run: resistor divider gives 1.8*R2/(R1+R2) = 1.35 V} -body {
-    set r [bicorner::sim::run [slurp $cases/sim_divider.sp] $tmp/div -arcs a]
-    set d [lindex [dict get $r lines] 0]
-    list [dict get $r cached] [dict get $d arc] [dict get $d status] \
-        [expr {abs([dict get $d v] - 1.8*3.0/(1.0+3.0)) < 1e-6}] \
-        [file exists [dict get $r log]] [dict get $r deck]
-} -result [list 0 a measured 1 1 [file join $tmp div deck.sp]]
-
-test sim-run-2 {run: the run folder holds deck.sp and .spiceinit with one thread} -body {
-    list [string equal [slurp $tmp/div/deck.sp] [slurp $cases/sim_divider.sp]] [slurp $tmp/div/.spiceinit]
-} -result [list 1 "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"]
-
-test sim-run-3 {run: an expected arc without a status line fails naming deck and log} -body {
-    fails {bicorner::sim::run [slurp $cases/sim_divider.sp] $tmp/miss -arcs {a b}}
-} -result "sim: no status line (BC arc=ID status=...) for arc(s) b (deck $tmp/miss/deck.sp, log $tmp/miss/ngspice.log)"
-
-test sim-run-4 {run: a deck that prints no status line fails naming deck and log} -body {
-    fails {bicorner::sim::run [slurp $cases/sim_nostatus.sp] $tmp/nostatus -arcs a -cache $tmp/cache4}
-} -result "sim: no status line (BC arc=ID status=...) for arc(s) a (deck $tmp/nostatus/deck.sp, log $tmp/nostatus/ngspice.log)"
-
-test sim-run-5 {run: a failed session caches nothing} -body {
-    glob -nocomplain -directory $tmp/cache4 *
-} -result {}
-
-test sim-run-6 {run: an unparsed BC line fails with its log line} -body {
-    set msg [fails {bicorner::sim::run [slurp $cases/sim_badbc.sp] $tmp/bad -arcs {a b}}]
-    set n [line_of $tmp/bad/ngspice.log {^BC arc=b}]
-    list [expr {$n > 0}] [string match "*token \"v\" has no = at log line $n:*(deck $tmp/bad/deck.sp, log $tmp/bad/ngspice.log)" $msg]
-} -result {1 1}
-
-test sim-run-7 {run: ngspice exiting non-zero fails naming deck and log, and caches nothing} -body {
-    set msg [fails {bicorner::sim::run [slurp $cases/sim_exit.sp] $tmp/exit -arcs a -cache $tmp/cache7}]
-    list $msg [glob -nocomplain -directory $tmp/cache7 *]
-} -result [list "sim: ngspice exited with status 3 (deck $tmp/exit/deck.sp, log $tmp/exit/ngspice.log)" {}]
-
-test sim-run-8 {run: the second run of one deck comes from the cache, ngspice not run} -body {
-    set deck [slurp $cases/sim_divider.sp]
-    set r1 [bicorner::sim::run $deck $tmp/c1 -arcs a -cache $tmp/cache8]
-    set r2 [bicorner::sim::run $deck $tmp/c2 -arcs a -cache $tmp/cache8]
-    list [dict get $r1 cached] [dict get $r2 cached] [string equal [dict get $r1 key] [dict get $r2 key]] \
-        [string equal [dict get $r1 lines] [dict get $r2 lines]] [file exists $tmp/c2/ngspice.log] \
-        [file isfile [dict get $r2 log]] \
-        [string equal [glob -nocomplain -tails -directory $tmp/cache8 *] [dict get $r1 key]]
-} -result {0 1 1 1 0 1 1}
-
-test sim-store-1 {store: a second entry for one key leaves the first whole} -body {
-    set r [bicorner::sim::run [slurp $cases/sim_divider.sp] $tmp/s1 -arcs a]
-    set key [string repeat 0 64]
-    bicorner::sim::store $tmp/cache_s $key [dict get $r deck] [dict get $r log] "BC arc=a status=measured v=1\n"
-    bicorner::sim::store $tmp/cache_s $key [dict get $r deck] [dict get $r log] "BC arc=a status=measured v=2\n"
-    list [lsort [glob -tails -directory $tmp/cache_s/$key * .*]] [slurp $tmp/cache_s/$key/bc.txt] \
-        [glob -nocomplain -tails -directory $tmp/cache_s .*]
-} -result [list {. .. bc.txt deck.sp ngspice.log} "BC arc=a status=measured v=1\n" {. ..}]
-
-test sim-run-9 {run: -arcs is required} -body {
-    fails {bicorner::sim::run "* x\n" $tmp/noarcs}
-} -result {sim::run: -arcs IDS is required}
-
-test sim-run-10 {run: a cache entry that lacks an expected arc fails} -body {
-    fails {bicorner::sim::run [slurp $cases/sim_divider.sp] $tmp/c3 -arcs {a z} -cache $tmp/cache8}
-} -match glob -result "sim: cache entry $tmp/cache8/*: no status line * for arc(s) z (deck $tmp/c3/deck.sp, log $tmp/cache8/*/ngspice.log)"
-
-# --- key ------------------------------------------------------------------------------------
-
-test sim-key-1 {key: changing the text of an included file changes the key (R9)} -body {
-    spit $tmp/k1/inc.sp "R1 a 0 1\n"
-    set deck "* k1\n.include $tmp/k1/inc.sp\nV1 a 0 1\n.end\n"
-    set init [bicorner::sim::spiceinit]
-    set a [bicorner::sim::key $deck $init]
-    set b [bicorner::sim::key $deck $init]
-    # Same size, same second: only the content tells the two apart.
-    spit $tmp/k1/inc.sp "R1 a 0 2\n"
-    set c [bicorner::sim::key $deck $init]
-    list [string equal $a $b] [string equal $a $c] [regexp {^[0-9a-f]{64}$} $a]
-} -result {1 0 1}
-
-test sim-key-2 {key: one deck text under two project roots gives one key (R10)} -body {
-    foreach r {rootA rootB/deeper} {
-        spit $tmp/$r/decks/inc.sp "R1 a 0 1\n"
-    }
-    set keys {}
-    foreach r {rootA rootB/deeper} {
-        set deck "* k2\n.include $tmp/$r/decks/inc.sp\nV1 a 0 1\n* made under $tmp/$r\n.end\n"
-        lappend keys [bicorner::sim::key $deck [bicorner::sim::spiceinit] -root $tmp/$r]
-    }
-    # Without the root replaced, the same two texts differ.
-    set deck "* k2\n.include $tmp/rootB/deeper/decks/inc.sp\nV1 a 0 1\n* made under $tmp/rootB/deeper\n.end\n"
-    lappend keys [bicorner::sim::key $deck [bicorner::sim::spiceinit] -root $tmp/rootA]
-    list [string equal [lindex $keys 0] [lindex $keys 1]] [string equal [lindex $keys 0] [lindex $keys 2]]
-} -result {1 0}
-
-test sim-key-3 {key: the .spiceinit text is part of the key} -body {
-    set deck "* k3\nV1 a 0 1\n.end\n"
-    string equal [bicorner::sim::key $deck "set num_threads=1\n"] [bicorner::sim::key $deck "set num_threads=2\n"]
-} -result 0
-
-test sim-key-4 {key: a missing included file fails naming it and the line} -body {
-    fails {bicorner::sim::key "* k4\nV1 a 0 1\n.include \"$tmp/k4/none.sp\"\n" ""}
-} -result "sim: deck text line 3 includes $tmp/k4/none.sp, which does not exist"
-
-test sim-key-5 {key: nested relative includes resolve against the including file} -body {
-    spit $tmp/k5/top.sp ".include sub/mid.sp\n"
-    spit $tmp/k5/sub/mid.sp ".inc 'leaf.sp'\n"
-    spit $tmp/k5/sub/leaf.sp "R1 a 0 1\n"
-    set deck "* k5\n.include $tmp/k5/top.sp\n"
-    set a [bicorner::sim::key $deck ""]
-    spit $tmp/k5/sub/leaf.sp "R1 a 0 3\n"
-    set b [bicorner::sim::key $deck ""]
-    file delete $tmp/k5/sub/leaf.sp
-    list [string equal $a $b] [fails {bicorner::sim::key $deck ""}]
-} -result [list 0 "sim: $tmp/k5/sub/mid.sp line 1 includes $tmp/k5/sub/leaf.sp, which does not exist"]
-
-test sim-key-6 {key: `.lib FILE SECTION` reaches the files of that section only} -body {
-    spit $tmp/k6/lib.sp "* lib\n.lib one\n.include one.sp\n.endl one\n.lib two\n.include two.sp\n.endl two\n"
-    spit $tmp/k6/one.sp "R1 a 0 1\n"
-    spit $tmp/k6/two.sp "R1 a 0 1\n"
-    set deck "* k6\n.lib \"$tmp/k6/lib.sp\" one\n"
-    set a [bicorner::sim::key $deck ""]
-    spit $tmp/k6/two.sp "R1 a 0 2\n"
-    set b [bicorner::sim::key $deck ""]
-    spit $tmp/k6/one.sp "R1 a 0 2\n"
-    set c [bicorner::sim::key $deck ""]
-    list [string equal $a $b] [string equal $b $c] \
-        [fails {bicorner::sim::key "* k6\n.lib $tmp/k6/lib.sp three\n" ""}]
-} -result [list 1 0 "$tmp/k6/lib.sp: no section `.lib three`"]
-
-test sim-key-7 {key: a `.lib` section without its `.endl` fails naming the file and the section's line} -body {
-    spit $tmp/k7/lib.sp "* lib\n.lib one\n.include one.sp\n"
-    fails {bicorner::sim::key "* k7\n.lib $tmp/k7/lib.sp one\n" ""}
-} -result "$tmp/k7/lib.sp:2: `.lib one` has no `.endl`"
-
-test sim-key-7 {key: an include cycle fails naming the chain} -body {
-    spit $tmp/k7/a.sp ".include b.sp\n"
-    spit $tmp/k7/b.sp "* b\n.include a.sp\n"
-    fails {bicorner::sim::key "* k7\n.include $tmp/k7/a.sp\n" ""}
-} -result "sim: $tmp/k7/b.sp line 2 includes $tmp/k7/a.sp again: $tmp/k7/a.sp -> $tmp/k7/b.sp -> $tmp/k7/a.sp"
-
-test sim-key-8 {key: a relative include in the deck text needs -dir} -body {
-    spit $tmp/k8/inc.sp "R1 a 0 1\n"
-    list [fails {bicorner::sim::key "* k8\n.include inc.sp\n" ""}] \
-        [regexp {^[0-9a-f]{64}$} [bicorner::sim::key "* k8\n.include inc.sp\n" "" -dir $tmp/k8]]
-} -result {{sim: deck text line 2 includes the relative path inc.sp, and no folder is given to resolve it} 1}
-
-test sim-key-9 {key: the ngspice version line names ngspice-45} -body {
-    bicorner::sim::version
-} -match glob -result {*ngspice-45*}
-
-# --- kit files through $BICORNER_INPUTS_SHA -------------------------------------------------
-
-# Runs SCRIPT with PDK_ROOT set to $tmp/kit and BICORNER_INPUTS_SHA to INPUTS, then restores both.
-proc with_kit {inputs script} {
-    set saved {}
-    foreach var {PDK_ROOT BICORNER_INPUTS_SHA} {
-        if {[info exists ::env($var)]} {
-            dict set saved $var $::env($var)
-        }
-    }
-    set ::env(PDK_ROOT) $::tmp/kit
-    set ::env(BICORNER_INPUTS_SHA) $inputs
-    set code [catch {uplevel 1 $script} result]
-    foreach var {PDK_ROOT BICORNER_INPUTS_SHA} {
-        unset -nocomplain ::env($var)
-        if {[dict exists $saved $var]} {
-            set ::env($var) [dict get $saved $var]
-        }
-    }
-    return -code $code $result
-}
-
-test sim-inputs-1 {kit_sha: a recorded line with the same size and mtime is taken as written} -body {
-    spit $tmp/kit/a.spice "R1 a 0 1\n"
-    file stat $tmp/kit/a.spice st
-    set recorded [string repeat ab 32]
-    spit $tmp/in1.sha "$recorded $st(size) $st(mtime) $tmp/kit/a.spice\n"
-    with_kit $tmp/in1.sha {
-        list [string equal [bicorner::sim::kit_sha $tmp/kit/a.spice] $recorded] [bicorner::sim::is_kit_file $tmp/kit/a.spice]
-    }
-} -result {1 1}
-
-test sim-inputs-2 {kit_sha: a line whose size differs is recomputed and rewritten} -body {
-    spit $tmp/kit/b.spice "R1 a 0 1\n"
-    file stat $tmp/kit/b.spice st
-    spit $tmp/in2.sha "[string repeat cd 32] [expr {$st(size) + 1}] $st(mtime) $tmp/kit/b.spice\n"
-    with_kit $tmp/in2.sha {
-        set sha [bicorner::sim::kit_sha $tmp/kit/b.spice]
-    }
-    set true [lindex [exec sha256sum $tmp/kit/b.spice] 0]
-    list [string equal $sha $true] [string equal [slurp $tmp/in2.sha] "$true $st(size) $st(mtime) $tmp/kit/b.spice\n"]
-} -result {1 1}
-
-test sim-inputs-3 {kit_sha: a line whose mtime differs is recomputed} -body {
-    spit $tmp/kit/c.spice "R1 a 0 1\n"
-    file stat $tmp/kit/c.spice st
-    spit $tmp/in3.sha "[string repeat ef 32] $st(size) [expr {$st(mtime) - 1}] $tmp/kit/c.spice\n"
-    with_kit $tmp/in3.sha {
-        set sha [bicorner::sim::kit_sha $tmp/kit/c.spice]
-    }
-    string equal $sha [lindex [exec sha256sum $tmp/kit/c.spice] 0]
-} -result 1
-
-test sim-inputs-4 {kit_sha: a garbled line of the inputs file fails naming file and line} -body {
-    spit $tmp/kit/d.spice "R1 a 0 1\n"
-    spit $tmp/in4.sha "[string repeat 01 32] 9 0 $tmp/kit/x.spice\nnot a hash line\n"
-    with_kit $tmp/in4.sha {
-        fails {bicorner::sim::kit_sha $tmp/kit/d.spice}
-    }
-} -result "sim: $tmp/in4.sha line 2 is not `SHA256 SIZE MTIME PATH`: \"not a hash line\""
-
-test sim-inputs-5 {kit_sha: a kit file is hashed once per process, even if it changes} -body {
-    spit $tmp/kit/e.spice "R1 a 0 1\n"
-    with_kit "" {
-        set a [bicorner::sim::kit_sha $tmp/kit/e.spice]
-        spit $tmp/kit/e.spice "R1 a 0 2\n"
-        set b [bicorner::sim::kit_sha $tmp/kit/e.spice]
-    }
-    string equal $a $b
-} -result 1
-
-file delete -force $tmp
-cleanupTests

@@ -3,14 +3,39 @@
 bicorner re-characterises sequential cells of sky130_fd_sc_hd in ngspice and writes Liberty that
 OpenSTA and Yosys read. Its goal, by the method of "Application-Specific Worst Case Corners Using
 Response Surfaces and Statistical Models" (section II), is application-specific worst-case process
-corners from the kit's statistical models; this release builds the typical corner (kit tt
-models, tt_025C_1v80 conditions) and, at the slow and fast environments, the screening of the
-process variables, the response surfaces of the cells' setup and hold ends and the worst-case
-corners on them, with a model deck for each corner. Liberty at those corners is not built yet.
-The release spec (spec/release.spec) holds the six cells sky130_fd_sc_hd__dfrtp_2, dlxtn_1,
-sdfrtp_1, edfxtp_1, dfsbp_1 and dlclkp_4, and the release check signs them off outside CI. CI
-builds and signs off a fixed sample of the first two (spec/ci.spec). What is not built yet stands
-in signoff/pending.
+corners from the kit's statistical models. This release builds the typical corner (kit tt models,
+tt_025C_1v80 conditions). At the slow and fast environments it screens the process variables,
+fits response surfaces to the cells' setup and hold ends and finds the worst-case corners on them,
+with a model deck for each corner. Liberty at those corners is not built yet. The release spec
+(spec/release.spec) holds the six cells sky130_fd_sc_hd__dfrtp_2, dlxtn_1, sdfrtp_1, edfxtp_1,
+dfsbp_1 and dlclkp_4, and the release check signs them off outside CI. CI builds and signs off a
+fixed sample of the first two (spec/ci.spec). What is not built yet stands in signoff/pending.
+
+The work is split into two flows. The main flow reads the spec, takes the environment's Liberty
+header and the cells from the kit (kit), copies each cell's subcircuit (netlist), simulates the
+cell's arcs (sim), writes a Liberty fragment from the results (write), merges the fragments into
+one library (merge) and judges that library with our own gates. The method's flow lists the kit's
+process variables (vars), screens them (screen), fits response surfaces to the setup and hold ends
+(fit), finds the worst-case corners on those surfaces (corners) and checks the surfaces out to the
+corners (the cover gate, gate-cover). Each step is one process (`bin/bicorner STEP SPEC ...`), and
+make runs them.
+
+We use a few terms where a timing engineer might expect others. An environment is a set of voltage
+and temperature conditions (typical, slow or fast), each taken from the header of one kit Liberty.
+A corner is a point in process space, found at one environment (slow_z3_c1). An end is a setup or
+hold value, or a recovery or removal value, found by bisection. Misses are the tables left out of
+a library, because an entry has no value or the table misses its bound. They are listed in
+misses.txt together with the response surfaces left out.
+
+Every ngspice session is one deck filled from the templates in decks/, and its bisections run
+inside the deck's `.control` block. Times inside that block are kept in ps, because ngspice prints
+`set` variables to six significant digits. Sessions are cached under `build/cache/KEY`, KEY the
+sha256 of the deck text (project root replaced by a token), every file it includes (kit files
+too), the `.spiceinit` and the ngspice version. The decks/ folder also keeps one generated setup
+bench per cell kind for reading (example_setup_flipflop.sp, example_setup_latch.sp and
+example_setup_clockgate.sp). Each is the session the sim step runs for the cell's first setup and
+hold arc at the spec's reference slews, with a reference delay of 2 ns standing in for the measured
+one, and the first line names the command that writes it.
 
 ## Set-up on a fresh machine
 
@@ -31,7 +56,7 @@ The release check runs outside CI, before a release is cut:
 Every step runs even when an earlier one fails, and each step's result goes into
 build/release/release-check.txt. The last line reads `RELEASE MAY BE CUT` only when signoff's last
 line is SIGNOFF PASS, every gate passes and signoff/pending is empty. signoff/release.toml is
-generated from the release spec by `bicorner signoff-config spec/release.spec` and committed; `make
+generated from the release spec by `bicorner signoff-config spec/release.spec` and committed. `make
 check` generates it again, without simulating, and fails when the two differ.
 
 ## Tools the project needs
@@ -49,40 +74,52 @@ The statement allows the numerics in plain Tcl with tcllib, or in a small C++ ex
 against tcl-dev with Eigen. bicorner uses plain Tcl (table lookup, bisection, the refinement's
 predictions), and no C++ extension is built in this release.
 
-## What it does
+## Steps
 
-One step a process (`bin/bicorner STEP SPEC ...`), run by make; paths under `build/SPEC/`:
+`tclsh bin/bicorner` alone prints every step with its arguments. The table gives them in flow
+order, the main flow first and then the method's, followed by the steps that make and the release
+check use. Paths are under `build/SPEC/`.
 
-| step | output |
-|---|---|
-| vars | `vars.txt`, `vars.json`: every statistical term of the kit's `.lib mc` and the files it includes, its spread as ngspice evaluates it, live or inert, and whether the cells' devices read it |
-| screen | `ENV/screen.json`: Plackett-Burman screening at +-z over the live variables at each environment the spec searches (slow, fast); main effects and kept variables |
-| fit | `ENV/rsm.json`, `ENV/rsm.misses`: quadratic surfaces on a spherical central composite design, checked at held-out points |
-| gate-heldout | the held-out gate on `ENV/rsm.json` (in `make check`) |
-| corners | `ENV/corners.json`: the 2m extremes on the sphere, the merge sequence, alpha(K), the chosen K and each corner's point; `corners/C/models.spice` and `corners/C/CELL.spice` |
-| gate-cover | held-out points on shells out to the corners' radius, and every member of every corner simulated at the corner against its own extreme (in `make check`); `ENV/cover.json` |
-| report | reports/bicorner.md from the build, naming the run (`make report RUN=...`) |
-| kit | `typical/kit.json`: the kit Liberty header of the environment, cells' pins, functions, ff/latch groups, LEF area, delay index values |
-| netlist | `netlists/CELL.spice`: the cell's subcircuit from the kit's SPICE |
-| sim | `sim/typical/CELL.PART.json`, PART constraint, pulse, delay, cap: one ngspice session per arc group, bisections inside `.control` |
-| write | `sim/typical/CELL.json` (all parts, contours included) and `lib/typical/CELL.lib`, `CELL.misses`; no simulation |
-| merge | `lib/typical.lib`, `lib/typical.misses`; `misses.txt` |
-| check-settings | `gates/settings/typical/report.txt`: production settings against the fine reference |
-| gate-constraints, gate-mapping, gate-paths | `gates/NAME/typical/report.txt`: the own accuracy gates on the written library |
-| gate-roundtrip | the written library read and written again gives the same bytes |
-| signoff-config | the text of `signoff/SPEC.toml`: the spec's cells at each environment it builds |
-| envs, method-envs, cells | the environments the spec builds Liberty at, those whose process space it searches, and its cells, one a line (read by make) |
-| pending | signoff/pending against `misses.txt`, the spec's own miss rows only |
-| release-verdict | the last line of the release check, from `release-check.txt` and signoff/pending |
+| step | arguments | what it makes |
+|---|---|---|
+| kit | SPEC ENV | `ENV/kit.json` from the kit's Liberty, LEF and SPICE: the kit Liberty header of the environment, the cells' pins, functions, ff/latch groups, LEF area and delay index values |
+| netlist | SPEC CELL | `netlists/CELL.spice`, the cell's subcircuit from the kit's SPICE |
+| sim | SPEC ENV CELL PART ?ARC...? | `sim/ENV/CELL.PART.json`, PART one of constraint, pulse, delay and cap. It runs one ngspice session per arc group, with the bisections inside `.control`. Named ARCs run those constraint arcs alone |
+| write | SPEC ENV CELL | `sim/ENV/CELL.json` (all parts, contours included) and `lib/ENV/CELL.lib` and `lib/ENV/CELL.misses`, with no simulation |
+| merge | SPEC ENV | `lib/ENV.lib` and `lib/ENV.misses`, which make gathers into `misses.txt` |
+| check-settings | SPEC ENV | `gates/settings/ENV/report.txt`: the production ngspice settings against the fine reference |
+| gate-constraints | SPEC ENV | `gates/constraints/ENV/report.txt`: the constraints gate on `lib/ENV.lib` |
+| gate-mapping | SPEC ENV | `gates/mapping/ENV/report.txt`: the mapping gate (Yosys) on `lib/ENV.lib` |
+| gate-paths | SPEC ENV | `gates/paths/ENV/report.txt`: the paths gate (OpenSTA against ngspice) on `lib/ENV.lib` |
+| gate-roundtrip | SPEC ENV | No file. It checks that `lib/ENV.lib` read and written again gives the same bytes |
+| vars | SPEC | `vars.txt` and `vars.json`: every statistical term of the kit's `.lib mc` and the files it includes, its spread as ngspice evaluates it, live or inert, and whether the cells' devices read it |
+| screen | SPEC ENV | `ENV/screen.json`: Plackett-Burman screening at +-z over the live variables at each environment the spec searches (slow, fast), with main effects and kept variables |
+| fit | SPEC ENV | `ENV/rsm.json` and `ENV/rsm.misses`: quadratic surfaces on a spherical central composite design, checked at held-out points |
+| gate-heldout | SPEC ENV | No file. It runs the held-out gate on `ENV/rsm.json` (in `make check`) |
+| corners | SPEC ENV | `ENV/corners.json` with the 2m extremes on the sphere, the merge sequence, alpha(K), the chosen K and each corner's point, and `corners/C/models.spice` and `corners/C/CELL.spice` |
+| gate-cover | SPEC ENV | `ENV/cover.json`: held-out points on shells out to the corners' radius, and every member of every corner simulated at the corner against its own extreme (in `make check`) |
+| report | SPEC RUN... | reports/bicorner.md from the build, naming the run (`make report RUN=...`) |
+| signoff-config | SPEC | the text of `signoff/SPECNAME.toml`: the spec's cells at each environment it builds |
+| cells, envs, method-envs | SPEC | the spec's cells, the environments it builds Liberty at, and those whose process space it searches, one a line (read by make) |
+| pending | PENDING MISSES SPECNAME | signoff/pending against `misses.txt`, the spec's own miss rows only |
+| release-verdict | RESULTS PENDING | the last line of the release check, from `release-check.txt` and signoff/pending |
+| example-bench | SPEC ENV CELL | the text of a setup bench kept under decks/ as a readable example |
 
-Benches (decks/): constraint ends by bisection to 0.25 ps on a pulse of the constrained pin, pass
-criterion a 10% push-out of the reference delay (flip-flop: clock to output; latch setup: data to
-output; latch hold and removal: output holds within 10% of VDD); a constraint is named by the
-constrained pin's own edge; relaxed skew per slew pair (both full ramps plus twice the reference
-delay, at least 2 ns) with a flatness check at 1.5 times relaxed; delay and transition tables on
-the kit's 7 x 7 index, checked between points against a fresh run (bilinear, 5% or 2 ps) and given
-more index points where they miss; min_pulse_width by bisection (a width no larger than the input's
-full-swing ramp is written as the ramp's width); pin capacitance as charge over swing.
+## Benches
+
+A constraint end is found by bisection to 0.25 ps on a pulse of the constrained pin. A trial
+passes while the reference delay is pushed out by no more than 10%. For a flip-flop that delay runs
+from the clock to the output, and for a latch's setup from the data to the output. A latch's hold
+and a removal pass while the output holds within 10% of VDD. A constraint is named by the
+constrained pin's own edge. The relaxed skew is set per slew pair to both full ramps plus twice the
+reference delay, and is at least 2 ns. The reference is taken again at 1.5 times relaxed, and the
+two must agree within the spec's reference flatness limit (`reference_flatness 0.005`, that is 0.5%, in both specs).
+
+Delay and transition tables are taken on the kit's 7 x 7 index. They are checked between points
+against a fresh run (bilinear, 5% or 2 ps) and given more index points where they miss.
+min_pulse_width is found by bisection, and a width no larger than the input's full-swing ramp is
+written as the ramp's width. Pin capacitance is taken as charge over swing. Liberty carries no
+power groups (internal_power, leakage_power) in this release.
 
 Each constraint table (one timing_type and rise_constraint or fall_constraint) carries its own
 index_1 and index_2. All tables of an arc start on the spec's index, which is denser at small
@@ -98,14 +135,29 @@ its key (`bicorner:miss:release/typical/CELL/PIN/TIMING_TYPE/TABLE`), because CI
 check share the list. Each compares only its own spec's rows with its own build's misses, so a
 table that only the release build leaves out does not fail CI.
 
-Away from the starting grid a bisection starts from a bracket around the table's prediction:
-bilinear interpolation plus the bend that the neighbouring index points show along each axis,
-with a half width of 0.6 times that bend and at least 1 ps. A bracket that does not bracket moves
-outward with a doubling step (at most 8 moves, within the cold bracket); both ends are always
-checked. A new slew pair takes its reference delay from the starting grid's references, and
-references already measured at a pair and relaxed skew are not run again. Each transient starts
-the related edge as early as the trial's setup skew allows and stops three reference delays and
-300 ps after its last edge.
+Away from the starting grid a bisection starts from a bracket around the table's prediction. The
+prediction is bilinear interpolation plus the bend that the neighbouring index points show along
+each axis, and the bracket's half width is 0.6 times that bend and at least 1 ps. A bracket that
+does not bracket moves outward with a doubling step, at most 8 moves and within the cold bracket.
+Both ends are always checked. A new slew pair takes its reference delay from the starting grid's
+references, and references already measured at a pair and relaxed skew are not run again. Each
+transient starts the related edge as early as the trial's setup skew allows and stops three
+reference delays and 300 ps after its last edge.
+
+Cells with a select or enable pin take their side pins from the spec. Either a `when` condition
+is given (the timing group carries it and its `sdf_cond`), or side states are run one by one and
+the larger setup and the larger hold are written (sdfrtp_1 SCE, edfxtp_1 DE). What a clock edge
+stores, and so whether the output must move or hold, is read off the cell's next_state function. A
+delay is taken in the slowest side state its pins allow, found at the middle of the grid. A clock's
+and a latch enable's min_pulse_width is the larger of the widths with the data going up and down.
+
+The clock gate (dlclkp_4) is read off its statetable. We measure setup and hold of GATE against
+CLK's rising edge, the CLK to GCLK delays and its open (low) pulse width. When GATE enables the
+clock, the clock edge must reach GCLK within the push-out and GCLK must keep its level. When GATE
+disables it, GCLK must stay low. The Liberty holds the statetable, the internal pin and the
+clock_gate_* attributes.
+
+## Settings and gates
 
 The ngspice settings are held to a fine reference. `bicorner check-settings` (in `make check`)
 runs a fixed short list of constraint ends and delay points of both CI cells at the production
@@ -148,22 +200,13 @@ sdf* cell, so the design's scan flip-flop maps to dfrtp_2 with the scan mux in k
 gate's report gives sdfrtp_1 a line of its own with Yosys's message. The lone enable flip-flop
 stays on edfxtp_1 only because clockgate runs with `-min_net_size 4`.
 
-Cells with a select or enable pin take their side pins from the spec: a `when` condition (the
-timing group carries it and its `sdf_cond`), or side states run one by one, the larger setup and
-the larger hold written (sdfrtp_1 SCE, edfxtp_1 DE). What a clock edge stores, and so whether the
-output must move or hold, is read off the cell's next_state function. A delay is taken in the
-slowest side state its pins allow, found at the middle of the grid. The clock gate (dlclkp_4) is
-read off its statetable: setup and hold of GATE against CLK's rising edge (enabling: the clock
-edge reaches GCLK within the push-out and GCLK keeps its level; disabling: GCLK stays low), CLK to
-GCLK delays, and its open (low) pulse width; the Liberty holds the statetable, the internal pin
-and the clock_gate_* attributes. A clock's and a latch enable's min_pulse_width is the larger of
-the widths with the data going up and down.
+## The method's flow
 
 `bicorner vars` lists the process variables of the kit's Monte Carlo section, the parameters the
 screening of the method (section II-A) starts from. On the kit as installed, sw_polycd (std 1.5 nm)
 and sw_activecd (std 5 nm) are the live variables that reach the cells' devices.
 sky130_fd_pr__special_nfet_01v8, the pass-gate device, is missing from `.lib mc` and carries no
-process variable, and sw_nsd_pw_cj and sw_psd_nw_cj reach the cells but are GAUSS terms with zero
+process variable. sw_nsd_pw_cj and sw_psd_nw_cj reach the cells but are GAUSS terms with zero
 mean, which ngspice never varies. build/ci/vars.txt gives the file and line of each fact.
 
 The method's performances are the setup and hold ends (recovery and removal ends of RESET_B) of
@@ -197,17 +240,17 @@ come from bisection on the Lagrange multiplier (a purely linear surface in close
 case solved and named). The 2m extremes are clustered by the greatest range-scaled distance over
 member pairs, ranges floored at 2 ps, and the minimum and maximum of one performance never share a
 cluster. Each cluster's representative minimises the signed, scaled sum of its members' surfaces
-on the sphere, and its relaxation factor alpha is the least alpha of at least 1 at which every
-member is at or past its extreme together, found by steps of 0.005 (at most 400) and then
-bisection. alpha(K) is the largest over the K clusters. K is the last count before the first
-merge that raises alpha by more than 0.05 (an unreachable alpha counts as such a rise), and at
-most the spec's cap (`corners -cap 2` in CI). The cap never selects a K whose alpha is unreachable,
-so the smallest K above it with a reachable alpha is built and the choice says the cap was
-exceeded. A corner is x_asc = alpha x_cluster, named ENV_zZ_cI in the order of the lowest extreme
-index it holds (slow_z3_c1). `corners/C/models.spice` is the model header at x_asc, for any
-circuit, and `corners/C/CELL.spice` is the cell bound to copies of the kit's nfet_01v8 and
-pfet_01v8_hvt subcircuits whose process variables are renamed for the corner, to load after the
-kit's typical models.
+on the sphere. Its relaxation factor alpha is the least alpha of at least 1 at which every member
+is at or past its extreme together, found by steps of 0.005 (at most 400) and then bisection.
+alpha(K) is the largest over the K clusters. K is the last count before the first merge that
+raises alpha by more than 0.05 (an unreachable alpha counts as such a rise), and at most the
+spec's cap (`corners -cap 2` in CI). The cap never selects a K whose alpha is unreachable, so the
+smallest K above it with a reachable alpha is built and the choice says the cap was exceeded. A
+corner is x_asc = alpha x_cluster, named ENV_zZ_cI in the order of the lowest extreme index it
+holds (slow_z3_c1). `corners/C/models.spice` is the model header at x_asc, for any circuit.
+`corners/C/CELL.spice` is the cell bound to copies of the kit's nfet_01v8 and pfet_01v8_hvt
+subcircuits whose process variables are renamed for the corner, to load after the kit's typical
+models.
 
 The cover gate (`bicorner gate-cover`, in `make check`) checks the surfaces beyond the ball where
 they were fitted, since a corner is read from them there. It simulates six held-out points
@@ -220,22 +263,17 @@ margin is known well within the limit. It also fails a corner whose representati
 on the members' own surfaces, than one of the members' extremes, which the minimum on the sphere
 never does.
 
-Liberty carries no power groups (internal_power, leakage_power) in this release.
-
-Sessions are cached under `build/cache/KEY`, KEY the sha256 of the deck text (project root
-replaced by a token), every file it includes (kit files too), the `.spiceinit` and the ngspice
-version.
-
 ## Results
 
 Run E is `.ci/run` on a clean clone of commit 792740b (the typical library of spec/ci.spec,
 dfrtp_2 and dlxtn_1), `taskset -c 0,1`, CI=true, empty HOME, 2026-12-20. Its session cache was
-empty, so every transient was simulated; seconds of one core are the CPU seconds that each `bicorner
-sim` step and its ngspice sessions used (`cpu_seconds` in build/ci/sim/typical/CELL.PART.json).
-Delay and slew errors are signoff's comparisons; where signoff gives a range over side states, the
-error is to the nearest end of the range. Run B, the comparison for cost, is each `bicorner sim`
-part of commit aba2021 alone on one core (`BICORNER_JOBS=1`, empty cache, 2026-12-19), before the
-constraint tables refined each on its own index.
+empty, so every transient was simulated. Seconds of one core are the CPU seconds that each
+`bicorner sim` step and its ngspice sessions used (`cpu_seconds` in
+build/ci/sim/typical/CELL.PART.json). Delay and slew errors are signoff's comparisons. Where
+signoff gives a range over side states, the error is to the nearest end of the range. Run B, the
+comparison for cost, is each `bicorner sim` part of commit aba2021 alone on one core
+(`BICORNER_JOBS=1`, empty cache, 2026-12-19), before the constraint tables refined each on its own
+index.
 
 | figure | value | run |
 |---|---|---|
@@ -263,11 +301,11 @@ constraint tables refined each on its own index.
 The constraint part of dfrtp_2 now costs more than it did at aba2021, not a third of it. Every
 table meets max(5%, 2 ps) at each cell centre and at the gate's three points, where the build of
 37e76b4 recorded centre errors of up to 2.3 times the bound in its own JSON (and wrote those
-tables), and that takes more points. dfrtp_2's
-tables end on 7 x 6, 10 x 6, 8 x 8 and 10 x 8 for D, 12 x 9 for recovery and 5 x 5 for removal;
-dlxtn_1's on 5 x 6, 5 x 4, 6 x 6 and 5 x 4. The constraint sessions also run at reltol 1e-5, which
-costs more a transient than reltol 1e-4, because at reltol 1e-4 the ends lay up to 2.4 ps from the
-fine reference (last column below), more than a 2 ps bound can absorb. The target of 400 s a
+tables), and that takes more points. dfrtp_2's tables end on 7 x 6, 10 x 6, 8 x 8 and 10 x 8 for
+D, 12 x 9 for recovery and 5 x 5 for removal, and dlxtn_1's on 5 x 6, 5 x 4, 6 x 6 and 5 x 4.
+The constraint sessions also run at reltol 1e-5, which costs more a transient than reltol 1e-4,
+because at reltol 1e-4 the ends lay up to 2.4 ps from the fine reference (last column below), more
+than a 2 ps bound can absorb. The target of 400 s a
 flip-flop and 8 transients a converged end stands on signoff/pending with these figures.
 
 The settings check of run E (`build/ci/gates/settings/typical/report.txt`), production against the
@@ -307,11 +345,11 @@ Run J is `.ci/run` on a clean clone of commit f82b574 (screening and response su
 `taskset -c 0,1`, empty HOME, with other work on cores 2 to 7 for most of it, 2026-12-20: exit 0,
 SIGNOFF PASS (faults 2 of 2, 914 s), 807 unit tests passed and none skipped, no table or surface
 left out, 41 min. Run K is the same on commit ed58283 (corners, the cover gate and the two corner
-faults added), with the machine otherwise idle: exit 0, SIGNOFF PASS (faults 4 of 4, 1,006 s), 920 unit tests
-passed and none skipped, nothing left out, 48 min. Run L, on commit 1aa834b (a pending row
-reworded), machine otherwise idle, gave the same: exit 0, SIGNOFF PASS (faults 4 of 4, 1,032 s),
-920 unit tests passed, none skipped, 50 min. reports/bicorner.md is made from run K's build and
-gives every table in full; the figures below come from it and from build/ci/ENV/*.json.
+faults added), with the machine otherwise idle: exit 0, SIGNOFF PASS (faults 4 of 4, 1,006 s),
+920 unit tests passed and none skipped, nothing left out, 48 min. Run L, on commit 1aa834b (a
+pending row reworded), machine otherwise idle, gave the same: exit 0, SIGNOFF PASS (faults 4 of 4,
+1,032 s), 920 unit tests passed, none skipped, 50 min. reports/bicorner.md is made from run K's
+build and gives every table in full. The figures below come from it and from build/ci/ENV/*.json.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) | run |
 |---|---|---|---|
@@ -328,7 +366,7 @@ gives every table in full; the figures below come from it and from build/ci/ENV/
 | corners step, Tcl | 0.44 s (6.3 s with the corner decks, most of it reading the kit's `.lib tt`) | 0.40 s (6.1 s) | K's build, cores 2 to 7 |
 
 On 8 cores (`make -j8 fits`, `BICORNER_JOBS=4`, empty cache, commit f82b574) screening and fits
-of both environments took 3.1 min and 630 s of one core; the fit's brackets were +-8 ps then, and
+of both environments took 3.1 min and 630 s of one core. The fit's brackets were +-8 ps then, and
 +-4 ps since ed58283, which gives the same values (both land on the same 0.25 ps grid) with 1,680
 transients an environment instead of 1,890.
 
@@ -368,9 +406,9 @@ nearest end of a side-state range as in run E.
 
 sdfrtp_1's recovery table, which missed the constraints gate in run C (8.5 ps of 6.8 ps with two
 index points a side), now ends on 12 x 8 and passes. signoff's worst delay and slew errors of
-the four cells are run C's to the digits printed there. The first build of this issue stopped on dlclkp_4 and
-found two faults of the per-table refinement that no CI cell reaches (doc/design_review.rst, V1
-and V2).
+the four cells are run C's to the digits printed there. The first build of the six cells with the
+per-table refinement stopped on dlclkp_4 and found two faults of that refinement that no CI cell
+reaches (doc/design_review.rst, V1 and V2).
 
 Run C, at commit 0b9e0d4 (2026-12-19, before the per-table refinement), built the six cells with
 constraint grids shared by an arc's tables and at most 2 added index points a side. It passed
