@@ -133,26 +133,23 @@ proc ::bicorner::steps::step_report {spec args} {
     return [report::write_report $spec [join $args] [file join $::bicorner::root reports bicorner.md]]
 }
 
-# Returns the build folder of a spec: build/NAME under the project root.
 proc ::bicorner::steps::build_dir {spec} {
     return [file join $::bicorner::root build [dict get $spec name]]
 }
 
-# Returns the session cache folder: $BICORNER_CACHE, else build/cache under the project root.
 proc ::bicorner::steps::cache_dir {} {
     if {[info exists ::env(BICORNER_CACHE)] && $::env(BICORNER_CACHE) ne ""} { return $::env(BICORNER_CACHE) }
     return [file join $::bicorner::root build cache]
 }
 
-# Returns the kit dict of an environment, read from build/SPEC/ENV/kit.json.
 proc ::bicorner::steps::kit {spec env} {
     set path [file join [build_dir $spec] $env kit.json]
-    if {![file isfile $path]} { error "$path is missing: run `bicorner kit [dict get $spec file] $env` first" }
+    if {![file isfile $path]} { error "$path: missing, run `bicorner kit [dict get $spec file] $env` first" }
     return [jsonio::read_file $path]
 }
 
-# Returns the CPU seconds this process and the ngspice sessions it has waited for have used
-# (Linux /proc/self/stat: utime, stime, cutime, cstime in clock ticks).
+# this process and the ngspice sessions it has waited for, from /proc/self/stat (utime, stime,
+# cutime and cstime, in clock ticks)
 proc ::bicorner::steps::cpu_seconds {} {
     set f [open /proc/self/stat r]
     set stat [read $f]

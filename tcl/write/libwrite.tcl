@@ -205,8 +205,8 @@ proc ::bicorner::libwrite::centre_miss {t} {
         [expr {$est * 1e12}] [expr {$dv * 1e12}]]]
 }
 
-# Returns a table group: TYPE (TEMPLATE_KIND_NxM) with index_1 scaled by S1, index_2 by S2 and
-# values by SV (seconds and farads to the library's units).
+# template TEMPLATE_KIND_NxM; S1, S2 and SV turn index_1, index_2 and the values from seconds and
+# farads into the library's units
 proc ::bicorner::libwrite::table_group {type kind idx1 idx2 values s1 s2 sv} {
     set i1 [lmap x $idx1 {expr {$x / $s1}}]
     set i2 [lmap x $idx2 {expr {$x / $s2}}]
