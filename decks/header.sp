@@ -15,6 +15,8 @@ Xdut @PORTS@ @CELL@
 @SOURCES@
 * output loads
 @LOADS@
+* initial conditions and saved vectors
+@CARDS@
 .control
 set num_threads=1
 @CONTROL@

@@ -1,7 +1,9 @@
 # The production ngspice settings against a fine reference. A fixed short list of constraint
 # ends and delay points is simulated with both. The production bisection runs cold and the fine
 # one from a bracket around the production value, with the same relaxed skew and reference delay.
-# Every item must agree within its limit, and the cost of both is reported.
+# Each constraint end is also run with the clock pulse before every trial instead of the stored
+# state, at production settings. Every item must agree within its limit, and the cost of each is
+# reported.
 
 namespace eval ::bicorner::settings {
     namespace path ::bicorner
@@ -28,7 +30,8 @@ namespace eval ::bicorner::settings {
     variable fine {options "trtol=1 reltol=1e-5" tmax 1e-12}
     # half width (ps) of the fine bisection's bracket around the production value
     variable warm_ps 3.0
-    # limits: a constraint end within 0.5 ps, a delay or transition within 0.5% or 0.5 ps
+    # limits: a constraint end within 0.5 ps (of the fine reference, and of the same end after a
+    # clock pulse), a delay or transition within 0.5% or 0.5 ps
     variable end_ps 0.5
     variable delay_pct 0.5
     variable delay_ps 0.5
@@ -41,21 +44,23 @@ proc ::bicorner::settings::limit {kind fine} {
     variable delay_pct
     variable delay_ps
     switch -- $kind {
-        constraint { return [expr {$end_ps * 1e-12}] }
+        constraint - history { return [expr {$end_ps * 1e-12}] }
         delay { return [expr {max($delay_pct / 100.0 * abs($fine), $delay_ps * 1e-12)}] }
     }
-    error "unknown kind of item \"$kind\" (constraint or delay)"
+    error "unknown kind of item \"$kind\" (constraint, history or delay)"
 }
 
-# ITEM {CELL ITEM KIND PRODUCTION FINE} in seconds; {difference D limit L ratio R pass 0|1}
+# ITEM {CELL ITEM KIND PRODUCTION FINE} in seconds, or {CELL ITEM history PULSE STORED};
+# {difference D limit L ratio R pass 0|1}
 proc ::bicorner::settings::judge {item} {
     lassign $item cell name kind prod fine
+    set whats [expr {$kind eq "history" ? {pulse stored} : {production fine}}]
     if {[llength $item] < 5} {
-        set what [expr {[llength $item] < 4 ? "production" : "fine"}]
+        set what [lindex $whats [expr {[llength $item] < 4 ? 0 : 1}]]
         error "$cell $name: the $what value is missing"
     }
     if {[llength $item] > 5} { error "$cell $name: [llength $item] fields, not 5" }
-    foreach what {production fine} v [list $prod $fine] {
+    foreach what $whats v [list $prod $fine] {
         util::number $v "$cell $name: the $what value"
     }
     set d [expr {abs($prod - $fine)}]
@@ -86,9 +91,10 @@ proc ::bicorner::settings::cell_ps {v} {
     return $v
 }
 
-proc ::bicorner::settings::table {items} {
+# the report's table of ITEMS, the two values headed A and B
+proc ::bicorner::settings::table {items {a production} {b fine}} {
     set fmt "%-25s %-60s %10s %10s %10s %7s  %s"
-    set lines [list [format $fmt cell item "production" "fine" "difference" "limit" ""]]
+    set lines [list [format $fmt cell item $a $b "difference" "limit" ""]]
     foreach it $items {
         lassign $it cell name kind prod fine
         if {[catch {judge $it} j]} {
@@ -280,8 +286,9 @@ proc ::bicorner::settings::reference_read {contexts ends keys results} {
 }
 
 # WARM holds each end's bracket centre in seconds, {} for a cold bisection or "skip" for an end
-# that is not run. Gives {SESSIONS INDEX}, INDEX the position of each session's end.
-proc ::bicorner::settings::bisect_plan {contexts ends refs over warm rundir} {
+# that is not run. HISTORY is stored, or pulse for a clock pulse before every trial. Gives
+# {SESSIONS INDEX}, INDEX the position of each session's end.
+proc ::bicorner::settings::bisect_plan {contexts ends refs over warm rundir {history stored}} {
     variable warm_ps
     set sessions {}
     set index {}
@@ -289,6 +296,7 @@ proc ::bicorner::settings::bisect_plan {contexts ends refs over warm rundir} {
         if {$centre eq "skip"} continue
         lassign [end_plan $contexts $e] ctx a pol end trel tcon
         set ctx [apply $ctx constraint $over]
+        if {$history eq "pulse"} { dict set ctx history pulse }
         set id [dict get $a id]
         lassign [dict get $refs [pair_key $e]] ref R
         set opts [list -want [list $pol/$end] -ref $ref]
@@ -382,6 +390,27 @@ proc ::bicorner::settings::delay_read {contexts points results} {
 
 # the check
 
+# {CELL ITEM history PULSE STORED}, each constraint end after a clock pulse and from the stored
+# state
+proc ::bicorner::settings::history_items {pulse stored} {
+    variable ends
+    set out {}
+    foreach e $ends pv $pulse sv $stored {
+        lassign $e cell id pe trel tcon
+        lappend out [list $cell "$id $pe ($trel ns, $tcon ns)" history $pv $sv]
+    }
+    return $out
+}
+
+# the verdict line of ITEMS' worst, and whether it passes
+proc ::bicorner::settings::verdict {items what} {
+    if {[catch {compare $items} w]} { return [list "$what failed: $w" 0] }
+    set pass [dict get $w pass]
+    return [list [format "%s worst: %s %s, difference %.3f ps of %.3f ps allowed: %s" $what [dict get $w cell] \
+        [dict get $w item] [expr {[dict get $w difference] * 1e12}] [expr {[dict get $w limit] * 1e12}] \
+        [expr {$pass ? "pass" : "MISSED"}]] $pass]
+}
+
 # {CELL ITEM KIND PRODUCTION FINE} of both lists
 proc ::bicorner::settings::items {contexts pends fends pdelays fdelays} {
     variable ends
@@ -453,31 +482,34 @@ proc ::bicorner::settings::run {spec env kit netdir outdir} {
     lassign [batch $ss [lrepeat [llength $ss] "constraint production"] $stats] results stats
     set pends [bisect_read $contexts $ends $index $results]
 
-    # fine bisections from a bracket around the production value
+    # fine bisections and, at production settings, bisections after a clock pulse, each from a
+    # bracket around the production value
     set warm [lmap v $pends {expr {[string is double -strict $v] ? $v : "skip"}}]
-    lassign [bisect_plan $contexts $ends $refs $fine $warm $rundir/fine] ss index
-    lassign [batch $ss [lrepeat [llength $ss] "constraint fine"] $stats] results stats
-    set fends [bisect_read $contexts $ends $index $results]
+    lassign [bisect_plan $contexts $ends $refs $fine $warm $rundir/fine] fs findex
+    lassign [bisect_plan $contexts $ends $refs {} $warm $rundir/pulse pulse] ps pindex
+    set tags [concat [lrepeat [llength $fs] "constraint fine"] [lrepeat [llength $ps] "constraint pulse"]]
+    lassign [batch [concat $fs $ps] $tags $stats] results stats
+    set fends [bisect_read $contexts $ends $findex [lrange $results 0 [llength $fs]-1]]
+    set pulse [bisect_read $contexts $ends $pindex [lrange $results [llength $fs] end]]
 
     set items [items $contexts $pends $fends $pdelays $fdelays]
     set lines [list "settings check: [dict get $spec file] $env; production against a fine reference\
         (.option [dict get $fine options], largest step [bench::ps [dict get $fine tmax]] ps);\
         limits: constraint end $end_ps ps, delay or transition $delay_pct% or $delay_ps ps"]
     lappend lines {*}[table $items]
-    foreach tag {"constraint production" "constraint fine" "delay production" "delay fine"} {
+    set hitems [history_items $pulse $pends]
+    lappend lines "constraint ends after a clock pulse (pulse) and from the stored state (stored), production\
+        settings; limit $end_ps ps"
+    lappend lines {*}[table $hitems pulse stored]
+    foreach tag {"constraint production" "constraint fine" "constraint pulse" "delay production" "delay fine"} {
         lappend lines [cost $stats $tag]
     }
     lappend lines "fine over production cost of a transient: constraint [cost_ratio $stats constraint]x,\
         delay [cost_ratio $stats delay]x"
-    set pass 0
-    if {[catch {compare $items} w]} {
-        lappend lines "failed: $w"
-    } else {
-        set pass [dict get $w pass]
-        lappend lines [format "worst: %s %s, difference %.3f ps of %.3f ps allowed: %s" [dict get $w cell] \
-            [dict get $w item] [expr {[dict get $w difference] * 1e12}] [expr {[dict get $w limit] * 1e12}] \
-            [expr {$pass ? "pass" : "MISSED"}]]
-    }
+    lassign [verdict $items "fine reference"] line pass1
+    lassign [verdict $hitems "clock history"] hline pass2
+    lappend lines $line $hline
+    set pass [expr {$pass1 && $pass2}]
     lappend lines [format "the check took %.1f s with at most %d sessions at once" \
         [expr {([clock milliseconds] - $t0) / 1000.0}] [cellsim::jobs]]
     file mkdir $outdir

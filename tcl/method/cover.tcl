@@ -214,8 +214,10 @@ proc ::bicorner::cover::step_gate_cover {spec env} {
     set tol [expr {[dict get $spec tolerance] * 1e12}]
     set c [jsonio::read_file [method::out_path $spec $env corners.json]]
     set status [catch {judge $shells $cover $tol $rmax [dict get $spec method z] [dict get $c corners]} lines]
+    # judge returns its lines as a list and raises them joined by newlines
+    set listed [expr {$status ? [split $lines \n] : $lines}]
     jsonio::write_file [method::out_path $spec $env cover.json] \
-        [dict create shells $shells cover $cover transients $n radius $rmax lines [split $lines \n] passed [expr {!$status}]] \
+        [dict create shells $shells cover $cover transients $n radius $rmax lines $listed passed [expr {!$status}]] \
         [list object shells [list list [list object cell string performance string values {list number} missing string \
             points number screening number \
             check {object worst_err number worst_index number worst_sim number max_err number max_index number

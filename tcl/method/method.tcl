@@ -75,14 +75,22 @@ proc ::bicorner::method::references {spec env rundir} {
 # transients. A session is {CELL X WARM RUNDIR} with X a point over NAMES and WARM {PERF {LO HI}}
 # (ps, {} runs cold).
 proc ::bicorner::method::run_sessions {spec env names sessions refs} {
-    set decks {}
     set ctxs {}
+    set needs {}
     foreach s $sessions {
         lassign $s cell xs warm rundir
         set ctx [context $spec $env $cell [point $names $xs]]
+        lappend ctxs $ctx
+        lappend needs {*}[performance::state_needs $ctx]
+    }
+
+    # the stored states of every point side by side, then the decks
+    constraint::record_states $needs
+    set decks {}
+    foreach s $sessions ctx $ctxs {
+        lassign $s cell xs warm rundir
         lassign [performance::performance_deck $ctx [dict get $refs $cell] $warm] text ids
         lappend decks [list $text $rundir -arcs $ids -cache [steps::cache_dir]]
-        lappend ctxs $ctx
     }
     set out {}
     set n 0

@@ -34,6 +34,7 @@ proc ::bicorner::performance::performance_refs {ctx rundir cache} {
     set ctx [with_options $ctx constraint]
     set spec [dict get $ctx spec]
     set pair [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]]
+    constraint::record_states [state_needs $ctx]
     set refs {}
     set n 0
     foreach arc [constraint_arcs $ctx] {
@@ -44,6 +45,16 @@ proc ::bicorner::performance::performance_refs {ctx rundir cache} {
         incr n $m
     }
     return [list $refs $n]
+}
+
+# {CTX ARC TREL TCON} of each stored state the performance deck of CTX starts trials from, for
+# constraint::record_states
+proc ::bicorner::performance::state_needs {ctx} {
+    set ctx [with_options $ctx constraint]
+    set spec [dict get $ctx spec]
+    set trel [dict get $spec reference_slews related]
+    set tcon [dict get $spec reference_slews constrained]
+    return [lmap arc [constraint_arcs $ctx] {list $ctx $arc $trel $tcon}]
 }
 
 # {TEXT IDS}: the deck at the context's process point and the status ids it must print. REFS

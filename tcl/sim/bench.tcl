@@ -5,6 +5,8 @@
 
 namespace eval ::bicorner::bench {
     namespace path ::bicorner
+    # {NETLIST CELL} -> internal nodes, read once a process
+    variable nodes_memo {}
 }
 
 # cell classes and levels
@@ -181,8 +183,19 @@ proc ::bicorner::bench::src {pin} {
 
 # deck assembly
 
+# Control lines that are netlist cards (.param, .ic, .save) move before the .control block, once
+# each, so that a bench can bring its own initial conditions and saved vectors.
 proc ::bicorner::bench::deck {ctx title sources loads control} {
     set cell [dict get $ctx cell]
+    set cards {}
+    set body {}
+    foreach line [split [join $control \n] \n] {
+        if {[regexp {^\.(param|ic|save)\s} $line]} {
+            if {$line ni $cards} { lappend cards $line }
+        } else {
+            lappend body $line
+        }
+    }
     set map [dict create \
         TITLE $title \
         MODELS [dict get $ctx models] \
@@ -194,7 +207,8 @@ proc ::bicorner::bench::deck {ctx title sources loads control} {
         CELL [dict get $cell name] \
         SOURCES [join $sources \n] \
         LOADS [join $loads \n] \
-        CONTROL [join $control \n]]
+        CARDS [join $cards \n] \
+        CONTROL [join $body \n]]
     return [deck::fill [deck::template header] $map header.sp]
 }
 
@@ -421,4 +435,48 @@ proc ::bicorner::bench::data_pin {cell side} {
     set free [lmap p [func::pins [next_state $cell]] {expr {$p eq $iq || [dict exists $side $p] ? [continue] : $p}}]
     if {[llength $free] != 1} { error "[dict get $cell name]: side state $side leaves [llength $free] data pins" }
     return [lindex $free 0]
+}
+
+# stored state and saved vectors
+
+# The internal nodes of CELL's subcircuit in NETLIST, lower case, in order of first use: every
+# node of an element that is neither a port nor ground.
+proc ::bicorner::bench::internal_nodes {netlist cell} {
+    variable nodes_memo
+    set key [list [file normalize $netlist] $cell]
+    if {[dict exists $nodes_memo $key]} { return [dict get $nodes_memo $key] }
+    set text [util::read_file $netlist]
+    # continuation lines joined
+    set lines [split [regsub -all {\n\+} $text " "] \n]
+    set start [lsearch -regexp -nocase $lines "^\\s*\\.subckt\\s+[string tolower $cell]\\s"]
+    if {$start < 0} { error "$netlist: no subcircuit $cell" }
+    set ports [lrange [string tolower [regexp -all -inline {\S+} [lindex $lines $start]]] 2 end]
+    set ports [lmap p $ports {expr {[string first = $p] >= 0 ? [continue] : $p}}]
+    set nodes {}
+    set n $start
+    foreach line [lrange $lines $start+1 end] {
+        incr n
+        set tokens [string tolower [regexp -all -inline {\S+} $line]]
+        if {![llength $tokens] || [string index [lindex $tokens 0] 0] eq "*"} continue
+        if {[lindex $tokens 0] eq ".ends"} break
+        set name [lindex $tokens 0]
+        set args [lmap t [lrange $tokens 1 end] {expr {[string first = $t] >= 0 ? [continue] : $t}}]
+        switch -- [string index $name 0] {
+            x { set terms [lrange $args 0 end-1] }
+            m { set terms [lrange $args 0 3] }
+            r - c - l - d { set terms [lrange $args 0 1] }
+            default { error "$netlist:[expr {$n + 1}]: element $name of $cell is not read for its nodes" }
+        }
+        foreach t $terms {
+            if {$t ni $ports && $t ni {0 gnd} && $t ni $nodes} { lappend nodes $t }
+        }
+    }
+    if {![llength $nodes]} { error "$netlist: subcircuit $cell has no internal node" }
+    dict set nodes_memo $key $nodes
+    return $nodes
+}
+
+# the .save card of vectors VECS, e.g. v(Q) or i(vin_d)
+proc ::bicorner::bench::save_card {vecs} {
+    return ".save [join [lsort -unique $vecs] { }]"
 }

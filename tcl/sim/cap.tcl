@@ -19,7 +19,7 @@ proc ::bicorner::cap::cap_block {ctx pin trans} {
 
     set id "capacitance.$pin"
     set s [src $pin]
-    set lines [list "* ==== $id" "tran 5p [format %.4e $tstop]" \
+    set lines [list "* ==== $id" ".save i($s)" "tran 5p [format %.4e $tstop]" \
         "let bc_qr = 0" "let bc_qf = 0" \
         "meas tran bc_qr integ i($s) from=[format %.4e [expr {$t1 - $full}]] to=[format %.4e [expr {$t1 + $full + 1e-9}]]" \
         "meas tran bc_qf integ i($s) from=[format %.4e [expr {$t2 - $full}]] to=[format %.4e [expr {$t2 + $full + 1e-9}]]" \

@@ -19,6 +19,8 @@ namespace eval ::bicorner::cellsim {
     variable table2 {object index_1 {list number} index_2 {list number} values {list {list number}}
         status {list {list string}}}
     variable table1 {object index_1 {list number} values {list number} status {list string}}
+    # tasks that run_tasks has started and not yet finished
+    variable tasks_running 0
 }
 
 # a cell's context at an environment: kit header and cell, spec, supply, temperature, the model
@@ -85,8 +87,169 @@ proc ::bicorner::cellsim::session_chunks {ctx rundir cache title levels chunks} 
         incr k
     }
     set lines {}
-    foreach r [session::run_many [jobs] $all] { lappend lines {*}[dict get $r lines] }
+    foreach r [run_sessions $all] { lappend lines {*}[dict get $r lines] }
     return $lines
+}
+
+# Results of SESSIONS ({DECKTEXT RUNDIR ARGS...} each), in order. Inside a task of run_tasks they
+# wait in its pool beside the other tasks' sessions, else [jobs] of them run at once.
+proc ::bicorner::cellsim::run_sessions {sessions} {
+    if {![llength $sessions]} { return {} }
+    if {![in_task]} { return [session::run_many [jobs] $sessions] }
+    return [yield [list sessions $sessions]]
+}
+
+# Results of TASKS (command prefixes), in order. Inside a task of run_tasks they become its own
+# tasks and it waits for them, else they run one after the other.
+proc ::bicorner::cellsim::spawn {tasks} {
+    if {![llength $tasks]} { return {} }
+    if {![in_task]} { return [lmap t $tasks {uplevel #0 $t}] }
+    return [yield [list tasks $tasks]]
+}
+
+proc ::bicorner::cellsim::in_task {} {
+    return [string match ::bicorner::cellsim::task.* [info coroutine]]
+}
+
+# Runs TASKS, command prefixes, as coroutines that share [jobs] ngspice sessions at once, and
+# returns their results in order. A task that runs sessions or tasks of its own waits for all of
+# them while the others go on, and gets their results in its own order, so that what it does
+# next never depends on how the tasks interleave. A session asked for in a run folder where the
+# same deck is queued or running already is run once, and every task that asked gets its result.
+# The first error is raised once every running session has ended, and no session is started
+# after it.
+proc ::bicorner::cellsim::run_tasks {tasks} {
+    variable tasks_running
+    if {$tasks_running} { error "run_tasks is already running; a task spawns its own tasks instead" }
+    set jobs [jobs]
+    # waits: task name -> {parent PARENT slot K kind sessions|tasks count N got {I RESULT}}
+    # folders: run folder -> deck text of its queued or running session
+    # shared: run folder -> {{TASK I} ...} the other tasks waiting for that session
+    set state [dict create queue {} running {} waits {} top {} error {} options {} serial 0 \
+        folders {} shared {}]
+    set tasks_running 1
+    try {
+        set k 0
+        foreach t $tasks {
+            set state [task_start $state $t {} $k]
+            incr k
+        }
+        while {[llength [dict get $state queue]] || [dict size [dict get $state running]]} {
+            # start sessions while a job is free
+            while {[dict get $state error] eq "" && [llength [dict get $state queue]] &&
+                    [dict size [dict get $state running]] < $jobs} {
+                set queue [lassign [dict get $state queue] item]
+                dict set state queue $queue
+                lassign $item name i s
+                if {[catch {session::start {*}$s} job opts]} {
+                    set state [task_error $state $job $opts]
+                    continue
+                }
+                dict incr state serial
+                dict set state running [dict get $state serial] [list $name $i $job [session_folder $s]]
+            }
+            if {[dict get $state error] ne ""} { dict set state queue {} }
+
+            # collect ended sessions, and resume a task once all of its own have ended
+            set done 0
+            dict for {id r} [dict get $state running] {
+                lassign $r name i job folder
+                if {![session::ended $job]} continue
+                dict unset state running $id
+                set done 1
+                set others {}
+                if {[dict exists $state shared $folder]} { set others [dict get $state shared $folder] }
+                dict unset state folders $folder
+                dict unset state shared $folder
+                if {[catch {session::finish $job} out opts]} {
+                    set state [task_error $state $out $opts]
+                    continue
+                }
+                foreach waiter [concat [list [list $name $i]] $others] {
+                    set state [task_result $state {*}$waiter $out]
+                }
+            }
+            if {!$done && [dict size [dict get $state running]]} { after 50 }
+        }
+        if {[dict get $state error] ne ""} {
+            return -options [dict get $state options] [dict get $state error]
+        }
+        return [lmap k [util::range [llength $tasks]] {dict get $state top $k}]
+    } finally {
+        foreach c [info commands ::bicorner::cellsim::task.*] { rename $c {} }
+        set tasks_running 0
+    }
+}
+
+# STATE with task CMD started as a coroutine, the result's slot K of task PARENT ({} at the top)
+proc ::bicorner::cellsim::task_start {state cmd parent k} {
+    if {[dict get $state error] ne ""} { return $state }
+    dict incr state serial
+    set name ::bicorner::cellsim::task.[dict get $state serial]
+    if {[catch {coroutine $name {*}$cmd} v opts]} { return [task_error $state $v $opts] }
+    return [task_yielded $state $name $parent $k $v]
+}
+
+# STATE after task NAME (slot K of PARENT) yielded V, or returned it when it has ended
+proc ::bicorner::cellsim::task_yielded {state name parent k v} {
+    if {![llength [info commands $name]]} {
+        # ended: its result goes to the parent
+        if {$parent eq ""} {
+            dict set state top $k $v
+            return $state
+        }
+        return [task_result $state $parent $k $v]
+    }
+    lassign $v kind items
+    dict set state waits $name [dict create parent $parent slot $k count [llength $items] got {}]
+    set i 0
+    foreach item $items {
+        if {$kind eq "sessions"} {
+            set folder [session_folder $item]
+            if {![dict exists $state folders $folder]} {
+                dict set state folders $folder [lindex $item 0]
+                dict lappend state queue [list $name $i $item]
+            } elseif {[dict get $state folders $folder] eq [lindex $item 0]} {
+                set others {}
+                if {[dict exists $state shared $folder]} { set others [dict get $state shared $folder] }
+                dict set state shared $folder [linsert $others end [list $name $i]]
+            } else {
+                catch {error "$folder: two different sessions were asked for in one run folder"} m o
+                return [task_error $state $m $o]
+            }
+        } else {
+            set state [task_start $state $item $name $i]
+        }
+        incr i
+    }
+    return $state
+}
+
+# STATE with result V of item I of the sessions or tasks that task NAME waits for, resuming it
+# when it was the last
+proc ::bicorner::cellsim::task_result {state name i v} {
+    if {[dict get $state error] ne "" || ![dict exists $state waits $name]} { return $state }
+    dict set state waits $name got $i $v
+    set w [dict get $state waits $name]
+    if {[dict size [dict get $w got]] < [dict get $w count]} { return $state }
+    dict unset state waits $name
+    set got [dict get $w got]
+    set all [lmap j [util::range [dict get $w count]] {dict get $got $j}]
+    if {[catch {$name $all} v opts]} { return [task_error $state $v $opts] }
+    return [task_yielded $state $name [dict get $w parent] [dict get $w slot] $v]
+}
+
+# the run folder of session S ({DECKTEXT RUNDIR ARGS...}), as one path names it
+proc ::bicorner::cellsim::session_folder {s} {
+    return [file normalize [lindex $s 1]]
+}
+
+proc ::bicorner::cellsim::task_error {state message options} {
+    if {[dict get $state error] eq ""} {
+        dict set state error $message
+        dict set state options $options
+    }
+    return $state
 }
 
 # Chunks {CONTROL IDS} of BLOCKS {CONTROL_BLOCK IDS}, in order. A chunk is closed once it holds

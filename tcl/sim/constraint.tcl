@@ -4,8 +4,13 @@
 
 namespace eval ::bicorner::constraint {
     namespace path {::bicorner ::bicorner::bench ::bicorner::cellsim}
-    # least half width (ps) of a bracket around a table's prediction
-    variable warm_floor 1.0
+    # stored states recorded by this process, keyed by the recording deck's sha256
+    variable recorded {}
+    # half width (ps) of a bracket around an end's estimate at a starting grid point, which is
+    # extrapolated from few pairs; elsewhere one bisection narrows a bracket to the tolerance
+    variable grid_width 4.0
+    # an end's estimate fits the values at this many nearest pairs
+    variable neighbours 10
     # a constraint table's cell is split when its centre error passes this share of the bound:
     # in a cell bent like a square root (small slews) the worst error lies near the quarter
     # point, about 1.2 times the centre's
@@ -13,11 +18,12 @@ namespace eval ::bicorner::constraint {
     # outward moves a warm bisection bracket may make before its end is unbracketed
     variable grow_moves 8
 
-    # A flip-flop's setup_hold bench opens with a preamble pulse of the related pin that loads
-    # the stored state. Its first ramp starts 100 ps in, after a quiet start from the operating
-    # point, and the pulse holds its level 400 ps between its ramps. The side pins move to their
-    # measured levels 300 ps into that level, once the state is loaded and 100 ps before the
-    # pulse ends.
+    # Before a setup_hold trial the cell holds the state opposite to the one the trial captures,
+    # as a pulse of the related pin leaves it. The trial starts from that state as recorded, or
+    # runs the pulse itself as a preamble. Its first ramp starts 100 ps in, after a quiet start
+    # from the operating point, and the pulse holds its level 400 ps between its ramps. A
+    # flip-flop's side pins move to their measured levels 300 ps into that level, once the state
+    # is loaded and 100 ps before the pulse ends.
     variable preamble_start 100.0
     variable preamble_width 400.0
     variable side_switch 300.0
@@ -31,10 +37,10 @@ namespace eval ::bicorner::constraint {
     # while no reference delay is known yet
     variable settle_unknown 4000.0
     # Bisection brackets start 1 ps past the skews at which a pulse of full-swing ramps first fits
-    # (ts + th > Tc), so that the pulse's ramps never meet. A contour point's bracket starts 1 ps
-    # below the setup end, and the contour's first hold skew lies 2 ps past the fit at the setup
-    # end, so that this low end still fits by 1 ps. All three are integers: they are written
-    # into the control loop as they are.
+    # (ts + th > Tc), so that the pulse's ramps never meet. A contour point's bracket reaches at
+    # most 1 ps below the setup end, and the contour's first hold skew lies 2 ps past the fit at
+    # the setup end, so that this low end still fits by 1 ps. All three are integers: they are
+    # written into the control loop as they are.
     variable fit_margin 1
     variable below_setup 1
     variable contour_margin 2
@@ -63,16 +69,31 @@ proc ::bicorner::constraint::constraint_timeline {ctx arc trel tcon R {ref {}}} 
     set Rp [expr {$R * 1e12}]
     set Trp [expr {$Tr * 1e12}]
     set Tcp [expr {max($Tc, $Tcf) * 1e12}]
-    if {$class eq "ff" && [dict get $arc kind] eq "setup_hold"} {
-        # A recovery_removal arc gets no preamble. Its asserted pin holds the state from the
-        # operating point on, as a long reset does, whereas a preamble leaves dfrtp_2's master
-        # feedback stack floating near 1 V, which moved its removal end by more than 30 ps.
+    set hist [history $ctx $arc]
+    set tstate {}
+    if {$hist in {pulse stored}} {
         set tpre [expr {$preamble_start + $Trp / 2.0}]
         set tfall [expr {$tpre + $preamble_width + $Trp}]
         set pre [list [list $tpre $Trp] [list $tfall $Trp]]
         set base [expr {ceil($tfall + $Trp + $quiet + $Tcp / 2.0)}]
         set tsw [expr {$tpre + $Trp / 2.0 + $side_switch}]
-    } else {
+        # the stored state is the pulse's at the first whole ps after its last ramp (the
+        # constrained pin's, when it moves inside the pulse, may end after the clock's)
+        set moves [expr {$class eq "ff" && [pin_moves $ctx $arc]}]
+        set tstate [expr {ceil(max($tfall + $Trp / 2.0, $moves ? $tsw + $Tcp / 2.0 : 0.0))}]
+    }
+    if {$hist eq "stored"} {
+        # A trial from the stored state runs as the same trial after the pulse would from
+        # tstate on, so that nodes still settling after the pulse (dfsbp_1's, 200 ps on) settle
+        # alike: its timeline is the pulse's moved earlier by tstate.
+        set pre {}
+        set tsw {}
+        set base [expr {$base - $tstate}]
+    } elseif {$hist ne "pulse"} {
+        # A recovery_removal arc gets no pulse, because its asserted pin holds the state from
+        # the operating point on, as a long reset does, whereas a clock pulse leaves dfrtp_2's
+        # master feedback stack floating near 1 V, which moved its removal end by more than
+        # 30 ps.
         set pre {}
         set tsw {}
         set base [expr {ceil($quiet + $Tcp / 2.0 + $Trp / 2.0)}]
@@ -81,7 +102,7 @@ proc ::bicorner::constraint::constraint_timeline {ctx arc trel tcon R {ref {}}} 
     set tail [expr {ceil($Tcp / 2.0 + $Trp / 2.0 + $settle + 300.0)}]
     return [dict create rpin $rpin redge $redge rl0 $rl0 Tr $Trp Tc $Tcp \
         Tc_rise [expr {$Tc * 1e12}] Tc_fall [expr {$Tcf * 1e12}] R [format %.2f $Rp] \
-        tclk {$tk} base $base tail $tail pre $pre class $class tsw $tsw]
+        tclk {$tk} base $base tail $tail pre $pre class $class tsw $tsw history $hist tstate $tstate]
 }
 
 # Control lines of one trial, leaving set variables `ok` (1 pass, 0 fail) and `dmeas`. EDGES are
@@ -120,7 +141,8 @@ proc ::bicorner::constraint::trial {ctx tl pin level0 edges crit {lead 0} {tail 
 
     lappend lines [control_pwl $ctx $vec $level0 $fe]
     lappend lines "  alter @[src $pin]\[pwl\] = $vec"
-    lappend lines "  [tran_line $ctx [dict get $ctx tstep] $tstop]"
+    # the plots of earlier trials go, since each one makes the next transient slower
+    lappend lines "  destroy all" "  [tran_line $ctx [dict get $ctx tstep] $tstop]"
     lappend lines {*}[criterion $ctx $tl $pin $level0 $edges $crit $tmeas]
     lappend lines {  set ok = "$&bc_ok"} {  set dmeas = "$&bc_d"}
     return [join $lines \n]
@@ -283,22 +305,31 @@ proc ::bicorner::constraint::constraint_pair {ctx arc i j trel tcon R contour ar
         set act [async_state $cell $pin]
         set pols [list [expr {[dict get [async_pins $cell] $pin] ? "rise" : "fall"}]]
     }
-    set states [expr {$kind eq "setup_hold" && [dict get $tl class] eq "ff" ? [arc_states $ctx $arc] : [list {}]}]
-    set multi [expr {[llength $states] > 1}]
-    set plist {}
-    foreach state $states k [util::range [llength $states]] { foreach pol $pols { lappend plist [list $pol $state $k] } }
+    set plist [items $ctx $arc]
     set all_ends [expr {$kind eq "setup_hold" ? {setup hold} : {recovery removal}}]
+    set hist [dict get $tl history]
+    if {$hist in {stored asserted}} {
+        set stored [stored_state $ctx $arc $trel $tcon]
+        set nodes [dict keys [lindex [dict values $stored] 0]]
+        lappend lines {*}[state_cards $nodes]
+    }
+    lappend lines [save_card [list "v([dict get $tl rpin])" "v($pin)" "v($out)"]]
 
     foreach item $plist {
-        lassign $item pol state k
+        lassign $item pol state k sfx
         set run_ends [expr {[llength $want] ? [lmap e $all_ends {expr {"$pol/$e" in $want ? $e : [continue]}}] : $all_ends}]
         if {$contour > 0} { set run_ends $all_ends }
         if {![llength $run_ends]} continue
-        set sfx [expr {$multi ? ".s$k" : ""}]
         set base "[dict get $arc id]/$pol/$i.$j"
         set l0 [expr {$pol eq "rise" ? 0 : 1}]
         set lp $l0
         set pre_edges {}
+
+        # the stored state
+        if {$hist in {stored asserted}} {
+            if {![dict exists $stored $pol$sfx]} { error "[dict get $cell name] [dict get $arc id]: no stored state for $pol$sfx" }
+            lappend lines {*}[state_lines $ctx $arc $nodes [dict get $stored $pol$sfx]]
+        }
 
         # stimulus and criterion
         if {$kind eq "setup_hold" && [dict get $tl class] eq "ff"} {
@@ -309,12 +340,15 @@ proc ::bicorner::constraint::constraint_pair {ctx arc i j trel tcon R contour ar
                 dict set crit_s hold $ol0
                 dict set crit_s from "$tclk - [expr {[dict get $tl Tr] / 2.0}]"
             }
-            # side pins: levels at the preamble's edge, then the main levels while the clock is high
-            set lp [dict get $plan pre $pin]
-            if {$lp != $l0} { set pre_edges [list [dict get $tl tsw]] }
-            # every side pin is set in each block: an earlier block may have moved it
+            # With a clock pulse, the side pins take their levels at the pulse's edge, then the
+            # main levels while the clock is high. From a stored state they hold the main levels.
+            # Every side pin is set in each block, because an earlier block may have moved it.
+            if {$hist eq "pulse"} {
+                set lp [dict get $plan pre $pin]
+                if {$lp != $l0} { set pre_edges [list [dict get $tl tsw]] }
+            }
             dict for {sp sv} [dict get $plan main] {
-                set pv [dict get $plan pre $sp]
+                set pv [expr {$hist eq "pulse" ? [dict get $plan pre $sp] : $sv}]
                 set e [expr {$pv == $sv ? {} : [list [list [expr {[dict get $tl tsw] * 1e-12}] $side_edge]]}]
                 lappend lines "alter @[src $sp]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $pv $e]] \]"
             }
@@ -400,12 +434,22 @@ proc ::bicorner::constraint::constraint_pair {ctx arc i j trel tcon R contour ar
                 # at the setup end first fits (ts + th > Tc), up to relaxed
                 lappend lines "let th0v = $Tc - \$s_$pol + $contour_margin" "if th0v lt \$h_$pol" "  let th0v = \$h_$pol" {end} \
                     {set th0 = "$&th0v"} "echo \"BC arc=$base/contour$sfx/start status=measured value=\$th0 unit=ps\""
-                for {set k 1} {$k <= $contour} {incr k} {
+                # From the relaxed hold skew inwards, each point's bracket starts one tolerance
+                # either side of the point before (the setup end for the first) and moves outward
+                # within [clo, relaxed], since the contour rises only where the hold skew is short.
+                set half [format %.4f [expr {[dict get $ctx spec tolerance] * 1e12}]]
+                set cw [format %.4f [expr {2.0 * $half}]]
+                lappend lines "set cprev = \"\$s_$pol\""
+                for {set k $contour} {$k >= 1} {incr k -1} {
                     lappend lines "let thv = \$th0 + ($Rp - \$th0) * [format %.6f [expr {($k / ($contour + 1.0)) ** 2}]]" {set thk = "$&thv"} \
                         "let lov = \$s_$pol - $below_setup" "let lo2 = $Tc - \$thk + $fit_margin" \
                         {if lo2 gt lov} {  let lov = lo2} {end} {set clo = "$&lov"} \
-                        [bisection $ctx $base/contour.$k$sfx ts {$clo} $Rp \
-                            [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} {$thk}]] $crit_s {$x} {$thk}] c_$k ramp_bound] \
+                        "let wlo = \$cprev - $half" {if wlo lt lov} {  let wlo = lov} {end} {set cwlo = "$&wlo"} \
+                        "let whi = wlo + $cw" "if whi gt $Rp" "  let whi = $Rp" {end} {set cwhi = "$&whi"} \
+                        [bisection $ctx $base/contour.$k$sfx ts {$cwlo} {$cwhi} \
+                            [trial $ctx $tl $pin $lp [concat $pre_edges [pulse_edges $tl {$x} {$thk}]] $crit_s {$x} {$thk}] c_$k ramp_bound \
+                            0 [list {$clo} $Rp $cw]] \
+                        "set cprev = \"\$c_$k\"" \
                         "echo \"BC arc=$base/contour.$k$sfx/th status=measured value=\$thk unit=ps\""
                 }
                 lappend lines "end" "end"
@@ -475,6 +519,210 @@ proc ::bicorner::constraint::constraint_levels {ctx arc} {
     return $levels
 }
 
+# stored state
+
+# {POL STATE K SFX} of each block of an arc's trials: every side state (a flip-flop's setup_hold
+# arc may have several) at each polarity, SFX the side state's status suffix
+proc ::bicorner::constraint::items {ctx arc} {
+    set ff [expr {[dict get $arc kind] eq "setup_hold" && [cell_class [dict get $ctx cell]] eq "ff"}]
+    set states [expr {$ff ? [arc_states $ctx $arc] : [list {}]}]
+    set multi [expr {[llength $states] > 1}]
+    set out {}
+    foreach state $states k [util::range [llength $states]] {
+        foreach pol [polarities $ctx $arc] { lappend out [list $pol $state $k [expr {$multi ? ".s$k" : ""}]] }
+    }
+    return $out
+}
+
+# The history before an arc's trials. A setup_hold trial starts from the state a clock pulse
+# leaves, as recorded (stored), or runs that pulse itself when the context's key history is
+# pulse (pulse). A recovery_removal trial starts from the operating point with its pin asserted,
+# recorded too (asserted), so that the .ic of another arc in the same deck never reaches it, or
+# from the operating point itself when the context's history is pulse (plain).
+proc ::bicorner::constraint::history {ctx arc} {
+    set pulse [expr {[dict exists $ctx history] && [dict get $ctx history] eq "pulse"}]
+    if {[dict get $arc kind] ne "setup_hold"} { return [expr {$pulse ? "plain" : "asserted"}] }
+    return [expr {$pulse ? "pulse" : "stored"}]
+}
+
+# 1 when a flip-flop's constrained pin moves inside the clock pulse in a block of ARC (its level
+# loading the stored state differs from its level before the trial's pulse)
+proc ::bicorner::constraint::pin_moves {ctx arc} {
+    foreach item [items $ctx $arc] {
+        lassign $item pol state
+        set plan [ff_plan $ctx $arc $state $pol]
+        if {[dict get $plan pre [dict get $arc pin]] != [dict get $plan l0]} { return 1 }
+    }
+    return 0
+}
+
+# the cards of a stored state: an .ic on every node of NODES at a parameter that each block sets
+proc ::bicorner::constraint::state_cards {nodes} {
+    set out {}
+    foreach node $nodes k [util::range [llength $nodes]] {
+        lappend out ".param bc_ic$k=0" ".ic v(xdut.$node)={bc_ic$k}"
+    }
+    return $out
+}
+
+# Control lines that start a block from the stored state VALUES {NODE V} of NODES. The reset
+# applies the new .ic parameters by building the circuit again, which drops every alter made
+# before it, so every input is set to the arc's static level after it.
+proc ::bicorner::constraint::state_lines {ctx arc nodes values} {
+    set lines {}
+    foreach node $nodes k [util::range [llength $nodes]] {
+        if {![dict exists $values $node]} { error "[dict get $ctx cell name] [dict get $arc id]: the stored state has no value for node $node" }
+        lappend lines "alterparam bc_ic$k = [format %.6g [dict get $values $node]]"
+    }
+    lappend lines reset
+    set levels [constraint_levels $ctx $arc]
+    foreach pin [input_pins [dict get $ctx cell]] {
+        set lv [expr {[dict exists $levels $pin] ? [dict get $levels $pin] : 0}]
+        lappend lines "alter @[src $pin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $lv {}]] \]"
+    }
+    return $lines
+}
+
+# The stored state of each block of ARC at slews TREL and TCON (s), {POLSFX {NODE V ...}} in
+# volts. The context's key stored {ARC_ID STATES} gives it, else a session of its own records it,
+# once a process for each deck text, in the context's state_dir (build/SPEC/run/state) and cache
+# state_cache (the session cache). The state is recorded at the trials' own slews, because the
+# charge a pulse leaves on floating nodes follows its ramps: recorded at 0.5 ns and used at
+# 0.01 ns, it moved edfxtp_1's DE setup end by 14 ps. The drivers record every state they need
+# beforehand, side by side (record_states), so that this finds it recorded.
+proc ::bicorner::constraint::stored_state {ctx arc trel tcon} {
+    variable recorded
+    if {[dict exists $ctx stored [dict get $arc id]]} { return [dict get $ctx stored [dict get $arc id]] }
+    set key [lindex [state_job $ctx $arc $trel $tcon] 0]
+    if {![dict exists $recorded $key]} { record_states [list [list $ctx $arc $trel $tcon]] }
+    return [dict get $recorded $key]
+}
+
+# Records the stored states of each {CTX ARC TREL TCON} of NEEDS that this process has not, as
+# cellsim::run_sessions runs sessions (inside a task, in the pool the other tasks share), so that
+# the decks built after it run none.
+proc ::bicorner::constraint::record_states {needs} {
+    variable recorded
+    set todo {}
+    set sessions {}
+    foreach p $needs {
+        lassign $p ctx arc trel tcon
+        if {[dict get $arc kind] ni {setup_hold recovery_removal} || [history $ctx $arc] ni {stored asserted}} continue
+        if {[dict exists $ctx stored [dict get $arc id]]} continue
+        lassign [state_job $ctx $arc $trel $tcon] key session
+        if {[dict exists $recorded $key] || [dict exists $todo $key]} continue
+        dict set todo $key [list $ctx $arc]
+        lappend sessions $session
+    }
+    foreach key [dict keys $todo] r [run_sessions $sessions] {
+        lassign [dict get $todo $key] ctx arc
+        dict set recorded $key [read_state $ctx $arc [dict get $r lines] "deck [dict get $r deck], log [dict get $r log]"]
+    }
+}
+
+# {KEY SESSION}: the sha256 of the recording deck of ARC's stored states and the session as
+# session::run takes it
+proc ::bicorner::constraint::state_job {ctx arc trel tcon} {
+    lassign [record_session $ctx $arc $trel $tcon] text ids
+    package require sha256
+    set key [::sha2::sha256 -hex [encoding convertto utf-8 $text]]
+    set dir [expr {[dict exists $ctx state_dir] ? [dict get $ctx state_dir] :
+        [file join [steps::build_dir [dict get $ctx spec]] run state]}]
+    set cache [expr {[dict exists $ctx state_cache] ? [dict get $ctx state_cache] : [steps::cache_dir]}]
+    set rundir [file join $dir [dict get $ctx cell name].[dict get $arc id].[string range $key 0 11]]
+    return [list $key [list $text $rundir -arcs $ids -cache $cache]]
+}
+
+# {TEXT IDS}: the deck that records the stored state of each block of ARC at slews TREL and TCON
+# (s) and the status ids it prints, one a node and block. A setup_hold block runs the clock pulse
+# and records every internal node at the timeline's tstate, once every input is at rest. A
+# recovery_removal block records the operating point with its pin asserted.
+proc ::bicorner::constraint::record_session {ctx arc trel tcon} {
+    variable side_edge
+    set cell [dict get $ctx cell]
+    set name [dict get $cell name]
+    set id [dict get $arc id]
+    set pin [dict get $arc pin]
+    set nodes [internal_nodes [dict get $ctx netlist] $name]
+    set tl [constraint_timeline [dict replace $ctx history pulse] $arc $trel $tcon 0]
+    set rpin [dict get $tl rpin]
+    set levels [constraint_levels $ctx $arc]
+    set lines {}
+    set ids {}
+    foreach item [items $ctx $arc] {
+        lassign $item pol state k sfx
+        set l0 [expr {$pol eq "rise" ? 0 : 1}]
+        lappend lines "* ---- $id/$pol$sfx"
+        foreach p [input_pins $cell] {
+            set lv [expr {[dict exists $levels $p] ? [dict get $levels $p] : 0}]
+            lappend lines "alter @[src $p]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $lv {}]] \]"
+        }
+        if {[dict get $arc kind] ne "setup_hold"} {
+            lappend lines "alter @[src $rpin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx [dict get $tl rl0] {}]] \]" \
+                "alter @[src $pin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $l0 {}]] \]" "destroy all" op
+            set at ""
+        } else {
+            # side pins and the constrained pin as the pulse history moves them
+            set lp $l0
+            set pin_edges {}
+            if {[dict get $tl class] eq "ff"} {
+                set plan [ff_plan $ctx $arc $state $pol]
+                set tsw [expr {[dict get $tl tsw] * 1e-12}]
+                set lp [dict get $plan pre $pin]
+                if {$lp != $l0} { set pin_edges [list [list $tsw $tcon]] }
+                dict for {sp sv} [dict get $plan main] {
+                    set pv [dict get $plan pre $sp]
+                    set e [expr {$pv == $sv ? {} : [list [list $tsw $side_edge]]}]
+                    lappend lines "alter @[src $sp]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $pv $e]] \]"
+                }
+            }
+            set redges [lmap e [dict get $tl pre] {list [expr {[lindex $e 0] * 1e-12}] $trel}]
+            set trec [format %.2f [dict get $tl tstate]]
+            lappend lines "alter @[src $rpin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx [dict get $tl rl0] $redges]] \]" \
+                "alter @[src $pin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $lp $pin_edges]] \]" \
+                "destroy all" [tran_line $ctx [dict get $ctx tstep] $trec] "let bc_n = length(time) - 1"
+            set at {[bc_n]}
+        }
+        foreach node $nodes {
+            lappend lines "let bc_v = v(xdut.$node)$at" \
+                "echo \"BC arc=state.$id/$pol$sfx/$node status=measured value=\$&bc_v unit=V\""
+            lappend ids state.$id/$pol$sfx/$node
+        }
+    }
+    # a title without the slews a recording does not depend on, so that slew pairs share it
+    set title "$name $id stored states"
+    if {[dict get $arc kind] eq "setup_hold"} {
+        append title ", related [ps $trel] ps"
+        if {[dict get $tl class] eq "ff" && [pin_moves $ctx $arc]} { append title ", constrained [ps $tcon] ps" }
+    }
+    set text [bench::deck $ctx $title [bench::sources $ctx $levels {}] \
+        [bench::loads $ctx [dict get $ctx cmin]] $lines]
+    return [list $text $ids]
+}
+
+# {POLSFX {NODE V}} read from the BC LINES of a recording session: every node of every block of
+# ARC a number within half a supply of the rails. WHERE names the deck and log in errors.
+proc ::bicorner::constraint::read_state {ctx arc lines where} {
+    set name [dict get $ctx cell name]
+    set id [dict get $arc id]
+    set vdd [dict get $ctx vdd]
+    set res [by_arc $lines]
+    set out {}
+    foreach item [items $ctx $arc] {
+        set b [lindex $item 0][lindex $item 3]
+        foreach node [internal_nodes [dict get $ctx netlist] $name] {
+            set key state.$id/$b/$node
+            if {![dict exists $res $key]} { error "$name $id: the stored state $b has no line for node $node ($where)" }
+            set v [expr {[dict exists $res $key value] ? [dict get $res $key value] : ""}]
+            if {![string is double -strict $v] || $v < -0.5 * $vdd || $v > 1.5 * $vdd} {
+                error "$name $id: the stored state $b gives node $node \"$v\", not a voltage within half a supply of the rails ($where)"
+            }
+            dict set out $b $node $v
+        }
+    }
+    return $out
+}
+
 # {I J} of the reference slews in the constraint index, or {} when they are not index values
 proc ::bicorner::constraint::reference_pair {spec} {
     set idx [dict get $spec constraint_index]
@@ -485,13 +733,6 @@ proc ::bicorner::constraint::reference_pair {spec} {
 }
 
 # constraint part
-
-# Each Liberty table of a constraint arc (one polarity and end) refines on its own index. The
-# spec's starting grid and its cell centres are measured for every table. A table whose bilinear
-# interpolation then misses a centre by more than split_share of max(5%, 2 ps) gains index points
-# where it bends, and only its own end is simulated there. Away from the starting grid a
-# bisection starts from a bracket around the table's prediction and moves it outward when it does
-# not bracket.
 
 # {RESULTS N}, RESULTS {"TREL TCON" {relaxed R ref REF ends {POL/END BCDICT}}} and N the
 # transients. Each job is {PAIR WANT WARM REF KNOWN}: the ends POL/END to run (all when empty),
@@ -507,6 +748,7 @@ proc ::bicorner::constraint::run_pairs {ctx arc jobs rundir tag cache contour {r
     set pols [constraint::polarities $ctx $arc]
     set sfx [bench::state_suffixes $ctx $arc]
     set n 0
+    record_states [lmap job $jobs {list $ctx $arc {*}[lindex $job 0]}]
 
     # reference delays where none is known
     set need {}
@@ -584,6 +826,7 @@ proc ::bicorner::constraint::reference_delays {ctx arc pairs rundir cache title}
     set id [dict get $arc id]
     set pols [constraint::polarities $ctx $arc]
     set sfx [bench::state_suffixes $ctx $arc]
+    record_states [lmap p $pairs {list $ctx $arc {*}$p}]
     set chunks {}
     set k 0
     foreach part [split_list $pairs 4] {
@@ -669,38 +912,126 @@ proc ::bicorner::constraint::max_ratio {d} {
     return $m
 }
 
-# {ESTIMATE WIDTH} (ps) of table TAB (s) at (T, C). The estimate is bilinear interpolation plus
-# the bend that the index points next to the cell show along each axis (second divided
-# differences), and a table with fewer than 3 points on an axis shows no bend along it. The half
-# width is the larger of FLOOR and 0.6 times that bend. It may fall short, since a bracket that
-# misses only moves outward at the cost of a trial or two.
-proc ::bicorner::constraint::predict {tab t c floor} {
-    set est [expr {[table::lookup $tab $t $c] * 1e12}]
-    set bend 0.0
-    set bendabs 0.0
-    foreach axis {1 2} x [list $t $c] {
-        set idx [dict get $tab index_$axis]
-        set m [llength $idx]
-        if {$m < 3} continue
-        set i [lindex [table::bracket $idx $x] 0]
-        set a [expr {$i >= 1 ? $i - 1 : 0}]
-        set xs [lrange $idx $a [expr {$a + 2}]]
-        # along this axis at the other coordinate
-        set fs {}
-        foreach xk $xs {
-            lappend fs [expr {($axis == 1 ? [table::lookup $tab $xk $c] : [table::lookup $tab $t $xk]) * 1e12}]
+# {ESTIMATE DISTANCE} (ps) of end PE (POL/END) at PAIR from its converged values at the other
+# pairs of RESULTS. The estimate fits the nearest `neighbours` of them by weighted least squares
+# in the square roots of the slews, quadratic from 8 values on and linear from 3, and takes the
+# nearest value below that or where the fit is singular. DISTANCE is the nearest pair's, in the
+# same coordinates. Empty when no other pair has a value, and an error naming the pair when a
+# converged end has no number.
+proc ::bicorner::constraint::estimate {results pe pair} {
+    variable neighbours
+    set pts {}
+    dict for {p d} $results {
+        if {![dict exists $d ends $pe]} continue
+        set l [dict get $d ends $pe]
+        if {[dict get $l status] ne "converged"} continue
+        lassign $p t c
+        if {![dict exists $l value] || ![string is double -strict [dict get $l value]]} {
+            error "end $pe at [ps $t] ps, [ps $c] ps is converged without a number for its value\
+                ([expr {[dict exists $l value] ? "\"[dict get $l value]\"" : "none"}])"
         }
-        lassign $xs x0 x1 x2
-        lassign $fs f0 f1 f2
-        set d2 [expr {2.0 * ($f0 / (($x0 - $x1) * ($x0 - $x2)) + $f1 / (($x1 - $x0) * ($x1 - $x2)) +
-            $f2 / (($x2 - $x0) * ($x2 - $x1)))}]
-        set lo [lindex $idx $i]
-        set hi [lindex $idx [expr {$i + 1}]]
-        set b [expr {0.5 * $d2 * ($x - $lo) * ($x - $hi)}]
-        set bend [expr {$bend + $b}]
-        set bendabs [expr {$bendabs + abs($b)}]
+        if {$t == [lindex $pair 0] && $c == [lindex $pair 1]} continue
+        lappend pts [list {*}[offset $p $pair] [dict get $l value]]
     }
-    return [list [expr {$est + $bend}] [expr {max($floor, 0.6 * $bendabs)}]]
+    if {![llength $pts]} { return {} }
+    set pts [lrange [nearest $pts] 0 [expr {$neighbours - 1}]]
+    set near [expr {hypot([lindex $pts 0 0], [lindex $pts 0 1])}]
+    set far [expr {hypot([lindex $pts end 0], [lindex $pts end 1])}]
+
+    # weighted least squares on offsets scaled by the farthest
+    set n [llength $pts]
+    foreach order {6 3} {
+        if {$n < ($order == 6 ? 8 : 3)} continue
+        set a [lrepeat $order [lrepeat $order 0.0]]
+        set b [lrepeat $order 0.0]
+        foreach pt $pts {
+            lassign $pt du dv v
+            set w [expr {(1.0 / (hypot($du, $dv) / $far + 0.05)) ** 2}]
+            set x [expr {$du / $far}]
+            set y [expr {$dv / $far}]
+            set row [lrange [list 1.0 $x $y [expr {$x * $x}] [expr {$x * $y}] [expr {$y * $y}]] 0 $order-1]
+            for {set i 0} {$i < $order} {incr i} {
+                lset b $i [expr {[lindex $b $i] + $w * [lindex $row $i] * $v}]
+                for {set j 0} {$j < $order} {incr j} {
+                    lset a $i $j [expr {[lindex $a $i $j] + $w * [lindex $row $i] * [lindex $row $j]}]
+                }
+            }
+        }
+        set beta [solve $a $b]
+        if {[llength $beta]} { return [list [lindex $beta 0] $near] }
+    }
+    return [list [lindex $pts 0 2] $near]
+}
+
+# {DU DV} of pair P from pair FROM, in the square roots of the slews (s)
+proc ::bicorner::constraint::offset {p from} {
+    lassign $p t c
+    lassign $from t0 c0
+    return [list [expr {sqrt($t) - sqrt($t0)}] [expr {sqrt($c) - sqrt($c0)}]]
+}
+
+# ITEMS {DU DV ...} by their distance hypot(DU, DV), the first of equal distances first
+proc ::bicorner::constraint::nearest {items} {
+    set keyed [lmap it $items {list [expr {hypot([lindex $it 0], [lindex $it 1])}] $it}]
+    return [lmap k [lsort -real -index 0 $keyed] {lindex $k 1}]
+}
+
+# The solution of A x = B by elimination with partial pivoting, or empty when a pivot is below
+# 1e-9 of the largest entry of A
+proc ::bicorner::constraint::solve {a b} {
+    set n [llength $b]
+    set big 0.0
+    foreach row $a { foreach x $row { set big [expr {max($big, abs($x))}] } }
+    if {$big == 0.0} { return {} }
+    for {set k 0} {$k < $n} {incr k} {
+        set p $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $a $i $k]) > abs([lindex $a $p $k])} { set p $i }
+        }
+        if {abs([lindex $a $p $k]) < 1e-9 * $big} { return {} }
+        if {$p != $k} {
+            set r [lindex $a $p]
+            lset a $p [lindex $a $k]
+            lset a $k $r
+            set r [lindex $b $p]
+            lset b $p [lindex $b $k]
+            lset b $k $r
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set f [expr {double([lindex $a $i $k]) / [lindex $a $k $k]}]
+            for {set j $k} {$j < $n} {incr j} {
+                lset a $i $j [expr {[lindex $a $i $j] - $f * [lindex $a $k $j]}]
+            }
+            lset b $i [expr {[lindex $b $i] - $f * [lindex $b $k]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set s [lindex $b $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set s [expr {$s - [lindex $a $i $j] * [lindex $x $j]}] }
+        lset x $i [expr {double($s) / [lindex $a $i $i]}]
+    }
+    return $x
+}
+
+# {LO HI} (ps, to 0.01) of half width W around estimate EST, exactly 2 W wide
+proc ::bicorner::constraint::around {est w} {
+    set lo [format %.2f [expr {$est - $w}]]
+    return [list $lo [format %.2f [expr {$lo + 2.0 * $w}]]]
+}
+
+# POINTS (pairs) in waves, the nearest to FROM first as `nearest` orders them: each wave as large
+# as the count of pairs measured before it, KNOWN at first, and at least 2
+proc ::bicorner::constraint::waves {points from known} {
+    set order [lmap it [nearest [lmap p $points {list {*}[offset $p $from] $p}]] {lindex $it 2}]
+    set out {}
+    while {[llength $order]} {
+        set size [expr {max(2, $known)}]
+        lappend out [lrange $order 0 $size-1]
+        set order [lrange $order $size end]
+        incr known $size
+    }
+    return $out
 }
 
 # the reference delay (s) expected at PAIR, bilinear in REFS {PAIR REF} of the starting grid
@@ -720,31 +1051,30 @@ proc ::bicorner::constraint::expected_ref {refs idx pair} {
 }
 
 # {RESULTS N}, RESULTS with the ends WANTS {PAIR {POL/END ...}} measured and merged in, and N the
-# transients. INDICES {POL/END {IDX1 IDX2}} are the tables' current indices, and an end whose table
-# has every value starts from a bracket around its prediction there. REFS and REFIDX give the
-# expected reference delay of a new pair. Ends whose warm bracket or expected reference did not
-# serve (unbracketed, unflat) run again cold, and ends that still do not bracket run at twice the
-# relaxed skew. CONTOUR as run_pairs takes it.
-proc ::bicorner::constraint::measure {ctx arc wants rundir tag cache contour results indices refs refidx} {
-    variable warm_floor
+# transients. With a half width WIDTH (ps) each end starts from a bracket that wide around its
+# estimate from the values RESULTS holds, else from a cold bracket. A pair's reference delay is
+# RESULTS's, else REFS's {PAIR REF}, else interpolated in REFS on the starting grid REFIDX x
+# REFIDX. Ends whose warm bracket or expected reference did not serve (unbracketed, unflat) run
+# again cold, and ends that still do not bracket run at twice the relaxed skew. CONTOUR as
+# run_pairs takes it.
+proc ::bicorner::constraint::measure {ctx arc wants rundir tag cache contour results width refs refidx} {
     if {![dict size $wants]} { return [list $results 0] }
     set jobs {}
     dict for {p want} $wants {
         set ref {}
         if {[dict exists $results $p ref]} {
             set ref [dict get $results $p ref]
+        } elseif {[dict exists $refs $p]} {
+            set ref [dict get $refs $p]
         } elseif {[llength $refidx]} {
             set ref [expected_ref $refs $refidx $p]
         }
         set warm {}
-        foreach pe $want {
-            if {![dict exists $indices $pe]} continue
-            lassign [split $pe /] pol end
-            lassign [dict get $indices $pe] idx1 idx2
-            set tab [end_table $results $idx1 $idx2 $pol $end]
-            if {$tab eq ""} continue
-            lassign [predict $tab {*}$p $warm_floor] est w
-            dict set warm $pe [list [expr {$est - $w}] [expr {$est + $w}]]
+        if {$width ne ""} {
+            foreach pe $want {
+                set e [estimate $results $pe $p]
+                if {[llength $e]} { dict set warm $pe [around [lindex $e 0] $width] }
+            }
         }
         set known {}
         if {[dict exists $results $p ends]} {
@@ -819,127 +1149,200 @@ proc ::bicorner::constraint::merge_results {results more} {
 
 # The part dict of a cell's constraint arcs: per arc its Liberty tables, each on its own refined
 # index with every entry's status and the direct value at each centre of its final index, and
-# the contours at the reference slews. A table gains at most between_points
-# -constraint_max_added index points a side, or the cell's own count.
+# the contours at the reference slews. The arcs, and the polarities within each, run as tasks
+# that share the step's sessions (cellsim::run_tasks).
 proc ::bicorner::constraint::constraint_part {ctx rundir cache {only {}}} {
-    variable split_share
     set ctx [with_options $ctx constraint]
     set spec [dict get $ctx spec]
-    set cell [dict get $ctx cell]
-    set name [dict get $cell name]
-    set refpair [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]]
-    set budget [dict get $spec between_points constraint_max_added]
-    if {[dict exists $spec cells $name constraint_max_added]} { set budget [dict get $spec cells $name constraint_max_added] }
+    set name [dict get $ctx cell name]
+    set tasks {}
+    foreach arc [dict get $spec cells $name arcs] {
+        if {[dict get $arc kind] ni {setup_hold recovery_removal}} continue
+        if {[llength $only] && [dict get $arc id] ni $only} continue
+        lappend tasks [list ::bicorner::constraint::arc_part $ctx $arc $rundir $cache]
+    }
     set arcs {}
     set contours {}
     set transients 0
     set ends 0
-    foreach arc [dict get $spec cells $name arcs] {
-        set kind [dict get $arc kind]
-        if {$kind ni {setup_hold recovery_removal}} continue
-        if {[llength $only] && [dict get $arc id] ni $only} continue
-        set idx0 [dict get $spec constraint_index]
-        set keys {}
-        foreach {ttype table pol end} [constraint::table_map $ctx $arc] { lappend keys $pol/$end }
-        set indices {}
-        set added {}
-        foreach pe $keys {
-            dict set indices $pe [list $idx0 $idx0]
-            dict set added $pe {0 0}
-        }
-
-        # the starting grid and the reference slews (contour) from cold brackets
-        set wants {}
-        foreach p [grid_points $idx0 $idx0] { dict set wants $p {} }
-        if {![dict exists $wants $refpair]} { dict set wants $refpair {} }
-        lassign [measure $ctx $arc $wants $rundir r0 $cache $refpair {} {} {} {}] results n
+    foreach r [run_tasks $tasks] {
+        lassign $r tables c n e
+        lappend arcs $tables
+        lappend contours {*}$c
         incr transients $n
-        set refs {}
-        foreach p [grid_points $idx0 $idx0] { dict set refs $p [dict get $results $p ref] }
-
-        # the starting grid's centres, every end from a bracket around its prediction
-        set wants {}
-        foreach p [centres $idx0 $idx0] { dict set wants $p $keys }
-        lassign [measure $ctx $arc $wants $rundir r0c $cache {} $results $indices $refs $idx0] results n
-        incr transients $n
-
-        set round 0
-        while 1 {
-            # each table whose centres miss: the edge midpoints of its missed cells tell which
-            # axis bends there
-            set probes {}
-            set missed {}
-            foreach pe $keys {
-                lassign [split $pe /] pol end
-                lassign [dict get $indices $pe] idx1 idx2
-                lassign [dict get $added $pe] a1 a2
-                if {$a1 >= $budget && $a2 >= $budget} continue
-                set cells {}
-                dict for {p r} [end_ratios $results $idx1 $idx2 $pol $end [centres $idx1 $idx2]] {
-                    if {$r <= $split_share} continue
-                    lassign $p t c
-                    lassign [table::bracket $idx1 $t] i
-                    lassign [table::bracket $idx2 $c] j
-                    set e1 [list [list $t [lindex $idx2 $j]] [list $t [lindex $idx2 $j+1]]]
-                    set e2 [list [list [lindex $idx1 $i] $c] [list [lindex $idx1 $i+1] $c]]
-                    lappend cells [list $r $t $c $e1 $e2]
-                    foreach q [concat $e1 $e2] {
-                        if {![dict exists $results $q ends $pe]} { dict lappend probes $q $pe }
-                    }
-                }
-                if {[llength $cells]} { dict set missed $pe [lsort -real -decreasing -index 0 $cells] }
-            }
-            if {![dict size $missed]} break
-            incr round
-            set probes [dict map {q l} $probes {lsort -unique $l}]
-            lassign [measure $ctx $arc $probes $rundir r${round}e $cache {} $results $indices $refs $idx0] results n
-            incr transients $n
-
-            # the axis whose edge midpoints miss is split (both when both miss, or when neither
-            # does and only the cross term is left)
-            set wants {}
-            set grew 0
-            set before $indices
-            dict for {pe cells} $missed {
-                lassign [split $pe /] pol end
-                lassign [dict get $indices $pe] idx1 idx2
-                lassign [dict get $added $pe] a1 a2
-                set new1 {}
-                set new2 {}
-                foreach cl $cells {
-                    lassign $cl r t c e1 e2
-                    set r1 [max_ratio [end_ratios $results $idx1 $idx2 $pol $end $e1]]
-                    set r2 [max_ratio [end_ratios $results $idx1 $idx2 $pol $end $e2]]
-                    if {($r1 > $split_share || $r2 <= $split_share) && $a1 + [llength $new1] < $budget && $t ni $new1} { lappend new1 $t }
-                    if {($r2 > $split_share || $r1 <= $split_share) && $a2 + [llength $new2] < $budget && $c ni $new2} { lappend new2 $c }
-                }
-                if {![llength $new1] && ![llength $new2]} continue
-                set grew 1
-                set idx1 [lsort -real [concat $idx1 $new1]]
-                set idx2 [lsort -real [concat $idx2 $new2]]
-                dict set indices $pe [list $idx1 $idx2]
-                dict set added $pe [list [expr {$a1 + [llength $new1]}] [expr {$a2 + [llength $new2]}]]
-                foreach q [concat [grid_points $idx1 $idx2] [centres $idx1 $idx2]] {
-                    if {![dict exists $results $q ends $pe]} { dict lappend wants $q $pe }
-                }
-            }
-            if {!$grew} break
-
-            # the new points' brackets come from the indices before them
-            lassign [measure $ctx $arc $wants $rundir r$round $cache {} $results $before $refs $idx0] results n
-            incr transients $n
-        }
-
-        incr ends [converged_ends $results [expr {[llength [bench::state_suffixes $ctx $arc]] > 1}]]
-        lappend arcs [constraint_tables $ctx $arc $results $indices $added]
-        if {$kind eq "setup_hold" && [dict exists $results $refpair]} {
-            foreach pol [constraint::polarities $ctx $arc] {
-                lappend contours [contour $arc $pol $refpair [dict get $results $refpair] [dict get $spec contour_points]]
-            }
-        }
+        incr ends $e
     }
     return [dict create cell $name part constraint arcs $arcs contours $contours transients $transients \
         converged_ends $ends]
+}
+
+# Each Liberty table of a constraint arc (one polarity and end) refines on its own index. The
+# reference slews are measured first from cold brackets, with their contour. The spec's starting
+# grid follows in waves outward from them, and then its cell centres, each end from a bracket
+# around its estimate from the pairs measured before. A table whose bilinear interpolation then
+# misses a centre by more than split_share of max(5%, 2 ps) gains index points where it bends,
+# and only its own end is simulated there. A bracket that misses moves outward.
+
+# {TABLES CONTOURS TRANSIENTS ENDS} of constraint arc ARC: the reference delays of the starting
+# grid and the reference slews, the reference slews' ends and contour, then each polarity's
+# tables in a task of its own
+proc ::bicorner::constraint::arc_part {ctx arc rundir cache} {
+    set spec [dict get $ctx spec]
+    set name [dict get $ctx cell name]
+    set id [dict get $arc id]
+    set idx0 [dict get $spec constraint_index]
+    set grid [grid_points $idx0 $idx0]
+    set refpair [reference_slews $spec]
+
+    set pairs $grid
+    if {$refpair ni $grid} { lappend pairs $refpair }
+    lassign [reference_delays $ctx $arc $pairs $rundir/$id.r0.ref $cache "$name $id reference delays"] refs transients
+    lassign [measure $ctx $arc [dict create $refpair {}] $rundir r0 $cache $refpair {} {} $refs {}] results n
+    incr transients $n
+
+    set tasks [lmap pol [polarities $ctx $arc] {
+        list ::bicorner::constraint::polarity_tables $ctx $arc $pol $results $refs $rundir $cache
+    }]
+    set indices {}
+    set added {}
+    foreach r [spawn $tasks] {
+        lassign $r more n ind add
+        set results [merge_results $results $more]
+        incr transients $n
+        set indices [dict merge $indices $ind]
+        set added [dict merge $added $add]
+    }
+
+    set contours {}
+    if {[dict get $arc kind] eq "setup_hold" && [dict exists $results $refpair]} {
+        foreach pol [polarities $ctx $arc] {
+            lappend contours [contour $arc $pol $refpair [dict get $results $refpair] [dict get $spec contour_points]]
+        }
+    }
+    set ends [converged_ends $results [expr {[llength [bench::state_suffixes $ctx $arc]] > 1}]]
+    return [list [constraint_tables $ctx $arc $results $indices $added] $contours $transients $ends]
+}
+
+# the reference slews {T C} (s), written as the starting grid writes them when they are index
+# values
+proc ::bicorner::constraint::reference_slews {spec} {
+    set idx [dict get $spec constraint_index]
+    set out {}
+    foreach v [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]] {
+        set i [lsearch -exact -real $idx $v]
+        if {$i >= 0} { set v [lindex $idx $i] }
+        lappend out $v
+    }
+    return $out
+}
+
+# {RESULTS N INDICES ADDED} of the tables of polarity POL of ARC, from RESULTS of the reference
+# slews and the starting grid's reference delays REFS. A table gains at most between_points
+# -constraint_max_added index points a side, or the cell's own count.
+proc ::bicorner::constraint::polarity_tables {ctx arc pol results refs rundir cache} {
+    variable split_share
+    variable grid_width
+    set spec [dict get $ctx spec]
+    set name [dict get $ctx cell name]
+    set idx0 [dict get $spec constraint_index]
+    set budget [dict get $spec between_points constraint_max_added]
+    if {[dict exists $spec cells $name constraint_max_added]} { set budget [dict get $spec cells $name constraint_max_added] }
+    # one bisection narrows a bracket of this half width to the tolerance
+    set width [expr {0.96 * [dict get $spec tolerance] * 1e12}]
+    set keys {}
+    foreach {ttype table p end} [table_map $ctx $arc] {
+        if {$p eq $pol} { lappend keys $pol/$end }
+    }
+    set indices {}
+    set added {}
+    foreach pe $keys {
+        dict set indices $pe [list $idx0 $idx0]
+        dict set added $pe {0 0}
+    }
+    set transients 0
+
+    # the starting grid, outward from the reference slews
+    set todo [lmap p [grid_points $idx0 $idx0] {expr {[dict exists $results $p] ? [continue] : $p}}]
+    set k 0
+    foreach wave [waves $todo [reference_slews $spec] [dict size $results]] {
+        set wants {}
+        foreach p $wave { dict set wants $p $keys }
+        lassign [measure $ctx $arc $wants $rundir $pol.g$k $cache {} $results $grid_width $refs {}] results n
+        incr transients $n
+        incr k
+    }
+
+    # the starting grid's centres
+    set wants {}
+    foreach p [centres $idx0 $idx0] { dict set wants $p $keys }
+    lassign [measure $ctx $arc $wants $rundir $pol.r0c $cache {} $results $width $refs $idx0] results n
+    incr transients $n
+
+    set round 0
+    while 1 {
+        # each table whose centres miss: the edge midpoints of its missed cells tell which
+        # axis bends there
+        set probes {}
+        set missed {}
+        foreach pe $keys {
+            lassign [split $pe /] pol end
+            lassign [dict get $indices $pe] idx1 idx2
+            lassign [dict get $added $pe] a1 a2
+            if {$a1 >= $budget && $a2 >= $budget} continue
+            set cells {}
+            dict for {p r} [end_ratios $results $idx1 $idx2 $pol $end [centres $idx1 $idx2]] {
+                if {$r <= $split_share} continue
+                lassign $p t c
+                lassign [table::bracket $idx1 $t] i
+                lassign [table::bracket $idx2 $c] j
+                set e1 [list [list $t [lindex $idx2 $j]] [list $t [lindex $idx2 $j+1]]]
+                set e2 [list [list [lindex $idx1 $i] $c] [list [lindex $idx1 $i+1] $c]]
+                lappend cells [list $r $t $c $e1 $e2]
+                foreach q [concat $e1 $e2] {
+                    if {![dict exists $results $q ends $pe]} { dict lappend probes $q $pe }
+                }
+            }
+            if {[llength $cells]} { dict set missed $pe [lsort -real -decreasing -index 0 $cells] }
+        }
+        if {![dict size $missed]} break
+        incr round
+        set probes [dict map {q l} $probes {lsort -unique $l}]
+        lassign [measure $ctx $arc $probes $rundir $pol.r${round}e $cache {} $results $width $refs $idx0] results n
+        incr transients $n
+
+        # the axis whose edge midpoints miss is split (both when both miss, or when neither
+        # does and only the cross term is left)
+        set wants {}
+        set grew 0
+        dict for {pe cells} $missed {
+            lassign [split $pe /] pol end
+            lassign [dict get $indices $pe] idx1 idx2
+            lassign [dict get $added $pe] a1 a2
+            set new1 {}
+            set new2 {}
+            foreach cl $cells {
+                lassign $cl r t c e1 e2
+                set r1 [max_ratio [end_ratios $results $idx1 $idx2 $pol $end $e1]]
+                set r2 [max_ratio [end_ratios $results $idx1 $idx2 $pol $end $e2]]
+                if {($r1 > $split_share || $r2 <= $split_share) && $a1 + [llength $new1] < $budget && $t ni $new1} { lappend new1 $t }
+                if {($r2 > $split_share || $r1 <= $split_share) && $a2 + [llength $new2] < $budget && $c ni $new2} { lappend new2 $c }
+            }
+            if {![llength $new1] && ![llength $new2]} continue
+            set grew 1
+            set idx1 [lsort -real [concat $idx1 $new1]]
+            set idx2 [lsort -real [concat $idx2 $new2]]
+            dict set indices $pe [list $idx1 $idx2]
+            dict set added $pe [list [expr {$a1 + [llength $new1]}] [expr {$a2 + [llength $new2]}]]
+            foreach q [concat [grid_points $idx1 $idx2] [centres $idx1 $idx2]] {
+                if {![dict exists $results $q ends $pe]} { dict lappend wants $q $pe }
+            }
+        }
+        if {!$grew} break
+
+        lassign [measure $ctx $arc $wants $rundir $pol.r$round $cache {} $results $width $refs $idx0] results n
+        incr transients $n
+    }
+    return [list $results $transients $indices $added]
 }
 
 # converged bisections in RESULTS, each side state's own when STATES is true (the merged end

@@ -150,7 +150,10 @@ proc ::bicorner::delay::delay_point {ctx id stim cap} {
     foreach p [output_pins [dict get $ctx cell]] { lappend lines "alter cload_[string tolower $p] = $cmin" }
     set outs [lsort -unique [lmap e [dict get $stim edges] {lindex $e 3}]]
     foreach o $outs { lappend lines "alter cload_[string tolower $o] = $cap" }
-    lappend lines [tran_line $ctx [dict get $ctx tstep_delay] "[format %.4e [expr {[dict get $stim tstop] * 1e12}]]"]
+    set saved {}
+    foreach e [dict get $stim edges] { lappend saved "v([lindex $e 0])" "v([lindex $e 3])" }
+    lappend lines [save_card $saved] "destroy all" \
+        [tran_line $ctx [dict get $ctx tstep_delay] "[format %.4e [expr {[dict get $stim tstop] * 1e12}]]"]
 
     set fields {}
     set n 0

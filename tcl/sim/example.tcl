@@ -6,9 +6,10 @@ namespace eval ::bicorner::example {
     variable reference 2e-9
 }
 
-# The session deck that the sim step runs for the first setup/hold arc at the reference slews,
-# made without ngspice. The measured reference delay is not known here, so the relaxed skew and
-# the transients' length follow from 2 ns.
+# The session deck that the sim step runs for the first setup/hold arc at the reference slews.
+# The measured reference delay is not known here, so the relaxed skew and the transients' length
+# follow from 2 ns. The stored state its trials start from is recorded in ngspice, through the
+# session cache, as the sim step records it.
 proc ::bicorner::example::step_example_bench {spec env cell} {
     variable reference
     if {![dict exists $spec cells $cell]} { error "cell $cell is not in [dict get $spec file]" }
@@ -27,7 +28,11 @@ proc ::bicorner::example::step_example_bench {spec env cell} {
     } else {
         set kit [kit::load $spec $env]
     }
+
+    # The netlist is copied from the kit as the netlist step copies it, when the spec's build
+    # does not have it yet (a clean clone builds spec/ci.spec only).
     set netlist [file join [steps::build_dir $spec] netlists $cell.spice]
+    if {![file isfile $netlist]} { kit::step_netlist $spec $cell }
     set ctx [with_options [context $spec $kit $cell $netlist] constraint]
 
     # the reference pair's block

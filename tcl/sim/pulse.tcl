@@ -117,7 +117,8 @@ proc ::bicorner::pulse::pulse_block {ctx arc level i trans {dir up}} {
         dict set tl redge [lindex {rise fall} $c0]
     }
 
-    set lines [list "* ==== $id: [dict get $arc pin] $level pulse, transition [ps $trans] ps" "set dlim = 1" \
+    set lines [list "* ==== $id: [dict get $arc pin] $level pulse, transition [ps $trans] ps" \
+        [save_card [list "v($pin)" "v([lindex [dict get $crit output] 0])"]] "set dlim = 1" \
         [trial $ctx $tl $pin $l0 [lreplace $edges end end "$tp + $hi"] $crit] {set ref1 = "$dmeas"} \
         "let dl = \$ref1 * [expr {1.0 + [dict get $ctx spec pushout]}]" {set dlim = "$&dl"} \
         [bisection $ctx $id width $lo $hi [trial $ctx $tl $pin $l0 $edges $crit] p_$i ramp_bound]]

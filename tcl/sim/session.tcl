@@ -1,7 +1,9 @@
 # ngspice sessions and their cache. A session writes its deck and .spiceinit into a run folder,
 # runs `ngspice -b deck.sp` there and reads back the `BC key=value ...` lines it prints. These are
 # cached under a sha256 of the deck text (project root replaced by @ROOT@), of every file the deck
-# includes, of the .spiceinit text and of the ngspice version line.
+# includes, of the .spiceinit text and of the ngspice version line. An entry is read only whole:
+# its record must match the key, the deck and its result file, and its lines must be every line
+# the deck prints, else it is named, run again and replaced.
 
 namespace eval ::bicorner::session {
     namespace path ::bicorner
@@ -12,6 +14,8 @@ namespace eval ::bicorner::session {
     variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     # values of an arc's status
     variable statuses {converged unbracketed unconverged measured unflat ramp_bound}
+    # longest list of arcs a message names
+    variable named_arcs 6
 }
 
 proc ::bicorner::session::spiceinit {} {
@@ -268,40 +272,70 @@ proc ::bicorner::session::version {} {
     error "`ngspice -v` printed no version line: $out"
 }
 
-# sha256 in hex. -root ROOT is the project root, replaced by @ROOT@; -dir DIR the deck's folder.
+# sha256 in hex. -root ROOT is the project root, replaced by @ROOT@; -dir DIR the deck's folder;
+# -deck PATH the deck file that errors name.
 proc ::bicorner::session::key {decktext spiceinit args} {
-    set options [dict merge [dict create root $::bicorner::root dir ""] \
-        [util::options "cache key" $args {root dir}]]
+    set options [dict merge [dict create root $::bicorner::root dir "" deck ""] \
+        [util::options "cache key" $args {root dir deck}]]
     set root [dict get $options root]
     set dir [dict get $options dir]
     if {$root eq ""} {
         error "the project root for the cache key is empty"
     }
 
-    package require sha256
-    set text [string map [list $root @ROOT@] $decktext]
-    set shas [reach [split $decktext \n] $dir "" {}]
+    set text [keyed_text $decktext $root]
+    set shas [reach [split $decktext \n] $dir [dict get $options deck] {}]
     set all [list deck $text includes $shas spiceinit $spiceinit ngspice [version]]
-    return [::sha2::sha256 -hex [encoding convertto utf-8 $all]]
+    return [text_sha $all]
+}
+
+# the deck text as the key takes it
+proc ::bicorner::session::keyed_text {decktext root} {
+    return [string map [list $root @ROOT@] $decktext]
+}
+
+# sha256 of TEXT in UTF-8, by sha256sum, which takes a large deck in a small part of the time
+# tcllib's sha256 needs
+proc ::bicorner::session::text_sha {text} {
+    if {[auto_execok sha256sum] eq ""} {
+        error "sha256sum not found on PATH"
+    }
+    set pipe [open |[list sha256sum] r+]
+    fconfigure $pipe -translation binary
+    puts -nonewline $pipe [encoding convertto utf-8 $text]
+    chan close $pipe write
+    set out [read $pipe]
+    close $pipe
+    if {![regexp {^([0-9a-f]{64})\s} $out -> sha]} {
+        error "sha256sum printed no hash: $out"
+    }
+    return $sha
 }
 
 # The entry CACHE/KEY is written into a temporary folder and renamed, so a parallel session with
-# the same key never sees half an entry.
-proc ::bicorner::session::store {cache key deck log bctext} {
+# the same key never sees half an entry. Its record, entry.sha, holds the key, the sha256 of the
+# deck text as the key takes it (DECKSHA) and that of bc.txt, and is written last.
+proc ::bicorner::session::store {cache key decksha deck log bctext} {
     file mkdir $cache
     set tmp [file join $cache .tmp.$key.[pid].[clock microseconds]]
     file mkdir $tmp
     file copy $deck [file join $tmp deck.sp]
     file copy $log [file join $tmp ngspice.log]
     util::write_file [file join $tmp bc.txt] $bctext
+    set bcsha [file_sha [file join $tmp bc.txt]]
+    util::write_file [file join $tmp entry.sha] "key $key\ndeck $decksha\nbc.txt $bcsha\n"
 
     set entry [file join $cache $key]
-    # `file rename` moves TMP into ENTRY when ENTRY is already a folder, because a parallel
-    # session with the same key stored first. That copy is removed and the first entry kept.
+    # A whole entry already there was stored first by a parallel session with the same key: it is
+    # kept and this copy removed. Any other folder there is replaced.
     if {[file isdirectory $entry]} {
-        file delete -force $tmp
-        return
+        if {[entry_fault $entry $key $decksha] eq ""} {
+            file delete -force $tmp
+            return
+        }
+        discard $entry
     }
+    # `file rename` moves TMP into ENTRY when ENTRY has become a folder meanwhile
     if {[catch {file rename $tmp $entry} err]} {
         file delete -force $tmp
         if {![file isdirectory $entry]} {
@@ -312,6 +346,339 @@ proc ::bicorner::session::store {cache key deck log bctext} {
     if {[file exists $inner]} {
         file delete -force $inner
     }
+}
+
+# An entry is renamed out of the way before it is deleted, so a reader sees it whole or not at
+# all; a parallel session may have moved it first.
+proc ::bicorner::session::discard {entry} {
+    set gone [file join [file dirname $entry] .bad.[file tail $entry].[pid].[clock microseconds]]
+    if {[catch {file rename $entry $gone}]} return
+    file delete -force $gone
+}
+
+# "" when the record of ENTRY names KEY, the deck text's DECKSHA and the sha256 of its bc.txt,
+# else what is wrong
+proc ::bicorner::session::entry_fault {entry key decksha} {
+    if {![file isdirectory $entry]} {
+        return "it is not a folder"
+    }
+    set names [glob -nocomplain -tails -directory $entry * .*]
+    if {![llength [lsearch -all -inline -not -regexp $names {^\.\.?$}]]} {
+        return "the folder is empty"
+    }
+    foreach name {bc.txt entry.sha} {
+        if {![file isfile [file join $entry $name]]} {
+            return "it has no $name"
+        }
+    }
+
+    set record {}
+    if {[catch {util::read_file [file join $entry entry.sha]} text]} {
+        return $text
+    }
+    foreach line [split [string trimright $text \n] \n] {
+        if {![regexp {^(key|deck|bc\.txt) ([0-9a-f]{64})$} $line -> name sha] || [dict exists $record $name]} {
+            return "entry.sha holds \"$line\", not one of `key SHA256`, `deck SHA256`, `bc.txt SHA256`"
+        }
+        dict set record $name $sha
+    }
+    foreach name {key deck bc.txt} {
+        if {![dict exists $record $name]} {
+            return "entry.sha has no `$name SHA256` line"
+        }
+    }
+
+    if {[dict get $record key] ne $key} {
+        return "it was stored under the key [dict get $record key]"
+    }
+    if {[dict get $record deck] ne $decksha} {
+        return "it came from another deck text (sha256 [dict get $record deck], this deck's $decksha)"
+    }
+    if {[catch {file_sha [file join $entry bc.txt]} bcsha]} {
+        return $bcsha
+    }
+    if {$bcsha ne [dict get $record bc.txt]} {
+        return "bc.txt has the sha256 $bcsha, not the recorded [dict get $record bc.txt]"
+    }
+    return ""
+}
+
+# {LINES ""} when ENTRY is whole for the deck DECKTEXT (DECKSHA as the key takes it, written to
+# DECK) and holds a status line for every arc of IDS; else {{} REASON}. A value outside its own
+# bracket in a whole entry is an error.
+proc ::bicorner::session::read_entry {entry key decksha decktext ids deck} {
+    set why [entry_fault $entry $key $decksha]
+    if {$why ne ""} {
+        return [list {} $why]
+    }
+
+    set bcfile [file join $entry bc.txt]
+    if {[catch {parse_bc [util::read_file $bcfile] $deck $bcfile} lines]} {
+        return [list {} $lines]
+    }
+    set why [missing_arcs $lines $ids]
+    if {$why eq ""} {
+        set why [gaps $lines $decktext]
+    }
+    if {$why ne ""} {
+        return [list {} $why]
+    }
+
+    set bad [outside_bracket $lines]
+    if {$bad ne ""} {
+        error "$bcfile: $bad (deck $deck, log [file join $entry ngspice.log])"
+    }
+    return [list $lines ""]
+}
+
+# a number of plain decimal text, as util::number reads it
+proc ::bicorner::session::is_number {text} {
+    return [expr {![catch {util::number $text value}]}]
+}
+
+# "" when every line with value, lo and hi has its value within [lo, hi], else the first that
+# does not
+proc ::bicorner::session::outside_bracket {lines} {
+    foreach d $lines {
+        if {![dict exists $d value] || ![dict exists $d lo] || ![dict exists $d hi]} continue
+        set text [list [dict get $d value] [dict get $d lo] [dict get $d hi]]
+        if {[catch {lmap x $text {util::number $x value}} numbers]} continue
+        lassign $numbers v lo hi
+        if {$v < min($lo, $hi) || $v > max($lo, $hi)} {
+            lassign $text v lo hi
+            return "arc [dict get $d arc]: value $v lies outside its own bracket \[$lo, $hi\]"
+        }
+    }
+    return ""
+}
+
+# ARCS joined for a message, the list cut short past named_arcs
+proc ::bicorner::session::arc_list {arcs} {
+    variable named_arcs
+    if {[llength $arcs] <= $named_arcs} {
+        return [join $arcs {, }]
+    }
+    return "[join [lrange $arcs 0 $named_arcs-1] {, }] and [expr {[llength $arcs] - $named_arcs}] more"
+}
+
+# The `echo "BC arc=ID ..."` lines of the deck's control blocks, each with a literal ID and
+# outside every loop, as a dict {templates LIST ifs DICT}. A template is {arc ID fields {KEY
+# VALUE ...} path PATH line N}, PATH the branches of the ifs around it as IF.BRANCH, outermost
+# first. IFS maps each if to {parent PATH branches COUNT line N}.
+proc ::bicorner::session::echo_plan {decktext} {
+    set templates {}
+    set ifs {}
+    # frames {if ID BRANCH} and {loop}
+    set stack {}
+    set nif 0
+    set control 0
+    set n 0
+    foreach raw [split $decktext \n] {
+        incr n
+        set line [string trim $raw]
+        if {![regexp {^(\S+)} $line -> word]} continue
+        set word [string tolower $word]
+        if {$word eq ".control"} {
+            set control 1
+            continue
+        }
+        if {$word eq ".endc"} {
+            set control 0
+            set stack {}
+            continue
+        }
+        if {!$control} continue
+
+        switch -- $word {
+            if {
+                incr nif
+                dict set ifs $nif [dict create parent [branch_path $stack] branches 1 line $n]
+                lappend stack [list if $nif 0]
+            }
+            else {
+                if {[lindex $stack end 0] eq "if"} {
+                    set id [lindex $stack end 1]
+                    set b [dict get $ifs $id branches]
+                    lset stack end 2 $b
+                    dict set ifs $id branches [expr {$b + 1}]
+                }
+            }
+            while - repeat - dowhile - foreach {
+                lappend stack loop
+            }
+            end {
+                set stack [lrange $stack 0 end-1]
+            }
+            echo {
+                if {"loop" in $stack} continue
+                set text [string trim [string range $line 4 end]]
+                set text [string trim $text \"]
+                if {![regexp {^BC\s+(.*)$} $text -> body]} continue
+                set fields {}
+                foreach token [regexp -all -inline {\S+} $body] {
+                    set eq [string first = $token]
+                    if {$eq < 1} continue
+                    lappend fields [string range $token 0 $eq-1] [string range $token $eq+1 end]
+                }
+                if {![dict exists $fields arc]} continue
+                set arc [dict get $fields arc]
+                if {$arc eq "" || [string first \$ $arc] >= 0} continue
+                lappend templates [dict create arc $arc fields $fields path [branch_path $stack] line $n]
+            }
+        }
+    }
+    return [dict create templates $templates ifs $ifs]
+}
+
+# the ifs' branches of a stack of control frames
+proc ::bicorner::session::branch_path {stack} {
+    set path {}
+    foreach frame $stack {
+        if {[lindex $frame 0] eq "if"} {
+            lappend path [lindex $frame 1].[lindex $frame 2]
+        }
+    }
+    return $path
+}
+
+# What line D lacks against the deck's template FIELDS, "" when it matches: the same keys, a
+# literal value as written and every value the session fills in a number (a status one of
+# statuses, which parse_bc checks).
+proc ::bicorner::session::field_faults {fields d} {
+    set out {}
+    set lacks {}
+    foreach k [dict keys $fields] {
+        if {![dict exists $d $k]} { lappend lacks $k }
+    }
+    if {[llength $lacks]} {
+        lappend out "lacks the field(s) [join $lacks {, }]"
+    }
+    set extra {}
+    foreach k [dict keys $d] {
+        if {![dict exists $fields $k]} { lappend extra $k }
+    }
+    if {[llength $extra]} {
+        lappend out "has the field(s) [join $extra {, }], which the deck does not print"
+    }
+    dict for {k want} $fields {
+        if {$k eq "arc" || ![dict exists $d $k]} continue
+        set v [dict get $d $k]
+        if {[string first \$ $want] < 0} {
+            if {$v ne $want} {
+                lappend out "has $k=$v where the deck prints $k=$want"
+            }
+        } elseif {$k ne "status" && ![is_number $v]} {
+            lappend out "has $k=$v, which is not a number"
+        }
+    }
+    return $out
+}
+
+# "" when LINES hold every line the deck DECKTEXT prints, each with its template's fields, else
+# what is missing. A line is required when any line of its own branch or of a branch inside it
+# was printed (the deck's top level always is), and an if with an else whose branches each
+# print must have printed one of them.
+proc ::bicorner::session::gaps {lines decktext} {
+    set plan [echo_plan $decktext]
+    set templates [dict get $plan templates]
+
+    # A template that another of its arc repeats exactly cannot be told apart: it is not required.
+    set byarc {}
+    set seen {}
+    set loose {}
+    set i 0
+    foreach t $templates {
+        set arc [dict get $t arc]
+        dict lappend byarc $arc $i
+        set sig [list $arc [dict map {k v} [dict get $t fields] {
+            expr {[string first \$ $v] < 0 ? $v : "\$"}
+        }]]
+        if {[dict exists $seen $sig]} {
+            dict set loose $i 1
+            dict set loose [dict get $seen $sig] 1
+        } else {
+            dict set seen $sig $i
+        }
+        incr i
+    }
+
+    # each line against its arc's templates
+    set matched {}
+    foreach d $lines {
+        if {![dict exists $d arc] || ![dict exists $byarc [dict get $d arc]]} continue
+        set arc [dict get $d arc]
+        set best {}
+        set hit ""
+        foreach i [dict get $byarc $arc] {
+            set faults [field_faults [dict get [lindex $templates $i] fields] $d]
+            if {![llength $faults]} {
+                set hit $i
+                break
+            }
+            if {![llength $best] || [llength $faults] < [llength $best]} {
+                set best $faults
+            }
+        }
+        if {$hit eq ""} {
+            return "the line of arc $arc [join $best {, }]"
+        }
+        if {![dict exists $loose $hit]} {
+            dict set matched $hit 1
+        }
+    }
+
+    # branches that ran: the top level, and every branch around a printed line
+    set ran [dict create {} 1]
+    foreach i [dict keys $matched] {
+        set path [dict get [lindex $templates $i] path]
+        for {set k 1} {$k <= [llength $path]} {incr k} {
+            dict set ran [lrange $path 0 $k-1] 1
+        }
+    }
+
+    # lines of a branch that ran
+    set missing {}
+    set direct {}
+    set i 0
+    foreach t $templates {
+        if {![dict exists $loose $i]} {
+            set path [dict get $t path]
+            dict lappend direct $path $i
+            if {[dict exists $ran $path] && ![dict exists $matched $i]} {
+                lappend missing [dict get $t arc]
+            }
+        }
+        incr i
+    }
+    if {[llength $missing]} {
+        return "no line for arc(s) [arc_list $missing]"
+    }
+
+    # an if with an else, each branch printing, of which no branch ran
+    dict for {id f} [dict get $plan ifs] {
+        set parent [dict get $f parent]
+        if {[dict get $f branches] < 2 || ![dict exists $ran $parent]} continue
+        set arcs {}
+        set any 0
+        set each 1
+        for {set b 0} {$b < [dict get $f branches]} {incr b} {
+            set path [concat $parent [list $id.$b]]
+            if {![dict exists $direct $path]} {
+                set each 0
+                break
+            }
+            if {[dict exists $ran $path]} {
+                set any 1
+            }
+            foreach i [dict get $direct $path] {
+                lappend arcs [dict get [lindex $templates $i] arc]
+            }
+        }
+        if {$each && !$any} {
+            return "no line of any branch of the if at deck line [dict get $f line] (arc(s) [arc_list $arcs])"
+        }
+    }
+    return ""
 }
 
 # A dict {lines LIST key KEY cached 0|1 deck PATH log PATH}, LIST the BC lines as dicts. Options:
@@ -367,8 +734,9 @@ proc ::bicorner::session::ended {job} {
     return [file exists [dict get $job codefile]]
 }
 
-# A job dict in state cached when the key is in the cache, else running, with ngspice started in
-# the background. Options as for run.
+# A job dict in state cached when the key's entry in the cache is whole, else running, with
+# ngspice started in the background. An entry that is not whole is named on stderr, removed and
+# run again. Options as for run.
 proc ::bicorner::session::start {decktext rundir args} {
     set options [util::options "ngspice session" $args {arcs cache root}]
     if {![dict exists $options arcs]} {
@@ -386,15 +754,24 @@ proc ::bicorner::session::start {decktext rundir args} {
     set codefile [file join $rundir exit.code]
     util::write_file $deck $decktext
     util::write_file [file join $rundir .spiceinit] [spiceinit]
-    set key [key $decktext [spiceinit] -root $root -dir $rundir]
+    set key [key $decktext [spiceinit] -root $root -dir $rundir -deck $deck]
+    set decksha [text_sha [keyed_text $decktext $root]]
 
-    set job [dict create ids $ids cache $cache key $key deck $deck log $log codefile $codefile state running]
+    set job [dict create ids $ids cache $cache key $key decksha $decksha text $decktext deck $deck \
+        log $log codefile $codefile state running]
     if {$cache ne ""} {
         set entry [file join [file normalize $cache] $key]
-        if {[file isfile [file join $entry bc.txt]]} {
-            dict set job state cached
-            dict set job entry $entry
-            return $job
+        if {[file exists $entry]} {
+            lassign [read_entry $entry $key $decksha $decktext $ids $deck] lines why
+            if {$why eq ""} {
+                dict set job state cached
+                dict set job entry $entry
+                dict set job lines $lines
+                return $job
+            }
+            puts stderr "$entry: cache entry not trusted, $why; it is simulated again and replaced\
+                (deck $deck, log $log)"
+            discard $entry
         }
     }
 
@@ -411,14 +788,7 @@ proc ::bicorner::session::start {decktext rundir args} {
 proc ::bicorner::session::finish {job} {
     dict with job {}
     if {$state eq "cached"} {
-        set clog [file join $entry ngspice.log]
-        set bcfile [file join $entry bc.txt]
-        set lines [parse_bc [util::read_file $bcfile] $deck $bcfile]
-        set miss [missing_arcs $lines $ids]
-        if {$miss ne ""} {
-            error "$bcfile: $miss (deck $deck, log $clog)"
-        }
-        return [dict create lines $lines key $key cached 1 deck $deck log $clog]
+        return [dict create lines $lines key $key cached 1 deck $deck log [file join $entry ngspice.log]]
     }
 
     while {![file exists $codefile]} { after 50 }
@@ -435,16 +805,22 @@ proc ::bicorner::session::finish {job} {
         error "$deck: ngspice wrote no log $log"
     }
 
-    set text [util::read_file $log]
-    set lines [parse_bc $text $deck $log]
-    set miss [missing_arcs $lines $ids]
-    if {$miss ne ""} {
-        error "$log: $miss (deck $deck)"
+    set out [util::read_file $log]
+    set lines [parse_bc $out $deck $log]
+    set why [missing_arcs $lines $ids]
+    if {$why eq ""} {
+        set why [gaps $lines $text]
+    }
+    if {$why eq ""} {
+        set why [outside_bracket $lines]
+    }
+    if {$why ne ""} {
+        error "$log: $why (deck $deck)"
     }
 
     if {$cache ne ""} {
-        set bc [lsearch -all -inline -regexp [split $text \n] {^BC(\s|$)}]
-        store [file normalize $cache] $key $deck $log [join $bc \n]\n
+        set bc [lsearch -all -inline -regexp [split $out \n] {^BC(\s|$)}]
+        store [file normalize $cache] $key $decksha $deck $log [join $bc \n]\n
     }
     return [dict create lines $lines key $key cached 0 deck $deck log $log]
 }

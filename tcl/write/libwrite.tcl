@@ -313,16 +313,27 @@ proc ::bicorner::libwrite::step_write {spec env cell} {
     foreach part {constraint pulse delay cap} {
         lappend texts "\"$part\": [string trim [util::read_file [file join $b sim $env $cell.$part.json]]]"
     }
-    util::write_file [file join $b sim $env $cell.json] "\{\n[join $texts ",\n"]\n\}\n"
+    set joined "\{\n[join $texts ",\n"]\n\}\n"
 
     lassign [libwrite::cell_fragment [steps::kit $spec $env] $cell $parts [dict get $spec cells $cell arcs]] text misses
     set dir [file join $b lib $env]
     file mkdir $dir
-    foreach {name content} [list $cell.lib $text $cell.misses [join $misses \n]] {
-        if {$content ne ""} { append content \n }
-        util::write_file [file join $dir $name] $content
-    }
+    set misses [join $misses \n]
+    if {$misses ne ""} { append misses \n }
+    publish [file join $dir $cell.lib] $text\n [list [file join $b sim $env $cell.json] $joined \
+        [file join $dir $cell.misses] $misses]
     return [file join $dir $cell.lib]
+}
+
+# Writes the library TARGET, the file make names, and its SIDES {PATH TEXT ...}. TARGET is removed
+# first and renamed into place last, so a run stopped at any point leaves either the old pair or
+# no TARGET, and make then runs the step again.
+proc ::bicorner::libwrite::publish {target text sides} {
+    file delete $target
+    foreach {path content} $sides {
+        util::write_file $path $content
+    }
+    util::write_file $target $text
 }
 
 proc ::bicorner::libwrite::step_merge {spec env} {
@@ -341,7 +352,6 @@ proc ::bicorner::libwrite::step_merge {spec env} {
     set text [libwrite::library [steps::kit $spec $env] $name $frags]
     roundtrip::round_trip $text $env.lib
     set out [file join $b lib $env.lib]
-    util::write_file $out $text
-    util::write_file [file join $b lib $env.misses] [expr {[llength $misses] ? "[join $misses \n]\n" : ""}]
+    publish $out $text [list [file join $b lib $env.misses] [expr {[llength $misses] ? "[join $misses \n]\n" : ""}]]
     return $out
 }

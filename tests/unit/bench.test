@@ -101,8 +101,9 @@ test bench-hand-delay {delay and transition of an RC against RC ln 2 and RC ln 4
 
 # Hand check of a setup end: the dfrtp_2 D setup rise_constraint at slews 10 ps / 10 ps by the
 # bisection inside .control, against a second simulation without the control loop: plain decks
-# with static sources and .meas lines at fixed skews around it, judged here by the same rule
-# (CLK to Q within 1.1 times the reference, Q ending at its new level).
+# with static sources, the stored state as .ic lines and .meas lines at fixed skews around it,
+# judged here by the same rule (CLK to Q within 1.1 times the reference, Q ending at its new
+# level).
 testConstraint kit [file isdirectory /opt/pdk/sky130A]
 test bench-hand-setup {setup end by bisection against a plain sweep of fixed skews} -constraints kit -body {
     set spec [::bicorner::spec::read [file join $root spec ci.spec]]
@@ -111,8 +112,12 @@ test bench-hand-setup {setup end by bisection against a plain sweep of fixed ske
     set lib [dict get $spec library]
     set netlist [file join [dict get $spec kit_root] libs.ref $lib spice $lib.spice]
     set ctx [::bicorner::cellsim::with_options [::bicorner::cellsim::context $spec $kit $name $netlist] constraint]
+    dict set ctx state_dir [file join $tmp state]
+    dict set ctx state_cache ""
     set arc [lindex [dict get $spec cells $name arcs] 0]
     set t 10e-12
+    set ic ""
+    dict for {node v} [dict get [::bicorner::constraint::stored_state $ctx $arc $t $t] rise] { append ic ".ic v(xdut.$node)=$v\n" }
     set R [::bicorner::constraint::relaxed $ctx $t $t 0.3e-9]
     set levels [::bicorner::constraint::constraint_levels $ctx $arc]
     set res [::bicorner::cellsim::by_arc [::bicorner::cellsim::session $ctx [file join $tmp setup] "" \
@@ -134,7 +139,7 @@ test bench-hand-setup {setup end by bisection against a plain sweep of fixed ske
         set text "* plain sweep ts=$ts ps\n[dict get $ctx models].include $netlist\n.temp 25\n"
         append text ".option [dict get $ctx options]\nVvpwr VPWR 0 1.8\nVvgnd VGND 0 0\nVvpb VPB 0 1.8\nVvnb VNB 0 0\n"
         append text "Xdut CLK D RESET_B VGND VNB VPB VPWR Q $name\nvr RESET_B 0 1.8\ncl Q 0 5e-16\n"
-        append text "vc CLK 0 pwl([::bicorner::deck::pwl $clk])\nvd D 0 pwl([::bicorner::deck::pwl $d])\n"
+        append text "vc CLK 0 pwl([::bicorner::deck::pwl $clk])\nvd D 0 pwl([::bicorner::deck::pwl $d])\n$ic"
         append text ".tran 50p ${tstop}p 0 [format %g [dict get $ctx tmax]]\n"
         append text ".meas tran dq trig v(CLK) val=0.9 rise=1 td=[expr {$tclk - 20}]p targ v(Q) val=0.9 rise=1 td=[expr {$tclk - 20}]p\n"
         append text ".meas tran qe find v(Q) at=[expr {$tstop - 1}]p\n.end\n"

@@ -26,6 +26,15 @@ namespace eval ::cells_test {
             spec [dict create pushout 0.1 glitch_limit 0.1 reference_flatness 0.005 tolerance 0.25e-12 iterations 24 \
                 relaxed_floor 2e-9] tstep 50p]
     }
+    # CTX with a made-up stored state for each block of ARC, two nodes a block
+    proc with_state {ctx arc} {
+        set values {}
+        foreach item [bicorner::constraint::items $ctx $arc] {
+            dict set values [lindex $item 0][lindex $item 3] {a_1# 0.61 a_2# 1.8}
+        }
+        dict set ctx stored [dict get $arc id] $values
+        return $ctx
+    }
 }
 
 test cells-states-1 {a when condition sets the side pins: D when !SCE runs with SCE 0} -body {
@@ -61,8 +70,8 @@ test cells-plan-3 {a side state in which the pin moves nothing fails naming it} 
 test cells-r4-1 {R4: the SCE setup rise_constraint comes from SCE's own rising edge in the deck} -body {
     # table_map: setup rise_constraint <- polarity rise; in that block SCE's PWL starts at 0
     # and its first edge goes to VDD, whatever the captured value (with D 1 SCD 0 it is 0)
-    set ctx [::cells_test::ctx $::cells_test::sdfrtp]
     set arc {id setup_hold.SCE.CLK kind setup_hold pin SCE side_states {{D 1 SCD 0} {D 0 SCD 1}}}
+    set ctx [::cells_test::with_state [::cells_test::ctx $::cells_test::sdfrtp] $arc]
     set text [bicorner::constraint::constraint_pair $ctx $arc 0 0 10e-12 10e-12 2e-9 0]
     set map [bicorner::constraint::table_map $ctx $arc]
     set i [string first "bisection of ts" [string range $text [string first "setup_hold.SCE.CLK/rise/0.0/setup.s0" $text] end]]
@@ -74,35 +83,44 @@ test cells-r4-1 {R4: the SCE setup rise_constraint comes from SCE's own rising e
 # Transient windows worked out from the timeline, 20/80 thresholds and derate 1 (full ramp =
 # transition / 0.6): related 60 ps (ramp 100 ps), constrained 120 ps (ramp 200 ps), reference
 # 200 ps.
-# edfxtp_1 D (flip-flop): preamble CLK edges at 150 ps and 150 + 400 + 100 = 650 ps; the data edge
-# no earlier than 650 + 100 + 200 + 100 = 1050 ps; the tail 100 + 50 + 3 x 200 + 300 = 1050 ps.
+# edfxtp_1 D (flip-flop) with the pulse history: preamble CLK edges at 150 ps and 150 + 400 + 100
+# = 650 ps; the data edge no earlier than 650 + 100 + 200 + 100 = 1050 ps; the tail 100 + 50 + 3 x
+# 200 + 300 = 1050 ps. The state is taken at 700 ps, when the clock's last ramp ends (the side
+# ramp centred at 150 + 50 + 300 = 500 ps ends at 600 ps), so that the data edge from the stored
+# state comes 1050 - 700 = 350 ps in.
 test cells-window-1 {a flip-flop's constraint timeline: preamble, earliest data edge and tail} -body {
-    set tl [bicorner::constraint::constraint_timeline [::cells_test::ctx $::cells_test::edfxtp] \
-        {id setup_hold.D.CLK kind setup_hold pin D} 60e-12 120e-12 2e-9 200e-12]
-    list [dict get $tl pre] [dict get $tl base] [dict get $tl tail] [dict get $tl tclk]
-} -result {{{150.0 100.0} {650.0 100.0}} 1050.0 1050.0 {$tk}}
+    set ctx [::cells_test::ctx $::cells_test::edfxtp]
+    set arc {id setup_hold.D.CLK kind setup_hold pin D when DE}
+    set tl [bicorner::constraint::constraint_timeline [dict replace $ctx history pulse] $arc 60e-12 120e-12 2e-9 200e-12]
+    set out [list [dict get $tl pre] [dict get $tl base] [dict get $tl tail] [dict get $tl tclk]]
+    set tl [bicorner::constraint::constraint_timeline $ctx $arc 60e-12 120e-12 2e-9 200e-12]
+    lappend out [dict get $tl pre] [dict get $tl base] [dict get $tl history]
+} -result {{{150.0 100.0} {650.0 100.0}} 1050.0 1050.0 {$tk} {} 350.0 stored}
 
 test cells-window-2 {a trial places the related edge at base + lead (never before base) and stops tail after its last edge} -body {
     set ctx [::cells_test::ctx $::cells_test::edfxtp]
-    set tl [bicorner::constraint::constraint_timeline $ctx {id setup_hold.D.CLK kind setup_hold pin D} 60e-12 120e-12 2e-9 200e-12]
+    set tl [bicorner::constraint::constraint_timeline $ctx {id setup_hold.D.CLK kind setup_hold pin D when DE} 60e-12 120e-12 2e-9 200e-12]
     set t [bicorner::constraint::trial $ctx $tl D 0 [bicorner::constraint::pulse_edges $tl {$x} 2000] \
         [dict create kind capture output {Q 0}] {$x} 0]
-    list [regexp {let tkv = 1050.0 \+ \(\$x\)\n  if tkv lt 1050.0\n    let tkv = 1050.0} $t] \
-        [regexp {let tsv = \(\$tk \+ tsv \+ 1050\.0\) \* 1e-12} $t] [regexp {tran 50p \$tss} $t] \
+    list [regexp {let tkv = 350.0 \+ \(\$x\)\n  if tkv lt 350.0\n    let tkv = 350.0} $t] \
+        [regexp {let tsv = \(\$tk \+ tsv \+ 1050\.0\) \* 1e-12} $t] [regexp {destroy all\n  tran 50p \$tss} $t] \
         [regexp {alter @vin_clk\[pwl\] = pwk} $t] [regexp {find v\(Q\) at=\$tse} $t]
 } -result {1 1 1 1 1}
 
-test cells-window-3 {a latch has no preamble: its earliest data edge is 200 ps plus half of each ramp} -body {
+test cells-window-3 {a latch from its stored state has no preamble; with the pulse history it closes and reopens first} -body {
     set cell [dict create name l ports {D GATE_N Q} latch {args {IQ IQ_N} enable !GATE_N data_in D} \
         pins {D {direction input} GATE_N {direction input} Q {direction output function IQ}}]
-    set tl [bicorner::constraint::constraint_timeline [::cells_test::ctx $cell] {id setup_hold.D.GATE_N kind setup_hold pin D} \
-        60e-12 120e-12 2e-9 200e-12]
-    list [dict get $tl pre] [dict get $tl base]
-} -result {{} 350.0}
+    set ctx [::cells_test::ctx $cell]
+    set arc {id setup_hold.D.GATE_N kind setup_hold pin D}
+    set tl [bicorner::constraint::constraint_timeline $ctx $arc 60e-12 120e-12 2e-9 200e-12]
+    set out [list [dict get $tl pre] [dict get $tl base]]
+    set tl [bicorner::constraint::constraint_timeline [dict replace $ctx history pulse] $arc 60e-12 120e-12 2e-9 200e-12]
+    lappend out [dict get $tl pre] [dict get $tl rl0] [dict get $tl base]
+} -result {{} 350.0 {{150.0 100.0} {650.0 100.0}} 0 1050.0}
 
 test cells-flat-1 {the spec's reference_flatness is the limit the deck puts on the reference's change} -body {
-    set ctx [::cells_test::ctx $::cells_test::edfxtp]
     set arc {id setup_hold.D.CLK kind setup_hold pin D when DE}
+    set ctx [::cells_test::with_state [::cells_test::ctx $::cells_test::edfxtp] $arc]
     set out [regexp -all {\n  if \$relv le 0\.005\n} [bicorner::constraint::constraint_pair $ctx $arc 0 0 10e-12 10e-12 2e-9 0]]
     dict set ctx spec reference_flatness 0.02
     lappend out [regexp -all {\n  if \$relv le 0\.02\n} [bicorner::constraint::constraint_pair $ctx $arc 0 0 10e-12 10e-12 2e-9 0]]

@@ -174,4 +174,93 @@ test cellsim-refpair-4 {reference_pair matches by value: 0.5e-9 written as 5.0e-
     bicorner::constraint::reference_pair {constraint_index {1e-11 5e-10 1.5e-09} reference_slews {related 5.0e-10 constrained 0.5e-9}}
 } -result {1 1}
 
+# run_tasks, spawn and run_sessions
+
+set tasks_tmp [file join [::tcltest::configure -tmpdir] cellsim.[pid]]
+
+# a session whose one status line carries value V, or which exits with status 3 when FAIL
+proc ::cellsim_test::session {v name {fail 0}} {
+    set q [expr {$fail ? "quit 3" : "quit 0"}]
+    set deck "* run_tasks test\nR1 a 0 1k\nV1 a 0 $v\n.control\nop\nlet x = v(a)\necho \"BC arc=a status=measured v=\$&x\"\n$q\n.endc\n.end\n"
+    return [list $deck [file join $::tasks_tmp $name] -arcs a]
+}
+
+proc ::cellsim_test::values {results} {
+    return [lmap r $results {dict get [lindex [dict get $r lines] 0] v}]
+}
+
+# runs sessions of the values VS one after the other, then two tasks of its own
+proc ::cellsim_test::task {name vs} {
+    set out {}
+    foreach v $vs {
+        lappend out {*}[values [bicorner::cellsim::run_sessions [list [session $v $name.$v]]]]
+    }
+    set sub [bicorner::cellsim::spawn [list [list ::cellsim_test::pair $name 7] [list ::cellsim_test::pair $name 8]]]
+    return [list $name $out $sub]
+}
+
+proc ::cellsim_test::pair {name v} {
+    return [values [bicorner::cellsim::run_sessions [list [session $v $name.s$v] [session [expr {$v + 0.5}] $name.t$v]]]]
+}
+
+test cellsim-tasks-1 {run_tasks gives each task its own results in its own order, with any number of sessions at once} -body {
+    set out {}
+    foreach jobs {1 3} {
+        set ::env(BICORNER_JOBS) $jobs
+        lappend out [bicorner::cellsim::run_tasks {{::cellsim_test::task A {1 2}} {::cellsim_test::task B 3}}]
+    }
+    unset ::env(BICORNER_JOBS)
+    set out
+} -result {{{A {1 2} {{7 7.5} {8 8.5}}} {B 3 {{7 7.5} {8 8.5}}}} {{A {1 2} {{7 7.5} {8 8.5}}} {B 3 {{7 7.5} {8 8.5}}}}}
+
+test cellsim-tasks-2 {outside run_tasks the same task runs its sessions and tasks in turn} -body {
+    ::cellsim_test::task C 5
+} -result {C 5 {{7 7.5} {8 8.5}}}
+
+test cellsim-tasks-3 {a failed session fails run_tasks with its error once the others have ended, and leaves no task behind} -body {
+    set ::env(BICORNER_JOBS) 2
+    set t [list {::cellsim_test::task D {1 2}} [list ::bicorner::cellsim::run_sessions [list [::cellsim_test::session 1 bad 1]]]]
+    set r [catch {bicorner::cellsim::run_tasks $t} e]
+    unset ::env(BICORNER_JOBS)
+    list $r [string match {*bad*exited with status 3*} $e] [file exists [file join $tasks_tmp D.1 exit.code]] \
+        [info commands ::bicorner::cellsim::task.*] $bicorner::cellsim::tasks_running
+} -result {1 1 1 {} 0}
+
+test cellsim-tasks-4 {an error inside a task fails run_tasks with that error} -body {
+    bicorner::cellsim::run_tasks {{::cellsim_test::task E 1} {error "no such pair"}}
+} -returnCodes error -result {no such pair}
+
+test cellsim-tasks-5 {run_tasks refuses to run inside a task, which spawns its tasks instead} -body {
+    bicorner::cellsim::run_tasks {{bicorner::cellsim::run_tasks {}}}
+} -returnCodes error -match glob -result {*spawns its own tasks*}
+
+# runs the session of value V in the shared folder NAME and returns its value
+proc ::cellsim_test::shared {name v} {
+    return [values [bicorner::cellsim::run_sessions [list [session $v $name]]]]
+}
+
+test cellsim-tasks-6 {two tasks asking for the same deck in one run folder at once share one session} -body {
+    set ::env(BICORNER_JOBS) 2
+    set ::cellsim_test::starts 0
+    set count {apply {args {incr ::cellsim_test::starts}}}
+    trace add execution ::bicorner::session::start enter $count
+    set r [bicorner::cellsim::run_tasks {{::cellsim_test::shared S 4} {::cellsim_test::shared S 4} {::cellsim_test::shared T 5}}]
+    trace remove execution ::bicorner::session::start enter $count
+    unset ::env(BICORNER_JOBS)
+    list $r $::cellsim_test::starts
+} -result {{4 4 5} 2}
+
+test cellsim-tasks-7 {two different decks asked for in one run folder fail naming the folder} -body {
+    set ::env(BICORNER_JOBS) 2
+    set r [catch {bicorner::cellsim::run_tasks {{::cellsim_test::shared U 4} {::cellsim_test::shared U 6}}} e]
+    unset ::env(BICORNER_JOBS)
+    list $r $e [info commands ::bicorner::cellsim::task.*]
+} -result [list 1 "[file normalize [file join $tasks_tmp U]]: two different sessions were asked for in one run folder" {}]
+
+test cellsim-refslews-1 {reference_slews writes an index value as the index does, and keeps one that is not} -body {
+    list [bicorner::constraint::reference_slews {constraint_index {1e-11 5.0e-10 1.5e-09} reference_slews {related 0.5e-9 constrained 3e-10}}] \
+        [bicorner::constraint::reference_slews {constraint_index {1e-11 5.0e-10 1.5e-09} reference_slews {related 3e-10 constrained 0.5e-9}}]
+} -result {{5.0e-10 3e-10} {3e-10 5.0e-10}}
+
+file delete -force $tasks_tmp
 cleanupTests

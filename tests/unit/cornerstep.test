@@ -110,4 +110,31 @@ test cornerstep-judge-4 {cover gate: a representative that scores worse than a m
         [lindex [split [fails { ::bicorner::cover::judge {} $m 0.25 3.0 3.0 [list $ok $bad] }] \n] 0]
 } -result {2 {cover: c2 representative scores -0.100000, worse than a member's own extreme (-0.500000): MISSED}}
 
+# SCRIPT with cover::cover giving the members MEMBERS and no shell, and the corners file empty
+proc with_cover {spec members script} {
+    ::bicorner::util::write_file [::bicorner::method::out_path $spec slow corners.json] "{\"corners\": \[\]}\n"
+    rename ::bicorner::cover::cover ::cover_real
+    proc ::bicorner::cover::cover {spec env} [list return [list {} $members 12 3.0]]
+    set code [catch {uplevel 1 $script} result]
+    rename ::bicorner::cover::cover {}
+    rename ::cover_real ::bicorner::cover::cover
+    return -code $code $result
+}
+
+test cornerstep-cover-json-1 {cover.json holds its lines as a list of lines, on a pass as on a fail} -setup {
+    set spec [test_spec]
+} -body {
+    set out {}
+    foreach {ya ye} {99.75 100.0 99.74 100.0} {
+        with_cover $spec [list [member slow_z3_c1 p max $ya $ye]] {
+            set code [catch {::bicorner::cover::step_gate_cover $spec slow}]
+        }
+        set j [::bicorner::jsonio::read_file [::bicorner::method::out_path $spec slow cover.json]]
+        lappend out $code [dict get $j passed] [llength [dict get $j lines]] [lindex [dict get $j lines] end]
+    }
+    set out
+} -cleanup {
+    file delete -force [::bicorner::steps::build_dir $spec]
+} -result {0 true 2 {cover: slow_z3_c1 worst margin -0.25 ps, dfrtp_2 p max: 99.75 ps at the corner against 100.00 ps at its extreme: PASS} 1 false 2 {cover: slow_z3_c1 worst margin -0.26 ps, dfrtp_2 p max: 99.74 ps at the corner against 100.00 ps at its extreme: MISSED}}
+
 cleanupTests

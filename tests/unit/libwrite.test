@@ -264,6 +264,122 @@ test libwrite-library-2 {library carries the header's thresholds and derate} -bo
     }
 } -result {20 80 1 case_typical}
 
+# write and merge stopped at each of their file steps
+
+set wspec [dict create name libwrite_[pid] file spec/ci.spec library sky130_fd_sc_hd \
+    cells [dict create sky130_fd_sc_hd__dfrtp_2 {arcs {}}]]
+set wdir [file join [bicorner::steps::build_dir $wspec] lib typical]
+
+# the cell's parts at the typical environment: OLD with its unbracketed hold entry, else all converged
+proc ::libwrite_test::write_parts {old} {
+    set p $::parts
+    dict set p pulse {cell sky130_fd_sc_hd__dfrtp_2 part pulse arcs {}}
+    set arc [lindex [dict get $p constraint arcs] 0]
+    dict unset arc relaxed
+    if {!$old} {
+        dict set arc tables hold_rising fall_constraint status $::ok3
+    }
+    dict set p constraint arcs [list $arc]
+    foreach part {constraint pulse delay cap} {
+        bicorner::jsonio::write_file [file join [bicorner::steps::build_dir $::wspec] sim typical \
+            sky130_fd_sc_hd__dfrtp_2.$part.json] [dict get $p $part] [bicorner::cellsim::part_schema $part]
+    }
+}
+
+# SCRIPT with the kit read from the test's dict, and with its Kth `file rename` or `file delete`
+# stopped by an error, as a kill between two renames would; {CODE STEPS}
+proc ::libwrite_test::stop_at {k script} {
+    variable calls 0
+    variable stop $k
+    rename ::bicorner::steps::kit ::libwrite_test::kit_real
+    proc ::bicorner::steps::kit {spec env} {
+        return [dict create header $::full_header cells [dict get $::kit cells]]
+    }
+    rename ::file ::libwrite_test::file_real
+    proc ::file {command args} {
+        if {$command in {rename delete}} {
+            incr ::libwrite_test::calls
+            if {$::libwrite_test::calls == $::libwrite_test::stop} {
+                error "stopped before `file $command [lindex $args end]`"
+            }
+        }
+        tailcall ::libwrite_test::file_real $command {*}$args
+    }
+    set code [catch {uplevel 1 $script} result]
+    rename ::file {}
+    rename ::libwrite_test::file_real ::file
+    rename ::bicorner::steps::kit {}
+    rename ::libwrite_test::kit_real ::bicorner::steps::kit
+    return [list $code $calls]
+}
+
+# old, new or none: the library TARGET and the file MISSES left on disk, against the pairs OLD
+# and NEW; "mixed" when a library stands beside a misses file of another run
+proc ::libwrite_test::pair {target misses old new} {
+    if {![file exists $target]} { return none }
+    set now [list [bicorner::util::read_file $target] [bicorner::util::read_file $misses]]
+    if {$now eq $old} { return old }
+    if {$now eq $new} { return new }
+    return mixed
+}
+
+test libwrite-publish-1 {write stopped at each of its four file steps leaves the old pair or no library, so make writes it again} -body {
+    set lib [file join $wdir sky130_fd_sc_hd__dfrtp_2.lib]
+    set mis [file join $wdir sky130_fd_sc_hd__dfrtp_2.misses]
+    set out {}
+    for {set k 1} {$k <= 5} {incr k} {
+        ::libwrite_test::write_parts 1
+        ::libwrite_test::stop_at 0 { bicorner::libwrite::step_write $wspec typical sky130_fd_sc_hd__dfrtp_2 }
+        set old [list [bicorner::util::read_file $lib] [bicorner::util::read_file $mis]]
+        ::libwrite_test::write_parts 0
+        lassign [::libwrite_test::stop_at $k { bicorner::libwrite::step_write $wspec typical sky130_fd_sc_hd__dfrtp_2 }] code calls
+        if {$k == 5} {
+            set new [list [bicorner::util::read_file $lib] [bicorner::util::read_file $mis]]
+        }
+        lappend out [list $code $calls [::libwrite_test::pair $lib $mis $old [expr {$k == 5 ? $new : {}}]]]
+    }
+    lappend out [string trim [lindex $old 1]] [lindex $new 1]
+} -cleanup {
+    file delete -force [bicorner::steps::build_dir $wspec]
+} -result {{1 1 old} {1 2 none} {1 3 none} {1 4 none} {0 4 new} {sky130_fd_sc_hd__dfrtp_2/D/hold_rising/fall_constraint 1.2:unbracketed} {}}
+
+test libwrite-publish-2 {merge stopped at each of its three file steps leaves the old pair or no library, so make merges again} -body {
+    set lib [file join [file dirname $wdir] typical.lib]
+    set mis [file join [file dirname $wdir] typical.misses]
+    set out {}
+    for {set k 1} {$k <= 4} {incr k} {
+        ::libwrite_test::write_parts 1
+        ::libwrite_test::stop_at 0 {
+            bicorner::libwrite::step_write $wspec typical sky130_fd_sc_hd__dfrtp_2
+            bicorner::libwrite::step_merge $wspec typical
+        }
+        set old [list [bicorner::util::read_file $lib] [bicorner::util::read_file $mis]]
+        ::libwrite_test::write_parts 0
+        ::libwrite_test::stop_at 0 { bicorner::libwrite::step_write $wspec typical sky130_fd_sc_hd__dfrtp_2 }
+        lassign [::libwrite_test::stop_at $k { bicorner::libwrite::step_merge $wspec typical }] code calls
+        if {$k == 4} {
+            set new [list [bicorner::util::read_file $lib] [bicorner::util::read_file $mis]]
+        }
+        lappend out [list $code $calls [::libwrite_test::pair $lib $mis $old [expr {$k == 4 ? $new : {}}]]]
+    }
+    lappend out [string trim [lindex $old 1]] [lindex $new 1]
+} -cleanup {
+    file delete -force [bicorner::steps::build_dir $wspec]
+} -result {{1 1 old} {1 2 none} {1 3 none} {0 3 new} {typical sky130_fd_sc_hd__dfrtp_2/D/hold_rising/fall_constraint 1.2:unbracketed} {}}
+
+test libwrite-publish-3 {publish: a library stopped before its rename is gone, not left older beside a newer misses file} -body {
+    set d [file join [::tcltest::configure -tmpdir] publish.[pid]]
+    file mkdir $d
+    bicorner::util::write_file $d/a.lib "old lib\n"
+    bicorner::util::write_file $d/a.misses "old miss\n"
+    lassign [::libwrite_test::stop_at 3 { bicorner::libwrite::publish $d/a.lib "new lib\n" [list $d/a.misses "new miss\n"] }] code calls
+    list $code $calls [file exists $d/a.lib] [bicorner::util::read_file $d/a.misses] \
+        [string equal [lsort [glob -nocomplain -tails -directory $d *]] [list a.lib.tmp.[pid] a.misses]]
+} -cleanup {
+    file delete -force $d
+} -result {1 3 0 {new miss
+} 1}
+
 # timing_words
 
 set cell_dfsbp [dict create name case_dfsbp ff {args {IQ IQ_N} clocked_on CLK next_state D preset !SET_B} \

@@ -158,6 +158,16 @@ test method-perf-1 {performances: dfrtp_2's six ends in one session equal the si
     set out
 } -result {1 1 1 1 1 1}
 
+test method-states-1 {a performance deck needs one stored state a constraint arc, at the reference slews and with the constraint options} -body {
+    set spec [::bicorner::spec::read [file join $root spec ci.spec]]
+    set cell sky130_fd_sc_hd__dfrtp_2
+    set ctx [::bicorner::cellsim::context $spec [::bicorner::steps::kit $spec typical] $cell \
+        [file join [::bicorner::steps::build_dir $spec] netlists $cell.spice]]
+    set needs [::bicorner::performance::state_needs $ctx]
+    list [lmap n $needs {dict get [lindex $n 1] id}] [lsort -unique [lmap n $needs {lrange $n 2 3}]] \
+        [lsort -unique [lmap n $needs {expr {[lindex $n 0] eq [::bicorner::cellsim::with_options $ctx constraint]}}]]
+} -result {{setup_hold.D.CLK recovery_removal.RESET_B.CLK} {{5e-10 5e-10}} 1}
+
 # make with a stand-in for bin/bicorner that only logs its steps and touches their outputs
 test method-remake-1 {a spec's fits live in build/SPEC; a second spec makes its own, and a changed spec text remakes screening and fit} -setup {
     set fake $tmp/fake.tcl

@@ -84,33 +84,94 @@ test refine-max-1 {max_ratio picks the greatest in both orders, 0 for none} -bod
         [bicorner::constraint::max_ratio {}]
 } -result {1.5 1.5 0.0}
 
-# f(t, c) = 10 + 3t + 2t^2 + c + 0.5c^2 (ps) on the index {0 1 3} of both axes: every corner
-# differs, and a quadratic along each axis is what the bend correction restores exactly.
-proc ::refine_test::quad {t c} { return [expr {(10.0 + 3*$t + 2*$t*$t + $c + 0.5*$c*$c) * 1e-12}] }
-proc ::refine_test::quad_table {idx1 idx2} {
-    set v [lmap t $idx1 {lmap c $idx2 {::refine_test::quad $t $c}}]
-    return [dict create index_1 $idx1 index_2 $idx2 values $v]
+# estimate, nearest, waves
+
+# results of one end, POL/END rise/setup, with the value F(t, c) (ps) at each of POINTS
+proc ::refine_test::end_values {points f} {
+    set out {}
+    foreach p $points {
+        lassign $p t c
+        dict set out $p ends rise/setup [dict create status converged value [{*}$f $t $c]]
+    }
+    return $out
 }
+# quadratic and linear in the square roots of the slews (s), so that a fit of that order is exact
+proc ::refine_test::sq {t c} {
+    set u [expr {sqrt($t) * 1e5}]
+    set v [expr {sqrt($c) * 1e5}]
+    return [expr {40.0 + 12.0 * $u - 3.0 * $v + 0.8 * $u * $u - 0.5 * $u * $v + 0.3 * $v * $v}]
+}
+proc ::refine_test::lin {t c} { return [expr {20.0 + 9.0 * sqrt($t) * 1e5 + 4.0 * sqrt($c) * 1e5}] }
+set ::refine_test::idx {1e-11 1e-10 4e-10 1.5e-9}
 
-test refine-predict-1 {predict: off the grid in both axes, in the last interval of t, the bend makes a quadratic exact} -body {
-    set tab [::refine_test::quad_table {0 1 3} {0 1 3}]
-    lassign [bicorner::constraint::predict $tab 2.2 0.4 3.0] est w
-    # bilinear of the four corners 28.8 ps; bends -1.92 (t) and -0.12 (c) ps; f itself 26.76 ps
-    list [format %.4f $est] [format %.4f [expr {[::refine_test::quad 2.2 0.4] * 1e12}]] [format %.2f $w]
-} -result {26.7600 26.7600 3.00}
+test refine-estimate-1 {estimate: a surface quadratic in the square roots of the slews is exact from the 4 x 4 grid, at a centre and beyond the grid} -body {
+    set r [::refine_test::end_values [bicorner::cellsim::grid_points $::refine_test::idx $::refine_test::idx] ::refine_test::sq]
+    set out {}
+    foreach p {{5.5e-11 2.5e-10} {2e-9 5e-12}} {
+        lappend out [format %.6f [lindex [bicorner::constraint::estimate $r rise/setup $p] 0]] \
+            [format %.6f [::refine_test::sq {*}$p]]
+    }
+    set out
+} -result {44.759720 44.759720 108.509811 108.509811}
 
-test refine-predict-2 {predict: the half width is 0.6 times the bend when that passes the floor} -body {
-    set tab [::refine_test::quad_table {0 1 3} {0 1 3}]
-    lassign [bicorner::constraint::predict $tab 2.2 0.4 0.1] est w
-    format %.4f $w
-} -result 1.2240
+test refine-estimate-2 {estimate: 3 to 7 pairs fit a plane, exact on a linear surface; 8 fit a quadratic} -body {
+    set pts {{1e-11 1e-11} {1e-10 1e-11} {1e-11 4e-10} {4e-10 4e-10} {1.5e-9 1e-10}}
+    set r [::refine_test::end_values [lrange $pts 0 2] ::refine_test::lin]
+    set a [lindex [bicorner::constraint::estimate $r rise/setup {1e-10 1e-10}] 0]
+    set r [::refine_test::end_values $pts ::refine_test::lin]
+    set b [lindex [bicorner::constraint::estimate $r rise/setup {1e-10 1e-10}] 0]
+    list [format %.6f $a] [format %.6f $b] [format %.6f [::refine_test::lin 1e-10 1e-10]]
+} -result {33.000000 33.000000 33.000000}
 
-test refine-predict-3 {predict: two points an axis show no bend, so the estimate is bilinear} -body {
-    set tab [::refine_test::quad_table {0 3} {0 1}]
-    lassign [bicorner::constraint::predict $tab 1.5 0.5 3.0] est w
-    # bilinear of the corners 10, 11.5, 37, 38.5 ps at the centre
-    list [format %.4f $est] $w
-} -result {24.2500 3.0}
+test refine-estimate-3 {estimate: one or two pairs give the nearest value, whichever order they are in} -body {
+    set near {{1e-10 1e-10} {ends {rise/setup {status converged value 50.0}}}}
+    set far {{1.5e-9 1.5e-9} {ends {rise/setup {status converged value 90.0}}}}
+    list [bicorner::constraint::estimate [dict merge $near $far] rise/setup {1.2e-10 1e-10}] \
+        [bicorner::constraint::estimate [dict merge $far $near] rise/setup {1.2e-10 1e-10}] \
+        [lindex [bicorner::constraint::estimate [dict merge $far $near] rise/setup {1.4e-9 1.5e-9}] 0]
+} -match glob -result {{50.0 *} {50.0 *} 90.0}
+
+test refine-estimate-4 {estimate skips the pair itself, ends that did not converge and other ends; none left gives nothing} -body {
+    set r {{1e-10 1e-10} {ends {rise/setup {status converged value 50.0}}}
+           {4e-10 1e-10} {ends {rise/setup {status unbracketed value 0} fall/setup {status converged value 70.0}}}}
+    list [bicorner::constraint::estimate $r rise/setup {1e-10 1e-10}] \
+        [lindex [bicorner::constraint::estimate $r rise/setup {4e-10 1e-10}] 0]
+} -result {{} 50.0}
+
+test refine-estimate-5 {estimate: a neighbour value cut mid-number fails naming the end and the pair} -body {
+    set r {{1e-10 1e-10} {ends {rise/setup {status converged value 1.3e}}}}
+    bicorner::constraint::estimate $r rise/setup {4e-10 1e-10}
+} -returnCodes error -result {end rise/setup at 100.00 ps, 100.00 ps is converged without a number for its value ("1.3e")}
+
+test refine-estimate-6 {estimate: a converged neighbour without a value fails naming the end and the pair} -body {
+    set r {{1e-10 4e-10} {ends {rise/setup {status converged count 5}}}}
+    bicorner::constraint::estimate $r rise/setup {4e-10 1e-10}
+} -returnCodes error -result {end rise/setup at 100.00 ps, 400.00 ps is converged without a number for its value (none)}
+
+test refine-nearest-1 {nearest orders by distance, the same in both input orders, and keeps the first of equals first} -body {
+    list [bicorner::constraint::nearest {{3 4 a} {0 1 b} {1 0 c}}] \
+        [bicorner::constraint::nearest {{1 0 c} {0 1 b} {3 4 a}}]
+} -result {{{0 1 b} {1 0 c} {3 4 a}} {{1 0 c} {0 1 b} {3 4 a}}}
+
+test refine-waves-1 {waves: nearest to the reference slews first, each wave as large as the pairs measured before it, at least 2} -body {
+    set grid [bicorner::cellsim::grid_points {1e-11 1e-10 4e-10 1.5e-9} {1e-11 1e-10 4e-10 1.5e-9}]
+    set w [bicorner::constraint::waves $grid {5e-10 5e-10} 1]
+    list [lmap x $w {llength $x}] [lindex $w 0 0] [lindex $w end end]
+} -result {{2 3 6 5} {4e-10 4e-10} {1e-11 1e-11}}
+
+test refine-waves-2 {waves orders unequal distances the same in both input orders} -body {
+    list [bicorner::constraint::waves {{1e-11 1e-11} {4e-10 4e-10} {1.5e-9 1.5e-9}} {5e-10 5e-10} 4] \
+        [bicorner::constraint::waves {{1.5e-9 1.5e-9} {4e-10 4e-10} {1e-11 1e-11}} {5e-10 5e-10} 4]
+} -result {{{{4e-10 4e-10} {1.5e-9 1.5e-9} {1e-11 1e-11}}} {{{4e-10 4e-10} {1.5e-9 1.5e-9} {1e-11 1e-11}}}}
+
+test refine-around-1 {around: a bracket to 0.01 ps exactly twice the half width wide} -body {
+    lmap e {10.123 -3.456} {bicorner::constraint::around $e 0.24}
+} -result {{9.88 10.36} {-3.70 -3.22}}
+
+test refine-solve-1 {solve: a 3 x 3 system that needs a row swap; a singular one gives nothing} -body {
+    list [lmap x [bicorner::constraint::solve {{0 2 1} {1 1 1} {2 0 3}} {5 4 5}] {format %.6f $x}] \
+        [bicorner::constraint::solve {{1 2} {2 4}} {3 6}]
+} -result {{1.000000 2.000000 1.000000} {}}
 
 test refine-ref-1 {expected_ref interpolates the starting grid's references; a missing one gives none} -body {
     set refs [dict create {1 1} 2e-10 {1 3} 3e-10 {3 1} 4e-10 {3 3} 5e-10]
@@ -162,6 +223,29 @@ test refine-bracket-1 {constraint::bracket clips a warm bracket to the cold one 
         [bicorner::constraint::bracket {} rise/setup -20 2000] \
         [bicorner::constraint::bracket {rise/setup {3000 4000}} rise/setup -20 2000]
 } -result {{-20.00 50.00 {-20 2000 70.00}} {-20 2000 {}} {-20 2000 {}}}
+
+# A bisection from a bracket around one neighbour's value (50 ps), in ngspice, with a trial that
+# passes from TRUTH on: the bracket is [49.76, 50.24] ps.
+proc ::refine_test::from_neighbour {truth dir} {
+    set ctx {spec {tolerance 0.25e-12 iterations 24}}
+    set r {{1e-10 1e-10} {ends {rise/setup {status converged value 50.0}}}}
+    lassign [bicorner::constraint::estimate $r rise/setup {1.2e-10 1e-10}] est
+    set warm [dict create rise/setup [bicorner::constraint::around $est 0.24]]
+    lassign [bicorner::constraint::bracket $warm rise/setup -100 2000] lo hi grow
+    set trial "  let okv = \$x ge $truth\n  set ok = \"\$&okv\"\n  set dmeas = 0"
+    set block [bicorner::constraint::bisection $ctx t/rise/p0./setup ts $lo $hi $trial s_rise unbracketed 0 $grow]
+    set deck "* bracket from a neighbour\nR1 a 0 1k\nV1 a 0 1\n.control\n$block\nquit 0\n.endc\n.end\n"
+    set l [lindex [dict get [bicorner::session::run $deck $dir -arcs t/rise/p0./setup] lines] 0]
+    return [list $lo $hi [dict get $l status] [dict get $l moves] [dict get $l count] [dict get $l value]]
+}
+
+test refine-bracket-2 {a bracket from a neighbour: an end 0.01 ps past its high end moves it outward once; 0.01 ps inside, it does not move} -body {
+    list [::refine_test::from_neighbour 50.25 [file join $tmp past]] [::refine_test::from_neighbour 50.23 [file join $tmp inside]]
+} -result {{49.76 50.24 converged 1 3 50.48} {49.76 50.24 converged 0 3 50.24}}
+
+test refine-bracket-3 {a bracket from a neighbour: an end 0.01 ps below its low end moves it outward, downwards} -body {
+    ::refine_test::from_neighbour 49.75 [file join $tmp below]
+} -result {49.76 50.24 converged 1 4 49.76}
 
 proc ::refine_test::deck {v fail} {
     set q [expr {$fail ? "quit 3" : "quit 0"}]

@@ -17,6 +17,30 @@ proc spit {path text} {
     bicorner::util::write_file $path $text
 }
 
+# {RESULT STDERR}: SCRIPT's result and what it wrote to stderr
+namespace eval capture {
+    variable text ""
+}
+proc capture::transform {command channel args} {
+    switch -- $command {
+        initialize { return {initialize finalize write} }
+        write {
+            append ::capture::text [lindex $args 0]
+            return ""
+        }
+    }
+}
+proc with_stderr {script} {
+    set ::capture::text ""
+    chan push stderr capture::transform
+    set code [catch {uplevel 1 $script} result]
+    chan pop stderr
+    if {$code == 1} {
+        return -code error $result
+    }
+    return [list $result $::capture::text]
+}
+
 # first line number (from 1) of file PATH that matches RE, or 0
 proc line_of {path re} {
     set n 0
@@ -120,19 +144,215 @@ test session-run-8 {run: the second run of one deck comes from the cache, ngspic
 test session-store-1 {store: a second entry for one key leaves the first whole} -body {
     set r [bicorner::session::run [slurp $cases/sim_divider.sp] $tmp/s1 -arcs a]
     set key [string repeat 0 64]
-    bicorner::session::store $tmp/cache_s $key [dict get $r deck] [dict get $r log] "BC arc=a status=measured v=1\n"
-    bicorner::session::store $tmp/cache_s $key [dict get $r deck] [dict get $r log] "BC arc=a status=measured v=2\n"
+    set decksha [string repeat 1 64]
+    bicorner::session::store $tmp/cache_s $key $decksha [dict get $r deck] [dict get $r log] "BC arc=a status=measured v=1\n"
+    bicorner::session::store $tmp/cache_s $key $decksha [dict get $r deck] [dict get $r log] "BC arc=a status=measured v=2\n"
     list [lsort [glob -tails -directory $tmp/cache_s/$key * .*]] [slurp $tmp/cache_s/$key/bc.txt] \
-        [glob -nocomplain -tails -directory $tmp/cache_s .*]
-} -result [list {. .. bc.txt deck.sp ngspice.log} "BC arc=a status=measured v=1\n" {. ..}]
+        [glob -nocomplain -tails -directory $tmp/cache_s .*] \
+        [bicorner::session::entry_fault $tmp/cache_s/$key $key $decksha]
+} -result [list {. .. bc.txt deck.sp entry.sha ngspice.log} "BC arc=a status=measured v=1\n" {. ..} {}]
+
+test session-store-2 {store: the record holds the key, the deck text's sha256 and bc.txt's} -body {
+    set key [string repeat 0 64]
+    set bcsha [lindex [exec sha256sum $tmp/cache_s/$key/bc.txt] 0]
+    string equal [slurp $tmp/cache_s/$key/entry.sha] "key $key\ndeck [string repeat 1 64]\nbc.txt $bcsha\n"
+} -result 1
+
+test session-store-3 {store: a folder under the key that is not a whole entry is replaced} -body {
+    set key [string repeat 2 64]
+    file mkdir $tmp/cache_s/$key
+    spit $tmp/cache_s/$key/bc.txt "BC arc=a status=measured v=7\n"
+    bicorner::session::store $tmp/cache_s $key [string repeat 1 64] $tmp/s1/deck.sp $tmp/s1/ngspice.log "BC arc=a status=measured v=2\n"
+    list [slurp $tmp/cache_s/$key/bc.txt] [bicorner::session::entry_fault $tmp/cache_s/$key $key [string repeat 1 64]]
+} -result [list "BC arc=a status=measured v=2\n" {}]
 
 test session-run-9 {run: -arcs is required} -body {
     fails {bicorner::session::run "* x\n" $tmp/noarcs}
 } -result {ngspice session: -arcs IDS is required}
 
-test session-run-10 {run: a cache entry that lacks an expected arc fails} -body {
-    fails {bicorner::session::run [slurp $cases/sim_divider.sp] $tmp/c3 -arcs {a z} -cache $tmp/cache8}
-} -match glob -result "$tmp/cache8/*/bc.txt: no status line * for arc(s) z (deck $tmp/c3/deck.sp, log $tmp/cache8/*/ngspice.log)"
+test session-run-10 {run: a cache entry that lacks an expected arc is named and run again, and the run fails naming its log} -body {
+    lassign [with_stderr {fails {bicorner::session::run [slurp $cases/sim_divider.sp] $tmp/c3 -arcs {a z} -cache $tmp/cache8}}] msg err
+    list $msg [string match "$tmp/cache8/*: cache entry not trusted, no status line * for arc(s) z; *(deck $tmp/c3/deck.sp, log $tmp/c3/ngspice.log)\n" $err]
+} -result [list "$tmp/c3/ngspice.log: no status line (BC arc=ID status=...) for arc(s) z (deck $tmp/c3/deck.sp)" 1]
+
+# the cache trusted only whole
+
+set contour [slurp $cases/sim_contour.sp]
+set pair {p/setup p/hold}
+
+# the entry of CONTOUR's session in CACHE, stored by a first run
+proc entry_of {cache {deck ""}} {
+    if {$deck eq ""} { set deck $::contour }
+    set r [bicorner::session::run $deck $::tmp/first.[file tail $cache] -arcs $::pair -cache $cache]
+    return [file join $cache [dict get $r key]]
+}
+
+# the record of ENTRY written again for its edited bc.txt
+proc reseal {entry} {
+    set sha [lindex [exec sha256sum $entry/bc.txt] 0]
+    spit $entry/entry.sha [regsub {bc\.txt [0-9a-f]{64}} [slurp $entry/entry.sha] "bc.txt $sha"]
+}
+
+# bc.txt of ENTRY with the string FROM replaced by TO
+proc edit {entry from to} {
+    set text [slurp $entry/bc.txt]
+    if {[string first $from $text] < 0} { error "$entry/bc.txt holds no \"$from\"" }
+    spit $entry/bc.txt [string map [list $from $to] $text]
+}
+
+# Runs DECK on CACHE twice: {CACHED1 STDERR1 CACHED2 SAME WHOLE}, SAME 1 when the second run read
+# what a clean session prints and WHOLE 1 when the entry left is whole
+proc rerun {cache {deck ""}} {
+    if {$deck eq ""} { set deck $::contour }
+    set n [llength [glob -nocomplain -directory $::tmp again.*]]
+    lassign [with_stderr {bicorner::session::run $deck $::tmp/again.$n -arcs $::pair -cache $cache}] r1 err
+    set r2 [bicorner::session::run $deck $::tmp/again.$n.2 -arcs $::pair -cache $cache]
+    set entry [file join $cache [dict get $r2 key]]
+    set clean [bicorner::session::run $deck $::tmp/clean.$n -arcs $::pair]
+    list [dict get $r1 cached] $err [dict get $r2 cached] \
+        [string equal [dict get $r2 lines] [dict get $clean lines]] \
+        [string equal [bicorner::session::entry_fault $entry [dict get $r2 key] \
+            [bicorner::session::text_sha [bicorner::session::keyed_text $deck $::bicorner::root]]] ""]
+}
+
+# the message naming ENTRY for REASON (a glob)
+proc named {entry reason} {
+    return "$entry: cache entry not trusted, $reason; it is simulated again and replaced (deck *, log *)\n"
+}
+
+test session-entry-1 {a whole entry is read, and the second run comes from it} -body {
+    set entry [entry_of $tmp/cache_e1]
+    lassign [rerun $tmp/cache_e1] c1 err c2 same whole
+    list $c1 $err $c2 $same $whole [llength [split [string trim [slurp $entry/bc.txt]] \n]]
+} -result {1 {} 1 1 1 7}
+
+test session-entry-2 {a bc.txt cut mid-number, one digit short, is named, run again and replaced} -body {
+    set entry [entry_of $tmp/cache_e2]
+    set text [slurp $entry/bc.txt]
+    spit $entry/bc.txt [string range $text 0 [expr {[string first value=120.5 $text] + [string length value=120.] - 1}]]
+    lassign [rerun $tmp/cache_e2] c1 err c2 same whole
+    list $c1 [string match [named $entry "bc.txt has the sha256 *, not the recorded *"] $err] $c2 $same $whole
+} -result {0 1 1 1 1}
+
+test session-entry-3 {an edited value just outside its bracket (120.51 over [120.3, 120.5]) is named, run again and replaced} -body {
+    set entry [entry_of $tmp/cache_e3]
+    edit $entry value=120.5 value=120.51
+    lassign [rerun $tmp/cache_e3] c1 err c2 same whole
+    list $c1 [string match [named $entry "bc.txt has the sha256 *"] $err] $c2 $same $whole
+} -result {0 1 1 1 1}
+
+test session-entry-4 {an edited value inside its bracket (120.4) no longer matches the recorded sha256: named, run again, replaced} -body {
+    set entry [entry_of $tmp/cache_e4]
+    edit $entry value=120.5 value=120.4
+    lassign [rerun $tmp/cache_e4] c1 err c2 same whole
+    list $c1 [string match [named $entry "bc.txt has the sha256 *, not the recorded *"] $err] $c2 $same $whole
+} -result {0 1 1 1 1}
+
+test session-entry-5 {a value just outside its own bracket in an entry whose record matches is an error naming the entry} -body {
+    set entry [entry_of $tmp/cache_e5]
+    edit $entry value=120.5 value=120.51
+    reseal $entry
+    string map [list $entry ENTRY $tmp TMP] [fails {bicorner::session::run $contour $tmp/e5 -arcs $pair -cache $tmp/cache_e5}]
+} -result {ENTRY/bc.txt: arc p/setup: value 120.51 lies outside its own bracket [120.3, 120.5] (deck TMP/e5/deck.sp, log ENTRY/ngspice.log)}
+
+test session-entry-6 {a session that prints a value at the low end of its bracket passes; 0.01 ps below, it fails naming its log and caches nothing} -body {
+    set at [string map {{set value = 120.5} {set value = 120.3}} $contour]
+    set below [string map {{set value = 120.5} {set value = 120.29}} $contour]
+    set r [bicorner::session::run $at $tmp/e6a -arcs $pair]
+    list [dict get [lindex [dict get $r lines] 1] value] \
+        [fails {bicorner::session::run $below $tmp/e6b -arcs $pair -cache $tmp/cache_e6}] \
+        [glob -nocomplain -directory $tmp/cache_e6 *]
+} -result [list 120.3 "$tmp/e6b/ngspice.log: arc p/setup: value 120.29 lies outside its own bracket \[120.3, 120.5\] (deck $tmp/e6b/deck.sp)" {}]
+
+test session-entry-7 {an entry copied under another key (decks one character apart) is named, run again and replaced} -body {
+    set other [string map {{R2 out 0 3k} {R2 out 0 4k}} $contour]
+    set a [entry_of $tmp/cache_e7]
+    set b [entry_of $tmp/cache_e7 $other]
+    file delete -force $b
+    file copy $a $b
+    lassign [rerun $tmp/cache_e7 $other] c1 err c2 same whole
+    list $c1 [string match [named $b "it was stored under the key [file tail $a]"] $err] $c2 $same $whole
+} -result {0 1 1 1 1}
+
+test session-entry-8 {an entry copied under another key with the key in its record changed is caught by the deck's sha256} -body {
+    set other [string map {{R2 out 0 3k} {R2 out 0 4k}} $contour]
+    set a [entry_of $tmp/cache_e8]
+    set b [entry_of $tmp/cache_e8 $other]
+    file delete -force $b
+    file copy $a $b
+    spit $b/entry.sha [string map [list "key [file tail $a]" "key [file tail $b]"] [slurp $b/entry.sha]]
+    lassign [rerun $tmp/cache_e8 $other] c1 err c2 same whole
+    list $c1 [string match [named $b "it came from another deck text (sha256 *, this deck's *)"] $err] $c2 $same $whole
+} -result {0 1 1 1 1}
+
+test session-entry-9 {a deleted contour line is named, run again and replaced, by its sha256 and, with the record matching, by the deck's lines} -body {
+    set out {}
+    foreach {n reason} {a "bc.txt has the sha256 *, not the recorded *" b "no line for arc(s) p/contour.2/th"} {
+        set entry [entry_of $tmp/cache_e9$n]
+        spit $entry/bc.txt [regsub -line {^BC arc=p/contour.2/th .*\n} [slurp $entry/bc.txt] ""]
+        if {$n eq "b"} { reseal $entry }
+        lassign [rerun $tmp/cache_e9$n] c1 err c2 same whole
+        lappend out $c1 [string match [named $entry $reason] $err] $c2 $same $whole
+    }
+    set out
+} -result {0 1 1 1 1 0 1 1 1 1}
+
+test session-entry-10 {an empty entry folder is named and refilled, so the next run reads it} -body {
+    set key [file tail [entry_of $tmp/cache_e10x]]
+    file mkdir $tmp/cache_e10/$key
+    lassign [rerun $tmp/cache_e10] c1 err c2 same whole
+    list $c1 [string match [named $tmp/cache_e10/$key "the folder is empty"] $err] $c2 $same $whole \
+        [file isfile $tmp/cache_e10/$key/bc.txt]
+} -result {0 1 1 1 1 1}
+
+test session-entry-11 {a line that lacks one field, with the record matching, is named, run again and replaced} -body {
+    set entry [entry_of $tmp/cache_e11]
+    edit $entry " width=0.2 count=9" " count=9"
+    reseal $entry
+    lassign [rerun $tmp/cache_e11] c1 err c2 same whole
+    list $c1 [string match [named $entry "the line of arc p/setup lacks the field(s) width"] $err] $c2 $same $whole
+} -result {0 1 1 1 1}
+
+test session-entry-12 {a value that is not a number, a literal changed and an entry with no record are each named and run again} -body {
+    set out {}
+    foreach {n from to reason} {
+        a value=120.5 value=12x.5 "the line of arc p/setup has value=12x.5, which is not a number"
+        b unit=s unit=ns "the line of arc p/ref has unit=ns where the deck prints unit=s"
+        c {} {} "it has no entry.sha"} {
+        set entry [entry_of $tmp/cache_e12$n]
+        if {$n eq "c"} {
+            file delete $entry/entry.sha
+        } else {
+            edit $entry $from $to
+            reseal $entry
+        }
+        lassign [rerun $tmp/cache_e12$n] c1 err c2 same whole
+        lappend out $c1 [string match [named $entry $reason] $err] $c2 $same $whole
+    }
+    set out
+} -result {0 1 1 1 1 0 1 1 1 1 0 1 1 1 1}
+
+test session-entry-13 {a session whose line carries a value that is not a number fails naming its log and caches nothing} -body {
+    set bad [string map {{set value = 120.5} {set value = none}} $contour]
+    list [fails {bicorner::session::run $bad $tmp/e13 -arcs $pair -cache $tmp/cache_e13}] \
+        [glob -nocomplain -directory $tmp/cache_e13 *]
+} -result [list "$tmp/e13/ngspice.log: the line of arc p/setup has value=none, which is not a number (deck $tmp/e13/deck.sp)" {}]
+
+test session-entry-14 {echo_plan: the branches of a deck's ifs and their lines; loops and arcs named by a variable are left out} -body {
+    set plan [bicorner::session::echo_plan "* t\n.control\necho \"BC arc=a status=measured\"\nif \$x eq 1\n  echo \"BC arc=b v=\$y\"\nelse\n  echo \"BC arc=c v=0\"\nend\nwhile \$k < 3\n  echo \"BC arc=d v=1\"\nend\necho \"BC arc=\$n v=1\"\n.endc\necho \"BC arc=e\"\n"]
+    list [lmap t [dict get $plan templates] {list [dict get $t arc] [dict get $t path] [dict get $t line]}] [dict get $plan ifs]
+} -result {{{a {} 3} {b 1.0 5} {c 1.1 7}} {1 {parent {} branches 2 line 4}}}
+
+test session-entry-15 {gaps: no line of either branch of an if with an else is missing, a line of one branch is enough} -body {
+    set deck "* t\n.control\necho \"BC arc=a status=measured\"\nif \$x eq 1\n  echo \"BC arc=b status=measured\"\nelse\n  echo \"BC arc=c status=measured\"\nend\n.endc\n"
+    list [bicorner::session::gaps {{arc a status measured}} $deck] \
+        [bicorner::session::gaps {{arc a status measured} {arc c status measured}} $deck] \
+        [bicorner::session::gaps {{arc b status measured}} $deck]
+} -result {{no line of any branch of the if at deck line 4 (arc(s) b, c)} {} {no line for arc(s) a}}
+
+test session-entry-16 {key: a missing include names the deck file when it is given} -body {
+    fails {bicorner::session::key "* k\n.include $tmp/none.sp\n" "" -deck /r/deck.sp}
+} -result "/r/deck.sp:2: includes $tmp/none.sp, which does not exist"
 
 # key
 
@@ -271,6 +491,7 @@ test session-inputs-3 {kit_sha: a line whose mtime differs is recomputed} -body 
     }
     string equal $sha [lindex [exec sha256sum $tmp/kit/c.spice] 0]
 } -result 1
+unset -nocomplain st
 
 test session-inputs-4 {kit_sha: a garbled line of the inputs file fails naming file and line} -body {
     spit $tmp/kit/d.spice "R1 a 0 1\n"

@@ -108,7 +108,45 @@ test settings-input-6 {missing values fail naming the item} -body {
 
 test settings-input-7 {an unknown kind of item fails} -body {
     fails { bicorner::settings::compare {{c a pulse 10e-12 10e-12}} }
-} -result {unknown kind of item "pulse" (constraint or delay)}
+} -result {unknown kind of item "pulse" (constraint, history or delay)}
+
+# the same end after a clock pulse and from the stored state: within 0.5 ps
+
+test settings-history-1 {ends 0.5 ps apart pass, 0.51 ps apart fail, whichever is the larger} -body {
+    list [::settings_test::worst {{c D/rise/setup history 20.5e-12 20e-12}}] \
+        [::settings_test::worst {{c D/rise/setup history 20.51e-12 20e-12}}] \
+        [::settings_test::worst {{c D/fall/hold history -40e-12 -40.51e-12}}]
+} -result {{D/rise/setup 1} {D/rise/setup 0} {D/fall/hold 0}}
+
+test settings-history-2 {the worst of two history items is the farther, in either order} -body {
+    list [::settings_test::worst {{c a history 10.2e-12 10e-12} {c b history 10.52e-12 10e-12}}] \
+        [::settings_test::worst {{c b history 10.52e-12 10e-12} {c a history 10.2e-12 10e-12}}]
+} -result {{b 0} {b 0}}
+
+test settings-history-3 {a stored end that is a bisection's status fails naming the item and the value} -body {
+    fails { bicorner::settings::compare {{dfrtp_2 {D rise/setup} history 10e-12 unconverged}} }
+} -result {dfrtp_2 D rise/setup: the stored value: 'unconverged' is not a finite number}
+
+test settings-history-4 {a missing stored end fails naming it} -body {
+    fails { bicorner::settings::compare {{dfrtp_2 {D rise/setup} history 10e-12}} }
+} -result {dfrtp_2 D rise/setup: the stored value is missing}
+
+test settings-history-5 {the history items pair each end of the list, pulse first} -body {
+    set n [llength $bicorner::settings::ends]
+    set items [bicorner::settings::history_items [lrepeat $n 1e-11] [lrepeat $n 2e-11]]
+    list [llength $items] [lindex $items 0]
+} -result {8 {sky130_fd_sc_hd__dfrtp_2 {setup_hold.D.CLK rise/setup (0.01 ns, 0.01 ns)} history 1e-11 2e-11}}
+
+test settings-history-6 {the report's verdict: a miss just past the limit fails the check, and the table heads the two histories} -body {
+    set a [bicorner::settings::verdict {{c a history 10.2e-12 10e-12} {c b history 10.51e-12 10e-12}} "clock history"]
+    set b [bicorner::settings::verdict {{c a history 10.2e-12 10e-12}} "clock history"]
+    set t [lindex [bicorner::settings::table {{c a history 10.2e-12 10e-12}} pulse stored] 0]
+    list {*}$a {*}$b [regsub -all {\s+} $t " "]
+} -result {{clock history worst: c b, difference 0.510 ps of 0.500 ps allowed: MISSED} 0 {clock history worst: c a, difference 0.200 ps of 0.500 ps allowed: pass} 1 {cell item pulse stored difference limit }}
+
+test settings-history-7 {an end without a value on either side fails the verdict} -body {
+    bicorner::settings::verdict {{c a history unbracketed 10e-12}} "clock history"
+} -result {{clock history failed: c a: the pulse value: 'unbracketed' is not a finite number} 0}
 
 # the table
 

@@ -135,14 +135,30 @@ its key (`bicorner:miss:release/typical/CELL/PIN/TIMING_TYPE/TABLE`), because CI
 check share the list. Each compares only its own spec's rows with its own build's misses, so a
 table that only the release build leaves out does not fail CI.
 
-Away from the starting grid a bisection starts from a bracket around the table's prediction. The
-prediction is bilinear interpolation plus the bend that the neighbouring index points show along
-each axis, and the bracket's half width is 0.6 times that bend and at least 1 ps. A bracket that
-does not bracket moves outward with a doubling step, at most 8 moves and within the cold bracket.
-Both ends are always checked. A new slew pair takes its reference delay from the starting grid's
-references, and references already measured at a pair and relaxed skew are not run again. Each
-transient starts the related edge as early as the trial's setup skew allows and stops three
-reference delays and 300 ps after its last edge.
+Every cell kind has one clock history. Before each setup or hold trial the cell holds the state
+that a clock pulse leaves, as in a cell clocked steadily: a pulse of CLK for the flip-flops and
+the clock gate, and a close and reopen of GATE_N for the latch. The state includes the floating
+nodes inside the feedback stacks, whose charge follows the clock's history (setting only the latch
+nodes moved dfrtp_2's setup ends by up to 3.5 ps). We record the voltage of every internal node of
+the cell once, in a session of its own, at the first whole ps after the pulse's last ramp, at the
+trial's own related slew (and constrained slew where that pin moves in the pulse). Each trial then
+starts from those values as `.ic` cards, switched inside the session with `alterparam` and
+`reset`. Note that `reset` drops every earlier `alter`, so each block sets all inputs again after
+it. This halves the time points of a trial. The settings check runs every end on its list with
+the full pulse as well, and the two must agree within 0.5 ps. Recovery and removal keep the
+asynchronous pin asserted from the operating point on, as a long reset does. Every `tran` is
+preceded by `destroy all`, and only the nodes the measurements read are saved.
+
+The reference-slew pair is measured first. The starting grid follows in waves outward from it,
+each end from a bracket of 4 ps around an estimate from its measured neighbours (a weighted
+least-squares fit in the square roots of the slews). Away from the starting grid a bisection
+starts from a bracket around the table's estimate, 0.96 times the tolerance wide each side, so
+that a hit costs three trials. A contour point starts from a 0.5 ps bracket around the point
+before it. A bracket that does not bracket moves outward with a doubling step, at most 8 moves and
+within the cold bracket. Both ends are always checked. References already measured at a pair and
+relaxed skew are not run again. The tables of one arc refine in parallel sessions, up to
+BICORNER_JOBS at once. Each transient starts the related edge as early as the trial's setup skew
+allows and stops three reference delays and 300 ps after its last edge.
 
 Cells with a select or enable pin take their side pins from the spec. Either a `when` condition
 is given (the timing group carries it and its `sdf_cond`), or side states are run one by one and
