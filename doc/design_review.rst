@@ -524,3 +524,169 @@ below. The move was to change no deck and no library byte.
      - low
      - None yet: the method writes every x itself as a Tcl double, never with a leading zero.
      - Open: no test.
+
+Cost of the constraint tables and the trusted cache (2026-12-21)
+----------------------------------------------------------------
+
+A review of main at b2fda1d measured where the constraint tables' time goes and probed the
+session cache with damaged entries; building the fixes found more. Figures are from run P
+(README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Every trial simulated the preamble's two clock edges again to store the opposite state:
+       half of a dfrtp_2 trial's accepted time points (133 of 274) lay on them.
+     - medium
+     - Each setup/hold trial starts from node voltages recorded once from a clock pulse, as
+       ``.ic`` on every internal node of the cell, switched by ``alterparam`` and ``reset``. On one
+       dfrtp_2 session at (0.5 ns, 0.5 ns) of the working tree before 02e6a10: 298 accepted
+       points a trial with the pulse, 169 from the stored state. In run P's settings check a
+       production trial took 0.074 s against 0.113 s with the pulse.
+     - The settings check's clock-history table (every end on its list with the pulse and with
+       the stored state, 0.5 ps); tests/unit/state.test.
+   * - T2
+     - A stored state that misses the floating nodes of the feedback stacks moves the ends:
+       ``.nodeset`` on the latch nodes alone moved dfrtp_2's setup ends by up to 3.5 ps.
+     - high
+     - Every internal node of the subcircuit is recorded and set, not a chosen few.
+     - tests/unit/state.test ``state-nodes-*``, ``state-dfrtp-*``; the settings check.
+   * - T3
+     - One recording an arc is not enough: a state recorded at 0.5 ns and used at 0.01 ns moved
+       edfxtp_1's DE setup end by 14.1 ps, dfsbp_1's by 2.2 ps and dlclkp_4's by 0.97 ps; recorded
+       at the start of the first data ramp, dfsbp_1 stayed 1.46 ps off, its node a_1028_413 still
+       settling.
+     - high
+     - The state is recorded at the trial's own related slew (and constrained slew where that pin
+       moves in the pulse), at the first whole ps after the pulse's last ramp, and the trial
+       replays the same settling.
+     - The settings check's clock-history comparison (dfrtp_2 and dlxtn_1 in CI); the release
+       kinds compared on 80 ends at two slew pairs by a helper's script, within 0.243 ps (not
+       kept as a test; open).
+   * - T4
+     - ngspice's ``reset`` drops every earlier ``alter``, so a trial after the state switch would
+       run with the operating point's sources.
+     - high
+     - After each ``reset`` the block sets every input again, then the side pins, then the
+       trial's own edges.
+     - tests/unit/state.test ``state-reset-1``.
+   * - T5
+     - The latch and the clock gate had no clock history: against a close-and-reopen first,
+       dlxtn_1's ends differed by up to 1.46 ps.
+     - medium
+     - Their recording starts from a pulse of GATE_N or CLK, the same history as the flip-flops.
+     - The settings check's dlxtn_1 ends with both histories.
+   * - T6
+     - ngspice keeps every transient's plot, so a session's later transients cost more and its
+       memory grows 0.31 MB a transient.
+     - low
+     - ``destroy all`` before every ``tran``, and ``.save`` of only the nodes the measurements
+       read. One dfrtp_2 session of 120 transients, run alone: user time 10.4 s to 9.4 s, largest
+       resident set 86.0 MB to 35.6 MB, the same BC lines (README, runs N and P).
+     - Measured once with ``/usr/bin/time -v``; no test.
+   * - T7
+     - The starting grid's ends were bisected from cold brackets, about 16 transients each, 21% of
+       dfrtp_2's transients.
+     - medium
+     - The reference-slew pair is measured first; the grid follows in waves outward from it,
+       each end from a bracket around an estimate from its measured neighbours that moves
+       outward when it does not bracket. Both ends are checked and the convergence check stays.
+     - tests/unit/refine.test ``refine-estimate-*``, ``refine-waves-*``, ``refine-bracket-*``.
+   * - T8
+     - The refinement of one arc ran one session at a time, so the master-latch fault's rebuild
+       used one of the cores it was given.
+     - medium
+     - Each arc, and each polarity's tables within it, run as tasks that share BICORNER_JOBS
+       sessions; a task's decks do not depend on how tasks interleave.
+     - tests/unit/cellsim.test ``cellsim-tasks-*``; the master-latch fault's rebuild took 429 s in
+       run N and 107 s in run P.
+   * - T9
+     - A damaged cache entry was read as good: a value cut mid-number, an edited value, an entry
+       copied under another key, a deleted contour line, a missing field; an empty entry folder
+       was simulated again on every run and never refilled.
+     - high
+     - An entry records the sha256 of its deck text and of its bc.txt; its lines must be those
+       its own deck prints, with every field and a number in each; a failing entry is named with
+       its deck and log, simulated again and replaced. A value outside its own bracket is an
+       error.
+     - tests/unit/session.test ``session-entry-1`` to ``-16``.
+   * - T10
+     - ``bicorner write`` killed between its renames left a new library beside an old misses
+       file, which make then passed on.
+     - medium
+     - The old library is removed first, the side files written, the library renamed into place
+       last; a stop at any point leaves the old pair or no library.
+     - tests/unit/libwrite.test ``libwrite-publish-1`` to ``-3`` (a stop injected at each file
+       step in the test).
+   * - T11
+     - cover.json's ``lines`` on a pass was one string holding a brace-quoted Tcl list.
+     - low
+     - A list of lines on a pass as on a fail.
+     - tests/unit/cornerstep.test ``cornerstep-cover-json-1``.
+   * - T12
+     - Settings that cost less were tried and missed the fine reference (trtol=3 by 0.56 ps, the
+       default trtol by 0.97 ps); gear cost 37% more; KLU gained nothing.
+     - medium
+     - None taken: the saving comes from fewer time points a trial (T1) and fewer trials an end
+       (T7), not from looser tolerances.
+     - The settings check.
+   * - R21
+     - The CI budget counted the two cores twice and left out the settings check at the corners'
+       environments, the Monte Carlo smoke run and the fault stage's rebuild.
+     - medium
+     - The budget is counted in seconds of one core divided over the two cores, and CI's minutes
+       are measured on 2 cores with ``taskset -c 0,1``: run N 22.6 min, run P 11.6 min.
+     - README's results, runs N and P.
+   * - T13
+     - Recovery and removal trials started from the operating point with the asynchronous pin
+       asserted, not from the state a clock pulse leaves, and the settings check's "pulse" rows
+       for them ran no pulse. After a CLK pulse with the pin asserted, dfrtp_2's recovery end at
+       0.01 ns moved from -96.44 ps to -75.44 ps and its removal end at 0.5 ns from 406.48 ps to
+       337.16 ps, so the recovery tables were optimistic by up to 21 ps.
+     - high
+     - Recovery and removal trials start from the state a clock pulse leaves with the pin held
+       asserted, recorded like the setup and hold states; the settings check runs them with the
+       real pulse.
+     - The settings check's RESET_B rows (run Q).
+   * - T14
+     - The settings check and the sim step computed the same recording and ran it in one shared
+       run folder, so on a clean ``make -j2 check`` they could delete each other's logs.
+     - medium
+     - Each recording runs under the calling step's own run folder; the session cache shares the
+       result between processes.
+     - Read in ``constraint::state_job``; a clean ``make -j2 check`` in run Q.
+   * - T15
+     - A cache entry missing every contour line of one polarity passed the entry check (a branch
+       counts as run only if one of its lines was printed), and the contour then held fewer
+       points with no status.
+     - medium
+     - A polarity whose setup and hold ends converged must carry every contour point, or the
+       session fails naming it.
+     - tests/unit/session.test or refine.test (the case with one polarity's contour lines
+       removed).
+   * - T16
+     - The recording's key was hashed with tcllib's sha256 on every lookup, about 11% of the
+       constraint part's CPU in run P.
+     - low
+     - Hashed with sha256sum, as the session key is.
+     - No test (a cost).
+   * - T17
+     - The hand check of the setup bench took its initial state from the code under test.
+     - low
+     - Its plain decks run the pulse's clock edges themselves.
+     - tests/unit/bench.test ``bench-hand-setup``.
+   * - T18
+     - The stored state is compared with the full pulse only for dfrtp_2 and dlxtn_1 at 0.01 ns
+       and 0.5 ns in CI. dfsbp_1, edfxtp_1 (DE moves during the pulse), sdfrtp_1 SCE and
+       dlclkp_4, and 1.5 ns slews, are compared nowhere that is kept.
+     - low
+     - Open. The release kinds were compared on 80 ends at two slew pairs outside the kept tests,
+       within 0.243 ps.
+     - Open: no kept check.

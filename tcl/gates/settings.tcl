@@ -459,10 +459,18 @@ proc ::bicorner::settings::run {spec env kit netdir outdir} {
     variable delay_pct
     variable delay_ps
     set t0 [clock milliseconds]
-    set contexts [contexts $spec $kit $netdir]
     set rundir [file join $outdir run]
+    set contexts [dict map {cell ctx} [contexts $spec $kit $netdir] {dict replace $ctx state_dir [file join $rundir state]}]
     set stats {}
     file delete [file join $outdir report.txt]
+
+    # the stored states of every end at both settings, side by side
+    set needs {}
+    foreach e $ends {
+        lassign [end_plan $contexts $e] ctx a pol end trel tcon
+        foreach over [list {} $fine] { lappend needs [list [apply $ctx constraint $over] $a $trel $tcon] }
+    }
+    constraint::record_states $needs
 
     # reference delays and both settings' delay points
     lassign [reference_plan $contexts $ends $rundir/ref] keys rs

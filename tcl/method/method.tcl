@@ -85,7 +85,7 @@ proc ::bicorner::method::run_sessions {spec env names sessions refs} {
     }
 
     # the stored states of every point side by side, then the decks
-    constraint::record_states $needs
+    constraint::record_states $needs [file join [file dirname [lindex $sessions 0 3]] state]
     set decks {}
     foreach s $sessions ctx $ctxs {
         lassign $s cell xs warm rundir

@@ -34,7 +34,7 @@ proc ::bicorner::performance::performance_refs {ctx rundir cache} {
     set ctx [with_options $ctx constraint]
     set spec [dict get $ctx spec]
     set pair [list [dict get $spec reference_slews related] [dict get $spec reference_slews constrained]]
-    constraint::record_states [state_needs $ctx]
+    constraint::record_states [state_needs $ctx] [file join [file dirname $rundir] state]
     set refs {}
     set n 0
     foreach arc [constraint_arcs $ctx] {

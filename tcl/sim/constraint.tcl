@@ -4,7 +4,7 @@
 
 namespace eval ::bicorner::constraint {
     namespace path {::bicorner ::bicorner::bench ::bicorner::cellsim}
-    # stored states recorded by this process, keyed by the recording deck's sha256
+    # stored states recorded by this process, keyed by the recording deck's text
     variable recorded {}
     # half width (ps) of a bracket around an end's estimate at a starting grid point, which is
     # extrapolated from few pairs; elsewhere one bisection narrows a bracket to the tolerance
@@ -18,9 +18,10 @@ namespace eval ::bicorner::constraint {
     # outward moves a warm bisection bracket may make before its end is unbracketed
     variable grow_moves 8
 
-    # Before a setup_hold trial the cell holds the state opposite to the one the trial captures,
-    # as a pulse of the related pin leaves it. The trial starts from that state as recorded, or
-    # runs the pulse itself as a preamble. Its first ramp starts 100 ps in, after a quiet start
+    # Before every constraint trial the cell holds the state opposite to the one the trial
+    # captures, as a pulse of the related pin leaves it (a recovery or removal trial's with its
+    # asynchronous pin asserted). The trial starts from that state as recorded, or runs the pulse
+    # itself as a preamble. Its first ramp starts 100 ps in, after a quiet start
     # from the operating point, and the pulse holds its level 400 ps between its ramps. A
     # flip-flop's side pins move to their measured levels 300 ps into that level, once the state
     # is loaded and 100 ps before the pulse ends.
@@ -79,7 +80,7 @@ proc ::bicorner::constraint::constraint_timeline {ctx arc trel tcon R {ref {}}} 
         set tsw [expr {$tpre + $Trp / 2.0 + $side_switch}]
         # the stored state is the pulse's at the first whole ps after its last ramp (the
         # constrained pin's, when it moves inside the pulse, may end after the clock's)
-        set moves [expr {$class eq "ff" && [pin_moves $ctx $arc]}]
+        set moves [expr {$class eq "ff" && [dict get $arc kind] eq "setup_hold" && [pin_moves $ctx $arc]}]
         set tstate [expr {ceil(max($tfall + $Trp / 2.0, $moves ? $tsw + $Tcp / 2.0 : 0.0))}]
     }
     if {$hist eq "stored"} {
@@ -89,14 +90,6 @@ proc ::bicorner::constraint::constraint_timeline {ctx arc trel tcon R {ref {}}} 
         set pre {}
         set tsw {}
         set base [expr {$base - $tstate}]
-    } elseif {$hist ne "pulse"} {
-        # A recovery_removal arc gets no pulse, because its asserted pin holds the state from
-        # the operating point on, as a long reset does, whereas a clock pulse leaves dfrtp_2's
-        # master feedback stack floating near 1 V, which moved its removal end by more than
-        # 30 ps.
-        set pre {}
-        set tsw {}
-        set base [expr {ceil($quiet + $Tcp / 2.0 + $Trp / 2.0)}]
     }
     set settle [expr {$ref eq "" ? $settle_unknown : 3.0 * $ref * 1e12}]
     set tail [expr {ceil($Tcp / 2.0 + $Trp / 2.0 + $settle + 300.0)}]
@@ -308,7 +301,7 @@ proc ::bicorner::constraint::constraint_pair {ctx arc i j trel tcon R contour ar
     set plist [items $ctx $arc]
     set all_ends [expr {$kind eq "setup_hold" ? {setup hold} : {recovery removal}}]
     set hist [dict get $tl history]
-    if {$hist in {stored asserted}} {
+    if {$hist eq "stored"} {
         set stored [stored_state $ctx $arc $trel $tcon]
         set nodes [dict keys [lindex [dict values $stored] 0]]
         lappend lines {*}[state_cards $nodes]
@@ -326,7 +319,7 @@ proc ::bicorner::constraint::constraint_pair {ctx arc i j trel tcon R contour ar
         set pre_edges {}
 
         # the stored state
-        if {$hist in {stored asserted}} {
+        if {$hist eq "stored"} {
             if {![dict exists $stored $pol$sfx]} { error "[dict get $cell name] [dict get $arc id]: no stored state for $pol$sfx" }
             lappend lines {*}[state_lines $ctx $arc $nodes [dict get $stored $pol$sfx]]
         }
@@ -429,7 +422,10 @@ proc ::bicorner::constraint::constraint_pair {ctx arc i j trel tcon R contour ar
                     h_$pol unbracketed $hk $hgrow]
             }
             if {$contour > 0} {
-                lappend lines "if \$s_${pol}_ok eq 1" "if \$h_${pol}_ok eq 1"
+                # A contour runs once both ends converged. Otherwise one line says so, so that a
+                # cache entry short of every contour line is never taken for one that ran none.
+                lappend lines "set c_ok = 0" "if \$s_${pol}_ok eq 1" "  if \$h_${pol}_ok eq 1" "    set c_ok = 1" "  end" "end" \
+                    {if $c_ok eq 1}
                 # contour hold skews from the hold end, or from where a pulse of full-swing ramps
                 # at the setup end first fits (ts + th > Tc), up to relaxed
                 lappend lines "let th0v = $Tc - \$s_$pol + $contour_margin" "if th0v lt \$h_$pol" "  let th0v = \$h_$pol" {end} \
@@ -452,7 +448,7 @@ proc ::bicorner::constraint::constraint_pair {ctx arc i j trel tcon R contour ar
                         "set cprev = \"\$c_$k\"" \
                         "echo \"BC arc=$base/contour.$k$sfx/th status=measured value=\$thk unit=ps\""
                 }
-                lappend lines "end" "end"
+                lappend lines "else" "  echo \"BC arc=$base/contour$sfx status=measured value=0 unit=points\"" "end"
             }
         } else {
             set crit_r [dict create kind stay output [list $out $ol0] hold $ol0 \
@@ -534,15 +530,14 @@ proc ::bicorner::constraint::items {ctx arc} {
     return $out
 }
 
-# The history before an arc's trials. A setup_hold trial starts from the state a clock pulse
-# leaves, as recorded (stored), or runs that pulse itself when the context's key history is
-# pulse (pulse). A recovery_removal trial starts from the operating point with its pin asserted,
-# recorded too (asserted), so that the .ic of another arc in the same deck never reaches it, or
-# from the operating point itself when the context's history is pulse (plain).
+# The history before an arc's trials: the state a clock pulse leaves, as recorded (stored), or
+# the pulse itself when the context's key history is pulse (pulse). A recovery_removal arc takes
+# the same history with its asynchronous pin asserted through the pulse, because the floating
+# nodes of the feedback stacks follow the clock while the pin holds the latches: from the
+# operating point instead, dfrtp_2's recovery ends came out up to 24 ps optimistic.
 proc ::bicorner::constraint::history {ctx arc} {
-    set pulse [expr {[dict exists $ctx history] && [dict get $ctx history] eq "pulse"}]
-    if {[dict get $arc kind] ne "setup_hold"} { return [expr {$pulse ? "plain" : "asserted"}] }
-    return [expr {$pulse ? "pulse" : "stored"}]
+    if {[dict exists $ctx history] && [dict get $ctx history] eq "pulse"} { return pulse }
+    return stored
 }
 
 # 1 when a flip-flop's constrained pin moves inside the clock pulse in a block of ARC (its level
@@ -584,65 +579,76 @@ proc ::bicorner::constraint::state_lines {ctx arc nodes values} {
 }
 
 # The stored state of each block of ARC at slews TREL and TCON (s), {POLSFX {NODE V ...}} in
-# volts. The context's key stored {ARC_ID STATES} gives it, else a session of its own records it,
-# once a process for each deck text, in the context's state_dir (build/SPEC/run/state) and cache
-# state_cache (the session cache). The state is recorded at the trials' own slews, because the
-# charge a pulse leaves on floating nodes follows its ramps: recorded at 0.5 ns and used at
-# 0.01 ns, it moved edfxtp_1's DE setup end by 14 ps. The drivers record every state they need
-# beforehand, side by side (record_states), so that this finds it recorded.
+# volts. The context's key stored {KEY STATES}, KEY as stored_key gives it, holds states made up
+# by a test; else a session of its own records the state, once a process for each deck text. The
+# state is recorded at the trials' own slews, because the charge a pulse leaves on floating nodes
+# follows its ramps: recorded at 0.5 ns and used at 0.01 ns, it moved edfxtp_1's DE setup end by
+# 14 ps. The drivers record every state they need beforehand, side by side (record_states), so
+# that this finds it recorded.
 proc ::bicorner::constraint::stored_state {ctx arc trel tcon} {
     variable recorded
-    if {[dict exists $ctx stored [dict get $arc id]]} { return [dict get $ctx stored [dict get $arc id]] }
-    set key [lindex [state_job $ctx $arc $trel $tcon] 0]
-    if {![dict exists $recorded $key]} { record_states [list [list $ctx $arc $trel $tcon]] }
-    return [dict get $recorded $key]
+    set over [stored_key $arc $trel $tcon]
+    if {[dict exists $ctx stored $over]} { return [dict get $ctx stored $over] }
+    set text [lindex [record_session $ctx $arc $trel $tcon] 0]
+    if {![dict exists $recorded $text]} { record_states [list [list $ctx $arc $trel $tcon]] }
+    return [dict get $recorded $text]
+}
+
+# the key of a context's stored states: the arc's id and both slews in ps
+proc ::bicorner::constraint::stored_key {arc trel tcon} {
+    return [list [dict get $arc id] [ps $trel] [ps $tcon]]
 }
 
 # Records the stored states of each {CTX ARC TREL TCON} of NEEDS that this process has not, as
 # cellsim::run_sessions runs sessions (inside a task, in the pool the other tasks share), so that
-# the decks built after it run none.
-proc ::bicorner::constraint::record_states {needs} {
+# the decks built after it run none. States are looked up by the recording deck's text. DIR is
+# the calling step's own folder for the recordings, which the context's state_dir overrides.
+proc ::bicorner::constraint::record_states {needs {dir {}}} {
     variable recorded
     set todo {}
     set sessions {}
     foreach p $needs {
         lassign $p ctx arc trel tcon
-        if {[dict get $arc kind] ni {setup_hold recovery_removal} || [history $ctx $arc] ni {stored asserted}} continue
-        if {[dict exists $ctx stored [dict get $arc id]]} continue
-        lassign [state_job $ctx $arc $trel $tcon] key session
-        if {[dict exists $recorded $key] || [dict exists $todo $key]} continue
-        dict set todo $key [list $ctx $arc]
-        lappend sessions $session
+        if {[dict get $arc kind] ni {setup_hold recovery_removal} || [history $ctx $arc] ne "stored"} continue
+        if {[dict exists $ctx stored [stored_key $arc $trel $tcon]]} continue
+        lassign [record_session $ctx $arc $trel $tcon] text ids
+        if {[dict exists $recorded $text] || [dict exists $todo $text]} continue
+        dict set todo $text [list $ctx $arc]
+        lappend sessions [state_job $ctx $arc $text $ids $dir]
     }
-    foreach key [dict keys $todo] r [run_sessions $sessions] {
-        lassign [dict get $todo $key] ctx arc
-        dict set recorded $key [read_state $ctx $arc [dict get $r lines] "deck [dict get $r deck], log [dict get $r log]"]
+    foreach text [dict keys $todo] r [run_sessions $sessions] {
+        lassign [dict get $todo $text] ctx arc
+        dict set recorded $text [read_state $ctx $arc [dict get $r lines] "deck [dict get $r deck], log [dict get $r log]"]
     }
 }
 
-# {KEY SESSION}: the sha256 of the recording deck of ARC's stored states and the session as
-# session::run takes it
-proc ::bicorner::constraint::state_job {ctx arc trel tcon} {
-    lassign [record_session $ctx $arc $trel $tcon] text ids
-    package require sha256
-    set key [::sha2::sha256 -hex [encoding convertto utf-8 $text]]
-    set dir [expr {[dict exists $ctx state_dir] ? [dict get $ctx state_dir] :
-        [file join [steps::build_dir [dict get $ctx spec]] run state]}]
+# The session, as session::run takes it, of the recording deck TEXT of ARC's stored states, whose
+# lines are IDS. It runs in CELL.ARC.SHA12 under the context's state_dir, else under DIR, else
+# under build/SPEC/run/state for a caller without a run folder of its own. Processes share a
+# recording through the session cache (the context's state_cache, else the project's).
+proc ::bicorner::constraint::state_job {ctx arc text ids {dir {}}} {
+    if {[dict exists $ctx state_dir]} {
+        set dir [dict get $ctx state_dir]
+    } elseif {$dir eq ""} {
+        set dir [file join [steps::build_dir [dict get $ctx spec]] run state]
+    }
     set cache [expr {[dict exists $ctx state_cache] ? [dict get $ctx state_cache] : [steps::cache_dir]}]
-    set rundir [file join $dir [dict get $ctx cell name].[dict get $arc id].[string range $key 0 11]]
-    return [list $key [list $text $rundir -arcs $ids -cache $cache]]
+    set sha [session::text_sha $text]
+    set rundir [file join $dir [dict get $ctx cell name].[dict get $arc id].[string range $sha 0 11]]
+    return [list $text $rundir -arcs $ids -cache $cache]
 }
 
 # {TEXT IDS}: the deck that records the stored state of each block of ARC at slews TREL and TCON
-# (s) and the status ids it prints, one a node and block. A setup_hold block runs the clock pulse
-# and records every internal node at the timeline's tstate, once every input is at rest. A
-# recovery_removal block records the operating point with its pin asserted.
+# (s) and the status ids it prints, one a node and block. Each block runs the clock pulse and
+# records every internal node at the timeline's tstate, once every input is at rest. A
+# recovery_removal block holds its pin asserted throughout.
 proc ::bicorner::constraint::record_session {ctx arc trel tcon} {
     variable side_edge
     set cell [dict get $ctx cell]
     set name [dict get $cell name]
     set id [dict get $arc id]
     set pin [dict get $arc pin]
+    set setup [expr {[dict get $arc kind] eq "setup_hold"}]
     set nodes [internal_nodes [dict get $ctx netlist] $name]
     set tl [constraint_timeline [dict replace $ctx history pulse] $arc $trel $tcon 0]
     set rpin [dict get $tl rpin]
@@ -657,44 +663,35 @@ proc ::bicorner::constraint::record_session {ctx arc trel tcon} {
             set lv [expr {[dict exists $levels $p] ? [dict get $levels $p] : 0}]
             lappend lines "alter @[src $p]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $lv {}]] \]"
         }
-        if {[dict get $arc kind] ne "setup_hold"} {
-            lappend lines "alter @[src $rpin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx [dict get $tl rl0] {}]] \]" \
-                "alter @[src $pin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $l0 {}]] \]" "destroy all" op
-            set at ""
-        } else {
-            # side pins and the constrained pin as the pulse history moves them
-            set lp $l0
-            set pin_edges {}
-            if {[dict get $tl class] eq "ff"} {
-                set plan [ff_plan $ctx $arc $state $pol]
-                set tsw [expr {[dict get $tl tsw] * 1e-12}]
-                set lp [dict get $plan pre $pin]
-                if {$lp != $l0} { set pin_edges [list [list $tsw $tcon]] }
-                dict for {sp sv} [dict get $plan main] {
-                    set pv [dict get $plan pre $sp]
-                    set e [expr {$pv == $sv ? {} : [list [list $tsw $side_edge]]}]
-                    lappend lines "alter @[src $sp]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $pv $e]] \]"
-                }
+
+        # side pins and the constrained pin as the pulse history moves them
+        set lp $l0
+        set pin_edges {}
+        if {$setup && [dict get $tl class] eq "ff"} {
+            set plan [ff_plan $ctx $arc $state $pol]
+            set tsw [expr {[dict get $tl tsw] * 1e-12}]
+            set lp [dict get $plan pre $pin]
+            if {$lp != $l0} { set pin_edges [list [list $tsw $tcon]] }
+            dict for {sp sv} [dict get $plan main] {
+                set pv [dict get $plan pre $sp]
+                set e [expr {$pv == $sv ? {} : [list [list $tsw $side_edge]]}]
+                lappend lines "alter @[src $sp]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $pv $e]] \]"
             }
-            set redges [lmap e [dict get $tl pre] {list [expr {[lindex $e 0] * 1e-12}] $trel}]
-            set trec [format %.2f [dict get $tl tstate]]
-            lappend lines "alter @[src $rpin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx [dict get $tl rl0] $redges]] \]" \
-                "alter @[src $pin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $lp $pin_edges]] \]" \
-                "destroy all" [tran_line $ctx [dict get $ctx tstep] $trec] "let bc_n = length(time) - 1"
-            set at {[bc_n]}
         }
+        set redges [lmap e [dict get $tl pre] {list [expr {[lindex $e 0] * 1e-12}] $trel}]
+        set trec [format %.2f [dict get $tl tstate]]
+        lappend lines "alter @[src $rpin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx [dict get $tl rl0] $redges]] \]" \
+            "alter @[src $pin]\[pwl\] = \[ [pwl_text [edges_pwl $ctx $lp $pin_edges]] \]" \
+            "destroy all" [tran_line $ctx [dict get $ctx tstep] $trec] "let bc_n = length(time) - 1"
         foreach node $nodes {
-            lappend lines "let bc_v = v(xdut.$node)$at" \
+            lappend lines "let bc_v = v(xdut.$node)\[bc_n\]" \
                 "echo \"BC arc=state.$id/$pol$sfx/$node status=measured value=\$&bc_v unit=V\""
             lappend ids state.$id/$pol$sfx/$node
         }
     }
     # a title without the slews a recording does not depend on, so that slew pairs share it
-    set title "$name $id stored states"
-    if {[dict get $arc kind] eq "setup_hold"} {
-        append title ", related [ps $trel] ps"
-        if {[dict get $tl class] eq "ff" && [pin_moves $ctx $arc]} { append title ", constrained [ps $tcon] ps" }
-    }
+    set title "$name $id stored states, related [ps $trel] ps"
+    if {$setup && [dict get $tl class] eq "ff" && [pin_moves $ctx $arc]} { append title ", constrained [ps $tcon] ps" }
     set text [bench::deck $ctx $title [bench::sources $ctx $levels {}] \
         [bench::loads $ctx [dict get $ctx cmin]] $lines]
     return [list $text $ids]
@@ -748,7 +745,7 @@ proc ::bicorner::constraint::run_pairs {ctx arc jobs rundir tag cache contour {r
     set pols [constraint::polarities $ctx $arc]
     set sfx [bench::state_suffixes $ctx $arc]
     set n 0
-    record_states [lmap job $jobs {list $ctx $arc {*}[lindex $job 0]}]
+    record_states [lmap job $jobs {list $ctx $arc {*}[lindex $job 0]}] [file join $rundir state]
 
     # reference delays where none is known
     set need {}
@@ -764,6 +761,7 @@ proc ::bicorner::constraint::run_pairs {ctx arc jobs rundir tag cache contour {r
 
     # the bisections, about 8 ends a session
     set blocks {}
+    set order {}
     set k 0
     set out {}
     foreach job $jobs {
@@ -789,10 +787,21 @@ proc ::bicorner::constraint::run_pairs {ctx arc jobs rundir tag cache contour {r
             foreach x $sfx { lappend ids $id/$pol/p$k./$e$x }
         }
         lappend blocks [list $block $ids]
-        dict set out $p [dict create relaxed $R ref $ref label p$k. run $run]
+        lappend order $p
+        dict set out $p [dict create relaxed $R ref $ref label p$k. run $run contour $nc]
         incr k
     }
-    set res [by_arc [session_chunks $ctx $rundir/$id.$tag $cache "$name $id" $levels [pack_blocks $blocks 8]]]
+    set chunks [pack_blocks $blocks 8]
+    set res [by_arc [session_chunks $ctx $rundir/$id.$tag $cache "$name $id" $levels $chunks]]
+
+    # the session folder of each pair
+    set where {}
+    foreach chunk $chunks c [util::range [llength $chunks]] {
+        foreach b [lindex $chunk 0] {
+            set order [lassign $order p]
+            dict set where $p [file join $rundir $id.$tag.$c]
+        }
+    }
 
     # transients and ends
     dict for {key l} $res {
@@ -813,6 +822,12 @@ proc ::bicorner::constraint::run_pairs {ctx arc jobs rundir tag cache contour {r
                 dict set ends $pe [larger_end [lmap x $sfx {dict get $ends $pe$x}]]
             }
         }
+        # a contour's lines as its own session printed them, before retries replace any end
+        if {[dict get $d contour]} {
+            dict set out $p contour [dict create session [dict get $where $p] ends $ends]
+        } else {
+            dict unset out $p contour
+        }
         dict set out $p ends $ends
         dict unset out $p run
     }
@@ -826,7 +841,7 @@ proc ::bicorner::constraint::reference_delays {ctx arc pairs rundir cache title}
     set id [dict get $arc id]
     set pols [constraint::polarities $ctx $arc]
     set sfx [bench::state_suffixes $ctx $arc]
-    record_states [lmap p $pairs {list $ctx $arc {*}$p}]
+    record_states [lmap p $pairs {list $ctx $arc {*}$p}] [file join [file dirname $rundir] state]
     set chunks {}
     set k 0
     foreach part [split_list $pairs 4] {
@@ -1216,7 +1231,7 @@ proc ::bicorner::constraint::arc_part {ctx arc rundir cache} {
     set contours {}
     if {[dict get $arc kind] eq "setup_hold" && [dict exists $results $refpair]} {
         foreach pol [polarities $ctx $arc] {
-            lappend contours [contour $arc $pol $refpair [dict get $results $refpair] [dict get $spec contour_points]]
+            lappend contours [contour $ctx $arc $pol $refpair [dict get $results $refpair] [dict get $spec contour_points]]
         }
     }
     set ends [converged_ends $results [expr {[llength [bench::state_suffixes $ctx $arc]] > 1}]]
@@ -1424,26 +1439,54 @@ proc ::bicorner::constraint::centre_worst {t} {
     return $worst
 }
 
-# one polarity's contour at the reference pair from its run_pairs result R: the setup end, the
-# hold end and the points between, each {th ts status count} in seconds
-proc ::bicorner::constraint::contour {arc pol pair r n} {
+# One polarity's contour at the reference pair from its run_pairs result R: the setup end, the
+# hold end and the N points between, each {th ts status count} in seconds, all as the contour's
+# own session printed them. With several side states it is the contour of the state whose setup
+# end the table holds. A contour whose ends both converged must have every point, else this fails
+# naming the session.
+proc ::bicorner::constraint::contour {ctx arc pol pair r n} {
+    set what "[dict get $ctx cell name] [dict get $arc id]"
+    if {![dict exists $r contour]} { error "$what: no contour was run at [ps [lindex $pair 0]] ps, [ps [lindex $pair 1]] ps" }
+    set lines [dict get $r contour ends]
+    set session [dict get $r contour session]
+    set x ""
+    set sfx [bench::state_suffixes $ctx $arc]
+    if {[llength $sfx] > 1} {
+        set x [lindex $sfx 0]
+        foreach s $sfx {
+            if {[dict exists $lines $pol/setup$s] && [dict get $lines $pol/setup$s] eq [dict get $lines $pol/setup]} {
+                set x $s
+                break
+            }
+        }
+    }
     set ends {}
+    set both 1
     foreach end {setup hold} {
-        set l [dict get $r ends $pol/$end]
+        if {![dict exists $lines $pol/$end$x]} { error "$what: the contour's session has no $pol/$end$x line (session $session)" }
+        set l [dict get $lines $pol/$end$x]
+        if {[dict get $l status] ne "converged"} { set both 0 }
         dict set ends $end [dict create status [dict get $l status] value [expr {[dict get $l value] * 1e-12}] \
             count [expr {[dict exists $l count] ? [dict get $l count] : 0}]]
     }
     set points {}
     set start {}
-    if {[dict exists $r ends $pol/contour/start]} {
-        set start [expr {[dict get $r ends $pol/contour/start value] * 1e-12}]
-    }
-    for {set k 1} {$k <= $n} {incr k} {
-        if {![dict exists $r ends $pol/contour.$k]} continue
-        set l [dict get $r ends $pol/contour.$k]
-        set th [dict get $r ends $pol/contour.$k/th value]
-        lappend points [dict create th [expr {$th * 1e-12}] ts [expr {[dict get $l value] * 1e-12}] \
-            status [dict get $l status] count [dict get $l count]]
+    if {$both} {
+        set lacks {}
+        foreach k [util::range 1 $n] {
+            if {![dict exists $lines $pol/contour.$k$x] || ![dict exists $lines $pol/contour.$k$x/th]} { lappend lacks "point $k" }
+        }
+        if {![dict exists $lines $pol/contour$x/start]} { set lacks [linsert $lacks 0 start] }
+        if {[llength $lacks]} {
+            error "$what: the $pol$x contour has no line for [join $lacks {, }], though its setup and hold ends\
+                converged (session $session)"
+        }
+        set start [expr {[dict get $lines $pol/contour$x/start value] * 1e-12}]
+        foreach k [util::range 1 $n] {
+            set l [dict get $lines $pol/contour.$k$x]
+            lappend points [dict create th [expr {[dict get $lines $pol/contour.$k$x/th value] * 1e-12}] \
+                ts [expr {[dict get $l value] * 1e-12}] status [dict get $l status] count [dict get $l count]]
+        }
     }
     return [dict create id [dict get $arc id] polarity $pol pair $pair relaxed [dict get $r relaxed] \
         start $start setup [dict get $ends setup] hold [dict get $ends hold] points $points]

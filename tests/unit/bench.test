@@ -100,10 +100,11 @@ test bench-hand-delay {delay and transition of an RC against RC ln 2 and RC ln 4
 } -result {1 1}
 
 # Hand check of a setup end: the dfrtp_2 D setup rise_constraint at slews 10 ps / 10 ps by the
-# bisection inside .control, against a second simulation without the control loop: plain decks
-# with static sources, the stored state as .ic lines and .meas lines at fixed skews around it,
-# judged here by the same rule (CLK to Q within 1.1 times the reference, Q ending at its new
-# level).
+# bisection inside .control, which starts from the stored state, against a second simulation
+# without the control loop: plain decks whose CLK runs the pulse history's clock pulse before
+# the measured edge, and .meas lines at fixed skews around the end, judged here by the same rule
+# (CLK to Q within 1.1 times the reference, Q ending at its new level). The stored state and the
+# pulse agree within 0.5 ps, so the skews 0.6 ps either side of the end fall on their own sides.
 testConstraint kit [file isdirectory /opt/pdk/sky130A]
 test bench-hand-setup {setup end by bisection against a plain sweep of fixed skews} -constraints kit -body {
     set spec [::bicorner::spec::read [file join $root spec ci.spec]]
@@ -116,18 +117,17 @@ test bench-hand-setup {setup end by bisection against a plain sweep of fixed ske
     dict set ctx state_cache ""
     set arc [lindex [dict get $spec cells $name arcs] 0]
     set t 10e-12
-    set ic ""
-    dict for {node v} [dict get [::bicorner::constraint::stored_state $ctx $arc $t $t] rise] { append ic ".ic v(xdut.$node)=$v\n" }
     set R [::bicorner::constraint::relaxed $ctx $t $t 0.3e-9]
     set levels [::bicorner::constraint::constraint_levels $ctx $arc]
     set res [::bicorner::cellsim::by_arc [::bicorner::cellsim::session $ctx [file join $tmp setup] "" \
         "setup hand check" $levels [list [::bicorner::constraint::constraint_pair $ctx $arc 0 0 $t $t $R 0 -want rise/setup -ref 0.3e-9]] \
         [list setup_hold.D.CLK/rise/0.0/setup]]]
     set v [dict get $res setup_hold.D.CLK/rise/0.0/setup value]
-    set tl [::bicorner::constraint::constraint_timeline $ctx $arc $t $t $R 0.3e-9]
+    set tl [::bicorner::constraint::constraint_timeline [dict replace $ctx history pulse] $arc $t $t $R 0.3e-9]
     set Rp [dict get $tl R]
     set h [expr {[dict get $tl Tc_rise] / 2.0}]
-    # one plain deck a skew: the CLK edge at base + ts, D rising ts before it and falling R after
+    # one plain deck a skew: the clock pulse, then the CLK edge at base + ts, D rising ts before
+    # it and falling R after
     set out {}
     foreach ts [list $Rp [expr {$v - 2.0}] [expr {$v - 0.6}] [expr {$v + 0.6}] [expr {$v + 2.0}]] {
         set tclk [expr {[dict get $tl base] + max($ts, 0.0)}]
@@ -139,7 +139,7 @@ test bench-hand-setup {setup end by bisection against a plain sweep of fixed ske
         set text "* plain sweep ts=$ts ps\n[dict get $ctx models].include $netlist\n.temp 25\n"
         append text ".option [dict get $ctx options]\nVvpwr VPWR 0 1.8\nVvgnd VGND 0 0\nVvpb VPB 0 1.8\nVvnb VNB 0 0\n"
         append text "Xdut CLK D RESET_B VGND VNB VPB VPWR Q $name\nvr RESET_B 0 1.8\ncl Q 0 5e-16\n"
-        append text "vc CLK 0 pwl([::bicorner::deck::pwl $clk])\nvd D 0 pwl([::bicorner::deck::pwl $d])\n$ic"
+        append text "vc CLK 0 pwl([::bicorner::deck::pwl $clk])\nvd D 0 pwl([::bicorner::deck::pwl $d])\n"
         append text ".tran 50p ${tstop}p 0 [format %g [dict get $ctx tmax]]\n"
         append text ".meas tran dq trig v(CLK) val=0.9 rise=1 td=[expr {$tclk - 20}]p targ v(Q) val=0.9 rise=1 td=[expr {$tclk - 20}]p\n"
         append text ".meas tran qe find v(Q) at=[expr {$tstop - 1}]p\n.end\n"

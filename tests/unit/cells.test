@@ -26,13 +26,14 @@ namespace eval ::cells_test {
             spec [dict create pushout 0.1 glitch_limit 0.1 reference_flatness 0.005 tolerance 0.25e-12 iterations 24 \
                 relaxed_floor 2e-9] tstep 50p]
     }
-    # CTX with a made-up stored state for each block of ARC, two nodes a block
-    proc with_state {ctx arc} {
+    # CTX with a made-up stored state for each block of ARC at slews TREL and TCON, two nodes a
+    # block
+    proc with_state {ctx arc {trel 10e-12} {tcon 10e-12}} {
         set values {}
         foreach item [bicorner::constraint::items $ctx $arc] {
             dict set values [lindex $item 0][lindex $item 3] {a_1# 0.61 a_2# 1.8}
         }
-        dict set ctx stored [dict get $arc id] $values
+        dict set ctx stored [bicorner::constraint::stored_key $arc $trel $tcon] $values
         return $ctx
     }
 }

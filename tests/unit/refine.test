@@ -218,6 +218,40 @@ test refine-ends-2 {converged_ends with side states counts each state's bisectio
     bicorner::constraint::converged_ends $r 1
 } -result 3
 
+# A contour's result at the reference pair as run_pairs leaves it: both ends converged in its own
+# session (ps), two points of a rise contour, and the cold retry's setup end in the merged ends.
+proc ::refine_test::contour_result {} {
+    set lines {rise/setup {status converged value 80 count 15} rise/hold {status converged value -160 count 15}
+        rise/contour/start {status measured value 750} rise/contour.1 {status converged value 90 count 3}
+        rise/contour.1/th {status measured value 800} rise/contour.2 {status converged value 81 count 3}
+        rise/contour.2/th {status measured value 1400}}
+    return [dict create relaxed 2.2e-9 ends [dict replace $lines rise/setup {status converged value 79 count 9}] \
+        contour [dict create session S/setup_hold.D.CLK.r0.0 ends $lines]]
+}
+
+test refine-contour-1 {a contour reads its ends and points as its own session printed them} -body {
+    set c [bicorner::constraint::contour $::refine_test::ctx $::refine_test::arc rise {5e-10 5e-10} [::refine_test::contour_result] 2]
+    list [dict get $c setup value] [dict get $c start] [lmap p [dict get $c points] {list [dict get $p th] [dict get $p ts]}]
+} -result {8e-11 7.5e-10 {{8e-10 9e-11} {1.4e-9 8.1e-11}}}
+
+test refine-contour-2 {a contour short of one point, or of every line of its polarity, fails naming its session} -body {
+    set r [::refine_test::contour_result]
+    set one [dict get $r contour ends]
+    dict unset one rise/contour.2
+    set all [dict filter [dict get $r contour ends] key rise/setup rise/hold]
+    list [fails { bicorner::constraint::contour $::refine_test::ctx $::refine_test::arc rise {5e-10 5e-10} [dict set r contour ends $one] 2 }] \
+        [fails { bicorner::constraint::contour $::refine_test::ctx $::refine_test::arc rise {5e-10 5e-10} [dict set r contour ends $all] 2 }]
+} -result {{c setup_hold.D.CLK: the rise contour has no line for point 2, though its setup and hold ends converged (session S/setup_hold.D.CLK.r0.0)} {c setup_hold.D.CLK: the rise contour has no line for start, point 1, point 2, though its setup and hold ends converged (session S/setup_hold.D.CLK.r0.0)}}
+
+test refine-contour-3 {a contour whose hold end did not converge in its session has no point} -body {
+    set r [::refine_test::contour_result]
+    set lines [dict filter [dict get $r contour ends] key rise/setup rise/hold]
+    dict set lines rise/hold status unbracketed
+    dict set lines rise/contour {status measured value 0}
+    set c [bicorner::constraint::contour $::refine_test::ctx $::refine_test::arc rise {5e-10 5e-10} [dict set r contour ends $lines] 2]
+    list [dict get $c hold status] [dict get $c points] [dict get $c start]
+} -result {unbracketed {} {}}
+
 test refine-bracket-1 {constraint::bracket clips a warm bracket to the cold one and lets it move within it; else the cold one} -body {
     list [bicorner::constraint::bracket {rise/setup {-50 50}} rise/setup -20 2000] \
         [bicorner::constraint::bracket {} rise/setup -20 2000] \

@@ -297,6 +297,21 @@ test session-entry-9 {a deleted contour line is named, run again and replaced, b
     set out
 } -result {0 1 1 1 1 0 1 1 1 1}
 
+# As the constraint decks do, the contour's if prints one line when it is not taken, so that an
+# entry short of every contour line of a polarity is caught.
+set contour_else [string map [list "    echo \"BC arc=p/contour.2/th status=measured value=40 unit=ps\"\n  end\n" \
+    "    echo \"BC arc=p/contour.2/th status=measured value=40 unit=ps\"\n  else\n    echo \"BC arc=p/contour status=measured value=0 unit=points\"\n  end\n"] $contour]
+
+test session-entry-9b {every contour line of a polarity deleted, with the record matching, is named, run again and replaced} -body {
+    set entry [entry_of $tmp/cache_e9c $contour_else]
+    spit $entry/bc.txt [regsub -all -line {^BC arc=p/contour\.[0-9].*\n} [slurp $entry/bc.txt] ""]
+    reseal $entry
+    lassign [rerun $tmp/cache_e9c $contour_else] c1 err c2 same whole
+    list [string equal $contour_else $contour] $c1 \
+        [string match [named $entry "no line of any branch of the if at deck line 17 (arc(s) p/contour.1, p/contour.1/th, p/contour.2, p/contour.2/th, p/contour)"] $err] \
+        $c2 $same $whole
+} -result {0 0 1 1 1 1}
+
 test session-entry-10 {an empty entry folder is named and refilled, so the next run reads it} -body {
     set key [file tail [entry_of $tmp/cache_e10x]]
     file mkdir $tmp/cache_e10/$key

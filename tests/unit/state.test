@@ -9,6 +9,7 @@ namespace eval ::state_test {}
 set root $::bicorner::root
 set tmp [file join [::tcltest::configure -tmpdir] state.[pid]]
 file mkdir $tmp
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
 # a made-up flip-flop subcircuit: two ports inside, a continuation line, ground and a resistor
 set netlist [file join $tmp cells.spice]
@@ -83,7 +84,7 @@ test state-deck-1 {netlist cards in the control lines go before .control once ea
 
 test state-deck-2 {a block from the stored state: cards, then per polarity the .ic values and a reset before every alter and trial} -body {
     set ctx [::state_test::ctx]
-    dict set ctx stored setup_hold.D.CLK {rise {n1# 0.61 n2# 1.8 n3# 0} fall {n1# 0 n2# 0 n3# 1.2}}
+    dict set ctx stored {setup_hold.D.CLK 10.00 10.00} {rise {n1# 0.61 n2# 1.8 n3# 0} fall {n1# 0 n2# 0 n3# 1.2}}
     set text [bicorner::constraint::constraint_pair $ctx $::state_test::arc 0 0 10e-12 10e-12 2e-9 0 -want rise/setup]
     set lines [split $text \n]
     set reset [lsearch $lines reset]
@@ -102,19 +103,19 @@ test state-deck-3 {with the pulse history a block has no .ic, no reset and the c
 
 test state-deck-4 {a block whose polarity has no stored state fails naming it} -body {
     set ctx [::state_test::ctx]
-    dict set ctx stored setup_hold.D.CLK {rise {n1# 0.61 n2# 1.8 n3# 0}}
+    dict set ctx stored {setup_hold.D.CLK 10.00 10.00} {rise {n1# 0.61 n2# 1.8 n3# 0}}
     fails { bicorner::constraint::constraint_pair $ctx $::state_test::arc 0 0 10e-12 10e-12 2e-9 0 }
 } -result {ff setup_hold.D.CLK: no stored state for fall}
 
 test state-deck-5 {a stored state short of a node fails naming it} -body {
     set ctx [::state_test::ctx]
-    dict set ctx stored setup_hold.D.CLK {rise {n1# 0.61 n2# 1.8 n3# 0} fall {n1# 0 n2# 0}}
+    dict set ctx stored {setup_hold.D.CLK 10.00 10.00} {rise {n1# 0.61 n2# 1.8 n3# 0} fall {n1# 0 n2# 0}}
     fails { bicorner::constraint::constraint_pair $ctx $::state_test::arc 0 0 10e-12 10e-12 2e-9 0 }
 } -result {ff setup_hold.D.CLK: the stored state has no value for node n3#}
 
 test state-deck-6 {contour points run from the relaxed hold skew inwards, each bracket one tolerance either side of the point before, free to move within the cold one} -body {
     set ctx [::state_test::ctx]
-    dict set ctx stored setup_hold.D.CLK {rise {n1# 0.61 n2# 1.8 n3# 0} fall {n1# 0 n2# 0 n3# 1.2}}
+    dict set ctx stored {setup_hold.D.CLK 10.00 10.00} {rise {n1# 0.61 n2# 1.8 n3# 0} fall {n1# 0 n2# 0 n3# 1.2}}
     set text [bicorner::constraint::constraint_pair $ctx $::state_test::arc 0 0 10e-12 10e-12 2e-9 2 -want rise/setup]
     set lines [split $text \n]
     set rise [lrange $lines 0 [lsearch $lines {set cprev = "$s_fall"}]-1]
@@ -122,6 +123,26 @@ test state-deck-6 {contour points run from the relaxed hold skew inwards, each b
         [lsearch -all -inline -glob $rise {set cprev*}] [lsearch -all -inline -glob $rise {let wlo = *}] \
         [lsearch -all -inline -glob $rise {let whi = wlo*}] [llength [lsearch -all $rise {*within \[$clo, 2000.00\], at most 8 moves.}]]
 } -result {{{contour.2: bisection of ts in ps over [$cwlo (fail), $cwhi (pass)]} {contour.1: bisection of ts in ps over [$cwlo (fail), $cwhi (pass)]}} {{set cprev = "$s_rise"} {set cprev = "$c_2"} {set cprev = "$c_1"}} {{let wlo = $cprev - 0.2500} {let wlo = $cprev - 0.2500}} {{let whi = wlo + 0.5000} {let whi = wlo + 0.5000}} 2}
+
+test state-deck-7 {a contour runs once both ends converged, and its if prints one line when it is not taken} -body {
+    set ctx [::state_test::ctx]
+    dict set ctx stored {setup_hold.D.CLK 10.00 10.00} {rise {n1# 0.61 n2# 1.8 n3# 0} fall {n1# 0 n2# 0 n3# 1.2}}
+    set lines [split [bicorner::constraint::constraint_pair $ctx $::state_test::arc 0 0 10e-12 10e-12 2e-9 2] \n]
+    set i [lsearch $lines {if $s_rise_ok eq 1}]
+    set e [lsearch -glob $lines {*BC arc=setup_hold.D.CLK/rise/0.0/contour status=*}]
+    list [lrange $lines $i-1 $i+5] [lrange $lines $e-1 $e+1]
+} -result {{{set c_ok = 0} {if $s_rise_ok eq 1} {  if $h_rise_ok eq 1} {    set c_ok = 1} {  end} end {if $c_ok eq 1}} {else {  echo "BC arc=setup_hold.D.CLK/rise/0.0/contour status=measured value=0 unit=points"} end}}
+
+test state-deck-8 {a stored state given for one slew pair is used at that pair only} -body {
+    set ctx [::state_test::ctx]
+    dict set ctx stored [bicorner::constraint::stored_key $::state_test::arc 1e-11 10e-12] {rise {n1# 0.61 n2# 1.8 n3# 0} fall {n1# 0 n2# 0 n3# 1.2}}
+    dict set ctx state_dir [file join $tmp override]
+    dict set ctx state_cache ""
+    set here [bicorner::constraint::stored_state $ctx $::state_test::arc 10e-12 1e-11]
+    set err [fails { bicorner::constraint::stored_state $ctx $::state_test::arc 10e-12 20e-12 }]
+    list [dict get $here rise n1#] [bicorner::constraint::stored_key $::state_test::arc 10e-12 20e-12] \
+        [string match "[file join $tmp override]/ff.setup_hold.D.CLK.*/deck.sp: *" $err]
+} -constraints ngspice -result {0.61 {setup_hold.D.CLK 10.00 20.00} 1}
 
 # --- the recording
 
@@ -135,13 +156,28 @@ test state-record-1 {the recording runs the clock pulse at the trials' slews and
         [regexp {let bc_v = v\(xdut\.n1#\)\[bc_n\]} $text] [regexp {\.ic|\.save} $text]
 } -result {6 state.setup_hold.D.CLK/rise/n1# 2 1 1 0}
 
-test state-record-2 {a recovery_removal arc records the operating point with its pin asserted} -body {
+# The clock pulse of 0.5 ns ramps (833.33 ps full swing) ends at 1750 + 416.67 ps, so the state
+# is read at 2167 ps, the same at every constrained slew.
+test state-record-2 {a recovery_removal arc records the state a clock pulse leaves with its pin asserted throughout} -body {
     set ctx [::state_test::ctx]
     dict set ctx cell ff clear !D
     set arc {id recovery_removal.D.CLK kind recovery_removal pin D related_pin CLK}
     lassign [bicorner::constraint::record_session $ctx $arc 0.5e-9 0.5e-9] text ids
-    list [llength $ids] [lindex $ids 0] [regexp {alter @vin_d\[pwl\] = \[ 0\.0+e\+00 0 \]\ndestroy all\nop\n} $text] [regexp {tran } $text]
-} -result {3 state.recovery_removal.D.CLK/rise/n1# 1 0}
+    lassign [bicorner::constraint::record_session $ctx $arc 0.5e-9 0.01e-9] text2
+    list [llength $ids] [lindex $ids 0] \
+        [regexp {alter @vin_clk\[pwl\] = \[ 0\.0+e\+00 0 1\.0+e-10 0 9\.3+e-10 1\.8 1\.3+e-09 1\.8 2\.16+7e-09 0 \]\nalter @vin_d\[pwl\] = \[ 0\.0+e\+00 0 \]\ndestroy all\ntran 50p 2167\.00p 0 2e-10\n} $text] \
+        [regexp {\nop\n} $text] [string equal $text $text2]
+} -result {3 state.recovery_removal.D.CLK/rise/n1# 1 0 1}
+
+test state-record-3 {the stored history of a recovery_removal arc starts its trials where the pulse history's would be at that time} -body {
+    set ctx [::state_test::ctx]
+    dict set ctx cell ff clear !D
+    set arc {id recovery_removal.D.CLK kind recovery_removal pin D related_pin CLK}
+    set p [bicorner::constraint::constraint_timeline [dict replace $ctx history pulse] $arc 0.5e-9 0.5e-9 2e-9]
+    set s [bicorner::constraint::constraint_timeline $ctx $arc 0.5e-9 0.5e-9 2e-9]
+    list [dict get $p history] [llength [dict get $p pre]] [dict get $p base] [dict get $s history] [dict get $s pre] \
+        [dict get $s tstate] [expr {[dict get $p base] - [dict get $s base]}]
+} -result {pulse 2 3201.0 stored {} 2167.0 2167.0}
 
 test state-read-1 {a whole recording reads as each polarity's node voltages} -body {
     bicorner::constraint::read_state [::state_test::ctx] $::state_test::arc [::state_test::lines] "deck d, log l"
@@ -169,7 +205,6 @@ test state-read-5 {a value just past half a supply above the rail fails, one at 
 
 # --- ngspice
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 testConstraint kit [expr {[file isdirectory /opt/pdk/sky130A] && [file isfile [file join $root build ci typical kit.json]]
     && [file isfile [file join $root build ci netlists sky130_fd_sc_hd__dfrtp_2.spice]]}]
 

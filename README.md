@@ -145,9 +145,10 @@ trial's own related slew (and constrained slew where that pin moves in the pulse
 starts from those values as `.ic` cards, switched inside the session with `alterparam` and
 `reset`. Note that `reset` drops every earlier `alter`, so each block sets all inputs again after
 it. This halves the time points of a trial. The settings check runs every end on its list with
-the full pulse as well, and the two must agree within 0.5 ps. Recovery and removal keep the
-asynchronous pin asserted from the operating point on, as a long reset does. Every `tran` is
-preceded by `destroy all`, and only the nodes the measurements read are saved.
+the full pulse as well, and the two must agree within 0.5 ps. Recovery and removal trials start
+from the state a clock pulse leaves while the asynchronous pin is held asserted, since the
+floating stack nodes follow the clock's history in reset too. Every `tran` is preceded by
+`destroy all`, and only the nodes the measurements read are saved.
 
 The reference-slew pair is measured first. The starting grid follows in waves outward from it,
 each end from a bracket of 4 ps around an estimate from its measured neighbours (a weighted
@@ -321,8 +322,8 @@ tables), and that takes more points. dfrtp_2's tables end on 7 x 6, 10 x 6, 8 x 
 D, 12 x 9 for recovery and 5 x 5 for removal, and dlxtn_1's on 5 x 6, 5 x 4, 6 x 6 and 5 x 4.
 The constraint sessions also run at reltol 1e-5, which costs more a transient than reltol 1e-4,
 because at reltol 1e-4 the ends lay up to 2.4 ps from the fine reference (last column below), more
-than a 2 ps bound can absorb. The target of 400 s a
-flip-flop and 8 transients a converged end stands on signoff/pending with these figures.
+than a 2 ps bound can absorb. The cost was brought down later by a stored clock state and warm
+starting grids (runs N and P below).
 
 The settings check of run E (`build/ci/gates/settings/typical/report.txt`), production against the
 fine reference, in ps. The last column is the same check run on the working tree just before
@@ -385,6 +386,57 @@ On 8 cores (`make -j8 fits`, `BICORNER_JOBS=4`, empty cache, commit f82b574) scr
 of both environments took 3.1 min and 630 s of one core. The fit's brackets were +-8 ps then, and
 +-4 ps since ed58283, which gives the same values (both land on the same 0.25 ps grid) with 1,680
 transients an environment instead of 1,890.
+
+### Cost of the constraint tables: runs N and P
+
+Run N is `.ci/run` on a clean clone of commit 0b85f05 (the layout by stage, whose decks are those
+of b2fda1d), and run P on a clean clone of commit 02e6a10 (the stored clock state, warm starting
+grids and contours, parallel refinement). Both ran with `taskset -c 0,1`, an empty HOME and an
+empty session cache on 2026-12-21, on this machine (AMD EPYC, 8 cores), with other work on cores 2
+to 7. Both exited 0 with SIGNOFF PASS and every gate passing. This machine is faster than the one
+that measured 51 minutes and 1,399 s of one core at b2fda1d, so we compare runs N and P with each
+other.
+
+| figure | run N | run P |
+|---|---|---|
+| CI minutes on 2 cores (target 40) | 22.6 | 11.6 |
+| signoff's fault stage (4 faults) | 454 s | 126 s |
+| the master-latch fault's rebuild of dfrtp_2's D tables | 429 s | 107 s |
+| dfrtp_2 constraint part: seconds of one core | 574 | 294 |
+| dfrtp_2 constraint part: transients, converged ends, per end (target 7) | 8,037, 811, 9.9 | 5,496, 888, 6.2 |
+| dlxtn_1 constraint part: seconds of one core | 99 | 66 |
+| dlxtn_1 constraint part: transients, converged ends, per end (target 7) | 2,803, 224, 12.5 | 1,646, 224, 7.3 |
+| dfrtp_2 delays, pulse widths, capacitance: seconds of one core | 29, 13, 1 | 28, 12, 1 |
+| dlxtn_1 delays, pulse widths, capacitance: seconds of one core | 14, 3, 0 | 14, 3, 1 |
+| settings check: production trial, seconds a transient | (pulse) 0.113 | 0.074 |
+| unit tests | 953 passed | 1,020 passed |
+
+The transients of the recording sessions are not in the counts (dlxtn_1 ran 13 recordings of 2
+transients each). dlxtn_1 misses the target of 7 transients an end, so budget/constraint_cost
+stands on signoff/pending with these figures. Its 1,646 transients are 358 reference trials (two
+per polarity at every new pair), 62 for the reference pair's cold ends, 30 for the 10 contour
+points, 565 for the starting grid (8.8 an end), 214 for the centres and 417 for the refinement.
+The CI target of 40 minutes is met on this machine, and budget/ci_minutes left the list.
+
+The settings check of run P compares each constraint end on its list after a full clock pulse and
+from the stored state, at the production settings (ps):
+
+| end (related, constrained slew) | pulse | stored | difference |
+|---|---|---|---|
+| dfrtp_2 D setup, rising pulse (0.01 ns, 0.01 ns) | 40.492 | 40.676 | 0.184 |
+| dfrtp_2 D hold, falling pulse (0.01 ns, 0.01 ns) | -22.093 | -22.277 | 0.184 |
+| dfrtp_2 D setup, rising pulse (0.5 ns, 0.5 ns) | 79.890 | 79.891 | 0.001 |
+| dfrtp_2 D hold, falling pulse (0.5 ns, 0.5 ns) | -67.000 | -67.004 | 0.004 |
+| dfrtp_2 RESET_B recovery (0.5 ns, 0.5 ns) | -44.420 | -44.417 | 0.003 |
+| dfrtp_2 RESET_B removal (0.5 ns, 0.5 ns) | 406.480 | 406.483 | 0.003 |
+| dlxtn_1 D setup, rising pulse (0.5 ns, 0.5 ns) | 111.930 | 111.927 | 0.003 |
+| dlxtn_1 D hold, falling pulse (0.5 ns, 0.5 ns) | -102.050 | -102.052 | 0.002 |
+
+Every difference is within 0.5 ps, and the check against the fine reference passed with the worst
+constraint end at 0.192 ps. The constraints gate's worst point in run P is dlxtn_1 setup_rising
+rise_constraint at (250 ps, 325 ps), 5.02 ps of 6.29 ps allowed. One dfrtp_2 session of 120
+transients (setup_hold.D.CLK.r0.0 as built at 0b85f05), run alone with `/usr/bin/time -v`, took 10.4 s of user time and at most 86.0 MB before
+`destroy all` and `.save`, and 9.4 s and 35.6 MB after, with the same BC lines.
 
 ### The six cells: the release check
 
