@@ -652,16 +652,16 @@ session cache with damaged entries; building the fixes found more. Figures are f
        337.16 ps, so the recovery tables were optimistic by up to 21 ps.
      - high
      - Recovery and removal trials start from the state a clock pulse leaves with the pin held
-       asserted, recorded like the setup and hold states; the settings check runs them with the
-       real pulse.
-     - The settings check's RESET_B rows (run Q).
+       asserted, recorded like the setup and hold states, and also from the operating point with
+       the pin asserted (T19); the settings check runs them with the real pulse.
+     - The settings check's RESET_B rows (run R).
    * - T14
      - The settings check and the sim step computed the same recording and ran it in one shared
        run folder, so on a clean ``make -j2 check`` they could delete each other's logs.
      - medium
      - Each recording runs under the calling step's own run folder; the session cache shares the
        result between processes.
-     - Read in ``constraint::state_job``; a clean ``make -j2 check`` in run Q.
+     - Read in ``constraint::state_job``; a clean ``make -j2 check`` in runs Q and R.
    * - T15
      - A cache entry missing every contour line of one polarity passed the entry check (a branch
        counts as run only if one of its lines was printed), and the contour then held fewer
@@ -690,3 +690,15 @@ session cache with damaged entries; building the fixes found more. Figures are f
      - Open. The release kinds were compared on 80 ends at two slew pairs outside the kept tests,
        within 0.243 ps.
      - Open: no kept check.
+   * - T19
+     - With recovery and removal taken from the clocked history alone (run Q), signoff's arcs
+       check failed: dfrtp_2's removal table gave 263.8 ps at CLK 100 ps, RESET_B 400 ps, where
+       the cell, started from the operating point, still failed at 277 ps. Both histories are
+       real (a reset with the clock running, and with the clock stopped), and removal ends from
+       the clocked history lay 48 to 116 ps below those from the operating point, while recovery
+       ends lay up to 24 ps above.
+     - high
+     - A recovery or removal trial passes only when the cell passes from both states, so the
+       bisection finds the more pessimistic end of the two. Setup and hold keep the one clocked
+       history.
+     - signoff's arcs check in run R; tests/unit/state.test (one history failing, in both orders).

@@ -191,9 +191,10 @@ proc ::bicorner::constraints_gate::bisect {ctx arc wants refs rscale rundir labe
 
     # transients, counting two reference trials a polarity
     set n 0
+    set per [constraint::trial_transients $arc]
     dict for {key l} $res {
-        if {[dict exists $l count]} { incr n [dict get $l count] }
-        if {[regexp {/ref(\.s\d+)?$} $key]} { incr n 2 }
+        if {[dict exists $l count]} { incr n [expr {$per * [dict get $l count]}] }
+        if {[regexp {/ref(\.s\d+)?$} $key]} { incr n [expr {2 * $per}] }
     }
 
     # the larger end over side states, as the written table holds

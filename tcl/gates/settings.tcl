@@ -2,8 +2,9 @@
 # ends and delay points is simulated with both. The production bisection runs cold and the fine
 # one from a bracket around the production value, with the same relaxed skew and reference delay.
 # Each constraint end is also run with the clock pulse before every trial instead of the stored
-# state, at production settings. Every item must agree within its limit, and the cost of each is
-# reported.
+# state, at production settings. A recovery or removal trial runs from the operating point as
+# well in both, so that the two differ only in how the pulse's state is reached. Every item must
+# agree within its limit, and the cost of each is reported.
 
 namespace eval ::bicorner::settings {
     namespace path ::bicorner
@@ -192,29 +193,43 @@ proc ::bicorner::settings::run_timed {jobs sessions} {
 }
 
 # a bisection's count, two for the reference trials before its ends (at the relaxed skew and
-# 1.5 times it) unless they were reused, one for a reference delay or a delay point
-proc ::bicorner::settings::transients {lines} {
+# 1.5 times it) unless they were reused, one for a reference delay or a delay point, each trial
+# times the transients PER {ARC_ID N} gives its arc (one when it names none)
+proc ::bicorner::settings::transients {lines {per {}}} {
     set n 0
     foreach l $lines {
         if {![dict exists $l status]} continue
+        set a [lindex [split [dict get $l arc] /] 0]
+        set m [expr {[dict exists $per $a] ? [dict get $per $a] : 1}]
         if {[dict exists $l count]} {
-            incr n [dict get $l count]
+            incr n [expr {$m * [dict get $l count]}]
         } elseif {[regexp {/ref(\.s[0-9]+)?$} [dict get $l arc]]} {
-            if {![dict exists $l reused] || ![dict get $l reused]} { incr n 2 }
+            if {![dict exists $l reused] || ![dict get $l reused]} { incr n [expr {2 * $m}] }
         } elseif {[dict get $l status] eq "measured"} {
-            incr n
+            incr n $m
         }
     }
     return $n
 }
 
+# {ARC_ID N}, the transients a trial of each constraint arc of CONTEXTS runs
+proc ::bicorner::settings::trial_counts {contexts} {
+    set out {}
+    dict for {cell ctx} $contexts {
+        foreach a [dict get $ctx spec cells $cell arcs] {
+            if {[dict get $a kind] in {setup_hold recovery_removal}} { dict set out [dict get $a id] [constraint::trial_transients $a] }
+        }
+    }
+    return $out
+}
+
 # {RESULTS STATS}, STATS with each session's transients and seconds added under its tag in TAGS
-# ("KIND SETTING")
-proc ::bicorner::settings::batch {sessions tags stats} {
+# ("KIND SETTING"), PER as `transients` takes it
+proc ::bicorner::settings::batch {sessions tags stats {per {}}} {
     lassign [run_timed [cellsim::jobs] $sessions] results seconds
     foreach r $results s $seconds tag $tags {
         if {![dict exists $stats $tag]} { dict set stats $tag {transients 0 seconds 0.0 sessions 0} }
-        dict set stats $tag transients [expr {[dict get $stats $tag transients] + [transients [dict get $r lines]]}]
+        dict set stats $tag transients [expr {[dict get $stats $tag transients] + [transients [dict get $r lines] $per]}]
         dict set stats $tag seconds [expr {[dict get $stats $tag seconds] + $s}]
         dict set stats $tag sessions [expr {[dict get $stats $tag sessions] + 1}]
     }
@@ -478,7 +493,8 @@ proc ::bicorner::settings::run {spec env kit netdir outdir} {
     set fd [delay_plan $contexts $points $fine $rundir/delay.fine]
     set tags [concat [lrepeat [llength $rs] "constraint production"] [lrepeat [llength $pd] "delay production"] \
         [lrepeat [llength $fd] "delay fine"]]
-    lassign [batch [concat $rs $pd $fd] $tags $stats] results stats
+    set per [trial_counts $contexts]
+    lassign [batch [concat $rs $pd $fd] $tags $stats $per] results stats
     set n1 [llength $rs]
     set n2 [expr {$n1 + [llength $pd]}]
     set refs [reference_read $contexts $ends $keys [lrange $results 0 $n1-1]]
@@ -487,7 +503,7 @@ proc ::bicorner::settings::run {spec env kit netdir outdir} {
 
     # production bisections, cold
     lassign [bisect_plan $contexts $ends $refs {} [lrepeat [llength $ends] {}] $rundir/production] ss index
-    lassign [batch $ss [lrepeat [llength $ss] "constraint production"] $stats] results stats
+    lassign [batch $ss [lrepeat [llength $ss] "constraint production"] $stats $per] results stats
     set pends [bisect_read $contexts $ends $index $results]
 
     # fine bisections and, at production settings, bisections after a clock pulse, each from a
@@ -496,7 +512,7 @@ proc ::bicorner::settings::run {spec env kit netdir outdir} {
     lassign [bisect_plan $contexts $ends $refs $fine $warm $rundir/fine] fs findex
     lassign [bisect_plan $contexts $ends $refs {} $warm $rundir/pulse pulse] ps pindex
     set tags [concat [lrepeat [llength $fs] "constraint fine"] [lrepeat [llength $ps] "constraint pulse"]]
-    lassign [batch [concat $fs $ps] $tags $stats] results stats
+    lassign [batch [concat $fs $ps] $tags $stats $per] results stats
     set fends [bisect_read $contexts $ends $findex [lrange $results 0 [llength $fs]-1]]
     set pulse [bisect_read $contexts $ends $pindex [lrange $results [llength $fs] end]]
 

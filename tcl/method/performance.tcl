@@ -106,12 +106,16 @@ proc ::bicorner::performance::performance_deck {ctx refs {warm {}}} {
 # LINES of a session, N the transients
 proc ::bicorner::performance::performance_values {ctx lines} {
     set res [by_arc $lines]
+    set arcs [constraint_arcs $ctx]
+    set per {}
+    foreach a $arcs { dict set per [dict get $a id] [trial_transients $a] }
     set n 0
     dict for {key l} $res {
-        if {[dict exists $l count]} { incr n [dict get $l count] }
-        if {[dict exists $l reused] && ![dict get $l reused]} { incr n 2 }
+        set k [lindex [split $key /] 0]
+        set m [expr {[dict exists $per $k] ? [dict get $per $k] : 1}]
+        if {[dict exists $l count]} { incr n [expr {$m * [dict get $l count]}] }
+        if {[dict exists $l reused] && ![dict get $l reused]} { incr n [expr {2 * $m}] }
     }
-    set arcs [constraint_arcs $ctx]
     set out {}
     dict for {perf where} [performance_names $ctx] {
         lassign $where id pol end

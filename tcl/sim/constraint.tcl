@@ -21,7 +21,9 @@ namespace eval ::bicorner::constraint {
     # Before every constraint trial the cell holds the state opposite to the one the trial
     # captures, as a pulse of the related pin leaves it (a recovery or removal trial's with its
     # asynchronous pin asserted). The trial starts from that state as recorded, or runs the pulse
-    # itself as a preamble. Its first ramp starts 100 ps in, after a quiet start
+    # itself as a preamble. A recovery or removal trial runs twice, once from that state and once
+    # from the operating point with the pin asserted (a reset with the clock stopped), and passes
+    # only when both pass. The pulse's first ramp starts 100 ps in, after a quiet start
     # from the operating point, and the pulse holds its level 400 ps between its ramps. A
     # flip-flop's side pins move to their measured levels 300 ps into that level, once the state
     # is loaded and 100 ps before the pulse ends.
@@ -95,15 +97,50 @@ proc ::bicorner::constraint::constraint_timeline {ctx arc trel tcon R {ref {}}} 
     set tail [expr {ceil($Tcp / 2.0 + $Trp / 2.0 + $settle + 300.0)}]
     return [dict create rpin $rpin redge $redge rl0 $rl0 Tr $Trp Tc $Tcp \
         Tc_rise [expr {$Tc * 1e12}] Tc_fall [expr {$Tcf * 1e12}] R [format %.2f $Rp] \
-        tclk {$tk} base $base tail $tail pre $pre class $class tsw $tsw history $hist tstate $tstate]
+        tclk {$tk} base $base tail $tail pre $pre class $class tsw $tsw history $hist tstate $tstate \
+        dual [expr {[dict get $arc kind] eq "recovery_removal"}]]
 }
 
 # Control lines of one trial, leaving set variables `ok` (1 pass, 0 fail) and `dmeas`. EDGES are
 # the constrained pin's edge times (ps expressions). On a constraint timeline (key base) LEAD and
 # TAIL (ps expressions) are how far the trial's data edges reach before and after the related
 # edge. The related edge is placed at base + LEAD, and the transient ends the timeline's tail
-# after the later of the related edge and its last data edge.
+# after the later of the related edge and its last data edge. A timeline with key dual set runs
+# the trial from both histories (dual_trial).
 proc ::bicorner::constraint::trial {ctx tl pin level0 edges crit {lead 0} {tail 0}} {
+    if {[dict exists $tl dual] && [dict get $tl dual]} {
+        return [dual_trial $ctx $tl $pin $level0 $edges $crit $lead $tail]
+    }
+    return [transient $ctx $tl $pin $level0 $edges $crit $lead $tail]
+}
+
+# A recovery or removal trial, passing only when the cell passes both after the clock pulse (with
+# the pin asserted) and from the operating point (with the pin asserted), in two transients. A
+# pulse timeline runs the pulse before the first and no preamble before the second. A stored one
+# takes its two states from the timeline's key restore {PULSE_LINES OP_LINES}. Each reset costs
+# about as much as a transient, so the trial starts from whichever state is loaded (set variable
+# bc_at, 1 the pulse's, 2 the operating point's) and loads the other once.
+proc ::bicorner::constraint::dual_trial {ctx tl pin level0 edges crit lead tail} {
+    set one [list $pin $level0 $edges $crit $lead $tail]
+    set keep(p) [list {set bc_okp = "$ok"} {set bc_dp = "$dmeas"}]
+    set keep(o) [list {set bc_oko = "$ok"} {set bc_do = "$dmeas"}]
+    if {[dict get $tl history] eq "pulse"} {
+        set lines [list [transient $ctx $tl {*}$one] {*}$keep(p) \
+            [transient $ctx [dict replace $tl pre {}] {*}$one] {*}$keep(o)]
+    } else {
+        lassign [dict get $tl restore] load(p) load(o)
+        set t [transient $ctx $tl {*}$one]
+        set lines [list {  if $bc_at eq 1} $t {*}$keep(p) {*}$load(o) {  set bc_at = 2} $t {*}$keep(o) \
+            {  else} $t {*}$keep(o) {*}$load(p) {  set bc_at = 1} $t {*}$keep(p) {  end}]
+    }
+    # dmeas is the larger delay of the two, the slower history's, which then sets both push-out limits
+    lappend lines {  set ok = 0} {  if $bc_okp eq 1} {    if $bc_oko eq 1} {      set ok = 1} {    end} {  end} \
+        {  set dmeas = "$bc_dp"} {  if $bc_do gt $bc_dp} {    set dmeas = "$bc_do"} {  end}
+    return [join $lines \n]
+}
+
+# control lines of one transient of a trial, as `trial` takes them
+proc ::bicorner::constraint::transient {ctx tl pin level0 edges crit lead tail} {
     set vec pwc
     set lv $level0
     set fe {}
@@ -308,8 +345,10 @@ proc ::bicorner::constraint::constraint_pair {ctx arc i j trel tcon R contour ar
     }
     lappend lines [save_card [list "v([dict get $tl rpin])" "v($pin)" "v($out)"]]
 
+    set tl0 $tl
     foreach item $plist {
         lassign $item pol state k sfx
+        set tl $tl0
         set run_ends [expr {[llength $want] ? [lmap e $all_ends {expr {"$pol/$e" in $want ? $e : [continue]}}] : $all_ends}]
         if {$contour > 0} { set run_ends $all_ends }
         if {![llength $run_ends]} continue
@@ -322,6 +361,12 @@ proc ::bicorner::constraint::constraint_pair {ctx arc i j trel tcon R contour ar
         if {$hist eq "stored"} {
             if {![dict exists $stored $pol$sfx]} { error "[dict get $cell name] [dict get $arc id]: no stored state for $pol$sfx" }
             lappend lines {*}[state_lines $ctx $arc $nodes [dict get $stored $pol$sfx]]
+            if {[dict get $tl dual]} {
+                if {![dict exists $stored $pol$sfx.op]} { error "[dict get $cell name] [dict get $arc id]: no stored state for $pol$sfx.op" }
+                dict set tl restore [list [state_lines $ctx $arc $nodes [dict get $stored $pol$sfx]] \
+                    [state_lines $ctx $arc $nodes [dict get $stored $pol$sfx.op]]]
+                lappend lines "set bc_at = 1"
+            }
         }
 
         # stimulus and criterion
@@ -534,7 +579,9 @@ proc ::bicorner::constraint::items {ctx arc} {
 # the pulse itself when the context's key history is pulse (pulse). A recovery_removal arc takes
 # the same history with its asynchronous pin asserted through the pulse, because the floating
 # nodes of the feedback stacks follow the clock while the pin holds the latches: from the
-# operating point instead, dfrtp_2's recovery ends came out up to 24 ps optimistic.
+# operating point instead, dfrtp_2's recovery ends came out up to 24 ps optimistic. The operating
+# point is a history too (a reset with the clock stopped), from which dfrtp_2's removal ends come
+# out up to 116 ps larger, so a recovery_removal trial passes only from both (dual_trial).
 proc ::bicorner::constraint::history {ctx arc} {
     if {[dict exists $ctx history] && [dict get $ctx history] eq "pulse"} { return pulse }
     return stored
@@ -641,7 +688,8 @@ proc ::bicorner::constraint::state_job {ctx arc text ids {dir {}}} {
 # {TEXT IDS}: the deck that records the stored state of each block of ARC at slews TREL and TCON
 # (s) and the status ids it prints, one a node and block. Each block runs the clock pulse and
 # records every internal node at the timeline's tstate, once every input is at rest. A
-# recovery_removal block holds its pin asserted throughout.
+# recovery_removal block holds its pin asserted throughout and records the operating point too,
+# as block POLSFX.op.
 proc ::bicorner::constraint::record_session {ctx arc trel tcon} {
     variable side_edge
     set cell [dict get $ctx cell]
@@ -688,6 +736,15 @@ proc ::bicorner::constraint::record_session {ctx arc trel tcon} {
                 "echo \"BC arc=state.$id/$pol$sfx/$node status=measured value=\$&bc_v unit=V\""
             lappend ids state.$id/$pol$sfx/$node
         }
+
+        # the operating point with the pin asserted, the transient's first point
+        if {!$setup} {
+            foreach node $nodes {
+                lappend lines "let bc_v = v(xdut.$node)\[0\]" \
+                    "echo \"BC arc=state.$id/$pol$sfx.op/$node status=measured value=\$&bc_v unit=V\""
+                lappend ids state.$id/$pol$sfx.op/$node
+            }
+        }
     }
     # a title without the slews a recording does not depend on, so that slew pairs share it
     set title "$name $id stored states, related [ps $trel] ps"
@@ -705,8 +762,7 @@ proc ::bicorner::constraint::read_state {ctx arc lines where} {
     set vdd [dict get $ctx vdd]
     set res [by_arc $lines]
     set out {}
-    foreach item [items $ctx $arc] {
-        set b [lindex $item 0][lindex $item 3]
+    foreach b [state_blocks $ctx $arc] {
         foreach node [internal_nodes [dict get $ctx netlist] $name] {
             set key state.$id/$b/$node
             if {![dict exists $res $key]} { error "$name $id: the stored state $b has no line for node $node ($where)" }
@@ -718,6 +774,22 @@ proc ::bicorner::constraint::read_state {ctx arc lines where} {
         }
     }
     return $out
+}
+
+# the recorded states of ARC: POLSFX of each block, and POLSFX.op after it for a recovery_removal arc
+proc ::bicorner::constraint::state_blocks {ctx arc} {
+    set out {}
+    foreach item [items $ctx $arc] {
+        set b [lindex $item 0][lindex $item 3]
+        lappend out $b
+        if {[dict get $arc kind] eq "recovery_removal"} { lappend out $b.op }
+    }
+    return $out
+}
+
+# transients a trial of ARC runs: two for a recovery_removal arc (dual_trial), else one
+proc ::bicorner::constraint::trial_transients {arc} {
+    return [expr {[dict get $arc kind] eq "recovery_removal" ? 2 : 1}]
 }
 
 # {I J} of the reference slews in the constraint index, or {} when they are not index values
@@ -804,10 +876,11 @@ proc ::bicorner::constraint::run_pairs {ctx arc jobs rundir tag cache contour {r
     }
 
     # transients and ends
+    set per [trial_transients $arc]
     dict for {key l} $res {
-        if {[dict exists $l count]} { incr n [dict get $l count] }
+        if {[dict exists $l count]} { incr n [expr {$per * [dict get $l count]}] }
         # a reference line: two trials unless an earlier session's were reused
-        if {[dict exists $l reused] && ![dict get $l reused]} { incr n 2 }
+        if {[dict exists $l reused] && ![dict get $l reused]} { incr n [expr {2 * $per}] }
     }
     dict for {p d} $out {
         set lab [dict get $d label]
@@ -868,7 +941,7 @@ proc ::bicorner::constraint::reference_delays {ctx arc pairs rundir cache title}
         dict set refs $p $ref
         incr k
     }
-    return [list $refs [expr {[llength $pairs] * [llength $pols] * [llength $sfx]}]]
+    return [list $refs [expr {[llength $pairs] * [llength $pols] * [llength $sfx] * [trial_transients $arc]}]]
 }
 
 # The status line of an end over side states: the first that gave no value when any did not

@@ -177,6 +177,17 @@ test settings-transients-3 {reference trials reused from an earlier session are 
         [bicorner::settings::transients {{arc a/rise/b.b/ref status measured value 1e-10 reused 0}}]
 } -result {0 2}
 
+test settings-transients-4 {a recovery_removal arc's trials run two transients each, its bisections, references and reference delays alike} -body {
+    set per [dict create rr.R.CLK 2 a 1]
+    list [bicorner::settings::transients {
+        {arc rr.R.CLK/rise/b.b/ref status measured value 1e-10}
+        {arc rr.R.CLK/rise/b.b/removal status converged value 10 count 13}
+        {arc rr.R.CLK/rise/r.r/ref0 status measured value 1e-10}
+        {arc a/rise/b.b/setup status converged value 10 count 13}
+    } $per] [bicorner::settings::trial_counts [dict create c [dict create spec [dict create cells [dict create c [dict create arcs {
+        {id setup_hold.D.CLK kind setup_hold} {id recovery_removal.R.CLK kind recovery_removal} {id delay.CLK.Q kind delay}}]]]]]]
+} -result {45 {setup_hold.D.CLK 1 recovery_removal.R.CLK 2}}
+
 test settings-apply-1 {the fine settings replace the options and the largest step; production keeps its own} -body {
     set ctx [dict create options x tstep 50p]
     set f [bicorner::settings::apply $ctx constraint $bicorner::settings::fine]

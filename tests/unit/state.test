@@ -158,16 +158,17 @@ test state-record-1 {the recording runs the clock pulse at the trials' slews and
 
 # The clock pulse of 0.5 ns ramps (833.33 ps full swing) ends at 1750 + 416.67 ps, so the state
 # is read at 2167 ps, the same at every constrained slew.
-test state-record-2 {a recovery_removal arc records the state a clock pulse leaves with its pin asserted throughout} -body {
+test state-record-2 {a recovery_removal arc records the state a clock pulse leaves with its pin asserted throughout, and the operating point before it} -body {
     set ctx [::state_test::ctx]
     dict set ctx cell ff clear !D
     set arc {id recovery_removal.D.CLK kind recovery_removal pin D related_pin CLK}
     lassign [bicorner::constraint::record_session $ctx $arc 0.5e-9 0.5e-9] text ids
     lassign [bicorner::constraint::record_session $ctx $arc 0.5e-9 0.01e-9] text2
-    list [llength $ids] [lindex $ids 0] \
+    list [llength $ids] [lindex $ids 0] [lindex $ids 3] \
         [regexp {alter @vin_clk\[pwl\] = \[ 0\.0+e\+00 0 1\.0+e-10 0 9\.3+e-10 1\.8 1\.3+e-09 1\.8 2\.16+7e-09 0 \]\nalter @vin_d\[pwl\] = \[ 0\.0+e\+00 0 \]\ndestroy all\ntran 50p 2167\.00p 0 2e-10\n} $text] \
-        [regexp {\nop\n} $text] [string equal $text $text2]
-} -result {3 state.recovery_removal.D.CLK/rise/n1# 1 0 1}
+        [regexp {let bc_v = v\(xdut\.n1#\)\[0\]\necho "BC arc=state\.recovery_removal\.D\.CLK/rise\.op/n1# } $text] \
+        [llength [regexp -all -inline {\ntran } $text]] [regexp {\nop\n} $text] [string equal $text $text2]
+} -result {6 state.recovery_removal.D.CLK/rise/n1# state.recovery_removal.D.CLK/rise.op/n1# 1 1 1 0 1}
 
 test state-record-3 {the stored history of a recovery_removal arc starts its trials where the pulse history's would be at that time} -body {
     set ctx [::state_test::ctx]
@@ -182,6 +183,18 @@ test state-record-3 {the stored history of a recovery_removal arc starts its tri
 test state-read-1 {a whole recording reads as each polarity's node voltages} -body {
     bicorner::constraint::read_state [::state_test::ctx] $::state_test::arc [::state_test::lines] "deck d, log l"
 } -result {rise {n1# 0.5 n2# 0.5 n3# 0.5} fall {n1# 0.5 n2# 0.5 n3# 0.5}}
+
+test state-read-6 {a recovery_removal recording reads both states; one short of an operating point line fails naming it} -body {
+    set ctx [::state_test::ctx]
+    dict set ctx cell ff clear !D
+    set arc {id recovery_removal.D.CLK kind recovery_removal pin D related_pin CLK}
+    set lines {}
+    foreach b {rise rise.op} v {0.6 0.01} {
+        foreach n {n1# n2# n3#} { lappend lines [dict create arc state.recovery_removal.D.CLK/$b/$n status measured value $v unit V] }
+    }
+    list [bicorner::constraint::read_state $ctx $arc $lines w] \
+        [fails { bicorner::constraint::read_state $ctx $arc [lrange $lines 0 end-1] w }]
+} -result {{rise {n1# 0.6 n2# 0.6 n3# 0.6} rise.op {n1# 0.01 n2# 0.01 n3# 0.01}} {ff recovery_removal.D.CLK: the stored state rise.op has no line for node n3# (w)}}
 
 test state-read-2 {a recording without a node's line fails naming the node, the polarity and the log} -body {
     set lines [lreplace [::state_test::lines] 4 4]
@@ -202,6 +215,92 @@ test state-read-5 {a value just past half a supply above the rail fails, one at 
     list [fails { bicorner::constraint::read_state [::state_test::ctx] $::state_test::arc [::state_test::lines 2.7001] "w" }] \
         [dict get [bicorner::constraint::read_state [::state_test::ctx] $::state_test::arc [::state_test::lines 2.7] "w"] rise n1#]
 } -result {{ff setup_hold.D.CLK: the stored state rise gives node n1# "2.7001", not a voltage within half a supply of the rails (w)} 2.7}
+
+# --- recovery and removal from both histories
+
+namespace eval ::state_test {
+    variable recovery {id recovery_removal.D.CLK kind recovery_removal pin D related_pin CLK}
+    # the made-up cell with D as an active-low clear
+    proc rctx {} {
+        set ctx [ctx]
+        dict set ctx cell ff clear !D
+        return $ctx
+    }
+    # the lines of TEXT that show a dual trial's order: branches, transients, kept results and loads
+    proc marks {text} {
+        return [lmap l [split $text \n] {
+            expr {[regexp {^ *(if \$bc_|else|tran |set bc_(ok|at)|set ok|load )} $l] ? [string trim $l] : [continue]}
+        }]
+    }
+}
+
+test state-dual-1 {a recovery or removal trial from the stored state runs both histories, each once, from whichever is loaded, and ANDs them} -body {
+    set ctx [::state_test::rctx]
+    set tl [bicorner::constraint::constraint_timeline $ctx $::state_test::recovery 10e-12 10e-12 2e-9]
+    dict set tl restore {{{load p}} {{load o}}}
+    set t [bicorner::constraint::trial $ctx $tl D 0 [list {$tk + ($x)}] {kind final output {Q 0}} {-($x)} {$x}]
+    list [dict get $tl dual] [::state_test::marks $t] [lrange [split $t \n] end-9 end]
+} -result {1 {{if $bc_at eq 1} {tran 50p $tss 0 2e-10} {set ok = "$&bc_ok"} {set bc_okp = "$ok"} {load o} {set bc_at = 2} {tran 50p $tss 0 2e-10} {set ok = "$&bc_ok"} {set bc_oko = "$ok"} else {tran 50p $tss 0 2e-10} {set ok = "$&bc_ok"} {set bc_oko = "$ok"} {load p} {set bc_at = 1} {tran 50p $tss 0 2e-10} {set ok = "$&bc_ok"} {set bc_okp = "$ok"} {set ok = 0} {if $bc_okp eq 1} {if $bc_oko eq 1} {set ok = 1} {if $bc_do gt $bc_dp}} {{  set ok = 0} {  if $bc_okp eq 1} {    if $bc_oko eq 1} {      set ok = 1} {    end} {  end} {  set dmeas = "$bc_dp"} {  if $bc_do gt $bc_dp} {    set dmeas = "$bc_do"} {  end}}}
+
+test state-dual-2 {with the pulse history a recovery or removal trial runs the clock pulse before its first transient and nothing before its second} -body {
+    set ctx [dict replace [::state_test::rctx] history pulse]
+    set tl [bicorner::constraint::constraint_timeline $ctx $::state_test::recovery 10e-12 10e-12 2e-9]
+    set t [bicorner::constraint::trial $ctx $tl D 0 [list {$tk + ($x)}] {kind final output {Q 0}} {-($x)} {$x}]
+    list [::state_test::marks $t] [regexp -all -inline {let pwk = vector\(\d+\)} $t] [regexp {\nreset|alterparam} $t]
+} -result {{{tran 50p $tss 0 2e-10} {set ok = "$&bc_ok"} {set bc_okp = "$ok"} {tran 50p $tss 0 2e-10} {set ok = "$&bc_ok"} {set bc_oko = "$ok"} {set ok = 0} {if $bc_okp eq 1} {if $bc_oko eq 1} {set ok = 1} {if $bc_do gt $bc_dp}} {{let pwk = vector(14)} {let pwk = vector(6)}} 0}
+
+test state-dual-3 {a recovery_removal block loads the pulse's state first and gives each trial both states' lines; a block without the operating point's state fails} -body {
+    set ctx [::state_test::rctx]
+    set key [bicorner::constraint::stored_key $::state_test::recovery 10e-12 10e-12]
+    dict set ctx stored $key {rise {n1# 0.61 n2# 1.8 n3# 0} rise.op {n1# 0.01 n2# 1.8 n3# 0}}
+    set lines [split [bicorner::constraint::constraint_pair $ctx $::state_test::recovery 0 0 10e-12 10e-12 2e-9 0 -want rise/removal] \n]
+    set first [lsearch $lines reset]
+    set out [list [lrange $lines $first-3 $first] [lindex $lines $first+3] [llength [lsearch -all $lines {alterparam bc_ic0 = 0.61}]] \
+        [llength [lsearch -all $lines {alterparam bc_ic0 = 0.01}]] [llength [lsearch -all -regexp $lines {^  tran }]]]
+    dict set ctx stored $key {rise {n1# 0.61 n2# 1.8 n3# 0}}
+    lappend out [fails { bicorner::constraint::constraint_pair $ctx $::state_test::recovery 0 0 10e-12 10e-12 2e-9 0 }]
+} -result {{{alterparam bc_ic0 = 0.61} {alterparam bc_ic1 = 1.8} {alterparam bc_ic2 = 0} reset} {set bc_at = 1} 4 3 12 {ff recovery_removal.D.CLK: no stored state for rise.op}}
+
+# The transients of a dual trial are replaced by lines that pass or fail by the loaded state, so
+# that ngspice runs the trial's own control lines: every order of pass and fail, from either state.
+test state-dual-4 {a dual trial passes only when both histories pass, from either loaded state, and keeps the larger delay} -constraints ngspice -setup {
+    rename ::bicorner::constraint::transient ::state_test::transient
+    proc ::bicorner::constraint::transient {args} {
+        return [join {{  let rv = $ran * 10 + $loaded} {  set ran = "$&rv"} {  if $loaded eq 1} {    set ok = "$pok"} {    set dmeas = "$pd"}
+            {  else} {    set ok = "$ook"} {    set dmeas = "$od"} {  end}} \n]
+    }
+} -body {
+    set ctx [::state_test::rctx]
+    set tl [bicorner::constraint::constraint_timeline $ctx $::state_test::recovery 10e-12 10e-12 2e-9]
+    dict set tl restore {{{set loaded = 1}} {{set loaded = 2}}}
+    set t [bicorner::constraint::trial $ctx $tl D 0 [list {$tk + ($x)}] {kind final output {Q 0}} {-($x)} {$x}]
+    set deck "* dual trial\nR1 a 0 1\n.control\n"
+    set ids {}
+    set k 0
+    foreach {pok ook pd od} {1 0 3e-10 4e-10  0 1 4e-10 3e-10  1 1 3e-10 4e-10  0 0 4e-10 3e-10} {
+        foreach at {1 2} {
+            append deck "set pok = $pok\nset ook = $ook\nset pd = $pd\nset od = $od\nset bc_at = $at\nset loaded = $at\nset ran = 0\n$t\n" \
+                "echo \"BC arc=c$k status=measured value=\$ok dmeas=\$dmeas ran=\$ran at=\$bc_at\"\n"
+            lappend ids c$k
+            incr k
+        }
+    }
+    append deck "quit 0\n.endc\n.end\n"
+    set res [bicorner::cellsim::by_arc [dict get [bicorner::session::run $deck [file join $tmp dual] -arcs $ids] lines]]
+    lmap id $ids { list [dict get $res $id value] [format %g [dict get $res $id dmeas]] [dict get $res $id ran] [dict get $res $id at] }
+} -cleanup {
+    rename ::bicorner::constraint::transient {}
+    rename ::state_test::transient ::bicorner::constraint::transient
+} -result {{0 4e-10 12 2} {0 4e-10 21 1} {0 4e-10 12 2} {0 4e-10 21 1} {1 4e-10 12 2} {1 4e-10 21 1} {0 4e-10 12 2} {0 4e-10 21 1}}
+
+# The digests are of the same blocks built before recovery and removal trials ran both histories.
+test state-dual-5 {a setup_hold block is unchanged by the two-history trials, from the stored state and with the pulse} -body {
+    set ctx [::state_test::ctx]
+    dict set ctx stored {setup_hold.D.CLK 10.00 10.00} {rise {n1# 0.61 n2# 1.8 n3# 0} fall {n1# 0 n2# 0 n3# 1.2}}
+    set text [bicorner::constraint::constraint_pair $ctx $::state_test::arc 0 0 10e-12 10e-12 2e-9 2]
+    set pulse [bicorner::constraint::constraint_pair [dict replace $ctx history pulse] $::state_test::arc 0 0 10e-12 10e-12 2e-9 0]
+    list [regexp {bc_at|bc_ok[po]} $text$pulse] [bicorner::session::text_sha $text] [bicorner::session::text_sha $pulse]
+} -result {0 04ca476d69c1aa1cad81789c7155df122bea2da9d3338efc7360e514fe8d7e9a f351ccf436961ffe2068c42aa2727cdf00f605e290d19f4c0e8987916d3a9b68}
 
 # --- ngspice
 
@@ -254,7 +353,7 @@ test state-dfrtp-2 {record_states records each slew pair once; the decks built a
     list $n1 [dict keys $states] [file exists [file join $tmp rec2]] [dict size $::bicorner::constraint::recorded]
 } -cleanup {
     set ::bicorner::constraint::recorded [dict merge $kept $::bicorner::constraint::recorded]
-} -constraints kit -result {2 rise 0 2}
+} -constraints kit -result {2 {rise rise.op} 0 2}
 
 file delete -force $tmp
 cleanupTests

@@ -145,10 +145,16 @@ trial's own related slew (and constrained slew where that pin moves in the pulse
 starts from those values as `.ic` cards, switched inside the session with `alterparam` and
 `reset`. Note that `reset` drops every earlier `alter`, so each block sets all inputs again after
 it. This halves the time points of a trial. The settings check runs every end on its list with
-the full pulse as well, and the two must agree within 0.5 ps. Recovery and removal trials start
-from the state a clock pulse leaves while the asynchronous pin is held asserted, since the
-floating stack nodes follow the clock's history in reset too. Every `tran` is preceded by
-`destroy all`, and only the nodes the measurements read are saved.
+the full pulse as well, and the two must agree within 0.5 ps.
+
+Recovery and removal are different, because a reset is held both with the clock running and with
+the clock stopped, and the two leave the floating stack nodes in different states. A recovery or
+removal trial therefore runs twice, from the state a clock pulse leaves while the asynchronous pin
+is held asserted and from the operating point with the pin asserted, and passes only when both
+pass. The end is the more pessimistic of the two. On dfrtp_2 the clocked history alone gave
+removal ends 48 to 116 ps lower, which signoff's check from the operating point rejected, and the
+operating point alone gave recovery ends up to 24 ps lower. Every `tran` is preceded by `destroy
+all`, and only the nodes the measurements read are saved.
 
 The reference-slew pair is measured first. The starting grid follows in waves outward from it,
 each end from a bracket of 4 ps around an estimate from its measured neighbours (a weighted
