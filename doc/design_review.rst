@@ -444,7 +444,7 @@ below. The move was to change no deck and no library byte.
        A comment pass over them, or a path rewrite of "tcl/bench.tcl" in decks/header.sp, changes
        every session's deck and cache key.
      - high
-     - decks/*.sp and every string that enters a deck were left out of the comment pass and the
+     - ``decks/*.sp`` and every string that enters a deck were left out of the comment pass and the
        path rewrite. decks/header.sp and decks/path.sp still name tcl/bench.tcl and
        tcl/paths.tcl, the files of the old layout, because changing them would change every deck.
      - tests/same_decks.sh on both commits, compared by tests/compare_decks.sh (closing note).
@@ -507,7 +507,7 @@ below. The move was to change no deck and no library byte.
      - tests/unit/kit.test, tests/unit/spec.test.
    * - L9
      - An edit to a file under tcl/STAGE/ would remake no result if make's prerequisites named
-       only tcl/*.tcl; the example benches and their generator would remake every session.
+       only ``tcl/*.tcl``; the example benches and their generator would remake every session.
      - medium
      - SOURCES is ``tcl/*.tcl tcl/*/*.tcl decks/*.sp`` without the example files; the kit and
        netlist rules also name tcl/util.tcl and tcl/steps.tcl.
@@ -549,7 +549,7 @@ session cache with damaged entries; building the fixes found more. Figures are f
        ``.ic`` on every internal node of the cell, switched by ``alterparam`` and ``reset``. On one
        dfrtp_2 session at (0.5 ns, 0.5 ns) of the working tree before 02e6a10: 298 accepted
        points a trial with the pulse, 169 from the stored state. In run P's settings check a
-       production trial took 0.074 s against 0.113 s with the pulse.
+       production trial took 0.074 s against 0.113 s with the pulse (run R: 0.099 s and 0.159 s).
      - The settings check's clock-history table (every end on its list with the pulse and with
        the stored state, 0.5 ps); tests/unit/state.test.
    * - T2
@@ -606,7 +606,7 @@ session cache with damaged entries; building the fixes found more. Figures are f
      - Each arc, and each polarity's tables within it, run as tasks that share BICORNER_JOBS
        sessions; a task's decks do not depend on how tasks interleave.
      - tests/unit/cellsim.test ``cellsim-tasks-*``; the master-latch fault's rebuild took 429 s in
-       run N and 107 s in run P.
+       run N, 107 s in run P and 175 s in run R.
    * - T9
      - A damaged cache entry was read as good: a value cut mid-number, an edited value, an entry
        copied under another key, a deleted contour line, a missing field; an empty entry folder
@@ -642,7 +642,8 @@ session cache with damaged entries; building the fixes found more. Figures are f
        environments, the Monte Carlo smoke run and the fault stage's rebuild.
      - medium
      - The budget is counted in seconds of one core divided over the two cores, and CI's minutes
-       are measured on 2 cores with ``taskset -c 0,1``: run N 22.6 min, run P 11.6 min.
+       are measured on 2 cores with ``taskset -c 0,1``: run N 22.6 min, run P 11.6 min, run R
+       18.5 min.
      - README's results, runs N and P.
    * - T13
      - Recovery and removal trials started from the operating point with the asynchronous pin
@@ -661,7 +662,7 @@ session cache with damaged entries; building the fixes found more. Figures are f
      - medium
      - Each recording runs under the calling step's own run folder; the session cache shares the
        result between processes.
-     - Read in ``constraint::state_job``; a clean ``make -j2 check`` in runs Q and R.
+     - Read in ``constraint::state_job``; the clean ``make -j2 check`` of runs Q and R.
    * - T15
      - A cache entry missing every contour line of one polarity passed the entry check (a branch
        counts as run only if one of its lines was printed), and the contour then held fewer
@@ -669,8 +670,8 @@ session cache with damaged entries; building the fixes found more. Figures are f
      - medium
      - A polarity whose setup and hold ends converged must carry every contour point, or the
        session fails naming it.
-     - tests/unit/session.test or refine.test (the case with one polarity's contour lines
-       removed).
+     - tests/unit/session.test ``session-entry-9b`` (every contour line of a polarity deleted);
+       tests/unit/refine.test ``refine-contour-1`` to ``-3``.
    * - T16
      - The recording's key was hashed with tcllib's sha256 on every lookup, about 11% of the
        constraint part's CPU in run P.
@@ -701,4 +702,5 @@ session cache with damaged entries; building the fixes found more. Figures are f
      - A recovery or removal trial passes only when the cell passes from both states, so the
        bisection finds the more pessimistic end of the two. Setup and hold keep the one clocked
        history.
-     - signoff's arcs check in run R; tests/unit/state.test (one history failing, in both orders).
+     - signoff's arcs check in run R; tests/unit/state.test ``state-dual-1`` to ``-5`` (one
+       history failing, in both orders).

@@ -393,39 +393,47 @@ of both environments took 3.1 min and 630 s of one core. The fit's brackets were
 +-4 ps since ed58283, which gives the same values (both land on the same 0.25 ps grid) with 1,680
 transients an environment instead of 1,890.
 
-### Cost of the constraint tables: runs N and P
+### Cost of the constraint tables: runs N, P and R
 
 Run N is `.ci/run` on a clean clone of commit 0b85f05 (the layout by stage, whose decks are those
-of b2fda1d), and run P on a clean clone of commit 02e6a10 (the stored clock state, warm starting
-grids and contours, parallel refinement). Both ran with `taskset -c 0,1`, an empty HOME and an
-empty session cache on 2026-12-21, on this machine (AMD EPYC, 8 cores), with other work on cores 2
-to 7. Both exited 0 with SIGNOFF PASS and every gate passing. This machine is faster than the one
-that measured 51 minutes and 1,399 s of one core at b2fda1d, so we compare runs N and P with each
-other.
+of b2fda1d). Run P is the same on commit 02e6a10 (the stored clock state, warm starting grids and
+contours, parallel refinement), and run R on commit 30f8ef2 (recovery and removal safe under both
+histories). All ran with `taskset -c 0,1`, an empty HOME and an empty session cache on 2026-12-21,
+on this machine (AMD EPYC, 8 cores), and all exited 0 with SIGNOFF PASS and every gate passing.
+Run Q, on commit 4f4b09a with recovery and removal from the clocked history alone, failed
+signoff's arcs check on a removal entry (doc/design_review.rst, T19). This machine is faster than
+the one that measured 51 minutes and 1,399 s of one core at b2fda1d, so we compare these runs
+with each other.
 
-| figure | run N | run P |
-|---|---|---|
-| CI minutes on 2 cores (target 40) | 22.6 | 11.6 |
-| signoff's fault stage (4 faults) | 454 s | 126 s |
-| the master-latch fault's rebuild of dfrtp_2's D tables | 429 s | 107 s |
-| dfrtp_2 constraint part: seconds of one core | 574 | 294 |
-| dfrtp_2 constraint part: transients, converged ends, per end (target 7) | 8,037, 811, 9.9 | 5,496, 888, 6.2 |
-| dlxtn_1 constraint part: seconds of one core | 99 | 66 |
-| dlxtn_1 constraint part: transients, converged ends, per end (target 7) | 2,803, 224, 12.5 | 1,646, 224, 7.3 |
-| dfrtp_2 delays, pulse widths, capacitance: seconds of one core | 29, 13, 1 | 28, 12, 1 |
-| dlxtn_1 delays, pulse widths, capacitance: seconds of one core | 14, 3, 0 | 14, 3, 1 |
-| settings check: production trial, seconds a transient | (pulse) 0.113 | 0.074 |
-| unit tests | 953 passed | 1,020 passed |
+| figure | run N | run P | run R |
+|---|---|---|---|
+| CI minutes on 2 cores (target 40) | 22.6 | 11.6 | 18.5 |
+| signoff's fault stage (4 faults) | 454 s | 126 s | 198 s |
+| the master-latch fault's rebuild of dfrtp_2's D tables | 429 s | 107 s | 175 s |
+| dfrtp_2 constraint part: seconds of one core (target 500) | 574 | 294 | 541 |
+| dfrtp_2 constraint part: transients, converged ends, per end (target 7) | 8,037, 811, 9.9 | 5,496, 888, 6.2 | 7,966, 943, 8.4 |
+| dlxtn_1 constraint part: seconds of one core | 99 | 66 | 106 |
+| dlxtn_1 constraint part: transients, converged ends, per end (target 7) | 2,803, 224, 12.5 | 1,646, 224, 7.3 | 1,646, 224, 7.3 |
+| dfrtp_2 delays, pulse widths, capacitance: seconds of one core | 29, 13, 1 | 28, 12, 1 | 50, 14, 3 |
+| dlxtn_1 delays, pulse widths, capacitance: seconds of one core | 14, 3, 0 | 14, 3, 1 | 18, 4, 1 |
+| settings check: seconds a production constraint transient, stored state and full pulse | - | 0.074, 0.113 | 0.099, 0.159 |
+| unit tests | 953 passed | 1,020 passed | 1,034 passed |
 
-The transients of the recording sessions are not in the counts (dlxtn_1 ran 13 recordings of 2
-transients each). dlxtn_1 misses the target of 7 transients an end, so budget/constraint_cost
-stands on signoff/pending with these figures. Its 1,646 transients are 358 reference trials (two
-per polarity at every new pair), 62 for the reference pair's cold ends, 30 for the 10 contour
-points, 565 for the starting grid (8.8 an end), 214 for the centres and 417 for the refinement.
-The CI target of 40 minutes is met on this machine, and budget/ci_minutes left the list.
+Seconds of one core vary with what else runs on the two cores: dlxtn_1's constraint part ran the
+same 1,646 transients in runs P and R and took 66 and 106 s. The same dfrtp_2 part as in run R,
+run alone on free cores with two sessions at once, took 405 s. In run R a recovery or removal
+trial is two transients (after a clock pulse and from the operating point), which is why dfrtp_2
+takes 8.4 transients an end. The transients of the recording sessions are not in the counts
+(dlxtn_1 ran 13 recordings of 2 transients each). Both cells miss the target of 7 transients an
+end in run R, and dfrtp_2 its 500 s, so budget/constraint_cost stands on signoff/pending with
+these figures. dlxtn_1's 1,646 transients are 358 reference trials (two per polarity at every new
+pair), 62 for the reference pair's cold ends, 30 for the 10 contour points, 565 for the starting
+grid (8.8 an end), 214 for the centres and 417 for the refinement. The CI target of 40 minutes is
+met on this machine, and budget/ci_minutes left the list.
 
-The settings check of run P compares each constraint end on its list after a full clock pulse and
-from the stored state, at the production settings (ps):
+The settings check of run R compares each constraint end on its list after a full clock pulse and
+from the stored state, at the production settings (ps). For recovery and removal both columns
+are the two-history trial, with the pulse run in full or taken from the stored state:
 
 | end (related, constrained slew) | pulse | stored | difference |
 |---|---|---|---|
@@ -433,16 +441,19 @@ from the stored state, at the production settings (ps):
 | dfrtp_2 D hold, falling pulse (0.01 ns, 0.01 ns) | -22.093 | -22.277 | 0.184 |
 | dfrtp_2 D setup, rising pulse (0.5 ns, 0.5 ns) | 79.890 | 79.891 | 0.001 |
 | dfrtp_2 D hold, falling pulse (0.5 ns, 0.5 ns) | -67.000 | -67.004 | 0.004 |
-| dfrtp_2 RESET_B recovery (0.5 ns, 0.5 ns) | -44.420 | -44.417 | 0.003 |
-| dfrtp_2 RESET_B removal (0.5 ns, 0.5 ns) | 406.480 | 406.483 | 0.003 |
+| dfrtp_2 RESET_B recovery (0.5 ns, 0.5 ns) | -42.858 | -42.668 | 0.190 |
+| dfrtp_2 RESET_B removal (0.5 ns, 0.5 ns) | 406.490 | 406.488 | 0.002 |
 | dlxtn_1 D setup, rising pulse (0.5 ns, 0.5 ns) | 111.930 | 111.927 | 0.003 |
 | dlxtn_1 D hold, falling pulse (0.5 ns, 0.5 ns) | -102.050 | -102.052 | 0.002 |
 
-Every difference is within 0.5 ps, and the check against the fine reference passed with the worst
-constraint end at 0.192 ps. The constraints gate's worst point in run P is dlxtn_1 setup_rising
-rise_constraint at (250 ps, 325 ps), 5.02 ps of 6.29 ps allowed. One dfrtp_2 session of 120
-transients (setup_hold.D.CLK.r0.0 as built at 0b85f05), run alone with `/usr/bin/time -v`, took 10.4 s of user time and at most 86.0 MB before
-`destroy all` and `.save`, and 9.4 s and 35.6 MB after, with the same BC lines.
+Every difference is within 0.5 ps, and the check against the fine reference passed (worst
+constraint end 0.192 ps in run R). dfrtp_2's recovery end at (0.5 ns, 0.5 ns) is -42.67 ps in run
+R against -44.42 ps in run N, and its removal end 406.49 ps in both: removal is set by the
+operating point, recovery by the clock pulse. The constraints gate's worst point in run R is
+dlxtn_1 setup_rising rise_constraint at (250 ps, 325 ps), 5.02 ps of 6.29 ps allowed. One dfrtp_2
+session of 120 transients (setup_hold.D.CLK.r0.0 as built at 0b85f05), run alone with
+`/usr/bin/time -v`, took 10.4 s of user time and at most 86.0 MB before `destroy all` and
+`.save`, and 9.4 s and 35.6 MB after, with the same BC lines.
 
 ### The six cells: the release check
 
