@@ -1,5 +1,5 @@
 * bicorner session: @TITLE@
-* Generated from decks/header.sp by tcl/bench.tcl; every figure is printed as a `BC key=value` line.
+* Generated from decks/header.sp by tcl/sim/bench.tcl; every figure is printed as a `BC key=value` line.
 @MODELS@
 .include @NETLIST@
 .temp @TEMP@

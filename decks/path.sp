@@ -1,5 +1,5 @@
 * bicorner paths gate: @TITLE@
-* Generated from decks/path.sp by tcl/paths.tcl; every arrival is printed as a `BC key=value` line.
+* Generated from decks/path.sp by tcl/gates/paths.tcl; every arrival is printed as a `BC key=value` line.
 @MODELS@
 .include @NETLIST@
 .temp @TEMP@

@@ -445,8 +445,9 @@ below. The move was to change no deck and no library byte.
        every session's deck and cache key.
      - high
      - ``decks/*.sp`` and every string that enters a deck were left out of the comment pass and the
-       path rewrite. decks/header.sp and decks/path.sp still name tcl/bench.tcl and
-       tcl/paths.tcl, the files of the old layout, because changing them would change every deck.
+       path rewrite, so decks/header.sp and decks/path.sp went on naming tcl/bench.tcl and
+       tcl/paths.tcl. They name the new files since the stored clock state changed every deck
+       anyway (the paths deck's sha256 in tests/unit/paths.test ``paths-deck-4`` changed with it).
      - tests/same_decks.sh on both commits, compared by tests/compare_decks.sh (closing note).
    * - L2
      - The comparison of decks passes without comparing: with a filled session cache only the

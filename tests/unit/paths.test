@@ -735,7 +735,7 @@ test paths-sta-5 {sta_side: a library without dlclkp_4 fails the gated clock nam
 test paths-deck-4 {deck_text: the chain's deck text is unchanged, so its cached session is found (sha256 with the kit root as @KIT@)} -body {
     set d [bicorner::paths::deck_text $chain $kitroot $kitspice $smallhead]
     ::sha2::sha256 -hex [string map [list $kitroot @KIT@] $d]
-} -result 5be9710df8e20af70a40aa908fd3523cf80f37d4664e24d371cc80f4c2fcd3da
+} -result 29c47e6d4a7666c59e481f7892d6ff486b79938c6ae3b752969e2b1bc6e97014
 
 test paths-deck-5 {deck_text: the gated clock's instances in the kit's port order, DC ties, loads} -body {
     set d [bicorner::paths::deck_text $gated $kitroot $kitspice $gatedhead]
