@@ -127,18 +127,26 @@ proc ::bicorner::mapping::parse_stat {text {name <string>}} {
     return $cells
 }
 
+# {N LINE ...}: the lines of a Yosys pass that say something, trimmed, with their numbers
+proc ::bicorner::mapping::pass_lines {text} {
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set t [string trim $line]
+        if {$t ne "" && ![regexp {^<suppressed ~[0-9]+ debug messages>$} $t]} {
+            lappend out $n $t
+        }
+    }
+    return $out
+}
+
 # {rising ICG falling ICG converted N} of one pass: the ICG cells selected ("" for none) and the
 # flip-flops converted. Any line the pass does not print, a Liberty warning among them, is an error.
 proc ::bicorner::mapping::parse_clockgate {text {name <string>}} {
     set out [dict create rising "" falling "" converted -1]
     set seen 0
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set t [string trim $line]
-        if {$t eq "" || [regexp {^<suppressed ~[0-9]+ debug messages>$} $t]} {
-            continue
-        }
+    foreach {n t} [pass_lines $text] {
         if {[regexp {^[0-9]+(\.[0-9]+)*\. Executing CLOCK_GATE pass} $t]} {
             if {$seen} {
                 error "$name:$n: a second clockgate pass"
@@ -181,13 +189,7 @@ proc ::bicorner::mapping::parse_dfflibmap {text {name <string>}} {
     set match [dict create]
     set skip [dict create]
     set state before
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set t [string trim $line]
-        if {$t eq "" || [regexp {^<suppressed ~[0-9]+ debug messages>$} $t]} {
-            continue
-        }
+    foreach {n t} [pass_lines $text] {
         if {[regexp {^[0-9]+(\.[0-9]+)*\. Executing DFFLIBMAP pass} $t]} {
             if {$state ne "before"} {
                 error "$name:$n: a second dfflibmap pass"

@@ -1,10 +1,7 @@
-# The production ngspice settings against a fine reference. A fixed short list of constraint
-# ends and delay points is simulated with both. The production bisection runs cold and the fine
-# one from a bracket around the production value, with the same relaxed skew and reference delay.
-# Each constraint end is also run with the clock pulse before every trial instead of the stored
-# state, at production settings. A recovery or removal trial runs from the operating point as
-# well in both, so that the two differ only in how the pulse's state is reached. Every item must
-# agree within its limit, and the cost of each is reported.
+# The production ngspice settings against a fine reference, on a fixed short list of constraint
+# ends and delay points. The fine bisection starts from a bracket around the production value, at
+# the same relaxed skew and reference delay. Each constraint end is also run with the clock pulse
+# before every trial instead of the stored state, and every item must agree within its limit.
 
 namespace eval ::bicorner::settings {
     namespace path ::bicorner

@@ -1,4 +1,4 @@
-# Tests of tcl/method/corner.tcl, each against a case worked by hand.
+# Tests of tcl/method/corner.tcl, each against a case whose answer is known in closed form.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]

@@ -1,21 +1,5 @@
 # Tests of tcl/gates/mapping.tcl: stat parsing, the gate's judgement, and Yosys runs of the gate on
 # the libraries of tests/cases and on the written build/ci/lib/typical.lib.
-#
-# Saved stat texts (tests/cases/mapping_stat_*.txt) are Yosys 0.69 `tee -o FILE stat` output of
-# the gate's flow on tests/cases designs and libraries:
-#   good          mapping_small.v, dfflibmap with mapping_seq.lib, abc with the kit's tt Liberty
-#   area          the same run, `stat -liberty mapping_seq.lib` (its made-up areas)
-#   dff_left      mapping_small.v, `dfflibmap -map-only` with mapping_dlxtn.lib: $_DFF_PN0_ stays
-#   dlatch_p_left mapping_latch_p.v, `dfflibmap -map-only` with mapping_dfrtp.lib: $_DLATCH_P_ stays
-#   truncated     good cut after its 11th cell; garbled: good with one cell row mangled (line 17)
-#   release       mapping_release.v, clockgate and dfflibmap with mapping_release.lib,
-#                 `stat -liberty mapping_release.lib`
-# Saved clockgate texts (tests/cases/mapping_clockgate_*.txt) are `tee -o FILE clockgate ...`:
-#   release       mapping_release.v after synth, `-liberty mapping_release.lib -min_net_size 4`
-#   none          the same with mapping_seq.lib, which holds no ICG
-#   noenable      no design, a copy of mapping_release.lib without GATE's clock_gate_enable_pin
-# tests/cases/mapping_dfflibmap_release.txt is `tee -o FILE debug dfflibmap -info -liberty
-# mapping_release.lib` with no design.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
@@ -47,6 +31,16 @@ proc without {cell} {
     bicorner::util::write_file $path "[string range $text 0 $from-1][string range $text $to+1 end]"
     return $path
 }
+
+# Saved stat texts (tests/cases/mapping_stat_*.txt) are Yosys 0.69 `tee -o FILE stat` output of
+# the gate's flow on tests/cases designs and libraries:
+#   good          mapping_small.v, dfflibmap with mapping_seq.lib, abc with the kit's tt Liberty
+#   area          the same run, `stat -liberty mapping_seq.lib` (its made-up areas)
+#   dff_left      mapping_small.v, `dfflibmap -map-only` with mapping_dlxtn.lib: $_DFF_PN0_ stays
+#   dlatch_p_left mapping_latch_p.v, `dfflibmap -map-only` with mapping_dfrtp.lib: $_DLATCH_P_ stays
+#   truncated     good cut after its 11th cell; garbled: good with one cell row mangled (line 17)
+#   release       mapping_release.v, clockgate and dfflibmap with mapping_release.lib,
+#                 `stat -liberty mapping_release.lib`
 
 # the stat dict of the saved text tests/cases/mapping_stat_NAME.txt
 proc stat_case {name} {
@@ -296,6 +290,10 @@ test mapping-run-10 {run: the written build/ci/lib/typical.lib maps mapping_smal
 } -result {{sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtn_1} {{$_DFF_PN0_} 4 {$_DLATCH_N_} 1} 4 1 {}}
 
 # parse_clockgate
+# Saved clockgate texts (tests/cases/mapping_clockgate_*.txt) are `tee -o FILE clockgate ...`:
+#   release       mapping_release.v after synth, `-liberty mapping_release.lib -min_net_size 4`
+#   none          the same with mapping_seq.lib, which holds no ICG
+#   noenable      no design, a copy of mapping_release.lib without GATE's clock_gate_enable_pin
 
 test mapping-clockgate-1 {parse_clockgate: the release run selects dlclkp_4 and converts the bank} -body {
     bicorner::mapping::parse_clockgate [bicorner::util::read_file [file join $cases mapping_clockgate_release.txt]] c.txt
@@ -335,6 +333,8 @@ test mapping-clockgate-8 {parse_clockgate: both edges are kept apart} -body {
 } -result {rising p_icg falling n_icg converted 2}
 
 # parse_dfflibmap
+# tests/cases/mapping_dfflibmap_release.txt is `tee -o FILE debug dfflibmap -info -liberty
+# mapping_release.lib` with no design.
 
 test mapping-dfflibmap-1 {parse_dfflibmap: four cells matched, sdfrtp_1 skipped with Yosys's message} -body {
     set d [bicorner::mapping::parse_dfflibmap [bicorner::util::read_file [file join $cases mapping_dfflibmap_release.txt]] d.txt]

@@ -55,7 +55,7 @@ namespace eval ::state_test {
     }
 }
 
-# --- the cell's nodes
+# the cell's nodes
 
 test state-nodes-1 {every node of the subcircuit but its ports and ground, in order of first use} -body {
     bicorner::bench::internal_nodes $netlist ff
@@ -71,7 +71,7 @@ test state-nodes-3 {an element whose nodes are not read fails naming its line} -
     fails { bicorner::bench::internal_nodes $f odd }
 } -result "[file join $tmp odd.spice]:3: element e1 of odd is not read for its nodes"
 
-# --- the deck
+# the deck
 
 test state-deck-1 {netlist cards in the control lines go before .control once each, in order} -body {
     set ctx [::state_test::ctx]
@@ -144,7 +144,7 @@ test state-deck-8 {a stored state given for one slew pair is used at that pair o
         [string match "[file join $tmp override]/ff.setup_hold.D.CLK.*/deck.sp: *" $err]
 } -constraints ngspice -result {0.61 {setup_hold.D.CLK 10.00 20.00} 1}
 
-# --- the recording
+# the recording
 
 test state-record-1 {the recording runs the clock pulse at the trials' slews and reads every node once its inputs rest} -body {
     set ctx [::state_test::ctx]
@@ -216,7 +216,7 @@ test state-read-5 {a value just past half a supply above the rail fails, one at 
         [dict get [bicorner::constraint::read_state [::state_test::ctx] $::state_test::arc [::state_test::lines 2.7] "w"] rise n1#]
 } -result {{ff setup_hold.D.CLK: the stored state rise gives node n1# "2.7001", not a voltage within half a supply of the rails (w)} 2.7}
 
-# --- recovery and removal from both histories
+# recovery and removal from both histories
 
 namespace eval ::state_test {
     variable recovery {id recovery_removal.D.CLK kind recovery_removal pin D related_pin CLK}
@@ -302,7 +302,7 @@ test state-dual-5 {a setup_hold block is unchanged by the two-history trials, fr
     list [regexp {bc_at|bc_ok[po]} $text$pulse] [bicorner::session::text_sha $text] [bicorner::session::text_sha $pulse]
 } -result {0 04ca476d69c1aa1cad81789c7155df122bea2da9d3338efc7360e514fe8d7e9a f351ccf436961ffe2068c42aa2727cdf00f605e290d19f4c0e8987916d3a9b68}
 
-# --- ngspice
+# ngspice
 
 testConstraint kit [expr {[file isdirectory /opt/pdk/sky130A] && [file isfile [file join $root build ci typical kit.json]]
     && [file isfile [file join $root build ci netlists sky130_fd_sc_hd__dfrtp_2.spice]]}]
