@@ -705,3 +705,34 @@ session cache with damaged entries; building the fixes found more. Figures are f
        history.
      - signoff's arcs check in run R; tests/unit/state.test ``state-dual-1`` to ``-5`` (one
        history failing, in both orders).
+
+Side states, pulse widths and the README (2026-12-21)
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - One side state a delay arc, chosen at the grid's middle: dfrtp_2 RESET_B->Q with CLK high
+       falls 104.7 ps, written 97.3 ps.
+     - high
+     - Every point runs every side state; each quantity takes its slowest.
+     - tests/unit/delay.test; cellsim.test ``slowest``.
+   * - D2
+     - min_pulse_width tables held the spec's four points alone: dfrtp_2 CLK high at 0.03 ns
+       interpolated 106.1 ps against 88.3 ps bisected.
+     - high
+     - Every interval's centre is bisected; misses past 0.8 of the bound add points.
+     - tests/unit/pulse.test.
+   * - D3
+     - README left the setup and hold ends' pairing unsaid, and read signoff's sampled errors as
+       whole-table worsts.
+     - low
+     - README says both.
+     - No test (wording).

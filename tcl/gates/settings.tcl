@@ -355,14 +355,13 @@ proc ::bicorner::settings::point_plan {contexts p} {
     switch -- $at {
         smallest { set t [lindex $idx1 0]; set c [lindex $idx2 0] }
         middle {
-            # the middle point as delay_part takes it to choose a side state
+            # the middle point of the kit's index
             set t [lindex $idx1 [expr {[llength $idx1] / 2}]]
             set c [lindex $idx2 [expr {[llength $idx2] / 2}]]
         }
         default { error "$cell $id: delay point \"$at\" is neither smallest nor middle" }
     }
-    # the slowest of several side states is chosen by the build's own runs, which this check
-    # does not repeat
+    # an arc of several side states takes each entry's slowest, which this check does not repeat
     set states [delay::side_states $ctx $a]
     if {[llength $states] != 1} { error "$cell $id: [llength $states] side states, but the check takes arcs with one" }
     return [list $ctx $a $t $c [lindex $states 0]]

@@ -76,7 +76,15 @@ proc ::bicorner::cellsim::jobs {} {
 
 # the BC lines of one session a chunk {CONTROL IDS}, [jobs] at once, in RUNDIR.0, RUNDIR.1, ...
 proc ::bicorner::cellsim::session_chunks {ctx rundir cache title levels chunks} {
-    set cell [dict get $ctx cell]
+    set lines {}
+    foreach r [run_sessions [chunk_sessions $ctx $rundir $cache $title $levels $chunks]] {
+        lappend lines {*}[dict get $r lines]
+    }
+    return $lines
+}
+
+# the sessions {DECKTEXT RUNDIR ARGS...} of session_chunks, not yet run
+proc ::bicorner::cellsim::chunk_sessions {ctx rundir cache title levels chunks} {
     set all {}
     set k 0
     foreach c $chunks {
@@ -86,9 +94,7 @@ proc ::bicorner::cellsim::session_chunks {ctx rundir cache title levels chunks} 
         lappend all [list $text $rundir.$k -arcs $ids -cache $cache]
         incr k
     }
-    set lines {}
-    foreach r [run_sessions $all] { lappend lines {*}[dict get $r lines] }
-    return $lines
+    return $all
 }
 
 # Results of SESSIONS ({DECKTEXT RUNDIR ARGS...} each), in order. Inside a task of run_tasks they
@@ -308,13 +314,15 @@ proc ::bicorner::cellsim::part_schema {part} {
         }
         pulse {
             return [list object cell string part string transients number \
-                arcs [list list [list object id string pin string tables [list dict $table1]]]]
+                arcs [list list [list object id string pin string tables [list dict [concat $table1 {added number
+                    centres {list {list auto}}}]]]]]
         }
         delay {
             return [list object cell string part string transients number \
                 arcs [list list [list object id string from string to string kind string timing_type string \
-                    side {dict number} side_delays {list number} added number miss string \
-                    tables [list dict [list object index_1 {list number} index_2 {list number} values {list {list number}}]] \
+                    states {list {dict number}} added number miss string \
+                    tables [list dict [list object index_1 {list number} index_2 {list number} values {list {list number}} \
+                        state {list {list number}}]] \
                     between {object ratio number quantity string interpolated number simulated number}]]]
         }
         cap {

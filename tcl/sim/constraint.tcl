@@ -1495,21 +1495,41 @@ proc ::bicorner::constraint::constraint_tables {ctx arc results indices added} {
         related_pin $rpin tables $tables]
 }
 
-# {RATIO T C INTERPOLATED DIRECT} of the worst centre of a written table T (index_1, index_2,
-# values and centres {{T C STATUS VALUE} ...}, s), RATIO the error over max(5%, 2 ps) and the
-# first of equal ratios taken. A table without centres, or one whose centre has no value, is an
-# error naming it.
+# {RATIO POINT INTERPOLATED DIRECT} of the worst centre of a written table T, RATIO the error over
+# max(5%, 2 ps) and the first of equal ratios taken. A table without centres, or one whose centre
+# has no value, is an error naming it.
 proc ::bicorner::constraint::centre_worst {t} {
     if {![dict exists $t centres] || ![llength [dict get $t centres]]} { error "no centre was simulated" }
     set worst {}
-    foreach cv [dict get $t centres] {
-        lassign $cv x1 x2 st dv
-        if {$st ne "converged"} { error "centre at [bench::ps $x1] ps, [bench::ps $x2] ps is $st" }
-        set est [table::lookup $t $x1 $x2]
-        set r [expr {abs($est - $dv) / [constraints_gate::limit $dv]}]
-        if {$worst eq "" || $r > [lindex $worst 0]} { set worst [list $r $x1 $x2 $est $dv] }
+    foreach e [centre_errors $t] {
+        lassign $e p st r est dv
+        if {$st ne "converged"} { error "centre at [join [lmap x $p {bench::ps $x}] { ps, }] ps is $st" }
+        if {$worst eq "" || $r > [lindex $worst 0]} { set worst [list $r $p $est $dv] }
     }
     return $worst
+}
+
+# {POINT STATUS RATIO INTERPOLATED DIRECT} of each centre of table T (index_1, values and centres,
+# s), RATIO the error of the interpolation over max(5%, 2 ps), and the last three empty where the
+# centre gave no value. A 2-D table (index_2) holds centres {{T C STATUS VALUE} ...} and POINT is
+# {T C}; a 1-D table holds {{X STATUS VALUE} ...} and POINT is {X}.
+proc ::bicorner::constraint::centre_errors {t} {
+    set n [expr {[dict exists $t index_2] ? 2 : 1}]
+    set look $t
+    if {$n == 1} { set look [dict create index_1 [dict get $t index_1] index_2 {} values [list [dict get $t values]]] }
+    set out {}
+    foreach cv [dict get $t centres] {
+        if {[llength $cv] != $n + 2} { error "centre \"$cv\" is not [expr {$n == 2 ? "{T C STATUS VALUE}" : "{X STATUS VALUE}"}]" }
+        set p [lrange $cv 0 $n-1]
+        lassign [lrange $cv $n end] st dv
+        if {$st ne "converged"} {
+            lappend out [list $p $st {} {} {}]
+            continue
+        }
+        set est [table::lookup $look {*}$p]
+        lappend out [list $p $st [expr {abs($est - $dv) / [constraints_gate::limit $dv]}] $est $dv]
+    }
+    return $out
 }
 
 # One polarity's contour at the reference pair from its run_pairs result R: the setup end, the

@@ -114,26 +114,42 @@ proc ::bicorner::delay::delay_kind {cell arc} {
 }
 
 # Side states {{PIN level ...} ...} of a delay arc: clock_states for a clock arc, every level of
-# the closing pin and the next_state pins for an asynchronous arc, else one empty state.
+# the closing pin and the next_state pins for an asynchronous arc, else one empty state; those in
+# which the arc's `when` is false are dropped.
 proc ::bicorner::delay::side_states {ctx arc} {
     set cell [dict get $ctx cell]
     set kind [delay_kind $cell $arc]
-    if {$kind eq "clock"} { return [clock_states $cell] }
-    if {$kind ne "async"} { return [list {}] }
-    lassign [closing_edge $cell] cpin
-    lassign [dict get $cell ff args] iq
-    set pins [lmap p [func::pins [next_state $cell]] {expr {$p eq $iq ? [continue] : $p}}]
-
-    set out {}
-    set n [llength $pins]
-    foreach c {0 1} {
-        foreach k [util::range [expr {1 << $n}]] {
-            set st [dict create $cpin $c]
-            foreach p $pins b [util::range $n] { dict set st $p [expr {($k >> ($n - 1 - $b)) & 1}] }
-            lappend out $st
+    if {$kind eq "clock"} {
+        set out [clock_states $cell]
+    } elseif {$kind ne "async"} {
+        set out [list {}]
+    } else {
+        lassign [closing_edge $cell] cpin
+        lassign [dict get $cell ff args] iq
+        set pins [lmap p [func::pins [next_state $cell]] {expr {$p eq $iq ? [continue] : $p}}]
+        set out {}
+        set n [llength $pins]
+        foreach c {0 1} {
+            foreach k [util::range [expr {1 << $n}]] {
+                set st [dict create $cpin $c]
+                foreach p $pins b [util::range $n] { dict set st $p [expr {($k >> ($n - 1 - $b)) & 1}] }
+                lappend out $st
+            }
         }
     }
-    return $out
+    if {![dict exists $arc when] || [dict get $arc when] eq ""} { return $out }
+
+    set when [dict get $arc when]
+    set what "[dict get $cell name] [dict get $arc id]"
+    set kept {}
+    foreach st $out {
+        foreach p [func::pins $when] {
+            if {![dict exists $st $p]} { error "$what: when \"$when\" names $p, which the arc's side states leave free" }
+        }
+        if {[func::eval $when $st]} { lappend kept $st }
+    }
+    if {![llength $kept]} { error "$what: when \"$when\" holds in none of the arc's side states" }
+    return $kept
 }
 
 # Control lines of one grid point: loads, the transient, and each measured edge's delay and
@@ -179,41 +195,74 @@ proc ::bicorner::delay::delay_point {ctx id stim cap} {
 
 # delay part
 
-# dict {"T C" BCDICT} over POINTS {T C} (transition, load) in side state SIDE
-proc ::bicorner::delay::delay_points {ctx arc side points rundir cache} {
+# dict {"T C" {BCDICT ...}} over POINTS {T C} (transition, load), one BCDICT a side state of
+# STATES, in order. Each state runs in sessions of its own, since its levels are the sessions'
+# static sources.
+proc ::bicorner::delay::delay_points {ctx arc states points rundir cache} {
     set name [dict get $ctx cell name]
-    set n 0
+    set id [dict get $arc id]
+    set sessions {}
     set keys {}
-    set chunks {}
-    foreach part [split_list $points 16] {
-        set ctl {}
-        set ids {}
-        foreach p $part {
-            lassign $p t c
-            set stim [delay::delay_stimulus $ctx $arc $t $side]
-            set id "[dict get $arc id]/p$n"
-            lappend ctl {*}[delay::delay_point $ctx $id $stim $c]
-            lappend ids $id
-            lappend keys $id $p
-            incr n
+    foreach side $states k [util::range [llength $states]] {
+        set sfx [expr {[llength $states] > 1 ? "/s$k" : ""}]
+        set n 0
+        set chunks {}
+        foreach part [split_list $points 16] {
+            set ctl {}
+            set ids {}
+            foreach p $part {
+                lassign $p t c
+                set stim [delay::delay_stimulus $ctx $arc $t $side]
+                set pid "$id$sfx/p$n"
+                lappend ctl {*}[delay::delay_point $ctx $pid $stim $c]
+                lappend ids $pid
+                lappend keys $p $pid
+                incr n
+            }
+            lappend chunks [list $ctl $ids]
         }
-        lappend chunks [list $ctl $ids]
+        set dir [expr {$sfx eq "" ? $rundir : "$rundir.s$k"}]
+        lappend sessions {*}[chunk_sessions $ctx $dir $cache "$name $id$sfx $n points" [dict get $stim levels] $chunks]
     }
 
-    set levels [dict get $stim levels]
-    set res [by_arc [session_chunks $ctx $rundir $cache "$name [dict get $arc id] $n points" $levels $chunks]]
+    set lines {}
+    foreach r [run_sessions $sessions] { lappend lines {*}[dict get $r lines] }
+    set res [by_arc $lines]
     set out {}
-    foreach {id p} $keys { dict set out $p [dict get $res $id] }
+    foreach {p pid} $keys { dict lappend out $p [dict get $res $pid] }
     return $out
 }
 
-# index of the greatest delay, the first of equals
-proc ::bicorner::delay::slowest {delays} {
-    set best 0
-    foreach d $delays i [util::range [llength $delays]] {
-        if {$d > [lindex $delays $best]} { set best $i }
+# The entry at point P from BCS, one BC dict a side state of STATES: each quantity the greatest
+# over the states, and the index of the state that gave it (the first of equals) under
+# state_QUANTITY. A quantity that some state did not measure is an error naming the point and
+# the state, since the slowest state is then unknown.
+proc ::bicorner::delay::slowest_entry {p bcs states} {
+    set qs [quantities [lindex $bcs 0]]
+    set out {}
+    foreach bc $bcs st $states k [util::range [llength $bcs]] {
+        if {[quantities $bc] ne $qs} {
+            error "delay point transition [lindex $p 0] load [lindex $p 1]: side state {$st} measured [quantities $bc], another $qs"
+        }
+        foreach q $qs {
+            set v [dict get $bc $q]
+            if {![string is double -strict $v] || $v <= 0} {
+                error "delay point transition [lindex $p 0] load [lindex $p 1]: $q not measured in side state {$st} (\"$v\")"
+            }
+            if {![dict exists $out $q] || $v > [dict get $out $q]} {
+                dict set out $q $v
+                dict set out state_$q $k
+            }
+        }
     }
-    return $best
+    return $out
+}
+
+# slowest_entry at every point of delay_points' result R
+proc ::bicorner::delay::slowest_grid {r states} {
+    set out {}
+    dict for {p bcs} $r { dict set out $p [slowest_entry $p $bcs $states] }
+    return $out
 }
 
 # cell_rise, rise_transition and the like, sorted
@@ -244,6 +293,17 @@ proc ::bicorner::delay::worst_centre {ctx idx1 idx2 grid centres} {
     return $worst
 }
 
+# {} when worst_centre's WORST is within max(5%, 2 ps) (an error exactly at the limit passes),
+# else the error, the quantity, the centre and both values
+proc ::bicorner::delay::between_miss {worst idx1 idx2} {
+    lassign $worst r i j q est sim
+    if {$r <= 1.0 + 1e-9} { return "" }
+    return [format "between_error=%.2fps(%.1f%%) quantity=%s transition=%sps load=%sfF interpolated=%.2fps direct=%.2fps" \
+        [expr {abs($est - $sim) * 1e12}] [expr {100.0 * abs($est - $sim) / $sim}] $q \
+        [bench::ps [expr {([lindex $idx1 $i] + [lindex $idx1 $i+1]) / 2.0}]] \
+        [format %.4g [expr {([lindex $idx2 $j] + [lindex $idx2 $j+1]) / 2.0 * 1e15}]] [expr {$est * 1e12}] [expr {$sim * 1e12}]]
+}
+
 # rows of Q over GRID {"T C" BCDICT}; a point without a positive value fails
 proc ::bicorner::delay::grid_values {grid idx1 idx2 q} {
     set rows {}
@@ -264,8 +324,13 @@ proc ::bicorner::delay::grid_values {grid idx1 idx2 q} {
     return $rows
 }
 
-# Per delay arc: the side state, the index (the kit's, with the points added where bilinear
-# interpolation missed between points), a table per measured quantity and the worst miss left.
+# Per delay arc: its side states, the index (the kit's, with the points added where bilinear
+# interpolation missed between points), a table per measured quantity with the state that gave
+# each entry, and the worst miss left. Every point, grid or centre, runs in every side state and
+# takes each quantity's greatest, because the slowest state changes across the grid (dfrtp_2's
+# clear arc has the slower fall_transition with CLK high at small transitions and large loads,
+# and the slower cell_fall with CLK low elsewhere). A worst centre still past max(5%, 2 ps) when
+# the points to add are spent leaves the arc out, as a miss.
 proc ::bicorner::delay::delay_part {ctx rundir cache} {
     set ctx [with_options $ctx delay]
     set spec [dict get $ctx spec]
@@ -282,25 +347,12 @@ proc ::bicorner::delay::delay_part {ctx rundir cache} {
         }
         set idx1 [dict get $cell delay_index $key index_1]
         set idx2 [dict get $cell delay_index $key index_2]
-
-        # side state: the slowest its `when` allows, found at the middle of the grid
         set states [delay::side_states $ctx $arc]
-        set mid [list [lindex $idx1 [expr {[llength $idx1] / 2}]] [lindex $idx2 [expr {[llength $idx2] / 2}]]]
-        set side [lindex $states 0]
-        set side_delays {}
-        if {[llength $states] > 1} {
-            foreach s $states k [util::range [llength $states]] {
-                set r [delay_points $ctx $arc $s [list $mid] $rundir/$id.side$k $cache]
-                set bc [dict get $r $mid]
-                lappend side_delays [tcl::mathop::+ {*}[lmap q [quantities $bc] {expr {[string match cell_* $q] ? [dict get $bc $q] : 0}}]]
-                incr transients
-            }
-            set side [lindex $states [slowest $side_delays]]
-        }
+        set ns [llength $states]
 
         # the grid, then the check between points; a missed cell adds both its midpoints
-        set grid [delay_points $ctx $arc $side [lmap p [grid_points $idx1 $idx2] {set p}] $rundir/$id.grid $cache]
-        incr transients [dict size $grid]
+        set grid [slowest_grid [delay_points $ctx $arc $states [grid_points $idx1 $idx2] $rundir/$id.grid $cache] $states]
+        incr transients [expr {$ns * [dict size $grid]}]
         set added 0
         set round 0
         set cdone {}
@@ -308,8 +360,8 @@ proc ::bicorner::delay::delay_part {ctx rundir cache} {
             set want {}
             foreach p [centres $idx1 $idx2] { if {![dict exists $cdone $p]} { lappend want $p } }
             if {[llength $want]} {
-                set cdone [dict merge $cdone [delay_points $ctx $arc $side $want $rundir/$id.centre$round $cache]]
-                incr transients [llength $want]
+                set cdone [dict merge $cdone [slowest_grid [delay_points $ctx $arc $states $want $rundir/$id.centre$round $cache] $states]]
+                incr transients [expr {$ns * [llength $want]}]
             }
             set centre [dict filter $cdone script {p v} {expr {$p in [centres $idx1 $idx2]}}]
             set worst [worst_centre $ctx $idx1 $idx2 $grid $centre]
@@ -323,20 +375,20 @@ proc ::bicorner::delay::delay_part {ctx rundir cache} {
             incr round
             set new {}
             foreach p [grid_points $idx1 $idx2] { if {![dict exists $grid $p]} { lappend new $p } }
-            set more [delay_points $ctx $arc $side $new $rundir/$id.add$round $cache]
+            set more [slowest_grid [delay_points $ctx $arc $states $new $rundir/$id.add$round $cache] $states]
             set grid [dict merge $grid $more]
-            incr transients [dict size $more]
+            incr transients [expr {$ns * [dict size $more]}]
         }
 
-        set q [quantities [dict get $grid [list [lindex $idx1 0] [lindex $idx2 0]]]]
         set tables {}
-        foreach qq $q {
-            dict set tables $qq [dict create index_1 $idx1 index_2 $idx2 values [grid_values $grid $idx1 $idx2 $qq]]
+        foreach q [quantities [dict get $grid [list [lindex $idx1 0] [lindex $idx2 0]]]] {
+            set from [lmap t $idx1 {lmap c $idx2 {dict get $grid [list $t $c] state_$q}}]
+            dict set tables $q [dict create index_1 $idx1 index_2 $idx2 values [grid_values $grid $idx1 $idx2 $q] state $from]
         }
         lassign $worst r i j wq west wsim
         lappend arcs [dict create id $id from [dict get $arc from] to [dict get $arc to] \
             kind [delay::delay_kind $cell $arc] timing_type [dict get $arc timing_type] \
-            side $side side_delays $side_delays added $added tables $tables \
+            states $states added $added miss [between_miss $worst $idx1 $idx2] tables $tables \
             between [dict create ratio $r quantity $wq interpolated $west simulated $wsim]]
     }
     return [dict create cell $name part delay arcs $arcs transients $transients]

@@ -127,62 +127,190 @@ proc ::bicorner::pulse::pulse_block {ctx arc level i trans {dir up}} {
 
 # min_pulse_width part
 
-# Per pin and level, the 1-D table over the related pin transition (the constraint index) with
-# each entry's status.
+# Every min_pulse_width table (a pin and level) starts on the spec's constraint index, and the
+# centre of each interval is bisected as well. An interval whose centre misses the linear
+# interpolation by more than split_share of max(5%, 2 ps) gains the centre as an index point, its
+# run kept, and only the two new centres are run. The tables of a cell share each round of
+# sessions.
+
+# Per pin and level, the 1-D table over the related pin transition with each entry's status, the
+# direct bisection at each centre of its index ({{X STATUS VALUE} ...}) and the points it gained.
+# A table gains at most between_points -constraint_max_added points, or the cell's own count.
 proc ::bicorner::pulse::pulse_part {ctx rundir cache} {
     set ctx [with_options $ctx constraint]
     set spec [dict get $ctx spec]
     set name [dict get $ctx cell name]
     set idx [dict get $spec constraint_index]
+    set budget [dict get $spec between_points constraint_max_added]
+    if {[dict exists $spec cells $name constraint_max_added]} { set budget [dict get $spec cells $name constraint_max_added] }
+
+    # the tables, each {ARC LEVEL}
+    set keys {}
+    foreach arc [dict get $spec cells $name arcs] {
+        if {[dict get $arc kind] ne "min_pulse_width"} continue
+        foreach level [dict get $arc levels] { lappend keys [list $arc $level] }
+    }
+
+    # the spec's index and its centres
+    set wants {}
+    foreach key $keys {
+        foreach x $idx i [util::range [llength $idx]] { lappend wants [list $key $x $i] }
+        foreach x [midpoints $idx] { lappend wants [list $key $x [centre_label $x]] }
+    }
+    lassign [widths $ctx $wants $rundir $cache] entries transients
+
+    set indices [dict create]
+    set added [dict create]
+    foreach key $keys {
+        dict set indices $key $idx
+        dict set added $key 0
+    }
+    while 1 {
+        # each table's missed centres become index points, and the new intervals' centres are run
+        set wants {}
+        foreach key $keys {
+            set t [width_table $entries $key [dict get $indices $key]]
+            set new [split_points $t [expr {$budget - [dict get $added $key]}]]
+            if {![llength $new]} continue
+            lassign [add_points [dict get $indices $key] $new] ix cs
+            dict set indices $key $ix
+            dict incr added $key [llength $new]
+            foreach c $cs { lappend wants [list $key $c [centre_label $c]] }
+        }
+        if {![llength $wants]} break
+        lassign [widths $ctx $wants $rundir $cache] more n
+        set entries [dict merge $entries $more]
+        incr transients $n
+    }
+
+    # Liberty: rise_constraint is the high pulse, fall_constraint the low one
     set arcs {}
-    set transients 0
     foreach arc [dict get $spec cells $name arcs] {
         if {[dict get $arc kind] ne "min_pulse_width"} continue
         set tables {}
         foreach level [dict get $arc levels] {
-            set values {}
-            set status {}
-            set runs {}
-            set bids {}
-            set dirs [bench::pulse_dirs [dict get $ctx cell] [dict get $arc pin]]
-            foreach trans $idx i [util::range [llength $idx]] {
-                foreach dir $dirs {
-                    set b [pulse::pulse_block $ctx $arc $level $i $trans $dir]
-                    set text [bench::deck $ctx "$name [dict get $arc id] $level" \
-                        [bench::sources $ctx [dict get $b levels] [dict get $b waves]] \
-                        [bench::loads $ctx [dict get $ctx cmin]] [list [dict get $b block]]]
-                    set sub [expr {$dir eq "up" ? "" : ".$dir"}]
-                    lappend runs [list $text $rundir/[dict get $arc id].$level.$i$sub -arcs [dict get $b ids] -cache $cache]
-                    lappend bids [lindex [dict get $b ids] 0]
-                }
-            }
-            set rs [session::run_many [jobs] $runs]
-
-            set k 0
-            foreach trans $idx {
-                # the larger width over the data directions; no value when one has none
-                set v 0.0
-                set st converged
-                foreach dir $dirs {
-                    set l [dict get [by_arc [dict get [lindex $rs $k] lines]] [lindex $bids $k]]
-                    incr k
-                    set s1 [dict get $l status]
-                    incr transients [expr {[dict get $l count] + 1}]
-                    # a width bounded by the full-swing ramp is the ramp's width (the low end passed)
-                    set w [expr {$s1 eq "converged" ? [dict get $l value] :
-                        ($s1 eq "ramp_bound" ? [dict get $l lo] : 0.0)}]
-                    if {$s1 ni {converged ramp_bound}} { set st $s1 }
-                    set v [expr {max($v, $w)}]
-                }
-                lappend values [expr {$st eq "converged" ? $v * 1e-12 : 0.0}]
-                lappend status $st
-            }
-
-            # Liberty: rise_constraint is the high pulse, fall_constraint the low one
-            dict set tables [expr {$level eq "high" ? "rise_constraint" : "fall_constraint"}] \
-                [dict create index_1 $idx values $values status $status]
+            set key [list $arc $level]
+            set t [width_table $entries $key [dict get $indices $key]]
+            dict set t added [dict get $added $key]
+            dict set tables [expr {$level eq "high" ? "rise_constraint" : "fall_constraint"}] $t
         }
         lappend arcs [dict create id [dict get $arc id] pin [dict get $arc pin] tables $tables]
     }
     return [dict create cell $name part pulse arcs $arcs transients $transients]
+}
+
+# {ENTRIES TRANSIENTS} of WANTS {{ARC LEVEL} X LABEL}, each a bisection at transition X (s) in a
+# session of its own for each data direction, [jobs] at once. ENTRIES maps {{ARC LEVEL} X} to
+# {STATUS VALUE} as entry_width takes it.
+proc ::bicorner::pulse::widths {ctx wants rundir cache} {
+    set name [dict get $ctx cell name]
+    set runs {}
+    set bids {}
+    foreach w $wants {
+        lassign $w key x label
+        lassign $key arc level
+        foreach dir [bench::pulse_dirs [dict get $ctx cell] [dict get $arc pin]] {
+            set b [pulse_block $ctx $arc $level $label $x $dir]
+            set text [bench::deck $ctx "$name [dict get $arc id] $level" \
+                [bench::sources $ctx [dict get $b levels] [dict get $b waves]] \
+                [bench::loads $ctx [dict get $ctx cmin]] [list [dict get $b block]]]
+            set sub [expr {$dir eq "up" ? "" : ".$dir"}]
+            lappend runs [list $text $rundir/[dict get $arc id].$level.$label$sub -arcs [dict get $b ids] -cache $cache]
+            lappend bids [lindex [dict get $b ids] 0]
+        }
+    }
+    set rs [session::run_many [jobs] $runs]
+
+    set entries {}
+    set transients 0
+    set k 0
+    foreach w $wants {
+        lassign $w key x
+        set lines {}
+        foreach dir [bench::pulse_dirs [dict get $ctx cell] [dict get [lindex $key 0] pin]] {
+            set l [dict get [by_arc [dict get [lindex $rs $k] lines]] [lindex $bids $k]]
+            incr transients [expr {[dict get $l count] + 1}]
+            lappend lines $l
+            incr k
+        }
+        dict set entries [list $key $x] [entry_width $lines]
+    }
+    return [list $entries $transients]
+}
+
+# {STATUS VALUE} (s) of one entry from its bisections' status LINES, one a data direction: the
+# larger width, and no value when one has none. A width bounded by the full-swing ramp is the
+# ramp's width (the low end passed).
+proc ::bicorner::pulse::entry_width {lines} {
+    set v 0.0
+    set st converged
+    foreach l $lines {
+        set s1 [dict get $l status]
+        set w [expr {$s1 eq "converged" ? [dict get $l value] :
+            ($s1 eq "ramp_bound" ? [dict get $l lo] : 0.0)}]
+        if {$s1 ni {converged ramp_bound}} { set st $s1 }
+        set v [expr {max($v, $w)}]
+    }
+    return [list $st [expr {$st eq "converged" ? $v * 1e-12 : 0.0}]]
+}
+
+# the table {index_1 values status centres} of KEY on index IDX from ENTRIES
+proc ::bicorner::pulse::width_table {entries key idx} {
+    set values {}
+    set status {}
+    foreach x $idx {
+        lassign [dict get $entries [list $key $x]] st v
+        lappend status $st
+        lappend values $v
+    }
+    set cs {}
+    foreach x [midpoints $idx] {
+        if {[dict exists $entries [list $key $x]]} {
+            lappend cs [list $x {*}[dict get $entries [list $key $x]]]
+        } else {
+            lappend cs [list $x none 0.0]
+        }
+    }
+    return [dict create index_1 $idx values $values status $status centres $cs]
+}
+
+# The centres X (s) at which 1-D table T (index_1, values, status and centres {{X STATUS VALUE}
+# ...}) gains index points: those that miss the interpolation by more than split_share of
+# max(5%, 2 ps), worst first and at most ROOM. A table with an entry short of a value gains none,
+# and a centre without one is not split; the writer lists both.
+proc ::bicorner::pulse::split_points {t room} {
+    set share $::bicorner::constraint::split_share
+    if {$room <= 0} { return {} }
+    foreach st [dict get $t status] {
+        if {$st ne "converged"} { return {} }
+    }
+    set missed {}
+    foreach e [centre_errors $t] {
+        lassign $e p st r
+        if {$st eq "converged" && $r > $share} { lappend missed [list $r [lindex $p 0]] }
+    }
+    return [lrange [lmap m [lsort -real -decreasing -index 0 $missed] {lindex $m 1}] 0 $room-1]
+}
+
+# {INDEX CENTRES}: IDX with the points NEW, each the centre of an interval of IDX, and the centres
+# of the intervals on either side of each, which have not been run
+proc ::bicorner::pulse::add_points {idx new} {
+    set ix [lsort -real [concat $idx $new]]
+    set cs {}
+    foreach x $new {
+        set i [lsearch -exact $ix $x]
+        lappend cs {*}[midpoints [lrange $ix $i-1 $i+1]]
+    }
+    return [list $ix $cs]
+}
+
+# the midpoint (s) of each interval of IDX, to the whole fs so that an index point added there
+# reads as it is written (55 ps, not 55.000000000000004 ps)
+proc ::bicorner::pulse::midpoints {idx} {
+    return [lmap a [lrange $idx 0 end-1] b [lrange $idx 1 end] {expr {round(($a + $b) / 2.0 * 1e15) / 1e15}}]
+}
+
+# a centre's name in its run folder, status id and deck variable: its transition in whole fs
+proc ::bicorner::pulse::centre_label {x} {
+    return c[format %.0f [expr {$x * 1e15}]]
 }

@@ -64,6 +64,7 @@ proc ::bicorner::libwrite::cell_fragment {kit cellname parts {arcs {}}} {
             set n 0
             dict for {table t} [dict get $arc tables] {
                 set bad [bad_entries $t]
+                if {![llength $bad]} { set bad [centre_miss $t] }
                 if {[llength $bad]} {
                     lappend misses "$cellname/[dict get $arc pin]/min_pulse_width/$table [join $bad { }]"
                     continue
@@ -86,6 +87,10 @@ proc ::bicorner::libwrite::cell_fragment {kit cellname parts {arcs {}}} {
             lassign [timing_words $cell $arc] ttype sense
             set body [list [liberty::simple related_pin $from 1] [liberty::simple timing_sense $sense 0] \
                 [liberty::simple timing_type $ttype 0]]
+            set when [arc_when $arcs [dict get $arc id]]
+            if {$when ne ""} {
+                lappend body [liberty::simple when $when 1] [liberty::simple sdf_cond [sdf_cond $when] 1]
+            }
             foreach q {cell_rise rise_transition cell_fall fall_transition} {
                 if {![dict exists $arc tables $q]} continue
                 set t [dict get $arc tables $q]
@@ -193,15 +198,17 @@ proc ::bicorner::libwrite::bad_entries {t} {
     return $out
 }
 
-# {} when every centre of constraint table T lies within max(5%, 2 ps) of the bilinear
-# interpolation, else the worst centre's error, slew pair and both values
+# {} when every centre of table T, a constraint's or a min_pulse_width's, lies within max(5%, 2 ps)
+# of the interpolation, else the worst centre's error, slews and both values
 proc ::bicorner::libwrite::centre_miss {t} {
     if {[catch {constraint::centre_worst $t} w]} { return [list "centre:[string map {{ } _} $w]"] }
-    lassign $w r x1 x2 est dv
+    lassign $w r p est dv
     # an error exactly at the limit passes; 1e-9 absorbs the rounding of the division
     if {$r <= 1.0 + 1e-9} { return {} }
-    return [list [format "centre_error=%.2fps(%.1f%%) related=%sps constrained=%sps interpolated=%.2fps direct=%.2fps" \
-        [expr {abs($est - $dv) * 1e12}] [expr {100.0 * abs($est - $dv) / abs($dv)}] [bench::ps $x1] [bench::ps $x2] \
+    set at {}
+    foreach x $p word [lrange {related constrained} 0 [llength $p]-1] { lappend at "$word=[bench::ps $x]ps" }
+    return [list [format "centre_error=%.2fps(%.1f%%) %s interpolated=%.2fps direct=%.2fps" \
+        [expr {abs($est - $dv) * 1e12}] [expr {100.0 * abs($est - $dv) / abs($dv)}] [join $at { }] \
         [expr {$est * 1e12}] [expr {$dv * 1e12}]]]
 }
 

@@ -10,27 +10,64 @@ proc ::cellsim_test::ps {x} {
     return [format %.6f [expr {$x * 1e12}]]
 }
 
-# slowest, the index of the greatest delay (the first of equals)
+# slowest_entry: each quantity the greatest over the side states, with the state that gave it
 
-test cellsim-slowest-1 {slowest {1 3 2} is 1} -body {
-    bicorner::delay::slowest {1 3 2}
-} -result 1
+set se_states {{CLK 0 D 0} {CLK 1 D 0}}
 
-test cellsim-slowest-2 {slowest {3 1 2} is 0} -body {
-    bicorner::delay::slowest {3 1 2}
-} -result 0
+test cellsim-slowest-1 {slowest_entry: state 1 gives the greater fall_transition, state 0 the greater cell_fall} -body {
+    set e [bicorner::delay::slowest_entry {1e-11 3.73e-14} {{cell_fall 2.44e-10 fall_transition 9.73e-11} {cell_fall 2.40e-10 fall_transition 1.049e-10}} $se_states]
+    list [dict get $e cell_fall] [dict get $e state_cell_fall] [dict get $e fall_transition] [dict get $e state_fall_transition]
+} -result {2.44e-10 0 1.049e-10 1}
 
-test cellsim-slowest-3 {slowest {2 2} is 0, the first of equals} -body {
-    bicorner::delay::slowest {2 2}
-} -result 0
+test cellsim-slowest-2 {slowest_entry: the same values with the states in the other order pick the same values} -body {
+    set e [bicorner::delay::slowest_entry {1e-11 3.73e-14} {{cell_fall 2.40e-10 fall_transition 1.049e-10} {cell_fall 2.44e-10 fall_transition 9.73e-11}} $se_states]
+    list [dict get $e cell_fall] [dict get $e state_cell_fall] [dict get $e fall_transition] [dict get $e state_fall_transition]
+} -result {2.44e-10 1 1.049e-10 0}
 
-test cellsim-slowest-4 {slowest {1 2 3} is 2 and {3 2 1} is 0: the greatest in either order} -body {
-    list [bicorner::delay::slowest {1 2 3}] [bicorner::delay::slowest {3 2 1}]
-} -result {2 0}
+test cellsim-slowest-3 {slowest_entry: equal values take the first state} -body {
+    set e [bicorner::delay::slowest_entry {1 2} {{cell_rise 3e-10} {cell_rise 3e-10}} $se_states]
+    list [dict get $e cell_rise] [dict get $e state_cell_rise]
+} -result {3e-10 0}
 
-test cellsim-slowest-5 {slowest of delays in seconds, four side states, the third the slowest} -body {
-    bicorner::delay::slowest {3.12e-10 3.1e-10 3.25e-10 3.2e-10}
-} -result 2
+test cellsim-slowest-4 {slowest_entry: one state alone passes its values through} -body {
+    bicorner::delay::slowest_entry {1 2} {{arc x/p0 status measured cell_rise 3e-10 rise_transition 5e-11}} {{}}
+} -result {cell_rise 3e-10 state_cell_rise 0 rise_transition 5e-11 state_rise_transition 0}
+
+test cellsim-slowest-5 {slowest_entry: a state whose measurement failed (-1) fails naming the point and the state, even when another state measured more} -body {
+    fails { bicorner::delay::slowest_entry {1e-11 3.73e-14} {{fall_transition 9.7e-11} {fall_transition -1}} $se_states }
+} -result {delay point transition 1e-11 load 3.73e-14: fall_transition not measured in side state {CLK 1 D 0} ("-1")}
+
+test cellsim-slowest-6 {slowest_entry: states that measured different quantities fail} -body {
+    fails { bicorner::delay::slowest_entry {1 2} {{cell_fall 2e-10 fall_transition 9e-11} {cell_fall 2e-10}} $se_states }
+} -match glob -result {delay point transition 1 load 2: side state {CLK 1 D 0} measured cell_fall, another cell_fall fall_transition}
+
+test cellsim-slowest-7 {slowest_entry: a text value fails, never reads as a delay} -body {
+    fails { bicorner::delay::slowest_entry {1 2} {{cell_rise 3e-10} {cell_rise garbled}} $se_states }
+} -result {delay point transition 1 load 2: cell_rise not measured in side state {CLK 1 D 0} ("garbled")}
+
+# side_states of a delay arc
+
+namespace eval ::cellsim_test {
+    variable dfrtp [dict create name sky130_fd_sc_hd__dfrtp_2 ports {CLK D RESET_B Q} \
+        ff {args {IQ IQ_N} clocked_on CLK next_state D clear !RESET_B} \
+        pins {CLK {direction input clock true} D {direction input} RESET_B {direction input} Q {direction output function IQ}}]
+}
+
+test cellsim-states-1 {side_states of dfrtp_2's clear arc: CLK and D at both levels, four states} -body {
+    bicorner::delay::side_states [dict create cell $::cellsim_test::dfrtp] {id delay.RESET_B.Q kind delay from RESET_B to Q when ""}
+} -result {{CLK 0 D 0} {CLK 0 D 1} {CLK 1 D 0} {CLK 1 D 1}}
+
+test cellsim-states-2 {side_states: a when drops the states in which it is false} -body {
+    bicorner::delay::side_states [dict create cell $::cellsim_test::dfrtp] {id delay.RESET_B.Q kind delay from RESET_B to Q when "CLK & !D"}
+} -result {{CLK 1 D 0}}
+
+test cellsim-states-3 {side_states: a when that no state meets fails} -body {
+    fails { bicorner::delay::side_states [dict create cell $::cellsim_test::dfrtp] {id delay.RESET_B.Q kind delay from RESET_B to Q when "CLK & !CLK"} }
+} -result {sky130_fd_sc_hd__dfrtp_2 delay.RESET_B.Q: when "CLK & !CLK" holds in none of the arc's side states}
+
+test cellsim-states-4 {side_states: a when naming a pin the states leave free fails} -body {
+    fails { bicorner::delay::side_states [dict create cell $::cellsim_test::dfrtp] {id delay.CLK.Q kind delay from CLK to Q when "D"} }
+} -result {sky130_fd_sc_hd__dfrtp_2 delay.CLK.Q: when "D" names D, which the arc's side states leave free}
 
 # centres, quantities, by_arc
 
@@ -153,6 +190,18 @@ test cellsim-centre-4 {worst_centre: a grid point without the quantity fails nam
     set cen [::cellsim_test::centres {} forward]
     fails { bicorner::delay::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $g $cen }
 } -result {delay point transition 3e-10 load 6e-15: cell_rise not measured ("-1")}
+
+# between_miss on the case's worst centres
+
+test cellsim-between-1 {between_miss: a worst centre exactly at the limit (ratio 1) is no miss} -body {
+    set cen [::cellsim_test::centres [dict create {1 1} [expr {55e-12 / 1.05}]] forward]
+    bicorner::delay::between_miss [bicorner::delay::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] $wc_idx1 $wc_idx2
+} -result {}
+
+test cellsim-between-2 {between_miss: a worst centre just past the floor (2.01 ps of 2 ps) is a miss naming the centre and both values} -body {
+    set cen [::cellsim_test::centres [dict create {0 0} 25.99e-12] forward]
+    bicorner::delay::between_miss [bicorner::delay::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] $wc_idx1 $wc_idx2
+} -result {between_error=2.01ps(7.7%) quantity=cell_rise transition=200.00ps load=4fF interpolated=28.00ps direct=25.99ps}
 
 # reference_pair
 

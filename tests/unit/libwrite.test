@@ -166,6 +166,16 @@ test libwrite-fragment-9 {the CLK->Q delay table has index_1 in ns, index_2 in p
         [::libwrite_test::g6 [dict get $tab values]] [bicorner::liberty::attr $q max_capacitance]
 } -result {non_unate {{0.01 0.23} {0.0005 0.0013}} {{0.301 0.322} {0.315 0.336}} 0.0013}
 
+test libwrite-fragment-13 {a delay arc with a when in the spec is written with its when and sdf_cond; one without has neither} -body {
+    set arcs {{id CLK_Q kind delay from CLK to Q when "RESET_B"}}
+    lassign [bicorner::libwrite::cell_fragment $kit sky130_fd_sc_hd__dfrtp_2 $parts $arcs] text
+    set q [lindex [bicorner::liberty::find [bicorner::liberty::read_string $text t] pin Q] 0]
+    set t [::libwrite_test::timing $q rising_edge]
+    set q0 [lindex [bicorner::liberty::find $fg pin Q] 0]
+    set t0 [::libwrite_test::timing $q0 rising_edge]
+    list [bicorner::liberty::attr $t when] [bicorner::liberty::attr $t sdf_cond] [bicorner::liberty::attr $t0 when none]
+} -result {RESET_B {RESET_B == 1'b1} none}
+
 test libwrite-fragment-10 {a timing group whose tables are all left out is not written; each table is a miss} -body {
     set bad {{converged unconverged converged} {converged converged converged} {converged converged converged}}
     set t2 [dict create setup_rising [dict create \
@@ -217,10 +227,51 @@ test libwrite-centre-5 {a constraint table without centres is left out and liste
     lindex [bicorner::libwrite::cell_fragment $::kit sky130_fd_sc_hd__dfrtp_2 $p] 1
 } -result {{sky130_fd_sc_hd__dfrtp_2/D/setup_rising/rise_constraint centre:no_centre_was_simulated}}
 
+# a 1-D min_pulse_width table on cidx whose centres' direct values equal its interpolation, except
+# where CHANGED {X VALUE} gives another
+proc ::libwrite_test::ptable {values {changed {}}} {
+    set t [dict create index_1 $::cidx values $values status {converged converged converged}]
+    set look [dict create index_1 $::cidx index_2 {} values [list $values]]
+    set cs {}
+    foreach a [lrange $::cidx 0 end-1] b [lrange $::cidx 1 end] {
+        set x [expr {($a + $b) / 2.0}]
+        lappend cs [list $x converged [expr {[dict exists $changed $x] ? [dict get $changed $x] : [bicorner::table::lookup $look $x]}]]
+    }
+    dict set t centres $cs
+    return $t
+}
+
+# the misses of a CLK min_pulse_width rise_constraint T, and whether it was written
+proc ::libwrite_test::pulse_case {t} {
+    set p [dict create pulse [dict create arcs [list [dict create id CLK_mpw pin CLK tables [dict create rise_constraint $t]]]]]
+    lassign [bicorner::libwrite::cell_fragment $::kit sky130_fd_sc_hd__dfrtp_2 $p] text misses
+    set clk [lindex [bicorner::liberty::find [bicorner::liberty::read_string $text t] pin CLK] 0]
+    return [list [llength [bicorner::liberty::find $clk timing]] $misses]
+}
+
+# A flat 20 ps table, so the limit is the 2 ps floor; its first centre lies at 255 ps.
+test libwrite-pulse-1 {a min_pulse_width centre exactly 2 ps off a 20 ps table is at the bound: the table is written} -body {
+    ::libwrite_test::pulse_case [::libwrite_test::ptable {2e-11 2e-11 2e-11} {2.55e-10 1.8e-11}]
+} -result {1 {}}
+
+test libwrite-pulse-2 {a min_pulse_width centre 2.01 ps off is just past the bound: the table is left out and listed with its error} -body {
+    ::libwrite_test::pulse_case [::libwrite_test::ptable {2e-11 2e-11 2e-11} {2.55e-10 1.799e-11}]
+} -result {0 {{sky130_fd_sc_hd__dfrtp_2/CLK/min_pulse_width/rise_constraint centre_error=2.01ps(11.2%) related=255.00ps interpolated=20.00ps direct=17.99ps}}}
+
+test libwrite-pulse-3 {a min_pulse_width table whose centre gave no value is left out and listed} -body {
+    set t [::libwrite_test::ptable {2e-11 2e-11 2e-11}]
+    dict set t centres [lreplace [dict get $t centres] 1 1 {1.005e-09 unbracketed 0.0}]
+    ::libwrite_test::pulse_case $t
+} -result {0 {{sky130_fd_sc_hd__dfrtp_2/CLK/min_pulse_width/rise_constraint centre:centre_at_1005.00_ps_is_unbracketed}}}
+
+test libwrite-pulse-4 {a min_pulse_width table without centres is left out and listed} -body {
+    ::libwrite_test::pulse_case [dict remove [::libwrite_test::ptable {2e-11 2e-11 2e-11}] centres]
+} -result {0 {{sky130_fd_sc_hd__dfrtp_2/CLK/min_pulse_width/rise_constraint centre:no_centre_was_simulated}}}
+
 test libwrite-fragment-12 {a min_pulse_width table is written 1-D in ns; one with an unconverged entry is a miss, as is a delay arc with a miss} -body {
     set p3 [dict create \
         pulse [dict create arcs [list [dict create id CLK_mpw pin CLK tables [dict create \
-            rise_constraint [dict create index_1 $cidx values {2.5e-10 3.1e-10 4.4e-10} status {converged converged converged}] \
+            rise_constraint [::libwrite_test::ptable {2.5e-10 3.1e-10 4.4e-10}] \
             fall_constraint [dict create index_1 $cidx values {2.2e-10 0.0 4.1e-10} status {converged unconverged converged}]]]]] \
         delay [dict create arcs [list [dict create id RESET_B_Q from RESET_B to Q kind async timing_type "" \
             miss "side state: no value" tables {}]]]]

@@ -114,11 +114,24 @@ and a removal pass while the output holds within 10% of VDD. A constraint is nam
 constrained pin's own edge. The relaxed skew is set per slew pair to both full ramps plus twice the
 reference delay, and is at least 2 ns. The reference is taken again at 1.5 times relaxed, and the
 two must agree within the spec's reference flatness limit (`reference_flatness 0.005`, that is 0.5%, in both specs).
+The library writes each setup end with the hold skew relaxed and each hold end with the setup
+skew relaxed, which are the two ends of the contour. The two ends do not hold together. At small
+transitions a data pulse that meets both at once is lost (seen on dfrtp_2 at 0.01 ns and 0.1 ns
+and on dlxtn_1 at 0.01 ns), so a path that is tight on both the setup and the hold check needs
+margin on one of them. The contour points between the ends are measured at the reference slews
+only and are written to `build/SPEC/sim/ENV/CELL.json` (`contours`), not to the Liberty.
 
 Delay and transition tables are taken on the kit's 7 x 7 index. They are checked between points
-against a fresh run (bilinear, 5% or 2 ps) and given more index points where they miss.
+against a fresh run (bilinear, 5% or 2 ps) and given more index points where they miss, up to 4
+a side. An arc whose worst centre still misses then is left out of the library and listed.
 min_pulse_width is found by bisection, and a width no larger than the input's full-swing ramp is
-written as the ramp's width. Pin capacitance is taken as charge over swing. Liberty carries no
+written as the ramp's width. So the table bends where the ramp overtakes the cell's own width
+(near 0.05 ns for dfrtp_2's CLK high pulse). Each min_pulse_width table starts on the constraint
+index, and the centre of every interval is bisected as well. An interval whose centre misses the
+linear interpolation by more than 0.8 of max(5%, 2 ps) gains the centre as an index point, up to
+8 a table, and the two new centres are run. A table whose worst centre still misses max(5%, 2 ps)
+is left out and listed. Note that a bend near the end of an interval shows at the centre with as
+little as half its error, which the share of 0.8 covers only in part. Pin capacitance is taken as charge over swing. Liberty carries no
 power groups (internal_power, leakage_power) in this release.
 
 Each constraint table (one timing_type and rise_constraint or fall_constraint) carries its own
@@ -170,8 +183,10 @@ allows and stops three reference delays and 300 ps after its last edge.
 Cells with a select or enable pin take their side pins from the spec. Either a `when` condition
 is given (the timing group carries it and its `sdf_cond`), or side states are run one by one and
 the larger setup and the larger hold are written (sdfrtp_1 SCE, edfxtp_1 DE). What a clock edge
-stores, and so whether the output must move or hold, is read off the cell's next_state function. A
-delay is taken in the slowest side state its pins allow, found at the middle of the grid. A clock's
+stores, and so whether the output must move or hold, is read off the cell's next_state function.
+Every point of a delay or transition table, on the grid, at a centre or added, runs in each side
+state that the arc's `when` allows (every level of the clock and next_state pins for a clear or
+preset arc), and each entry is the slowest of them for each quantity alone. A clock's
 and a latch enable's min_pulse_width is the larger of the widths with the data going up and down.
 
 The clock gate (dlclkp_4) is read off its statetable. We measure setup and hold of GATE against
@@ -292,8 +307,10 @@ Run E is `.ci/run` on a clean clone of commit 792740b (the typical library of sp
 dfrtp_2 and dlxtn_1), `taskset -c 0,1`, CI=true, empty HOME, 2026-12-20. Its session cache was
 empty, so every transient was simulated. Seconds of one core are the CPU seconds that each
 `bicorner sim` step and its ngspice sessions used (`cpu_seconds` in
-build/ci/sim/typical/CELL.PART.json). Delay and slew errors are signoff's comparisons. Where
-signoff gives a range over side states, the error is to the nearest end of the range. Run B, the
+build/ci/sim/typical/CELL.PART.json). The worst delay and slew errors are the worst at signoff's
+sampled points, which are one grid point and one point between grid points of each table, not the
+worst over a whole table. Where signoff gives a range over side states, the error is to the
+nearest end of the range. Run B, the
 comparison for cost, is each `bicorner sim` part of commit aba2021 alone on one core
 (`BICORNER_JOBS=1`, empty cache, 2026-12-19), before the constraint tables refined each on its own
 index.
@@ -463,8 +480,8 @@ ngspice sessions a step), ran `signoff run signoff/release.toml` and the own gat
 build/release, and compared build/release/misses.txt with signoff/pending. Every step passed, and
 its last line was "RELEASE MAY NOT BE CUT: signoff/pending holds 12 row(s)", as it must be while
 the statistical corners and the other open rows stand there. Seconds of one core are the
-`cpu_seconds` of each cell's four `bicorner sim` steps. Delay and slew errors are signoff's, to the
-nearest end of a side-state range as in run E.
+`cpu_seconds` of each cell's four `bicorner sim` steps. Delay and slew errors are signoff's at its
+sampled points, to the nearest end of a side-state range as in run E.
 
 | figure | value |
 |---|---|
@@ -480,7 +497,7 @@ nearest end of a side-state range as in run E.
 | round trip | build/release/lib/typical.lib byte-stable (101,214 bytes) |
 | whole release check | 44 min (the constraints gate ran one session at a time in this run, 12 min; the check now gives the gates the machine's cores) |
 
-| cell | seconds of one core (constraints, delays, pulse widths, capacitance) | constraint transients / converged ends | constraint tables (index_1 x index_2) | worst delay error | worst slew error |
+| cell | seconds of one core (constraints, delays, pulse widths, capacitance) | constraint transients / converged ends | constraint tables (index_1 x index_2) | worst delay error at signoff's sampled points | worst slew error at signoff's sampled points |
 |---|---|---|---|---|---|
 | dfrtp_2 | 1,477 (1,386, 63, 26, 2) | 8,037 / 811 (9.9) | 7x6 10x6 8x8 10x8 12x9 5x5 | 0.91% (2.2 ps, CLK->Q rise between) | 2.33% (3.9 ps, RESET_B->Q fall between) |
 | dlxtn_1 | 278 (246, 28, 3, 1) | 2,803 / 224 (12.5) | 5x6 5x4 6x6 5x4 | 1.59% (9.3 ps, D->Q fall between) | 0.47% (0.1 ps, GATE_N->Q fall between) |
