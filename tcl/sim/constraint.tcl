@@ -75,14 +75,18 @@ proc ::bicorner::constraint::constraint_timeline {ctx arc trel tcon R {ref {}}} 
     set hist [history $ctx $arc]
     set tstate {}
     if {$hist in {pulse stored}} {
+        set moves [expr {$class eq "ff" && [dict get $arc kind] eq "setup_hold" && [pin_moves $ctx $arc]}]
+        # A constrained pin that moves inside the pulse ramps at its own slew, whose half ramp
+        # can reach back past the start (edfxtp_1 DE at 1.5 ns), so the pulse starts late enough
+        # for that ramp to begin after the quiet start too.
         set tpre [expr {$preamble_start + $Trp / 2.0}]
+        if {$moves} { set tpre [expr {max($tpre, $preamble_start + $Tcp / 2.0 - $Trp / 2.0 - $side_switch)}] }
         set tfall [expr {$tpre + $preamble_width + $Trp}]
         set pre [list [list $tpre $Trp] [list $tfall $Trp]]
         set base [expr {ceil($tfall + $Trp + $quiet + $Tcp / 2.0)}]
         set tsw [expr {$tpre + $Trp / 2.0 + $side_switch}]
         # the stored state is the pulse's at the first whole ps after its last ramp (the
         # constrained pin's, when it moves inside the pulse, may end after the clock's)
-        set moves [expr {$class eq "ff" && [dict get $arc kind] eq "setup_hold" && [pin_moves $ctx $arc]}]
         set tstate [expr {ceil(max($tfall + $Trp / 2.0, $moves ? $tsw + $Tcp / 2.0 : 0.0))}]
     }
     if {$hist eq "stored"} {

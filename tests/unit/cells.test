@@ -98,6 +98,23 @@ test cells-window-1 {a flip-flop's constraint timeline: preamble, earliest data 
     lappend out [dict get $tl pre] [dict get $tl base] [dict get $tl history]
 } -result {{{150.0 100.0} {650.0 100.0}} 1050.0 1050.0 {$tk} {} 350.0 stored}
 
+# edfxtp_1 DE moves inside the pulse at its own slew. At related 10 ps (ramp 16.67 ps) and
+# constrained 1.5 ns (ramp 2500 ps) its ramp, centred 300 ps after the clock's first ramp ends,
+# would start at 108.33 + 8.33 + 300 - 1250 = -833.33 ps, so the pulse starts at 1041.67 ps and
+# the ramp at 100 ps. At constrained 120 ps (ramp 200 ps) the pulse keeps its 108.33 ps.
+test cells-window-4 {a constrained pin that moves inside the pulse at a slow slew starts its ramp after the quiet start} -body {
+    set ctx [::cells_test::ctx $::cells_test::edfxtp]
+    set arc {id setup_hold.DE.CLK kind setup_hold pin DE side_states {{D 1 Q 0} {D 0 Q 1}}}
+    set out {}
+    foreach tcon {1.5e-9 120e-12} {
+        set tl [bicorner::constraint::constraint_timeline [dict replace $ctx history pulse] $arc 10e-12 $tcon 2e-9 200e-12]
+        set ramp [expr {[dict get $tl tsw] - [dict get $tl Tc] / 2.0}]
+        set pwl [bicorner::bench::pwl_text [bicorner::bench::edges_pwl $ctx 1 [list [list [expr {[dict get $tl tsw] * 1e-12}] $tcon]]]]
+        lappend out [format %.2f [lindex [dict get $tl pre] 0 0]] [format %.2f $ramp] [llength $pwl]
+    }
+    set out
+} -result {1041.67 100.00 6 108.33 316.67 6}
+
 test cells-window-2 {a trial places the related edge at base + lead (never before base) and stops tail after its last edge} -body {
     set ctx [::cells_test::ctx $::cells_test::edfxtp]
     set tl [bicorner::constraint::constraint_timeline $ctx {id setup_hold.D.CLK kind setup_hold pin D when DE} 60e-12 120e-12 2e-9 200e-12]
