@@ -107,7 +107,7 @@ gates: libs fits corners
 	$(foreach e,$(ENVS),$(BICORNER) gate-paths $(SPECFILE) $(e) &&) true
 
 # tcltest does not set an exit status: its summary line is read, and a run without one fails
-unit: libs
+unit: libs $(B)/vars.json
 	@mkdir -p build
 	tclsh tests/unit/all.tcl 2>&1 | tee build/unit.log
 	@awk '/^all.tcl:[ \t]+Total/ {t=$$3; p=$$5; s=$$7; f=$$9; seen=1} END {if (!seen) {print "unit: no summary line"; exit 1} printf "unit: %d passed, %d failed, %d skipped\n", p, f, s; exit (f > 0 || t == 0)}' build/unit.log

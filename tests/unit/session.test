@@ -476,7 +476,9 @@ proc with_kit {inputs script} {
     return -code $code $result
 }
 
-test session-inputs-1 {kit_sha: a recorded line with the same size and mtime is taken as written} -body {
+test session-inputs-1 {kit_sha: a recorded line with the same size and mtime is taken as written} -setup {
+    unset -nocomplain st
+} -body {
     spit $tmp/kit/a.spice "R1 a 0 1\n"
     file stat $tmp/kit/a.spice st
     set recorded [string repeat ab 32]
@@ -486,7 +488,9 @@ test session-inputs-1 {kit_sha: a recorded line with the same size and mtime is 
     }
 } -result {1 1}
 
-test session-inputs-2 {kit_sha: a line whose size differs is recomputed and rewritten} -body {
+test session-inputs-2 {kit_sha: a line whose size differs is recomputed and rewritten} -setup {
+    unset -nocomplain st
+} -body {
     spit $tmp/kit/b.spice "R1 a 0 1\n"
     file stat $tmp/kit/b.spice st
     spit $tmp/in2.sha "[string repeat cd 32] [expr {$st(size) + 1}] $st(mtime) $tmp/kit/b.spice\n"
@@ -497,7 +501,9 @@ test session-inputs-2 {kit_sha: a line whose size differs is recomputed and rewr
     list [string equal $sha $true] [string equal [slurp $tmp/in2.sha] "$true $st(size) $st(mtime) $tmp/kit/b.spice\n"]
 } -result {1 1}
 
-test session-inputs-3 {kit_sha: a line whose mtime differs is recomputed} -body {
+test session-inputs-3 {kit_sha: a line whose mtime differs is recomputed} -setup {
+    unset -nocomplain st
+} -body {
     spit $tmp/kit/c.spice "R1 a 0 1\n"
     file stat $tmp/kit/c.spice st
     spit $tmp/in3.sha "[string repeat ef 32] $st(size) [expr {$st(mtime) - 1}] $tmp/kit/c.spice\n"
