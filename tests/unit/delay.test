@@ -91,4 +91,5 @@ test delay-clear-clk-high {dfrtp_2 RESET_B->Q fall_transition with CLK held high
     join $out \n
 } -match regexp -result {^[^\n]*: within\n[^\n]*: within$}
 
+file delete -force $tmp
 cleanupTests

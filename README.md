@@ -131,8 +131,9 @@ index, and the centre of every interval is bisected as well. An interval whose c
 linear interpolation by more than 0.8 of max(5%, 2 ps) gains the centre as an index point, up to
 8 a table, and the two new centres are run. A table whose worst centre still misses max(5%, 2 ps)
 is left out and listed. Note that a bend near the end of an interval shows at the centre with as
-little as half its error, which the share of 0.8 covers only in part. Pin capacitance is taken as charge over swing. Liberty carries no
-power groups (internal_power, leakage_power) in this release.
+little as half its error, which the share of 0.8 covers only in part. Pin capacitance is taken as
+charge over swing. Liberty carries no power groups (internal_power, leakage_power) in this
+release.
 
 Each constraint table (one timing_type and rise_constraint or fall_constraint) carries its own
 index_1 and index_2. All tables of an arc start on the spec's index, which is denser at small
@@ -310,10 +311,9 @@ empty, so every transient was simulated. Seconds of one core are the CPU seconds
 build/ci/sim/typical/CELL.PART.json). The worst delay and slew errors are the worst at signoff's
 sampled points, which are one grid point and one point between grid points of each table, not the
 worst over a whole table. Where signoff gives a range over side states, the error is to the
-nearest end of the range. Run B, the
-comparison for cost, is each `bicorner sim` part of commit aba2021 alone on one core
-(`BICORNER_JOBS=1`, empty cache, 2026-12-19), before the constraint tables refined each on its own
-index.
+nearest end of the range. Run B, the comparison for cost, is each `bicorner sim` part of commit
+aba2021 alone on one core (`BICORNER_JOBS=1`, empty cache, 2026-12-19), before the constraint
+tables refined each on its own index.
 
 | figure | value | run |
 |---|---|---|
@@ -471,6 +471,64 @@ dlxtn_1 setup_rising rise_constraint at (250 ps, 325 ps), 5.02 ps of 6.29 ps all
 session of 120 transients (setup_hold.D.CLK.r0.0 as built at 0b85f05), run alone with
 `/usr/bin/time -v`, took 10.4 s of user time and at most 86.0 MB before `destroy all` and
 `.save`, and 9.4 s and 35.6 MB after, with the same BC lines.
+
+### Side states at every delay entry, and refined pulse widths: runs V, W and X
+
+Run V is `.ci/run` on a clean clone of commit 912b67f, with an empty HOME and session cache, on this
+8-core machine, 2026-12-21. The release check of run W ran on cores 2 to 7 for most of it. It exited
+0 after 26 min with SIGNOFF PASS (liberty 10 of 10, reference, logic 2 of 2, arcs 47 of 47, faults 4
+of 4 in 262 s), 1,062 unit tests passed and none skipped, every gate passing and no table left out.
+Run X is `.ci/run` on a clean clone of commit 0914668 (the same code, with the edfxtp_1 timeline of
+D4 and two fixes to the tests) with `taskset -c 0,1`: exit 0 after 35 min, SIGNOFF PASS (faults 4 of
+4 in 285 s), 1,063 unit tests passed and none skipped. Other work ran on cores 2 to 7 during part of
+it, and its seconds of one core came out about twice run R's for the same transients (dfrtp_2's
+constraint part 1,100 s for the 7,966 transients that took 541 s in run R), so its minutes are an
+upper figure. The f5c3ec1 column is a `make libs` of that commit on this machine (two sessions a
+step), whose library tests/unit/delay.test and pulse.test fail, and `signoff run
+signoff/typical.toml --only arcs,reference` on it. signoff's sampled points do not reach the entries
+that changed, so its figures are the same in both.
+
+| figure | run V | f5c3ec1 |
+|---|---|---|
+| kit_median_error_typical_plain_pct (bound 25%) | 17.8% | 18.0% |
+| worst delay error at signoff's sampled points, dfrtp_2 | 0.88% (2.1 ps, CLK->Q cell_rise between grid points) | the same |
+| worst delay error at signoff's sampled points, dlxtn_1 | 1.59% (9.3 ps, D->Q cell_fall between grid points) | the same |
+| worst slew error at signoff's sampled points, dfrtp_2 | 2.32% (3.9 ps, RESET_B->Q fall_transition between grid points) | the same |
+| worst slew error at signoff's sampled points, dlxtn_1 | 0.46% (0.1 ps, GATE_N->Q fall_transition between grid points) | the same |
+| worst error at every cell centre of the final index, each delay arc | dfrtp_2 RESET_B->Q 4.97% (fall_transition, 69.44 ps interpolated against 73.08 ps), CLK->Q 1.95% (cell_fall); dlxtn_1 D->Q 1.61%, GATE_N->Q 1.51% (cell_fall) | RESET_B->Q 4.99% in its one side state |
+| dfrtp_2 RESET_B->Q fall_transition at (0.01 ns, 0.0373 pF) | 104.74 ps (CLK high) | 97.26 ps (CLK low) |
+| delay part, seconds of one core and transients, dfrtp_2 | 105.6 s, 425 (RESET_B->Q in 4 side states) | 49.9 s, 174 |
+| delay part, seconds of one core and transients, dlxtn_1 | 27.8 s, 170 (tables unchanged) | 31.9 s, 170 |
+| min_pulse_width index_1, dfrtp_2 (ps) | CLK high 10, 55, 100, 400, 1500; CLK low 10, 55, 77.5, 100, 400, 1500; RESET_B low 10, 100, 175, 250, 400, 1500 | 10, 100, 400, 1500 each |
+| min_pulse_width index_1, dlxtn_1 (ps) | GATE_N low 10, 100, 400, 1500 (no point added) | the same |
+| dfrtp_2 CLK min_pulse_width at 0.03 ns, written against a fresh bisection | high 90.09 ps against 88.32 ps, low 130.08 ps against 128.08 ps | high 106.12 ps, low 135.87 ps |
+| pulse part, seconds of one core and transients | dfrtp_2 72.9 s, 413; dlxtn_1 10.6 s, 94 | 24.3 s, 138; 6.8 s, 50 |
+
+Every centre of every min_pulse_width table now lies within 0.8 of max(5%, 2 ps), the worst
+dfrtp_2's CLK low at 88.75 ps (0.66 of the limit).
+
+Run W is `bin/release-check` on a clean clone of commit 0914668, `taskset -c 2-7`, empty HOME,
+2026-12-21. Its session cache was copied from a release check of 912b67f that we stopped when
+edfxtp_1's constraint part failed (doc/design_review.rst, D4), so the parts that check had finished
+were read from the cache and their seconds of one core are not comparable. The build, signoff
+(SIGNOFF PASS: liberty 22 of 22, reference, logic 7 of 7, arcs 153 of 153), the paths, mapping and
+round-trip gates and the comparison with signoff/pending passed, and no table was left out. The kit
+median of the six cells is 19.5%. The constraints gate failed on one table, which f5c3ec1 gives the
+same (sdfrtp_1's constraint part built from that commit has the same tables): sdfrtp_1 hold_rising
+rise_constraint of D at related 32.5 ps and constrained 32.5 ps, 2.30 ps of 2.23 ps allowed (-46.95
+ps written, -44.65 ps direct), so no release may be cut from it (D6). The delay parts of the four
+release cells were also built alone from the working tree of 912b67f and from f5c3ec1 (two sessions
+a step), to compare the tables:
+
+| cell | side states (arc) | largest change of an entry | delay part, seconds of one core (f5c3ec1) | worst errors at signoff's sampled points, delay and slew (run W) |
+|---|---|---|---|---|
+| sdfrtp_1 | 6 (CLK->Q), 16 (RESET_B->Q) | RESET_B->Q fall_transition +12.8% (137.26 ps against 121.67 ps at 1.5 ns and 25.6 fF, SCE 1 and CLK high) | 634 s (83 s) | 0.91% (1.9 ps, CLK->Q fall between), 1.71% (1.5 ps, RESET_B->Q fall between) |
+| dfsbp_1 | 4 (SET_B->Q and Q_N) | SET_B->Q_N fall_transition +101% (57.92 ps against 28.88 ps at 1.5 ns and 0.5 fF, CLK low), SET_B->Q cell_rise +8.4% (810.9 ps against 748.3 ps, the same point) | 258 s (136 s) | 1.30% (3.5 ps, CLK->Q_N rise between), 0.82% (0.1 ps, CLK->Q fall between) |
+| edfxtp_1 | 1 | none | 37 s (38 s) | 0.36% (2.6 ps, CLK->Q fall between), 0.33% (1.7 ps, CLK->Q fall between) |
+| dlclkp_4 | 1 | none | 19 s (16 s) | 3.03% (10.0 ps, CLK->GCLK rise between), 0.89% (1.0 ps, CLK->GCLK rise between) |
+
+dfrtp_2 and dlxtn_1 in run W give signoff's figures of run V. Each release cell's pulse part now
+adds up to 3 index points a table (sdfrtp_1 CLK high ends on 7), and no table is left out.
 
 ### The six cells: the release check
 
