@@ -1,5 +1,4 @@
-# dfrtp_2's clear arc against a deck of its own: RESET_B falls while CLK is still high, and the
-# written fall_transition must hold there too, since the arc has no `when`.
+# dfrtp_2's clear arc with CLK still high, from a deck of its own, against the written table.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
@@ -51,15 +50,18 @@ namespace eval ::delay_test {
             [dict get $out clk_at] [dict get $out q_before]]
     }
 
-    # the written QUANTITY table of RESET_B->Q at TRANS and LOAD (s, F), in seconds
-    proc written {lib quantity trans load} {
+    # the written QUANTITY table of RESET_B->Q at TRANS and LOAD (s, F), in seconds; HEADER gives
+    # the library's time and capacitance units
+    proc written {lib header quantity trans load} {
+        set ts [dict get $header time_scale]
+        set cs [dict get $header cap_scale]
         variable name
         set cell [lindex [bicorner::liberty::find $lib cell $name] 0]
         set q [lindex [bicorner::liberty::find $cell pin Q] 0]
         foreach t [bicorner::liberty::find $q timing] {
             if {[string trim [bicorner::liberty::attr $t related_pin] \"] ne "RESET_B"} continue
             set tab [bicorner::liberty::table [lindex [bicorner::liberty::find $t $quantity] 0]]
-            return [expr {[bicorner::table::lookup $tab [expr {$trans / 1e-9}] [expr {$load / 1e-12}]] * 1e-9}]
+            return [expr {[bicorner::table::lookup $tab [expr {$trans / $ts}] [expr {$load / $cs}]] * $ts}]
         }
         error "$name: no RESET_B timing group on Q in the written library"
     }
@@ -82,7 +84,7 @@ test delay-clear-clk-high {dfrtp_2 RESET_B->Q fall_transition with CLK held high
         if {$clk < 0.9 * [dict get $ctx vdd] || $q < 0.9 * [dict get $ctx vdd]} {
             error "the deck did not hold CLK high ($clk V) with Q at 1 ($q V) before RESET_B fell"
         }
-        set w [::delay_test::written $lib fall_transition $trans $load]
+        set w [::delay_test::written $lib [dict get $ctx header] fall_transition $trans $load]
         set lim [expr {max(0.05 * $s, 2e-12)}]
         lappend out [format "(%g ns, %g pF) simulated %.2f ps written %.2f ps limit %.2f ps: %s" [expr {$trans * 1e9}] \
             [expr {$load * 1e12}] [expr {$s * 1e12}] [expr {$w * 1e12}] [expr {$lim * 1e12}] \
