@@ -743,13 +743,6 @@ Side states, pulse widths and the README (2026-12-21)
      - The pulse starts late enough for that ramp to begin at the quiet start.
      - tests/unit/cells.test ``cells-window-4``; the release check.
    * - D5
-     - A bend near an interval's end shows at its centre with as little as half its error,
-       while the split share of 0.8 covers 1.25 times.
-     - medium
-     - Open. Bisections off the centres at dfrtp_2's bends (50 to 95 ps), outside the kept tests,
-       gave at most 0.75 of the limit.
-     - Open: no kept check.
-   * - D6
      - The release check's constraints gate missed sdfrtp_1 hold_rising rise_constraint of D at
        (32.5 ps, 32.5 ps): 2.30 ps of 2.23 ps allowed, though its centres passed (run W).
      - high

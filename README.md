@@ -516,7 +516,7 @@ round-trip gates and the comparison with signoff/pending passed, and no table wa
 median of the six cells is 19.5%. The constraints gate failed on one table, which f5c3ec1 gives the
 same (sdfrtp_1's constraint part built from that commit has the same tables): sdfrtp_1 hold_rising
 rise_constraint of D at related 32.5 ps and constrained 32.5 ps, 2.30 ps of 2.23 ps allowed (-46.95
-ps written, -44.65 ps direct), so no release may be cut from it (D6). The delay parts of the four
+ps written, -44.65 ps direct), so no release may be cut from it (D5). The delay parts of the four
 release cells were also built alone from the working tree of 912b67f and from f5c3ec1 (two sessions
 a step), to compare the tables:
 
