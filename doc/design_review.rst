@@ -748,3 +748,9 @@ Side states, pulse widths and the README (2026-12-21)
      - high
      - Open. The release may not be cut until the table passes the gate.
      - The release check's constraints gate (README run W).
+   * - D6
+     - Cells split only on a centre miss: dfrtp_2 RESET_B->Q, CLK low, at (1.1 ns, 7.5 fF)
+       wrote 68.34 ps, not 71.95 ps.
+     - low
+     - A cell splits when its centre's error, as an axis bend, passes 0.8 anywhere.
+     - tests/unit/delay.test; cellsim.test ``bend``.

@@ -323,7 +323,7 @@ proc ::bicorner::cellsim::part_schema {part} {
                     states {list {dict number}} added number miss string \
                     tables [list dict [list object index_1 {list number} index_2 {list number} values {list {list number}} \
                         state {list {list number}}]] \
-                    between {object ratio number quantity string interpolated number simulated number}]]]
+                    between {object ratio number quantity string interpolated number simulated number bend number}]]]
         }
         cap {
             return {object cell string part string transients number

@@ -293,6 +293,59 @@ proc ::bicorner::delay::worst_centre {ctx idx1 idx2 grid centres} {
     return $worst
 }
 
+# The greatest error over limit in one grid cell that its centre's error implies, taken as a bend
+# E 4s(1-s) along either axis (s the fraction along it), which bilinear interpolation misses most
+# at the centre. The limit max(PCT%, FLOOR) shrinks with the value, so the ratio can peak off the
+# centre. CORNERS {V00 V01 V10 V11} (index_1 first), SIM the centre's fresh value.
+proc ::bicorner::delay::bend_ratio {corners sim pct floor} {
+    if {[llength $corners] != 4} { error "bend_ratio: [llength $corners] corner values, not 4" }
+    foreach v [concat $corners [list $sim $pct $floor]] {
+        if {![string is double -strict $v]} { error "bend_ratio: \"$v\" is not a number" }
+    }
+    lassign $corners a b c d
+    set e [expr {$sim - ($a + $b + $c + $d) / 4.0}]
+    set worst 0.0
+    for {set u 0} {$u <= 16} {incr u} {
+        set s [expr {$u / 16.0}]
+        for {set v 0} {$v <= 16} {incr v} {
+            set t [expr {$v / 16.0}]
+            set est [expr {$a * (1 - $s) * (1 - $t) + $b * (1 - $s) * $t + $c * $s * (1 - $t) + $d * $s * $t}]
+            foreach g [list [expr {4 * $s * (1 - $s)}] [expr {4 * $t * (1 - $t)}]] {
+                set err [expr {$e * $g}]
+                set r [expr {abs($err) / max($pct / 100.0 * abs($est + $err), $floor)}]
+                if {$r > $worst} { set worst $r }
+            }
+        }
+    }
+    return $worst
+}
+
+# The greatest bend_ratio {RATIO I J QUANTITY} over every cell whose centre is in CENTRES
+# {"T C" BCDICT} and every quantity
+proc ::bicorner::delay::worst_bend {ctx idx1 idx2 grid centres} {
+    set pct [dict get $ctx spec between_points error_pct]
+    set floor [dict get $ctx spec between_points error_ps]
+    set best [list 0 -1 -1 {}]
+    dict for {p bc} $centres {
+        lassign $p t c
+        set i [lindex [table::bracket $idx1 $t] 0]
+        set j [lindex [table::bracket $idx2 $c] 0]
+        foreach q [quantities $bc] {
+            set rows [grid_values $grid [lrange $idx1 $i $i+1] [lrange $idx2 $j $j+1] $q]
+            set r [bend_ratio [concat {*}$rows] [dict get $bc $q] $pct $floor]
+            if {$r > [lindex $best 0]} { set best [list $r $i $j $q] }
+        }
+    }
+    return $best
+}
+
+# worst_bend's BEND when its ratio passes constraint::split_share, the cell to split; else {}. The
+# share leaves room for a bend that is not the parabola bend_ratio takes.
+proc ::bicorner::delay::split_cell {bend} {
+    if {[lindex $bend 0] <= $::bicorner::constraint::split_share} { return {} }
+    return $bend
+}
+
 # {} when worst_centre's WORST is within max(5%, 2 ps) (an error exactly at the limit passes),
 # else the error, the quantity, the centre and both values
 proc ::bicorner::delay::between_miss {worst idx1 idx2} {
@@ -324,9 +377,9 @@ proc ::bicorner::delay::grid_values {grid idx1 idx2 q} {
     return $rows
 }
 
-# Per delay arc: its side states, the index (the kit's, with the points added where bilinear
-# interpolation missed between points), a table per measured quantity with the state that gave
-# each entry, and the worst miss left. Every point, grid or centre, runs in every side state and
+# Per delay arc: its side states, the index (the kit's, with both midpoints of a cell added while
+# the greatest worst_bend passes split_share, up to between_points -max_added a side), a table per
+# measured quantity with the state that gave each entry, and the worst centre left. Every point, grid or centre, runs in every side state and
 # takes each quantity's greatest, because the slowest state changes across the grid (dfrtp_2's
 # clear arc has the slower fall_transition with CLK high at small transitions and large loads,
 # and the slower cell_fall with CLK low elsewhere). A worst centre still past max(5%, 2 ps) when
@@ -350,7 +403,8 @@ proc ::bicorner::delay::delay_part {ctx rundir cache} {
         set states [delay::side_states $ctx $arc]
         set ns [llength $states]
 
-        # the grid, then the check between points; a missed cell adds both its midpoints
+        # the grid, then every cell centre; the cell of the greatest bend past the share adds both
+        # its midpoints, and the new cells' centres are run
         set grid [slowest_grid [delay_points $ctx $arc $states [grid_points $idx1 $idx2] $rundir/$id.grid $cache] $states]
         incr transients [expr {$ns * [dict size $grid]}]
         set added 0
@@ -365,8 +419,10 @@ proc ::bicorner::delay::delay_part {ctx rundir cache} {
             }
             set centre [dict filter $cdone script {p v} {expr {$p in [centres $idx1 $idx2]}}]
             set worst [worst_centre $ctx $idx1 $idx2 $grid $centre]
-            if {[lindex $worst 0] <= 1.0 || $added >= [dict get $spec between_points max_added]} break
-            lassign $worst r i j
+            set bend [worst_bend $ctx $idx1 $idx2 $grid $centre]
+            set split [split_cell $bend]
+            if {![llength $split] || $added >= [dict get $spec between_points max_added]} break
+            lassign $split bend i j
             set t [expr {([lindex $idx1 $i] + [lindex $idx1 $i+1]) / 2.0}]
             set c [expr {([lindex $idx2 $j] + [lindex $idx2 $j+1]) / 2.0}]
             set idx1 [lsort -real [linsert $idx1 end $t]]
@@ -389,7 +445,7 @@ proc ::bicorner::delay::delay_part {ctx rundir cache} {
         lappend arcs [dict create id $id from [dict get $arc from] to [dict get $arc to] \
             kind [delay::delay_kind $cell $arc] timing_type [dict get $arc timing_type] \
             states $states added $added miss [between_miss $worst $idx1 $idx2] tables $tables \
-            between [dict create ratio $r quantity $wq interpolated $west simulated $wsim]]
+            between [dict create ratio $r quantity $wq interpolated $west simulated $wsim bend [lindex $bend 0]]]
     }
     return [dict create cell $name part delay arcs $arcs transients $transients]
 }

@@ -203,6 +203,63 @@ test cellsim-between-2 {between_miss: a worst centre just past the floor (2.01 p
     bicorner::delay::between_miss [bicorner::delay::worst_centre $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] $wc_idx1 $wc_idx2
 } -result {between_error=2.01ps(7.7%) quantity=cell_rise transition=200.00ps load=4fF interpolated=28.00ps direct=25.99ps}
 
+# bend_ratio on one cell, values in ps: CORNERS {V00 V01 V10 V11}, index_1 first
+
+# {corners sim} in seconds to bend_ratio with max(5%, 2 ps), to 6 places
+proc ::cellsim_test::bend {corners sim} {
+    format %.6f [bicorner::delay::bend_ratio [lmap v $corners {expr {$v * 1e-12}}] [expr {$sim * 1e-12}] 5 2e-12]
+}
+
+test cellsim-bend-1 {bend_ratio: a flat cell (60 ps) with 63 ps at the centre gives the centre's ratio, 3 / 3.15} -body {
+    ::cellsim_test::bend {60 60 60 60} 63
+} -result 0.952381
+
+# Values 50 ps at the low end of one axis and 100 ps at the other, 78 ps at the centre (75 ps
+# interpolated): a bend of 3 ps along the other axis has 53 ps at the edge's midpoint, so
+# 3 / 2.65 = 1.132075, where the centre gives 3 / 3.9 = 0.769.
+test cellsim-bend-2 {bend_ratio: values rising along index_2 peak on the low edge, 3 / 2.65, in both axes} -body {
+    list [::cellsim_test::bend {50 100 50 100} 78] [::cellsim_test::bend {50 50 100 100} 78]
+} -result {1.132075 1.132075}
+
+test cellsim-bend-3 {bend_ratio: a centre below the interpolation (72 ps of 75 ps) peaks at 47 ps on the low edge, 3 / 2.35} -body {
+    ::cellsim_test::bend {50 100 50 100} 72
+} -result 1.276596
+
+test cellsim-bend-4 {bend_ratio: where the floor of 2 ps holds the limit does not shrink: 1.5 / 2} -body {
+    ::cellsim_test::bend {10 20 10 20} 16.5
+} -result 0.750000
+
+test cellsim-bend-5 {bend_ratio: a text value or three corners fail} -body {
+    list [fails { bicorner::delay::bend_ratio {5e-11 1e-10 5e-11 1e-10} garbled 5 2e-12 }] \
+        [fails { bicorner::delay::bend_ratio {5e-11 1e-10 5e-11} 7.8e-11 5 2e-12 }]
+} -result {{bend_ratio: "garbled" is not a number} {bend_ratio: 3 corner values, not 4}}
+
+# worst_bend on worst_centre's case: cell (0,0) has corners 19, 27, 29 and 37 ps, cell (1,1)
+# 37, 53, 57 and 73 ps. (0,0) at 26 ps: 2 ps at the floor everywhere, 1.0; at 25 ps, 1.5.
+# (1,1) at 55 / 1.06 ps: 1.497267 (1.2 at the centre); at 55 / 1.05 ps, 1.244813.
+
+test cellsim-worstbend-1 {worst_bend: cell (1,1) bends more (1.497 against 1.0), centres in order} -body {
+    set cen [::cellsim_test::centres [dict create {0 0} 26e-12 {1 1} [expr {55e-12 / 1.06}]] forward]
+    lassign [bicorner::delay::worst_bend $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] r i j q
+    list [format %.6f $r] $i $j $q
+} -result {1.497267 1 1 cell_rise}
+
+test cellsim-worstbend-2 {worst_bend: cell (0,0) bends more (1.5 against 1.245), centres in reverse order} -body {
+    set cen [::cellsim_test::centres [dict create {0 0} 25e-12 {1 1} [expr {55e-12 / 1.05}]] reverse]
+    lassign [bicorner::delay::worst_bend $wc_ctx $wc_idx1 $wc_idx2 $wc_grid $cen] r i j q
+    list [format %.6f $r] $i $j $q
+} -result {1.500000 0 0 cell_rise}
+
+test cellsim-worstbend-3 {worst_bend: a grid point without the quantity fails naming it} -body {
+    set g [dict replace $wc_grid {3e-10 6e-15} {arc grid status measured rise_transition 3e-11 cell_rise garbled}]
+    set cen [::cellsim_test::centres {} forward]
+    fails { bicorner::delay::worst_bend $wc_ctx $wc_idx1 $wc_idx2 $g $cen }
+} -result {delay point transition 3e-10 load 6e-15: cell_rise not measured ("garbled")}
+
+test cellsim-split-1 {split_cell: a bend at the share (0.8) splits nothing, one just past it splits its cell} -body {
+    list [bicorner::delay::split_cell {0.8 2 3 cell_rise}] [bicorner::delay::split_cell {0.800001 2 3 cell_rise}]
+} -result {{} {0.800001 2 3 cell_rise}}
+
 # reference_pair
 
 test cellsim-refpair-1 {reference_pair of ci.spec-like values (index 0.01 0.5 1.5 ns, reference 0.5 0.5 ns) is {1 1}} -body {

@@ -1,4 +1,4 @@
-# dfrtp_2's clear arc with CLK still high, from a deck of its own, against the written table.
+# dfrtp_2's clear arc with CLK high and with CLK low, from decks of its own, against the written table.
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
@@ -18,9 +18,9 @@ testConstraint lib [expr {([file isfile $written] && [file isdirectory /opt/pdk/
 namespace eval ::delay_test {
     variable name sky130_fd_sc_hd__dfrtp_2
 
-    # {cell_fall fall_transition CLK Q} in seconds and volts from the deck of
-    # tests/cases/dfrtp2_clear_clk_high.sp at RESET_B transition TRANS and load LOAD (s, F)
-    proc clear_clk_high {ctx trans load dir} {
+    # {cell_fall fall_transition CLK Q} in seconds and volts from the deck tests/cases/DECK.sp at
+    # RESET_B transition TRANS and load LOAD (s, F)
+    proc clear {deck ctx trans load dir} {
         set h [dict get $ctx header]
         set vdd [dict get $ctx vdd]
         set ramp [bicorner::bench::full_ramp $ctx $trans fall]
@@ -31,8 +31,8 @@ namespace eval ::delay_test {
             @VOUT@ [expr {[dict get $h output_threshold_pct_fall] / 100.0 * $vdd}] \
             @VUPPER@ [expr {[dict get $h slew_upper_threshold_pct_fall] / 100.0 * $vdd}] \
             @VLOWER@ [expr {[dict get $h slew_lower_threshold_pct_fall] / 100.0 * $vdd}]]
-        set text [string map $map [bicorner::util::read_file [file join $::bicorner::root tests cases dfrtp2_clear_clk_high.sp]]]
-        if {[regexp {@[A-Z_]+@} $text field]} { error "dfrtp2_clear_clk_high.sp: $field is not filled" }
+        set text [string map $map [bicorner::util::read_file [file join $::bicorner::root tests cases $deck.sp]]]
+        if {[regexp {@[A-Z_]+@} $text field]} { error "$deck.sp: $field is not filled" }
         file mkdir $dir
         bicorner::util::write_file [file join $dir deck.sp] $text
         if {[catch {exec /bin/sh -c "cd $dir && ngspice -b deck.sp" 2>@1} log]} {
@@ -80,7 +80,7 @@ test delay-clear-clk-high {dfrtp_2 RESET_B->Q fall_transition with CLK held high
     set k 0
     foreach p {{1e-11 3.73085e-14} {1.7e-11 3.0e-14}} {
         lassign $p trans load
-        lassign [::delay_test::clear_clk_high $ctx $trans $load [file join $tmp clear[incr k]]] d s clk q
+        lassign [::delay_test::clear dfrtp2_clear_clk_high $ctx $trans $load [file join $tmp clear[incr k]]] d s clk q
         if {$clk < 0.9 * [dict get $ctx vdd] || $q < 0.9 * [dict get $ctx vdd]} {
             error "the deck did not hold CLK high ($clk V) with Q at 1 ($q V) before RESET_B fell"
         }
@@ -92,6 +92,27 @@ test delay-clear-clk-high {dfrtp_2 RESET_B->Q fall_transition with CLK held high
     }
     join $out \n
 } -match regexp -result {^[^\n]*: within\n[^\n]*: within$}
+
+# With CLK low, fall_transition bends between the kit's grid points (0.650743, 1.5 ns) and
+# (4.319, 12.694 fF) so that its worst error lies about 1 fF below the cell's centre: at
+# (1.1 ns, 7.5 fF) a table checked at the centre alone missed max(5%, 2 ps).
+test delay-clear-clk-low {dfrtp_2 RESET_B->Q fall_transition with CLK low at (1.1 ns, 7.5 fF) against the written table, max(5%, 2 ps)} -constraints lib -body {
+    set spec [bicorner::spec::read [file join $root spec ci.spec]]
+    set name $::delay_test::name
+    set ctx [bicorner::cellsim::with_options [bicorner::cellsim::context $spec [bicorner::steps::kit $spec typical] $name \
+        [file join $root build ci netlists $name.spice]] delay]
+    set lib [bicorner::liberty::read_file $written]
+    set trans 1.1e-9
+    set load 7.5e-15
+    lassign [::delay_test::clear dfrtp2_clear_clk_low $ctx $trans $load [file join $tmp low]] d s clk q
+    if {$clk > 0.1 * [dict get $ctx vdd] || $q < 0.9 * [dict get $ctx vdd]} {
+        error "the deck did not hold CLK low ($clk V) with Q at 1 ($q V) before RESET_B fell"
+    }
+    set w [::delay_test::written $lib [dict get $ctx header] fall_transition $trans $load]
+    set lim [expr {max(0.05 * $s, 2e-12)}]
+    format "(1.1 ns, 7.5 fF) simulated %.2f ps written %.2f ps limit %.2f ps: %s" [expr {$s * 1e12}] \
+        [expr {$w * 1e12}] [expr {$lim * 1e12}] [expr {abs($w - $s) <= $lim ? "within" : "MISSED"}]
+} -match regexp -result {: within$}
 
 file delete -force $tmp
 cleanupTests

@@ -121,9 +121,15 @@ and on dlxtn_1 at 0.01 ns), so a path that is tight on both the setup and the ho
 margin on one of them. The contour points between the ends are measured at the reference slews
 only and are written to `build/SPEC/sim/ENV/CELL.json` (`contours`), not to the Liberty.
 
-Delay and transition tables are taken on the kit's 7 x 7 index. They are checked between points
-against a fresh run (bilinear, 5% or 2 ps) and given more index points where they miss, up to 4
-a side. An arc whose worst centre still misses then is left out of the library and listed.
+Delay and transition tables are taken on the kit's 7 x 7 index, and every cell centre is run
+afresh in every side state and compared with bilinear interpolation. Each centre's error is then
+spread over its cell as a bend along one axis, largest at the centre, and held against max(5%,
+2 ps) of the value at each point, which is smaller where the values are (dfrtp_2's RESET_B->Q
+with CLK low bends most about 1 fF below its cell's centre load). While that ratio passes 0.8 of
+the bound somewhere, the cell where it is greatest gains both its midpoints as index points, up
+to 4 a side, and the new cells' centres are run. An arc whose worst centre still misses max(5%,
+2 ps) is left out of the library and listed. No other point between grid points is run. The bend
+is a model, and the share of 0.8 leaves room for a bend of another shape.
 min_pulse_width is found by bisection, and a width no larger than the input's full-swing ramp is
 written as the ramp's width. So the table bends where the ramp overtakes the cell's own width
 (near 0.05 ns for dfrtp_2's CLK high pulse). Each min_pulse_width table starts on the constraint
