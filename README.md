@@ -536,6 +536,62 @@ a step), to compare the tables:
 dfrtp_2 and dlxtn_1 in run W give signoff's figures of run V. Each release cell's pulse part now
 adds up to 3 index points a table (sdfrtp_1 CLK high ends on 7), and no table is left out.
 
+### Delay cells split on a bend across the cell: runs Z and AA
+
+Run Z is `.ci/run` on a clean clone of commit a5caf8c with `taskset -c 0,1`, an empty HOME and
+session cache, 2026-12-21, while other work ran on cores 2 to 7. It exited 0 after 20 min with
+SIGNOFF PASS (liberty 10 of 10, reference, logic 2 of 2, arcs 47 of 47, faults 4 of 4 in 188 s),
+1,073 unit tests passed and none skipped, every gate passing and no table left out. The bace318
+column is a `make -j8 libs` of that commit on this machine, whose delay tables are run V's, so its
+signoff figures are run V's. Shares are of max(5%, 2 ps).
+
+| figure | run Z | bace318 |
+|---|---|---|
+| kit_median_error_typical_plain_pct (bound 25%) | 16.9% | 17.8% (run V) |
+| dfrtp_2 RESET_B->Q fall_transition at (1.1 ns, 7.5 fF) with CLK low, written against 71.95 ps direct (tests/unit/delay.test) | 71.35 ps (0.8%) | 68.34 ps (5.02%, a miss) |
+| dfrtp_2 RESET_B->Q index | 9 x 9 (index_1 adds 1.075 and 1.288 ns, index_2 8.51 and 73.5 fF) | 7 x 7 |
+| worst cell centre of each delay arc | dfrtp_2 RESET_B->Q 2.71% (fall_transition, share 0.54), CLK->Q 1.95% (cell_fall, 0.39); dlxtn_1 D->Q 1.61% (0.32), GATE_N->Q 1.51% (0.30) | RESET_B->Q 4.97% (0.995), the others the same |
+| greatest bend_ratio left | RESET_B->Q 0.59, CLK->Q 0.41, D->Q 0.46, GATE_N->Q 0.37 | RESET_B->Q 1.18 in the cell of the miss |
+| worst delay error at signoff's sampled points | dfrtp_2 0.91% (2.2 ps, CLK->Q cell_rise between grid points), dlxtn_1 1.59% (9.3 ps, D->Q cell_fall between) | 0.88% and 1.59% (run V) |
+| worst slew error at signoff's sampled points | dfrtp_2 0.41% (0.7 ps, CLK->Q fall_transition between), dlxtn_1 0.47% (0.1 ps, GATE_N->Q fall_transition between) | dfrtp_2 2.32% (3.9 ps, RESET_B->Q fall_transition between), dlxtn_1 0.46% (run V) |
+| delay part, seconds of one core and transients | dfrtp_2 117.8 s, 761; dlxtn_1 19.8 s, 170 | 105.6 s, 425; 27.8 s, 170 (run V) |
+
+A probe outside the tests (a script that is not kept) ran 8 points inside each of the four cells
+with the greatest bend_ratio of every delay arc, at a quarter, half and three quarters of each axis
+with the centre left out, in every side state, and compared them with the library of run Z and with
+the release cells' delay parts below. The worst was 0.59 of the bound on dfrtp_2 (RESET_B->Q
+fall_transition at 0.374 ns and 9.55 fF, 2.96%), 0.32 on dlxtn_1 and 0.56 on the release cells
+(dfsbp_1 SET_B->Q_N fall_transition at 1.394 ns and 13.38 fF, 2.82%). The delay parts of the four
+release cells were built alone from a5caf8c and from bace318, two sessions a step on cores 2 to 7
+while run Z ran, so their seconds compare with each other only roughly.
+
+| cell | arc that gains points | worst centre share, a5caf8c (bace318) | greatest bend_ratio left | transients, a5caf8c (bace318) | seconds of one core, a5caf8c (bace318) |
+|---|---|---|---|---|---|
+| sdfrtp_1 | RESET_B->Q, 1 a side | 0.48 (0.66) | 0.62 | 2,494 (1,870) | 563 s (468 s) |
+| dfsbp_1 | SET_B->Q_N, 2 a side | 0.51 (0.88) | 0.66 | 1,186 (850) | 249 s (206 s) |
+| dlclkp_4 | CLK->GCLK, 1 a side | 0.48 (0.69) | 0.55 | 124 (85) | 14 s (12 s) |
+| edfxtp_1 | none | 0.45 (0.45) | 0.46 | 85 (85) | 27 s (33 s) |
+
+Run AA is `bin/release-check` on a clean clone of commit a5caf8c, empty HOME, 2026-12-21, on cores
+2 to 7 and on all eight once run Z had ended. Its session cache held the four delay parts above, so
+those steps were read from it. It took 18 min. The build, signoff (SIGNOFF PASS: liberty 22 of 22,
+reference, logic 7 of 7, arcs 153 of 153), the paths, mapping and round-trip gates and the
+comparison with signoff/pending passed, and no table was left out. The kit median of the six cells
+is 18.5%. The constraints gate failed on the table of D5 with the figure of run W (sdfrtp_1
+hold_rising rise_constraint of D at 32.5 ps and 32.5 ps, 2.30 ps of 2.23 ps allowed), so no release
+may be cut from it. signoff's worst errors at its sampled points on the release cells:
+
+| cell | worst delay error | worst slew error |
+|---|---|---|
+| sdfrtp_1 | 1.07% (1.9 ps, RESET_B->Q fall between grid points) | 3.95% (1.8 ps, RESET_B->Q fall between, at 87.8 ps and 6.57 fF) |
+| dfsbp_1 | 1.30% (3.5 ps, CLK->Q_N rise between) | 0.85% (0.1 ps, CLK->Q fall between) |
+| dlclkp_4 | 1.07% (2.9 ps, CLK->GCLK rise between) | 0.53% (0.3 ps, CLK->GCLK rise between) |
+| edfxtp_1 | 0.36% (2.7 ps, CLK->Q fall between) | 0.32% (1.6 ps, CLK->Q fall between) |
+
+At sdfrtp_1's slew point signoff's ngspice gives 46.34 to 46.35 ps, near our own run of the point
+with CLK high (46.23 to 46.28 ps over 8 side states). The table takes the slower states with CLK
+low (48.94 to 49.00 ps), and 49.00 ps is 1.66% from the 48.18 ps written.
+
 ### The six cells: the release check
 
 Run F is `bin/release-check` on a clean clone of commit dc1ede5 on this 8-core machine, empty
