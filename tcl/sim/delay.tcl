@@ -379,11 +379,12 @@ proc ::bicorner::delay::grid_values {grid idx1 idx2 q} {
 
 # Per delay arc: its side states, the index (the kit's, with both midpoints of a cell added while
 # the greatest worst_bend passes split_share, up to between_points -max_added a side), a table per
-# measured quantity with the state that gave each entry, and the worst centre left. Every point, grid or centre, runs in every side state and
-# takes each quantity's greatest, because the slowest state changes across the grid (dfrtp_2's
-# clear arc has the slower fall_transition with CLK high at small transitions and large loads,
-# and the slower cell_fall with CLK low elsewhere). A worst centre still past max(5%, 2 ps) when
-# the points to add are spent leaves the arc out, as a miss.
+# measured quantity with the state that gave each entry, and the worst centre left. Every point,
+# grid or centre, runs in every side state and takes each quantity's greatest, because the
+# slowest state changes across the grid (dfrtp_2's clear arc has the slower fall_transition with
+# CLK high at small transitions and large loads, and the slower cell_fall with CLK low elsewhere).
+# A worst centre still past max(5%, 2 ps) when the points to add are spent leaves the arc out, as
+# a miss.
 proc ::bicorner::delay::delay_part {ctx rundir cache} {
     set ctx [with_options $ctx delay]
     set spec [dict get $ctx spec]
@@ -422,7 +423,7 @@ proc ::bicorner::delay::delay_part {ctx rundir cache} {
             set bend [worst_bend $ctx $idx1 $idx2 $grid $centre]
             set split [split_cell $bend]
             if {![llength $split] || $added >= [dict get $spec between_points max_added]} break
-            lassign $split bend i j
+            lassign $split ratio i j
             set t [expr {([lindex $idx1 $i] + [lindex $idx1 $i+1]) / 2.0}]
             set c [expr {([lindex $idx2 $j] + [lindex $idx2 $j+1]) / 2.0}]
             set idx1 [lsort -real [linsert $idx1 end $t]]
